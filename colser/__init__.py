@@ -1,0 +1,1 @@
+"""Colser cell generator."""

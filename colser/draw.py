@@ -1,0 +1,143 @@
+"""Final shapes and GDS writing."""
+
+from dataclasses import dataclass, field
+
+from . import rules
+from .place import PlaceError
+from .rules import rule, snap
+from .template import (LAYERS, NWELL_ABOVE_TOP, NWELL_BESIDE, PSD_BESIDE, RAIL_WIDTH, TAP_CONTACT_OFFSET,
+                       TAP_CONTACT_PITCH, TAP_HALF)
+
+LAYER_OF = {"activ": "Activ", "poly": "GatPoly", "cont_act": "Cont", "cont_poly": "Cont", "m1": "Metal1",
+            "v1": "Via1", "m2": "Metal2"}
+
+
+@dataclass
+class Drawing:
+    name: str
+    width: float
+    height: float
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+
+    def add(self, layer, x0, y0, x1, y1, net=None):
+        if x1 - x0 < 1e-9 or y1 - y0 < 1e-9:
+            return
+        self.shapes.append((layer, snap(x0), snap(y0), snap(x1), snap(y1), net))
+
+    def on(self, layer):
+        return [s for s in self.shapes if s[0] == layer]
+
+
+def fill_strips(drawing, features, rows):
+    """Join the diffusion of each strip and refuse notches narrower than Act.b."""
+    strips = {}
+    for feature in features:
+        for rect in feature.rects:
+            if rect.layer == "activ":
+                strips.setdefault(rect.strip, []).append((feature.x + rect.x0, feature.x + rect.x1, rect.y1 - rect.y0,
+                                                          feature.kind))
+    for strip, parts in strips.items():
+        parts.sort()
+        row = strip[0]
+        heights = []
+        for left, right in zip(parts, parts[1:]):
+            height = max(left[2], right[2])
+            heights.append(height)
+            y0, y1 = (rows.n_bottom, rows.n_bottom + height) if row == "n" else (rows.p_top - height, rows.p_top)
+            drawing.add("Activ", left[1], y0, right[0], y1)
+        for index, part in enumerate(parts[1:-1], 1):
+            if part[3] == "gate" and heights[index - 1] > part[2] + 1e-9 and heights[index] > part[2] + 1e-9:
+                raise PlaceError(f"a gate of {part[2]} um between wider diffusion leaves a notch at x = {part[0]:.3f}")
+
+
+def trunks(drawing, features, plan):
+    """Metal2 between the first and last via of each routed net."""
+    vias = {}
+    for feature in features:
+        for rect in feature.rects:
+            if rect.layer == "v1":
+                centre = ((rect.y0 + rect.y1) / 2)
+                vias.setdefault((rect.net, round(centre, 3)), []).append(feature.x + (rect.x0 + rect.x1) / 2)
+    end = rule("V1.a") / 2 + rule("M2.c1")
+    shortest = rules.metal2_min_length()
+    width = rule("M2.a") / 2
+    wires = []
+    for (net, track), xs in vias.items():
+        left, right = min(xs) - end, max(xs) + end
+        if net in plan.stubs:
+            left, right = min(xs) - shortest / 2, max(xs) + shortest / 2
+        if right - left < shortest:
+            grow = (shortest - (right - left)) / 2
+            left, right = left - grow, right + grow
+        wires.append((net, track, snap(left), snap(right)))
+        drawing.add("Metal2", left, track - width, right, track + width, net)
+    for a in wires:
+        for b in wires:
+            if a[0] < b[0] and abs(a[1] - b[1]) < 1e-6 and a[2] < b[3] + rule("M2.b") - 1e-9 and b[2] < a[3] + rule("M2.b") - 1e-9:
+                raise PlaceError(f"Metal2 of {a[0]} and {b[0]} come closer than M2.b on track {a[1]}")
+        if a[2] < rule("M2.b") / 2 - 1e-9 or a[3] > drawing.width - rule("M2.b") / 2 + 1e-9:
+            raise PlaceError(f"Metal2 of {a[0]} reaches the cell edge")
+    return wires
+
+
+def frame(drawing, rows):
+    """Rails, taps, wells and implants of the template."""
+    width, height = drawing.width, drawing.height
+    half_rail = RAIL_WIDTH / 2
+    drawing.add("Metal1", 0, -half_rail, width, half_rail, "VSS")
+    drawing.add("Metal1", 0, height - half_rail, width, height + half_rail, "VDD")
+    drawing.add("Activ", 0, -TAP_HALF, width, TAP_HALF)
+    drawing.add("Activ", 0, height - TAP_HALF, width, height + TAP_HALF)
+    half_cut = rule("Cnt.a") / 2
+    x = TAP_CONTACT_OFFSET
+    while x + half_cut <= width:
+        drawing.add("Cont", x - half_cut, -half_cut, x + half_cut, half_cut)
+        drawing.add("Cont", x - half_cut, height - half_cut, x + half_cut, height + half_cut)
+        x += TAP_CONTACT_PITCH
+    drawing.add("pSD", -PSD_BESIDE, rows.psd_tap[0], width + PSD_BESIDE, rows.psd_tap[1])
+    drawing.add("pSD", -PSD_BESIDE, rows.psd[0], width + PSD_BESIDE, rows.psd[1])
+    drawing.add("NWell", -NWELL_BESIDE, rows.nwell[0], width + NWELL_BESIDE, rows.nwell[1])
+    drawing.add("prBoundary", 0, 0, width, height)
+
+
+def assemble(name, features, plan, rows, width, ports):
+    drawing = Drawing(name, width, rows.height)
+    for feature in features:
+        for rect in feature.rects:
+            drawing.add(LAYER_OF[rect.layer], feature.x + rect.x0, rect.y0, feature.x + rect.x1, rect.y1, rect.net)
+    fill_strips(drawing, features, rows)
+    wires = trunks(drawing, features, plan)
+    frame(drawing, rows)
+
+    # Label every port on its pin metal
+    for net, track, left, right in wires:
+        if net in ports:
+            half = rule("M2.a") / 2
+            drawing.add("Metal2.pin", left, track - half, right, track + half, net)
+            drawing.pins.setdefault(net, []).append(("Metal2", left, snap(track - half), right, snap(track + half)))
+            drawing.labels.append(("Metal2.text", net, snap((left + right) / 2), track))
+    half_rail = RAIL_WIDTH / 2
+    for net, y in (("VSS", 0.0), ("VDD", rows.height)):
+        drawing.add("Metal1.pin", 0, y - half_rail, width, y + half_rail, net)
+        drawing.pins[net] = [("Metal1", 0.0, snap(y - half_rail), width, snap(y + half_rail))]
+        drawing.labels.append(("Metal1.text", net, snap(width / 2), y))
+    missing = set(ports) - set(drawing.pins)
+    if missing:
+        raise PlaceError(f"ports {sorted(missing)} have no pin metal")
+    return drawing
+
+
+def write_gds(drawing, path):
+    import gdstk
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(drawing.name)
+    for layer, x0, y0, x1, y1, net in drawing.shapes:
+        number, datatype = LAYERS[layer]
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    for layer, text, x, y in drawing.labels:
+        number, datatype = LAYERS[layer]
+        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
+    library.write_gds(str(path))

@@ -1,0 +1,92 @@
+"""Cell generator."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .cellinput import InputError, read_input
+from .draw import assemble, write_gds
+from .fold import FoldError, fold
+from .lef import write_lef
+from .netlist import NetlistError, read_cdl
+from .order import OrderError, count_cuts, order
+from .place import Builder, PlaceError, Spacing, centre, compact, outline_width
+from .report import ReportError, report
+from .route import RouteError, Router
+from .spec import SpecError
+from .template import Rows
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = (InputError, NetlistError, FoldError, OrderError, RouteError, PlaceError, ReportError, SpecError)
+
+
+def layout(cell, cells=ROOT / "cells"):
+    """Everything up to the drawing, in memory."""
+    circuit = read_cdl(cells / f"{cell}.cdl", cell)
+    options = read_input(cells / f"{cell}.toml", cell, circuit)
+    rows = Rows(options["tracks"])
+    fingers = fold(circuit.devices, rows)
+    sequence = order(fingers, circuit, options["pairs"])
+    cuts = count_cuts(sequence, len(rows.trunks))
+    fixed = {}
+    for port, index in options["pins"].items():
+        if not 0 <= index < len(rows.trunks):
+            raise InputError(f"pin {port} asks for track {index}, and the cell has {len(rows.trunks)}")
+        fixed[port] = rows.trunks[index]
+    signals = [p for p in circuit.ports if p not in ("VDD", "VSS")]
+    plan = Router(sequence, rows, signals, fixed).route()
+    builder = Builder(sequence, plan, rows)
+    features = builder.features()
+    right = compact(features, Spacing(options["pair_gap"], builder.paired))
+    width = outline_width(right)
+    centre(features, right, width)
+    drawing = assemble(cell, features, plan, rows, width, signals)
+    return {"circuit": circuit, "options": options, "rows": rows, "fingers": fingers, "sequence": sequence,
+            "cuts": cuts, "plan": plan, "drawing": drawing}
+
+
+def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=None):
+    outputs = {"gds": build / "gds" / f"{cell}.gds", "lef": build / "lef" / f"{cell}.lef",
+               "report": build / "report" / f"{cell}.json"}
+    for path in outputs.values():
+        path.unlink(missing_ok=True)
+    print(f"{cell}: reading, folding, ordering and routing")
+    made = layout(cell, cells)
+    drawing = made["drawing"]
+    print(f"{cell}: {drawing.width:.2f} x {drawing.height:.2f} um, cuts up to {max(made['cuts'])} nets")
+    outputs["gds"].parent.mkdir(parents=True, exist_ok=True)
+    write_gds(drawing, outputs["gds"])
+    print(f"{cell}: wrote {outputs['gds'].relative_to(build.parent) if build.parent in outputs['gds'].parents else outputs['gds']}")
+    result = report(cell, outputs["gds"], made, spec)
+    outputs["report"].parent.mkdir(parents=True, exist_ok=True)
+    outputs["report"].write_text(json.dumps(result, indent=2) + "\n")
+    outputs["lef"].parent.mkdir(parents=True, exist_ok=True)
+    write_lef(drawing, made["options"], outputs["lef"])
+    for pair in result["pairs"]:
+        verdict = "ok" if pair["ok"] else "BELOW THE LIMIT"
+        print(f"{cell}: pair {pair['nets'][0]}/{pair['nets'][1]} {pair['distance_um']:.3f} um "
+              f"(limit {pair['limit_um']:.3f} um) {verdict}")
+    if not result["ok"]:
+        raise ReportError(f"{cell}: a redundant pair is closer than the specification allows")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m colser.generate")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--build", default=str(ROOT / "build"))
+    parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
+    args = parser.parse_args(argv)
+    failed = 0
+    for cell in args.cells:
+        try:
+            generate(cell, Path(args.build), Path(args.cells_dir))
+        except ERRORS as error:
+            print(f"{cell}: error: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,370 @@
+"""Feature placement by one-dimensional compaction."""
+
+from dataclasses import dataclass, field
+
+from . import rules
+from .rules import rule, snap, snap_up
+from .template import SITE_WIDTH
+
+
+class PlaceError(Exception):
+    pass
+
+
+@dataclass
+class Rect:
+    layer: str
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+    net: str = None
+    strip: object = None
+    owner: frozenset = frozenset()
+
+
+@dataclass
+class Feature:
+    name: str
+    position: int
+    kind: str
+    rects: list = field(default_factory=list)
+    x: float = None
+    net: str = None
+
+
+HALF = 0.5
+
+
+def half_space(layer):
+    spacing = {"activ": rule("Act.b"), "poly": rule("Gat.b"), "m1": rule("M1.b"), "m2": rule("M2.b"),
+               "cont_act": rule("Cnt.b"), "cont_poly": rule("Cnt.b"), "v1": rule("V1.b")}[layer]
+    return snap_up(spacing / 2)
+
+
+class Spacing:
+    def __init__(self, pair_gap, pairs_of_strips):
+        self.pair_gap = pair_gap
+        self.paired = pairs_of_strips
+
+    def between(self, a, b):
+        layers = tuple(sorted((a.layer, b.layer)))
+        if layers == ("activ", "activ"):
+            if a.strip == b.strip:
+                return None
+            if frozenset((a.strip, b.strip)) in self.paired:
+                return max(self.pair_gap, rule("Act.b"))
+            return rule("Act.b")
+        if layers == ("poly", "poly"):
+            return rule("Gat.b")
+        if layers == ("activ", "poly"):
+            activ, poly = (a, b) if a.layer == "activ" else (b, a)
+            return None if activ.strip in poly.owner else rule("Gat.d")
+        if layers == ("cont_act", "poly"):
+            return rule("Cnt.f")
+        if layers in (("cont_act", "cont_act"), ("cont_act", "cont_poly"), ("cont_poly", "cont_poly")):
+            return rule("Cnt.b")
+        if layers == ("activ", "cont_poly"):
+            return rule("Cnt.e")
+        if layers == ("m1", "m1"):
+            return rule("M1.b")
+        if layers == ("v1", "v1"):
+            return rule("V1.b")
+        if layers == ("m2", "m2"):
+            return None if a.net == b.net else rule("M2.b")
+        return None
+
+
+def required(previous, feature, spacing):
+    """Least x of feature after a placed feature."""
+    least = None
+    for a in previous.rects:
+        for b in feature.rects:
+            space = spacing.between(a, b)
+            if space is None:
+                continue
+            gap = max(a.y0 - b.y1, b.y0 - a.y1)
+            if gap >= space - 1e-9:
+                continue
+            x = previous.x + a.x1 - b.x0 + space
+            least = x if least is None else max(least, x)
+    return least
+
+
+def compact(features, spacing):
+    """Place features left to right at the least x that every rule allows."""
+    placed = []
+    last_gate = None
+    for feature in features:
+        x = max(half_space(r.layer) - r.x0 for r in feature.rects)
+        if feature.kind == "gate":
+            anchors = placed
+        else:
+            anchors = [last_gate] if last_gate else []
+        for anchor in anchors:
+            x = max(x, anchor.x)
+        for other in placed:
+            least = required(other, feature, spacing)
+            if least is not None:
+                x = max(x, least)
+        feature.x = snap_up(x)
+        placed.append(feature)
+        if feature.kind == "gate":
+            last_gate = feature
+    right = max(f.x + r.x1 + half_space(r.layer) for f in features for r in f.rects)
+    return right
+
+
+def outline_width(right):
+    sites = int(round(right / SITE_WIDTH, 6))
+    if sites * SITE_WIDTH < right - 1e-9:
+        sites += 1
+    return round(sites * SITE_WIDTH, 4)
+
+
+def centre(features, right, width):
+    shift = snap((width - right) / 2)
+    for feature in features:
+        feature.x = round(feature.x + shift, 4)
+    return shift
+
+
+def strips_of(sequence):
+    """Strip number of every gate and contact in each row, and the stage and copy of each strip."""
+    owner = {}
+    gate_strip = {}
+    contact_strip = {}
+    count = 0
+    for row in ("n", "p"):
+        current = None
+        for position, (kind, item) in enumerate(sequence.positions()):
+            if kind == "gate":
+                if getattr(item, row) is not None:
+                    if current is None:
+                        count += 1
+                        current = (row, count)
+                    gate_strip[(position, row)] = current
+                    owner[current] = (item.stage, item.copy)
+                else:
+                    current = None
+                continue
+            shared = getattr(item, f"{row}_shared")
+            if shared:
+                contact_strip[(position, row, "mid")] = current
+            else:
+                contact_strip[(position, row, "left")] = current
+                if getattr(item, f"{row}_right"):
+                    count += 1
+                    current = (row, count)
+                    contact_strip[(position, row, "right")] = current
+                else:
+                    current = None
+    paired = set()
+    for a, (stage_a, copy_a) in owner.items():
+        for b, (stage_b, copy_b) in owner.items():
+            if stage_a == stage_b and {copy_a, copy_b} == {1, 2}:
+                paired.add(frozenset((a, b)))
+    return gate_strip, contact_strip, paired
+
+
+def region_height(sequence, position, row):
+    """Diffusion height beside a slot: the wider of the gates on either side."""
+    items = sequence.positions()
+    widths = []
+    for neighbour in (position - 1, position + 1):
+        if 0 <= neighbour < len(items):
+            placed = getattr(items[neighbour][1], row)
+            if placed is not None:
+                widths.append(placed.finger.width)
+    return max(widths)
+
+
+class Builder:
+    def __init__(self, sequence, plan, rows):
+        self.sequence = sequence
+        self.plan = plan
+        self.rows = rows
+        self.gate_strip, self.contact_strip, self.paired = strips_of(sequence)
+        self.roles = self.via_roles()
+
+    def via_roles(self):
+        """Which end of its trunk each via is, so the feature carries that end's Metal2."""
+        roles = {}
+        by_net = {}
+        for pin in self.plan.pins:
+            if pin.track is not None:
+                by_net.setdefault(pin.net, []).append(pin)
+        for net, pins in by_net.items():
+            pins.sort(key=lambda p: (p.position, {"left": 0, "mid": 1, "right": 2}[p.side]))
+            if net in self.plan.stubs:
+                roles[id(pins[0])] = "stub"
+                continue
+            for index, pin in enumerate(pins):
+                roles[id(pin)] = "first" if index == 0 else ("last" if index == len(pins) - 1 else "middle")
+        return roles
+
+    def via_rects(self, pin, track):
+        half = rule("V1.a") / 2
+        rects = [Rect("v1", -half, half, snap(track - half), snap(track + half), pin.net)]
+        end = snap(half + rule("M2.c1"))
+        extent = {"first": (-end, half), "last": (-half, end), "middle": (-half, half),
+                  "stub": (-rules.metal2_min_length() / 2, rules.metal2_min_length() / 2)}[self.roles[id(pin)]]
+        width = rule("M2.a") / 2
+        rects.append(Rect("m2", snap(extent[0]), snap(extent[1]), snap(track - width), snap(track + width), pin.net))
+        return rects
+
+    def features(self):
+        pins_at = {}
+        for pin in self.plan.pins:
+            pins_at.setdefault(pin.position, []).append(pin)
+        features = []
+        order = {"left": 0, "mid": 1, "right": 2}
+        for position, (kind, item) in enumerate(self.sequence.positions()):
+            if kind == "gate":
+                features.append(self.gate(position, item, pins_at.get(position, [])))
+                continue
+            contacts = [c for c in self.plan.contacts if c[2] == position]
+            contacts.sort(key=lambda c: (order[c[1]], c[0]))
+            for row, side, _, net in contacts:
+                pin = next((p for p in pins_at.get(position, []) if p.row == row and p.side == side and p.kind != "gate"), None)
+                features.append(self.contact(position, row, side, net, pin))
+        return features
+
+    def contact_rows(self, row, height):
+        """Contact y ranges inside the diffusion of a row, away from the gate pads."""
+        size, pitch = rule("Cnt.a"), rule("Cnt.a") + rule("Cnt.b")
+        found = []
+        if row == "n":
+            bottom = snap(self.rows.n_bottom + rule("Cnt.c"))
+            limit = min(self.rows.n_bottom + height - rule("Cnt.c"), self.rows.n_strap_top - rule("M1.c1"))
+            while bottom + size <= limit + 1e-9:
+                found.append((bottom, snap(bottom + size)))
+                bottom = snap(bottom + pitch)
+        else:
+            top = snap(self.rows.p_top - rule("Cnt.c"))
+            limit = max(self.rows.p_top - height + rule("Cnt.c"), self.rows.p_strap_bottom + rule("M1.c1"))
+            while top - size >= limit - 1e-9:
+                found.append((snap(top - size), top))
+                top = snap(top - pitch)
+        return found
+
+    def row_part(self, position, row, side, net, tracks):
+        """Diffusion, contacts and strap of one row; returns rects and the strap's y range."""
+        height = region_height(self.sequence, position, row)
+        strip = self.contact_strip[(position, row, side)]
+        half = rule("Cnt.a") / 2
+        enclosure = half + rule("Cnt.c")
+        rects = []
+        if row == "n":
+            rects.append(Rect("activ", -enclosure, enclosure, self.rows.n_bottom, snap(self.rows.n_bottom + height), net, strip))
+        else:
+            rects.append(Rect("activ", -enclosure, enclosure, snap(self.rows.p_top - height), self.rows.p_top, net, strip))
+        cuts = self.contact_rows(row, height)
+        if not cuts:
+            raise PlaceError(f"no contact fits the {row.upper()} diffusion of {net} at position {position}")
+        for y0, y1 in cuts:
+            rects.append(Rect("cont_act", -half, half, y0, y1, net))
+        low = min(y0 for y0, _ in cuts) - rule("M1.c1")
+        high = max(y1 for _, y1 in cuts) + rule("M1.c1")
+        reach = rule("V1.a") / 2 + rule("V1.c")
+        for track in tracks:
+            low, high = min(low, track - reach), max(high, track + reach)
+        if net == "VSS":
+            low = 0.0
+        elif net == "VDD":
+            high = self.rows.height
+        else:
+            # Grow the strap to the Metal1 area rule away from the gate band
+            need = rules.metal1_min_length(rules.strap_width())
+            if high - low < need:
+                if row == "n":
+                    low = max(self.rows.vss_top + rule("M1.b"), high - need)
+                    high = max(high, low + need)
+                else:
+                    high = min(self.rows.vdd_bottom - rule("M1.b"), low + need)
+                    low = min(low, high - need)
+        return rects, (snap(low), snap(high))
+
+    def contact(self, position, row, side, net, pin):
+        feature = Feature(f"{net}@{position}{row}{side}", position, "contact", net=net)
+        half_strap = rules.strap_width() / 2
+        half_band = rules.band_strap_width() / 2
+        track = pin.track if pin else None
+        rows_here = ("n", "p") if row == "np" else (row,)
+        spans = {}
+        for part in rows_here:
+            tracks = []
+            if track is not None and ((part == "n" and track in self.rows.n_trunks) or (part == "p" and track in self.rows.p_trunks)):
+                tracks.append(track)
+            rects, spans[part] = self.row_part(position, part, side, net, tracks)
+            feature.rects += rects
+            feature.rects.append(Rect("m1", -half_strap, half_strap, spans[part][0], spans[part][1], net))
+        if row == "np":
+            feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, spans["p"][0] + 0.05, net))
+        elif pin is not None and pin.extend is not None:
+            reach = snap(rule("V1.a") / 2 + rule("V1.c"))
+            if row == "n":
+                feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, snap(pin.extend + reach), net))
+            else:
+                feature.rects.append(Rect("m1", -half_band, half_band, snap(pin.extend - reach), spans["p"][0] + 0.05, net))
+        if track is not None:
+            feature.rects += self.via_rects(pin, track)
+        return feature
+
+    def gate(self, position, column, pins):
+        rows = self.rows
+        feature = Feature(f"gate@{position}", position, "gate")
+        owner = frozenset(self.gate_strip[(position, row)] for row in ("n", "p") if (position, row) in self.gate_strip)
+        length = None
+        for row in ("n", "p"):
+            placed = getattr(column, row)
+            if placed is None:
+                continue
+            finger = placed.finger
+            length = finger.length if length is None else length
+            if abs(finger.length - length) > 1e-9:
+                raise PlaceError(f"gate {column.label()} joins two gate lengths")
+            strip = self.gate_strip[(position, row)]
+            if row == "n":
+                feature.rects.append(Rect("activ", -length / 2, length / 2, rows.n_bottom, snap(rows.n_bottom + finger.width), None, strip))
+            else:
+                feature.rects.append(Rect("activ", -length / 2, length / 2, snap(rows.p_top - finger.width), rows.p_top, None, strip))
+
+        pad_size = rule("Cnt.a") / 2 + rule("Cnt.d")
+        half_cut = rule("Cnt.a") / 2
+        half_line = length / 2
+        endcap = rule("Gat.c")
+        pads = {}
+        for pin in pins:
+            y = rows.gate_low if pin.pad == "low" else rows.gate_high
+            pads[pin.row] = (pin, y)
+            feature.rects.append(Rect("poly", -pad_size, pad_size, snap(y - pad_size), snap(y + pad_size), pin.net, owner=owner))
+            feature.rects.append(Rect("cont_poly", -half_cut, half_cut, snap(y - half_cut), snap(y + half_cut), pin.net))
+            low, high = rows.low_pad if pin.pad == "low" else rows.high_pad
+            if pin.extend is not None:
+                reach = snap(rule("V1.a") / 2 + rule("V1.c"))
+                low, high = min(low, pin.extend - reach), max(high, pin.extend + reach)
+            half_pad = rules.strap_width() / 2
+            feature.rects.append(Rect("m1", -half_pad, half_pad, snap(low), snap(high), pin.net))
+            if pin.track is not None:
+                feature.rects += self.via_rects(pin, pin.track)
+
+        # Poly lines from the row ends to their pads
+        bottom = snap(rows.n_bottom - endcap)
+        top = snap(rows.p_top + endcap)
+        if "np" in pads:
+            y = pads["np"][1]
+            low = bottom if column.n else snap(y - pad_size)
+            high = top if column.p else snap(y + pad_size)
+            feature.rects.append(Rect("poly", -half_line, half_line, low, high, pads["np"][0].net, owner=owner))
+        for row in ("n", "p"):
+            if row not in pads:
+                continue
+            pin, y = pads[row]
+            if row == "n":
+                feature.rects.append(Rect("poly", -half_line, half_line, bottom, snap(y + pad_size), pin.net, owner=owner))
+            else:
+                feature.rects.append(Rect("poly", -half_line, half_line, snap(y - pad_size), top, pin.net, owner=owner))
+        if not pins:
+            raise PlaceError(f"gate {column.label()} has no contact")
+        return feature

@@ -1,0 +1,171 @@
+"""Layout report read from the written GDS."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from .spec import SpecError, pair_distance
+from .template import LAYERS
+
+
+class ReportError(Exception):
+    pass
+
+
+def extract(gds, cdl, cell):
+    """Nets of the written layout, named through a comparison with the schematic."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise ReportError(f"cannot read {gds}: {error}")
+    top = layout.cell(cell)
+    if top is None:
+        raise ReportError(f"{gds} has no cell {cell}")
+    lvs = db.LayoutVsSchematic(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(name):
+        return lvs.make_layer(layout.layer(*LAYERS[name]), name)
+
+    activ, poly, contact, psd, nwell = (layer(n) for n in ("Activ", "GatPoly", "Cont", "pSD", "NWell"))
+    metal1, via1, metal2 = (layer(n) for n in ("Metal1", "Via1", "Metal2"))
+    text1 = lvs.make_text_layer(layout.layer(*LAYERS["Metal1.text"]), "m1text")
+    text2 = lvs.make_text_layer(layout.layer(*LAYERS["Metal2.text"]), "m2text")
+    nactiv, pactiv = activ - psd, activ & psd
+    ndevice, ntap = nactiv - nwell, nactiv & nwell
+    pdevice, ptap = pactiv & nwell, pactiv - nwell
+    ngate, pgate = ndevice & poly, pdevice & poly
+    nsd, psd_region = ndevice - poly, pdevice - poly
+    substrate = lvs.make_layer("substrate")
+    for region, name in ((nsd, "nsd"), (psd_region, "psd"), (ntap, "ntap"), (ptap, "ptap")):
+        lvs.register(region, name)
+    lvs.extract_devices(db.DeviceExtractorMOS4Transistor("sg13_lv_nmos"), {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
+    lvs.extract_devices(db.DeviceExtractorMOS4Transistor("sg13_lv_pmos"), {"SD": psd_region, "G": pgate, "P": poly, "W": nwell})
+    for a, b in ((nsd, contact), (psd_region, contact), (ntap, contact), (ptap, contact), (ntap, nwell), (poly, contact),
+                 (contact, metal1), (metal1, via1), (via1, metal2), (metal1, text1), (metal2, text2)):
+        lvs.connect(a, b)
+    for region in (nsd, psd_region, ntap, ptap, nwell, poly, contact, metal1, via1, metal2):
+        lvs.connect(region)
+    lvs.connect_global(ptap, "VSS")
+    lvs.connect_global(substrate, "VSS")
+    lvs.extract_netlist()
+
+    reference = db.Netlist()
+    try:
+        reference.read(str(cdl), db.NetlistSpiceReader())
+    except RuntimeError as error:
+        raise ReportError(f"cannot read {cdl}: {error}")
+    lvs.reference = reference
+    comparer = db.NetlistComparer()
+    comparer.same_device_classes(lvs.netlist().device_class_by_name("sg13_lv_nmos"),
+                                 reference.device_class_by_name("SG13_LV_NMOS"))
+    comparer.same_device_classes(lvs.netlist().device_class_by_name("sg13_lv_pmos"),
+                                 reference.device_class_by_name("SG13_LV_PMOS"))
+    matched = lvs.compare(comparer)
+    names = {}
+    xref = lvs.xref()
+    for pair in xref.each_circuit_pair():
+        for net_pair in xref.each_net_pair(pair):
+            if net_pair.first() is not None and net_pair.second() is not None:
+                names[net_pair.second().name] = net_pair.first()
+    if not matched and not names:
+        raise ReportError(f"the layout of {cell} does not match its netlist, so its nets cannot be named")
+    return lvs, layout, names, {"nsd": nsd, "psd": psd_region}, matched
+
+
+def diffusion_of(lvs, net, layers):
+    import klayout.db as db
+
+    region = db.Region()
+    for layer in layers.values():
+        region += lvs.shapes_of_net(net, layer, True)
+    return region.merged()
+
+
+def distance(first, second, dbu, search=20.0):
+    """Least edge-to-edge distance between two regions, in um."""
+    import klayout.db as db
+
+    if first.is_empty() or second.is_empty():
+        raise ReportError("a net has no diffusion to measure")
+    if not (first & second).is_empty():
+        return 0.0
+    pairs = first.separation_check(second, int(round(search / dbu)), False, db.Metrics.Euclidian)
+    best = None
+    for pair in pairs.each():
+        value = pair.distance() * dbu
+        best = value if best is None else min(best, value)
+    if best is None:
+        raise ReportError(f"no diffusion pair lies within {search} um")
+    return round(best, 4)
+
+
+def report(cell, gds, made, spec=None):
+    limit = pair_distance(spec) if spec else pair_distance()
+    cdl = Path(made["circuit_path"]) if "circuit_path" in made else None
+    return measure(cell, gds, made, limit)
+
+
+def measure(cell, gds, made, limit):
+    root = Path(__file__).resolve().parent.parent
+    cdl = made.get("cdl", root / "cells" / f"{cell}.cdl")
+    lvs, layout, names, layers, matched = extract(gds, cdl, cell)
+    dbu = layout.dbu
+    drawing, options, sequence = made["drawing"], made["options"], made["sequence"]
+    pairs = []
+    for first, second in options["pairs"]:
+        for net in (first, second):
+            if net not in names and net.upper() not in names:
+                raise ReportError(f"net {net} of a pair is not found in the layout")
+        a = names.get(first, names.get(first.upper()))
+        b = names.get(second, names.get(second.upper()))
+        value = distance(diffusion_of(lvs, a, layers), diffusion_of(lvs, b, layers), dbu)
+        pairs.append({"nets": [first, second], "distance_um": value, "limit_um": limit, "ok": value >= limit - 1e-9})
+
+    # Least distance between the copies of different stages, recorded only
+    copies = {}
+    for column in sequence.columns:
+        for row in ("n", "p"):
+            placed = getattr(column, row)
+            if placed is not None and column.copy:
+                for net in (placed.left, placed.right):
+                    if net not in ("VDD", "VSS"):
+                        copies.setdefault((column.stage, column.copy), set()).add(net)
+    cross = None
+    for (stage_a, copy_a), nets_a in copies.items():
+        for (stage_b, copy_b), nets_b in copies.items():
+            if copy_a != 1 or copy_b != 2 or stage_a == stage_b:
+                continue
+            for net_a in nets_a - nets_b:
+                for net_b in nets_b - nets_a:
+                    if net_a in names and net_b in names:
+                        value = distance(diffusion_of(lvs, names[net_a], layers), diffusion_of(lvs, names[net_b], layers), dbu)
+                        cross = value if cross is None else min(cross, value)
+
+    wiring = {}
+    for layer in ("Metal1", "Metal2"):
+        wiring[layer] = round(sum((x1 - x0) * (y1 - y0) for l, x0, y0, x1, y1, net in drawing.shapes if l == layer), 4)
+    return {
+        "cell": cell,
+        "kind": options["kind"],
+        "width_um": drawing.width,
+        "height_um": drawing.height,
+        "area_um2": round(drawing.width * drawing.height, 4),
+        "sites": int(round(drawing.width / 0.48)),
+        "tracks": options["tracks"],
+        "transistors": len(made["circuit"].devices),
+        "fingers": len(made["fingers"]),
+        "stages": sequence.stages,
+        "cut_counts": made["cuts"],
+        "trunk_tracks": made["rows"].trunks,
+        "routes": {net: track for net, track in sorted({**made["plan"].trunks, **made["plan"].stubs}.items())},
+        "pairs": pairs,
+        "pair_limit_source": "doc/spec.md, Redundant pair distance",
+        "least_cross_stage_distance_um": cross,
+        "metal_area_um2": wiring,
+        "layout_matches_netlist": bool(matched),
+        "ok": all(p["ok"] for p in pairs),
+    }

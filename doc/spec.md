@@ -1,0 +1,1 @@
+| Redundant pair distance | 2.0 um |
