@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from colser.rules import RULES
+
 TOLERANCE = 1e-6
 MAIN_DECK = "ihp-sg13g2.drc"
 MAXIMAL_DECK = "rule_decks/sg13g2_maximal.drc"
@@ -408,6 +410,8 @@ def block_value(text, start, end, rules, where, name, description):
         if not match:
             raise DeckError(f"{where}:{line_number}: rule {name} has a value line that cannot be parsed")
         reads.append((match.group(1), match.group(3), match.group(4), line_number))
+    # Take the last *_value read, since widths and run lengths go to *_width and *_length.
+    # A description that prints a *_value must print that same one.
     used = set(re.findall(r"#\{(\w+_value)\}", description or ""))
     if not reads:
         if used or RULE_READ.search(text, start, end):
@@ -505,7 +509,7 @@ def lambda_code(body, lines, start_row):
     names = list(roots)
     seen = set()
 
-    # Follow the layer and its NAME_tmp parts until a literal turns up
+    # Follow NAME_tmp layers until a literal appears
     for _ in range(12):
         layer = [known[name] for name in dict.fromkeys(names) if name in known and name not in seen]
         seen.update(names)
@@ -574,7 +578,7 @@ def maximal_values(folder):
             try:
                 value = maximal_rule_value(name, description, code, f"{where}:{first + 1}")
             except GarbledRule as error:
-                values.garbled.setdefault(name, str(error))
+                values.garbled.setdefault(error.rule, str(error))
                 continue
             values.setdefault(name, set())
             if value is not None:
@@ -609,11 +613,13 @@ def deck_values(folder=None, rules=None):
     for name, found in maximal.items():
         values.setdefault(name, set()).update(found)
 
-    # Drop garbled rules, raising for those asked for
+    # Raise for garbled rules asked for
     wanted = None if rules is None else set(rules)
     fatal = [message for name, message in maximal.garbled.items() if wanted is None or name in wanted]
     if fatal:
         raise DeckError("\n".join(fatal))
+
+    # Set the other garbled rules aside
     for name, message in maximal.garbled.items():
         values.pop(name, None)
         values.garbled[name] = message
@@ -650,8 +656,6 @@ def compare(table, folder=None):
 
 
 def main(arguments=None):
-    from colser.rules import RULES
-
     arguments = sys.argv[1:] if arguments is None else arguments
     try:
         folder = Path(arguments[0]) if arguments else default_folder()
