@@ -14,7 +14,7 @@ from .order import OrderError, count_cuts, order
 from .place import Builder, PlaceError, Spacing, centre, compact, outline_width
 from .report import ReportError, report
 from .route import RouteError, Router
-from .spec import SpecError
+from .spec import SPEC, SpecError
 from .template import Rows
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,11 +42,11 @@ def layout(cell, cells=ROOT / "cells"):
     width = outline_width(right)
     centre(features, right, width)
     drawing = assemble(cell, features, plan, rows, width, signals)
-    return {"circuit": circuit, "options": options, "rows": rows, "fingers": fingers, "sequence": sequence,
+    return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows, "fingers": fingers, "sequence": sequence,
             "cuts": cuts, "plan": plan, "drawing": drawing}
 
 
-def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=None):
+def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=SPEC):
     outputs = {"gds": build / "gds" / f"{cell}.gds", "lef": build / "lef" / f"{cell}.lef",
                "report": build / "report" / f"{cell}.json"}
     for path in outputs.values():
@@ -77,11 +77,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
+    parser.add_argument("--spec", default=str(SPEC))
     args = parser.parse_args(argv)
     failed = 0
     for cell in args.cells:
         try:
-            generate(cell, Path(args.build), Path(args.cells_dir))
+            generate(cell, Path(args.build), Path(args.cells_dir), Path(args.spec))
         except ERRORS as error:
             print(f"{cell}: error: {error}", file=sys.stderr)
             failed += 1

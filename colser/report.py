@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from .spec import SpecError, pair_distance
+from .spec import SPEC, SpecError, pair_distance, spaced_nodes
 from .template import LAYERS
 
 
@@ -103,20 +103,23 @@ def distance(first, second, dbu, search=20.0):
     return round(best, 4)
 
 
-def report(cell, gds, made, spec=None):
-    limit = pair_distance(spec) if spec else pair_distance()
-    cdl = Path(made["circuit_path"]) if "circuit_path" in made else None
-    return measure(cell, gds, made, limit)
+def report(cell, gds, made, spec=SPEC):
+    """Measure the written GDS against the specification's pair distance."""
+    limit = pair_distance(spec)
+    wanted = {}
+    for first, second in made["options"]["pairs"]:
+        wanted.setdefault(frozenset((first, second)), ((first, second), "generator input"))
+    for first, second in spaced_nodes(cell, spec):
+        wanted.setdefault(frozenset((first, second)), ((first, second), "specification"))
+    return measure(cell, gds, made, limit, [pair for pair, _ in wanted.values()])
 
 
-def measure(cell, gds, made, limit):
-    root = Path(__file__).resolve().parent.parent
-    cdl = made.get("cdl", root / "cells" / f"{cell}.cdl")
-    lvs, layout, names, layers, matched = extract(gds, cdl, cell)
+def measure(cell, gds, made, limit, wanted):
+    lvs, layout, names, layers, matched = extract(gds, made["cdl"], cell)
     dbu = layout.dbu
     drawing, options, sequence = made["drawing"], made["options"], made["sequence"]
     pairs = []
-    for first, second in options["pairs"]:
+    for first, second in wanted:
         for net in (first, second):
             if net not in names and net.upper() not in names:
                 raise ReportError(f"net {net} of a pair is not found in the layout")
@@ -169,3 +172,31 @@ def measure(cell, gds, made, limit):
         "layout_matches_netlist": bool(matched),
         "ok": all(p["ok"] for p in pairs),
     }
+
+
+def main(argv=None):
+    from .generate import ERRORS, ROOT, layout
+
+    parser = argparse.ArgumentParser(prog="python -m colser.report")
+    parser.add_argument("cell")
+    parser.add_argument("--gds", help="default: build/gds/CELL.gds")
+    parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
+    parser.add_argument("--spec", default=str(SPEC))
+    args = parser.parse_args(argv)
+    gds = Path(args.gds or ROOT / "build" / "gds" / f"{args.cell}.gds")
+    try:
+        if not gds.exists():
+            raise ReportError(f"{gds} does not exist; run python -m colser.generate {args.cell}")
+        result = report(args.cell, gds, layout(args.cell, Path(args.cells_dir)), Path(args.spec))
+    except ERRORS as error:
+        print(f"{args.cell}: error: {error}", file=sys.stderr)
+        return 1
+    print(json.dumps(result, indent=2))
+    for pair in result["pairs"]:
+        print(f"{args.cell}: pair {pair['nets'][0]}/{pair['nets'][1]} {pair['distance_um']:.3f} um, "
+              f"limit {pair['limit_um']:.3f} um: {'ok' if pair['ok'] else 'BELOW THE LIMIT'}")
+    return 0 if result["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -31,3 +31,32 @@ def table_value(name, path=SPEC, unit="um"):
 
 def pair_distance(path=SPEC):
     return table_value("Redundant pair distance", path)
+
+
+def spaced_nodes(cell, path=SPEC):
+    """Node pairs that the specification keeps apart in one cell."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SpecError(f"cannot read the specification {path}: {error.strerror}")
+    header = None
+    seen = False
+    found = []
+    for number, line in enumerate(lines, 1):
+        cells = [c.strip() for c in line.strip().strip("|").split("|")] if line.strip().startswith("|") else None
+        if cells is None:
+            header = None
+            continue
+        if cells[:3] == ["Cell", "Node", "Node"]:
+            header = number
+            seen = True
+            continue
+        if header is None or set(line.replace("|", "").strip()) <= set("-: "):
+            continue
+        if len(cells) < 3 or not all(cells[:3]):
+            raise SpecError(f"{path}:{number}: a spaced-node row needs a cell and two nodes")
+        if cells[0] == cell:
+            found.append((cells[1], cells[2]))
+    if not seen:
+        raise SpecError("the specification has no spaced-node table")
+    return found

@@ -1,0 +1,3 @@
+cell = "hzinv_1"
+kind = row
+tracks = [9

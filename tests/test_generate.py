@@ -1,0 +1,74 @@
+"""Generator runs end to end."""
+
+import json
+import shutil
+
+import pytest
+
+from colser.generate import generate, main
+from colser.report import ReportError
+from conftest import CASES, ROOT
+
+
+def cell_folder(tmp_path, toml=None, cdl=None):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(cdl or ROOT / "cells" / "hzinv_1.cdl", folder / "hzinv_1.cdl")
+    shutil.copy(toml or ROOT / "cells" / "hzinv_1.toml", folder / "hzinv_1.toml")
+    return folder
+
+
+def spec_with_limit(tmp_path, limit):
+    text = (ROOT / "doc" / "spec.md").read_text().replace("| Redundant pair distance | 2.0 um |",
+                                                         f"| Redundant pair distance | {limit} um |")
+    path = tmp_path / "spec.md"
+    path.write_text(text)
+    return path
+
+
+def test_hzinv_writes_every_view(tmp_path):
+    result = generate("hzinv_1", tmp_path / "build", cell_folder(tmp_path))
+    for part in ("gds/hzinv_1.gds", "lef/hzinv_1.lef", "report/hzinv_1.json"):
+        assert (tmp_path / "build" / part).exists()
+    assert result["width_um"] == 5.28 and result["height_um"] == 3.78
+    assert result["pairs"][0]["distance_um"] == 2.0
+    lef = (tmp_path / "build" / "lef" / "hzinv_1.lef").read_text()
+    for pin in ("A1", "A2", "Y1", "Y2", "VDD", "VSS"):
+        assert f"PIN {pin}\n" in lef
+
+
+def test_pair_just_under_the_limit_fails(tmp_path, capsys):
+    folder = cell_folder(tmp_path, CASES / "cells" / "hzinv_1_gap_1995.toml")
+    with pytest.raises(ReportError, match="closer than the specification"):
+        generate("hzinv_1", tmp_path / "build", folder)
+    assert "pair Y1/Y2 1.995 um (limit 2.000 um) BELOW THE LIMIT" in capsys.readouterr().out
+    report = json.loads((tmp_path / "build" / "report" / "hzinv_1.json").read_text())
+    assert report["ok"] is False
+
+
+def test_pair_at_the_limit_passes(tmp_path):
+    folder = cell_folder(tmp_path, CASES / "cells" / "hzinv_1_gap_2000.toml")
+    assert generate("hzinv_1", tmp_path / "build", folder)["pairs"][0]["distance_um"] == 2.0
+
+
+def test_limit_comes_from_the_specification(tmp_path):
+    folder = cell_folder(tmp_path)
+    with pytest.raises(ReportError):
+        generate("hzinv_1", tmp_path / "build", folder, spec_with_limit(tmp_path, 2.005))
+    second = tmp_path / "second"
+    second.mkdir()
+    folder = cell_folder(second, CASES / "cells" / "hzinv_1_gap_1995.toml")
+    result = generate("hzinv_1", tmp_path / "build2", folder, spec_with_limit(tmp_path, 1.995))
+    assert result["pairs"][0]["limit_um"] == 1.995 and result["ok"]
+
+
+@pytest.mark.parametrize("toml, cdl, says", [
+    ("hzinv_1_garbled.toml", None, "hzinv_1.toml"),
+    (None, "hzinv_1_garbled.cdl", "MP12 needs drain, gate, source, bulk and a model"),
+])
+def test_garbled_input_stops_and_writes_nothing(tmp_path, capsys, toml, cdl, says):
+    folder = cell_folder(tmp_path, toml and CASES / "cells" / toml, cdl and CASES / "cells" / cdl)
+    build = tmp_path / "build"
+    assert main(["hzinv_1", "--build", str(build), "--cells-dir", str(folder)]) == 1
+    assert says in capsys.readouterr().err
+    assert not build.exists() or not any(p.is_file() for p in build.rglob("*"))

@@ -1,0 +1,72 @@
+"""Compaction and drawing."""
+
+import pytest
+
+from colser.draw import fill_strips, Drawing
+from colser.place import Feature, PlaceError, Rect, Spacing, compact, outline_width
+from colser.rules import rule
+
+
+def feature(name, *rects, kind="gate"):
+    return Feature(name, 0, kind, list(rects))
+
+
+def test_metal1_spacing_sets_the_pitch():
+    a = feature("a", Rect("m1", -0.1, 0.1, 0.5, 1.0))
+    b = feature("b", Rect("m1", -0.1, 0.1, 0.5, 1.0))
+    compact([a, b], Spacing(2.0, set()))
+    assert round(b.x - a.x, 4) == round(0.2 + rule("M1.b"), 4)
+
+
+def test_shapes_apart_by_the_spacing_in_y_do_not_interact():
+    a = feature("a", Rect("m1", -0.1, 0.1, 0.0, 1.0))
+    at_limit = feature("b", Rect("m1", -0.1, 0.1, 1.0 + rule("M1.b"), 2.0))
+    compact([a, at_limit], Spacing(2.0, set()))
+    assert at_limit.x == a.x
+    a = feature("a", Rect("m1", -0.1, 0.1, 0.0, 1.0))
+    just_under = feature("b", Rect("m1", -0.1, 0.1, 1.0 + rule("M1.b") - 0.005, 2.0))
+    compact([a, just_under], Spacing(2.0, set()))
+    assert just_under.x > a.x
+
+
+def test_pair_gap_applies_only_between_paired_strips():
+    spacing = Spacing(2.0, {frozenset((("n", 1), ("n", 2)))})
+    first = Rect("activ", 0, 1, 0, 1, strip=("n", 1))
+    assert spacing.between(first, Rect("activ", 0, 1, 0, 1, strip=("n", 2))) == 2.0
+    assert spacing.between(first, Rect("activ", 0, 1, 0, 1, strip=("n", 3))) == rule("Act.b")
+    assert spacing.between(first, Rect("activ", 0, 1, 0, 1, strip=("n", 1))) is None
+
+
+def test_own_gate_poly_may_touch_its_diffusion():
+    spacing = Spacing(2.0, set())
+    poly = Rect("poly", 0, 1, 0, 1, owner=frozenset({("n", 1)}))
+    assert spacing.between(poly, Rect("activ", 0, 1, 0, 1, strip=("n", 1))) is None
+    assert spacing.between(poly, Rect("activ", 0, 1, 0, 1, strip=("n", 2))) == rule("Gat.d")
+
+
+def test_outline_rounds_up_to_sites():
+    assert outline_width(4.80) == 4.80
+    assert outline_width(4.805) == 5.28
+    assert outline_width(0.01) == 0.48
+
+
+def test_series_gates_with_pads_in_both_rows(hzinv_layout):
+    drawing = hzinv_layout["drawing"]
+    # The A1 pad (0.30 um poly) beside the A2 line (0.13 um) needs 0.15 + Gat.b + 0.065 = 0.395 um
+    gates = sorted({round((s[1] + s[3]) / 2, 3) for s in drawing.shapes
+                    if s[0] == "GatPoly" and round(s[3] - s[1], 3) == 0.13})
+    assert len(gates) == 4
+    assert round(gates[1] - gates[0], 3) == 0.395
+    assert round(gates[3] - gates[2], 3) == 0.395
+
+
+def test_a_narrow_gate_between_wide_diffusion_is_refused():
+    from colser.template import Rows
+
+    wide = feature("c1", Rect("activ", -0.15, 0.15, 0.48, 1.0, strip=("n", 1)), kind="contact")
+    narrow = feature("g", Rect("activ", -0.065, 0.065, 0.48, 0.8, strip=("n", 1)))
+    other = feature("c2", Rect("activ", -0.15, 0.15, 0.48, 1.0, strip=("n", 1)), kind="contact")
+    for index, item in enumerate((wide, narrow, other)):
+        item.x = 0.5 + 0.4 * index
+    with pytest.raises(PlaceError, match="notch"):
+        fill_strips(Drawing("t", 2.0, 3.78), [wide, narrow, other], Rows())

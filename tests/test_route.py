@@ -1,0 +1,56 @@
+"""Track assignment."""
+
+import pytest
+
+from colser.order import Column, Placed
+from colser.fold import Finger
+from colser.route import Pin, RouteError, Router, landing
+from colser.template import Rows
+
+ROWS = Rows()
+
+
+def column(n_gate=None, p_gate=None):
+    n = Placed(Finger("MN", 0, "n", n_gate, "a", "b", 0.5, 0.13), "a", "b") if n_gate else None
+    p = Placed(Finger("MP", 0, "p", p_gate, "a", "b", 0.9, 0.13), "a", "b") if p_gate else None
+    return Column(n, p)
+
+
+def test_contacts_land_on_their_rows_and_reach_the_band_by_extension():
+    n = Pin("x", "contact", 2, "n")
+    p = Pin("x", "contact", 2, "p")
+    assert landing(n, 0.84, ROWS) == 0
+    assert landing(n, 1.26, ROWS) == 1
+    assert landing(n, 2.52, ROWS) is None
+    assert landing(p, 2.94, ROWS) == 0
+    assert landing(p, 2.10, ROWS) == 1
+    assert landing(p, 0.84, ROWS) is None
+    assert all(landing(Pin("x", "cross", 2, "np"), t, ROWS) == 0 for t in ROWS.trunks)
+
+
+def test_gate_pads_land_on_the_gate_rows():
+    shared = Pin("a", "gate", 1, "np", column=column("a", "a"))
+    assert [landing(shared, t, ROWS) for t in ROWS.trunks] == [None, 0, 1, 0, None, None]
+    split_n = Pin("a", "gate", 1, "n", column=column("a", "b"))
+    split_p = Pin("b", "gate", 1, "p", column=column("a", "b"))
+    assert [landing(split_n, t, ROWS) for t in ROWS.trunks] == [None, 0, None, None, None, None]
+    assert [landing(split_p, t, ROWS) for t in ROWS.trunks] == [None, None, None, 0, None, None]
+
+
+def test_hzinv_routes_its_inputs_on_the_gate_rows(hzinv_layout):
+    plan = hzinv_layout["plan"]
+    assert plan.trunks == {"A1": 1.26, "A2": 2.10}
+    assert set(plan.stubs) == {"Y1", "Y2"}
+
+
+def test_a_pin_fixed_off_the_grid_is_refused(hzinv_layout):
+    with pytest.raises(RouteError, match="not a trunk track"):
+        Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"], {"A1": 1.0}).route()
+
+
+def test_a_net_with_every_track_taken_is_refused(hzinv_layout):
+    router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+    for track in ROWS.trunks:
+        router.busy[track].append((0, 100, "blocker"))
+    with pytest.raises(RouteError, match="finds no track"):
+        router.route()

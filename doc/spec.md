@@ -1,1 +1,100 @@
+# Colser specification
+
+Colser is a library of upset-hardened cells and column slices for IHP SG13G2. Every signal in the hardened path is carried as a redundant pair, with the suffixes 1 and 2, and each gate that receives a pair stacks both copies in series so that it floats while the copies differ. The slices stack into three columns for a telemetry link: an 8-bit serialiser, an 8-bit deserialiser and a 7-bit PRBS source.
+
+This document fixes the numbers that the generator, the layout report and the sign-off configuration read. The generator takes its design rules from the kit's deck through `colser/rules.py`. Everything here is project policy.
+
+## Cells
+
+| Cell | Kind | Function |
+|---|---|---|
+| hzinv_1 | row cell | HZ inverter. Y1 and Y2 are the inverse of A when A1 = A2, and float when A1 and A2 differ. |
+| hzlat_1 | row cell | HZ latch, transparent while GATE1 and GATE2 are high. |
+| hzdff_1 | row cell | Rising-edge flip-flop from two HZ latches. |
+| hzxor2_1 | slice | Paired exclusive OR for the PRBS feedback. |
+| Data, clock-buffer, tap, spacer and end-cap slices | slice | Building blocks of the columns. |
+
+The truth table of hzinv_1 is that of "Integration of Robustness in the Design of a Cell", Table 1.
+
+| A1 | A2 | Y1 | Y2 |
+|---|---|---|---|
+| 0 | 0 | 1 | 1 |
+| 0 | 1 | Z | Z |
+| 1 | 0 | Z | Z |
+| 1 | 1 | 0 | 0 |
+
+## Template
+
+Row cells are placed on the kit's CoreSite and can stand beside the kit's own cells. Slices are blocks (`row = false`) that are only stacked into columns, because a router could place two slices above each other and short their serial stubs.
+
+| Item | Value |
+|---|---|
+| Site | CoreSite |
+| Site width | 0.48 um |
+| Track pitch | 0.42 um |
+| Row cell height | 9 tracks |
+| Rail width | 0.44 um |
+| NWell bottom edge | 1.75 um |
+| NWell beyond the top edge | 0.39 um |
+| NWell beyond the side edges | 0.24 um |
+| pSD bottom edge | 1.76 um |
+| pSD below the top edge | 0.18 um |
+| pSD either side of the bottom edge | 0.18 um |
+
+Every cell width is a whole number of sites. A slice is a whole number of tracks high, at least 9. The rails are centred on the bottom edge (VSS) and the top edge (VDD). A ptap1 diffusion runs under the VSS rail and an ntap1 diffusion under the VDD rail across the full width, with a contact every site.
+
+Gates are placed at the pitches that the design rules give, for example 0.51 um across a shared contact and 0.31 um across an uncontacted diffusion. Only the outline is rounded to the site grid.
+
+### Layer use
+
+| Layer | Use |
+|---|---|
+| Metal1 | Rails, source and drain straps, gate contact pads, and straps that cross the gate band between the N and P rows |
+| Metal2 | Horizontal trunks on the track grid where a via can land, signal pins, and the vertical serial stubs of slices |
+| Metal3 | No shapes inside a cell. Columns add vertical tracks for CLK1, CLK2, LOAD1, LOAD2, EN1 and EN2 |
+
+In a 9-track cell a via can land on six trunk tracks, at 0.84 um to 2.94 um. Gate contacts sit on the second and the fourth of these (1.26 um and 2.10 um), so that a trunk reaches a gate through one via.
+
+### Pins
+
+Signal pins of row cells are Metal2 trunks or short Metal2 stubs, labelled with the port name. VDD and VSS are the Metal1 rails.
+
+Slices carry SI1, SI2, SO1 and SO2 on Metal2 at two fixed x positions, reaching the top or bottom edge. Variant a has SI on the bottom edge and SO on the top edge and is placed N. Variant b has SI on the top edge and SO on the bottom edge and is placed FS. The clock-buffer, tap and spacer slices carry SI and SO straight through on both edges. Control pins are Metal2 pads under the six Metal3 track positions.
+
+### Slice width
+
+All slices share one width W, a multiple of 0.48 um. W is not fixed yet. It will be fixed in this section before hzxor2_1 is drawn, from the generator's width estimate of the widest data slice, and the spaced-node table below must hold for every data slice at that width.
+
+## Redundant nodes
+
+Nodes whose joint disturbance could upset a cell are drawn apart. The least edge-to-edge distance between a diffusion connected to one node and a diffusion connected to the other must be at least the distance below. The layout report measures it on the written GDS and fails below it.
+
+| Limit | Value |
+|---|---|
 | Redundant pair distance | 2.0 um |
+
+The limit applies to every pair that a cell's generator input lists and to each row of the table below. The report also records, with no limit, the least distance between any copy-1 and any copy-2 diffusion of different stages.
+
+| Cell | Node | Node | Reason |
+|---|---|---|---|
+| hzinv_1 | Y1 | Y2 | The two outputs of one stage |
+| hzlat_1 | nq1 | nq2 | Pass-gate side pair |
+| hzlat_1 | nq3 | nq4 | First HZ inverter pair |
+| hzlat_1 | nq11 | nq22 | Second HZ inverter pair |
+| hzlat_1 | nq1 | nq22 | While the feedback gates conduct, nq22 drives nq2, so a hit on both corrupts both inputs of the first HZ inverter |
+| hzlat_1 | nq2 | nq11 | The mirror case of nq1 and nq22 |
+
+The same combinations hold in the master (mq) and the slave (sq) of hzdff_1 and in every data slice.
+
+## Corners
+
+| Name | Process | VDD | Temperature |
+|---|---|---|---|
+| tt | tt | 1.20 V | 25 C |
+| ss | ss | 1.08 V | 125 C |
+
+The ss corner is also the slow hot corner for standby leakage. The corners and the binding specification rows are locked in `signoff/colser.limits.toml`.
+
+## Operation
+
+At power-up the two copies of a stored node can disagree, and the loop then floats. The first write drives both copies and ends that state, so every testbench and every column starts with a write.
