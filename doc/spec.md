@@ -86,6 +86,24 @@ The limit applies to every pair that a cell's generator input lists and to each 
 
 The same combinations hold in the master (mq) and the slave (sq) of hzdff_1 and in every data slice.
 
+## Timing of the paired inputs
+
+Each copy of hzdff_1 is clocked by its own clock copy, and a copy whose data arrives after its own clock edge can restore the old value in the other copy. The Liberty view of hzdff_1 and of every data slice therefore constrains D1 and D2 against both CLK1 and CLK2, and gives Q1 and Q2 delay arcs from both clocks. These arcs are characterised with the clock copies skewed apart.
+
+## Columns
+
+### Deserialiser hold latch
+
+Each copy of the deserialiser's hold latch is transparent only while its EN copy is high and its CLK copy is low. A word that stands in the shift register from one rising edge to the next can then be taken with EN launched from a rising edge, and the next shift cannot pass into the latch.
+
+### PRBS source
+
+The serial output obeys s[n] = s[n-6] xor s[n-7], the generator x^7 + x^6 + 1 with the exponents read as delays. The register bits are numbered 1 to 7 from the serial input, the output is bit 7, and the exclusive OR sits at the input of bit 2, where bit 1's output meets the feedback from bit 7. Putting the exclusive OR at the input of bit 7 instead gives s[n] = s[n-1] xor s[n-7], the mirrored sequence with the same period. `colser.lfsr` computes the recurrence itself and reads no column description.
+
+### Upset testing
+
+The upset bench strikes every data slice and the clock-buffer slice on its extracted netlist, in every hold state, as it strikes hzlat_1 and hzdff_1. Every slice must show zero flips.
+
 ## Corners
 
 | Name | Process | VDD | Temperature |
