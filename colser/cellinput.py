@@ -17,6 +17,8 @@ def read_input(path, cell, circuit=None):
         raise InputError(f"cannot read {path}: {error.strerror}")
     except tomllib.TOMLDecodeError as error:
         raise InputError(f"{path}: {error}")
+    except UnicodeDecodeError:
+        raise InputError(f"{path} is not a text file")
     unknown = set(data) - KEYS
     if unknown:
         raise InputError(f"{path}: unknown keys {sorted(unknown)}")
@@ -37,8 +39,8 @@ def read_input(path, cell, circuit=None):
     if data["kind"] == "row" and variant:
         raise InputError(f"{path}: a row cell has no pin variant")
     gap = data["pair_gap"]
-    if not isinstance(gap, (int, float)) or isinstance(gap, bool) or gap <= 0:
-        raise InputError(f"{path}: pair_gap must be a positive length in um")
+    if not isinstance(gap, (int, float)) or isinstance(gap, bool) or not 0 < gap < 100:
+        raise InputError(f"{path}: pair_gap must be a length in um above 0 and under 100")
     pairs = data["pairs"]
     if not isinstance(pairs, list) or not all(isinstance(p, list) and len(p) == 2 and all(isinstance(n, str) for n in p) for p in pairs):
         raise InputError(f"{path}: pairs must be a list of two-net lists")

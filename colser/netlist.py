@@ -168,7 +168,7 @@ def flatten(subcircuits, name, prefix="", mapping=None, depth=0):
         if len(nodes) != len(inner.ports):
             raise NetlistError(f"{where}: {instance} connects {len(nodes)} nets to {len(inner.ports)} ports of {child}")
         inner_map = {port: net(node) for port, node in zip(inner.ports, nodes)}
-        devices.extend(flatten(subcircuits, child, f"{prefix}{instance[1:]}_", inner_map, depth + 1))
+        devices.extend(flatten(subcircuits, child, f"{prefix}{instance}_", inner_map, depth + 1))
     return devices
 
 
@@ -177,6 +177,8 @@ def read_cdl(path, top):
         text = open(path).read()
     except OSError as error:
         raise NetlistError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path} is not a text file")
     subcircuits = read_subcircuits(text)
     if top not in subcircuits:
         raise NetlistError(f"{path} has no subcircuit {top}")

@@ -16,6 +16,8 @@ def table_value(name, path=SPEC, unit="um"):
         text = Path(path).read_text()
     except OSError as error:
         raise SpecError(f"cannot read the specification {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise SpecError(f"the specification {path} is not a text file")
     found = []
     for line in text.splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
@@ -39,6 +41,8 @@ def spaced_nodes(cell, path=SPEC):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise SpecError(f"cannot read the specification {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise SpecError(f"the specification {path} is not a text file")
     header = None
     seen = False
     found = []

@@ -84,38 +84,39 @@ Xtwo A Y2 VDD VSS half
 """)
     circuit = read_cdl(path, "pair")
     nets = [(d.name, d.drain, d.gate, d.source, d.bulk) for d in circuit.devices]
-    print(nets)
     assert circuit.ports == ["A", "Y1", "Y2", "VDD", "VSS"]
     assert nets == [
-        ("one_MN1", "Y1", "A", "one_low", "VSS"),
-        ("one_MN2", "one_low", "A", "VSS", "VSS"),
-        ("one_MP1", "Y1", "A", "VDD", "VDD"),
-        ("two_MN1", "Y2", "A", "two_low", "VSS"),
-        ("two_MN2", "two_low", "A", "VSS", "VSS"),
-        ("two_MP1", "Y2", "A", "VDD", "VDD"),
+        ("Xone_MN1", "Y1", "A", "Xone_low", "VSS"),
+        ("Xone_MN2", "Xone_low", "A", "VSS", "VSS"),
+        ("Xone_MP1", "Y1", "A", "VDD", "VDD"),
+        ("Xtwo_MN1", "Y2", "A", "Xtwo_low", "VSS"),
+        ("Xtwo_MN2", "Xtwo_low", "A", "VSS", "VSS"),
+        ("Xtwo_MP1", "Y2", "A", "VDD", "VDD"),
     ]
-
-
-def test_instance_parameter_refused(tmp_path):
-    path = write(tmp_path, INVERTER + ".SUBCKT top A Y VDD VSS\nXone A Y VDD VSS inv m=2\n.ENDS\n")
-    with pytest.raises(NetlistError, match=r"Xone has parameters \['m=2'\]"):
-        read_cdl(path, "top")
 
 
 # Refused netlists
 
+def edit(old, new):
+    assert old in INVERTER, f"{old!r} is not in the inverter"
+    return INVERTER.replace(old, new, 1)
+
+
+TOP = ".SUBCKT top A Y VDD VSS\n{}\n.ENDS\n"
+
 BAD = {
-    "missing_ends": (INVERTER.replace(".ENDS\n", ""), "inv has no .ENDS"),
-    "unknown_model": (INVERTER.replace("sg13_lv_nmos", "nokit_nmos"), "model 'nokit_nmos'"),
-    "unknown_parameter": (INVERTER.replace("l=0.13u", "l=0.13u ad=1p", 1), r"unknown parameters \['ad'\]"),
+    "missing_ends": (edit(".ENDS\n", ""), "inv has no .ENDS"),
+    "unknown_model": (edit("sg13_lv_nmos", "nokit_nmos"), "model 'nokit_nmos'"),
+    "unknown_parameter": (edit("l=0.13u", "l=0.13u ad=1p"), r"unknown parameters \['ad'\]"),
     "device_outside": ("MN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u\n" + INVERTER, "outside a subcircuit"),
-    "bulk_on_vdd": (INVERTER.replace("VSS VSS sg13", "VSS VDD sg13"), "MN1 has its bulk on VDD, not VSS"),
-    "unused_port": (INVERTER.replace("A Y VDD", "A B Y VDD"), "port B of inv connects to no device"),
-    "no_vdd_port": (INVERTER.replace(" VDD VSS\n", " VSS\n"), "inv has no VDD port"),
+    "bulk_on_vdd": (edit("VSS VSS sg13", "VSS VDD sg13"), "MN1 has its bulk on VDD, not VSS"),
+    "unused_port": (edit("A Y VDD", "A B Y VDD"), "port B of inv connects to no device"),
+    "no_vdd_port": (edit(" VDD VSS\n", " VSS\n"), "inv has no VDD port"),
     "empty": ("", "no subcircuit found"),
     "words": ("lorem ipsum dolor sit amet\nconsectetur adipiscing\n", "line 1: element outside a subcircuit"),
-    "undefined_child": (INVERTER.replace(".ENDS", "Xnext Y Z VDD VSS nand2\n.ENDS"), "Xnext uses undefined subcircuit nand2"),
-    "instance_nodes": (INVERTER + ".SUBCKT top A Y VDD VSS\nXone A Y VDD inv\n.ENDS\n", "Xone connects 3 nets to 4 ports of inv"),
+    "undefined_child": (INVERTER + TOP.format("Xnext A Y VDD VSS nand2"), "Xnext uses undefined subcircuit nand2"),
+    "instance_parameter": (INVERTER + TOP.format("Xone A Y VDD VSS inv m=2"), r"Xone has parameters \['m=2'\]"),
+    "instance_nodes": (INVERTER + TOP.format("Xone A Y VDD inv"), "Xone connects 3 nets to 4 ports of inv"),
 }
 
 
@@ -140,8 +141,6 @@ def test_control_bytes(tmp_path):
         read_cdl(path, "inv")
 
 
-@pytest.mark.xfail(strict=True, reason="read_cdl catches only OSError around open(path).read(), "
-                   "so a file that is not valid UTF-8 raises UnicodeDecodeError, not NetlistError")
 def test_binary_bytes(tmp_path):
     path = tmp_path / "case.cdl"
     path.write_bytes(bytes(range(256)))

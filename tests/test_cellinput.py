@@ -1,0 +1,94 @@
+"""Generator input reader."""
+
+from pathlib import Path
+
+import pytest
+
+from colser.cellinput import InputError, read_input
+from colser.netlist import read_cdl
+
+CELLS = Path(__file__).parent.parent / "cells"
+
+BASE = """\
+cell = "hzinv_1"
+kind = "row"
+tracks = 9
+pair_gap = 2.0
+pairs = [["Y1", "Y2"]]
+"""
+
+
+def edit(old, new):
+    assert old in BASE, f"{old!r} is not in the base input"
+    return BASE.replace(old, new)
+
+
+def write(tmp_path, text):
+    path = tmp_path / "hzinv_1.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def circuit():
+    return read_cdl(CELLS / "hzinv_1.cdl", "hzinv_1")
+
+
+# Accepted inputs
+
+def test_committed_input(circuit):
+    data = read_input(CELLS / "hzinv_1.toml", "hzinv_1", circuit)
+    print(data)
+    assert data == {"cell": "hzinv_1", "kind": "row", "tracks": 9, "variant": "",
+                    "pair_gap": 2.0, "pairs": [("Y1", "Y2")], "pins": {}}
+
+
+def test_nine_track_slice(tmp_path, circuit):
+    text = edit('"row"', '"slice"') + 'variant = "a"\npins = { Y1 = 2 }\n'
+    data = read_input(write(tmp_path, text), "hzinv_1", circuit)
+    assert (data["kind"], data["tracks"], data["variant"], data["pins"]) == ("slice", 9, "a", {"Y1": 2})
+
+
+# Refused inputs
+
+BAD = {
+    "garbled": (edit("tracks = 9", "tracks = = 9"), "Invalid"),
+    "missing_key": (edit("pair_gap = 2.0\n", ""), "'pair_gap' is missing"),
+    "unknown_key": (BASE + "height = 3.78\n", r"unknown keys \['height'\]"),
+    "wrong_cell": (edit('"hzinv_1"', '"hzlat_1"'), "describes hzlat_1, not hzinv_1"),
+    "kind": (edit('"row"', '"column"'), "kind must be 'row' or 'slice'"),
+    "tracks_8": (edit('"row"', '"slice"').replace("tracks = 9", "tracks = 8") + 'variant = "a"\n', "at least 9"),
+    "row_tracks_10": (edit("tracks = 9", "tracks = 10"), "a row cell is 9 tracks high"),
+    "slice_no_variant": (edit('"row"', '"slice"').replace("tracks = 9", "tracks = 10"), "a slice needs variant"),
+    "gap_zero": (edit("2.0", "0"), "pair_gap must be a length in um above 0"),
+    "gap_negative": (edit("2.0", "-2.0"), "pair_gap must be a length in um above 0"),
+    "gap_string": (edit("2.0", '"2.0 um"'), "pair_gap must be a length in um above 0"),
+    "net_twice": (edit('[["Y1", "Y2"]]', '[["Y1", "Y2"], ["Y2", "A1"]]'), "a net is in two pairs"),
+    "net_unknown": (edit('"Y2"', '"Y3"'), "pair net Y3 is not in the netlist"),
+    "pin_not_port": (BASE + "pins = { np1 = 3 }\n", "pin np1 is not a port"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_refused(tmp_path, circuit, case):
+    text, message = BAD[case]
+    with pytest.raises(InputError, match=message) as caught:
+        read_input(write(tmp_path, text), "hzinv_1", circuit)
+    print(f"{case}: {caught.value}")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(InputError, match="cannot read .*absent.toml: No such file"):
+        read_input(tmp_path / "absent.toml", "hzinv_1")
+
+
+def test_binary_file(tmp_path):
+    path = tmp_path / "hzinv_1.toml"
+    path.write_bytes(bytes(range(256)))
+    with pytest.raises(InputError):
+        read_input(path, "hzinv_1")
+
+
+def test_gap_nan(tmp_path):
+    with pytest.raises(InputError, match="pair_gap"):
+        read_input(write(tmp_path, edit("2.0", "nan")), "hzinv_1")

@@ -1,0 +1,9 @@
+# Pair distance row missing
+
+| Limit | Value |
+|---|---|
+| Pair distance | 2.0 um |
+
+| Cell | Node | Node | Reason |
+|---|---|---|---|
+| hzinv_1 | Y1 | Y2 | The two outputs of one stage |

@@ -1,0 +1,5 @@
+# Pair distance not a number
+
+| Limit | Value |
+|---|---|
+| Redundant pair distance | two um |
