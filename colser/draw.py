@@ -82,6 +82,17 @@ def trunks(drawing, features, plan):
     return wires
 
 
+def runs(drawing, features, plan):
+    """Metal1 along a gate row between the pads and straps of each net routed there."""
+    half = rules.band_strap_width() / 2
+    for net, (y, low, high) in plan.runs.items():
+        xs = [feature.x + (rect.x0 + rect.x1) / 2 for feature in features for rect in feature.rects
+              if rect.layer == "m1" and rect.net == net and rect.y0 <= y - half + 1e-9 and rect.y1 >= y + half - 1e-9]
+        if len(xs) < 2:
+            raise PlaceError(f"the Metal1 run of {net} reaches fewer than two of its pins")
+        drawing.add("Metal1", min(xs), y - half, max(xs), y + half, net)
+
+
 def frame(drawing, rows):
     """Rails, taps, wells and implants of the template."""
     width, height = drawing.width, drawing.height
@@ -109,6 +120,7 @@ def assemble(name, features, plan, rows, width, ports):
             drawing.add(LAYER_OF[rect.layer], feature.x + rect.x0, rect.y0, feature.x + rect.x1, rect.y1, rect.net)
     fill_strips(drawing, features, rows)
     wires = trunks(drawing, features, plan)
+    runs(drawing, features, plan)
     frame(drawing, rows)
 
     # Label every port on its pin metal

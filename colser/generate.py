@@ -28,7 +28,7 @@ def layout(cell, cells=ROOT / "cells"):
     rows = Rows(options["tracks"])
     fingers = fold(circuit.devices, rows)
     sequence = order(fingers, circuit, options["pairs"])
-    cuts = count_cuts(sequence, len(rows.trunks))
+    cuts = count_cuts(sequence, len(rows.trunks) + len(rows.gate_rows))
     fixed = {}
     for port, index in options["pins"].items():
         if not 0 <= index < len(rows.trunks):

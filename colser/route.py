@@ -84,30 +84,59 @@ def collect(sequence):
     return pins, contacts
 
 
-def landing(pin, track, rows):
-    """Cost of a via at this track on this pin: 0 as drawn, 1 with the metal extended, None if it can't."""
-    band = [t for t in rows.trunks if rows.gate_low <= t <= rows.gate_high]
-    middle = [t for t in band if rows.gate_low < t < rows.gate_high]
+def band_rows(rows):
+    """Gate-band places a strap or pad can occupy: the two gate rows and the space between them."""
+    return ("low", "mid", "high")
+
+
+def reach(pin, y, rows):
+    """Band places that a pin's Metal1 covers to reach height y, or None if it can't.
+
+    Gate pads sit on their row. A pad may stretch to the middle of the band, and a source or drain
+    strap may stretch into the band from its own row.
+    """
     if pin.kind == "cross":
-        return 0
+        return ("low", "mid", "high")
     if pin.kind == "contact":
         if pin.row == "n":
-            return 0 if track in rows.n_trunks else (1 if track in band else None)
-        return 0 if track in rows.p_trunks else (1 if track in band else None)
+            if y in rows.n_trunks:
+                return ()
+            if not rows.gate_low <= y <= rows.gate_high:
+                return None
+            return tuple(name for name, top in (("low", rows.gate_low), ("mid", rows.gate_low + 1e-6), ("high", rows.gate_high)) if y >= top - 1e-9)
+        if y in rows.p_trunks:
+            return ()
+        if not rows.gate_low <= y <= rows.gate_high:
+            return None
+        return tuple(name for name, bottom in (("high", rows.gate_high), ("mid", rows.gate_high - 1e-6), ("low", rows.gate_low)) if y <= bottom + 1e-9)
     single = pin.row in ("n", "p") and getattr(pin.column, "p" if pin.row == "n" else "n") is None
-    if track == rows.gate_low and (pin.row in ("np", "n") or single):
-        return 0
-    if track == rows.gate_high and (pin.row in ("np", "p") or single):
-        return 0
-    if track in middle and (pin.row == "np" or single):
-        return 1
+    can_low = pin.row in ("np", "n") or single
+    can_high = pin.row in ("np", "p") or single
+    if abs(y - rows.gate_low) < 1e-9:
+        return ("low",) if can_low else None
+    if abs(y - rows.gate_high) < 1e-9:
+        return ("high",) if can_high else None
+    if rows.gate_low < y < rows.gate_high and (pin.row == "np" or single):
+        return ("low", "mid")
     return None
 
 
+def landing(pin, track, rows):
+    """Cost of a via at this track on this pin: 0 as drawn, 1 with the metal extended, None if it can't."""
+    places = reach(pin, track, rows)
+    if places is None:
+        return None
+    if pin.kind == "cross":
+        return 0
+    if pin.kind == "contact":
+        return 1 if places else 0
+    return 1 if "mid" in places else 0
+
+
 def pad_for(pin, track, rows):
-    if track == rows.gate_low:
+    if abs(track - rows.gate_low) < 1e-9:
         return "low", None
-    if track == rows.gate_high:
+    if abs(track - rows.gate_high) < 1e-9:
         return "high", None
     return ("low" if pin.row in ("np", "n") else "high"), track
 
@@ -120,7 +149,10 @@ class Router:
         self.pins, self.contacts = collect(sequence)
         self.last = len(sequence.positions()) - 1
         self.busy = {track: [] for track in rows.trunks}
-        self.extended = set()
+        self.band = {}
+        for pin in self.pins:
+            if pin.kind == "cross":
+                self.take(pin.net, [(pin.position, pin.side, place) for place in ("low", "mid", "high")])
 
     def nets(self):
         found = {}
@@ -131,9 +163,15 @@ class Router:
     def free(self, track, low, high):
         return all(high < a or low > b for a, b, net in self.busy[track])
 
+    def open(self, net, places):
+        return all(self.band.get(place, net) == net for place in places)
+
+    def take(self, net, places):
+        for place in places:
+            self.band[place] = net
+
     def route(self):
         plan = Plan(self.pins, contacts=self.contacts)
-        nets = self.nets()
 
         # Widest nets first, then by name for a fixed result
         def span(item):
@@ -141,57 +179,127 @@ class Router:
             positions = [p.position for p in pins]
             return (-(max(positions) - min(positions)), net)
 
-        for net, pins in sorted(nets.items(), key=span):
+        for net, pins in sorted(self.nets().items(), key=span):
             positions = [p.position for p in pins]
             low, high = min(positions), max(positions)
-            spread = len(pins) > 1
-            needs_pin = net in self.ports
-            if not spread and not needs_pin:
-                for pin in pins:
-                    if pin.kind == "gate":
-                        pin.pad = "low" if pin.row in ("np", "n") else "high"
-                continue
-            if not spread:
-                # One place only: a short Metal2 stub for the port
-                low, high = self.stub_extent(pins[0].position)
-            choice = self.choose(net, pins, low, high)
-            if choice is None:
-                raise RouteError(f"net {net} finds no track over positions {min(positions)} to {max(positions)}")
-            track, cost = choice
+            if len(pins) > 1:
+                choice = self.choose(net, pins, low, high)
+                if choice is None:
+                    raise RouteError(f"net {net} finds no track over positions {low} to {high}")
+                self.commit(net, pins, choice, plan, low, high)
+            if net in self.ports:
+                self.stub(net, pins, plan)
             for pin in pins:
-                pin.track = track
-                if pin.kind == "gate":
-                    pin.pad, pin.extend = pad_for(pin, track, self.rows)
-                elif pin.kind == "contact" and landing(pin, track, self.rows):
-                    pin.extend = track
-                    self.extended.add(pin.position)
-            self.busy[track].append((low, high, net))
-            if spread:
-                plan.trunks[net] = track
-            else:
-                plan.stubs[net] = track
+                if pin.kind == "gate" and not pin.pad:
+                    self.settle_pad(pin)
         return plan
 
-    def stub_extent(self, position):
-        # A stub is about as long as two columns, so it holds the neighbouring positions
-        return max(0, position - 1), min(self.last, position + 1)
+    def settle_pad(self, pin):
+        for row, y in (("low", self.rows.gate_low), ("high", self.rows.gate_high)):
+            places = reach(pin, y, self.rows)
+            if places is not None and self.open(pin.net, [(pin.position, pin.side, p) for p in places]):
+                pin.pad = row
+                self.take(pin.net, [(pin.position, pin.side, p) for p in places])
+                return
+        raise RouteError(f"gate of {pin.net} at position {pin.position} finds no free gate row")
 
-    def choose(self, net, pins, low, high):
-        tracks = [self.fixed[net]] if net in self.fixed else self.rows.trunks
-        best = None
+    def options(self, net, pins, low, high):
+        """Every way to join the pins: a Metal1 run on a gate row or a Metal2 trunk.
+
+        At equal cost a run wins, because Metal2 left free in a row cell is room for the block's router.
+        """
+        found = []
+        tracks = [self.fixed[net]] if net in self.fixed and len(pins) > 1 else self.rows.trunks
         for track in tracks:
             if track not in self.busy:
                 raise RouteError(f"pin {net} asks for track {track} um, which is not a trunk track")
             if not self.free(track, low, high):
                 continue
-            costs = [landing(pin, track, self.rows) for pin in pins]
-            if any(c is None for c in costs):
+            places = [reach(pin, track, self.rows) for pin in pins]
+            if any(p is None for p in places):
                 continue
-            # One extended strap per diffusion slot keeps the rows apart
-            stretched = [p.position for p, c in zip(pins, costs) if c and p.kind == "contact"]
-            if any(position in self.extended for position in stretched) or len(set(stretched)) != len(stretched):
+            claimed = [(pin.position, pin.side, place) for pin, group in zip(pins, places) for place in group]
+            if not self.open(net, claimed):
                 continue
-            cost = sum(costs)
-            if best is None or cost < best[1]:
-                best = (track, cost)
-        return best
+            cost = sum(landing(pin, track, self.rows) for pin in pins)
+            found.append(((cost, 1), "trunk", track, claimed))
+        if net in self.fixed:
+            return found
+        for row, y in (("low", self.rows.gate_low), ("high", self.rows.gate_high)):
+            places = [reach(pin, y, self.rows) for pin in pins]
+            if any(p is None for p in places):
+                continue
+            claimed = [(pin.position, pin.side, place) for pin, group in zip(pins, places) for place in group]
+            claimed += [(position, side, row) for position, side in self.between(pins)]
+            if not self.open(net, claimed):
+                continue
+            cost = sum(landing(pin, y, self.rows) for pin in pins)
+            found.append(((cost, 0), "run", y, claimed))
+        return found
+
+    def between(self, pins):
+        """Every place along a run from the leftmost pin to the rightmost one."""
+        order = ("left", "mid", "right")
+        first = min(pins, key=lambda p: (p.position, order.index(p.side)))
+        last = max(pins, key=lambda p: (p.position, order.index(p.side)))
+        places = []
+        for position in range(first.position, last.position + 1):
+            for index, side in enumerate(order):
+                if position == first.position and index < order.index(first.side):
+                    continue
+                if position == last.position and index > order.index(last.side):
+                    continue
+                places.append((position, side))
+        return places
+
+    def choose(self, net, pins, low, high):
+        found = self.options(net, pins, low, high)
+        return min(found, key=lambda option: (option[0], option[2])) if found else None
+
+    def commit(self, net, pins, choice, plan, low, high):
+        _, kind, y, claimed = choice
+        self.take(net, claimed)
+        for pin in pins:
+            if pin.kind == "gate":
+                pin.pad, pin.extend = pad_for(pin, y, self.rows)
+            elif pin.kind == "contact" and landing(pin, y, self.rows):
+                pin.extend = y
+            if kind == "trunk":
+                pin.track = y
+        if kind == "trunk":
+            self.busy[y].append((low, high, net))
+            plan.trunks[net] = y
+        else:
+            plan.runs[net] = (y, low, high)
+
+    def stub(self, net, pins, plan):
+        """A short Metal2 pin on a net that has no trunk."""
+        if net in plan.trunks:
+            return
+        tracks = [self.fixed[net]] if net in self.fixed else self.rows.trunks
+        for pin in sorted(pins, key=lambda p: p.position):
+            low, high = max(0, pin.position - 1), min(self.last, pin.position + 1)
+            for track in tracks:
+                if track not in self.busy:
+                    raise RouteError(f"pin {net} asks for track {track} um, which is not a trunk track")
+                if not self.free(track, low, high):
+                    continue
+                places = reach(pin, track, self.rows)
+                if places is None or (pin.kind == "gate" and pin.pad and pad_for(pin, track, self.rows)[0] != pin.pad):
+                    continue
+                if pin.kind == "contact" and pin.extend is not None and places:
+                    continue
+                claimed = [(pin.position, pin.side, place) for place in places]
+                if not self.open(net, claimed):
+                    continue
+                self.take(net, claimed)
+                if pin.kind == "gate":
+                    pin.pad, extend = pad_for(pin, track, self.rows)
+                    pin.extend = extend if extend is not None else pin.extend
+                elif pin.kind == "contact" and places:
+                    pin.extend = track
+                pin.track = track
+                self.busy[track].append((low, high, net))
+                plan.stubs[net] = track
+                return
+        raise RouteError(f"port {net} finds no track for its pin")

@@ -76,6 +76,7 @@ class Rows:
         # Gate contact rows in the band: the second trunk and the third from the top
         self.gate_low = self.trunks[1]
         self.gate_high = self.trunks[-3]
+        self.gate_rows = [self.gate_low, self.gate_high]
         self.n_top_max = snap(self.gate_low - half_cont - rule("Cnt.e"))
         self.p_bottom_min = snap_up(self.gate_high + half_cont + rule("Cnt.e"))
         self.p_bottom_min = max(self.p_bottom_min, snap_up(self.nwell[0] + rule("NW.c")), snap_up(self.psd[0] + rule("pSD.i")))

@@ -18,7 +18,7 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - With copy 1 and copy 2 in opposite halves of a 9-track cell, every HZ inverter sends both input copies across the centre, and the data slices need more crossing nets than the trunks can hold.
      - High
      - Copy 1 and copy 2 of each stage sit side by side with the pair gap between them. The generator counts the nets at every cut against the free tracks and stops before drawing.
-     - ``tests/test_order.py``: ``test_copies_face_across_the_gap``, ``test_count_at_the_track_count_passes`` (6 nets on 6 tracks) and ``test_count_one_net_over_names_the_cut`` (7 nets). The count counts Metal2 trunks only, because the router does not yet use Metal1 runs in the gate band (``plan:router:m1-band-runs``).
+     - ``tests/test_order.py``: ``test_copies_face_across_the_gap``, ``test_count_at_the_track_count_passes`` (6 nets on 6 tracks) and ``test_count_one_net_over_names_the_cut`` (7 nets). The free tracks are the six Metal2 trunks and the two gate rows, where the router lays Metal1 runs (``tests/test_route.py::test_a_run_on_a_gate_row_wins_at_equal_cost``). The drawn run of ``tests/cases/cells/nand2_case`` passes ``signoff`` drc and lvs through ``signoff/cases.toml`` in the CI run.
    * - R2
      - The PRBS slice had no load, and a Galois register started from all zeros stays there, so the bench could only reach its seed by forcing internal nodes.
      - High

@@ -54,3 +54,32 @@ def test_a_net_with_every_track_taken_is_refused(hzinv_layout):
         router.busy[track].append((0, 100, "blocker"))
     with pytest.raises(RouteError, match="finds no track"):
         router.route()
+
+
+def nand_case():
+    from pathlib import Path
+
+    from colser.generate import layout
+
+    return layout("nand2_case", Path(__file__).resolve().parent / "cases" / "cells")
+
+
+def test_a_run_on_a_gate_row_wins_at_equal_cost():
+    plan = nand_case()["plan"]
+    assert plan.runs == {"Y": (1.26, 2, 4)}
+    pads = {p.net: p.pad for p in plan.pins if p.kind == "gate"}
+    # The run holds the low row at B's column, so B's pad moves to the high row
+    assert pads == {"A": "low", "B": "high"}
+
+
+def test_crossing_straps_block_runs(hzinv_layout):
+    router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+    pins = [p for p in router.pins if p.net == "A1"]
+    kinds = {kind for _, kind, _, _ in router.options("A1", pins, 1, 7)}
+    assert kinds == {"trunk"}
+
+
+def test_two_nets_never_share_a_band_place(hzinv_layout):
+    router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+    assert not router.open("A1", [(4, "left", "low")])
+    assert router.open("Y1", [(4, "left", "low")])
