@@ -1,0 +1,132 @@
+# Colser
+
+Colser is a library of upset-hardened standard cells and column slices for the IHP SG13G2 process, and the generator that draws them. You give the generator a CDL transistor netlist and a short generator input, and it writes the GDS, the LEF and a layout report. Every signal in the hardened path travels as a redundant pair (A1 and A2, Y1 and Y2), and every gate that receives a pair floats while the two copies differ, so that a single particle hit cannot pass an error on.
+
+The design rules, the template and the limits are given in `doc/spec.md`. The review of the plan and the tests that cover each of its findings are listed in `doc/design_review.rst`.
+
+## Setting up
+
+From a clone of the repository, two commands build and check everything:
+
+```
+make
+make test
+```
+
+`make` installs the `colser` Python package with its dependencies and draws every cell into `build/`. `make test` runs the unit tests and then `signoff run signoff/colser.toml`.
+
+## Tools
+
+The flow needs these tools on `PATH`, and the kit in `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with gdstk, numpy, pytest and klayout | The generator, the layout report and the unit tests. The `klayout` module reads the GDS back for the report. |
+| KLayout | The kit's DRC deck, run by `signoff` |
+| Magic and Netgen | Extraction and LVS, run by `signoff` |
+| ngspice | Benches and characterisation |
+| OpenROAD and OpenSTA | The routed block and the Liberty checks |
+| Icarus Verilog | Verilog views |
+| `signoff` | Sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. |
+
+All Python packages are served by PyPI under the names above, and `pip` installs them from `pyproject.toml`. The EDA tools and `signoff` come installed on the machine, and `.ci/run` stops with a message when one of them is missing.
+
+## Generating a cell
+
+```
+python -m colser.generate hzinv_1
+```
+
+The generator reads `cells/CELL.cdl` and `cells/CELL.toml` and writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/report/CELL.json`. It draws rectangles only, and every rectangle comes from the rule table in `colser/rules.py` and the template in `colser/template.py`.
+
+The generator input holds no geometry.
+
+| Key | Meaning |
+|---|---|
+| `cell` | The cell name, equal to the subcircuit name |
+| `kind` | `row` for a cell on CoreSite, `slice` for a block that only stacks into columns |
+| `tracks` | Height in 0.42 um tracks, 9 for a row cell |
+| `variant` | Pin variant of a slice (`a`, `b` or `through`) |
+| `pair_gap` | Space drawn between copy 1 and copy 2 of each stage, in um |
+| `pairs` | The redundant node pairs, copy 1 first |
+| `pins` | Optional trunk track number for a port |
+
+The stages run in this order:
+
+| Stage | Module | Does |
+|---|---|---|
+| Read | `netlist.py`, `cellinput.py` | Parses the CDL, flattens subcircuits and checks device, port and pair names |
+| Fold | `fold.py` | Splits each transistor into equal fingers that fit its row |
+| Order | `order.py` | Finds the gate order that shares the most diffusion in both rows. Copy 1 and copy 2 of each stage sit side by side, copy 2 mirrored so that the pair faces across the gap |
+| Count | `order.py` | Counts the nets over every cut against the six trunk tracks and the two gate rows, and stops before drawing, naming the cut |
+| Route | `route.py` | Puts each net on a Metal1 run along a gate row or on a Metal2 trunk, and gives every port a Metal2 pin |
+| Place | `place.py` | Places gates, contacts and pads left to right at the least distance that every rule allows |
+| Draw | `draw.py` | Adds diffusion, rails, taps, wells, implants, trunks and labels and writes the GDS |
+| Report | `report.py` | Reads the GDS back and measures the pair distances, size and metal |
+| LEF | `lef.py` | Writes the abstract from the drawn pins and obstructions |
+
+A cell that fails any stage stops with a one-line error and writes nothing.
+
+## Layout report
+
+`build/report/CELL.json` gives the size, the area, the cut counts, the route of every net, the metal area and, for each redundant pair, the least edge-to-edge distance between the diffusions of its two nodes. The nets are named by comparing the extracted layout with the CDL. The limit is read from the row "Redundant pair distance" of `doc/spec.md`, and the pairs are those of the generator input and of the specification's table of spaced nodes. The command fails when a pair is closer than the limit.
+
+```
+python -m colser.report hzinv_1
+```
+
+The report also records, with no limit, the least distance between copy-1 and copy-2 diffusions of different stages.
+
+## Rule table
+
+`colser/rules.py` holds every SG13G2 value that the generator uses, keyed by the kit's rule name. To compare it with the kit's DRC deck, run:
+
+```
+python -m colser.deck
+```
+
+The command reads both decks that `signoff` runs, the main deck with its JSON values and the extra deck with its literal values, and fails on any rule that is missing or different.
+
+## Sign-off
+
+```
+signoff run signoff/colser.toml
+```
+
+The configuration includes the locked limits in `signoff/colser.limits.toml`, which is a copy of the specification's lock and is never edited. A verdict of SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. That list also holds every cell, bench, fault and study of the plan that is not built yet, and CI prints it. No release is cut while it holds a row.
+
+`signoff/cases.toml` runs the drawn checks on generator cases from `tests/cases/cells`, which exercise routes that the library cells do not use yet.
+
+## Cells
+
+| Cell | Size | Area | Pair distance |
+|---|---|---|---|
+| hzinv_1 | 5.28 um x 3.78 um (11 sites) | 19.96 um2 | Y1 to Y2: 2.000 um |
+
+The figures come from `build/report/hzinv_1.json` of the CI run below. hzinv_1 passes the drc, lvs, pex, lef, original and abutment checks of `signoff`.
+
+## CI
+
+`.ci/run` installs what it needs, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone with an empty HOME on an 8-core machine, on 2026-12-22.
+
+| Stage | Wall (min) | CPU (min) |
+|---|---|---|
+| Python environment | 0.05 | 0.05 |
+| Package install | 0.12 | 0.12 |
+| Cells | 0.00 | 0.02 |
+| Generator cases | 0.00 | 0.02 |
+| Unit tests | 0.04 | 0.05 |
+| `signoff` on the library | 0.10 | 0.45 |
+| `signoff` on the generator cases | 0.12 | 0.54 |
+| Total | 0.46 | 1.25 |
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| `colser/` | Generator, report, rule table and deck reader |
+| `cells/` | CDL and generator input of each cell |
+| `lef/` | Committed LEF views, written by the generator |
+| `signoff/` | Configurations, the locked limits and the pending list |
+| `doc/` | Specification and design review |
+| `tests/` | Unit tests, with `tests/cases/` for inputs the project writes |
