@@ -6,9 +6,9 @@ STAGE := $(PYTHON) -m colser.stage
 CELLS := hzinv_1
 CASES := nand2_case
 
-.PHONY: all install cells cases refresh test unit signoff clean
+.PHONY: all install cells cases views refresh test unit signoff clean
 
-all: install cells cases
+all: install cells cases views
 
 install:
 	$(STAGE) install -- $(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
@@ -19,10 +19,18 @@ cells:
 cases:
 	$(STAGE) cases -- $(PYTHON) -m colser.generate $(CASES) --cells-dir tests/cases/cells --build build/cases
 
+# Extract, characterise and write the models
+views:
+	$(STAGE) extract -- $(SIGNOFF) extract signoff/colser.toml $(CELLS)
+	$(STAGE) characterise -- $(PYTHON) -m colser.characterise $(CELLS)
+	$(STAGE) verilog -- $(PYTHON) -m colser.verilog $(CELLS)
+
 # Copy rebuilt views over the committed ones after a deliberate change
-refresh: cells
-	mkdir -p lef
+refresh:
+	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 test: all
 	$(STAGE) unit -- $(PYTHON) -m pytest -q

@@ -62,7 +62,9 @@ def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=SPEC):
     outputs["report"].parent.mkdir(parents=True, exist_ok=True)
     outputs["report"].write_text(json.dumps(result, indent=2) + "\n")
     outputs["lef"].parent.mkdir(parents=True, exist_ok=True)
-    write_lef(drawing, made["options"], outputs["lef"])
+    kinds = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+    directions = {port: kinds[kind] for port, kind in made["circuit"].directions.items()}
+    write_lef(drawing, made["options"], outputs["lef"], directions)
     for pair in result["pairs"]:
         verdict = "ok" if pair["ok"] else "BELOW THE LIMIT"
         print(f"{cell}: pair {pair['nets'][0]}/{pair['nets'][1]} {pair['distance_um']:.3f} um "

@@ -35,6 +35,7 @@ class Circuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    directions: dict = field(default_factory=dict)
 
     def nets(self):
         found = set(self.ports)
@@ -55,6 +56,10 @@ def logical_lines(text):
     joined = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("$")[0].rstrip()
+
+        # Keep pin directions, which CDL writes as a comment card
+        if line.lstrip().upper().startswith("*.PININFO"):
+            line = line.lstrip()[1:]
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
@@ -91,6 +96,12 @@ def read_subcircuits(text):
                 raise NetlistError(f"{where}: .ENDS without .SUBCKT")
             subcircuits[current.name] = current
             current = None
+        elif head == ".pininfo" and current is not None:
+            for word in words[1:]:
+                port, _, kind = word.partition(":")
+                if port not in current.ports or kind.upper() not in ("I", "O", "B"):
+                    raise NetlistError(f"{where}: cannot read the pin entry '{word}'")
+                current.directions[port] = kind.upper()
         elif head.startswith("."):
             if head not in (".pininfo", ".global", ".param", ".end"):
                 raise NetlistError(f"{where}: unknown card {words[0]}")
@@ -182,7 +193,7 @@ def read_cdl(path, top):
     subcircuits = read_subcircuits(text)
     if top not in subcircuits:
         raise NetlistError(f"{path} has no subcircuit {top}")
-    circuit = Circuit(top, subcircuits[top].ports, flatten(subcircuits, top))
+    circuit = Circuit(top, subcircuits[top].ports, flatten(subcircuits, top), dict(subcircuits[top].directions))
     check(circuit)
     return circuit
 

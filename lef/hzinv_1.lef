@@ -12,7 +12,7 @@ MACRO hzinv_1
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A1
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
@@ -20,7 +20,7 @@ MACRO hzinv_1
     END
   END A1
   PIN A2
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
@@ -28,7 +28,7 @@ MACRO hzinv_1
     END
   END A2
   PIN Y1
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
@@ -36,7 +36,7 @@ MACRO hzinv_1
     END
   END Y1
   PIN Y2
-    DIRECTION INOUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;

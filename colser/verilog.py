@@ -1,0 +1,115 @@
+"""Verilog models"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from colser.libread import LibertyReadError, read, table_value
+from colser.logic import LogicError, read_logic
+
+# Table point of the specify delays, ns and pF
+SPECIFY_SLEW = 0.1
+SPECIFY_LOAD = 0.005
+
+
+class VerilogError(Exception):
+    pass
+
+
+def arc_delays(cell_group, output, pin):
+    """Enable and disable delays of one path, from the Liberty tables."""
+    found = {}
+    for timing in cell_group.child("pin", output).children("timing"):
+        if timing.attributes.get("related_pin") != pin:
+            continue
+        kind = timing.attributes.get("timing_type", "combinational")
+        for table in timing.groups:
+            if table.kind in ("cell_rise", "cell_fall"):
+                edge = table.kind[5:]
+                load = SPECIFY_LOAD if "index_2" in table.complex else None
+                value = table_value(table, SPECIFY_SLEW, load)
+                key = (kind, edge)
+                found[key] = max(found.get(key, value), value)
+    return found
+
+
+def delays_text(found, three_state):
+    def pick(*keys):
+        for key in keys:
+            if key in found:
+                return found[key]
+        raise VerilogError(f"no delay for {keys[0][1]} among {sorted(found)}")
+
+    if not three_state:
+        return f"({pick(('combinational', 'rise')):.4f}, {pick(('combinational', 'fall')):.4f})"
+
+    # 0-1, 1-0, 0-z, z-1, 1-z, z-0; the driven edges take the enable delays, as both inputs must move
+    rise = pick(("combinational", "rise"), ("three_state_enable", "rise"))
+    fall = pick(("combinational", "fall"), ("three_state_enable", "fall"))
+    to_z_from_0 = pick(("three_state_disable", "rise"))
+    to_z_from_1 = pick(("three_state_disable", "fall"))
+    enable_rise = pick(("three_state_enable", "rise"))
+    enable_fall = pick(("three_state_enable", "fall"))
+    values = (rise, fall, to_z_from_0, enable_rise, to_z_from_1, enable_fall)
+    return "(" + ", ".join(f"{value:.4f}" for value in values) + ")"
+
+
+def module(logic, cell_group, source):
+    outputs = [output.name for output in logic.outputs]
+    lines = [f"// {logic.cell}, written by colser.verilog from {source}", "`timescale 1ns/1ps", "`celldefine",
+             f"module {logic.cell} ({', '.join(outputs + logic.inputs)});", f"  input {', '.join(logic.inputs)};",
+             f"  output {', '.join(outputs)};", ""]
+
+    # Function
+    for output in logic.outputs:
+        if output.three_state is None:
+            lines.append(f"  assign {output.name} = {output.function.verilog()};")
+        else:
+            lines.append(f"  assign {output.name} = {output.three_state.verilog()} ? 1'bz : {output.function.verilog()};")
+    lines.append("")
+
+    # Paths
+    lines.append("  specify")
+    for output in logic.outputs:
+        used = output.function.names() + (output.three_state.names() if output.three_state else [])
+        for pin in logic.inputs:
+            if pin not in used:
+                continue
+            found = arc_delays(cell_group, output.name, pin)
+            if not found:
+                raise VerilogError(f"{logic.cell}: no arc from {pin} to {output.name} in the Liberty file")
+            lines.append(f"    ({pin} => {output.name}) = {delays_text(found, output.three_state is not None)};")
+    lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m colser.verilog")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--liberty", default="build/lib/colser_tt.lib")
+    parser.add_argument("--cells-dir", default="cells")
+    parser.add_argument("--out", default="build/verilog")
+    arguments = parser.parse_args(argv)
+
+    try:
+        library = read(arguments.liberty)
+    except LibertyReadError as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    folder = Path(arguments.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in arguments.cells:
+        try:
+            logic = read_logic(Path(arguments.cells_dir) / f"{cell}.logic.toml", cell)
+            text = module(logic, library.child("cell", cell), Path(arguments.liberty).name)
+        except (LogicError, LibertyReadError, VerilogError) as error:
+            print(f"verilog: {error}", file=sys.stderr)
+            return 1
+        path = folder / f"{cell}.v"
+        path.write_text(text)
+        print(f"verilog: wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
