@@ -55,7 +55,11 @@ def subckt_ports(path, cell):
     for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = [word for word in words[2:] if "=" not in word]
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
             if not ports:
                 raise SpiceError(f"{path}: {cell} has no ports")
             return ports

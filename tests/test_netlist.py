@@ -146,3 +146,23 @@ def test_binary_bytes(tmp_path):
     path.write_bytes(bytes(range(256)))
     with pytest.raises(NetlistError):
         read_cdl(path, "inv")
+
+
+# Pin directions
+
+def test_pin_directions_are_read(tmp_path):
+    text = INVERTER.replace(".SUBCKT inv A Y VDD VSS\n", ".SUBCKT inv A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n")
+    circuit = read_cdl(write(tmp_path, text), "inv")
+    assert circuit.directions == {"A": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+
+
+def test_pin_entry_for_a_missing_port_fails(tmp_path):
+    text = INVERTER.replace(".SUBCKT inv A Y VDD VSS\n", ".SUBCKT inv A Y VDD VSS\n*.PININFO A:I Z:O\n")
+    with pytest.raises(NetlistError, match="Z:O"):
+        read_cdl(write(tmp_path, text), "inv")
+
+
+def test_garbled_pin_entry_fails(tmp_path):
+    text = INVERTER.replace(".SUBCKT inv A Y VDD VSS\n", ".SUBCKT inv A Y VDD VSS\n*.PININFO A:Q\n")
+    with pytest.raises(NetlistError, match="A:Q"):
+        read_cdl(write(tmp_path, text), "inv")
