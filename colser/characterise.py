@@ -22,9 +22,11 @@ LOADS = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
 DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
-# A disable ends when the stack's current falls to this share of its held value
+# A disable ends when the stack's current into an output held at half VDD falls to a tenth.
+# Held nearer the rail, the stack's current is so small that the input's coupling through the
+# output capacitance outlasts it, and the delay becomes the input ramp's.
 DISABLE_CURRENT = 0.1
-DISABLE_HOLD = 0.9
+DISABLE_HOLD = 0.5
 
 # Input edge start and the slowest output the settle time allows for, in ohms
 EDGE_START = 0.05

@@ -1,4 +1,4 @@
-* hzinv_1 disable, A1 rising with A2 low, slew 0.2 ns, Y1 held at 90% of VDD
+* hzinv_1 disable, A1 rising with A2 low, slew 0.2 ns, Y1 held at half VDD
 .lib cornerMOSlv.lib mos_@PROCESS@
 .temp @TEMP@
 .include @NETLIST@
@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 Va2 a2 0 0
 Va1 a1 0 PWL(0 0 0.1n 0 0.433333n {vdd})
 X1 a1 a2 y1 y2 vdd 0 hzinv_1
-Vhold y1 0 {0.9*vdd}
+Vhold y1 0 {0.5*vdd}
 C2 y2 0 0.5f
 Bsense sense 0 V=abs(i(Vhold))
 
