@@ -6,7 +6,7 @@ STAGE := $(PYTHON) -m colser.stage
 CELLS := hzinv_1
 CASES := nand2_case
 
-.PHONY: all install cells cases views refresh test unit signoff clean
+.PHONY: all install cells cases views block refresh test unit signoff clean
 
 all: install cells cases views
 
@@ -25,6 +25,10 @@ views:
 	$(STAGE) characterise -- $(PYTHON) -m colser.characterise $(CELLS)
 	$(STAGE) verilog -- $(PYTHON) -m colser.verilog $(CELLS)
 
+# Place and route the block with the row cells
+block:
+	$(STAGE) block -- $(MAKE) -C flow
+
 # Copy rebuilt views over the committed ones after a deliberate change
 refresh:
 	mkdir -p lef lib verilog
@@ -32,7 +36,7 @@ refresh:
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-test: all
+test: all block
 	$(STAGE) unit -- $(PYTHON) -m pytest -q
 	$(STAGE) signoff -- $(SIGNOFF) run signoff/colser.toml
 	$(STAGE) signoff-cases -- $(SIGNOFF) run signoff/cases.toml --only drc,lvs,lef,abutment

@@ -1,0 +1,36 @@
+# Colser routed block
+
+FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT := $(abspath $(FLOW)/..)
+BLOCK := $(ROOT)/build/block
+COLSER_LIBERTY ?= $(ROOT)/build/lib
+OPENROAD ?= openroad
+
+INPUTS := $(ROOT)/lef/hzinv_1.lef $(ROOT)/build/gds/hzinv_1.gds \
+	$(COLSER_LIBERTY)/colser_tt.lib $(COLSER_LIBERTY)/colser_ss.lib
+
+# Keep every ORFS output under build/block, away from FLOW_HOME
+ORFS = $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
+	FLOW_HOME=$(FLOW_HOME) DESIGN_CONFIG=$(FLOW)/config.mk WORK_HOME=$(BLOCK) \
+	RESULTS_DIR=$(BLOCK) LOG_DIR=$(BLOCK)/logs OBJECTS_DIR=$(BLOCK)/objects \
+	REPORTS_DIR=$(BLOCK)/reports COLSER_LIBERTY=$(COLSER_LIBERTY)
+
+.PHONY: all inputs clean
+
+all: inputs
+	@echo "flow: building colser_block in $(BLOCK)"
+	@mkdir -p $(BLOCK)
+	$(ORFS) finish
+	BLOCK_ODB=$(BLOCK)/6_final.odb $(OPENROAD) -no_init -no_splash -exit $(FLOW)/check.tcl
+	@echo "flow: wrote $(BLOCK)/6_final.odb and $(BLOCK)/6_final.gds"
+
+# Stop before ORFS starts when a view or the flow is missing
+inputs:
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" \
+		|| { echo "flow: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
+	@for file in $(INPUTS); do \
+		test -f $$file || { echo "flow: $$file is missing; run make all first" >&2; exit 1; }; \
+	done
+
+clean:
+	rm -rf $(BLOCK)

@@ -1,0 +1,55 @@
+// Colser routed block
+
+module colser_block (
+    input  wire clk,
+    input  wire reset_n,
+    output wire serial1,
+    output wire serial2,
+    output reg  fault
+);
+
+    // Run the PRBS7 source, s[n] = s[n-6] xor s[n-7]
+    reg [7:1] prbs;
+
+    always @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            prbs <= 7'b0000001;
+        else
+            prbs <= {prbs[6:1], prbs[6] ^ prbs[7]};
+    end
+
+    // Launch the pair from two kit flip-flops
+    // Instantiate them by hand so that yosys cannot merge the two copies into one.
+    wire launch1, launch2;
+
+    (* keep *) sg13g2_dfrbp_1 launch_copy1 (.CLK(clk), .RESET_B(reset_n), .D(prbs[7]), .Q(launch1), .Q_N());
+    (* keep *) sg13g2_dfrbp_1 launch_copy2 (.CLK(clk), .RESET_B(reset_n), .D(prbs[7]), .Q(launch2), .Q_N());
+
+    // Chain three HZ inverters
+    wire [3:0] pair1, pair2;
+
+    assign pair1[0] = launch1;
+    assign pair2[0] = launch2;
+
+    (* keep *) hzinv_1 stage0 (.A1(pair1[0]), .A2(pair2[0]), .Y1(pair1[1]), .Y2(pair2[1]));
+    (* keep *) hzinv_1 stage1 (.A1(pair1[1]), .A2(pair2[1]), .Y1(pair1[2]), .Y2(pair2[2]));
+    (* keep *) hzinv_1 stage2 (.A1(pair1[2]), .A2(pair2[2]), .Y1(pair1[3]), .Y2(pair2[3]));
+
+    // Capture the pair in kit flip-flops
+    (* keep *) sg13g2_dfrbp_1 capture_copy1 (.CLK(clk), .RESET_B(reset_n), .D(pair1[3]), .Q(serial1), .Q_N());
+    (* keep *) sg13g2_dfrbp_1 capture_copy2 (.CLK(clk), .RESET_B(reset_n), .D(pair2[3]), .Q(serial2), .Q_N());
+
+    // Flag copies that disagree or a bit that the chain did not invert
+    reg sent;
+
+    always @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            sent  <= 1'b1;
+            fault <= 1'b0;
+        end else begin
+            sent  <= launch1;
+            fault <= fault | (serial1 ^ serial2) | (serial1 == sent);
+        end
+    end
+
+endmodule

@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` installs the `colser` Python package with its dependencies and draws every cell into `build/`. `make test` runs the unit tests and then `signoff run signoff/colser.toml`.
+`make` installs the `colser` Python package with its dependencies, draws every cell into `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog views. `make test` also places and routes the block, runs the unit tests and then `signoff run signoff/colser.toml`.
 
 ## Tools
 
@@ -25,8 +25,8 @@ The flow needs these tools on `PATH`, and the kit in `$PDK_ROOT/ihp-sg13g2`.
 | KLayout | The kit's DRC deck, run by `signoff` |
 | Magic and Netgen | Extraction and LVS, run by `signoff` |
 | ngspice | Benches and characterisation |
-| OpenROAD and OpenSTA | The routed block and the Liberty checks |
-| Icarus Verilog | Verilog views |
+| OpenROAD, OpenSTA, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME` | The routed block and the Liberty checks |
+| Icarus Verilog | Simulation of the Verilog views |
 | `signoff` | Sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. |
 
 All Python packages are served by PyPI under the names above, and `pip` installs them from `pyproject.toml`. The EDA tools and `signoff` come installed on the machine, and `.ci/run` stops with a message when one of them is missing.
@@ -77,6 +77,25 @@ python -m colser.report hzinv_1
 
 The report also records, with no limit, the least distance between copy-1 and copy-2 diffusions of different stages.
 
+## Views
+
+Each cell has these views besides its GDS and LEF.
+
+| View | Path | Written by |
+|---|---|---|
+| Logic | `cells/CELL.logic.toml` | the source: inputs, and each output's Liberty function and three-state condition |
+| Liberty | `lib/colser_tt.lib`, `lib/colser_ss.lib` | `python -m colser.characterise CELL` |
+| Verilog | `verilog/CELL.v` | `python -m colser.verilog CELL`, with specify delays from the tt Liberty file at 0.1 ns and 5 fF |
+| Datasheet | `doc/datasheets/CELL.md` | `python -m colser.datasheet CELL`, after a `signoff run` |
+
+The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output, and the measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
+
+`tests/test_crosscheck.py` compares the figures that `signoff` does not simulate again (disable delays, the pin capacitance of three-state outputs, switching energy and the leakage of the floating states) and one enable delay with hand-written decks in `benches/crosscheck/` and with hand estimates.
+
+## Routed block
+
+`make block` places and routes `flow/colser_block.v` with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform and writes everything under `build/block/`. A PRBS7 source drives a pair of kit flip-flops, whose outputs pass through three hzinv_1 to a second pair. The block is timed at the tt and ss corners from `build/lib`, and hzinv_1 is kept out of synthesis. `flow/check.tcl` stops the build when a hand-placed instance is lost. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 as now drawn and passes DRC and LVS.
+
 ## Rule table
 
 `colser/rules.py` holds every SG13G2 value that the generator uses, keyed by the kit's rule name. To compare it with the kit's DRC deck, run:
@@ -124,9 +143,11 @@ The figures come from `build/report/hzinv_1.json` of the CI run below. hzinv_1 p
 
 | Folder | Holds |
 |---|---|
-| `colser/` | Generator, report, rule table and deck reader |
+| `colser/` | Generator, report, rule table, deck reader, characteriser, view writers and benches |
 | `cells/` | CDL and generator input of each cell |
-| `lef/` | Committed LEF views, written by the generator |
+| `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and Verilog views, written by the generator and the characteriser |
+| `benches/` | SPICE decks of the cross-checks |
+| `flow/` | OpenROAD-flow-scripts configuration and Verilog of the routed block |
 | `signoff/` | Configurations, the locked limits and the pending list |
-| `doc/` | Specification and design review |
-| `tests/` | Unit tests, with `tests/cases/` for inputs the project writes |
+| `doc/` | Specification, design review and datasheets |
+| `tests/` | Unit tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |

@@ -113,6 +113,24 @@ The upset bench strikes every data slice and the clock-buffer slice on its extra
 
 The ss corner is also the slow hot corner for standby leakage. The corners and the binding specification rows are locked in `signoff/colser.limits.toml`.
 
+## Characterisation
+
+The Liberty views are measured with ngspice on the netlist that `signoff extract` writes, at both corners, with the kit's `cornerMOSlv.lib`. Inputs are driven by straight ramps from an ideal source.
+
+| Item | Value |
+|---|---|
+| Input slew index | 0.02, 0.05, 0.1, 0.2, 0.4, 0.8 and 1.6 ns, from 20 % to 80 % of VDD |
+| Load index | 0.5, 2, 5, 10, 20, 50 and 100 fF |
+| Delay | from the input at 50 % of VDD to the output at 50 % |
+| Output slew | from 20 % to 80 % of VDD |
+| Enable delay | the output starts at the rail opposite to the one it is driven to |
+| Disable delay | the output is held at half VDD by an ideal source, and the delay runs to the point where the stack's current into it has fallen to a tenth of its value before the edge. The disable slew is the time that current takes from 80 % to 20 %. |
+| Pin capacitance | charge over swing on a 0.1 ns ramp, averaged over the other inputs' states. A three-state output is measured with both of its stacks off. |
+| Switching energy | energy from the supply over the edge and its settling, less the leakage and less the load's C times VDD squared for each rising output, shared equally among the outputs that switch. An input edge that switches no output is booked on the input pin at the lightest load. |
+| Leakage | power from every source at the DC operating point of each input state. A floating output settles where the leakage of its two stacks balances. |
+
+Each edge whose paired inputs differ before or after it is an enable or a disable of the outputs, and carries a `when` condition on the other copy. The sense of such an arc names the input edge that enables or disables, as OpenSTA reads it.
+
 ## Operation
 
 At power-up the two copies of a stored node can disagree, and the loop then floats. The first write drives both copies and ends that state, so every testbench and every column starts with a write.
