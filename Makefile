@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAGE := $(PYTHON) -m colser.stage
 CELLS := hzinv_1
-CASES := nand2_case
+CASES := nand2_case hzinv_cross_case
 
-.PHONY: all install cells cases views block refresh test unit signoff clean
+.PHONY: all install cells cases views block datasheets refresh test unit signoff clean
 
 all: install cells cases views
 
@@ -29,16 +29,23 @@ views:
 block:
 	$(STAGE) block -- $(MAKE) -C flow
 
+# Datasheets from the Liberty files and the last signoff run
+datasheets:
+	$(PYTHON) -m colser.datasheet $(CELLS)
+
 # Copy rebuilt views over the committed ones after a deliberate change
 refresh:
 	mkdir -p lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	mkdir -p doc/datasheets
+	cp build/datasheets/*.md doc/datasheets/
 
 test: all block
 	$(STAGE) unit -- $(PYTHON) -m pytest -q
 	$(STAGE) signoff -- $(SIGNOFF) run signoff/colser.toml
+	$(STAGE) datasheets -- $(PYTHON) -m colser.datasheet $(CELLS)
 	$(STAGE) signoff-cases -- $(SIGNOFF) run signoff/cases.toml --only drc,lvs,lef,abutment
 
 unit:

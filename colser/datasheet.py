@@ -183,7 +183,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m colser.datasheet")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lib", default="lib")
-    parser.add_argument("--values", default="spec/values.csv")
+    parser.add_argument("--values", default="build/signoff/colser/spec/values.csv")
     parser.add_argument("--report", default="build/report")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--cells-dir", default="cells")

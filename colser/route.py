@@ -1,8 +1,13 @@
 """Track assignment and wiring."""
 
+import copy
 from dataclasses import dataclass, field
 
 from .netlist import SUPPLIES
+
+
+# Bound on the options tried over all nets before the router gives up
+ATTEMPTS = 20000
 
 
 class RouteError(Exception):
@@ -171,7 +176,7 @@ class Router:
             self.band[place] = net
 
     def route(self):
-        plan = Plan(self.pins, contacts=self.contacts)
+        """Try each net's options in cost order, and back up when a later net finds no room."""
 
         # Widest nets first, then by name for a fixed result
         def span(item):
@@ -179,20 +184,64 @@ class Router:
             positions = [p.position for p in pins]
             return (-(max(positions) - min(positions)), net)
 
-        for net, pins in sorted(self.nets().items(), key=span):
-            positions = [p.position for p in pins]
-            low, high = min(positions), max(positions)
-            if len(pins) > 1:
-                choice = self.choose(net, pins, low, high)
-                if choice is None:
-                    raise RouteError(f"net {net} finds no track over positions {low} to {high}")
-                self.commit(net, pins, choice, plan, low, high)
-            if net in self.ports:
-                self.stub(net, pins, plan)
-            for pin in pins:
-                if pin.kind == "gate" and not pin.pad:
-                    self.settle_pad(pin)
+        self.nets_in_order = sorted(self.nets().items(), key=span)
+        self.attempts = 0
+        self.failure = (-1, "")
+        plan = Plan(self.pins, contacts=self.contacts)
+        if not self.search(0, plan):
+            raise RouteError(self.failure[1])
         return plan
+
+    def search(self, index, plan):
+        if index == len(self.nets_in_order):
+            return True
+        net, pins = self.nets_in_order[index]
+        positions = [p.position for p in pins]
+        low, high = min(positions), max(positions)
+        if len(pins) > 1:
+            found = self.options(net, pins, low, high)
+            choices = sorted(found, key=lambda option: (option[0], option[2]))
+            if not choices:
+                self.fail(index, f"net {net} finds no track over positions {low} to {high}")
+                return False
+        else:
+            choices = [None]
+        for choice in choices:
+            self.attempts += 1
+            if self.attempts > ATTEMPTS:
+                raise RouteError(f"no route after {ATTEMPTS} attempts; last failure: {self.failure[1]}")
+            saved = self.save(plan)
+            try:
+                if choice is not None:
+                    self.commit(net, pins, choice, plan, low, high)
+                if net in self.ports:
+                    self.stub(net, pins, plan)
+                for pin in pins:
+                    if pin.kind == "gate" and not pin.pad:
+                        self.settle_pad(pin)
+            except RouteError as error:
+                self.fail(index, str(error))
+                self.restore(saved, plan)
+                continue
+            if self.search(index + 1, plan):
+                return True
+            self.restore(saved, plan)
+        return False
+
+    def fail(self, index, text):
+        if index >= self.failure[0]:
+            self.failure = (index, text)
+
+    def save(self, plan):
+        return (copy.deepcopy(self.busy), dict(self.band), [dict(vars(pin)) for pin in self.pins],
+                dict(plan.trunks), dict(plan.runs), dict(plan.stubs))
+
+    def restore(self, saved, plan):
+        busy, band, pins, trunks, runs, stubs = saved
+        self.busy, self.band = copy.deepcopy(busy), dict(band)
+        for pin, values in zip(self.pins, pins):
+            vars(pin).update(values)
+        plan.trunks, plan.runs, plan.stubs = dict(trunks), dict(runs), dict(stubs)
 
     def settle_pad(self, pin):
         for row, y in (("low", self.rows.gate_low), ("high", self.rows.gate_high)):

@@ -47,36 +47,36 @@ library (colser_ss) {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
   }
   cell (hzinv_1) {
-    area : 19.9584;
-    cell_leakage_power : 199.218;
+    area : 21.7728;
+    cell_leakage_power : 199.182;
     leakage_power () {
-      value : 60.0221;
+      value : 60.0294;
       when : "!A1&!A2";
     }
     leakage_power () {
-      value : 160.461;
+      value : 169.285;
       when : "!A1&A2";
     }
     leakage_power () {
-      value : 178.251;
+      value : 169.285;
       when : "A1&!A2";
     }
     leakage_power () {
-      value : 398.139;
+      value : 398.128;
       when : "A1&A2";
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00441446;
-      rise_capacitance : 0.00466287;
-      fall_capacitance : 0.00416606;
+      capacitance : 0.00454918;
+      rise_capacitance : 0.00486262;
+      fall_capacitance : 0.00423574;
       max_transition : 1.6;
       internal_power () {
         when : "!A2";
         rise_power (energy_slew) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "-0.00172988, -0.00183457, -0.00192541, -0.00200499, -0.00206698, -0.00211591, -0.00215632" \
+            "-0.0016126, -0.00174615, -0.00185587, -0.00194483, -0.00200882, -0.00205356, -0.00208257" \
           );
         }
       }
@@ -85,23 +85,23 @@ library (colser_ss) {
         fall_power (energy_slew) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00223085, 0.00221095, 0.00219525, 0.00218231, 0.00217222, 0.0021642, 0.00215757" \
+            "0.00157164, 0.00154354, 0.00152342, 0.00150825, 0.00149767, 0.00149075, 0.00148727" \
           );
         }
       }
     }
     pin (A2) {
       direction : input;
-      capacitance : 0.0039869;
-      rise_capacitance : 0.00448562;
-      fall_capacitance : 0.00348818;
+      capacitance : 0.00475073;
+      rise_capacitance : 0.00512081;
+      fall_capacitance : 0.00438064;
       max_transition : 1.6;
       internal_power () {
         when : "!A1";
         rise_power (energy_slew) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "-0.00194737, -0.00211658, -0.00225628, -0.00236772, -0.00244643, -0.00249916, -0.00252962" \
+            "-0.00176597, -0.00191513, -0.00203829, -0.00213889, -0.00221212, -0.00226435, -0.00229977" \
           );
         }
       }
@@ -110,7 +110,7 @@ library (colser_ss) {
         fall_power (energy_slew) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00100924, 0.000959379, 0.000925538, 0.00090045, 0.000883214, 0.00087278, 0.000869022" \
+            "0.00165147, 0.00161981, 0.00159695, 0.00157951, 0.0015671, 0.00155861, 0.0015537" \
           );
         }
       }
@@ -119,7 +119,7 @@ library (colser_ss) {
       direction : output;
       function : "!A1";
       three_state : "A1 ^ A2";
-      capacitance : 0.00268853;
+      capacitance : 0.00260359;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A1";
@@ -130,26 +130,26 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0523676, 0.0691825, 0.102782, 0.15876, 0.270694, 0.606439, 1.16594", \
-            "0.0651146, 0.0819145, 0.115495, 0.171451, 0.283351, 0.619032, 1.17848", \
-            "0.0835286, 0.100454, 0.134035, 0.189986, 0.301878, 0.637535, 1.19695", \
-            "0.109893, 0.131829, 0.169164, 0.225267, 0.337229, 0.672924, 1.23234", \
-            "0.142881, 0.174385, 0.224487, 0.291997, 0.40676, 0.742815, 1.30234", \
-            "0.171496, 0.22134, 0.296403, 0.39034, 0.535032, 0.881516, 1.44168", \
-            "0.162083, 0.245023, 0.366215, 0.510654, 0.717236, 1.14739, 1.71858" \
+            "0.0587864, 0.07622, 0.110253, 0.166461, 0.27853, 0.614351, 1.17387", \
+            "0.0719211, 0.0894546, 0.123573, 0.179825, 0.291908, 0.627704, 1.18718", \
+            "0.0910483, 0.108467, 0.142571, 0.198826, 0.31091, 0.646694, 1.20614", \
+            "0.120527, 0.141827, 0.178308, 0.234569, 0.346669, 0.682461, 1.24191", \
+            "0.159326, 0.188633, 0.23659, 0.302657, 0.416707, 0.752717, 1.31223", \
+            "0.199197, 0.24417, 0.314297, 0.404695, 0.54679, 0.891927, 1.45194", \
+            "0.21053, 0.283866, 0.395286, 0.532485, 0.733447, 1.15923, 1.72937" \
           );
         }
         rise_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0398049, 0.0629177, 0.10911, 0.186061, 0.339923, 0.801392, 1.57038", \
-            "0.0398234, 0.0628966, 0.109055, 0.185981, 0.339804, 0.80123, 1.57021", \
-            "0.0431911, 0.0644911, 0.109093, 0.185955, 0.339763, 0.801157, 1.57012", \
-            "0.0568751, 0.0772106, 0.116739, 0.188196, 0.33974, 0.801115, 1.57005", \
-            "0.0839071, 0.107274, 0.147954, 0.210541, 0.348139, 0.80109, 1.57001", \
-            "0.135854, 0.165294, 0.212563, 0.279599, 0.401596, 0.812992, 1.56998", \
-            "0.231738, 0.272756, 0.333972, 0.413187, 0.546012, 0.909418, 1.59766" \
+            "0.038396, 0.0614309, 0.107565, 0.184481, 0.338311, 0.799755, 1.56875", \
+            "0.038391, 0.0614048, 0.107522, 0.184411, 0.338213, 0.799609, 1.56857", \
+            "0.0400334, 0.0617573, 0.107499, 0.184388, 0.338177, 0.799548, 1.56849", \
+            "0.0515241, 0.0719755, 0.112911, 0.185591, 0.338154, 0.799512, 1.56843", \
+            "0.0734391, 0.09783, 0.140424, 0.205051, 0.344928, 0.799485, 1.5684", \
+            "0.115826, 0.14725, 0.198001, 0.268747, 0.394494, 0.810027, 1.56836", \
+            "0.194242, 0.23931, 0.306959, 0.392737, 0.532195, 0.902647, 1.59445" \
           );
         }
       }
@@ -162,26 +162,26 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0458155, 0.0599636, 0.088245, 0.135368, 0.229594, 0.512205, 0.983123", \
-            "0.0590706, 0.0732041, 0.101464, 0.148557, 0.24274, 0.525272, 0.996125", \
-            "0.0789587, 0.0935665, 0.121844, 0.168943, 0.263121, 0.545626, 1.01645", \
-            "0.108902, 0.128649, 0.16132, 0.208847, 0.303116, 0.58567, 1.05649", \
-            "0.148993, 0.178695, 0.224568, 0.28435, 0.382423, 0.66536, 1.1363", \
-            "0.19227, 0.240607, 0.311961, 0.398828, 0.528097, 0.823898, 1.29548", \
-            "0.213386, 0.295157, 0.412905, 0.550725, 0.742894, 1.12618, 1.61223" \
+            "0.038476, 0.052609, 0.0808724, 0.127977, 0.222181, 0.504761, 0.975662", \
+            "0.0508945, 0.0649825, 0.0932066, 0.140277, 0.234439, 0.516942, 0.987772", \
+            "0.0700437, 0.0858825, 0.113982, 0.160984, 0.255096, 0.537548, 1.00834", \
+            "0.095722, 0.1195, 0.15518, 0.202656, 0.296582, 0.578898, 1.04963", \
+            "0.125375, 0.162431, 0.216403, 0.281744, 0.380058, 0.661845, 1.13238", \
+            "0.148204, 0.20774, 0.292483, 0.392224, 0.533086, 0.828569, 1.29833", \
+            "0.132244, 0.230175, 0.366968, 0.524445, 0.740846, 1.15074, 1.63189" \
           );
         }
         fall_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0316399, 0.0503779, 0.0878297, 0.150224, 0.274974, 0.649101, 1.27251", \
-            "0.0316633, 0.0503419, 0.0877664, 0.15013, 0.274838, 0.648926, 1.27234", \
-            "0.0356629, 0.052427, 0.087982, 0.150098, 0.274792, 0.648848, 1.27224", \
-            "0.0495693, 0.0659668, 0.096647, 0.153035, 0.274766, 0.648801, 1.27218", \
-            "0.0770124, 0.096541, 0.129078, 0.177522, 0.284852, 0.648775, 1.27213", \
-            "0.128942, 0.155, 0.194615, 0.24816, 0.342652, 0.6635, 1.2721", \
-            "0.224675, 0.262677, 0.316732, 0.383085, 0.489105, 0.767962, 1.30573" \
+            "0.0303279, 0.0490709, 0.086522, 0.14891, 0.273651, 0.647776, 1.2712", \
+            "0.0312414, 0.049048, 0.0864837, 0.148841, 0.273547, 0.647617, 1.27102", \
+            "0.0401082, 0.0544076, 0.087603, 0.148825, 0.273513, 0.647556, 1.27094", \
+            "0.0607177, 0.0763164, 0.102515, 0.154338, 0.273497, 0.647524, 1.27088", \
+            "0.0968759, 0.117948, 0.149413, 0.191303, 0.289101, 0.647506, 1.27085", \
+            "0.160672, 0.190966, 0.234058, 0.287318, 0.370838, 0.668185, 1.27083", \
+            "0.273927, 0.319354, 0.381576, 0.455089, 0.563736, 0.812308, 1.31608" \
           );
         }
       }
@@ -194,26 +194,26 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0530542, 0.070547, 0.104654, 0.160909, 0.273012, 0.608866, 1.1684", \
-            "0.0652023, 0.0825721, 0.116664, 0.172934, 0.28504, 0.620862, 1.18035", \
-            "0.0855442, 0.102636, 0.13655, 0.192743, 0.304809, 0.640595, 1.20006", \
-            "0.115014, 0.13893, 0.176313, 0.232266, 0.344168, 0.679832, 1.23924", \
-            "0.148697, 0.184685, 0.24006, 0.309969, 0.42295, 0.758218, 1.31746", \
-            "0.17477, 0.230717, 0.315438, 0.420057, 0.572929, 0.915301, 1.47399", \
-            "0.158523, 0.247739, 0.380952, 0.542613, 0.773563, 1.22515, 1.78792" \
+            "0.0434651, 0.0602539, 0.0938286, 0.149786, 0.261698, 0.597412, 1.15689", \
+            "0.0551072, 0.0718559, 0.105396, 0.161326, 0.273205, 0.608859, 1.16828", \
+            "0.0736254, 0.0914826, 0.124941, 0.180819, 0.29266, 0.628275, 1.18767", \
+            "0.0973975, 0.123988, 0.164161, 0.220006, 0.331723, 0.667237, 1.22658", \
+            "0.121672, 0.162543, 0.222631, 0.295968, 0.410178, 0.745356, 1.30455", \
+            "0.131858, 0.196434, 0.289375, 0.399983, 0.557691, 0.902136, 1.46083", \
+            "0.0884254, 0.192936, 0.340411, 0.512304, 0.751499, 1.21048, 1.77446" \
           );
         }
         rise_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0400263, 0.0630519, 0.109191, 0.186114, 0.339954, 0.801401, 1.57038", \
-            "0.0398984, 0.062964, 0.109108, 0.186013, 0.33983, 0.801242, 1.57021", \
-            "0.0437489, 0.0643003, 0.109062, 0.18597, 0.339778, 0.801167, 1.57012", \
-            "0.0619446, 0.0811179, 0.118139, 0.187811, 0.339744, 0.801118, 1.57005", \
-            "0.0927253, 0.119239, 0.16028, 0.217345, 0.34887, 0.801084, 1.57001", \
-            "0.146533, 0.184504, 0.240234, 0.309646, 0.420726, 0.813399, 1.56997", \
-            "0.240298, 0.297357, 0.377852, 0.473164, 0.613055, 0.943323, 1.6003" \
+            "0.0380966, 0.0612363, 0.107443, 0.184399, 0.338257, 0.799726, 1.56873", \
+            "0.038561, 0.0612046, 0.10741, 0.184341, 0.338165, 0.799579, 1.56855", \
+            "0.0470397, 0.0657122, 0.107937, 0.184324, 0.338135, 0.799523, 1.56847", \
+            "0.068724, 0.0879756, 0.121745, 0.188329, 0.338121, 0.799493, 1.56842", \
+            "0.105922, 0.130986, 0.169544, 0.223441, 0.350463, 0.799477, 1.56839", \
+            "0.170861, 0.205842, 0.257148, 0.322286, 0.428723, 0.814256, 1.56837", \
+            "0.285004, 0.335691, 0.407749, 0.495513, 0.628395, 0.950374, 1.60149" \
           );
         }
       }
@@ -226,26 +226,26 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0470914, 0.0619026, 0.0906881, 0.138089, 0.232487, 0.515208, 0.986161", \
-            "0.0600607, 0.0747637, 0.103553, 0.150981, 0.245388, 0.528076, 0.998983", \
-            "0.0815529, 0.0961292, 0.124719, 0.172062, 0.266424, 0.54907, 1.01994", \
-            "0.113055, 0.134068, 0.167094, 0.214105, 0.308254, 0.590748, 1.06155", \
-            "0.152892, 0.184766, 0.233762, 0.295493, 0.392076, 0.674004, 1.14459", \
-            "0.193308, 0.243464, 0.31929, 0.412575, 0.548261, 0.841052, 1.31083", \
-            "0.20791, 0.288991, 0.40998, 0.556139, 0.763498, 1.16539, 1.64472" \
+            "0.0513108, 0.0660842, 0.0947925, 0.142136, 0.236486, 0.51916, 0.99009", \
+            "0.0649401, 0.0798467, 0.108678, 0.156089, 0.250465, 0.533114, 1.00399", \
+            "0.0858871, 0.100682, 0.129509, 0.176938, 0.271326, 0.553968, 1.02483", \
+            "0.119103, 0.138048, 0.16986, 0.217323, 0.311743, 0.594405, 1.06526", \
+            "0.165894, 0.193077, 0.236426, 0.294451, 0.391603, 0.674497, 1.14542", \
+            "0.222067, 0.264874, 0.330574, 0.413317, 0.539492, 0.833586, 1.30501", \
+            "0.267159, 0.337893, 0.44443, 0.573928, 0.759559, 1.13764, 1.62234" \
           );
         }
         fall_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.031846, 0.0505145, 0.0879179, 0.150284, 0.275012, 0.649117, 1.27252", \
-            "0.0317459, 0.05043, 0.0878262, 0.150174, 0.274873, 0.648947, 1.27235", \
-            "0.036096, 0.0522945, 0.0877702, 0.150125, 0.274812, 0.648863, 1.27225", \
-            "0.0528779, 0.0692159, 0.0979161, 0.15296, 0.274775, 0.648809, 1.27218", \
-            "0.0819457, 0.104533, 0.138641, 0.183795, 0.286472, 0.648771, 1.27213", \
-            "0.133, 0.16648, 0.214509, 0.272583, 0.361012, 0.666275, 1.27209", \
-            "0.223168, 0.275106, 0.346665, 0.428883, 0.545695, 0.803429, 1.31376" \
+            "0.0305152, 0.0491934, 0.0866014, 0.148962, 0.273682, 0.647786, 1.2712", \
+            "0.0305245, 0.0491634, 0.0865581, 0.14889, 0.273579, 0.647634, 1.27103", \
+            "0.0326062, 0.0499014, 0.0865324, 0.148868, 0.273542, 0.647572, 1.27094", \
+            "0.0438709, 0.0606808, 0.0926671, 0.150538, 0.273519, 0.647536, 1.27089", \
+            "0.0656627, 0.0861663, 0.120691, 0.17145, 0.281531, 0.647511, 1.27086", \
+            "0.106937, 0.135011, 0.178344, 0.235933, 0.334574, 0.660436, 1.27083", \
+            "0.182818, 0.225118, 0.286287, 0.359979, 0.473408, 0.760241, 1.30233" \
           );
         }
       }
@@ -257,13 +257,13 @@ library (colser_ss) {
         cell_fall (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0236711, 0.0453195, 0.0842944, 0.166673, 0.0728098, 0.103814, 0.172747" \
+            "0.0231956, 0.0418132, 0.0500143, 0.0382058, 0.0362321, 0.0383327, 0.0446253" \
           );
         }
         fall_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00449201, 0.0453369, 0.110493, 0.10138, 0.198435, 0.397093, 0.795983" \
+            "0.0139191, 0.0456141, 0.0582692, 0.101958, 0.194024, 0.379642, 0.75149" \
           );
         }
       }
@@ -275,13 +275,13 @@ library (colser_ss) {
         cell_rise (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0197018, 0.0427523, 0.0834257, 0.0245476, 0.0194851, 0.0163086, 0.0116474" \
+            "0.0167324, 0.0118858, 0.00389791, -0.00339602, -0.0165032, -0.0419557, -0.0923598" \
           );
         }
         rise_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0152694, 0.056703, 0.0509622, 0.0956337, 0.189078, 0.377305, 0.754498" \
+            "0.026003, 0.027407, 0.0511871, 0.0997494, 0.197207, 0.392275, 0.782507" \
           );
         }
       }
@@ -293,13 +293,13 @@ library (colser_ss) {
         cell_fall (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0380066, 0.0538871, 0.0872121, 0.0967036, 0.0774694, 0.101851, 0.161595" \
+            "0.0167199, 0.0416815, 0.0127413, 0.0102216, 0.00806724, 0.00471914, -0.0016644" \
           );
         }
         fall_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0049308, 0.0422875, 0.0829813, 0.101611, 0.197551, 0.401402, 0.813403" \
+            "0.0247196, 0.030556, 0.055693, 0.107773, 0.212509, 0.422199, 0.841847" \
           );
         }
       }
@@ -311,13 +311,13 @@ library (colser_ss) {
         cell_rise (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0364543, 0.053624, 0.0864431, 0.0353045, 0.022831, 0.0142335, 0.00117753" \
+            "0.0167421, 0.0416898, 0.0253715, 0.0141981, 0.000973299, -0.0226864, -0.0687191" \
           );
         }
         rise_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00796874, 0.0534975, 0.0565218, 0.0959722, 0.190266, 0.382696, 0.769116" \
+            "0.0189296, 0.0349989, 0.0521044, 0.0948931, 0.182697, 0.359079, 0.71221" \
           );
         }
       }
@@ -328,13 +328,13 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00360043, 0.00360405, 0.00359557, 0.00358872, 0.00358411, 0.00357825, 0.00356883", \
-            "0.00362184, 0.0036514, 0.00366348, 0.00366568, 0.00366381, 0.00365955, 0.00365199", \
-            "0.00361131, 0.00363955, 0.00365304, 0.00365662, 0.00365636, 0.00365375, 0.00364718", \
-            "0.00364711, 0.00363811, 0.0036433, 0.0036485, 0.0036493, 0.0036477, 0.003642", \
-            "0.00364532, 0.00364517, 0.00364358, 0.00364236, 0.00364405, 0.0036432, 0.0036384", \
-            "0.00364174, 0.00364157, 0.00364136, 0.00364105, 0.00364013, 0.00363976, 0.00363598", \
-            "0.00363848, 0.00363839, 0.00363821, 0.00363799, 0.00363765, 0.00363677, 0.0036343" \
+            "0.00331377, 0.00329695, 0.00329303, 0.00329979, 0.00330724, 0.00331072, 0.00330509", \
+            "0.00332222, 0.00334265, 0.00334857, 0.00335067, 0.00335301, 0.0033564, 0.00335295", \
+            "0.00331922, 0.00334161, 0.00335275, 0.00335715, 0.00336005, 0.00336251, 0.00335874", \
+            "0.00335441, 0.00335031, 0.00335589, 0.00336134, 0.00336449, 0.0033666, 0.00336302", \
+            "0.00336963, 0.00336959, 0.00336921, 0.00336867, 0.00337033, 0.00337127, 0.0033678", \
+            "0.00339207, 0.00338977, 0.00338707, 0.00338464, 0.00338156, 0.0033788, 0.00337447", \
+            "0.00341601, 0.00341276, 0.00340824, 0.00340349, 0.00339806, 0.00339053, 0.00338434" \
           );
         }
       }
@@ -345,13 +345,13 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "-0.00019994, -0.000174109, -0.000161493, -0.000156516, -0.000154016, -0.000154121, -0.000156344", \
-            "-0.000259413, -0.000216831, -0.000192308, -0.000183541, -0.000181268, -0.000182615, -0.000184699", \
-            "-0.000254547, -0.00022729, -0.000210223, -0.000202847, -0.00020002, -0.000200115, -0.000201431", \
-            "-0.000212809, -0.000219817, -0.000220823, -0.000216408, -0.000214249, -0.000213962, -0.000214819", \
-            "-0.000223245, -0.000223535, -0.000224208, -0.000226244, -0.000225435, -0.000225263, -0.000225892", \
-            "-0.000231507, -0.000232101, -0.000232804, -0.000233375, -0.000234335, -0.000234755, -0.000235328", \
-            "-0.000238883, -0.000239188, -0.000239912, -0.00024081, -0.000241744, -0.000242892, -0.000243594" \
+            "6.55523e-05, 4.91466e-05, 4.82152e-05, 5.48317e-05, 6.23916e-05, 6.76019e-05, 6.77224e-05", \
+            "-1.39662e-05, 2.38326e-05, 4.40782e-05, 5.22735e-05, 5.70178e-05, 6.11398e-05, 6.24496e-05", \
+            "1.55348e-06, 2.59087e-05, 4.34279e-05, 5.17027e-05, 5.65146e-05, 5.99183e-05, 6.07672e-05", \
+            "4.83331e-05, 4.48947e-05, 4.67973e-05, 5.23751e-05, 5.60525e-05, 5.86557e-05, 5.92293e-05", \
+            "5.72525e-05, 5.73628e-05, 5.74069e-05, 5.61253e-05, 5.71957e-05, 5.81786e-05, 5.82333e-05", \
+            "6.81796e-05, 6.68482e-05, 6.51449e-05, 6.36017e-05, 6.14896e-05, 5.9675e-05, 5.85461e-05", \
+            "7.82886e-05, 7.70327e-05, 7.45376e-05, 7.15553e-05, 6.81395e-05, 6.35679e-05, 6.07233e-05" \
           );
         }
       }
@@ -362,13 +362,13 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00351693, 0.00347067, 0.00346577, 0.00348179, 0.00349883, 0.00351026, 0.00350753", \
-            "0.00349729, 0.00350539, 0.00350562, 0.00350786, 0.00351399, 0.00352386, 0.00352334", \
-            "0.00349635, 0.00351544, 0.00352296, 0.00352742, 0.00353258, 0.00353877, 0.0035365", \
-            "0.003541, 0.00353387, 0.00353961, 0.00354388, 0.00354741, 0.00355102, 0.0035479", \
-            "0.00357257, 0.00357054, 0.00356704, 0.00356391, 0.0035636, 0.00356351, 0.00355936", \
-            "0.00361406, 0.00360805, 0.00360088, 0.00359425, 0.00358663, 0.00357957, 0.00357303", \
-            "0.00365759, 0.00365007, 0.00364, 0.00362967, 0.00361805, 0.00360264, 0.00359187" \
+            "0.00344946, 0.00343486, 0.0034316, 0.00343883, 0.00344658, 0.00345027, 0.00344472", \
+            "0.00345553, 0.00348026, 0.00348736, 0.00348988, 0.00349251, 0.00349614, 0.00349278", \
+            "0.003456, 0.00347947, 0.0034914, 0.00349625, 0.00349949, 0.00350224, 0.00349859", \
+            "0.00349188, 0.00348812, 0.00349459, 0.00350035, 0.00350385, 0.0035063, 0.00350285", \
+            "0.00350812, 0.0035082, 0.0035079, 0.00350771, 0.00350968, 0.00351094, 0.00350763", \
+            "0.00353064, 0.00352852, 0.00352603, 0.00352381, 0.00352096, 0.00351849, 0.00351429", \
+            "0.00355498, 0.0035519, 0.00354753, 0.00354291, 0.00353762, 0.00353028, 0.00352419" \
           );
         }
       }
@@ -379,13 +379,13 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00042848, 0.000395168, 0.000383778, 0.000390467, 0.000402036, 0.000412101, 0.000414409", \
-            "0.000338365, 0.000377091, 0.000400556, 0.000411487, 0.000419557, 0.00042864, 0.000432679", \
-            "0.000367664, 0.000398445, 0.000418536, 0.000429407, 0.000436929, 0.000443592, 0.000446017", \
-            "0.000445619, 0.000437243, 0.000440331, 0.000446381, 0.000450922, 0.000454921, 0.000456167", \
-            "0.000468501, 0.00046827, 0.000467031, 0.000464086, 0.000464404, 0.000464973, 0.000464844", \
-            "0.000489756, 0.000488194, 0.000485804, 0.000483234, 0.000479392, 0.000475829, 0.00047373", \
-            "0.000509408, 0.00050743, 0.000504108, 0.000500308, 0.000495669, 0.000488747, 0.000484253" \
+            "4.32804e-05, 2.46431e-05, 2.31096e-05, 2.97317e-05, 3.73665e-05, 4.26394e-05, 4.27846e-05", \
+            "-4.66473e-05, -4.32929e-06, 1.80286e-05, 2.68436e-05, 3.18276e-05, 3.60815e-05, 3.74352e-05", \
+            "-3.07481e-05, -1.21778e-06, 1.74363e-05, 2.62165e-05, 3.12769e-05, 3.48223e-05, 3.57168e-05", \
+            "2.21569e-05, 1.824e-05, 2.10224e-05, 2.6927e-05, 3.07985e-05, 3.35335e-05, 3.41526e-05", \
+            "3.16117e-05, 3.18552e-05, 3.19718e-05, 3.07806e-05, 3.19715e-05, 3.30461e-05, 3.31392e-05", \
+            "4.28849e-05, 4.16139e-05, 3.99313e-05, 3.84066e-05, 3.6317e-05, 3.45475e-05, 3.34436e-05", \
+            "5.33048e-05, 5.21001e-05, 4.9559e-05, 4.65235e-05, 4.30652e-05, 3.84694e-05, 3.5626e-05" \
           );
         }
       }
@@ -394,7 +394,7 @@ library (colser_ss) {
       direction : output;
       function : "!A1";
       three_state : "A1 ^ A2";
-      capacitance : 0.00283415;
+      capacitance : 0.00269588;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A1";
@@ -405,26 +405,26 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0539985, 0.0708283, 0.10444, 0.160425, 0.272364, 0.608113, 1.16761", \
-            "0.0667411, 0.0835597, 0.117152, 0.173114, 0.28502, 0.620705, 1.18015", \
-            "0.085221, 0.1021, 0.135693, 0.191651, 0.303547, 0.639208, 1.19862", \
-            "0.112174, 0.133815, 0.170841, 0.226934, 0.338899, 0.674596, 1.23401", \
-            "0.146237, 0.17714, 0.226693, 0.293836, 0.408435, 0.744488, 1.30401", \
-            "0.176889, 0.225589, 0.299582, 0.392795, 0.536961, 0.883194, 1.44335", \
-            "0.17113, 0.251992, 0.371229, 0.514304, 0.719868, 1.14923, 1.72026" \
+            "0.0433217, 0.0601057, 0.093679, 0.149637, 0.261549, 0.597265, 1.15675", \
+            "0.0549657, 0.0717102, 0.105248, 0.161177, 0.273056, 0.608711, 1.16813", \
+            "0.0735329, 0.0913346, 0.124793, 0.180671, 0.292512, 0.628127, 1.18752", \
+            "0.0975967, 0.123998, 0.16401, 0.219858, 0.331576, 0.66709, 1.22643", \
+            "0.122372, 0.162902, 0.222714, 0.295873, 0.41003, 0.745209, 1.30441", \
+            "0.133463, 0.197406, 0.289851, 0.400149, 0.55763, 0.90199, 1.46069", \
+            "0.0916695, 0.195012, 0.341583, 0.512918, 0.751718, 1.21038, 1.77431" \
           );
         }
         rise_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0420205, 0.0651427, 0.111339, 0.188294, 0.342159, 0.80363, 1.57262", \
-            "0.0420169, 0.0651143, 0.111288, 0.188212, 0.342039, 0.803466, 1.57245", \
-            "0.0452007, 0.0665819, 0.111305, 0.188185, 0.341996, 0.803394, 1.57235", \
-            "0.0589238, 0.0789886, 0.118725, 0.190324, 0.341974, 0.803351, 1.57229", \
-            "0.0863014, 0.109345, 0.14979, 0.212409, 0.350222, 0.803324, 1.57225", \
-            "0.138953, 0.167782, 0.214608, 0.281418, 0.403372, 0.815108, 1.57222", \
-            "0.236148, 0.276106, 0.336478, 0.415229, 0.547801, 0.911251, 1.59977" \
+            "0.0394806, 0.06263, 0.108843, 0.185802, 0.339663, 0.801133, 1.57014", \
+            "0.0400565, 0.0625929, 0.108808, 0.18574, 0.339569, 0.800985, 1.56996", \
+            "0.0486329, 0.0672327, 0.109394, 0.185723, 0.339539, 0.800928, 1.56988", \
+            "0.0708126, 0.089635, 0.123293, 0.189799, 0.339525, 0.800896, 1.56983", \
+            "0.108997, 0.133402, 0.17135, 0.225009, 0.351945, 0.800879, 1.56979", \
+            "0.175517, 0.209434, 0.259792, 0.324262, 0.430303, 0.815711, 1.56977", \
+            "0.292243, 0.341167, 0.411693, 0.498417, 0.630477, 0.951929, 1.60295" \
           );
         }
       }
@@ -437,26 +437,26 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0471926, 0.0613547, 0.0896466, 0.136776, 0.231006, 0.51362, 0.984538", \
-            "0.0604449, 0.0745919, 0.102863, 0.149964, 0.244151, 0.526685, 0.997539", \
-            "0.0804831, 0.0949579, 0.123245, 0.170349, 0.264531, 0.547039, 1.01786", \
-            "0.110988, 0.130418, 0.162803, 0.210256, 0.304527, 0.587082, 1.05791", \
-            "0.1522, 0.181268, 0.226561, 0.28596, 0.383839, 0.666774, 1.13771", \
-            "0.197551, 0.244706, 0.314956, 0.401072, 0.529798, 0.825316, 1.29689", \
-            "0.222383, 0.302006, 0.417753, 0.554185, 0.745314, 1.12779, 1.61365" \
+            "0.0513729, 0.0660574, 0.0947181, 0.142041, 0.23638, 0.519046, 0.989972", \
+            "0.0650368, 0.0798466, 0.108619, 0.156003, 0.250364, 0.533003, 1.00388", \
+            "0.0859214, 0.100668, 0.129448, 0.176852, 0.271226, 0.553858, 1.02471", \
+            "0.119224, 0.138066, 0.169772, 0.217226, 0.311638, 0.594294, 1.06515", \
+            "0.166211, 0.193253, 0.236468, 0.294383, 0.391485, 0.674381, 1.1453", \
+            "0.222804, 0.265355, 0.330826, 0.41341, 0.53945, 0.833461, 1.30489", \
+            "0.268731, 0.338982, 0.445085, 0.574285, 0.759693, 1.13757, 1.62221" \
           );
         }
         fall_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0334306, 0.0521773, 0.0896363, 0.152035, 0.276787, 0.650916, 1.27433", \
-            "0.0334335, 0.0521425, 0.0895751, 0.151939, 0.276652, 0.650741, 1.27415", \
-            "0.0372145, 0.0540804, 0.0897374, 0.151906, 0.276604, 0.650662, 1.27406", \
-            "0.0512317, 0.0674488, 0.0981936, 0.154734, 0.276578, 0.650616, 1.27399", \
-            "0.0790424, 0.0982193, 0.130524, 0.178944, 0.286502, 0.650589, 1.27395", \
-            "0.131733, 0.157136, 0.196272, 0.249582, 0.34398, 0.665183, 1.27392", \
-            "0.228822, 0.265697, 0.318872, 0.384741, 0.490497, 0.769353, 1.3074" \
+            "0.0316569, 0.0503371, 0.0877425, 0.150104, 0.274823, 0.648926, 1.27234", \
+            "0.0316562, 0.0503177, 0.0876999, 0.150035, 0.27472, 0.648776, 1.27217", \
+            "0.0337939, 0.0510886, 0.0876842, 0.15001, 0.274687, 0.648716, 1.27209", \
+            "0.0452536, 0.0618651, 0.0938467, 0.151709, 0.274664, 0.648681, 1.27204", \
+            "0.0676829, 0.0878767, 0.122069, 0.172659, 0.282697, 0.648656, 1.272", \
+            "0.110025, 0.137564, 0.18036, 0.237523, 0.335812, 0.661591, 1.27197", \
+            "0.187763, 0.22912, 0.289349, 0.362325, 0.47515, 0.76147, 1.30349" \
           );
         }
       }
@@ -469,26 +469,26 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0575532, 0.075172, 0.109394, 0.165721, 0.277871, 0.613758, 1.1733", \
-            "0.0696875, 0.0871755, 0.121382, 0.177729, 0.289888, 0.625749, 1.18525", \
-            "0.0900221, 0.107235, 0.141259, 0.197529, 0.309651, 0.645478, 1.20495", \
-            "0.121276, 0.144454, 0.181025, 0.237046, 0.349003, 0.684712, 1.24414", \
-            "0.157323, 0.192092, 0.246195, 0.315127, 0.427781, 0.763092, 1.32235", \
-            "0.187195, 0.241169, 0.323838, 0.426851, 0.578363, 0.92017, 1.47888", \
-            "0.17709, 0.263078, 0.392973, 0.552061, 0.780815, 1.23035, 1.79281" \
+            "0.0624742, 0.0800504, 0.114187, 0.170452, 0.282557, 0.618402, 1.17793", \
+            "0.0755725, 0.0932535, 0.12749, 0.183808, 0.295934, 0.631758, 1.19124", \
+            "0.0948076, 0.112299, 0.146502, 0.20282, 0.314943, 0.650754, 1.21022", \
+            "0.125191, 0.146206, 0.182315, 0.238598, 0.350721, 0.686532, 1.24598", \
+            "0.165368, 0.193971, 0.241283, 0.306975, 0.420808, 0.756804, 1.31631", \
+            "0.207913, 0.251554, 0.320334, 0.409774, 0.551218, 0.896056, 1.45604", \
+            "0.223888, 0.294934, 0.403954, 0.539316, 0.738832, 1.16357, 1.73352" \
           );
         }
         rise_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0423611, 0.0653483, 0.11146, 0.18837, 0.342202, 0.803644, 1.57262", \
-            "0.0422207, 0.0652512, 0.111371, 0.188266, 0.342076, 0.803485, 1.57245", \
-            "0.0449423, 0.0659025, 0.111319, 0.18822, 0.342022, 0.803409, 1.57236", \
-            "0.0630127, 0.0815166, 0.119238, 0.189581, 0.341987, 0.803359, 1.57229", \
-            "0.0936359, 0.11967, 0.160546, 0.217897, 0.350387, 0.803323, 1.57224", \
-            "0.147467, 0.184606, 0.239917, 0.309366, 0.42088, 0.815083, 1.57221", \
-            "0.241372, 0.29706, 0.376846, 0.472109, 0.612334, 0.943672, 1.60191" \
+            "0.0398749, 0.0628691, 0.108986, 0.185894, 0.33972, 0.801161, 1.57015", \
+            "0.0398638, 0.0628301, 0.108934, 0.185824, 0.339619, 0.801014, 1.56998", \
+            "0.0409877, 0.0628959, 0.108914, 0.185793, 0.339583, 0.800954, 1.56989", \
+            "0.0524177, 0.0726257, 0.113864, 0.186748, 0.339558, 0.800916, 1.56984", \
+            "0.0737055, 0.0980854, 0.140903, 0.205757, 0.346052, 0.800889, 1.5698", \
+            "0.115387, 0.146599, 0.197478, 0.268647, 0.394944, 0.811228, 1.56977", \
+            "0.192927, 0.237521, 0.305155, 0.391362, 0.531598, 0.903187, 1.59563" \
           );
         }
       }
@@ -501,26 +501,26 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0508675, 0.0657955, 0.0946862, 0.142152, 0.236592, 0.519342, 0.990305", \
-            "0.063814, 0.0786247, 0.107521, 0.155022, 0.24948, 0.532203, 1.00312", \
-            "0.0854712, 0.099979, 0.128673, 0.17609, 0.270506, 0.553193, 1.02408", \
-            "0.118465, 0.13882, 0.171031, 0.218118, 0.312327, 0.594865, 1.06569", \
-            "0.160482, 0.191258, 0.239102, 0.29995, 0.396132, 0.678114, 1.14872", \
-            "0.204458, 0.252812, 0.326748, 0.418553, 0.552988, 0.845146, 1.31495", \
-            "0.22487, 0.30299, 0.420883, 0.564627, 0.769928, 1.16991, 1.64883" \
+            "0.0418239, 0.0559891, 0.0842767, 0.131395, 0.225608, 0.508193, 0.979094", \
+            "0.0542164, 0.0683462, 0.0966007, 0.14369, 0.237862, 0.520372, 0.991205", \
+            "0.0739831, 0.0892198, 0.117363, 0.164387, 0.258515, 0.540976, 1.01177", \
+            "0.100983, 0.123891, 0.158798, 0.206043, 0.299992, 0.582323, 1.05306", \
+            "0.132839, 0.168458, 0.221135, 0.285585, 0.383451, 0.665262, 1.1358", \
+            "0.159265, 0.216439, 0.29907, 0.39735, 0.537076, 0.831972, 1.30174", \
+            "0.149207, 0.243218, 0.376562, 0.531673, 0.746224, 1.15451, 1.63529" \
           );
         }
         fall_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0337228, 0.0523678, 0.0897542, 0.152112, 0.276834, 0.650935, 1.27433", \
-            "0.0336082, 0.0522738, 0.0896612, 0.152, 0.276693, 0.650766, 1.27417", \
-            "0.0369139, 0.0534743, 0.0896054, 0.151946, 0.276634, 0.650682, 1.27407", \
-            "0.0535234, 0.069317, 0.0986218, 0.154279, 0.276592, 0.650627, 1.274", \
-            "0.082508, 0.104636, 0.138542, 0.183942, 0.287536, 0.650588, 1.27395", \
-            "0.133599, 0.166264, 0.213872, 0.271957, 0.360732, 0.667472, 1.27391", \
-            "0.223943, 0.27448, 0.345297, 0.42746, 0.544606, 0.803317, 1.31488" \
+            "0.0314596, 0.05021, 0.0876647, 0.150054, 0.274794, 0.648918, 1.27234", \
+            "0.0317701, 0.0501938, 0.0876266, 0.149985, 0.274691, 0.648761, 1.27216", \
+            "0.0395766, 0.0545132, 0.0883469, 0.14997, 0.274659, 0.648701, 1.27208", \
+            "0.0597315, 0.0755318, 0.102261, 0.154851, 0.274644, 0.648669, 1.27203", \
+            "0.0949122, 0.116282, 0.148223, 0.190665, 0.289458, 0.648652, 1.272", \
+            "0.157198, 0.187978, 0.231809, 0.285754, 0.369965, 0.668746, 1.27198", \
+            "0.267951, 0.314255, 0.377699, 0.452287, 0.56192, 0.811717, 1.31661" \
           );
         }
       }
@@ -532,13 +532,13 @@ library (colser_ss) {
         cell_fall (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0236715, 0.0453209, 0.084297, 0.166675, 0.073006, 0.103953, 0.172871" \
+            "0.0167147, 0.0185076, 0.0107319, 0.00884377, 0.00672989, 0.00339348, -0.00296482" \
           );
         }
         fall_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00449281, 0.0452629, 0.11041, 0.101452, 0.198456, 0.397088, 0.795961" \
+            "0.025207, 0.0299971, 0.0552769, 0.10742, 0.21222, 0.421946, 0.841574" \
           );
         }
       }
@@ -550,13 +550,13 @@ library (colser_ss) {
         cell_rise (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0197013, 0.0427531, 0.0834268, 0.0247266, 0.0195874, 0.0163977, 0.0117311" \
+            "0.0167407, 0.041532, 0.0228506, 0.0127823, -0.000247577, -0.02374, -0.0697322" \
           );
         }
         rise_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0151845, 0.0566463, 0.0510016, 0.0956366, 0.189071, 0.377294, 0.754485" \
+            "0.0196789, 0.0332971, 0.051623, 0.0947226, 0.182602, 0.359012, 0.712147" \
           );
         }
       }
@@ -568,13 +568,13 @@ library (colser_ss) {
         cell_fall (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0380038, 0.0538793, 0.0872035, 0.166689, 0.0934346, 0.111922, 0.170325" \
+            "0.0232111, 0.0418288, 0.0668218, 0.0444959, 0.0403448, 0.0417887, 0.0478083" \
           );
         }
         fall_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00491181, 0.0365634, 0.101939, 0.107765, 0.19869, 0.400901, 0.812317" \
+            "0.0105264, 0.0551069, 0.0608348, 0.102748, 0.194308, 0.379739, 0.751483" \
           );
         }
       }
@@ -586,13 +586,13 @@ library (colser_ss) {
         cell_rise (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0364543, 0.0536239, 0.086442, 0.0570994, 0.0308833, 0.0206368, 0.00704588" \
+            "0.0167383, 0.041713, 0.0083654, -0.000118321, -0.0135598, -0.0391311, -0.0895842" \
           );
         }
         rise_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00486318, 0.0505976, 0.073049, 0.0978964, 0.190801, 0.382722, 0.768922" \
+            "0.0246834, 0.0291963, 0.0521814, 0.100505, 0.197872, 0.392891, 0.7831" \
           );
         }
       }
@@ -603,13 +603,13 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00360043, 0.00360405, 0.00359557, 0.00358872, 0.00358411, 0.00357825, 0.00356883", \
-            "0.00362184, 0.0036514, 0.00366348, 0.00366568, 0.00366381, 0.00365955, 0.00365199", \
-            "0.00361131, 0.00363955, 0.00365304, 0.00365662, 0.00365636, 0.00365375, 0.00364718", \
-            "0.00364711, 0.00363811, 0.0036433, 0.0036485, 0.0036493, 0.0036477, 0.003642", \
-            "0.00364532, 0.00364517, 0.00364358, 0.00364236, 0.00364405, 0.0036432, 0.0036384", \
-            "0.00364174, 0.00364157, 0.00364136, 0.00364105, 0.00364013, 0.00363976, 0.00363598", \
-            "0.00363848, 0.00363839, 0.00363821, 0.00363799, 0.00363765, 0.00363677, 0.0036343" \
+            "0.00331377, 0.00329695, 0.00329303, 0.00329979, 0.00330724, 0.00331072, 0.00330509", \
+            "0.00332222, 0.00334265, 0.00334857, 0.00335067, 0.00335301, 0.0033564, 0.00335295", \
+            "0.00331922, 0.00334161, 0.00335275, 0.00335715, 0.00336005, 0.00336251, 0.00335874", \
+            "0.00335441, 0.00335031, 0.00335589, 0.00336134, 0.00336449, 0.0033666, 0.00336302", \
+            "0.00336963, 0.00336959, 0.00336921, 0.00336867, 0.00337033, 0.00337127, 0.0033678", \
+            "0.00339207, 0.00338977, 0.00338707, 0.00338464, 0.00338156, 0.0033788, 0.00337447", \
+            "0.00341601, 0.00341276, 0.00340824, 0.00340349, 0.00339806, 0.00339053, 0.00338434" \
           );
         }
       }
@@ -620,13 +620,13 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "-0.00019994, -0.000174109, -0.000161493, -0.000156516, -0.000154016, -0.000154121, -0.000156344", \
-            "-0.000259413, -0.000216831, -0.000192308, -0.000183541, -0.000181268, -0.000182615, -0.000184699", \
-            "-0.000254547, -0.00022729, -0.000210223, -0.000202847, -0.00020002, -0.000200115, -0.000201431", \
-            "-0.000212809, -0.000219817, -0.000220823, -0.000216408, -0.000214249, -0.000213962, -0.000214819", \
-            "-0.000223245, -0.000223535, -0.000224208, -0.000226244, -0.000225435, -0.000225263, -0.000225892", \
-            "-0.000231507, -0.000232101, -0.000232804, -0.000233375, -0.000234335, -0.000234755, -0.000235328", \
-            "-0.000238883, -0.000239188, -0.000239912, -0.00024081, -0.000241744, -0.000242892, -0.000243594" \
+            "6.55523e-05, 4.91466e-05, 4.82152e-05, 5.48317e-05, 6.23916e-05, 6.76019e-05, 6.77224e-05", \
+            "-1.39662e-05, 2.38326e-05, 4.40782e-05, 5.22735e-05, 5.70178e-05, 6.11398e-05, 6.24496e-05", \
+            "1.55348e-06, 2.59087e-05, 4.34279e-05, 5.17027e-05, 5.65146e-05, 5.99183e-05, 6.07672e-05", \
+            "4.83331e-05, 4.48947e-05, 4.67973e-05, 5.23751e-05, 5.60525e-05, 5.86557e-05, 5.92293e-05", \
+            "5.72525e-05, 5.73628e-05, 5.74069e-05, 5.61253e-05, 5.71957e-05, 5.81786e-05, 5.82333e-05", \
+            "6.81796e-05, 6.68482e-05, 6.51449e-05, 6.36017e-05, 6.14896e-05, 5.9675e-05, 5.85461e-05", \
+            "7.82886e-05, 7.70327e-05, 7.45376e-05, 7.15553e-05, 6.81395e-05, 6.35679e-05, 6.07233e-05" \
           );
         }
       }
@@ -637,13 +637,13 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00351693, 0.00347067, 0.00346577, 0.00348179, 0.00349883, 0.00351026, 0.00350753", \
-            "0.00349729, 0.00350539, 0.00350562, 0.00350786, 0.00351399, 0.00352386, 0.00352334", \
-            "0.00349635, 0.00351544, 0.00352296, 0.00352742, 0.00353258, 0.00353877, 0.0035365", \
-            "0.003541, 0.00353387, 0.00353961, 0.00354388, 0.00354741, 0.00355102, 0.0035479", \
-            "0.00357257, 0.00357054, 0.00356704, 0.00356391, 0.0035636, 0.00356351, 0.00355936", \
-            "0.00361406, 0.00360805, 0.00360088, 0.00359425, 0.00358663, 0.00357957, 0.00357303", \
-            "0.00365759, 0.00365007, 0.00364, 0.00362967, 0.00361805, 0.00360264, 0.00359187" \
+            "0.00344946, 0.00343486, 0.0034316, 0.00343883, 0.00344658, 0.00345027, 0.00344472", \
+            "0.00345553, 0.00348026, 0.00348736, 0.00348988, 0.00349251, 0.00349614, 0.00349278", \
+            "0.003456, 0.00347947, 0.0034914, 0.00349625, 0.00349949, 0.00350224, 0.00349859", \
+            "0.00349188, 0.00348812, 0.00349459, 0.00350035, 0.00350385, 0.0035063, 0.00350285", \
+            "0.00350812, 0.0035082, 0.0035079, 0.00350771, 0.00350968, 0.00351094, 0.00350763", \
+            "0.00353064, 0.00352852, 0.00352603, 0.00352381, 0.00352096, 0.00351849, 0.00351429", \
+            "0.00355498, 0.0035519, 0.00354753, 0.00354291, 0.00353762, 0.00353028, 0.00352419" \
           );
         }
       }
@@ -654,13 +654,13 @@ library (colser_ss) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00042848, 0.000395168, 0.000383778, 0.000390467, 0.000402036, 0.000412101, 0.000414409", \
-            "0.000338365, 0.000377091, 0.000400556, 0.000411487, 0.000419557, 0.00042864, 0.000432679", \
-            "0.000367664, 0.000398445, 0.000418536, 0.000429407, 0.000436929, 0.000443592, 0.000446017", \
-            "0.000445619, 0.000437243, 0.000440331, 0.000446381, 0.000450922, 0.000454921, 0.000456167", \
-            "0.000468501, 0.00046827, 0.000467031, 0.000464086, 0.000464404, 0.000464973, 0.000464844", \
-            "0.000489756, 0.000488194, 0.000485804, 0.000483234, 0.000479392, 0.000475829, 0.00047373", \
-            "0.000509408, 0.00050743, 0.000504108, 0.000500308, 0.000495669, 0.000488747, 0.000484253" \
+            "4.32804e-05, 2.46431e-05, 2.31096e-05, 2.97317e-05, 3.73665e-05, 4.26394e-05, 4.27846e-05", \
+            "-4.66473e-05, -4.32929e-06, 1.80286e-05, 2.68436e-05, 3.18276e-05, 3.60815e-05, 3.74352e-05", \
+            "-3.07481e-05, -1.21778e-06, 1.74363e-05, 2.62165e-05, 3.12769e-05, 3.48223e-05, 3.57168e-05", \
+            "2.21569e-05, 1.824e-05, 2.10224e-05, 2.6927e-05, 3.07985e-05, 3.35335e-05, 3.41526e-05", \
+            "3.16117e-05, 3.18552e-05, 3.19718e-05, 3.07806e-05, 3.19715e-05, 3.30461e-05, 3.31392e-05", \
+            "4.28849e-05, 4.16139e-05, 3.99313e-05, 3.84066e-05, 3.6317e-05, 3.45475e-05, 3.34436e-05", \
+            "5.33048e-05, 5.21001e-05, 4.9559e-05, 4.65235e-05, 4.30652e-05, 3.84694e-05, 3.5626e-05" \
           );
         }
       }

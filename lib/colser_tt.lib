@@ -47,36 +47,36 @@ library (colser_tt) {
     index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
   }
   cell (hzinv_1) {
-    area : 19.9584;
-    cell_leakage_power : 68.124;
+    area : 21.7728;
+    cell_leakage_power : 68.6458;
     leakage_power () {
       value : 63.8148;
       when : "!A1&!A2";
     }
     leakage_power () {
-      value : 51.7978;
+      value : 61.0175;
       when : "!A1&A2";
     }
     leakage_power () {
-      value : 68.1499;
+      value : 61.0175;
       when : "A1&!A2";
     }
     leakage_power () {
-      value : 88.7333;
+      value : 88.7334;
       when : "A1&A2";
     }
     pin (A1) {
       direction : input;
-      capacitance : 0.00458182;
-      rise_capacitance : 0.00483212;
-      fall_capacitance : 0.00433152;
+      capacitance : 0.00466028;
+      rise_capacitance : 0.00494785;
+      fall_capacitance : 0.0043727;
       max_transition : 1.6;
       internal_power () {
         when : "!A2";
         rise_power (energy_slew) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "-0.0022649, -0.00242541, -0.00253917, -0.00262703, -0.00269359, -0.00274598, -0.00278872" \
+            "-0.0021481, -0.0023472, -0.00247728, -0.00257078, -0.00263551, -0.00267856, -0.00270439" \
           );
         }
       }
@@ -85,23 +85,23 @@ library (colser_tt) {
         fall_power (energy_slew) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00285604, 0.00283022, 0.00281361, 0.00280099, 0.00279117, 0.00278319, 0.00277664" \
+            "0.00194681, 0.00191122, 0.00189068, 0.00187615, 0.00186619, 0.00185985, 0.00185674" \
           );
         }
       }
     }
     pin (A2) {
       direction : input;
-      capacitance : 0.0040155;
-      rise_capacitance : 0.0044372;
-      fall_capacitance : 0.00359379;
+      capacitance : 0.00486024;
+      rise_capacitance : 0.00520149;
+      fall_capacitance : 0.004519;
       max_transition : 1.6;
       internal_power () {
         when : "!A1";
         rise_power (energy_slew) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "-0.00258577, -0.00283652, -0.00299796, -0.00311183, -0.00318841, -0.00323595, -0.00325987" \
+            "-0.00234293, -0.00256527, -0.0027113, -0.00281712, -0.00289132, -0.002942, -0.00297433" \
           );
         }
       }
@@ -110,7 +110,7 @@ library (colser_tt) {
         fall_power (energy_slew) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00114904, 0.00109031, 0.00105758, 0.00103464, 0.00101941, 0.00101101, 0.00100873" \
+            "0.00204076, 0.00200072, 0.00197736, 0.00196061, 0.00194885, 0.00194096, 0.00193645" \
           );
         }
       }
@@ -119,7 +119,7 @@ library (colser_tt) {
       direction : output;
       function : "!A1";
       three_state : "A1 ^ A2";
-      capacitance : 0.00262076;
+      capacitance : 0.0025505;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A1";
@@ -130,26 +130,26 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0356734, 0.0463448, 0.0676667, 0.103187, 0.174217, 0.387286, 0.742382", \
-            "0.0464585, 0.057124, 0.0784321, 0.113944, 0.18496, 0.398004, 0.753071", \
-            "0.0594523, 0.0723779, 0.0947228, 0.130271, 0.201311, 0.414363, 0.769427", \
-            "0.0753449, 0.0930286, 0.121829, 0.161775, 0.233231, 0.446424, 0.801532", \
-            "0.0886991, 0.115631, 0.15688, 0.209905, 0.294388, 0.509993, 0.865365", \
-            "0.0825847, 0.126104, 0.190491, 0.268699, 0.383823, 0.634899, 0.992242", \
-            "0.0145643, 0.0867184, 0.191573, 0.315302, 0.488251, 0.829177, 1.24091" \
+            "0.040388, 0.051531, 0.0731896, 0.108894, 0.180035, 0.393173, 0.748286", \
+            "0.0515987, 0.0626705, 0.0843412, 0.120058, 0.191204, 0.404333, 0.759428", \
+            "0.0664097, 0.0790178, 0.100985, 0.136676, 0.207817, 0.420944, 0.776033", \
+            "0.0855056, 0.101967, 0.129617, 0.168793, 0.240042, 0.453231, 0.808339", \
+            "0.105044, 0.129246, 0.167774, 0.218893, 0.302031, 0.517095, 0.872392", \
+            "0.110098, 0.148361, 0.207395, 0.281662, 0.393778, 0.642593, 0.999566", \
+            "0.0617016, 0.124224, 0.219313, 0.335734, 0.502832, 0.838951, 1.24886" \
           );
         }
         rise_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0249744, 0.0398507, 0.0695838, 0.119126, 0.218195, 0.515367, 1.01061", \
-            "0.0261505, 0.0402082, 0.0695817, 0.119105, 0.218156, 0.515296, 1.01052", \
-            "0.0328275, 0.0455762, 0.0722488, 0.119511, 0.218144, 0.515274, 1.01048", \
-            "0.046068, 0.0605956, 0.0865475, 0.128441, 0.220435, 0.515262, 1.01046", \
-            "0.0717156, 0.0892637, 0.118448, 0.16118, 0.242372, 0.517926, 1.01045", \
-            "0.118469, 0.142141, 0.178484, 0.227291, 0.31201, 0.556247, 1.01707", \
-            "0.201723, 0.236171, 0.286459, 0.348718, 0.44688, 0.694124, 1.09797" \
+            "0.0242978, 0.0390958, 0.0687869, 0.118306, 0.217356, 0.514508, 1.00974", \
+            "0.0244876, 0.0390898, 0.068773, 0.11828, 0.217323, 0.514449, 1.00966", \
+            "0.0301132, 0.0429265, 0.0703471, 0.118298, 0.21731, 0.514431, 1.00963", \
+            "0.0406362, 0.0556964, 0.0825309, 0.12575, 0.21893, 0.514419, 1.00962", \
+            "0.0612955, 0.0798143, 0.110836, 0.155604, 0.238894, 0.516589, 1.00961", \
+            "0.099337, 0.124822, 0.164357, 0.216593, 0.304885, 0.552992, 1.01564", \
+            "0.167216, 0.205292, 0.261327, 0.329437, 0.43356, 0.687202, 1.09443" \
           );
         }
       }
@@ -162,26 +162,26 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0304657, 0.0389019, 0.0557637, 0.0838597, 0.140046, 0.30859, 0.589473", \
-            "0.042147, 0.0506342, 0.0674996, 0.095591, 0.151766, 0.320281, 0.601134", \
-            "0.056598, 0.0676136, 0.0861597, 0.11432, 0.170533, 0.339068, 0.619919", \
-            "0.0757533, 0.0917364, 0.116855, 0.15039, 0.207654, 0.376355, 0.657258", \
-            "0.0957025, 0.121093, 0.158964, 0.20592, 0.277674, 0.450518, 0.731704", \
-            "0.103122, 0.145328, 0.206522, 0.278973, 0.381936, 0.594755, 0.879873", \
-            "0.0619918, 0.133695, 0.235919, 0.354066, 0.515178, 0.819017, 1.16678" \
+            "0.0258824, 0.0343006, 0.0511471, 0.0792324, 0.135407, 0.303934, 0.584804", \
+            "0.0375271, 0.0463942, 0.0631912, 0.0912459, 0.147396, 0.315891, 0.59673", \
+            "0.050566, 0.0636458, 0.083434, 0.1114, 0.167488, 0.335935, 0.616752", \
+            "0.0654774, 0.0855358, 0.114951, 0.150923, 0.20784, 0.37611, 0.65686", \
+            "0.0766427, 0.108406, 0.153889, 0.207894, 0.285048, 0.456742, 0.737233", \
+            "0.0678061, 0.119334, 0.191686, 0.275667, 0.392295, 0.616794, 0.898533", \
+            "-0.0023706, 0.0828313, 0.200543, 0.334644, 0.516791, 0.855007, 1.21759" \
           );
         }
         fall_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0184926, 0.0297492, 0.0522518, 0.0897452, 0.164721, 0.389617, 0.764401", \
-            "0.0201082, 0.0304599, 0.0522608, 0.0897206, 0.164678, 0.389543, 0.764307", \
-            "0.0267722, 0.0365811, 0.0557564, 0.0906129, 0.164666, 0.389519, 0.764271", \
-            "0.0401327, 0.0515386, 0.0710097, 0.101122, 0.168188, 0.389508, 0.764253", \
-            "0.0655574, 0.0802739, 0.10324, 0.135227, 0.193492, 0.394199, 0.764243", \
-            "0.112035, 0.133004, 0.16342, 0.201816, 0.265108, 0.439187, 0.775288", \
-            "0.196147, 0.227809, 0.27188, 0.32368, 0.400791, 0.583791, 0.869606" \
+            "0.0178412, 0.0291079, 0.0516154, 0.0891082, 0.164079, 0.388965, 0.763745", \
+            "0.0219957, 0.0311072, 0.0518056, 0.0891006, 0.164052, 0.388911, 0.763668", \
+            "0.0323227, 0.0415616, 0.0580502, 0.0907559, 0.164047, 0.388898, 0.763644", \
+            "0.0501377, 0.0623013, 0.0807937, 0.106847, 0.169276, 0.388892, 0.763633", \
+            "0.0812537, 0.098437, 0.123219, 0.154361, 0.205423, 0.394859, 0.763628", \
+            "0.135771, 0.161141, 0.196309, 0.238481, 0.301848, 0.456946, 0.777095", \
+            "0.231953, 0.270792, 0.322826, 0.382933, 0.469354, 0.651222, 0.905052" \
           );
         }
       }
@@ -194,26 +194,26 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0363638, 0.0474434, 0.0691079, 0.104831, 0.175989, 0.389145, 0.744269", \
-            "0.0480371, 0.0589361, 0.0805003, 0.116188, 0.18733, 0.400464, 0.755565", \
-            "0.0637438, 0.0774205, 0.0994292, 0.135, 0.206068, 0.419151, 0.774228", \
-            "0.0812905, 0.101401, 0.132668, 0.172591, 0.243492, 0.456411, 0.811419", \
-            "0.0947395, 0.125382, 0.172241, 0.230816, 0.317714, 0.530979, 0.885772", \
-            "0.0865313, 0.13432, 0.206475, 0.295182, 0.42373, 0.680342, 1.03474", \
-            "0.0129379, 0.0889146, 0.202307, 0.339799, 0.535675, 0.914948, 1.33316" \
+            "0.0297597, 0.0404081, 0.0617111, 0.0972185, 0.168236, 0.381289, 0.736372", \
+            "0.0408663, 0.0515437, 0.0728007, 0.108283, 0.17928, 0.392307, 0.747364", \
+            "0.0530617, 0.0682532, 0.0914475, 0.126872, 0.197821, 0.410808, 0.765846", \
+            "0.0653469, 0.0882207, 0.122138, 0.164084, 0.235036, 0.447896, 0.802879", \
+            "0.0701467, 0.105529, 0.156938, 0.218848, 0.30843, 0.52228, 0.877075", \
+            "0.0477378, 0.103575, 0.183354, 0.277622, 0.410706, 0.671378, 1.02587", \
+            "-0.0494859, 0.04026, 0.166444, 0.313136, 0.516473, 0.902556, 1.32395" \
           );
         }
         rise_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0251161, 0.0399351, 0.0696328, 0.119157, 0.218215, 0.515376, 1.01061", \
-            "0.0259329, 0.0398681, 0.0695916, 0.119116, 0.218164, 0.515302, 1.01052", \
-            "0.0350078, 0.0465976, 0.0721955, 0.119116, 0.218145, 0.515274, 1.01048", \
-            "0.0501689, 0.0661885, 0.0911389, 0.130325, 0.219951, 0.51526, 1.01046", \
-            "0.0768716, 0.0990945, 0.132419, 0.17505, 0.249261, 0.51701, 1.01045", \
-            "0.122639, 0.155327, 0.202303, 0.259117, 0.344662, 0.568069, 1.01574", \
-            "0.20158, 0.25137, 0.320709, 0.401284, 0.516292, 0.7586, 1.12521" \
+            "0.0240492, 0.0389552, 0.068705, 0.118253, 0.217322, 0.514488, 1.00973", \
+            "0.0275305, 0.0403384, 0.0686998, 0.11824, 0.217297, 0.514434, 1.00965", \
+            "0.0387558, 0.0503007, 0.0738474, 0.118998, 0.21729, 0.514421, 1.00963", \
+            "0.0575679, 0.072793, 0.0967728, 0.133354, 0.220382, 0.514415, 1.00961", \
+            "0.0901662, 0.110928, 0.141895, 0.182118, 0.25333, 0.51698, 1.00961", \
+            "0.14603, 0.175858, 0.218678, 0.271539, 0.353218, 0.57152, 1.01587", \
+            "0.242804, 0.286873, 0.348619, 0.42237, 0.531028, 0.766818, 1.12899" \
           );
         }
       }
@@ -226,26 +226,26 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0314827, 0.0402974, 0.0574799, 0.0857663, 0.142075, 0.310701, 0.591612", \
-            "0.0441464, 0.0527745, 0.0698586, 0.0981113, 0.154404, 0.323007, 0.603892", \
-            "0.0606014, 0.0721315, 0.0903864, 0.118505, 0.174715, 0.34326, 0.624118", \
-            "0.0811049, 0.0982832, 0.12494, 0.158935, 0.215285, 0.383625, 0.664403", \
-            "0.101785, 0.128398, 0.168996, 0.219472, 0.293807, 0.464448, 0.744945", \
-            "0.109168, 0.151608, 0.215446, 0.293322, 0.40506, 0.62524, 0.906426", \
-            "0.0668682, 0.136055, 0.238943, 0.362534, 0.536334, 0.867142, 1.22632" \
+            "0.0343459, 0.043237, 0.060418, 0.0886848, 0.144973, 0.313575, 0.59447", \
+            "0.0465078, 0.0553324, 0.0725308, 0.100823, 0.157125, 0.325723, 0.606599", \
+            "0.0629423, 0.0735145, 0.0915537, 0.11984, 0.17615, 0.344757, 0.625631", \
+            "0.085763, 0.100333, 0.12407, 0.156683, 0.213582, 0.382276, 0.663177", \
+            "0.112726, 0.135028, 0.169786, 0.214514, 0.28464, 0.456738, 0.73785", \
+            "0.132966, 0.169133, 0.224222, 0.292171, 0.391641, 0.601743, 0.886319", \
+            "0.114933, 0.175258, 0.266103, 0.375838, 0.530244, 0.82849, 1.17406" \
           );
         }
         fall_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0186236, 0.0298343, 0.0523031, 0.0897795, 0.164746, 0.38963, 0.764407", \
-            "0.0199522, 0.030151, 0.0522579, 0.0897331, 0.16469, 0.38955, 0.764313", \
-            "0.02806, 0.0373352, 0.0557983, 0.0902748, 0.164668, 0.389522, 0.764275", \
-            "0.042126, 0.055046, 0.0749393, 0.103057, 0.168157, 0.389509, 0.764253", \
-            "0.0666665, 0.0853817, 0.112689, 0.146384, 0.200411, 0.394161, 0.764241", \
-            "0.109384, 0.137869, 0.177764, 0.224456, 0.292136, 0.452519, 0.776203", \
-            "0.184693, 0.229581, 0.290327, 0.358525, 0.452473, 0.641799, 0.900212" \
+            "0.0179953, 0.0291958, 0.0516651, 0.0891407, 0.1641, 0.388975, 0.763749", \
+            "0.0185834, 0.0292489, 0.0516466, 0.0891231, 0.164068, 0.388919, 0.763672", \
+            "0.023939, 0.0337616, 0.0538318, 0.0894485, 0.16406, 0.388904, 0.763647", \
+            "0.0343741, 0.0462251, 0.0667442, 0.0981561, 0.166657, 0.388894, 0.763634", \
+            "0.0543808, 0.0699897, 0.0948458, 0.128958, 0.18952, 0.39283, 0.763626", \
+            "0.0909701, 0.113855, 0.147739, 0.18987, 0.257042, 0.435442, 0.773774", \
+            "0.157025, 0.192742, 0.243408, 0.30192, 0.385761, 0.575862, 0.865488" \
           );
         }
       }
@@ -257,13 +257,13 @@ library (colser_tt) {
         cell_fall (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0203773, 0.0432028, 0.0834635, 0.0501488, 0.0690396, 0.115144, 0.209465" \
+            "0.0172195, 0.0417131, 0.0279926, 0.0290661, 0.0364435, 0.0528537, 0.0863868" \
           );
         }
         fall_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0113253, 0.048659, 0.0511635, 0.0976246, 0.196271, 0.395352, 0.794225" \
+            "0.0185146, 0.03189, 0.052727, 0.0991812, 0.193481, 0.382583, 0.76103" \
           );
         }
       }
@@ -275,13 +275,13 @@ library (colser_tt) {
         cell_rise (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0180216, 0.0418228, 0.0222411, 0.0209401, 0.0268784, 0.0403394, 0.0678824" \
+            "0.0166993, 0.00476999, 0.00205001, -0.00206231, -0.00968554, -0.0247128, -0.0549332" \
           );
         }
         rise_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0184723, 0.0275689, 0.0486038, 0.0959447, 0.191922, 0.384404, 0.769467" \
+            "0.0124285, 0.0265925, 0.051606, 0.101913, 0.202623, 0.404116, 0.807301" \
           );
         }
       }
@@ -293,13 +293,13 @@ library (colser_tt) {
         cell_fall (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0296884, 0.048834, 0.0833758, 0.0537552, 0.0689092, 0.110179, 0.196051" \
+            "0.0167025, 0.0107021, 0.010159, 0.0120877, 0.0165149, 0.0256166, 0.0439246" \
           );
         }
         fall_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00625158, 0.0462473, 0.0523149, 0.0959846, 0.196878, 0.403141, 0.818273" \
+            "0.0155854, 0.0292401, 0.0559904, 0.110201, 0.21884, 0.436205, 0.871214" \
           );
         }
       }
@@ -311,13 +311,13 @@ library (colser_tt) {
         cell_rise (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0264603, 0.0452124, 0.0328793, 0.0242342, 0.0270602, 0.0362615, 0.0560925" \
+            "0.0167198, 0.0192376, 0.0136362, 0.00958224, 0.00371781, -0.00705742, -0.0281686" \
           );
         }
         rise_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0176259, 0.0365848, 0.0491975, 0.0965091, 0.195037, 0.39354, 0.791427" \
+            "0.02218, 0.02775, 0.0490517, 0.0936695, 0.183679, 0.363878, 0.724411" \
           );
         }
       }
@@ -328,13 +328,13 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00455858, 0.00459666, 0.00459924, 0.00459216, 0.00458779, 0.00458446, 0.00458067", \
-            "0.00448257, 0.00456072, 0.00459609, 0.00460658, 0.00460753, 0.00460275, 0.00459902", \
-            "0.00457079, 0.00455104, 0.00458006, 0.00459349, 0.00459683, 0.0045951, 0.00459288", \
-            "0.00459071, 0.0045898, 0.00458237, 0.00458421, 0.00458962, 0.00458971, 0.00458835", \
-            "0.00458764, 0.00458747, 0.00458726, 0.00458616, 0.00458504, 0.00458639, 0.0045856", \
-            "0.00458542, 0.00458534, 0.00458518, 0.00458501, 0.00458472, 0.00458408, 0.00458381", \
-            "0.00458341, 0.00458341, 0.00458337, 0.0045833, 0.00458305, 0.00458283, 0.00458237" \
+            "0.00416365, 0.00415819, 0.00415314, 0.00416394, 0.0041818, 0.00419731, 0.00420101", \
+            "0.00412087, 0.00418231, 0.00420456, 0.00421107, 0.00421491, 0.0042204, 0.00422404", \
+            "0.00420127, 0.00418955, 0.00421058, 0.00422042, 0.00422538, 0.00422992, 0.00423222", \
+            "0.00423576, 0.00423544, 0.00423058, 0.00423144, 0.00423551, 0.00423836, 0.00423957", \
+            "0.00426362, 0.00426097, 0.00425806, 0.00425488, 0.00425081, 0.00424915, 0.00424817", \
+            "0.00429205, 0.00428821, 0.00428307, 0.00427784, 0.00427194, 0.00426365, 0.0042593", \
+            "0.00431698, 0.00431289, 0.00430708, 0.00430069, 0.00429297, 0.00428191, 0.00427375" \
           );
         }
       }
@@ -345,13 +345,13 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "-0.000446279, -0.000379945, -0.000351458, -0.000345692, -0.000344967, -0.000345056, -0.000346764", \
-            "-0.000568715, -0.000470058, -0.000410479, -0.00038659, -0.000377796, -0.000377324, -0.000379195", \
-            "-0.000403676, -0.000435352, -0.000423892, -0.00040751, -0.000399713, -0.000397699, -0.000398395", \
-            "-0.000411435, -0.000411827, -0.000415433, -0.000419844, -0.000415479, -0.000413457, -0.000413633", \
-            "-0.000421921, -0.000422788, -0.000423709, -0.000424503, -0.000426608, -0.000425863, -0.000425937", \
-            "-0.000430533, -0.00043107, -0.000432189, -0.000433406, -0.000434496, -0.000435813, -0.0004361", \
-            "-0.00043951, -0.000439516, -0.00043968, -0.000440392, -0.000441845, -0.00044367, -0.000444644" \
+            "-0.000109639, -8.65588e-05, -6.73244e-05, -4.79902e-05, -2.69571e-05, -7.58608e-06, -1.49723e-06", \
+            "-0.000187294, -0.000103273, -5.38116e-05, -3.39759e-05, -2.38798e-05, -1.54448e-05, -1.03954e-05", \
+            "-2.82611e-05, -5.26496e-05, -4.19485e-05, -2.80677e-05, -2.02059e-05, -1.42482e-05, -1.1164e-05", \
+            "-1.24287e-05, -1.26624e-05, -1.60105e-05, -2.00459e-05, -1.67826e-05, -1.37543e-05, -1.21594e-05", \
+            "-1.7219e-06, -3.69824e-06, -5.74496e-06, -7.55229e-06, -1.10823e-05, -1.20971e-05, -1.22708e-05", \
+            "8.37699e-06, 6.53823e-06, 3.32534e-06, -6.38464e-08, -3.57346e-06, -8.41459e-06, -1.07235e-05", \
+            "1.5673e-05, 1.43055e-05, 1.20637e-05, 8.71759e-06, 3.8871e-06, -2.6522e-06, -7.097e-06" \
           );
         }
       }
@@ -362,13 +362,13 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00435814, 0.00431056, 0.00430299, 0.00433008, 0.00436707, 0.00439926, 0.00440931", \
-            "0.00433069, 0.00437849, 0.00438979, 0.00439372, 0.00440066, 0.0044154, 0.00442521", \
-            "0.0044026, 0.00439474, 0.00441754, 0.00442456, 0.00442999, 0.00443866, 0.00444389", \
-            "0.00446902, 0.00446598, 0.00445524, 0.00445409, 0.00445567, 0.00445845, 0.00446027", \
-            "0.00452, 0.00451287, 0.00450474, 0.00449608, 0.00448643, 0.00448008, 0.00447746", \
-            "0.0045708, 0.0045617, 0.00454994, 0.00453822, 0.00452514, 0.00450765, 0.00449862", \
-            "0.00461617, 0.00460689, 0.00459421, 0.0045807, 0.00456468, 0.00454215, 0.00452608" \
+            "0.00432936, 0.00432912, 0.00432444, 0.00433559, 0.00435377, 0.00436952, 0.00437332", \
+            "0.00428768, 0.00435268, 0.00437616, 0.00438305, 0.00438717, 0.00439295, 0.00439672", \
+            "0.00436682, 0.00436065, 0.00438221, 0.00439224, 0.00439752, 0.00440243, 0.00440489", \
+            "0.00440688, 0.00440651, 0.00440164, 0.00440321, 0.0044076, 0.00441084, 0.00441223", \
+            "0.00443475, 0.00443228, 0.00442961, 0.00442666, 0.00442294, 0.00442162, 0.00442082", \
+            "0.00446373, 0.00446005, 0.00445507, 0.00445001, 0.00444427, 0.00443621, 0.004432", \
+            "0.00448906, 0.00448512, 0.00447944, 0.00447317, 0.00446554, 0.00445459, 0.00444651" \
           );
         }
       }
@@ -379,13 +379,13 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.000290141, 0.000297714, 0.000318378, 0.000351132, 0.00039063, 0.000427826, 0.000440728", \
-            "0.000236213, 0.000335193, 0.000391147, 0.000414962, 0.000429431, 0.000445852, 0.000456866", \
-            "0.000450353, 0.000412225, 0.000432906, 0.000448364, 0.000458111, 0.000468034, 0.000474183", \
-            "0.000491289, 0.000490721, 0.000482769, 0.000477133, 0.000479954, 0.000483779, 0.000486503", \
-            "0.000513067, 0.000511018, 0.00050853, 0.000505526, 0.000499521, 0.000497168, 0.000496796", \
-            "0.000533065, 0.000530386, 0.000526691, 0.000522852, 0.000518326, 0.000510984, 0.000507427", \
-            "0.00055069, 0.000547945, 0.000543915, 0.00053947, 0.000534029, 0.000525962, 0.000519691" \
+            "-0.000145338, -0.000118615, -9.87555e-05, -7.91829e-05, -5.7943e-05, -3.84387e-05, -3.23094e-05", \
+            "-0.000232075, -0.000138045, -8.60342e-05, -6.53893e-05, -5.49883e-05, -4.63988e-05, -4.12926e-05", \
+            "-6.08754e-05, -8.81892e-05, -7.38393e-05, -5.94293e-05, -5.1332e-05, -4.52309e-05, -4.20949e-05", \
+            "-4.38878e-05, -4.40195e-05, -4.75474e-05, -5.13078e-05, -4.78818e-05, -4.47525e-05, -4.31143e-05", \
+            "-3.27858e-05, -3.47791e-05, -3.68305e-05, -3.86343e-05, -4.21369e-05, -4.30963e-05, -4.32412e-05", \
+            "-2.2209e-05, -2.41481e-05, -2.74934e-05, -3.09637e-05, -3.45232e-05, -3.93876e-05, -4.16934e-05", \
+            "-1.48216e-05, -1.61711e-05, -1.84602e-05, -2.19235e-05, -2.68927e-05, -3.35538e-05, -3.804e-05" \
           );
         }
       }
@@ -394,7 +394,7 @@ library (colser_tt) {
       direction : output;
       function : "!A1";
       three_state : "A1 ^ A2";
-      capacitance : 0.00276638;
+      capacitance : 0.00264281;
       max_capacitance : 0.1;
       timing () {
         related_pin : "A1";
@@ -405,26 +405,26 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0367082, 0.0473896, 0.0687181, 0.104244, 0.175276, 0.388348, 0.743444", \
-            "0.0475005, 0.0581678, 0.0794854, 0.114999, 0.186019, 0.399065, 0.754134", \
-            "0.0607854, 0.0735605, 0.0957773, 0.13133, 0.202369, 0.415425, 0.770489", \
-            "0.0772132, 0.0945911, 0.123116, 0.162879, 0.234293, 0.447486, 0.802594", \
-            "0.0915982, 0.117941, 0.15865, 0.211312, 0.295535, 0.511057, 0.866428", \
-            "0.0873104, 0.129778, 0.193177, 0.270699, 0.385316, 0.636001, 0.993307", \
-            "0.0224414, 0.0927562, 0.195886, 0.318397, 0.49041, 0.830584, 1.24202" \
+            "0.0296716, 0.0403168, 0.0616182, 0.0971253, 0.168143, 0.381197, 0.73628", \
+            "0.0407698, 0.0514511, 0.0727078, 0.108191, 0.179188, 0.392214, 0.747271", \
+            "0.0531395, 0.0682197, 0.0913522, 0.126779, 0.197729, 0.410716, 0.765754", \
+            "0.0657104, 0.0883884, 0.122149, 0.163989, 0.234943, 0.447804, 0.802787", \
+            "0.0710038, 0.106036, 0.157171, 0.218906, 0.308356, 0.522188, 0.876983", \
+            "0.0494635, 0.104674, 0.183966, 0.27793, 0.410793, 0.671281, 1.02577", \
+            "-0.0462216, 0.0423944, 0.167715, 0.313873, 0.516828, 0.902601, 1.32386" \
           );
         }
         rise_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0264018, 0.0412829, 0.0710203, 0.120564, 0.219634, 0.516808, 1.01205", \
-            "0.0274599, 0.0415837, 0.0710163, 0.120541, 0.219595, 0.516736, 1.01196", \
-            "0.0341421, 0.0468054, 0.0735823, 0.120913, 0.219583, 0.516714, 1.01192", \
-            "0.0475611, 0.0619121, 0.08772, 0.129714, 0.221813, 0.516702, 1.0119", \
-            "0.0735516, 0.0907846, 0.119734, 0.162359, 0.243598, 0.519323, 1.01189", \
-            "0.120999, 0.144108, 0.180012, 0.228579, 0.313174, 0.557505, 1.01847", \
-            "0.205458, 0.238968, 0.288481, 0.350275, 0.448159, 0.695253, 1.09922" \
+            "0.0249387, 0.039851, 0.0696069, 0.119157, 0.218226, 0.515393, 1.01063", \
+            "0.028551, 0.0413062, 0.0695961, 0.119145, 0.218201, 0.515339, 1.01056", \
+            "0.0399308, 0.0513098, 0.0748178, 0.119924, 0.218192, 0.515324, 1.01053", \
+            "0.059269, 0.0741498, 0.0977805, 0.134326, 0.22131, 0.515318, 1.01052", \
+            "0.092697, 0.112896, 0.143358, 0.183218, 0.254304, 0.517899, 1.01051", \
+            "0.149871, 0.178791, 0.220818, 0.273132, 0.354372, 0.572485, 1.01679", \
+            "0.248751, 0.291342, 0.351816, 0.424709, 0.532699, 0.767878, 1.12996" \
           );
         }
       }
@@ -437,26 +437,26 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0312862, 0.0397309, 0.0565992, 0.0846989, 0.140888, 0.309433, 0.590317", \
-            "0.0429931, 0.0514676, 0.0683337, 0.0964289, 0.152606, 0.321124, 0.601977", \
-            "0.0577551, 0.0686074, 0.0870017, 0.115161, 0.171375, 0.339911, 0.620762", \
-            "0.0774681, 0.0931298, 0.117959, 0.151304, 0.208498, 0.377198, 0.658101", \
-            "0.0984652, 0.123255, 0.160566, 0.207146, 0.278632, 0.451363, 0.732548", \
-            "0.107754, 0.148872, 0.209053, 0.280806, 0.383248, 0.595668, 0.880719", \
-            "0.069901, 0.139661, 0.240095, 0.357001, 0.517167, 0.82024, 1.1677" \
+            "0.0343969, 0.0432293, 0.0603776, 0.0886301, 0.14491, 0.313507, 0.5944", \
+            "0.0465266, 0.0553228, 0.0724934, 0.10077, 0.157064, 0.325657, 0.606531", \
+            "0.0629861, 0.0735031, 0.091502, 0.119782, 0.176087, 0.34469, 0.625563", \
+            "0.0859129, 0.100411, 0.124078, 0.156625, 0.213512, 0.382207, 0.663109", \
+            "0.113086, 0.135266, 0.169909, 0.214553, 0.2846, 0.456664, 0.737779", \
+            "0.133736, 0.169676, 0.224553, 0.292352, 0.391704, 0.601687, 0.886243", \
+            "0.116487, 0.176388, 0.266831, 0.37628, 0.530468, 0.828533, 1.17401" \
           );
         }
         fall_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.019566, 0.030832, 0.0533376, 0.0908338, 0.165811, 0.390708, 0.765492", \
-            "0.0210902, 0.0314758, 0.0533432, 0.0908124, 0.165765, 0.390633, 0.765399", \
-            "0.0277664, 0.0374401, 0.0567191, 0.0916501, 0.165757, 0.39061, 0.765363", \
-            "0.0413227, 0.0525404, 0.071892, 0.102029, 0.169209, 0.3906, 0.765345", \
-            "0.0671251, 0.0814916, 0.104224, 0.136093, 0.194354, 0.395237, 0.765335", \
-            "0.114318, 0.134692, 0.164649, 0.202795, 0.265957, 0.440078, 0.776318", \
-            "0.199631, 0.230307, 0.273593, 0.324931, 0.401759, 0.584606, 0.870487" \
+            "0.0186724, 0.0298779, 0.0523522, 0.0898282, 0.164787, 0.389662, 0.764435", \
+            "0.0192892, 0.0299539, 0.052343, 0.0898122, 0.164754, 0.389608, 0.76436", \
+            "0.0246922, 0.0344721, 0.0545273, 0.0901582, 0.164748, 0.389592, 0.764335", \
+            "0.0354709, 0.0471614, 0.0675059, 0.0988616, 0.167349, 0.389583, 0.764323", \
+            "0.0559867, 0.0713443, 0.0959148, 0.129818, 0.190234, 0.393516, 0.764315", \
+            "0.0935057, 0.115914, 0.149333, 0.191109, 0.257973, 0.436148, 0.774456", \
+            "0.161134, 0.19603, 0.245886, 0.303791, 0.387124, 0.576744, 0.866197" \
           );
         }
       }
@@ -469,26 +469,26 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0392212, 0.0503699, 0.0721034, 0.107873, 0.179064, 0.392243, 0.747375", \
-            "0.0508789, 0.0618571, 0.0834891, 0.119223, 0.190399, 0.403559, 0.758669", \
-            "0.0674166, 0.0807158, 0.102416, 0.138032, 0.209135, 0.422244, 0.777331", \
-            "0.0861898, 0.105661, 0.136264, 0.175634, 0.246558, 0.459502, 0.814521", \
-            "0.101596, 0.131219, 0.177011, 0.234748, 0.320942, 0.534069, 0.888872", \
-            "0.0964705, 0.142641, 0.21311, 0.300493, 0.427897, 0.683449, 1.03784", \
-            "0.0277893, 0.101157, 0.211868, 0.347272, 0.541354, 0.918908, 1.33628" \
+            "0.0427157, 0.053945, 0.0756734, 0.111417, 0.182584, 0.39574, 0.750858", \
+            "0.0539749, 0.065097, 0.0868267, 0.122584, 0.193758, 0.406905, 0.762006", \
+            "0.0692339, 0.0817417, 0.10351, 0.139222, 0.21038, 0.423521, 0.778615", \
+            "0.0889271, 0.105064, 0.132441, 0.171404, 0.242632, 0.455817, 0.810926", \
+            "0.109748, 0.133301, 0.171187, 0.221873, 0.304752, 0.519703, 0.874988", \
+            "0.117065, 0.15421, 0.212071, 0.285448, 0.396889, 0.645285, 1.00218", \
+            "0.0724194, 0.133093, 0.226216, 0.341088, 0.506899, 0.841966, 1.25156" \
           );
         }
         rise_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0266197, 0.0414197, 0.0710967, 0.120612, 0.219664, 0.516821, 1.01206", \
-            "0.0269038, 0.0413385, 0.0710474, 0.120565, 0.21961, 0.516745, 1.01196", \
-            "0.0355729, 0.0471539, 0.073134, 0.120543, 0.219589, 0.516717, 1.01193", \
-            "0.0509638, 0.0667374, 0.0913543, 0.130993, 0.221132, 0.516702, 1.0119", \
-            "0.077745, 0.0994857, 0.132553, 0.175204, 0.249726, 0.518283, 1.01189", \
-            "0.123773, 0.155645, 0.202147, 0.258874, 0.344572, 0.568648, 1.01699", \
-            "0.203165, 0.25164, 0.320208, 0.40059, 0.515727, 0.758472, 1.12573" \
+            "0.0252665, 0.0400308, 0.0697039, 0.119216, 0.218264, 0.515414, 1.01065", \
+            "0.0252638, 0.0400138, 0.0696818, 0.119192, 0.218226, 0.515354, 1.01057", \
+            "0.030632, 0.0434981, 0.0710396, 0.11918, 0.218215, 0.515335, 1.01054", \
+            "0.0410362, 0.0561312, 0.0829436, 0.126385, 0.219723, 0.515324, 1.01052", \
+            "0.0613354, 0.0797588, 0.110874, 0.155893, 0.239432, 0.517431, 1.01051", \
+            "0.0989999, 0.124223, 0.163733, 0.216197, 0.304921, 0.553587, 1.01649", \
+            "0.166403, 0.204004, 0.25989, 0.328202, 0.432795, 0.687266, 1.09499" \
           );
         }
       }
@@ -501,26 +501,26 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.03374, 0.0426191, 0.0598602, 0.0881863, 0.144522, 0.313167, 0.594085", \
-            "0.0463953, 0.0550879, 0.072227, 0.100521, 0.156844, 0.32547, 0.606363", \
-            "0.0636494, 0.0748343, 0.0927539, 0.120911, 0.177152, 0.345721, 0.626587", \
-            "0.0852807, 0.101884, 0.127943, 0.161481, 0.217717, 0.386083, 0.666871", \
-            "0.107807, 0.133488, 0.1731, 0.222802, 0.296487, 0.466902, 0.74741", \
-            "0.118185, 0.159099, 0.221336, 0.297958, 0.408624, 0.627812, 0.908887", \
-            "0.0807675, 0.147446, 0.247721, 0.369275, 0.541344, 0.87052, 1.22893" \
+            "0.0278777, 0.036317, 0.0531791, 0.0812724, 0.137453, 0.305983, 0.586854", \
+            "0.039803, 0.0484003, 0.065217, 0.0932826, 0.14944, 0.317939, 0.59878", \
+            "0.0535352, 0.0661371, 0.0854567, 0.113432, 0.169528, 0.337982, 0.618801", \
+            "0.0696011, 0.0888869, 0.117612, 0.153118, 0.209875, 0.378155, 0.658908", \
+            "0.0826478, 0.113152, 0.157519, 0.210753, 0.287314, 0.458782, 0.739278", \
+            "0.0768643, 0.126331, 0.196877, 0.27962, 0.39528, 0.61894, 0.900574", \
+            "0.0116785, 0.0934722, 0.208244, 0.340351, 0.520947, 0.857794, 1.21975" \
           );
         }
         fall_transition (delay_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.0197502, 0.0309495, 0.0534093, 0.0908806, 0.165842, 0.390724, 0.7655", \
-            "0.0205978, 0.0309766, 0.0533623, 0.0908335, 0.165782, 0.390645, 0.765407", \
-            "0.0285809, 0.0375803, 0.0563868, 0.0911666, 0.165764, 0.390616, 0.765367", \
-            "0.0426131, 0.0552727, 0.0750537, 0.103369, 0.168935, 0.390601, 0.765346", \
-            "0.0672106, 0.0854648, 0.112533, 0.146215, 0.200509, 0.395016, 0.765332", \
-            "0.110098, 0.137818, 0.177279, 0.223901, 0.291731, 0.452705, 0.777022", \
-            "0.185733, 0.229331, 0.28935, 0.357419, 0.451559, 0.641342, 0.900335" \
+            "0.0185229, 0.0297939, 0.0523028, 0.0897965, 0.164767, 0.389653, 0.764432", \
+            "0.0218419, 0.0312935, 0.0523263, 0.0897866, 0.164741, 0.389601, 0.764356", \
+            "0.0319197, 0.0411479, 0.0580722, 0.0911735, 0.164738, 0.389587, 0.764333", \
+            "0.0492423, 0.0615531, 0.0802988, 0.106677, 0.169624, 0.38958, 0.764321", \
+            "0.079629, 0.0970384, 0.122171, 0.153658, 0.205135, 0.395316, 0.764317", \
+            "0.132962, 0.15872, 0.194467, 0.237164, 0.301023, 0.456816, 0.777537", \
+            "0.227221, 0.266726, 0.319722, 0.380674, 0.467854, 0.650486, 0.904895" \
           );
         }
       }
@@ -532,13 +532,13 @@ library (colser_tt) {
         cell_fall (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0203776, 0.0432038, 0.0834643, 0.0503102, 0.0691294, 0.11522, 0.209536" \
+            "0.0166942, 0.00925841, 0.00916209, 0.0111619, 0.0156541, 0.0248138, 0.0431253" \
           );
         }
         fall_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0112087, 0.048607, 0.0512185, 0.0976219, 0.196254, 0.395328, 0.794198" \
+            "0.0141669, 0.0288426, 0.0557719, 0.109987, 0.218667, 0.436064, 0.871071" \
           );
         }
       }
@@ -550,13 +550,13 @@ library (colser_tt) {
         cell_rise (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0180216, 0.0418233, 0.0224255, 0.0210086, 0.0269325, 0.0403898, 0.067931" \
+            "0.0167157, 0.0175457, 0.0127271, 0.00888258, 0.00310125, -0.0076514, -0.0287525" \
           );
         }
         rise_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.018438, 0.0276415, 0.0486072, 0.0959369, 0.191912, 0.384392, 0.769454" \
+            "0.0192602, 0.0273689, 0.0489382, 0.0936226, 0.183643, 0.363862, 0.724396" \
           );
         }
       }
@@ -568,13 +568,13 @@ library (colser_tt) {
         cell_fall (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0296852, 0.0488269, 0.0834467, 0.0694755, 0.0754329, 0.115596, 0.201093" \
+            "0.0172199, 0.0417567, 0.0327562, 0.0317378, 0.0385997, 0.0548087, 0.0882564" \
           );
         }
         fall_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.00303846, 0.0433562, 0.0629316, 0.0968298, 0.196195, 0.401893, 0.816813" \
+            "0.017238, 0.0343331, 0.0533598, 0.0993391, 0.193457, 0.38248, 0.760889" \
           );
         }
       }
@@ -586,13 +586,13 @@ library (colser_tt) {
         cell_rise (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0264603, 0.045212, 0.0541625, 0.0297721, 0.0310441, 0.0398246, 0.0595094" \
+            "0.0167166, 0.00794711, 0.00407329, -0.000291815, -0.00800304, -0.0230699, -0.0533121" \
           );
         }
         rise_transition (disable_table) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           values ( \
-            "0.0144064, 0.0496916, 0.0509268, 0.0967878, 0.19489, 0.393236, 0.790979" \
+            "0.0151594, 0.0272094, 0.052063, 0.102285, 0.202961, 0.404439, 0.807618" \
           );
         }
       }
@@ -603,13 +603,13 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00455858, 0.00459666, 0.00459924, 0.00459216, 0.00458779, 0.00458446, 0.00458067", \
-            "0.00448257, 0.00456072, 0.00459609, 0.00460658, 0.00460753, 0.00460275, 0.00459902", \
-            "0.00457079, 0.00455104, 0.00458006, 0.00459349, 0.00459683, 0.0045951, 0.00459288", \
-            "0.00459071, 0.0045898, 0.00458237, 0.00458421, 0.00458962, 0.00458971, 0.00458835", \
-            "0.00458764, 0.00458747, 0.00458726, 0.00458616, 0.00458504, 0.00458639, 0.0045856", \
-            "0.00458542, 0.00458534, 0.00458518, 0.00458501, 0.00458472, 0.00458408, 0.00458381", \
-            "0.00458341, 0.00458341, 0.00458337, 0.0045833, 0.00458305, 0.00458283, 0.00458237" \
+            "0.00416365, 0.00415819, 0.00415314, 0.00416394, 0.0041818, 0.00419731, 0.00420101", \
+            "0.00412087, 0.00418231, 0.00420456, 0.00421107, 0.00421491, 0.0042204, 0.00422404", \
+            "0.00420127, 0.00418955, 0.00421058, 0.00422042, 0.00422538, 0.00422992, 0.00423222", \
+            "0.00423576, 0.00423544, 0.00423058, 0.00423144, 0.00423551, 0.00423836, 0.00423957", \
+            "0.00426362, 0.00426097, 0.00425806, 0.00425488, 0.00425081, 0.00424915, 0.00424817", \
+            "0.00429205, 0.00428821, 0.00428307, 0.00427784, 0.00427194, 0.00426365, 0.0042593", \
+            "0.00431698, 0.00431289, 0.00430708, 0.00430069, 0.00429297, 0.00428191, 0.00427375" \
           );
         }
       }
@@ -620,13 +620,13 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "-0.000446279, -0.000379945, -0.000351458, -0.000345692, -0.000344967, -0.000345056, -0.000346764", \
-            "-0.000568715, -0.000470058, -0.000410479, -0.00038659, -0.000377796, -0.000377324, -0.000379195", \
-            "-0.000403676, -0.000435352, -0.000423892, -0.00040751, -0.000399713, -0.000397699, -0.000398395", \
-            "-0.000411435, -0.000411827, -0.000415433, -0.000419844, -0.000415479, -0.000413457, -0.000413633", \
-            "-0.000421921, -0.000422788, -0.000423709, -0.000424503, -0.000426608, -0.000425863, -0.000425937", \
-            "-0.000430533, -0.00043107, -0.000432189, -0.000433406, -0.000434496, -0.000435813, -0.0004361", \
-            "-0.00043951, -0.000439516, -0.00043968, -0.000440392, -0.000441845, -0.00044367, -0.000444644" \
+            "-0.000109639, -8.65588e-05, -6.73244e-05, -4.79902e-05, -2.69571e-05, -7.58608e-06, -1.49723e-06", \
+            "-0.000187294, -0.000103273, -5.38116e-05, -3.39759e-05, -2.38798e-05, -1.54448e-05, -1.03954e-05", \
+            "-2.82611e-05, -5.26496e-05, -4.19485e-05, -2.80677e-05, -2.02059e-05, -1.42482e-05, -1.1164e-05", \
+            "-1.24287e-05, -1.26624e-05, -1.60105e-05, -2.00459e-05, -1.67826e-05, -1.37543e-05, -1.21594e-05", \
+            "-1.7219e-06, -3.69824e-06, -5.74496e-06, -7.55229e-06, -1.10823e-05, -1.20971e-05, -1.22708e-05", \
+            "8.37699e-06, 6.53823e-06, 3.32534e-06, -6.38464e-08, -3.57346e-06, -8.41459e-06, -1.07235e-05", \
+            "1.5673e-05, 1.43055e-05, 1.20637e-05, 8.71759e-06, 3.8871e-06, -2.6522e-06, -7.097e-06" \
           );
         }
       }
@@ -637,13 +637,13 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.00435814, 0.00431056, 0.00430299, 0.00433008, 0.00436707, 0.00439926, 0.00440931", \
-            "0.00433069, 0.00437849, 0.00438979, 0.00439372, 0.00440066, 0.0044154, 0.00442521", \
-            "0.0044026, 0.00439474, 0.00441754, 0.00442456, 0.00442999, 0.00443866, 0.00444389", \
-            "0.00446902, 0.00446598, 0.00445524, 0.00445409, 0.00445567, 0.00445845, 0.00446027", \
-            "0.00452, 0.00451287, 0.00450474, 0.00449608, 0.00448643, 0.00448008, 0.00447746", \
-            "0.0045708, 0.0045617, 0.00454994, 0.00453822, 0.00452514, 0.00450765, 0.00449862", \
-            "0.00461617, 0.00460689, 0.00459421, 0.0045807, 0.00456468, 0.00454215, 0.00452608" \
+            "0.00432936, 0.00432912, 0.00432444, 0.00433559, 0.00435377, 0.00436952, 0.00437332", \
+            "0.00428768, 0.00435268, 0.00437616, 0.00438305, 0.00438717, 0.00439295, 0.00439672", \
+            "0.00436682, 0.00436065, 0.00438221, 0.00439224, 0.00439752, 0.00440243, 0.00440489", \
+            "0.00440688, 0.00440651, 0.00440164, 0.00440321, 0.0044076, 0.00441084, 0.00441223", \
+            "0.00443475, 0.00443228, 0.00442961, 0.00442666, 0.00442294, 0.00442162, 0.00442082", \
+            "0.00446373, 0.00446005, 0.00445507, 0.00445001, 0.00444427, 0.00443621, 0.004432", \
+            "0.00448906, 0.00448512, 0.00447944, 0.00447317, 0.00446554, 0.00445459, 0.00444651" \
           );
         }
       }
@@ -654,13 +654,13 @@ library (colser_tt) {
           index_1 ("0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1");
           values ( \
-            "0.000290141, 0.000297714, 0.000318378, 0.000351132, 0.00039063, 0.000427826, 0.000440728", \
-            "0.000236213, 0.000335193, 0.000391147, 0.000414962, 0.000429431, 0.000445852, 0.000456866", \
-            "0.000450353, 0.000412225, 0.000432906, 0.000448364, 0.000458111, 0.000468034, 0.000474183", \
-            "0.000491289, 0.000490721, 0.000482769, 0.000477133, 0.000479954, 0.000483779, 0.000486503", \
-            "0.000513067, 0.000511018, 0.00050853, 0.000505526, 0.000499521, 0.000497168, 0.000496796", \
-            "0.000533065, 0.000530386, 0.000526691, 0.000522852, 0.000518326, 0.000510984, 0.000507427", \
-            "0.00055069, 0.000547945, 0.000543915, 0.00053947, 0.000534029, 0.000525962, 0.000519691" \
+            "-0.000145338, -0.000118615, -9.87555e-05, -7.91829e-05, -5.7943e-05, -3.84387e-05, -3.23094e-05", \
+            "-0.000232075, -0.000138045, -8.60342e-05, -6.53893e-05, -5.49883e-05, -4.63988e-05, -4.12926e-05", \
+            "-6.08754e-05, -8.81892e-05, -7.38393e-05, -5.94293e-05, -5.1332e-05, -4.52309e-05, -4.20949e-05", \
+            "-4.38878e-05, -4.40195e-05, -4.75474e-05, -5.13078e-05, -4.78818e-05, -4.47525e-05, -4.31143e-05", \
+            "-3.27858e-05, -3.47791e-05, -3.68305e-05, -3.86343e-05, -4.21369e-05, -4.30963e-05, -4.32412e-05", \
+            "-2.2209e-05, -2.41481e-05, -2.74934e-05, -3.09637e-05, -3.45232e-05, -3.93876e-05, -4.16934e-05", \
+            "-1.48216e-05, -1.61711e-05, -1.84602e-05, -2.19235e-05, -2.68927e-05, -3.35538e-05, -3.804e-05" \
           );
         }
       }

@@ -30,7 +30,7 @@ def test_hzinv_writes_every_view(tmp_path):
     result = generate("hzinv_1", tmp_path / "build", cell_folder(tmp_path))
     for part in ("gds/hzinv_1.gds", "lef/hzinv_1.lef", "report/hzinv_1.json"):
         assert (tmp_path / "build" / part).exists()
-    assert result["width_um"] == 5.28 and result["height_um"] == 3.78
+    assert result["width_um"] == 5.76 and result["height_um"] == 3.78
     assert result["pairs"][0]["distance_um"] == 2.0
     lef = (tmp_path / "build" / "lef" / "hzinv_1.lef").read_text()
     for pin in ("A1", "A2", "Y1", "Y2", "VDD", "VSS"):

@@ -29,7 +29,7 @@ def test_copies_face_across_the_gap():
     assert all(s["facing"] for s in sequence.stages)
     gap = [s for s in sequence.slots if s.pair_gap]
     assert len(gap) == 1
-    assert (gap[0].n_left, gap[0].n_right, gap[0].p_left, gap[0].p_right) == ("Y1", "Y2", "Y1", "Y2")
+    assert (gap[0].n_left, gap[0].n_right, gap[0].p_left, gap[0].p_right) == ("VSS", "VSS", "Y1", "Y2")
     assert [c.copy for c in sequence.columns] == [1, 1, 2, 2]
 
 

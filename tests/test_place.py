@@ -1,5 +1,7 @@
 """Compaction and drawing."""
 
+from pathlib import Path
+
 import pytest
 
 from colser.draw import fill_strips, Drawing
@@ -50,8 +52,10 @@ def test_outline_rounds_up_to_sites():
     assert outline_width(0.01) == 0.48
 
 
-def test_series_gates_with_pads_in_both_rows(hzinv_layout):
-    drawing = hzinv_layout["drawing"]
+def test_series_gates_with_pads_in_both_rows():
+    from colser.generate import layout
+
+    drawing = layout("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")["drawing"]
     # The A1 pad (0.30 um poly) beside the A2 line (0.13 um) needs 0.15 + Gat.b + 0.065 = 0.395 um
     gates = sorted({round((s[1] + s[3]) / 2, 3) for s in drawing.shapes
                     if s[0] == "GatPoly" and round(s[3] - s[1], 3) == 0.13})

@@ -37,10 +37,37 @@ def test_gate_pads_land_on_the_gate_rows():
     assert [landing(split_p, t, ROWS) for t in ROWS.trunks] == [None, None, None, 0, None, None]
 
 
-def test_hzinv_routes_its_inputs_on_the_gate_rows(hzinv_layout):
-    plan = hzinv_layout["plan"]
+def cross_case():
+    from pathlib import Path
+
+    from colser.generate import layout
+
+    return layout("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")
+
+
+def test_cross_case_routes_its_inputs_on_the_gate_rows():
+    plan = cross_case()["plan"]
     assert plan.trunks == {"A1": 1.26, "A2": 2.10}
     assert set(plan.stubs) == {"Y1", "Y2"}
+
+
+def test_hzinv_needs_the_search(hzinv_layout):
+    # Each output joins an N drain on one side of its stage to a P drain on the other. A greedy
+    # router gives both inputs a gate-row run first and leaves the outputs no way through the band.
+    router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+    plan = router.route()
+    print(plan.trunks, plan.runs, router.attempts)
+    assert plan.trunks == {"A1": 1.26, "A2": 1.68}
+    assert plan.runs == {"Y1": (2.10, 0, 4), "Y2": (2.10, 4, 8)}
+    assert router.attempts > len(router.nets_in_order)
+
+
+def test_search_stops_at_its_attempt_count(hzinv_layout, monkeypatch):
+    import colser.route
+
+    monkeypatch.setattr(colser.route, "ATTEMPTS", 3)
+    with pytest.raises(RouteError, match="no route after 3 attempts"):
+        Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"]).route()
 
 
 def test_a_pin_fixed_off_the_grid_is_refused(hzinv_layout):
@@ -72,14 +99,14 @@ def test_a_run_on_a_gate_row_wins_at_equal_cost():
     assert pads == {"A": "low", "B": "high"}
 
 
-def test_crossing_straps_block_runs(hzinv_layout):
-    router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+def test_crossing_straps_block_runs():
+    router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
     pins = [p for p in router.pins if p.net == "A1"]
     kinds = {kind for _, kind, _, _ in router.options("A1", pins, 1, 7)}
     assert kinds == {"trunk"}
 
 
-def test_two_nets_never_share_a_band_place(hzinv_layout):
-    router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+def test_two_nets_never_share_a_band_place():
+    router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
     assert not router.open("A1", [(4, "left", "low")])
     assert router.open("Y1", [(4, "left", "low")])

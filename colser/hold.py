@@ -1,0 +1,313 @@
+"""Hold bench of hzinv_1."""
+
+import bisect
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+BENCH = "hzinv_hold"
+CELL = "hzinv_1"
+PORTS = ["A1", "A2", "Y1", "Y2", "VDD", "VSS"]
+FIGURE = "drift_pct"
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "colser.limits.toml"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+REQUIRED = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+
+# Write the held level from the opposite one. A real write leaves the floating stack node near the
+# opposite rail, which is the worst start for charge sharing when the second input moves first.
+WRITE = 0.5e-9
+EDGE = 3.0e-9
+HOLD = 10e-9
+STOP = 13.5e-9
+RAMP = 50e-12
+STEP = 5e-12
+SETTLE_WINDOW = 0.5e-9
+SETTLE_PCT = 0.1
+LEVEL_PCT = 10.0
+SUPPLY_TOLERANCE = 1e-3
+
+# Output level held (1 high, 0 low) and the input that moves first
+CASES = {
+    "high_a1": (1, "a1"),
+    "high_a2": (1, "a2"),
+    "low_a1": (0, "a1"),
+    "low_a2": (0, "a2"),
+}
+INPUTS = ["a1", "a2"]
+OUTPUTS = ["y1", "y2"]
+
+
+class HoldError(Exception):
+    pass
+
+
+def settings(environment=os.environ):
+    missing = [name for name in REQUIRED if not environment.get(name)]
+    if missing:
+        raise HoldError(f"{', '.join(missing)} not set. The bench runs under signoff, "
+                        f"for example: signoff sim signoff/colser.toml {BENCH} --corner tt")
+    corner = {name: environment[name] for name in REQUIRED}
+    try:
+        corner["vdd"] = float(corner["SIGNOFF_VDD"])
+    except ValueError:
+        corner["vdd"] = math.nan
+    if not math.isfinite(corner["vdd"]) or corner["vdd"] <= 0:
+        raise HoldError(f"SIGNOFF_VDD reads '{corner['SIGNOFF_VDD']}', not a positive voltage")
+    return corner
+
+
+def check_netlist(path):
+    """Refuses a netlist that is not text or lacks the cell with its ports and devices."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise HoldError(f"cannot read the netlist {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise HoldError(f"the netlist {path} is not a text file")
+    lines = [line.split() for line in text.splitlines() if line.split()]
+    heads = [index for index, words in enumerate(lines)
+             if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == CELL]
+    if len(heads) != 1:
+        raise HoldError(f"the netlist {path} defines {CELL} {len(heads)} times")
+    ports = lines[heads[0]][2:]
+    if [port.upper() for port in ports] != PORTS:
+        raise HoldError(f"{CELL} in {path} has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    body = []
+    for words in lines[heads[0] + 1:]:
+        if words[0].lower() == ".ends":
+            break
+        body.append(words)
+    else:
+        raise HoldError(f"{CELL} in {path} has no .ends")
+    if not any(words[0][0].lower() == "x" for words in body):
+        raise HoldError(f"{CELL} in {path} holds no transistors")
+
+
+def stimulus(held, moving, name, vdd):
+    """PWL points of one buffer input: the write, then the edge on the moving input."""
+    after = 0.0 if held else vdd
+    before = vdd - after
+    points = [(0.0, before), (WRITE, before), (WRITE + RAMP, after)]
+    if name == moving:
+        points += [(EDGE, after), (EDGE + RAMP, before)]
+    return " ".join(f"{time:.4g} {value:.6g}" for time, value in points)
+
+
+def deck(corner, stdcells, data):
+    vdd = corner["vdd"]
+
+    # Include the corner, the cell and the kit buffers
+    lines = [
+        f"* {BENCH}, corner {corner['SIGNOFF_CORNER']}",
+        f".include {corner['SIGNOFF_HEADER']}",
+        f".include {corner['SIGNOFF_NETLIST']}",
+        f".include {stdcells}",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+    ]
+
+    # Drive each case through buffers and load it with a second stage
+    for case, (held, moving) in CASES.items():
+        lines += ["", f"* {case}"]
+        for name in INPUTS:
+            lines += [f"v{name}_{case} s{name}_{case} 0 pwl({stimulus(held, moving, name, vdd)})",
+                      f"xbuf_{name}_{case} {name}_{case} s{name}_{case} vdd vss sg13g2_buf_1"]
+        lines += [f"xdut_{case} a1_{case} a2_{case} y1_{case} y2_{case} vdd vss {CELL}",
+                  f"xload_{case} y1_{case} y2_{case} z1_{case} z2_{case} vdd vss {CELL}"]
+
+    # Fix the solver settings and save every case
+    vectors = ["v(vdd)"] + [f"v({node}_{case})" for case in CASES for node in INPUTS + OUTPUTS]
+    lines += [
+        "",
+        ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {STOP:.4g} 0 {STEP:.4g}",
+        f"wrdata {data} {' '.join(vectors)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner):
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise HoldError("PDK_ROOT is not set, so the kit's sg13g2_buf_1 cannot be found")
+    stdcells = Path(kit) / STDCELLS
+    if not stdcells.is_file():
+        raise HoldError(f"the kit's standard-cell netlist {stdcells} does not exist")
+
+    # Write the deck into the run folder
+    workdir = Path(corner["SIGNOFF_DIR"])
+    circuit, data, log = workdir / "hold.cir", workdir / "hold.dat", workdir / "hold.log"
+    data.unlink(missing_ok=True)
+    circuit.write_text(deck(corner, stdcells, data))
+
+    # Run one ngspice on one thread
+    print(f"{BENCH} {corner['SIGNOFF_CORNER']}: simulating {len(CASES)} cases in {circuit}", file=sys.stderr)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with log.open("w") as handle:
+            result = subprocess.run(["ngspice", "-b", circuit.name], cwd=workdir, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=environment)
+    except FileNotFoundError:
+        raise HoldError("ngspice is not on PATH")
+
+    # Void the run on any error line, since ngspice can exit 0 after one
+    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
+              if re.search(r"\berror\b|\bfatal\b|aborted|too small", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        first = errors[0] if errors else "no error line"
+        raise HoldError(f"ngspice exited with {result.returncode} ({first}); see {log}")
+    return read_waveforms(data)
+
+
+def read_waveforms(path):
+    """Vectors of a wrdata file with a header line and one time column, keyed by node."""
+    try:
+        rows = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise HoldError(f"ngspice wrote no waveforms to {path}: {error.strerror}")
+    if len(rows) < 2:
+        raise HoldError(f"{path} holds no samples")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in rows[0].split()]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows[1:], 2):
+        words = row.split()
+        if len(words) != len(names):
+            raise HoldError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise HoldError(f"{path}:{number}: not a row of numbers")
+        if not all(math.isfinite(value) for value in values):
+            raise HoldError(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    times = columns.get("time")
+    if times is None or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise HoldError(f"{path} has no rising time column")
+    return columns
+
+
+def value_at(times, values, instant):
+    if not times[0] <= instant <= times[-1]:
+        raise HoldError(f"the run covers {times[0] * 1e9:.3f} ns to {times[-1] * 1e9:.3f} ns, "
+                        f"not {instant * 1e9:.3f} ns")
+    index = max(1, bisect.bisect_left(times, instant))
+    share = (instant - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def crossing(times, values, level, start):
+    """First time after start at which values pass level, or None."""
+    for index in range(max(1, bisect.bisect_right(times, start)), len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) != (after < 0):
+            share = before / (before - after)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    return None
+
+
+def case_drift(case, times, output, moving, held, vdd):
+    """Largest departure of a held output from its level at the edge, in percent of VDD."""
+    reference = value_at(times, output, EDGE)
+
+    # Refuse a level that was never reached or had not settled
+    level = 100 * reference / vdd
+    if (held and level < 100 - LEVEL_PCT) or (not held and level > LEVEL_PCT):
+        raise HoldError(f"{case}: the output stands at {reference:.4f} V before the edge, "
+                        f"not at the {'high' if held else 'low'} level")
+    settling = [abs(value - reference) for time, value in zip(times, output) if EDGE - SETTLE_WINDOW <= time <= EDGE]
+    if 100 * max(settling, default=0.0) / vdd > SETTLE_PCT:
+        raise HoldError(f"{case}: the output still moves by {max(settling) * 1e3:.2f} mV in the "
+                        f"{SETTLE_WINDOW * 1e9:.1f} ns before the edge")
+
+    # Hold for the full time after the cell's own input passes mid-supply
+    edge = crossing(times, moving, vdd / 2, EDGE)
+    if edge is None:
+        raise HoldError(f"{case}: the moving input never passes {vdd / 2:.3f} V after the edge")
+    end = edge + HOLD
+    window = [value for time, value in zip(times, output) if EDGE <= time <= end]
+    window.append(value_at(times, output, end))
+    return 100 * max(abs(value - reference) for value in window) / vdd
+
+
+def drifts(columns, vdd):
+    """Drift of each output in each case, keyed as y1_high_a1."""
+    wanted = ["time", "vdd"] + [f"{node}_{case}" for case in CASES for node in INPUTS + OUTPUTS]
+    missing = [name for name in wanted if name not in columns]
+    if missing:
+        raise HoldError(f"the waveforms lack {', '.join(missing)}")
+    times = columns["time"]
+    supply = value_at(times, columns["vdd"], EDGE)
+    if abs(supply - vdd) > SUPPLY_TOLERANCE:
+        raise HoldError(f"the deck's supply is {supply:.4f} V and SIGNOFF_VDD is {vdd:.4f} V")
+    found = {}
+    for case, (held, moving) in CASES.items():
+        for output in OUTPUTS:
+            name = f"{output}_{case}"
+            found[name] = case_drift(name, times, columns[name], columns[f"{moving}_{case}"], held, vdd)
+    return found
+
+
+def worst(found):
+    """Name and value of the largest drift."""
+    if not found:
+        raise HoldError("no case was measured")
+    name = max(found, key=found.get)
+    return name, found[name]
+
+
+def drift_limit(path=LIMITS):
+    """The max of the locked row that judges this bench's figure."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except OSError as error:
+        raise HoldError(f"cannot read the limits {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise HoldError(f"the limits {path} are not TOML: {error}")
+    rows = [row for row in limits.get("spec", []) if row.get("figure") == f"{BENCH}.{FIGURE}"]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise HoldError(f"the limits {path} need one row with a max for {BENCH}.{FIGURE}, and have {len(rows)} rows")
+    return float(rows[0]["max"])
+
+
+def verdict(drift, limit):
+    return "within" if drift <= limit else "over"
+
+
+def main():
+    try:
+        corner = settings()
+        check_netlist(corner["SIGNOFF_NETLIST"])
+        limit = drift_limit()
+        found = {name: round(value, 4) for name, value in drifts(simulate(corner), corner["vdd"]).items()}
+        name, value = worst(found)
+    except HoldError as error:
+        print(f"{BENCH}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print the judged figure, then each case
+    print(f"{BENCH} {corner['SIGNOFF_CORNER']}: worst case {name} at {value:.4f} % of VDD, "
+          f"{verdict(value, limit)} the {limit:g} % limit")
+    print(f"{FIGURE} = {value:.4f}")
+    for case, drift in found.items():
+        print(f"drift_{case}_pct = {drift:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -131,6 +131,12 @@ The Liberty views are measured with ngspice on the netlist that `signoff extract
 
 Each edge whose paired inputs differ before or after it is an enable or a disable of the outputs, and carries a `when` condition on the other copy. The sense of such an arc names the input edge that enables or disables, as OpenSTA reads it.
 
+### Hold of hzinv_1
+
+The bench hzinv_hold drives A1 and A2 of hzinv_1 through two sg13g2_buf_1 cells and loads Y1 and Y2 with the inputs of a second hzinv_1. For each held level it first writes the opposite level, then drives both inputs to the held level and lets the output settle. One input then moves, A1 in one case and A2 in the other, and the inputs stay unequal for 10 ns after that input passes half of VDD. The drift of an output is the largest distance between its voltage in that time and its voltage just before the edge, as a percentage of VDD, so the kick that the moving input couples into the floating output counts. The figure drift_pct is the largest drift of Y1 and Y2 over both levels and both orders, and must not exceed 10 %.
+
+Each stack of hzinv_1 puts a different input next to the output in its P and in its N half (Y1: A2 in the P half and A1 in the N half, Y2 the other way round). An input edge then reaches a floating output through one drain overlap only. With A2 next to the output in both halves, as first drawn, a `signoff sim signoff/colser.toml hzinv_hold` run gave 10.9 % at tt and 10.5 % at ss, almost all of it the kick.
+
 ## Operation
 
 At power-up the two copies of a stored node can disagree, and the loop then floats. The first write drives both copies and ends that state, so every testbench and every column starts with a write.

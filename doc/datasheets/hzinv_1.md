@@ -1,0 +1,70 @@
+# hzinv_1
+
+This datasheet is written by `python -m colser.datasheet hzinv_1` from the files named under each table.
+Delays are quoted at an input slew of 0.1 ns and a load of 5 fF.
+
+## Size
+
+| Figure | Value |
+|---|---|
+| Width x height | 5.76 um x 3.78 um |
+| Area | 21.77 um2 |
+| Distance Y1 to Y2 | 2.000 um |
+
+Source: `lef/hzinv_1.lef` and `build/report/hzinv_1.json`, written by `python -m colser.generate hzinv_1`.
+
+## Pin capacitance
+
+| Pin | tt (fF) | ss (fF) |
+|---|---|---|
+| A1 | 4.66 | 4.55 |
+| A2 | 4.86 | 4.75 |
+| Y1 (driver off) | 2.55 | 2.6 |
+| Y2 (driver off) | 2.64 | 2.7 |
+
+Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzinv_1`.
+
+## Delays
+
+| From | To | Kind | When | Edge | tt (ps) | ss (ps) |
+|---|---|---|---|---|---|---|
+| A1 | Y1 | three state enable | !A2 | rise | 101.0 | 142.6 |
+| A1 | Y1 | three state enable | A2 | fall | 83.4 | 114.0 |
+| A2 | Y1 | three state enable | !A1 | rise | 91.4 | 124.9 |
+| A2 | Y1 | three state enable | A1 | fall | 91.6 | 129.5 |
+| A1 | Y1 | three state disable | !A2 | 1 to Z | 28.0 | 50.0 |
+| A1 | Y1 | three state disable | A2 | 0 to Z | 2.1 | 3.9 |
+| A2 | Y1 | three state disable | !A1 | 1 to Z | 10.2 | 12.7 |
+| A2 | Y1 | three state disable | A1 | 0 to Z | 13.6 | 25.4 |
+| A1 | Y2 | three state enable | !A2 | rise | 91.4 | 124.8 |
+| A1 | Y2 | three state enable | A2 | fall | 91.5 | 129.4 |
+| A2 | Y2 | three state enable | !A1 | rise | 103.5 | 146.5 |
+| A2 | Y2 | three state enable | A1 | fall | 85.5 | 117.4 |
+| A1 | Y2 | three state disable | !A2 | 1 to Z | 9.2 | 10.7 |
+| A1 | Y2 | three state disable | A2 | 0 to Z | 12.7 | 22.9 |
+| A2 | Y2 | three state disable | !A1 | 1 to Z | 32.8 | 66.8 |
+| A2 | Y2 | three state disable | A1 | 0 to Z | 4.1 | 8.4 |
+
+Source: the Liberty files above.
+
+## Leakage
+
+| State | tt (pW) | ss (pW) |
+|---|---|---|
+| !A1&!A2 | 63.8 | 60 |
+| !A1&A2 | 61 | 169 |
+| A1&!A2 | 61 | 169 |
+| A1&A2 | 88.7 | 398 |
+| Mean | 68.6 | 199 |
+| Kit sg13g2_inv_1, mean | 63 | 307 |
+| Kit sg13g2_einvn_2, mean | 240 | 698 |
+
+Source: the Liberty files above, and the kit's sg13g2_stdcell Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib for its cells (areas sg13g2_inv_1 5.44 um2, sg13g2_einvn_2 16.33 um2).
+
+## Specification rows
+
+| Row | tt | ss | Unit |
+|---|---|---|---|
+| hzinv_hold | 9.26 | 9.06 | % |
+
+Source: `build/signoff/colser/spec/values.csv`, written by `signoff run signoff/colser.toml`, on the extracted netlist.
