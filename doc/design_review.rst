@@ -38,7 +38,7 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - With ``legal`` on hzinv_1 only the equal-input rows are checked, so a stack wired as a plain inverter passes.
      - Medium
      - hzinv_1 has no ``legal``, the hold bench measures drift with unequal inputs, and a rewired stack is planted.
-     - ``signoff/colser.toml`` gives hzinv_1 no ``legal``. The views, the bench and the fault are not built: ``colser:logic``, ``plan:bench:hzinv_hold``, ``plan:fault:hzinv-plain-stack``.
+     - ``signoff/colser.toml`` gives hzinv_1 no ``legal``, so the logic check of ``signoff run signoff/colser.toml`` in the CI run on a clean clone of 2026-12-22 walks all four input vectors and passes with Y1 and Y2 floating on the unequal ones. The same run passes the hzinv_hold row (9.26 % at tt, 9.06 % at ss) and its faults check catches ``tests/faults/hzinv_plain_stack.patch`` in the logic check.
    * - R6
      - A pair-distance fault that lowers the limit in the generator input passes when the report reads that limit, and moves no shape when the order alone keeps the pair apart.
      - Medium
@@ -53,7 +53,7 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - Gates on the 0.48 um grid either break Cnt.f or waste width.
      - Medium
      - Gates sit at the rule-table pitches, and only the outline is rounded.
-     - ``tests/test_rules.py`` (contacted pitch 0.51 um, series pitch 0.31 um) and ``tests/test_place.py::test_series_gates_with_pads_in_both_rows`` (0.395 um between series gates whose contacts sit in different rows). hzinv_1 passes ``signoff`` drc and abutment in the CI run.
+     - ``tests/test_rules.py`` (contacted pitch 0.51 um, series pitch 0.31 um) and ``tests/test_place.py::test_series_gates_with_pads_in_both_rows`` (0.395 um between series gates whose contacts sit in different rows, on the generator case ``hzinv_cross_case``, which ``signoff/cases.toml`` checks for drc and lvs). hzinv_1 passes ``signoff`` drc and abutment in the CI run.
    * - R9
      - The CI budget was counted in wall minutes on 8 cores and breaks on 2.
      - Medium

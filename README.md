@@ -118,11 +118,13 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 ## Cells
 
-| Cell | Size | Area | Pair distance |
-|---|---|---|---|
-| hzinv_1 | 5.28 um x 3.78 um (11 sites) | 19.96 um2 | Y1 to Y2: 2.000 um |
+| Cell | Size | Area | Pair distance | Datasheet |
+|---|---|---|---|---|
+| hzinv_1 | 5.76 um x 3.78 um (12 sites) | 21.77 um2 | Y1 to Y2: 2.000 um | `doc/datasheets/hzinv_1.md` |
 
-The figures come from `build/report/hzinv_1.json` of the CI run below. hzinv_1 passes the drc, lvs, pex, lef, original and abutment checks of `signoff`.
+The figures come from `build/report/hzinv_1.json` of the CI run below. hzinv_1 passes every check of `signoff run signoff/colser.toml` in that run. The only open items are the specification rows of hzlat_1 and hzdff_1, which are not built yet.
+
+The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started by hand. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 ## CI
 
