@@ -77,6 +77,13 @@ class Task:
     def __init__(self, cell, corner):
         self.cell, self.corner = cell, corner
 
+    def nodes(self):
+        """Port nodes of a single instance."""
+        found = {pin: pin.lower() for pin in self.cell.logic.inputs}
+        found.update({output.name: output.name.lower() for output in self.cell.logic.outputs})
+        found["VDD"], found["VSS"] = "vdd", "0"
+        return found
+
     def run(self, folder, name):
         deck, vectors, analysis = self.deck()
         data = run(folder, name, deck + "\n" + control(vectors, analysis))
@@ -86,23 +93,32 @@ class Task:
             raise CharacteriseError(f"{folder}/{name}.cir: {error}")
 
 
-class EdgeTask(Task):
-    """An input edge that switches or enables outputs, one instance per load."""
+class InputEdge(Task):
+    """One input edge from one input state."""
 
     def __init__(self, cell, corner, pin, edge, side, slew, changes):
         super().__init__(cell, corner)
         self.pin, self.edge, self.side, self.slew, self.changes = pin, edge, side, slew, changes
+        self.length = ramp_length(slew)
 
-    def key(self):
-        return ("edge", self.corner.name, self.cell.name, self.pin, self.edge, tuple(self.side.items()), self.slew)
+    def start(self, title):
+        lines = deck_header(self.cell, self.corner, f"{self.pin} {self.edge} {title}".strip())
+        lines += side_sources(self.side, self.corner.vdd)
+        lines.append(ramp(self.pin.lower(), EDGE_START, self.length, self.edge == "rise", self.corner.vdd))
+        return lines
+
+    def transient(self, stop):
+        step = min(self.length / 40, 0.002)
+        return f"tran {step:.4g}n {stop:.4g}n 0 {step:.4g}n"
+
+
+class EdgeTask(InputEdge):
+    """An input edge that switches or enables outputs, one instance per load."""
 
     def deck(self):
         vdd, cell = self.corner.vdd, self.cell
-        length = ramp_length(self.slew)
-        stop = EDGE_START + length + 0.5 + 6 * SETTLE_RESISTANCE * max(LOADS) * 1e-3
-        lines = deck_header(cell, self.corner, f"{self.pin} {self.edge}")
-        lines += side_sources(self.side, vdd)
-        lines.append(ramp(self.pin.lower(), EDGE_START, length, self.edge == "rise", vdd))
+        stop = EDGE_START + self.length + 0.5 + 6 * SETTLE_RESISTANCE * max(LOADS) * 1e-3
+        lines = self.start("")
         vectors = [f"v({self.pin.lower()})"]
         initial = []
         for index, load in enumerate(LOADS):
@@ -121,8 +137,7 @@ class EdgeTask(Task):
                     initial.append(f"v({node})={vdd * (1 - change.after):g}")
         if initial:
             lines.append(".ic " + " ".join(initial))
-        step = min(length / 40, 0.002)
-        return "\n".join(lines), vectors, f"tran {step:.4g}n {stop:.4g}n 0 {step:.4g}n"
+        return "\n".join(lines), vectors, self.transient(stop)
 
     def evaluate(self, data):
         vdd = self.corner.vdd
@@ -155,29 +170,14 @@ class EdgeTask(Task):
         return results
 
 
-class DisableTask(Task):
-    """An input edge that lets outputs float. Outputs are held near their level by ideal sources."""
-
-    def __init__(self, cell, corner, pin, edge, side, slew, changes):
-        super().__init__(cell, corner)
-        self.pin, self.edge, self.side, self.slew, self.changes = pin, edge, side, slew, changes
-
-    def key(self):
-        return ("disable", self.corner.name, self.cell.name, self.pin, self.edge, tuple(self.side.items()), self.slew)
+class DisableTask(InputEdge):
+    """An input edge that lets outputs float. Outputs are held at half VDD by ideal sources."""
 
     def deck(self):
         vdd, cell = self.corner.vdd, self.cell
-        length = ramp_length(self.slew)
-        stop = EDGE_START + length + 1.0
-        lines = deck_header(cell, self.corner, f"{self.pin} {self.edge} disable")
-        lines += side_sources(self.side, vdd)
-        lines.append(ramp(self.pin.lower(), EDGE_START, length, self.edge == "rise", vdd))
-        nodes = {pin: pin.lower() for pin in cell.logic.inputs}
-        nodes["VDD"], nodes["VSS"] = "vdd", "0"
+        lines = self.start("disable")
         lines.append(f"Vdd vdd 0 {vdd:g}")
         vectors = [f"v({self.pin.lower()})"]
-        for output in cell.logic.outputs:
-            nodes[output.name] = output.name.lower()
         for change in self.changes:
             held = DISABLE_HOLD if change.before else 1 - DISABLE_HOLD
             lines.append(f"Vhold{change.output.name} {change.output.name.lower()} 0 {vdd * held:g}")
@@ -185,9 +185,8 @@ class DisableTask(Task):
         for output in cell.logic.outputs:
             if output.name not in {change.output.name for change in self.changes}:
                 lines.append(f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p")
-        lines.append(cell.instance(0, nodes))
-        step = min(length / 40, 0.002)
-        return "\n".join(lines), vectors, f"tran {step:.4g}n {stop:.4g}n 0 {step:.4g}n"
+        lines.append(cell.instance(0, self.nodes()))
+        return "\n".join(lines), vectors, self.transient(EDGE_START + self.length + 1.0)
 
     def evaluate(self, data):
         time_ns = data["time"] * 1e9
@@ -204,32 +203,17 @@ class DisableTask(Task):
         return results
 
 
-class InputEnergyTask(Task):
+class InputEnergyTask(InputEdge):
     """Supply energy of an input edge that switches no output, at the lightest load."""
-
-    def __init__(self, cell, corner, pin, edge, side, slew, floating):
-        super().__init__(cell, corner)
-        self.pin, self.edge, self.side, self.slew, self.floating = pin, edge, side, slew, floating
-
-    def key(self):
-        return ("input", self.corner.name, self.cell.name, self.pin, self.edge, tuple(self.side.items()), self.slew)
 
     def deck(self):
         vdd, cell = self.corner.vdd, self.cell
-        length = ramp_length(self.slew)
-        stop = EDGE_START + length + 1.0
-        lines = deck_header(cell, self.corner, f"{self.pin} {self.edge} input energy")
-        lines += side_sources(self.side, vdd)
-        lines.append(ramp(self.pin.lower(), EDGE_START, length, self.edge == "rise", vdd))
-        nodes = {pin: pin.lower() for pin in cell.logic.inputs}
-        nodes["VDD"], nodes["VSS"] = "vdd", "0"
+        lines = self.start("input energy")
         for output in cell.logic.outputs:
-            nodes[output.name] = output.name.lower()
             lines.append(f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p")
         lines.append(f"Vdd vdd 0 {vdd:g}")
-        lines.append(cell.instance(0, nodes))
-        step = min(length / 40, 0.002)
-        return "\n".join(lines), ["i(vdd)"], f"tran {step:.4g}n {stop:.4g}n 0 {step:.4g}n"
+        lines.append(cell.instance(0, self.nodes()))
+        return "\n".join(lines), ["i(vdd)"], self.transient(EDGE_START + self.length + 1.0)
 
     def evaluate(self, data):
         time_ns = data["time"] * 1e9
@@ -246,9 +230,6 @@ class CapacitanceTask(Task):
         super().__init__(cell, corner)
         self.pin, self.side, self.output = pin, side, output
 
-    def key(self):
-        return ("capacitance", self.corner.name, self.cell.name, self.pin, tuple(self.side.items()))
-
     def deck(self):
         vdd, cell = self.corner.vdd, self.cell
         length = ramp_length(CAPACITANCE_SLEW)
@@ -259,14 +240,11 @@ class CapacitanceTask(Task):
         node = self.pin.lower()
         lines.append(f"V{node} {node} 0 PWL(0 0 {EDGE_START:g}n 0 {EDGE_START + length:.6g}n {vdd:g} "
                      f"{self.fall_at:.6g}n {vdd:g} {self.fall_at + length:.6g}n 0)")
-        nodes = {pin: pin.lower() for pin in cell.logic.inputs}
-        nodes["VDD"], nodes["VSS"] = "vdd", "0"
         for output in cell.logic.outputs:
-            nodes[output.name] = output.name.lower()
             if output.name != self.pin:
                 lines.append(f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p")
         lines.append(f"Vdd vdd 0 {vdd:g}")
-        lines.append(cell.instance(0, nodes))
+        lines.append(cell.instance(0, self.nodes()))
         step = min(length / 40, 0.002)
         return "\n".join(lines), [f"i(v{node})"], f"tran {step:.4g}n {stop:.4g}n 0 {step:.4g}n"
 
@@ -286,19 +264,12 @@ class LeakageTask(Task):
         super().__init__(cell, corner)
         self.vector = vector
 
-    def key(self):
-        return ("leakage", self.corner.name, self.cell.name, tuple(self.vector.items()))
-
     def deck(self):
         vdd, cell = self.corner.vdd, self.cell
         lines = deck_header(cell, self.corner, "leakage")
         lines += side_sources(self.vector, vdd)
-        nodes = {pin: pin.lower() for pin in cell.logic.inputs}
-        nodes["VDD"], nodes["VSS"] = "vdd", "0"
-        for output in cell.logic.outputs:
-            nodes[output.name] = output.name.lower()
         lines.append(f"Vdd vdd 0 {vdd:g}")
-        lines.append(cell.instance(0, nodes))
+        lines.append(cell.instance(0, self.nodes()))
         high = [f"i(v{pin.lower()})" for pin, level in self.vector.items() if level]
         return "\n".join(lines), ["i(vdd)"] + high, "op"
 

@@ -132,14 +132,19 @@ The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per c
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
-| Python environment | 0.05 | 0.05 |
-| Package install | 0.12 | 0.12 |
-| Cells | 0.00 | 0.02 |
-| Generator cases | 0.00 | 0.02 |
-| Unit tests | 0.04 | 0.05 |
-| `signoff` on the library | 0.10 | 0.45 |
-| `signoff` on the generator cases | 0.12 | 0.54 |
-| Total | 0.46 | 1.25 |
+| Python environment | 0.07 | 0.07 |
+| Package install | 0.15 | 0.14 |
+| Cells | 0.01 | 0.02 |
+| Generator cases | 0.01 | 0.02 |
+| Extraction | 0.02 | 0.03 |
+| Characterisation, two corners | 0.75 | 5.11 |
+| Verilog | 0.00 | 0.01 |
+| Routed block | 1.00 | 1.54 |
+| Unit tests | 0.34 | 0.29 |
+| `signoff` on the library, with its planted fault | 0.33 | 1.07 |
+| Datasheets | 0.01 | 0.02 |
+| `signoff` on the generator cases | 0.10 | 0.45 |
+| Total | 2.80 | 8.77 |
 
 ## Repository
 
