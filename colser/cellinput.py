@@ -27,8 +27,8 @@ def read_input(path, cell, circuit=None):
             raise InputError(f"{path}: '{key}' is missing")
     if data["cell"] != cell:
         raise InputError(f"{path} describes {data['cell']}, not {cell}")
-    if data["kind"] not in ("row", "slice"):
-        raise InputError(f"{path}: kind must be 'row' or 'slice'")
+    if data["kind"] not in ("row", "slice", "block"):
+        raise InputError(f"{path}: kind must be 'row', 'slice' or 'block'")
     if not isinstance(data["tracks"], int) or data["tracks"] < 9:
         raise InputError(f"{path}: tracks must be a whole number of at least 9")
     if data["kind"] == "row" and data["tracks"] != 9:
@@ -36,8 +36,8 @@ def read_input(path, cell, circuit=None):
     variant = data.get("variant", "")
     if data["kind"] == "slice" and variant not in ("a", "b", "through"):
         raise InputError(f"{path}: a slice needs variant 'a', 'b' or 'through'")
-    if data["kind"] == "row" and variant:
-        raise InputError(f"{path}: a row cell has no pin variant")
+    if data["kind"] in ("row", "block") and variant:
+        raise InputError(f"{path}: a {data['kind']} cell has no pin variant")
     gap = data["pair_gap"]
     if not isinstance(gap, (int, float)) or isinstance(gap, bool) or not 0 < gap < 100:
         raise InputError(f"{path}: pair_gap must be a length in um above 0 and under 100")

@@ -28,7 +28,8 @@ def layout(cell, cells=ROOT / "cells"):
     rows = Rows(options["tracks"])
     fingers = fold(circuit.devices, rows)
     sequence = order(fingers, circuit, options["pairs"])
-    cuts = count_cuts(sequence, len(rows.trunks) + len(rows.gate_rows))
+    band = [track for track in rows.trunks if rows.gate_low <= track <= rows.gate_high]
+    cuts = count_cuts(sequence, len(rows.trunks) + len(rows.gate_rows), len(band) + len(rows.gate_rows))
     fixed = {}
     for port, index in options["pins"].items():
         if not 0 <= index < len(rows.trunks):

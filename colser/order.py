@@ -168,16 +168,35 @@ def order(fingers, circuit, pairs):
 
     # Stage and copy of each channel group
     device_index = {device.name: index for index, device in enumerate(circuit.devices)}
-    tagged = []
+    tagged, unpaired = [], []
     for group in groups:
         nets = {f.drain for f in group} | {f.source for f in group}
         copies = {1 for net in nets if net in first} | {2 for net in nets if net in second}
         stages = {first[net] for net in nets if net in first} | {second[net] for net in nets if net in second}
         if len(copies) > 1:
             raise OrderError(f"the group of {group[0].device} holds nets of both copies: {sorted(nets)}")
-        stage = min(stages) if stages else len(pairs) + min(device_index[f.device] for f in group)
-        tagged.append((stage, copies.pop() if copies else 0, group))
-    tagged.sort(key=lambda item: (item[0], item[1]))
+        if stages:
+            tagged.append((min(stages), copies.pop(), min(device_index[f.device] for f in group), group))
+        else:
+            unpaired.append(group)
+
+    # Put a group with no pair net just before the first stage it drives, or else just after the
+    # last stage that drives it, so that clock and output inverters sit next to their stages
+    for group in unpaired:
+        nets = ({f.drain for f in group} | {f.source for f in group}) - set(SUPPLIES)
+        gates = {f.gate for f in group}
+        driven = [stage for stage, _, _, other in tagged if nets & {f.gate for f in other}]
+        driving = [stage for stage, _, _, other in tagged
+                   if gates & ({f.drain for f in other} | {f.source for f in other})]
+        if driven:
+            stage = min(driven) - 0.5
+        elif driving:
+            stage = max(driving) + 0.5
+        else:
+            stage = len(pairs) + min(device_index[f.device] for f in group)
+        tagged.append((stage, 0, min(device_index[f.device] for f in group), group))
+    tagged.sort(key=lambda item: item[:3])
+    tagged = [(stage, copy, group) for stage, copy, _, group in tagged]
 
     # Order each group, copy 2 mirrored so that its pair nets face copy 1
     pair_nets = {a for a, b in pairs} | {b for a, b in pairs}
@@ -217,32 +236,49 @@ def make_slot(left, right, internal):
 
 
 def pins_by_position(sequence):
-    """Positions at which each signal net needs a connection."""
-    pins = {}
+    """Positions at which each signal net needs a connection, and the rows it is seen in."""
+    pins, kinds = {}, {}
     for position, (kind, item) in enumerate(sequence.positions()):
-        nets = set()
+        found = {}
         if kind == "gate":
-            nets = {item.gate("n"), item.gate("p")}
+            for net in (item.gate("n"), item.gate("p")):
+                found[net] = "gate"
         else:
             for row in ("n", "p"):
                 if getattr(item, f"{row}_contacted"):
-                    nets |= {getattr(item, f"{row}_left"), getattr(item, f"{row}_right")}
-        for net in nets - {None} - set(SUPPLIES):
+                    for net in (getattr(item, f"{row}_left"), getattr(item, f"{row}_right")):
+                        found[net] = found.get(net, row) if found.get(net, row) == row else "np"
+        for net, seen in found.items():
+            if net is None or net in SUPPLIES:
+                continue
             pins.setdefault(net, []).append(position)
-    return pins
+            kinds.setdefault(net, set()).add(seen)
+    return pins, kinds
 
 
-def count_cuts(sequence, tracks):
-    """Nets over each cut against the tracks; stop at the first cut that overflows."""
-    pins = pins_by_position(sequence)
+def needs_band(seen):
+    """A net with a gate, or with N and P contacts at different places, can only use the gate band."""
+    return "gate" in seen or {"n", "p"} <= seen
+
+
+def count_cuts(sequence, tracks, band=None):
+    """Nets over each cut against the tracks, and band nets against the band's tracks.
+
+    Stops at the first cut that overflows.
+    """
+    pins, kinds = pins_by_position(sequence)
     items = sequence.positions()
     report = []
     for cut in range(len(items) - 1):
         crossing = sorted(net for net, where in pins.items() if min(where) <= cut < max(where))
         report.append(len(crossing))
+        where = f"cut {cut} between {describe(items[cut])} and {describe(items[cut + 1])}"
         if len(crossing) > tracks:
-            raise OrderError(f"cut {cut} between {describe(items[cut])} and {describe(items[cut + 1])}: "
-                             f"{len(crossing)} nets cross ({', '.join(crossing)}) and {tracks} tracks are free")
+            raise OrderError(f"{where}: {len(crossing)} nets cross ({', '.join(crossing)}) and {tracks} tracks are free")
+        banded = [net for net in crossing if needs_band(kinds[net])]
+        if band is not None and len(banded) > band:
+            raise OrderError(f"{where}: {len(banded)} nets need the gate band ({', '.join(banded)}) "
+                             f"and it holds {band} tracks")
     return report
 
 

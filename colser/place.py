@@ -144,7 +144,7 @@ def strips_of(sequence):
                         count += 1
                         current = (row, count)
                     gate_strip[(position, row)] = current
-                    owner[current] = (item.stage, item.copy)
+                    owner.setdefault(current, set()).add((item.stage, item.copy))
                 else:
                     current = None
                 continue
@@ -159,10 +159,12 @@ def strips_of(sequence):
                     contact_strip[(position, row, "right")] = current
                 else:
                     current = None
+    # A strip that runs on through a shared supply into another group keeps every owner
     paired = set()
-    for a, (stage_a, copy_a) in owner.items():
-        for b, (stage_b, copy_b) in owner.items():
-            if stage_a == stage_b and {copy_a, copy_b} == {1, 2}:
+    for a, owners_a in owner.items():
+        for b, owners_b in owner.items():
+            if any(stage_a == stage_b and {copy_a, copy_b} == {1, 2}
+                   for stage_a, copy_a in owners_a for stage_b, copy_b in owners_b):
                 paired.add(frozenset((a, b)))
     return gate_strip, contact_strip, paired
 
@@ -302,7 +304,9 @@ class Builder:
         if row == "np":
             feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, spans["p"][0] + 0.05, net))
         elif pin is not None and pin.extend is not None:
-            reach = snap(rule("V1.a") / 2 + rule("V1.c"))
+            # A via at the end of the narrow band strap has side enclosures only, so its end is an endcap
+            ending = "V1.c1" if pin.track is not None and abs(pin.track - pin.extend) < 1e-9 else "V1.c"
+            reach = snap(rule("V1.a") / 2 + rule(ending))
             if row == "n":
                 feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, snap(pin.extend + reach), net))
             else:

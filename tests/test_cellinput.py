@@ -49,6 +49,12 @@ def test_nine_track_slice(tmp_path, circuit):
     assert (data["kind"], data["tracks"], data["variant"], data["pins"]) == ("slice", 9, "a", {"Y1": 2})
 
 
+def test_thirteen_track_block(tmp_path, circuit):
+    text = edit('"row"', '"block"').replace("tracks = 9", "tracks = 13")
+    data = read_input(write(tmp_path, text), "hzinv_1", circuit)
+    assert (data["kind"], data["tracks"], data["variant"]) == ("block", 13, "")
+
+
 # Refused inputs
 
 BAD = {
@@ -56,7 +62,8 @@ BAD = {
     "missing_key": (edit("pair_gap = 2.0\n", ""), "'pair_gap' is missing"),
     "unknown_key": (BASE + "height = 3.78\n", r"unknown keys \['height'\]"),
     "wrong_cell": (edit('"hzinv_1"', '"hzlat_1"'), "describes hzlat_1, not hzinv_1"),
-    "kind": (edit('"row"', '"column"'), "kind must be 'row' or 'slice'"),
+    "kind": (edit('"row"', '"column"'), "kind must be 'row', 'slice' or 'block'"),
+    "block_variant": (edit('"row"', '"block"') + 'variant = "a"\n', "a block cell has no pin variant"),
     "tracks_8": (edit('"row"', '"slice"').replace("tracks = 9", "tracks = 8") + 'variant = "a"\n', "at least 9"),
     "row_tracks_10": (edit("tracks = 9", "tracks = 10"), "a row cell is 9 tracks high"),
     "slice_no_variant": (edit('"row"', '"slice"').replace("tracks = 9", "tracks = 10"), "a slice needs variant"),

@@ -37,6 +37,33 @@ def test_hzinv_writes_every_view(tmp_path):
         assert f"PIN {pin}\n" in lef
 
 
+def test_hzlat_keeps_every_pair_apart(tmp_path):
+    # Copy 2 of the first HZ inverter shares its VDD strip with the output inverters, which
+    # must not cost the strip its pair gap
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for suffix in ("cdl", "toml"):
+        shutil.copy(ROOT / "cells" / f"hzlat_1.{suffix}", folder / f"hzlat_1.{suffix}")
+    result = generate("hzlat_1", tmp_path / "build", folder)
+    distances = {tuple(pair["nets"]): pair["distance_um"] for pair in result["pairs"]}
+    print(distances)
+    assert set(distances) >= {("nq1", "nq2"), ("nq3", "nq4"), ("nq11", "nq22"), ("nq1", "nq22"), ("nq2", "nq11")}
+    assert min(distances.values()) >= 2.0
+    assert result["kind"] == "block" and result["tracks"] == 13
+
+
+def test_hzlat_does_not_fit_nine_tracks(tmp_path, capsys):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells" / "hzlat_1.cdl", folder / "hzlat_1.cdl")
+    text = (ROOT / "cells" / "hzlat_1.toml").read_text().replace('"block"', '"row"').replace("tracks = 13", "tracks = 9")
+    (folder / "hzlat_1.toml").write_text(text)
+    assert main(["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(folder)]) != 0
+    error = capsys.readouterr().err
+    print(error)
+    assert "need the gate band" in error and "holds 5 tracks" in error
+
+
 def test_pair_just_under_the_limit_fails(tmp_path, capsys):
     folder = cell_folder(tmp_path, CASES / "cells" / "hzinv_1_gap_1995.toml")
     with pytest.raises(ReportError, match="closer than the specification"):

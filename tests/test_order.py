@@ -78,3 +78,40 @@ def test_count_one_net_over_names_the_cut():
     message = str(caught.value)
     assert "cut 13" in message and "7 nets cross" in message and "6 tracks" in message
     assert "gate M6.0" in message
+
+
+def test_band_count_at_its_tracks_passes():
+    counts = count_cuts(nested(5), 8, band=5)
+    assert max(counts) == 5
+
+
+def test_band_count_one_net_over_names_the_cut():
+    with pytest.raises(OrderError) as caught:
+        count_cuts(nested(6), 8, band=5)
+    message = str(caught.value)
+    assert "cut 11" in message and "6 nets need the gate band" in message and "holds 5 tracks" in message
+
+
+def test_nets_that_change_rows_need_the_band():
+    from colser.order import needs_band
+
+    assert needs_band({"gate"}) and needs_band({"n", "p"}) and needs_band({"np", "gate"})
+    assert not needs_band({"n"}) and not needs_band({"np"}) and not needs_band({"np", "p"})
+
+
+def test_clock_and_output_inverters_sit_beside_their_stages():
+    from pathlib import Path
+
+    from colser.cellinput import read_input
+    from colser.fold import fold
+    from colser.netlist import read_cdl
+    from colser.template import Rows
+
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    circuit = read_cdl(cells / "hzlat_1.cdl", "hzlat_1")
+    options = read_input(cells / "hzlat_1.toml", "hzlat_1", circuit)
+    sequence = order(fold(circuit.devices, Rows(13)), circuit, options["pairs"])
+    labels = [column.label() for column in sequence.columns]
+    print(labels)
+    assert labels[:2] == ["MNG1.0/MPG1.0", "MNG2.0/MPG2.0"]
+    assert labels[-2:] == ["MNO1.0/MPO1.0", "MNO2.0/MPO2.0"]
