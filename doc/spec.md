@@ -9,7 +9,7 @@ This document fixes the numbers that the generator, the layout report and the si
 | Cell | Kind | Function |
 |---|---|---|
 | hzinv_1 | row cell | HZ inverter. Y1 and Y2 are the inverse of A when A1 = A2, and float when A1 and A2 differ. |
-| hzlat_1 | row cell | HZ latch, transparent while GATE1 and GATE2 are high. |
+| hzlat_1 | block, 13 tracks | HZ latch, transparent while GATE1 and GATE2 are high. |
 | hzdff_1 | row cell | Rising-edge flip-flop from two HZ latches. |
 | hzxor2_1 | slice | Paired exclusive OR for the PRBS feedback. |
 | Data, clock-buffer, tap, spacer and end-cap slices | slice | Building blocks of the columns. |
@@ -22,6 +22,16 @@ The truth table of hzinv_1 is that of "Integration of Robustness in the Design o
 | 0 | 1 | Z | Z |
 | 1 | 0 | Z | Z |
 | 1 | 1 | 0 | 0 |
+
+hzlat_1 follows "Integration of Robustness in the Design of a Cell", Figure 4. Each copy has an input pass gate from D to its first storage node, open while its GATE copy is high, and a feedback pass gate from the second HZ inverter, open while it is low. Each copy makes its own complement clock. The first HZ inverter takes nq1 and nq2 and drives nq3 and nq4, the second takes nq3 and nq4 and drives nq11 and nq22, and nq11 and nq22 feed back to nq1 and nq2. Q1 and Q2 come from separate output inverters on nq3 and nq4, so Q follows D.
+
+| Port | Direction | Function |
+|---|---|---|
+| D1, D2 | input | Data copies |
+| GATE1, GATE2 | input | Clock copies, transparent while high |
+| Q1, Q2 | output | Stored value copies |
+
+Every stack of an HZ inverter puts a different input next to the output in its P and its N half, as in hzinv_1.
 
 ## Template
 
@@ -54,6 +64,12 @@ Gates are placed at the pitches that the design rules give, for example 0.51 um 
 | Metal3 | No shapes inside a cell. Columns add vertical tracks for CLK1, CLK2, LOAD1, LOAD2, EN1 and EN2 |
 
 In a 9-track cell a via can land on six trunk tracks, at 0.84 um to 2.94 um. Gate contacts sit on the second and the fourth of these (1.26 um and 2.10 um), so that a trunk reaches a gate through one via.
+
+### Track count
+
+The generator counts the nets over every cut between two gates or contacts before it draws. Every net must find a track, and every net that touches a gate, or that joins an N diffusion to a P diffusion at another place, must find one in the gate band. In a 9-track cell the band holds five: the three trunk tracks from 1.26 um to 2.10 um and a Metal1 run on each gate row. A cell whose count or route fails at 9 tracks is drawn taller as a block (`row = false`) at the least height where both pass.
+
+hzlat_1 is such a block. At 9 tracks six band nets cross the cut beside its first pass gate (D1, GATE1, GATE2, gn1, gn2 and nq11, from `python -m colser.generate hzlat_1` with `tracks = 9`), and the router first finds a route at 13 tracks, so hzlat_1 is 13 tracks (5.46 um) high.
 
 ### Pins
 
