@@ -1,0 +1,745 @@
+"""Upset bench."""
+
+import concurrent.futures
+import csv
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from colser import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "colser.limits.toml"
+CELLS = ROOT / "cells"
+RESULTS = ROOT / "build" / "upset"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+REQUIRED = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+RAILS = {"vdd", "vss", "0", "gnd"}
+SUPPLY_TOLERANCE = 1e-3
+
+# Write, hold and strike times
+RAMP = 50e-12
+CLOSE = 1.0e-9
+MOVE = 1.5e-9
+STRIKE = 3.0e-9
+READ_DELAY = 10e-9
+MARGIN = 0.1e-9
+STEP = 10e-12
+LOAD = 2e-15
+
+# Double-exponential hit, charge in fC
+RISE = 10e-12
+FALL = 100e-12
+TOP_FC = 1000.0
+FLOOR_FC = 1.0
+ROUNDS = 10
+
+# Rectangular hit, durations in ps
+RECT_AMPS = 10e-3
+RECT_EDGE = 50e-12
+RECT_PS = (50, 500, 5000)
+
+# A node between these fractions of VDD reads as no value, which counts as a flip
+LOW_LEVEL, HIGH_LEVEL = 0.3, 0.7
+
+OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 noinit"
+ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|too small", re.IGNORECASE)
+SAFE_NAME = re.compile(r"^[^\s(){}=,;'\"]+$")
+
+
+class UpsetError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Fixture:
+    bench: str
+    ports: tuple
+    drives: dict
+    outputs: tuple
+    states: dict
+
+
+# Move D to the other level once the gate has closed, so that a hit which opens one copy's pass
+# gate lets the wrong value in rather than the stored one.
+def latch_state(stored):
+    """Output level and drive waveforms of a latch holding the value stored."""
+    waveforms = {
+        "gate": ((0.0, 1), (CLOSE, 1), (CLOSE + RAMP, 0)),
+        "data": ((0.0, stored), (MOVE, stored), (MOVE + RAMP, 1 - stored)),
+    }
+    return stored, waveforms
+
+
+FIXTURES = {
+    "hzlat_1": Fixture(
+        bench="upset_hzlat",
+        ports=("D1", "D2", "GATE1", "GATE2", "Q1", "Q2", "VDD", "VSS"),
+        drives={"D1": "data", "D2": "data", "GATE1": "gate", "GATE2": "gate"},
+        outputs=("Q1", "Q2"),
+        states={"stored0": latch_state(0), "stored1": latch_state(1)},
+    ),
+}
+
+
+@dataclass(frozen=True)
+class Strike:
+    net: str
+    state: str
+    pulse: str = "none"
+    size: float = 0.0
+
+    def label(self):
+        if self.pulse == "dexp":
+            return f"{self.size:.4g} fC"
+        if self.pulse == "rect":
+            return f"rect {self.size:g} ps"
+        return "no hit"
+
+
+@dataclass(frozen=True)
+class Outcome:
+    pairs: tuple = ()
+    output: bool = False
+    peak: float = 0.0
+
+    @property
+    def flip(self):
+        return bool(self.pairs)
+
+    def describe(self):
+        parts = ["/".join(pair) for pair in self.pairs] + (["output"] if self.output else [])
+        return " ".join(parts) or "held"
+
+
+@dataclass
+class Setup:
+    cell: str
+    fixture: Fixture
+    nets: list
+    pairs: list
+    outputs: list
+    corner: str
+    vdd: float
+    header: str
+    netlist: str
+    stdcells: str
+    folder: Path
+    workers: int
+    push: dict = field(default_factory=dict)
+    reference: dict = field(default_factory=dict)
+    transients: int = 0
+    processes: int = 0
+
+
+# Environment and inputs
+
+def settings(environment=os.environ):
+    missing = [name for name in REQUIRED if not environment.get(name)]
+    if missing:
+        raise UpsetError(f"{', '.join(missing)} not set. The bench runs under signoff, "
+                         f"for example: signoff sim signoff/colser.toml upset_hzlat --corner tt")
+    corner = {name: environment[name] for name in REQUIRED}
+    try:
+        corner["vdd"] = float(corner["SIGNOFF_VDD"])
+    except ValueError:
+        corner["vdd"] = math.nan
+    if not math.isfinite(corner["vdd"]) or corner["vdd"] <= 0:
+        raise UpsetError(f"SIGNOFF_VDD reads '{corner['SIGNOFF_VDD']}', not a positive voltage")
+    if not re.fullmatch(r"[A-Za-z0-9_.-]+", corner["SIGNOFF_CORNER"]):
+        raise UpsetError(f"SIGNOFF_CORNER reads '{corner['SIGNOFF_CORNER']}', not a corner name")
+    return corner
+
+
+def choose(arguments):
+    if len(arguments) != 1 or arguments[0] not in FIXTURES:
+        raise UpsetError(f"give one cell out of {', '.join(FIXTURES)}, for example: python3 -m colser.upset hzlat_1")
+    return arguments[0], FIXTURES[arguments[0]]
+
+
+def card_lines(text):
+    """Lines of a SPICE file as (line number, words), with continuations joined."""
+    cards = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("+") and cards:
+            rest = [words[0][1:]] if words[0] != "+" else []
+            cards[-1][1].extend(rest + words[1:])
+        else:
+            cards.append((number, words))
+    return cards
+
+
+def card_nodes(path, number, words):
+    """Nodes of one device or capacitor card of a flat subcircuit."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        names = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            names.append(word)
+        if any("=" not in word for word in words[len(names) + 1:]) or len(names) < 2:
+            raise UpsetError(f"{path}:{number}: cannot read the subcircuit call {words[0]}")
+        return names[:-1]
+    if kind == "m" and len(words) >= 6:
+        return words[1:5]
+    if kind in "crd" and len(words) >= 4:
+        return words[1:3]
+    raise UpsetError(f"{path}:{number}: cannot read the line starting '{' '.join(words[:3])}'")
+
+
+def read_netlist(path, cell, ports):
+    """Every net of the cell's flat subcircuit except the rails, the ports first."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise UpsetError(f"cannot read the netlist {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise UpsetError(f"the netlist {path} is not a text file")
+    cards = card_lines(text)
+    heads = [index for index, (number, words) in enumerate(cards)
+             if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell]
+    if len(heads) != 1:
+        raise UpsetError(f"the netlist {path} defines {cell} {len(heads)} times")
+    found = cards[heads[0]][1][2:]
+    if [port.upper() for port in found] != list(ports):
+        raise UpsetError(f"{cell} in {path} has the ports {' '.join(found)}, not {' '.join(ports)}")
+
+    # Collect the nodes of every card up to .ends
+    nodes, devices = [], 0
+    for number, words in cards[heads[0] + 1:]:
+        if words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        nodes += card_nodes(path, number, words)
+        devices += words[0][0].lower() in "xm"
+    else:
+        raise UpsetError(f"{cell} in {path} has no .ends")
+    if not devices:
+        raise UpsetError(f"{cell} in {path} holds no transistors")
+
+    # Keep each net once, compared in ngspice's lower case
+    nets, seen = [], {}
+    for name in found + nodes:
+        lower = name.lower()
+        if lower in RAILS:
+            continue
+        if not SAFE_NAME.match(name):
+            raise UpsetError(f"{cell} in {path} has a net named '{name}', which a deck cannot reach")
+        if lower in seen and seen[lower] != name:
+            raise UpsetError(f"{cell} in {path} has the nets {seen[lower]} and {name}, which ngspice would join")
+        if lower not in seen:
+            seen[lower] = name
+            nets.append(name)
+    return nets
+
+
+def read_pairs(cell, nets, folder=CELLS):
+    path = Path(folder) / f"{cell}.toml"
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise UpsetError(f"cannot read the generator input {path}: {error.strerror}")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise UpsetError(f"the generator input {path} is not TOML: {error}")
+    pairs = data.get("pairs")
+    readable = isinstance(pairs, list) and all(
+        isinstance(pair, list) and len(pair) == 2 and all(isinstance(name, str) for name in pair) for pair in pairs)
+    if not readable or not pairs:
+        raise UpsetError(f"{path} lists no storage pairs")
+    spelled = {net.lower(): net for net in nets}
+    missing = [name for pair in pairs for name in pair if name.lower() not in spelled]
+    if missing:
+        raise UpsetError(f"the netlist lacks the storage nodes {', '.join(missing)} that {path} pairs")
+    return [tuple(spelled[name.lower()] for name in pair) for pair in pairs]
+
+
+def read_limits(bench, path=LIMITS):
+    """The max of each locked row that judges this bench's counts."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except OSError as error:
+        raise UpsetError(f"cannot read the limits {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise UpsetError(f"the limits {path} are not TOML: {error}")
+    found = {}
+    for figure in ("flips", "rect_flips"):
+        rows = [row for row in limits.get("spec", []) if row.get("figure") == f"{bench}.{figure}"]
+        if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+            raise UpsetError(f"the limits {path} need one row with a max for {bench}.{figure}, "
+                             f"and have {len(rows)} rows")
+        found[figure] = rows[0]["max"]
+    return found
+
+
+# Deck
+
+def probe(setup, net):
+    return net.lower() if net.upper() in setup.fixture.ports else f"xdut.{net.lower()}"
+
+
+def pwl(points, vdd):
+    return " ".join(f"{moment:.6e} {level * vdd:.6g}" for moment, level in points)
+
+
+def read_time(strike):
+    length = 2 * RECT_EDGE + strike.size * 1e-12 if strike.pulse == "rect" else 0.0
+    return STRIKE + length + READ_DELAY
+
+
+def numbers(values):
+    return " ".join(f"{value:.9e}" for value in values)
+
+
+def hit_shape(pulse, amplitude, duration=RECT_PS[0]):
+    """Source parameters of a hit of the given amplitude in amperes."""
+    if pulse == "dexp":
+        return (0, amplitude, STRIKE, RISE, STRIKE, FALL)
+    return (0, amplitude, STRIKE, RECT_EDGE, RECT_EDGE, duration * 1e-12, 1)
+
+
+def hit_amplitude(strike, sign):
+    if strike.pulse == "dexp":
+        return sign * strike.size * 1e-15 / (FALL - RISE)
+    return sign * RECT_AMPS
+
+
+def watched(setup, strike):
+    """Nodes read before the hit and after it."""
+    kept = [net for pair in setup.pairs for net in pair] + list(setup.outputs)
+    if strike.pulse == "none":
+        return ["vdd"] + [probe(setup, net) for net in setup.nets], [probe(setup, net) for net in kept]
+    nodes = [probe(setup, net) for net in kept]
+    return nodes, nodes
+
+
+def strike_lines(setup, index, strike):
+    _, waveforms = setup.fixture.states[strike.state]
+    before, after = watched(setup, strike)
+    moment = read_time(strike)
+    lines = ["", f"* {index}: {strike.net or 'levels'} in {strike.state}, {strike.label()}"]
+
+    # Set the state's drives and arm the hit
+    for source, points in waveforms.items():
+        lines.append(f"alter @v{source}[pwl] = [ {pwl(points, setup.vdd)} ]")
+    if strike.pulse != "none":
+        sign = setup.push[(strike.net, strike.state)]
+        source = f"i{strike.pulse}{setup.nets.index(strike.net)}"
+        kind = "exp" if strike.pulse == "dexp" else "pulse"
+        shape = hit_shape(strike.pulse, hit_amplitude(strike, sign), strike.size)
+        lines.append(f"alter @{source}[{kind}] = [ {numbers(shape)} ]")
+
+    # Run and read the nodes
+    lines.append(f"tran 1p {moment + MARGIN:.6e} 0 {STEP:.6e}")
+    names = []
+    for number, node in enumerate(before):
+        lines.append(f"meas tran b{number} find v({node}) at={STRIKE:.6e}")
+        names.append(f"b{number}")
+    for number, node in enumerate(after):
+        lines.append(f"meas tran a{number} find v({node}) at={moment:.6e}")
+        names.append(f"a{number}")
+    if strike.pulse != "none":
+        extreme = "max" if sign > 0 else "min"
+        lines.append(f"meas tran peak {extreme} v({probe(setup, strike.net)}) from={STRIKE:.6e} to={moment:.6e}")
+    else:
+        lines.append("let peak = 0")
+    lines.append("let stop = time[length(time) - 1]")
+    lines.append(f"echo strike {index} $&stop $&peak " + " ".join(f"$&{name}" for name in names))
+
+    # Disarm the hit and free the run
+    if strike.pulse != "none":
+        lines.append(f"alter @{source}[{kind}] = [ {numbers(hit_shape(strike.pulse, 0))} ]")
+    lines.append("destroy all")
+    return lines
+
+
+def deck(setup, strikes, title):
+    fixture = setup.fixture
+    _, waveforms = next(iter(fixture.states.values()))
+
+    # Include the corner, the cell and the kit buffers
+    lines = [
+        f"* {title}",
+        f".include {setup.header}",
+        f".include {setup.netlist}",
+        f".include {setup.stdcells}",
+        "",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+    ]
+
+    # Drive the inputs through buffers and load the outputs
+    for source, points in waveforms.items():
+        lines.append(f"v{source} drive_{source} 0 pwl({pwl(points, setup.vdd)})")
+    for port, source in fixture.drives.items():
+        lines.append(f"xbuf_{port.lower()} {port.lower()} drive_{source} vdd vss sg13g2_buf_1")
+    lines.append(f"xdut {' '.join(port.lower() for port in fixture.ports)} {setup.cell}")
+    for port in fixture.outputs:
+        lines.append(f"cload_{port.lower()} {port.lower()} vss {LOAD:.3e}")
+
+    # Put a quiet source of each shape on every net
+    lines.append("")
+    for number, net in enumerate(setup.nets):
+        node = probe(setup, net)
+        lines.append(f"idexp{number} 0 {node} exp({numbers(hit_shape('dexp', 0))})")
+        lines.append(f"irect{number} 0 {node} pulse({numbers(hit_shape('rect', 0))})")
+
+    lines += ["", OPTIONS, ".control", "set num_threads=1", "set numdgt=10"]
+    for index, strike in enumerate(strikes):
+        lines += strike_lines(setup, index, strike)
+    lines += ["", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Simulation
+
+def run_batch(setup, folder, strikes, title):
+    """Run one ngspice process over a batch of strikes and return each one's readings."""
+    try:
+        spice.prepare(folder)
+    except spice.SpiceError as error:
+        raise UpsetError(str(error))
+    circuit, log = Path(folder) / f"{title}.cir", Path(folder) / f"{title}.log"
+    circuit.write_text(deck(setup, strikes, f"{setup.fixture.bench} {setup.corner}, {title}"))
+    try:
+        with log.open("w") as handle:
+            result = subprocess.run(["ngspice", "-b", circuit.name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=spice.environment())
+    except FileNotFoundError:
+        raise UpsetError("ngspice is not on PATH")
+
+    # Void the batch on any error line, since ngspice can exit 0 after one
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        first = errors[0] if errors else "no error line"
+        raise UpsetError(f"ngspice exited with {result.returncode} ({first}); see {log}")
+    sizes = [sum(len(nodes) for nodes in watched(setup, strike)) for strike in strikes]
+    return read_batch(text, strikes, sizes, log)
+
+
+def read_batch(text, strikes, sizes, log):
+    """Peak and node readings of each strike, from the lines that the deck echoes."""
+    readings = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "strike":
+            continue
+        try:
+            index = int(words[1])
+            values = [float(word) for word in words[2:]]
+        except ValueError:
+            raise UpsetError(f"{log}: cannot read the line '{line.strip()}'")
+        if not 0 <= index < len(strikes) or index in readings:
+            raise UpsetError(f"{log}: strike {index} is not expected there")
+        if not all(math.isfinite(value) for value in values):
+            raise UpsetError(f"{log}: strike {index} reads a value that is not finite")
+        if len(values) != 2 + sizes[index]:
+            raise UpsetError(f"{log}: strike {index} reads {len(values)} values, not {2 + sizes[index]}")
+        stop, peak, *nodes = values
+        if stop < read_time(strikes[index]):
+            raise UpsetError(f"{log}: strike {index} stopped at {stop * 1e9:.3f} ns, "
+                             f"before its read at {read_time(strikes[index]) * 1e9:.3f} ns")
+        readings[index] = (peak, nodes)
+    missing = [index for index in range(len(strikes)) if index not in readings]
+    if missing:
+        raise UpsetError(f"{log}: strikes {', '.join(map(str, missing))} wrote no readings")
+    return [readings[index] for index in range(len(strikes))]
+
+
+def deal(strikes, count):
+    """Batches of about equal simulated time, the longest strikes placed first."""
+    batches, loads = [[] for _ in range(count)], [0.0] * count
+    for strike in sorted(strikes, key=read_time, reverse=True):
+        worker = loads.index(min(loads))
+        batches[worker].append(strike)
+        loads[worker] += read_time(strike)
+    return batches
+
+
+def run_round(setup, strikes, title):
+    """Run the strikes on the worker pool, one ngspice process per worker, each in its own folder."""
+    batches = deal(strikes, min(setup.workers, len(strikes)))
+    with concurrent.futures.ThreadPoolExecutor(len(batches)) as pool:
+        futures = [pool.submit(run_batch, setup, setup.folder / f"worker{worker}", batch, title)
+                   for worker, batch in enumerate(batches)]
+        results = [future.result() for future in futures]
+    setup.transients += len(strikes)
+    setup.processes += len(batches)
+    readings = {}
+    for batch, result in zip(batches, results):
+        readings.update(zip(batch, result))
+    return readings
+
+
+# Judgement
+
+def level(value, vdd):
+    if value < LOW_LEVEL * vdd:
+        return 0
+    if value > HIGH_LEVEL * vdd:
+        return 1
+    return None
+
+
+def judge(before, after, pairs, outputs, vdd):
+    """Storage pairs and output flip of one hit, from node voltages before it and 10 ns after it."""
+    flipped = []
+    for pair in pairs:
+        old = [level(before[net], vdd) for net in pair]
+        new = [level(after[net], vdd) for net in pair]
+        if None in old or old[0] != old[1]:
+            raise UpsetError(f"{'/'.join(pair)} read {before[pair[0]]:.3f} V and {before[pair[1]]:.3f} V "
+                             f"before the hit, not one stored value")
+        if new != old or new[0] != new[1]:
+            flipped.append(pair)
+    output = any(level(after[net], vdd) != level(before[net], vdd) for net in outputs)
+    return tuple(flipped), output
+
+
+def measure_levels(setup, run=run_round):
+    """Hold each state once without a hit, check it and take every net's level at the strike time."""
+    strikes = [Strike("", state) for state in setup.fixture.states]
+    readings = run(setup, strikes, "levels")
+    kept = [net for pair in setup.pairs for net in pair] + list(setup.outputs)
+    for strike in strikes:
+        _, nodes = readings[strike]
+        supply, values = nodes[0], dict(zip(setup.nets, nodes[1:len(setup.nets) + 1]))
+        after = dict(zip(kept, nodes[len(setup.nets) + 1:]))
+        if abs(supply - setup.vdd) > SUPPLY_TOLERANCE:
+            raise UpsetError(f"the deck's supply is {supply:.4f} V and SIGNOFF_VDD is {setup.vdd:.4f} V")
+        stored, _ = setup.fixture.states[strike.state]
+        written = [level(values[net], setup.vdd) for net in setup.outputs]
+        if written != [stored] * len(written):
+            raise UpsetError(f"{strike.state}: the outputs read "
+                             f"{', '.join(f'{values[net]:.3f} V' for net in setup.outputs)} after the write")
+        pairs, output = judge(values, after, setup.pairs, setup.outputs, setup.vdd)
+        if pairs or output:
+            raise UpsetError(f"{strike.state}: the cell loses its state without a hit")
+        setup.reference[strike.state] = values
+        for net in setup.nets:
+            setup.push[(net, strike.state)] = -1 if values[net] > setup.vdd / 2 else 1
+
+
+def spice_outcomes(setup):
+    """A run function for the searches that simulates each strike and judges it."""
+    kept = [net for pair in setup.pairs for net in pair] + list(setup.outputs)
+
+    def run(strikes, title):
+        readings = run_round(setup, strikes, title)
+        outcomes = {}
+        for strike, (peak, nodes) in readings.items():
+            before, after = dict(zip(kept, nodes[:len(kept)])), dict(zip(kept, nodes[len(kept):]))
+            reference = setup.reference[strike.state]
+            if any(level(before[net], setup.vdd) != level(reference[net], setup.vdd) for net in kept):
+                raise UpsetError(f"{strike.net} in {strike.state}: the cell held another state before the hit "
+                                 f"than in the level run")
+            pairs, output = judge(before, after, setup.pairs, setup.outputs, setup.vdd)
+            outcomes[strike] = Outcome(pairs, output, peak)
+        return outcomes
+
+    return run
+
+
+# Search
+
+class Search:
+    """Critical charge of one net in one state: the top charge, then the floor, then bisection."""
+
+    def __init__(self):
+        self.outcomes = {}
+        self.low, self.high, self.rounds = FLOOR_FC, TOP_FC, 0
+
+    def next_charge(self):
+        if TOP_FC not in self.outcomes:
+            return TOP_FC
+        if not self.outcomes[TOP_FC].flip:
+            return None
+        if FLOOR_FC not in self.outcomes:
+            return FLOOR_FC
+        if self.outcomes[FLOOR_FC].flip or self.rounds == ROUNDS:
+            return None
+        return math.sqrt(self.low * self.high)
+
+    def record(self, charge, outcome):
+        self.outcomes[charge] = outcome
+        if charge in (TOP_FC, FLOOR_FC):
+            return
+        self.rounds += 1
+        if outcome.flip:
+            self.high = charge
+        else:
+            self.low = charge
+
+    @property
+    def qcrit(self):
+        """Least charge seen to flip, or None when the top charge holds."""
+        if TOP_FC not in self.outcomes or not self.outcomes[TOP_FC].flip:
+            return None
+        if self.outcomes.get(FLOOR_FC, Outcome()).flip:
+            return FLOOR_FC
+        return self.high
+
+
+def search(cases, run, report=lambda text: None):
+    """Searches and rectangular outcomes of every (net, state) case. run maps strikes to outcomes."""
+    searches = {case: Search() for case in cases}
+    rects = {}
+    pending = [Strike(net, state, "rect", duration) for net, state in cases for duration in RECT_PS]
+    for number in range(1, ROUNDS + 3):
+        strikes = [Strike(net, state, "dexp", searches[(net, state)].next_charge()) for net, state in cases
+                   if searches[(net, state)].next_charge() is not None]
+        if not strikes and not pending:
+            break
+        report(f"round {number}, {len(strikes) + len(pending)} strikes")
+        outcomes = run(strikes + pending, f"round{number}")
+        for strike in strikes:
+            searches[(strike.net, strike.state)].record(strike.size, outcomes[strike])
+        for strike in pending:
+            rects[(strike.net, strike.state, strike.size)] = outcomes[strike]
+        pending = []
+    undecided = [case for case, found in searches.items() if found.next_charge() is not None]
+    if undecided:
+        raise UpsetError(f"the search of {len(undecided)} cases did not end within {ROUNDS + 2} rounds")
+    return searches, rects
+
+
+def figures(searches, rects):
+    flips = sum(1 for found in searches.values() if found.qcrit is not None)
+    rect_flips = sum(1 for net, state in searches
+                     if any(rects[(net, state, duration)].flip for duration in RECT_PS))
+    charges = [found.qcrit for found in searches.values() if found.qcrit is not None]
+    least = min(charges) if charges else TOP_FC
+    return {"flips": flips, "rect_flips": rect_flips, "qcrit_min_fc": least, "qcrit_bound": 0 if charges else 1}
+
+
+def verdict(value, limit):
+    return "within" if value <= limit else "over"
+
+
+# Results
+
+COLUMNS = ["corner", "state", "node", "level_v", "push", "peak_v", "qcrit_fc", "qcrit_bound", "hit_1000fc"] + \
+          [f"rect_{duration}ps" for duration in RECT_PS] + ["miss"]
+
+
+def rows(corner, searches, rects, reference, push):
+    table = []
+    for (net, state), found in searches.items():
+        top = found.outcomes[TOP_FC]
+        rect = [rects[(net, state, duration)] for duration in RECT_PS]
+        table.append({
+            "corner": corner, "state": state, "node": net,
+            "level_v": f"{reference[state][net]:.4f}",
+            "push": "down" if push[(net, state)] < 0 else "up",
+            "peak_v": f"{top.peak:.4f}",
+            "qcrit_fc": f"{found.qcrit if found.qcrit is not None else TOP_FC:.2f}",
+            "qcrit_bound": 0 if found.qcrit is not None else 1,
+            "hit_1000fc": top.describe(),
+            **{f"rect_{duration}ps": outcome.describe() for duration, outcome in zip(RECT_PS, rect)},
+            "miss": "yes" if found.qcrit is not None or any(outcome.flip for outcome in rect) else "no",
+        })
+    return table
+
+
+def write_rows(path, table):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(table)
+
+
+def misses(searches, rects):
+    lines = []
+    for (net, state), found in searches.items():
+        failed = [f"rect {duration} ps: {rects[(net, state, duration)].describe()}" for duration in RECT_PS
+                  if rects[(net, state, duration)].flip]
+        if found.qcrit is not None:
+            failed.insert(0, f"qcrit {found.qcrit:.2f} fC, 1000 fC: {found.outcomes[TOP_FC].describe()}")
+        if failed:
+            lines.append(f"miss on {net} in {state}, {'; '.join(failed)}")
+    return lines
+
+
+def upset(setup, progress):
+    measure_levels(setup)
+    cases = [(net, state) for state in setup.fixture.states for net in setup.nets]
+    progress(f"levels taken, {len(cases)} cases on {setup.workers} workers")
+    return search(cases, spice_outcomes(setup), progress)
+
+
+def prepare(cell, fixture, corner, workers=None):
+    """Setup of one corner's run from the signoff settings, with the netlist and pairs checked."""
+    nets = read_netlist(corner["SIGNOFF_NETLIST"], cell, fixture.ports)
+    pairs = read_pairs(cell, nets)
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise UpsetError("PDK_ROOT is not set, so the kit's sg13g2_buf_1 cannot be found")
+    stdcells = Path(kit) / STDCELLS
+    if not stdcells.is_file():
+        raise UpsetError(f"the kit's standard-cell netlist {stdcells} does not exist")
+    outputs = [net for port in fixture.outputs for net in nets if net.upper() == port]
+    return Setup(cell, fixture, nets, pairs, outputs, corner["SIGNOFF_CORNER"], corner["vdd"],
+                 str(Path(corner["SIGNOFF_HEADER"]).resolve()), str(Path(corner["SIGNOFF_NETLIST"]).resolve()),
+                 str(stdcells), Path(corner["SIGNOFF_DIR"]).resolve(), workers or os.cpu_count() or 1)
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    bench = "upset"
+    started, clock = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        cell, fixture = choose(arguments)
+        bench = fixture.bench
+        corner = settings()
+        name = corner["SIGNOFF_CORNER"]
+        limits = read_limits(bench)
+        setup = prepare(cell, fixture, corner)
+
+        # Clear the corner's old results, so that a failed run leaves none
+        results = RESULTS / f"{cell}_{name}.csv"
+        results.unlink(missing_ok=True)
+
+        def progress(text):
+            print(f"{bench} {name}: {text}", file=sys.stderr, flush=True)
+
+        searches, rects = upset(setup, progress)
+        found = figures(searches, rects)
+        write_rows(results, rows(name, searches, rects, setup.reference, setup.push))
+    except UpsetError as error:
+        print(f"{bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print the misses, the verdicts, the effort and the figures
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime - clock.ru_utime - clock.ru_stime
+    for line in misses(searches, rects):
+        print(f"{bench} {name}: {line}")
+    for figure in ("flips", "rect_flips"):
+        print(f"{bench} {name}: {figure} {found[figure]}, {verdict(found[figure], limits[figure])} "
+              f"the limit of {limits[figure]:g}")
+    print(f"{bench} {name}: {setup.transients} transient runs in {setup.processes} ngspice processes, "
+          f"{time.monotonic() - started:.1f} s wall, {cpu / 60:.2f} CPU minutes, results in {results}")
+    print(f"flips = {found['flips']}")
+    print(f"rect_flips = {found['rect_flips']}")
+    print(f"qcrit_min_fc = {found['qcrit_min_fc']:.2f}")
+    print(f"qcrit_bound = {found['qcrit_bound']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,368 @@
+"""Upset bench."""
+
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from colser import upset
+from colser.upset import (FLOOR_FC, FIXTURES, RECT_PS, ROUNDS, TOP_FC, Outcome, Strike, UpsetError, figures, judge,
+                          read_limits, read_netlist, read_pairs, rows, search, verdict, write_rows)
+from conftest import CASES, ROOT, require_kit
+
+FIXTURE = FIXTURES["hzlat_1"]
+PAIRS = [("nq1", "nq2"), ("nq3", "nq4"), ("nq11", "nq22")]
+NETS = ["D1", "GATE1", "gn1", "nq1", "nq3", "pa1", "nq11", "Q1"]
+CASES_STORED1 = [(net, "stored1") for net in NETS]
+VDD = 1.2
+
+# Bisection keeps the critical charge within one step of this ratio above the true threshold
+RATIO = (TOP_FC / FLOOR_FC) ** (1 / 2 ** ROUNDS)
+
+
+def stand_in(thresholds, rect_hits=None, calls=None):
+    """A run function whose cases flip at or above a threshold charge and at the given durations."""
+    def run(strikes, title):
+        if calls is not None:
+            calls.append(len(strikes))
+        outcomes = {}
+        for strike in strikes:
+            case = (strike.net, strike.state)
+            if strike.pulse == "dexp":
+                flip = strike.size >= thresholds.get(case, math.inf)
+            else:
+                flip = strike.size in (rect_hits or {}).get(case, ())
+            outcomes[strike] = Outcome((("nq1", "nq2"),) if flip else (), flip)
+        return outcomes
+    return run
+
+
+# Critical charge
+
+def test_flip_exactly_at_the_top_charge():
+    searches, rects = search(CASES_STORED1, stand_in({("pa1", "stored1"): TOP_FC}))
+    assert searches[("pa1", "stored1")].qcrit == TOP_FC
+    assert figures(searches, rects) == {"flips": 1, "rect_flips": 0, "qcrit_min_fc": TOP_FC, "qcrit_bound": 0}
+    print("pa1 flips at 1000 fC: counted, qcrit_bound 0")
+
+
+@pytest.mark.parametrize("threshold", [TOP_FC + 0.01, math.inf])
+def test_no_flip_reports_the_bound(threshold):
+    searches, rects = search(CASES_STORED1, stand_in({("pa1", "stored1"): threshold}))
+    assert searches[("pa1", "stored1")].qcrit is None
+    assert figures(searches, rects) == {"flips": 0, "rect_flips": 0, "qcrit_min_fc": TOP_FC, "qcrit_bound": 1}
+    print(f"threshold {threshold} fC: no flip, qcrit_bound 1")
+
+
+@pytest.mark.parametrize("threshold", [1.3, 7.7, 42.0, 333.3, 999.0])
+def test_bisection_brackets_the_threshold(threshold):
+    calls = []
+    searches, _ = search([("nq1", "stored0")], stand_in({("nq1", "stored0"): threshold}, calls=calls))
+    found = searches[("nq1", "stored0")]
+    assert threshold <= found.qcrit <= threshold * RATIO
+    assert found.rounds == ROUNDS and len(calls) == ROUNDS + 2
+    print(f"threshold {threshold} fC: qcrit {found.qcrit:.4f} fC after {len(calls)} rounds")
+
+
+@pytest.mark.parametrize("threshold", [0.2, FLOOR_FC])
+def test_flip_at_the_floor(threshold):
+    calls = []
+    searches, rects = search([("nq3", "stored0")], stand_in({("nq3", "stored0"): threshold}, calls=calls))
+    assert searches[("nq3", "stored0")].qcrit == FLOOR_FC
+    assert figures(searches, rects)["qcrit_min_fc"] == FLOOR_FC
+    assert len(calls) == 2
+
+
+def test_least_charge_just_above_the_floor():
+    searches, _ = search([("nq3", "stored0")], stand_in({("nq3", "stored0"): FLOOR_FC * 1.001}))
+    assert FLOOR_FC < searches[("nq3", "stored0")].qcrit <= FLOOR_FC * 1.001 * RATIO
+
+
+@pytest.mark.parametrize("position", range(len(NETS)))
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_least_found_wherever_it_stands(position, order):
+    thresholds = {case: 100.0 + 50 * index for index, case in enumerate(CASES_STORED1)}
+    thresholds[CASES_STORED1[position]] = 12.5
+    cases = CASES_STORED1 if order == "forward" else CASES_STORED1[::-1]
+    searches, rects = search(cases, stand_in(thresholds))
+    found = figures(searches, rects)
+    assert found["flips"] == len(NETS)
+    assert 12.5 <= found["qcrit_min_fc"] <= 12.5 * RATIO
+    least = min(searches, key=lambda case: searches[case].qcrit)
+    assert least == CASES_STORED1[position]
+
+
+def test_unequal_pair_in_both_orders():
+    for first, second in [(("nq1", "stored0"), ("nq2", "stored0")), (("nq2", "stored0"), ("nq1", "stored0"))]:
+        searches, rects = search([first, second], stand_in({first: 300.0, second: 30.0}))
+        least = figures(searches, rects)["qcrit_min_fc"]
+        assert 30.0 <= least <= 30.0 * RATIO
+        assert searches[first].qcrit > searches[second].qcrit
+        print(f"{first[0]} at 300 fC before {second[0]} at 30 fC: least {least:.2f} fC")
+
+
+def test_no_flip_costs_one_round():
+    calls = []
+    search(CASES_STORED1, stand_in({}, calls=calls))
+    assert calls == [len(CASES_STORED1) * (1 + len(RECT_PS))]
+
+
+# Rectangular hits
+
+@pytest.mark.parametrize("duration", RECT_PS)
+def test_rect_flip_counted_apart(duration):
+    searches, rects = search(CASES_STORED1, stand_in({}, {("gn1", "stored1"): {duration}}))
+    found = figures(searches, rects)
+    assert found["rect_flips"] == 1 and found["flips"] == 0 and found["qcrit_bound"] == 1
+    print(f"rect {duration} ps on gn1: one rect flip, no charge flip")
+
+
+def test_rect_flips_count_cases_not_pulses():
+    searches, rects = search(CASES_STORED1, stand_in({}, {("gn1", "stored1"): set(RECT_PS), ("nq11", "stored1"): {50}}))
+    assert figures(searches, rects)["rect_flips"] == 2
+
+
+# Limits
+
+def test_limits_are_the_locked_rows():
+    assert read_limits("upset_hzlat") == {"flips": 0, "rect_flips": 0}
+
+
+@pytest.mark.parametrize("threshold, flips, expected", [(TOP_FC, 1, "over"), (TOP_FC + 0.01, 0, "within")])
+def test_charge_just_past_the_flip_limit(threshold, flips, expected):
+    searches, rects = search(CASES_STORED1, stand_in({("nq11", "stored1"): threshold}))
+    found = figures(searches, rects)
+    assert found["flips"] == flips
+    assert verdict(found["flips"], read_limits("upset_hzlat")["flips"]) == expected
+    print(f"threshold {threshold} fC: {flips} flips, {expected} the limit")
+
+
+@pytest.mark.parametrize("hits, expected", [({("Q1", "stored1"): {RECT_PS[-1]}}, "over"), ({}, "within")])
+def test_rect_just_past_its_limit(hits, expected):
+    searches, rects = search(CASES_STORED1, stand_in({}, hits))
+    assert verdict(figures(searches, rects)["rect_flips"], read_limits("upset_hzlat")["rect_flips"]) == expected
+
+
+def test_limit_row_missing(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n[[spec]]\nname = "other"\nfigure = "upset_hzlat.flips"\nmax = 0\n')
+    with pytest.raises(UpsetError, match="rect_flips, and have 0 rows"):
+        read_limits("upset_hzlat", path)
+
+
+# Reading a hit
+
+def held(value=VDD):
+    nodes = {net: value for pair in PAIRS for net in pair}
+    nodes.update(Q1=value, Q2=value)
+    return nodes
+
+
+@pytest.mark.parametrize("fraction, flipped", [(0.7001, False), (0.6999, True), (0.3001, True), (0.2999, True)])
+def test_level_just_past_each_threshold(fraction, flipped):
+    after = held() | {"nq3": fraction * VDD}
+    pairs, output = judge(held(), after, PAIRS, ["Q1", "Q2"], VDD)
+    assert (pairs == (("nq3", "nq4"),)) == flipped and not output
+
+
+def test_copies_that_disagree_flip():
+    pairs, _ = judge(held(0.0), held(0.0) | {"nq22": VDD}, PAIRS, ["Q1", "Q2"], VDD)
+    assert pairs == (("nq11", "nq22"),)
+
+
+def test_output_flip_recorded_apart():
+    pairs, output = judge(held(), held() | {"Q2": 0.0}, PAIRS, ["Q1", "Q2"], VDD)
+    assert pairs == () and output
+    assert Outcome(pairs, output).describe() == "output" and not Outcome(pairs, output).flip
+
+
+def test_unsettled_state_refused():
+    with pytest.raises(UpsetError, match="not one stored value"):
+        judge(held() | {"nq2": 0.0}, held(), PAIRS, ["Q1", "Q2"], VDD)
+
+
+# Netlist
+
+def schematic(folder, text=None):
+    """The CDL of hzlat_1 with its devices turned into kit subcircuit calls."""
+    lines = (ROOT / "cells" / "hzlat_1.cdl").read_text().splitlines()
+    path = folder / "cells.spice"
+    path.write_text(text or "\n".join("X" + line if line.startswith("M") else line for line in lines) + "\n")
+    return path
+
+
+def test_extracted_form_read():
+    nets = read_netlist(CASES / "upset" / "hzlat_1_extracted.spice", "hzlat_1", FIXTURE.ports)
+    assert nets[:6] == ["D1", "D2", "GATE1", "GATE2", "Q1", "Q2"]
+    assert len(nets) == 22 and not {"VDD", "VSS"} & set(nets)
+    assert read_pairs("hzlat_1", nets) == PAIRS
+
+
+def test_schematic_and_extracted_nets_agree(tmp_path):
+    extracted = read_netlist(CASES / "upset" / "hzlat_1_extracted.spice", "hzlat_1", FIXTURE.ports)
+    assert set(read_netlist(schematic(tmp_path), "hzlat_1", FIXTURE.ports)) == set(extracted)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text.replace("nq22", "nq23"), "lacks the storage nodes nq22"),
+    (lambda text: text.replace(".ENDS", "L1 nq1 nq2 1n\n.ENDS"), "cannot read the line starting 'L1"),
+    (lambda text: text.replace("XMPA1 pa1", "XMPA1 Pa1"), "which ngspice would join"),
+    (lambda text: text.replace("XMPA1 pa1", "XMPA1 p(a1)"), "which a deck cannot reach"),
+    (lambda text: text.replace(".ENDS", ".include other.spice\n.ENDS"), "cannot read the line starting '.include"),
+], ids=["missing_pair", "unknown_card", "case_clash", "bad_name", "dot_card"])
+def test_netlist_refused(tmp_path, garble, message):
+    text = schematic(tmp_path).read_text()
+    path = schematic(tmp_path, garble(text))
+    with pytest.raises(UpsetError, match=re.escape(message)):
+        read_pairs("hzlat_1", read_netlist(path, "hzlat_1", FIXTURE.ports))
+
+
+# Results
+
+def test_each_corner_keeps_its_file(tmp_path):
+    cases = [(net, state) for state in FIXTURE.states for net in NETS]
+    reference = {state: {net: 0.0 for net in NETS} for state in FIXTURE.states}
+    push = {case: 1 for case in cases}
+    for corner in ("tt", "ss"):
+        searches, rects = search(cases, stand_in({("nq1", "stored0"): 20.0}, {("pa1", "stored1"): {5000}}))
+        write_rows(tmp_path / f"hzlat_1_{corner}.csv", rows(corner, searches, rects, reference, push))
+    for corner in ("tt", "ss"):
+        with open(tmp_path / f"hzlat_1_{corner}.csv") as handle:
+            table = list(csv.DictReader(handle))
+        assert len(table) == len(cases) and {row["corner"] for row in table} == {corner}
+        misses = {(row["node"], row["state"]): row for row in table if row["miss"] == "yes"}
+        assert set(misses) == {("nq1", "stored0"), ("pa1", "stored1")}
+        assert 20.0 <= float(misses[("nq1", "stored0")]["qcrit_fc"]) <= 20.0 * RATIO
+        assert misses[("pa1", "stored1")]["rect_5000ps"] == "nq1/nq2 output"
+        assert misses[("pa1", "stored1")]["qcrit_bound"] == "1"
+
+
+# Simulation
+
+@pytest.fixture
+def corner(tmp_path):
+    """The settings that signoff gives the command, at tt with the schematic as the netlist."""
+    require_kit()
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    return {"SIGNOFF_CORNER": "unit", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
+            "SIGNOFF_SEED": "", "SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(schematic(tmp_path)), "vdd": 1.2}
+
+
+def hits(corner, strikes):
+    setup = upset.prepare("hzlat_1", FIXTURE, corner, workers=2)
+    upset.measure_levels(setup)
+    return setup, upset.spice_outcomes(setup)(strikes, "unit")
+
+
+def test_simulated_hit_held(corner):
+    setup, outcomes = hits(corner, [Strike("nq1", "stored1", "dexp", TOP_FC), Strike("GATE1", "stored0", "rect", 50)])
+    assert setup.push[("nq1", "stored1")] == -1 and setup.push[("GATE1", "stored0")] == 1
+    assert all(not outcome.flip and not outcome.output for outcome in outcomes.values())
+    assert outcomes[Strike("nq1", "stored1", "dexp", TOP_FC)].peak < 0
+    assert setup.transients == 4 and setup.processes == 4
+    print(f"nq1 in stored1 at 1000 fC: held, lowest {outcomes[Strike('nq1', 'stored1', 'dexp', TOP_FC)].peak:.2f} V")
+
+
+def test_simulated_hit_on_joined_copies_flips(corner):
+    netlist = corner["SIGNOFF_NETLIST"]
+    with open(netlist) as handle:
+        text = handle.read()
+    with open(netlist, "w") as handle:
+        handle.write(text.replace(".ENDS", "Rjoin nq1 nq2 1\n.ENDS"))
+    _, outcomes = hits(corner, [Strike("nq1", "stored1", "dexp", TOP_FC)])
+    outcome = outcomes[Strike("nq1", "stored1", "dexp", TOP_FC)]
+    assert ("nq1", "nq2") in outcome.pairs and outcome.output
+    print(f"nq1 joined to nq2, 1000 fC: {outcome.describe()}")
+
+
+# Command
+
+def environment(corner):
+    kept = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return kept | {name: value for name, value in corner.items() if name.startswith("SIGNOFF_")}
+
+
+def command(environment, cell="hzlat_1"):
+    result = subprocess.run([sys.executable, "-m", "colser.upset"] + ([cell] if cell else []), cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    lines = (result.stdout if result.returncode == 0 else result.stderr).strip().splitlines() or ["no output"]
+    print(f"exit {result.returncode}: {lines[-1]}")
+    return result
+
+
+def test_outside_signoff_fails(corner):
+    result = command({name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")})
+    assert result.returncode != 0
+    assert "not set" in result.stderr and "signoff sim" in result.stderr
+
+
+@pytest.mark.parametrize("cell", [None, "hzinv_1"])
+def test_unknown_cell_fails(corner, cell):
+    result = command(environment(corner), cell)
+    assert result.returncode != 0 and "give one cell" in result.stderr
+
+
+def test_missing_netlist_fails(corner, tmp_path):
+    result = command(environment(corner) | {"SIGNOFF_NETLIST": str(tmp_path / "absent.spice")})
+    assert result.returncode != 0
+    assert "cannot read the netlist" in result.stderr
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text[:len(text) // 2], "has no .ends"),
+    (lambda text: text.replace("sg13_lv_nmos", "sg13_lv_nmoz", 1), "ngspice exited with"),
+    (lambda text: re.sub(r"^(XMNA1 \S+ \S+ \S+) \S+", r"\1", text, count=1, flags=re.M), "ngspice exited with"),
+    (lambda text: text.replace("Q1 Q2 VDD VSS", "Q1 VDD VSS", 1), "has the ports"),
+    (lambda text: text.replace("nq11", "nq5"), "lacks the storage nodes nq11"),
+    (lambda text: text.replace(".ENDS", "Q9 nq1 nq2 VSS npn\n.ENDS"), "cannot read the line"),
+], ids=["truncated", "unknown_model", "missing_node", "missing_port", "missing_pair", "unknown_card"])
+def test_garbled_netlist_fails(corner, garble, message):
+    netlist = corner["SIGNOFF_NETLIST"]
+    with open(netlist) as handle:
+        text = handle.read()
+    garbled = garble(text)
+    assert garbled != text
+    with open(netlist, "w") as handle:
+        handle.write(garbled)
+    result = command(environment(corner))
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_binary_netlist_fails(corner):
+    with open(corner["SIGNOFF_NETLIST"], "wb") as handle:
+        handle.write(bytes(range(256)))
+    result = command(environment(corner))
+    assert result.returncode != 0
+    assert "not a text file" in result.stderr
+
+
+def test_command_prints_the_figures(corner, monkeypatch, tmp_path, capsys):
+    def stand_in_run(setup, progress):
+        cases = [(net, state) for state in setup.fixture.states for net in setup.nets]
+        setup.reference = {state: {net: 0.0 for net in setup.nets} for state in setup.fixture.states}
+        setup.push = {case: 1 for case in cases}
+        return search(cases, stand_in({("pa1", "stored0"): 250.0}, {("pb1", "stored0"): {5000}}), progress)
+
+    for name, value in environment(corner).items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(upset, "upset", stand_in_run)
+    monkeypatch.setattr(upset, "RESULTS", tmp_path / "upset")
+    assert upset.main(["hzlat_1"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    figures_printed = dict(line.split(" = ") for line in printed if "=" in line)
+    assert set(figures_printed) == {"flips", "rect_flips", "qcrit_min_fc", "qcrit_bound"}
+    assert figures_printed["flips"] == "1" and figures_printed["rect_flips"] == "1"
+    assert 250.0 <= float(figures_printed["qcrit_min_fc"]) <= 250.0 * RATIO and figures_printed["qcrit_bound"] == "0"
+    assert sum("miss on" in line for line in printed) == 2
+    assert (tmp_path / "upset" / "hzlat_1_unit.csv").is_file()
+    print("\n".join(printed))

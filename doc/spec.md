@@ -118,7 +118,18 @@ The serial output obeys s[n] = s[n-6] xor s[n-7], the generator x^7 + x^6 + 1 wi
 
 ### Upset testing
 
-The upset bench strikes every data slice and the clock-buffer slice on its extracted netlist, in every hold state, as it strikes hzlat_1 and hzdff_1. Every slice must show zero flips.
+The bench upset_hzlat writes hzlat_1 with D1 and D2 at 0 or at 1 while GATE1 and GATE2 are high, closes the gates and then moves D to the other level, so that a hit which opens one copy's pass gate lets the wrong value in. The inputs are driven through sg13g2_buf_1 cells, and Q1 and Q2 carry 2 fF each. Every net of the extracted netlist except VDD and VSS is struck 3 ns into the hold in both stored states, with a current that drives it from its level toward the other rail.
+
+| Item | Value |
+|---|---|
+| Double-exponential hit | time constants 10 ps and 100 ps, 1000 fC, then 1 fC and ten geometric bisection rounds wherever 1000 fC flips |
+| Rectangular hit | 10 mA for 50, 500 and 5000 ps at the top, with 50 ps edges, each in its own run |
+| Read | 10 ns after the start of a double-exponential hit and after the end of a rectangular one |
+| Logic level | below 30 % of VDD reads 0, above 70 % reads 1, between reads as no value |
+
+A case flips when a pair of the generator input reads another value than before the hit, or its copies disagree. Q1 and Q2 are recorded apart. The figure flips counts the node and state cases flipped by a double-exponential hit, rect_flips those flipped by any rectangular hit, and qcrit_min_fc is the least critical charge, or 1000 with qcrit_bound = 1 when nothing flipped. Each case goes to `build/upset/hzlat_1_CORNER.csv`.
+
+The upset bench also strikes every data slice and the clock-buffer slice on its extracted netlist, in every hold state. Every slice must show zero flips.
 
 ## Corners
 
