@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 STAGE := $(PYTHON) -m colser.stage
-CELLS := hzinv_1
+CELLS := hzinv_1 hzlat_1
 CASES := nand2_case hzinv_cross_case
 
 .PHONY: all install cells cases views block datasheets refresh test unit signoff clean

@@ -3,6 +3,7 @@
 import argparse
 import multiprocessing
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -12,11 +13,12 @@ import numpy
 from colser import liberty
 from colser.logic import LogicError, read_logic
 from colser.measure import MeasureError, crossing, integral, last_above, transition
-from colser.spice import SpiceError, control, prepare, read_corners, run, subckt_ports
+from colser.spice import SpiceError, control, prepare, read_corners, read_data, run, subckt_ports
 
 # Table axes, ns and pF
 SLEWS = (0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
 LOADS = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1)
+CONSTRAINT_SLEWS = (0.02, 0.2, 1.6)
 
 # Thresholds, as fractions of VDD
 DELAY_LEVEL = 0.5
@@ -32,11 +34,36 @@ DISABLE_HOLD = 0.5
 EDGE_START = 0.05
 SETTLE_RESISTANCE = 15e3
 
+# Standing current, read this long before the edge, ns
+STANDING_LEAD = 0.005
+
 CAPACITANCE_SLEW = 0.1
+
+# Edges that write a latch before the measured one, ns apart
+WRITE_STEP = 0.5
+WRITE_SLEW = 0.05
+
+# Latch cells run gear with a tight truncation tolerance under a 20 ps step cap. Against runs with
+# the 2 ps cap that combinational cells keep, delays move by under 0.2 ps, slews by about 1 % and
+# energies by up to 3 %, in a tenth of the time that four times the devices would otherwise take.
+LATCH_OPTIONS = ".option method=gear trtol=0.15"
+LATCH_STEP = 0.02
+
+# Setup and hold search: the bracket reaches this far past both ramps, and the outputs are read
+# this long after the later ramp ends, within this share of VDD of the level they should hold
+SEARCH_ROUNDS = 12
+SEARCH_MARGIN = 0.5
+JUDGE_TIME = 1.0
+JUDGE_BAND = 0.1
 
 
 class CharacteriseError(Exception):
     pass
+
+
+def holds(volts, level, vdd):
+    """Whether every voltage lies within JUDGE_BAND of VDD of the logic level."""
+    return all(abs(value - vdd * level) <= JUDGE_BAND * vdd for value in volts)
 
 
 class Cell:
@@ -56,9 +83,15 @@ def ramp_length(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def ramp(node, start, length, rising, vdd):
-    low, high = (0.0, vdd) if rising else (vdd, 0.0)
-    return f"V{node} {node} 0 PWL(0 {low} {start:.6g}n {low} {start + length:.6g}n {high})"
+def pwl(node, level, edges, vdd):
+    """A source that starts at LEVEL and is turned over by each (start, length) edge."""
+    volts = (0.0, vdd)
+    points = [f"0 {volts[level]}"]
+    for start, length in edges:
+        points.append(f"{start:.6g}n {volts[level]}")
+        level = 1 - level
+        points.append(f"{start + length:.6g}n {volts[level]}")
+    return f"V{node} {node} 0 PWL({' '.join(points)})"
 
 
 def side_sources(side, vdd):
@@ -66,7 +99,38 @@ def side_sources(side, vdd):
 
 
 def deck_header(cell, corner, title):
-    return [f"* {cell.name} {title}", *corner.header(), f".include {cell.netlist}"]
+    options = [LATCH_OPTIONS] if cell.logic.latch is not None else []
+    return [f"* {cell.name} {title}", *corner.header(), *options, f".include {cell.netlist}"]
+
+
+def transient(cell, length, stop):
+    step = min(length / 40, 0.002)
+    limit = step if cell.logic.latch is None else LATCH_STEP
+    return f"tran {step:.4g}n {stop:.4g}n 0 {limit:.4g}n"
+
+
+class Writes:
+    """The edges that take a cell from a transparent start to a stored state, WRITE_STEP apart."""
+
+    def __init__(self, cell, vector, stored):
+        self.path = cell.logic.write_path(vector, stored)
+        self.begin = EDGE_START + (len(self.path) - 1) * WRITE_STEP
+
+    def edges(self, pin):
+        length = ramp_length(WRITE_SLEW)
+        return [(EDGE_START + (step - 1) * WRITE_STEP, length) for step in range(1, len(self.path))
+                if self.path[step][pin] != self.path[step - 1][pin]]
+
+    def sources(self, pins, vdd, moving=(), length=0.0):
+        """Pins that hold still first, then those that move; the MOVING pins take one more edge at the end."""
+        still, moved = [], []
+        for pin in pins:
+            edges = self.edges(pin) + ([(self.begin, length)] if pin in moving else [])
+            if edges:
+                moved.append(pwl(pin.lower(), self.path[0][pin], edges, vdd))
+            else:
+                still.append(side_sources({pin: self.path[0][pin]}, vdd)[0])
+        return still + moved
 
 
 # Task kinds
@@ -94,22 +158,24 @@ class Task:
 
 
 class InputEdge(Task):
-    """One input edge from one input state."""
+    """One edge of an input group from one input state, after the writes that lead there."""
 
-    def __init__(self, cell, corner, pin, edge, side, slew, changes):
+    def __init__(self, cell, corner, pins, edge, side, slew, changes, stored=None):
         super().__init__(cell, corner)
-        self.pin, self.edge, self.side, self.slew, self.changes = pin, edge, side, slew, changes
+        self.pins, self.edge, self.side, self.slew, self.changes, self.stored = pins, edge, side, slew, changes, stored
+        self.pin = pins[0]
         self.length = ramp_length(slew)
+        vector = {**side, **{pin: int(edge == "fall") for pin in pins}}
+        self.writes = Writes(cell, {name: vector[name] for name in cell.logic.inputs}, stored)
+        self.begin = self.writes.begin
 
     def start(self, title):
         lines = deck_header(self.cell, self.corner, f"{self.pin} {self.edge} {title}".strip())
-        lines += side_sources(self.side, self.corner.vdd)
-        lines.append(ramp(self.pin.lower(), EDGE_START, self.length, self.edge == "rise", self.corner.vdd))
+        lines += self.writes.sources(self.cell.logic.inputs, self.corner.vdd, self.pins, self.length)
         return lines
 
     def transient(self, stop):
-        step = min(self.length / 40, 0.002)
-        return f"tran {step:.4g}n {stop:.4g}n 0 {step:.4g}n"
+        return transient(self.cell, self.length, stop)
 
 
 class EdgeTask(InputEdge):
@@ -117,7 +183,7 @@ class EdgeTask(InputEdge):
 
     def deck(self):
         vdd, cell = self.corner.vdd, self.cell
-        stop = EDGE_START + self.length + 0.5 + 6 * SETTLE_RESISTANCE * max(LOADS) * 1e-3
+        stop = self.begin + self.length + 0.5 + 6 * SETTLE_RESISTANCE * max(LOADS) * 1e-3
         lines = self.start("")
         vectors = [f"v({self.pin.lower()})"]
         initial = []
@@ -144,8 +210,8 @@ class EdgeTask(InputEdge):
         time_ns = data["time"] * 1e9
         source = data[f"v({self.pin.lower()})"]
         level = vdd * DELAY_LEVEL
-        input_at = crossing(time_ns, source, level, self.edge)
-        start, stop = EDGE_START, time_ns[-1]
+        input_at = crossing(time_ns, source, level, self.edge, self.begin)
+        start, stop = self.begin, time_ns[-1]
         results = []
         for index, load in enumerate(LOADS):
             current = -data[f"i(vdd{index})"]
@@ -186,19 +252,19 @@ class DisableTask(InputEdge):
             if output.name not in {change.output.name for change in self.changes}:
                 lines.append(f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p")
         lines.append(cell.instance(0, self.nodes()))
-        return "\n".join(lines), vectors, self.transient(EDGE_START + self.length + 1.0)
+        return "\n".join(lines), vectors, self.transient(self.begin + self.length + 1.0)
 
     def evaluate(self, data):
         time_ns = data["time"] * 1e9
-        input_at = crossing(time_ns, data[f"v({self.pin.lower()})"], self.corner.vdd * DELAY_LEVEL, self.edge)
+        input_at = crossing(time_ns, data[f"v({self.pin.lower()})"], self.corner.vdd * DELAY_LEVEL, self.edge, self.begin)
         results = []
         for change in self.changes:
             current = abs(data[f"i(vhold{change.output.name.lower()})"])
-            held = float(numpy.interp(EDGE_START * 0.9, time_ns, current))
+            held = float(numpy.interp(self.begin - STANDING_LEAD, time_ns, current))
             if held <= 0:
                 raise MeasureError(f"{change.output.name} draws no current while driven")
-            end = last_above(time_ns, current, DISABLE_CURRENT * held, EDGE_START)
-            fall = last_above(time_ns, current, SLEW_LOW * held, EDGE_START) - last_above(time_ns, current, SLEW_HIGH * held, EDGE_START)
+            end = last_above(time_ns, current, DISABLE_CURRENT * held, self.begin)
+            fall = last_above(time_ns, current, SLEW_LOW * held, self.begin) - last_above(time_ns, current, SLEW_HIGH * held, self.begin)
             results.append({"output": change.output.name, "delay": end - input_at, "slew": fall})
         return results
 
@@ -213,102 +279,266 @@ class InputEnergyTask(InputEdge):
             lines.append(f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p")
         lines.append(f"Vdd vdd 0 {vdd:g}")
         lines.append(cell.instance(0, self.nodes()))
-        return "\n".join(lines), ["i(vdd)"], self.transient(EDGE_START + self.length + 1.0)
+        return "\n".join(lines), ["i(vdd)"], self.transient(self.begin + self.length + 1.0)
 
     def evaluate(self, data):
         time_ns = data["time"] * 1e9
         current = -data["i(vdd)"]
-        before = float(numpy.interp(EDGE_START * 0.9, time_ns, current))
-        energy = integral(time_ns, current - before, EDGE_START, time_ns[-1]) * self.corner.vdd * 1e-9
+        before = float(numpy.interp(self.begin - STANDING_LEAD, time_ns, current))
+        energy = integral(time_ns, current - before, self.begin, time_ns[-1]) * self.corner.vdd * 1e-9
         return {"energy": energy * 1e12}
 
 
 class CapacitanceTask(Task):
-    """Charge over swing at one pin, for a rising and then a falling ramp."""
+    """Charge over swing at each pin of a group, for a rising and then a falling ramp on all of them."""
 
-    def __init__(self, cell, corner, pin, side, output):
+    def __init__(self, cell, corner, pins, side, output, stored=None):
         super().__init__(cell, corner)
-        self.pin, self.side, self.output = pin, side, output
+        self.pins, self.side, self.output = pins, side, output
+        self.pin = pins[0]
+        if output is None:
+            vector = {**side, **{pin: 0 for pin in pins}}
+            self.writes = Writes(cell, {name: vector[name] for name in cell.logic.inputs}, stored)
+        else:
+            self.writes = Writes(cell, side, None)
 
     def deck(self):
         vdd, cell = self.corner.vdd, self.cell
         length = ramp_length(CAPACITANCE_SLEW)
-        self.fall_at = EDGE_START + length + 1.0
+        begin = self.writes.begin
+        self.fall_at = begin + length + 1.0
         stop = self.fall_at + length + 1.0
         lines = deck_header(cell, self.corner, f"{self.pin} capacitance")
-        lines += side_sources(self.side, vdd)
-        node = self.pin.lower()
-        lines.append(f"V{node} {node} 0 PWL(0 0 {EDGE_START:g}n 0 {EDGE_START + length:.6g}n {vdd:g} "
-                     f"{self.fall_at:.6g}n {vdd:g} {self.fall_at + length:.6g}n 0)")
+        lines += self.writes.sources([pin for pin in cell.logic.inputs if pin not in self.pins], vdd)
+        for pin in self.pins:
+            written = self.writes.edges(pin) if pin in cell.logic.inputs else []
+            level = self.writes.path[0].get(pin, 0)
+            lines.append(pwl(pin.lower(), level, written + [(begin, length), (self.fall_at, length)], vdd))
         for output in cell.logic.outputs:
-            if output.name != self.pin:
+            if output.name not in self.pins:
                 lines.append(f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p")
         lines.append(f"Vdd vdd 0 {vdd:g}")
         lines.append(cell.instance(0, self.nodes()))
-        step = min(length / 40, 0.002)
-        return "\n".join(lines), [f"i(v{node})"], f"tran {step:.4g}n {stop:.4g}n 0 {step:.4g}n"
+        vectors = [f"i(v{pin.lower()})" for pin in self.pins]
+        return "\n".join(lines), vectors, transient(cell, length, stop)
 
     def evaluate(self, data):
         time_ns = data["time"] * 1e9
-        current = -data[f"i(v{self.pin.lower()})"]
-        rise = integral(time_ns, current, EDGE_START * 0.5, self.fall_at - 0.02) * 1e-9
-        fall = -integral(time_ns, current, self.fall_at - 0.02, time_ns[-1]) * 1e-9
         vdd = self.corner.vdd
-        return {"rise": rise / vdd * 1e12, "fall": fall / vdd * 1e12}
+        begin = self.writes.begin
+        results = {}
+        for pin in self.pins:
+            current = -data[f"i(v{pin.lower()})"]
+            rise = integral(time_ns, current, begin - EDGE_START * 0.5, self.fall_at - 0.02) * 1e-9
+            fall = -integral(time_ns, current, self.fall_at - 0.02, time_ns[-1]) * 1e-9
+            results[pin] = {"rise": rise / vdd * 1e12, "fall": fall / vdd * 1e12}
+        return results
 
 
 class LeakageTask(Task):
-    """Supply current at the DC operating point of one input vector."""
+    """Supply current at the DC operating point of one input vector and stored value.
 
-    def __init__(self, cell, corner, vector):
+    A latch that is not transparent has two operating points, so a transient first writes the
+    stored value and the operating point starts from its node voltages.
+    """
+
+    def __init__(self, cell, corner, vector, stored=None):
         super().__init__(cell, corner)
-        self.vector = vector
+        self.vector, self.stored = vector, stored
+        self.writes = Writes(cell, vector, stored)
+        self.levels = dict(vector)
+        if cell.logic.latch is not None:
+            state = cell.logic.levels(vector, stored)
+            self.levels.update({output.name: output.level(state) for output in cell.logic.outputs})
 
-    def deck(self):
+    def deck(self, nodesets=()):
         vdd, cell = self.corner.vdd, self.cell
         lines = deck_header(cell, self.corner, "leakage")
         lines += side_sources(self.vector, vdd)
         lines.append(f"Vdd vdd 0 {vdd:g}")
         lines.append(cell.instance(0, self.nodes()))
+        lines += [f".nodeset v({node})={volts}" for node, volts in nodesets]
         high = [f"i(v{pin.lower()})" for pin, level in self.vector.items() if level]
-        return "\n".join(lines), ["i(vdd)"] + high, "op"
+        held = [f"v({output.name.lower()})" for output in cell.logic.outputs] if cell.logic.latch is not None else []
+        return "\n".join(lines), ["i(vdd)"] + high + held, "op"
+
+    def written(self, folder, name):
+        """Node voltages after the writes, from ngspice's wrnodev."""
+        vdd, cell = self.corner.vdd, self.cell
+        lines = deck_header(cell, self.corner, "leakage write")
+        lines += self.writes.sources(cell.logic.inputs, vdd)
+        for output in cell.logic.outputs:
+            lines.append(f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p")
+        lines.append(f"Vdd vdd 0 {vdd:g}")
+        lines.append(cell.instance(0, self.nodes()))
+        analysis = transient(cell, ramp_length(WRITE_SLEW), self.writes.begin + WRITE_STEP) + f"\nwrnodev {name}.nodes"
+        run(folder, name, "\n".join(lines) + "\n" + control(["i(vdd)"], analysis))
+        path = Path(folder) / f"{name}.nodes"
+        try:
+            text = path.read_text()
+        except OSError:
+            raise CharacteriseError(f"{path} was not written")
+        outputs = {output.name.lower() for output in cell.logic.outputs}
+        found = [(node, volts) for node, volts in re.findall(r"^\.ic v\((\S+)\)\s*=\s*(\S+)", text, re.M)
+                 if node.startswith("x0.") or node in outputs]
+        if not any(node.startswith("x0.") for node, _ in found):
+            raise CharacteriseError(f"{path} holds no node of the cell")
+        return found
+
+    def run(self, folder, name):
+        nodesets = self.written(folder, f"{name}w") if len(self.writes.path) > 1 else ()
+        deck, vectors, analysis = self.deck(nodesets)
+        data = run(folder, name, deck + "\n" + control(vectors, analysis))
+        try:
+            return self.evaluate(data)
+        except MeasureError as error:
+            raise CharacteriseError(f"{folder}/{name}.cir: {error}")
 
     def evaluate(self, data):
+        # Refuse an operating point that lost the stored value
+        vdd = self.corner.vdd
+        for output in self.cell.logic.outputs if self.cell.logic.latch is not None else []:
+            level = float(data[f"v({output.name.lower()})"][0])
+            if not holds([level], self.levels[output.name], vdd):
+                raise MeasureError(f"{output.name} settles at {level:.3f} V, not at its stored level")
+
         # Count what the high inputs deliver too, since gate leakage flows from them
         delivered = -float(data["i(vdd)"][0])
         delivered -= sum(float(data[f"i(v{pin.lower()})"][0]) for pin, level in self.vector.items() if level)
         return {"power": delivered * self.corner.vdd * 1e12}
 
 
+class ConstraintTask(Task):
+    """Setup and hold of a latch's data against the closing enable edge, over a grid of slews.
+
+    Each grid point takes two bisections, whose trials of a round run one after another in one
+    ngspice session. The setup is the least time by which the data edge may lead the enable edge,
+    both at half VDD, with the outputs holding the new level JUDGE_TIME after the later ramp ends.
+    The hold is the least time by which the data edge may follow it with the outputs still
+    holding the old level then.
+    """
+
+    def __init__(self, cell, corner, edge):
+        super().__init__(cell, corner)
+        self.edge = edge
+        self.points = [(data, enable) for data in CONSTRAINT_SLEWS for enable in CONSTRAINT_SLEWS]
+
+    def reach(self, point):
+        return (ramp_length(point[0]) + ramp_length(point[1])) / 2 + SEARCH_MARGIN
+
+    def timing(self, kind, point, offset):
+        """(data edge start, enable edge start, judging time) of a trial; an offset counts towards the safe side."""
+        data_length, enable_length = ramp_length(point[0]), ramp_length(point[1])
+        lead = offset if kind == "setup" else -offset
+        closing = EDGE_START + max(lead + data_length / 2, enable_length / 2)
+        judged = max(closing - lead + data_length / 2, closing + enable_length / 2) + JUDGE_TIME
+        return closing - lead - data_length / 2, closing - enable_length / 2, judged
+
+    def deck(self):
+        vdd, cell, latch = self.corner.vdd, self.cell, self.cell.logic.latch
+        nodes = {"VDD": "vdd", "VSS": "0"}
+        nodes.update({pin: "data" for pin in latch.data})
+        nodes.update({pin: "enable" for pin in latch.enable})
+        nodes.update({output.name: output.name.lower() for output in cell.logic.outputs})
+        lines = deck_header(cell, self.corner, f"{self.edge} setup and hold")
+        lines += [f"Vdd vdd 0 {vdd:g}", pwl("data", int(self.edge == "fall"), [], vdd), pwl("enable", 1, [], vdd)]
+        lines += [f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p" for output in cell.logic.outputs]
+        lines.append(cell.instance(0, nodes))
+        return "\n".join(lines), [f"v({output.name.lower()})" for output in cell.logic.outputs]
+
+    def alters(self, kind, point, offset):
+        """Source shapes of one trial, in seconds, as ngspice's alter takes them."""
+        vdd = self.corner.vdd
+        data_start, enable_start, _ = self.timing(kind, point, offset)
+        old = vdd * (self.edge == "fall")
+        lines = []
+        for source, level, start, length in (("vdata", old, data_start, ramp_length(point[0])),
+                                             ("venable", vdd, enable_start, ramp_length(point[1]))):
+            points = (0.0, level, start * 1e-9, level, (start + length) * 1e-9, vdd - level)
+            lines.append(f"alter @{source}[pwl] = [ {' '.join(f'{value:.9g}' for value in points)} ]")
+        return lines
+
+    def passes(self, folder, name, trials):
+        """Whether each trial's outputs hold the level that its kind wants, at its judging time."""
+        deck, vectors = self.deck()
+        folder = Path(folder)
+        steps = []
+        for index, trial in enumerate(trials):
+            judged = self.timing(*trial)[2]
+            analysis = transient(self.cell, ramp_length(min(trial[1])), judged + LATCH_STEP)
+            written = [] if index == len(trials) - 1 else [f"wrdata {name}.{index}.dat {' '.join(vectors)}", "destroy all"]
+            steps += self.alters(*trial) + [analysis] + written
+            (folder / f"{name}.{index}.dat").unlink(missing_ok=True)
+        last = run(folder, name, deck + "\n" + control(vectors, "\n".join(steps)))
+        runs = [read_data(folder / f"{name}.{index}.dat") for index in range(len(trials) - 1)] + [last]
+        new = int(self.edge == "rise")
+        found = []
+        for (kind, point, offset), data in zip(trials, runs):
+            judged = self.timing(kind, point, offset)[2]
+            volts = [float(numpy.interp(judged, data["time"] * 1e9, data[vector])) for vector in vectors]
+            found.append(holds(volts, new if kind == "setup" else 1 - new, self.corner.vdd))
+        return found
+
+    def run(self, folder, name):
+        searches = [(kind, point) for kind in ("setup", "hold") for point in self.points]
+
+        # Check both ends of every bracket
+        brackets = {search: [-self.reach(search[1]), self.reach(search[1])] for search in searches}
+        ends = [(kind, point, end) for kind, point in searches for end in brackets[(kind, point)]]
+        outcome = self.passes(folder, f"{name}e", ends)
+        for index, search in enumerate(searches):
+            if outcome[2 * index] or not outcome[2 * index + 1]:
+                raise CharacteriseError(f"{folder}/{name}e.cir: the {search[0]} search of a {self.edge} at slews "
+                                        f"{search[1]} is undecided at its ends {brackets[search]}")
+
+        # Halve every bracket each round
+        for number in range(SEARCH_ROUNDS):
+            middles = [(kind, point, sum(brackets[(kind, point)]) / 2) for kind, point in searches]
+            for (kind, point, middle), good in zip(middles, self.passes(folder, f"{name}r{number:02d}", middles)):
+                brackets[(kind, point)][1 if good else 0] = middle
+        return {point: {kind: brackets[(kind, point)][1] for kind in ("setup", "hold")} for point in self.points}
+
+
 # Task list
 
 def tasks_for(cell, corner):
     tasks = []
-    groups = {}
-    for change in cell.logic.changes():
-        if change.kind is None:
-            continue
-        key = (change.pin, change.edge, tuple(change.side.items()), change.kind == "three_state_disable")
-        groups.setdefault(key, []).append(change)
-    for (pin, edge, side, disable), changes in groups.items():
+    logic = cell.logic
+    edges, quiet = {}, set()
+    for change in logic.changes():
+        key = (change.pins, change.edge, tuple(change.side.items()), change.stored)
+        edges.setdefault(key, []).append(change)
+    for (pins, edge, side, stored), changes in edges.items():
+        switching = [change for change in changes if change.kind not in (None, "three_state_disable")]
+        disabling = [change for change in changes if change.kind == "three_state_disable"]
+
+        # Book a quiet edge once for each input state, from the first stored value that leaves the outputs still
+        if not switching and not disabling:
+            if (pins, edge, side) in quiet:
+                continue
+            quiet.add((pins, edge, side))
         for slew in SLEWS:
-            kind = DisableTask if disable else EdgeTask
-            tasks.append(kind(cell, corner, pin, edge, dict(side), slew, changes))
-            if disable:
-                tasks.append(InputEnergyTask(cell, corner, pin, edge, dict(side), slew, changes))
-    for pin in cell.logic.inputs:
-        others = [name for name in cell.logic.inputs if name != pin]
-        for vector in cell.logic.vectors():
-            if vector[pin] == 0:
-                tasks.append(CapacitanceTask(cell, corner, pin, {name: vector[name] for name in others}, None))
-    for output in cell.logic.outputs:
+            if switching:
+                tasks.append(EdgeTask(cell, corner, pins, edge, dict(side), slew, switching, stored))
+            if disabling:
+                tasks.append(DisableTask(cell, corner, pins, edge, dict(side), slew, disabling, stored))
+            if not switching:
+                tasks.append(InputEnergyTask(cell, corner, pins, edge, dict(side), slew, disabling, stored))
+    for group in logic.groups:
+        for vector, stored in logic.states():
+            if all(vector[pin] == 0 for pin in group):
+                side = {name: level for name, level in vector.items() if name not in group}
+                tasks.append(CapacitanceTask(cell, corner, group, side, None, stored))
+    for output in logic.outputs:
         if output.three_state is None:
             continue
-        for vector in cell.logic.vectors():
+        for vector in logic.vectors():
             if output.level(vector) is None:
-                tasks.append(CapacitanceTask(cell, corner, output.name, vector, output))
-    for vector in cell.logic.vectors():
-        tasks.append(LeakageTask(cell, corner, vector))
+                tasks.append(CapacitanceTask(cell, corner, (output.name,), vector, output))
+    for vector, stored in logic.states():
+        tasks.append(LeakageTask(cell, corner, vector, stored))
+    if logic.latch is not None:
+        tasks += [ConstraintTask(cell, corner, edge) for edge in ("rise", "fall")]
     return tasks
 
 
@@ -345,6 +575,15 @@ def run_all(tasks, build, workers):
     return results
 
 
+def runs_of(task):
+    """ngspice runs that a task makes."""
+    if isinstance(task, ConstraintTask):
+        return 1 + SEARCH_ROUNDS
+    if isinstance(task, LeakageTask) and len(task.writes.path) > 1:
+        return 2
+    return 1
+
+
 # Figures into Liberty
 
 def collect(cell, corner, tasks, results):
@@ -359,11 +598,19 @@ def collect(cell, corner, tasks, results):
                 change = next(change for change in task.changes if change.output.name == item["output"])
                 data.add_disable(change, task.slew, item["delay"], item["slew"])
         elif isinstance(task, InputEnergyTask):
-            data.add_input_energy(task.pin, task.edge, task.side, task.slew, result["energy"])
+            for pin in task.pins:
+                data.add_input_energy(pin, task.edge, task.side, task.slew, result["energy"] / len(task.pins))
         elif isinstance(task, CapacitanceTask):
-            data.add_capacitance(task.pin, result["rise"], result["fall"])
+            for pin, figures in result.items():
+                data.add_capacitance(pin, figures["rise"], figures["fall"])
         elif isinstance(task, LeakageTask):
-            data.add_leakage(task.vector, result["power"])
+            data.add_leakage(task.levels, result["power"])
+        elif isinstance(task, ConstraintTask):
+            latch = cell.logic.latch
+            for (data_slew, enable_slew), figures in result.items():
+                for pin, related in zip(latch.data, latch.enable):
+                    for kind, value in figures.items():
+                        data.add_constraint(pin, related, f"{kind}_falling", task.edge, data_slew, enable_slew, value)
     return data
 
 
@@ -390,15 +637,21 @@ def main(argv=None):
         return 1
 
     # Run every corner's tasks in one pool
-    start = time.monotonic()
+    start, before = time.monotonic(), os.times()
     tasks = [(corner, cell, task) for corner in corners for cell in cells for task in tasks_for(cell, corner)]
-    print(f"characterise: {len(tasks)} ngspice runs on {arguments.workers} workers", flush=True)
+    for corner in corners:
+        for cell in cells:
+            count = sum(runs_of(task) for c, owner, task in tasks if c is corner and owner is cell)
+            print(f"characterise: {cell.name} at {corner.name}: {count} ngspice runs", flush=True)
+    print(f"characterise: {len(tasks)} tasks on {arguments.workers} workers", flush=True)
     try:
         results = run_all([task for _, _, task in tasks], arguments.build, arguments.workers)
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    print(f"characterise: runs took {time.monotonic() - start:.1f} s", flush=True)
+    after = os.times()
+    used = sum(after[:4]) - sum(before[:4])
+    print(f"characterise: runs took {time.monotonic() - start:.1f} s, {used:.1f} s of CPU", flush=True)
 
     # Write one library per corner
     folder = Path(arguments.build) / "lib"

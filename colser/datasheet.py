@@ -16,7 +16,10 @@ SLEW = 0.1
 LOAD = 0.005
 
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-KIT_CELLS = ("sg13g2_inv_1", "sg13g2_einvn_2")
+KIT_CELLS = {"gate": ("sg13g2_inv_1", "sg13g2_einvn_2"), "latch": ("sg13g2_dlhq_1",)}
+
+# Rows of the specification that a cell's own bench gives
+SPEC_ROWS = {"hzinv_1": ("hzinv_hold",), "hzlat_1": ("hzlat_flips", "hzlat_rect_flips")}
 
 
 class DatasheetError(Exception):
@@ -72,14 +75,28 @@ def arcs(cell, output):
     return found
 
 
-def kit_figures(corner):
+def constraints(cell, pin):
+    """(related pin, kind, data edge, ns) of each setup and hold table of a pin, at SLEW on both pins."""
+    found = []
+    for timing in cell.child("pin", pin).children("timing"):
+        attributes = timing.attributes
+        if not attributes.get("timing_type", "").startswith(("setup_", "hold_")):
+            continue
+        for table in timing.groups:
+            if table.kind in ("rise_constraint", "fall_constraint"):
+                edge = table.kind.split("_")[0]
+                found.append((attributes["related_pin"], attributes["timing_type"], edge, table_value(table, SLEW, SLEW)))
+    return found
+
+
+def kit_figures(corner, names):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise DatasheetError("PDK_ROOT is not set")
     path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBERTY[corner]
     library = read(path)
     figures = {}
-    for name in KIT_CELLS:
+    for name in names:
         cell = library.child("cell", name)
         figures[name] = (float(cell.attributes["area"]), float(cell.attributes["cell_leakage_power"]))
     return figures
@@ -96,9 +113,10 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path):
         raise DatasheetError(f"{report_path} lacks the size or the pairs")
     cells = {corner: read(path).child("cell", cell_name) for corner, path in libraries.items()}
     corners = list(cells)
-    rows = [row for row in ("hzinv_hold",) if cell_name == "hzinv_1"]
+    rows = list(SPEC_ROWS.get(cell_name, ()))
     values = read_values(values_path, rows) if rows else {}
     outputs = [output.name for output in logic.outputs]
+    kit_cells = KIT_CELLS["latch" if logic.latch is not None else "gate"]
 
     lines = [f"# {cell_name}", "",
              f"This datasheet is written by `python -m colser.datasheet {cell_name}` from the files named under each table.",
@@ -124,6 +142,8 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path):
                 found.append("")
                 continue
             found.append(figure(float(attributes["capacitance"]) * 1000))
+        if pin in outputs and not any(found):
+            continue
         note = " (driver off)" if pin in outputs else ""
         lines.append(f"| {pin}{note} | " + " | ".join(found) + " |")
     lines += ["", "Source: " + " and ".join(f"`{Path(path).as_posix()}`" for path in libraries.values())
@@ -147,20 +167,38 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path):
             lines.append(f"| {pin} | {output} | {kind.replace('_', ' ')} | {when} | {edge_text} | " + " | ".join(shown) + " |")
     lines += ["", "Source: the Liberty files above.", ""]
 
+    # Setup and hold
+    timed = [pin for pin in logic.inputs if constraints(cells[corners[0]], pin)]
+    if timed:
+        lines += ["## Setup and hold", "", "Both the data and the clock pin have a slew of 0.1 ns.", "",
+                  "| Pin | Against | Kind | Data edge | " + " | ".join(f"{corner} (ps)" for corner in corners) + " |",
+                  "|---|---|---|---|" + "---|" * len(corners)]
+        for pin in timed:
+            per_corner = {corner: constraints(cells[corner], pin) for corner in corners}
+            for index, (related, kind, edge, _) in enumerate(per_corner[corners[0]]):
+                shown = []
+                for corner in corners:
+                    other = per_corner[corner][index] if index < len(per_corner[corner]) else None
+                    if other is None or other[:3] != (related, kind, edge):
+                        raise DatasheetError(f"{cell_name}: the setup and hold tables of {pin} differ between corners")
+                    shown.append(f"{other[3] * 1000:.1f}")
+                lines.append(f"| {pin} | {related} | {kind.replace('_', ' ')} | {edge} | " + " | ".join(shown) + " |")
+        lines += ["", "Source: the Liberty files above.", ""]
+
     # Leakage
-    kit = {corner: kit_figures(corner) for corner in corners if corner in KIT_LIBERTY}
+    kit = {corner: kit_figures(corner, kit_cells) for corner in corners if corner in KIT_LIBERTY}
     lines += ["## Leakage", "", "| State | " + " | ".join(f"{corner} (pW)" for corner in corners) + " |",
               "|---|" + "---|" * len(corners)]
     per_corner = {corner: leakage_states(cells[corner]) for corner in corners}
     for state in per_corner[corners[0]][1]:
         lines.append(f"| {state} | " + " | ".join(figure(per_corner[corner][1][state]) for corner in corners) + " |")
     lines.append(f"| Mean | " + " | ".join(figure(per_corner[corner][0]) for corner in corners) + " |")
-    for name in KIT_CELLS:
+    for name in kit_cells:
         lines.append(f"| Kit {name}, mean | " + " | ".join(figure(kit[corner][name][1]) if corner in kit else ""
                                                             for corner in corners) + " |")
     lines += ["", "Source: the Liberty files above, and the kit's sg13g2_stdcell Liberty files "
               + " and ".join(KIT_LIBERTY[corner] for corner in corners if corner in KIT_LIBERTY)
-              + f" for its cells (areas {', '.join(f'{name} {kit[corners[0]][name][0]:.2f} um2' for name in KIT_CELLS)}).", ""]
+              + f" for its cells (areas {', '.join(f'{name} {kit[corners[0]][name][0]:.2f} um2' for name in kit_cells)}).", ""]
 
     # Specification rows
     if rows:

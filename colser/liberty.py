@@ -42,12 +42,13 @@ class CellData:
         self.input_energy = {}
         self.capacitance = {}
         self.leakage = {}
+        self.constraints = {}
 
     def add_edge(self, change, slew, load, delay, transition, energy):
         key = (change.output.name, change.pin, change.kind, change.when())
         entry = self.edges.setdefault(key, {"senses": set(), "tables": {}})
         # A three-state arc's sense names the input edge that enables, as OpenSTA reads it
-        if change.kind == "combinational":
+        if change.kind in ("combinational", "rising_edge", "falling_edge"):
             entry["senses"].add(change.edge == change.output_edge)
         else:
             entry["senses"].add(change.edge == "rise")
@@ -68,6 +69,32 @@ class CellData:
 
     def add_leakage(self, vector, power):
         self.leakage[tuple(vector.items())] = power
+
+    def add_constraint(self, pin, related, kind, edge, slew, related_slew, value):
+        self.constraints.setdefault((pin, related, kind), {})[(edge, slew, related_slew)] = value
+
+    def constraint_slews(self):
+        """The data and the enable slews of the constraint tables, the same in every table."""
+        axes = set()
+        for tables in self.constraints.values():
+            slews = tuple(sorted({key[1] for key in tables}))
+            related = tuple(sorted({key[2] for key in tables}))
+            axes.add((slews, related))
+        if len(axes) != 1:
+            raise LibertyError(f"{self.name}: the constraint tables do not share their slews")
+        return axes.pop()
+
+    def constraint_table(self, tables, edge):
+        slews, related = self.constraint_slews()
+        values = []
+        for slew in slews:
+            line = []
+            for other in related:
+                if (edge, slew, other) not in tables:
+                    raise LibertyError(f"{self.name}: a {edge} constraint lacks slews {slew} and {other}")
+                line.append(tables[(edge, slew, other)])
+            values.append(line)
+        return values
 
     def pin_capacitance(self, pin):
         found = self.capacitance.get(pin)
@@ -131,9 +158,21 @@ def cell_group(data, area):
     # Inputs
     for pin in data.logic.inputs:
         total, rise, fall = data.pin_capacitance(pin)
-        lines += [f"    pin ({pin}) {{", "      direction : input;", f"      capacitance : {number(total)};",
-                  f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};",
-                  f"      max_transition : {number(slews[-1])};"]
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if data.logic.latch is not None and pin in data.logic.latch.enable:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {number(total)};", f"      rise_capacitance : {number(rise)};",
+                  f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(slews[-1])};"]
+        for (owner, related, kind), tables in sorted(data.constraints.items()):
+            if owner != pin:
+                continue
+            lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+            constrained, others = data.constraint_slews()
+            for edge in ("rise", "fall"):
+                if any(key[0] == edge for key in tables):
+                    lines += table_group(f"{edge}_constraint", "constraint_table", constrained, others,
+                                         data.constraint_table(tables, edge), 8)
+            lines.append("      }")
         for (owner, when), energies in sorted(data.input_energy.items()):
             if owner != pin:
                 continue
@@ -194,6 +233,10 @@ def cell_group(data, area):
                     lines += table_group(f"{edge}_power", "energy_table", slews, loads, data.table(entry["tables"], edge, 2), 8)
             lines.append("      }")
         lines.append("    }")
+    latch = data.logic.latch
+    if latch is not None:
+        lines += [f"    latch ({', '.join(latch.state)}) {{", f'      enable : "{" & ".join(latch.enable)}";',
+                  f'      data_in : "{" & ".join(latch.data)}";', "    }"]
     lines.append("  }")
     return lines
 
@@ -249,6 +292,19 @@ def library(name, corner, entries, slews, loads):
         f'    index_1 ("{row(slews)}");',
         "  }",
     ]
+    constrained = [data for data, _ in entries if data.constraints]
+    if constrained:
+        slews, related = constrained[0].constraint_slews()
+        if any(data.constraint_slews() != (slews, related) for data in constrained):
+            raise LibertyError(f"{name}: the cells' constraint tables differ in their slews")
+        lines += [
+            "  lu_table_template (constraint_table) {",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{row(slews)}");',
+            f'    index_2 ("{row(related)}");',
+            "  }",
+        ]
     for data, area in entries:
         lines += cell_group(data, area)
     lines.append("}")

@@ -135,42 +135,121 @@ class Output:
         return self.function.value(levels)
 
 
+class Latch:
+    """A latch whose enable and data pins come in copies that always carry equal values."""
+
+    def __init__(self, state, enable, data):
+        self.state, self.enable, self.data = tuple(state), tuple(enable), tuple(data)
+
+    def transparent(self, levels):
+        return all(levels[pin] for pin in self.enable)
+
+    def next(self, levels, stored):
+        return levels[self.data[0]] if self.transparent(levels) else stored
+
+    def levels(self, stored):
+        return {self.state[0]: stored, self.state[1]: 1 - stored}
+
+
 class CellLogic:
-    def __init__(self, cell, inputs, outputs):
+    def __init__(self, cell, inputs, outputs, latch=None):
         self.cell = cell
         self.inputs = inputs
         self.outputs = outputs
+        self.latch = latch
+        known = set(inputs)
+        if latch is not None:
+            self._check_latch()
+            known |= set(latch.state)
         for output in outputs:
             for expression in (output.function, output.three_state):
                 if expression is None:
                     continue
                 for name in expression.names():
-                    if name not in inputs:
+                    if name not in known:
                         raise LogicError(f"{cell}: {output.name} uses {name}, which is not an input")
 
+    def _check_latch(self):
+        latch, cell = self.latch, self.cell
+        pins = latch.enable + latch.data
+        if len(latch.enable) != len(latch.data):
+            raise LogicError(f"{cell}: the latch has {len(latch.enable)} enable and {len(latch.data)} data copies")
+        if len(set(pins)) != len(pins) or sorted(pins) != sorted(self.inputs):
+            raise LogicError(f"{cell}: the latch's enable and data must name every input once")
+        if len(set(latch.state)) != 2 or set(latch.state) & (set(self.inputs) | {output.name for output in self.outputs}):
+            raise LogicError(f"{cell}: the latch needs two state names of its own")
+        if any(output.three_state is not None for output in self.outputs):
+            raise LogicError(f"{cell}: a latch output cannot be three-state")
+
+    @property
+    def groups(self):
+        """Input pins that switch together, in the order of the inputs."""
+        if self.latch is None:
+            return [(pin,) for pin in self.inputs]
+        return sorted([self.latch.data, self.latch.enable], key=lambda group: self.inputs.index(group[0]))
+
     def vectors(self):
+        """Every input vector in which the copies of each group agree."""
         for bits in itertools.product((0, 1), repeat=len(self.inputs)):
-            yield dict(zip(self.inputs, bits))
+            vector = dict(zip(self.inputs, bits))
+            if all(len({vector[pin] for pin in group}) == 1 for group in self.groups):
+                yield vector
+
+    def states(self):
+        """Each input vector with each value that the latch can hold in it, or None without a latch."""
+        for vector in self.vectors():
+            if self.latch is None:
+                yield vector, None
+            elif self.latch.transparent(vector):
+                yield vector, self.latch.next(vector, None)
+            else:
+                yield vector, 0
+                yield vector, 1
+
+    def levels(self, vector, stored):
+        return dict(vector) if stored is None else {**vector, **self.latch.levels(stored)}
+
+    def write_path(self, vector, stored):
+        """Vectors from a transparent start to the state, so that the DC point holds no doubt."""
+        if self.latch is None or self.latch.transparent(vector):
+            return [dict(vector)]
+        start = dict(vector)
+        start.update({pin: 1 for pin in self.latch.enable})
+        start.update({pin: stored for pin in self.latch.data})
+        closed = {**start, **{pin: 0 for pin in self.latch.enable}}
+        return [start, closed] + ([dict(vector)] if closed != vector else [])
 
     def changes(self):
-        """Every single-input edge from every vector, with the outputs before and after."""
-        for before in self.vectors():
-            for pin in self.inputs:
+        """Every group edge from every state, with the outputs before and after."""
+        for before, stored in self.states():
+            for group in self.groups:
                 after = dict(before)
-                after[pin] = 1 - before[pin]
-                side = {name: level for name, level in before.items() if name != pin}
-                edge = "rise" if after[pin] else "fall"
-                for output in self.outputs:
-                    yield Change(pin, edge, side, output, output.level(before), output.level(after))
+                for pin in group:
+                    after[pin] = 1 - before[pin]
+                kept = None if self.latch is None else self.latch.next(after, stored)
+                role = None if self.latch is None else "enable" if group == self.latch.enable else "data"
+                side = {name: level for name, level in before.items() if name not in group}
+                edge = "rise" if after[group[0]] else "fall"
+                for index, output in enumerate(self.outputs):
+                    yield Change(group[index % len(group)], edge, side, output, output.level(self.levels(before, stored)),
+                                 output.level(self.levels(after, kept)), group, stored, role)
 
 
 class Change:
-    def __init__(self, pin, edge, side, output, before, after):
+    def __init__(self, pin, edge, side, output, before, after, pins=None, stored=None, role=None):
         self.pin, self.edge, self.side, self.output = pin, edge, side, output
         self.before, self.after = before, after
+        self.pins = pins or (pin,)
+        self.stored, self.role = stored, role
 
     @property
     def kind(self):
+        if self.role is not None:
+            if self.before == self.after:
+                return None
+            if self.role == "data":
+                return "combinational"
+            return "rising_edge" if self.edge == "rise" else "falling_edge"
         if self.before is None and self.after is None:
             return None
         if self.before is None:
@@ -189,7 +268,31 @@ class Change:
         return "rise" if self.after else "fall"
 
     def when(self):
+        # A latch's arcs need no condition: its clock edge or its open state is the arc itself
+        if self.role is not None:
+            return ""
         return "&".join(name if level else f"!{name}" for name, level in self.side.items())
+
+
+def _pin_list(path, value, what):
+    if not isinstance(value, list) or not value or not all(isinstance(name, str) for name in value):
+        raise LogicError(f"{path}: {what} must be a list of pin names")
+    return value
+
+
+def read_latch(path, entry):
+    if not isinstance(entry, dict):
+        raise LogicError(f"{path}: latch must be a table")
+    extra = set(entry) - {"state", "enable", "data"}
+    if extra:
+        raise LogicError(f"{path}: latch has unknown keys {sorted(extra)}")
+    for key in ("state", "enable", "data"):
+        if key not in entry:
+            raise LogicError(f"{path}: latch needs {key}")
+    state = _pin_list(path, entry["state"], "latch state")
+    if len(state) != 2:
+        raise LogicError(f"{path}: latch state names the stored value and its inverse")
+    return Latch(state, _pin_list(path, entry["enable"], "latch enable"), _pin_list(path, entry["data"], "latch data"))
 
 
 def read_logic(path, cell):
@@ -200,7 +303,7 @@ def read_logic(path, cell):
         raise LogicError(f"cannot read {path}: {error.strerror}")
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise LogicError(f"{path}: {error}")
-    unknown = set(data) - {"cell", "inputs", "outputs"}
+    unknown = set(data) - {"cell", "inputs", "outputs", "latch"}
     if unknown:
         raise LogicError(f"{path}: unknown keys {sorted(unknown)}")
     if data.get("cell") != cell:
@@ -219,4 +322,5 @@ def read_logic(path, cell):
         if extra:
             raise LogicError(f"{path}: output {name} has unknown keys {sorted(extra)}")
         outputs.append(Output(name, entry["function"], entry.get("three_state")))
-    return CellLogic(cell, inputs, outputs)
+    latch = read_latch(path, data["latch"]) if "latch" in data else None
+    return CellLogic(cell, inputs, outputs, latch)

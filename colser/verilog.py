@@ -1,6 +1,7 @@
 """Verilog models"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -33,6 +34,73 @@ def arc_delays(cell_group, output, pin):
     return found
 
 
+def constraint_limits(cell_group, pin, related):
+    """{(kind, data edge): ns} of a pin's setup and hold against RELATED, from the Liberty tables."""
+    found = {}
+    for timing in cell_group.child("pin", pin).children("timing"):
+        kind = timing.attributes.get("timing_type", "")
+        if timing.attributes.get("related_pin") != related or not kind.startswith(("setup_", "hold_")):
+            continue
+        for table in timing.groups:
+            if table.kind in ("rise_constraint", "fall_constraint"):
+                value = table_value(table, SPECIFY_SLEW, SPECIFY_SLEW)
+                key = (kind, table.kind.split("_")[0])
+                found[key] = max(found.get(key, value), value)
+    return found
+
+
+def limit(value):
+    """A setup or hold in ns, rounded up so that the Verilog check is never the looser one."""
+    return f"{math.ceil(value * 1e4 - 1e-6) / 1e4:.4f}"
+
+
+def latch_lines(logic):
+    latch = logic.latch
+    data, enable = ", ".join(latch.data), ", ".join(latch.enable)
+    count = len(latch.data)
+    closed = " && ".join(f"{pin} !== 1'b0" for pin in latch.enable)
+    lines = [f"  reg {latch.state[0]};"]
+    if any(latch.state[1] in output.function.names() for output in logic.outputs):
+        lines.append(f"  wire {latch.state[1]} = ~{latch.state[0]};")
+    lines += ["",
+              "  // Copies that disagree leave the HZ stages floating, so the latch keeps its value",
+              f"  always @({' or '.join(latch.data + latch.enable)})",
+              f"    if ({{{enable}}} === {count}'b{'1' * count})",
+              f"      case ({{{data}}})",
+              f"        {count}'b{'0' * count}: {latch.state[0]} = 1'b0;",
+              f"        {count}'b{'1' * count}: {latch.state[0]} = 1'b1;",
+              f"        default: if (^{{{data}}} === 1'bx) {latch.state[0]} = 1'bx;",
+              "      endcase",
+              f"    else if ({closed} && {{{data}}} !== {{{count}{{{latch.state[0]}}}}})",
+              f"      {latch.state[0]} = 1'bx;",
+              ""]
+    for output in logic.outputs:
+        lines.append(f"  assign {output.name} = {output.function.verilog()};")
+    return lines
+
+
+def latch_paths(logic, cell_group):
+    latch, lines = logic.latch, []
+    for index, output in enumerate(logic.outputs):
+        data, enable = latch.data[index % len(latch.data)], latch.enable[index % len(latch.enable)]
+        for pin, kind in ((data, "combinational"), (enable, "rising_edge")):
+            found = arc_delays(cell_group, output.name, pin)
+            if (kind, "rise") not in found or (kind, "fall") not in found:
+                raise VerilogError(f"{logic.cell}: no {kind} arc from {pin} to {output.name} in the Liberty file")
+            delays = f"({found[(kind, 'rise')]:.4f}, {found[(kind, 'fall')]:.4f})"
+            source = pin if kind == "combinational" else f"posedge {pin}"
+            target = output.name if kind == "combinational" else f"({output.name} : {data})"
+            lines.append(f"    ({source} => {target}) = {delays};")
+    for data, enable in zip(latch.data, latch.enable):
+        found = constraint_limits(cell_group, data, enable)
+        for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+            setup, hold = found.get(("setup_falling", edge)), found.get(("hold_falling", edge))
+            if setup is None or hold is None:
+                raise VerilogError(f"{logic.cell}: no setup and hold of a {edge} at {data} against {enable} in the Liberty file")
+            lines.append(f"    $setuphold(negedge {enable}, {word} {data}, {limit(setup)}, {limit(hold)});")
+    return lines
+
+
 def delays_text(found, three_state):
     def pick(*keys):
         for key in keys:
@@ -61,24 +129,30 @@ def module(logic, cell_group, source):
              f"  output {', '.join(outputs)};", ""]
 
     # Function
-    for output in logic.outputs:
-        if output.three_state is None:
-            lines.append(f"  assign {output.name} = {output.function.verilog()};")
-        else:
-            lines.append(f"  assign {output.name} = {output.three_state.verilog()} ? 1'bz : {output.function.verilog()};")
+    if logic.latch is not None:
+        lines += latch_lines(logic)
+    else:
+        for output in logic.outputs:
+            if output.three_state is None:
+                lines.append(f"  assign {output.name} = {output.function.verilog()};")
+            else:
+                lines.append(f"  assign {output.name} = {output.three_state.verilog()} ? 1'bz : {output.function.verilog()};")
     lines.append("")
 
     # Paths
     lines.append("  specify")
-    for output in logic.outputs:
-        used = output.function.names() + (output.three_state.names() if output.three_state else [])
-        for pin in logic.inputs:
-            if pin not in used:
-                continue
-            found = arc_delays(cell_group, output.name, pin)
-            if not found:
-                raise VerilogError(f"{logic.cell}: no arc from {pin} to {output.name} in the Liberty file")
-            lines.append(f"    ({pin} => {output.name}) = {delays_text(found, output.three_state is not None)};")
+    if logic.latch is not None:
+        lines += latch_paths(logic, cell_group)
+    else:
+        for output in logic.outputs:
+            used = output.function.names() + (output.three_state.names() if output.three_state else [])
+            for pin in logic.inputs:
+                if pin not in used:
+                    continue
+                found = arc_delays(cell_group, output.name, pin)
+                if not found:
+                    raise VerilogError(f"{logic.cell}: no arc from {pin} to {output.name} in the Liberty file")
+                lines.append(f"    ({pin} => {output.name}) = {delays_text(found, output.three_state is not None)};")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

@@ -18,7 +18,7 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - With copy 1 and copy 2 in opposite halves of a 9-track cell, every HZ inverter sends both input copies across the centre, and the data slices need more crossing nets than the trunks can hold.
      - High
      - Copy 1 and copy 2 of each stage sit side by side with the pair gap between them. The generator counts the nets at every cut against the free tracks and stops before drawing.
-     - ``tests/test_order.py``: ``test_copies_face_across_the_gap``, ``test_count_at_the_track_count_passes`` (6 nets on 6 tracks) and ``test_count_one_net_over_names_the_cut`` (7 nets). The free tracks are the six Metal2 trunks and the two gate rows, where the router lays Metal1 runs (``tests/test_route.py::test_a_run_on_a_gate_row_wins_at_equal_cost``). The drawn run of ``tests/cases/cells/nand2_case`` passes ``signoff`` drc and lvs through ``signoff/cases.toml`` in the CI run.
+     - ``tests/test_order.py``: ``test_copies_face_across_the_gap``, ``test_count_at_the_track_count_passes`` (6 nets on 6 tracks) and ``test_count_one_net_over_names_the_cut`` (7 nets). The free tracks are the six Metal2 trunks and the two gate rows, where the router lays Metal1 runs (``tests/test_route.py::test_a_run_on_a_gate_row_wins_at_equal_cost``). The drawn run of ``tests/cases/cells/nand2_case`` passes ``signoff`` drc and lvs through ``signoff/cases.toml`` in the CI run. Nets that touch a gate, or join N and P diffusion at different places, are also counted against the gate band (``test_band_count_at_its_tracks_passes``, ``test_band_count_one_net_over_names_the_cut``). hzlat_1 fails that count at 9 tracks, with six band nets beside its first pass gate (``tests/test_generate.py::test_hzlat_does_not_fit_nine_tracks``), and is drawn as a 13-track block whose pairs all keep 2.0 um (``test_hzlat_keeps_every_pair_apart``) and which passes ``signoff`` drc and lvs in the CI run.
    * - R2
      - The PRBS slice had no load, and a Galois register started from all zeros stays there, so the bench could only reach its seed by forcing internal nodes.
      - High
@@ -33,7 +33,7 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - A flip was read only on the outputs, so a hit that flips one latch of a TMR cell went unseen.
      - High
      - A flip is any storage node pair changing or its copies disagreeing, and the search bisects wherever any storage element flips.
-     - Not built: ``plan:bench:upset_hzlat``, ``plan:bench:upset_hzdff``.
+     - ``colser/upset.py`` judges every storage pair of the generator input and bisects wherever a pair flips or its copies disagree. ``tests/test_upset.py`` covers a node that flips exactly at 1000 fC and one that never flips, and the ``signoff`` faults check in the CI run catches ``tests/faults/hzlat_nq2_merged.patch`` in the hzlat_flips row while the layout still matches its schematic. hzdff_1 waits: ``plan:bench:upset_hzdff``.
    * - R5
      - With ``legal`` on hzinv_1 only the equal-input rows are checked, so a stack wired as a plain inverter passes.
      - Medium
@@ -43,7 +43,7 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - A pair-distance fault that lowers the limit in the generator input passes when the report reads that limit, and moves no shape when the order alone keeps the pair apart.
      - Medium
      - The limit lives in the specification and the report reads it there. The pair gap in the generator input sets the drawn distance.
-     - ``tests/test_generate.py``: ``test_pair_just_under_the_limit_fails`` (1.995 um), ``test_pair_at_the_limit_passes`` (2.000 um) and ``test_limit_comes_from_the_specification``. The planted hzlat_1 fault waits for hzlat_1: ``plan:fault:pair-gap``.
+     - ``tests/test_generate.py``: ``test_pair_just_under_the_limit_fails`` (1.995 um), ``test_pair_at_the_limit_passes`` (2.000 um) and ``test_limit_comes_from_the_specification``. The ``signoff`` faults check in the CI run catches ``tests/faults/hzlat_pair_gap.patch``, a pair gap of 1.9 um in hzlat_1's generator input, in the generator's report, which prints the measured distances.
    * - R7
      - Slices as row cells can be placed above each other by a router and short their serial stubs.
      - Medium
@@ -63,7 +63,7 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - Q1 and Q2 named both the output pins and the storage nodes.
      - Low
      - Storage nodes are nq1 to nq22, and Q1 and Q2 are only the pins.
-     - ``doc/spec.md`` names the storage nodes. hzlat_1 is not drawn: ``plan:cell:hzlat_1``.
+     - ``doc/spec.md`` and ``cells/hzlat_1.cdl`` name the storage nodes nq1 to nq22, and the merged-node fault ``tests/faults/hzlat_nq2_merged.patch`` leaves Q1 and Q2 in place, as the upset bench reads them apart.
 
 .. list-table:: Second review
    :header-rows: 1

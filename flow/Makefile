@@ -6,8 +6,9 @@ BLOCK := $(ROOT)/build/block
 COLSER_LIBERTY ?= $(ROOT)/build/lib
 OPENROAD ?= openroad
 
-INPUTS := $(ROOT)/lef/hzinv_1.lef $(ROOT)/build/gds/hzinv_1.gds \
-	$(COLSER_LIBERTY)/colser_tt.lib $(COLSER_LIBERTY)/colser_ss.lib
+CELLS := hzinv_1 hzlat_1
+LIBERTY := $(COLSER_LIBERTY)/colser_tt.lib $(COLSER_LIBERTY)/colser_ss.lib
+INPUTS := $(foreach cell,$(CELLS),$(ROOT)/lef/$(cell).lef $(ROOT)/build/gds/$(cell).gds) $(LIBERTY)
 
 # Keep every ORFS output under build/block, away from FLOW_HOME
 ORFS = $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
@@ -24,12 +25,18 @@ all: inputs
 	BLOCK_ODB=$(BLOCK)/6_final.odb $(OPENROAD) -no_init -no_splash -exit $(FLOW)/check.tcl
 	@echo "flow: wrote $(BLOCK)/6_final.odb and $(BLOCK)/6_final.gds"
 
-# Stop before ORFS starts when a view or the flow is missing
+# Stop before ORFS starts when a view, a cell's Liberty or the flow is missing
 inputs:
 	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" \
 		|| { echo "flow: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
 	@for file in $(INPUTS); do \
 		test -f $$file || { echo "flow: $$file is missing; run make all first" >&2; exit 1; }; \
+	done
+	@for lib in $(LIBERTY); do \
+		for cell in $(CELLS); do \
+			grep -Eq "cell *\( *\"?$$cell\"? *\)" $$lib \
+				|| { echo "flow: $$lib has no $$cell; characterise it first" >&2; exit 1; }; \
+		done; \
 	done
 
 clean:

@@ -39,16 +39,43 @@ module colser_block (
     (* keep *) sg13g2_dfrbp_1 capture_copy1 (.CLK(clk), .RESET_B(reset_n), .D(pair1[3]), .Q(serial1), .Q_N());
     (* keep *) sg13g2_dfrbp_1 capture_copy2 (.CLK(clk), .RESET_B(reset_n), .D(pair2[3]), .Q(serial2), .Q_N());
 
-    // Flag copies that disagree or a bit that the chain did not invert
-    reg sent;
+    // Open the HZ latch while the clock is low
+    // Each copy of the gate has its own inverter, so that one upset cannot open both.
+    wire gate1, gate2;
+
+    (* keep *) sg13g2_inv_1 gate_copy1 (.A(clk), .Y(gate1));
+    (* keep *) sg13g2_inv_1 gate_copy2 (.A(clk), .Y(gate2));
+
+    // Pass the launched pair through the latch
+    wire latched1, latched2;
+
+    (* keep *) hzlat_1 latch (
+        .D1(launch1), .D2(launch2),
+        .GATE1(gate1), .GATE2(gate2),
+        .Q1(latched1), .Q2(latched2)
+    );
+
+    // Capture the latched pair at the next rising edge
+    wire held1, held2;
+
+    (* keep *) sg13g2_dfrbp_1 held_copy1 (.CLK(clk), .RESET_B(reset_n), .D(latched1), .Q(held1), .Q_N());
+    (* keep *) sg13g2_dfrbp_1 held_copy2 (.CLK(clk), .RESET_B(reset_n), .D(latched2), .Q(held2), .Q_N());
+
+    // Flag copies that disagree, a bit that the chain did not invert or one that the latch lost
+    // Keep a second record of the launched bit that resets low like held1, as sent resets high
+    // to match the inverting chain.
+    reg sent, passed;
 
     always @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            sent  <= 1'b1;
-            fault <= 1'b0;
+            sent   <= 1'b1;
+            passed <= 1'b0;
+            fault  <= 1'b0;
         end else begin
-            sent  <= launch1;
-            fault <= fault | (serial1 ^ serial2) | (serial1 == sent);
+            sent   <= launch1;
+            passed <= launch1;
+            fault  <= fault | (serial1 ^ serial2) | (serial1 == sent)
+                    | (held1 ^ held2) | (held1 != passed);
         end
     end
 

@@ -12,8 +12,8 @@ export VERILOG_FILES = $(FLOW_DIR)/colser_block.v
 export SDC_FILE = $(FLOW_DIR)/colser_block.sdc
 
 # Add the library's views
-export ADDITIONAL_LEFS = $(COLSER_ROOT)/lef/hzinv_1.lef
-export ADDITIONAL_GDS = $(COLSER_ROOT)/build/gds/hzinv_1.gds
+export ADDITIONAL_LEFS = $(COLSER_ROOT)/lef/hzinv_1.lef $(COLSER_ROOT)/lef/hzlat_1.lef
+export ADDITIONAL_GDS = $(COLSER_ROOT)/build/gds/hzinv_1.gds $(COLSER_ROOT)/build/gds/hzlat_1.gds
 export ADDITIONAL_LIBS = $(COLSER_LIBERTY)/colser_tt.lib
 export ADDITIONAL_TYP_LIBS = $(COLSER_LIBERTY)/colser_tt.lib
 export ADDITIONAL_SLOW_LIBS = $(COLSER_LIBERTY)/colser_ss.lib
@@ -21,9 +21,9 @@ export ADDITIONAL_SLOW_LIBS = $(COLSER_LIBERTY)/colser_ss.lib
 # Time every stage at the typical and the slow corner
 export CORNERS = typ slow
 
-# Keep the row cell out of mapping and sizing
+# Keep the library's cells out of mapping and sizing
 # The platform adds its own list after this one.
-export DONT_USE_CELLS = hzinv_1
+export DONT_USE_CELLS = hzinv_1 hzlat_1
 
 # Size the floorplan
 # Keep the core at least 54 um on each side. The platform's PDN puts a VDD and VSS pair of
@@ -31,3 +31,11 @@ export DONT_USE_CELLS = hzinv_1
 export DIE_AREA = 0 0 92.16 94.5
 export CORE_AREA = 17.76 18.9 74.4 75.6
 export PLACE_DENSITY = 0.60
+
+# Place and power the HZ latch
+# Replace the platform's 40 um halo, which does not fit the core, and leave none above or
+# below, so that the row under the latch keeps the VSS followpin along the latch's VSS rail.
+export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macro.tcl
+export MACRO_PLACE_HALO = 1.44 0
+export TAPCELL_TCL = $(FLOW_DIR)/tapcell.tcl
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl

@@ -4,8 +4,10 @@ import shutil
 
 import pytest
 
-from colser.characterise import (CapacitanceTask, Cell, CharacteriseError, DisableTask, EdgeTask, InputEnergyTask,
-                                 LeakageTask, main, tasks_for)
+from colser.characterise import (EDGE_START, JUDGE_BAND, LATCH_OPTIONS, SEARCH_ROUNDS, WRITE_STEP, CapacitanceTask, Cell,
+                                 CharacteriseError, ConstraintTask, DisableTask, EdgeTask, InputEnergyTask, LeakageTask,
+                                 collect, holds, main, runs_of, tasks_for)
+from colser.measure import MeasureError
 from colser.logic import read_logic
 from colser.spice import Corner, prepare
 from conftest import ROOT, require_kit
@@ -81,3 +83,161 @@ def test_garbled_netlist_fails(tmp_path, capsys):
     code = main(["hzinv_1", "--extracted", str(tmp_path), "--build", str(tmp_path / "build"), "--lef", str(ROOT / "lef")])
     assert code == 1
     assert capsys.readouterr().err.startswith("characterise:")
+
+
+# hzlat_1
+
+def flat_latch(tmp_path):
+    """The CDL of hzlat_1 with its M cards as X cards, the form of an extracted netlist."""
+    lines = []
+    for line in (ROOT / "cells" / "hzlat_1.cdl").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "Mm":
+            words = ["X" + words[0][1:]] + [word for word in words[1:] if not word.startswith("ng=")]
+        lines.append(" ".join(words))
+    path = tmp_path / "hzlat_1.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def latch(tmp_path):
+    return Cell("hzlat_1", flat_latch(tmp_path), read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1"))
+
+
+def test_hzlat_task_counts(latch):
+    tasks = tasks_for(latch, TT)
+    counts = {}
+    for task in tasks:
+        counts[type(task).__name__] = counts.get(type(task).__name__, 0) + 1
+    print(counts, sum(runs_of(task) for task in tasks))
+    assert counts == {"EdgeTask": 28, "InputEnergyTask": 42, "CapacitanceTask": 7, "LeakageTask": 6, "ConstraintTask": 2}
+    assert sum(runs_of(task) for task in tasks) == 28 + 42 + 7 + 6 + 4 + 2 * (1 + SEARCH_ROUNDS)
+
+
+def test_quiet_edges_are_booked_once(latch):
+    quiet = [(t.pins, t.edge, tuple(t.side.items()), t.slew) for t in tasks_for(latch, TT) if isinstance(t, InputEnergyTask)]
+    assert len(quiet) == len(set(quiet))
+
+
+def test_opening_edge_is_written_first(latch):
+    task = next(t for t in tasks_for(latch, TT) if isinstance(t, EdgeTask) and t.pins == ("GATE1", "GATE2")
+                and t.side == {"D1": 1, "D2": 1} and t.slew == 0.1)
+    deck, _, _ = task.deck()
+    print(deck)
+    assert task.stored == 0 and task.begin == pytest.approx(EDGE_START + 2 * WRITE_STEP)
+
+    # D starts at the stored 0 and rises once the latch has closed; GATE falls, then opens the latch
+    assert "Vd1 d1 0 PWL(0 0.0 0.55n 0.0 0.633333n 1.2)" in deck
+    assert "Vgate1 gate1 0 PWL(0 1.2 0.05n 1.2 0.133333n 0.0 1.05n 0.0 1.21667n 1.2)" in deck
+    assert deck.count(LATCH_OPTIONS) == 1
+
+
+def test_group_capacitance_measures_each_copy(latch):
+    task = next(t for t in tasks_for(latch, TT) if isinstance(t, CapacitanceTask) and t.pins == ("D1", "D2"))
+    _, vectors, _ = task.deck()
+    assert vectors == ["i(vd1)", "i(vd2)"]
+
+
+def test_one_latch_edge_run(latch, tmp_path):
+    require_kit()
+    task = next(t for t in tasks_for(latch, TT) if isinstance(t, EdgeTask) and t.pins == ("GATE1", "GATE2")
+                and t.side == {"D1": 1, "D2": 1} and t.slew == 0.1)
+    results = task.run(prepare(tmp_path / "worker"), "edge")
+    light = [item for item in results if item["load"] == 0.0005 and item["output"] == "Q1"][0]
+    heavy = [item for item in results if item["load"] == 0.1 and item["output"] == "Q1"][0]
+    print(light, heavy)
+    assert 0 < light["delay"] < heavy["delay"]
+    assert 0 < light["slew"] < heavy["slew"]
+    assert light["energy"] > 0
+
+
+def test_stored_leakage_run(latch, tmp_path):
+    require_kit()
+    folder = prepare(tmp_path / "worker")
+    found = {}
+    for stored in (0, 1):
+        task = LeakageTask(latch, TT, {"D1": 0, "D2": 0, "GATE1": 0, "GATE2": 0}, stored)
+        found[stored] = task.run(folder, f"leak{stored}")["power"]
+        assert task.levels["Q1"] == stored and (folder / f"leak{stored}w.nodes").is_file()
+    print(found)
+    assert all(0 < power < 5000 for power in found.values())
+    assert found[0] != found[1]
+
+
+def test_leakage_that_loses_its_state_fails(latch):
+    task = LeakageTask(latch, TT, {"D1": 0, "D2": 0, "GATE1": 0, "GATE2": 0}, 1)
+    data = {"i(vdd)": [-1e-10], "v(q1)": [1.2 * (1 - JUDGE_BAND) + 0.01], "v(q2)": [1.2 * (1 - JUDGE_BAND) - 0.01]}
+    with pytest.raises(MeasureError, match="Q2 settles"):
+        task.evaluate(data)
+
+
+def fake_passes(setup_at, hold_at):
+    def passes(self, folder, name, trials):
+        return [offset >= (setup_at if kind == "setup" else hold_at) for kind, _, offset in trials]
+    return passes
+
+
+def test_bisection_ends_on_the_safe_side(latch, monkeypatch):
+    monkeypatch.setattr(ConstraintTask, "passes", fake_passes(0.0731, -0.0502))
+    task = ConstraintTask(latch, TT, "rise")
+    result = task.run("unused", "search")
+    for point, figures in result.items():
+        width = 2 * task.reach(point) / 2 ** SEARCH_ROUNDS
+        assert 0.0731 <= figures["setup"] < 0.0731 + width
+        assert -0.0502 <= figures["hold"] < -0.0502 + width
+    print(result[(0.02, 0.02)], 2 * task.reach((1.6, 1.6)) / 2 ** SEARCH_ROUNDS)
+
+
+@pytest.mark.parametrize("setup_at", [-10.0, 10.0])
+def test_undecided_search_fails(latch, monkeypatch, setup_at):
+    monkeypatch.setattr(ConstraintTask, "passes", fake_passes(setup_at, 0.0))
+    with pytest.raises(CharacteriseError, match="setup search .* undecided"):
+        ConstraintTask(latch, TT, "fall").run("unused", "search")
+
+
+def test_constraint_trials_in_one_session(latch, tmp_path):
+    require_kit()
+    task = ConstraintTask(latch, TT, "fall")
+    point = (0.02, 0.2)
+    reach = task.reach(point)
+    trials = [("setup", point, -reach), ("setup", point, reach), ("hold", point, -reach), ("hold", point, reach)]
+    found = task.passes(prepare(tmp_path / "worker"), "trials", trials)
+    print(found)
+    assert found == [False, True, False, True]
+
+
+def test_constraints_reach_both_copies(latch):
+    task = ConstraintTask(latch, TT, "rise")
+    result = {point: {"setup": 0.1, "hold": -0.05} for point in task.points}
+    data = collect(latch, TT, [task], [result])
+    assert sorted(data.constraints) == [("D1", "GATE1", "hold_falling"), ("D1", "GATE1", "setup_falling"),
+                                        ("D2", "GATE2", "hold_falling"), ("D2", "GATE2", "setup_falling")]
+
+
+def test_missing_lef_fails(tmp_path, capsys):
+    flat_latch(tmp_path)
+    code = main(["hzlat_1", "--extracted", str(tmp_path), "--build", str(tmp_path / "build"), "--lef", str(tmp_path)])
+    assert code == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_levels_are_judged_within_the_band():
+    band = JUDGE_BAND * 1.2
+    assert holds([1.2 - band + 0.001, 1.2], 1, 1.2)
+    assert not holds([1.2 - band - 0.001, 1.2], 1, 1.2)
+    assert not holds([1.2, band + 0.001], 0, 1.2)
+    assert holds([band - 0.001, 0.0], 0, 1.2)
+
+
+def test_write_that_leaves_no_nodes_fails(latch, tmp_path, monkeypatch):
+    task = LeakageTask(latch, TT, {"D1": 0, "D2": 0, "GATE1": 0, "GATE2": 0}, 1)
+    monkeypatch.setattr("colser.characterise.run", lambda folder, name, deck: {})
+    with pytest.raises(CharacteriseError, match="was not written"):
+        task.written(tmp_path, "write")
+    (tmp_path / "write.nodes").write_text(".ic v(vdd) = 1.2\n.ic v(q1) = 1.2\n")
+    with pytest.raises(CharacteriseError, match="holds no node of the cell"):
+        task.written(tmp_path, "write")

@@ -73,3 +73,74 @@ def test_missing_capacitance_fails():
     del data.capacitance["Y2"]
     with pytest.raises(LibertyError, match="capacitance measured at Y2"):
         library("colser_tt", Corner("tt", "tt", 1.2, 25), [(data, 19.9584)], SLEWS, LOADS)
+
+
+# hzlat_1
+
+def latch_filled(skip=None, slews=(0.05, 0.2)):
+    logic = read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1")
+    data = CellData("hzlat_1", logic, Corner("tt", "tt", 1.2, 25), SLEWS, LOADS)
+    for change in logic.changes():
+        if change.kind is None:
+            continue
+        for slew in SLEWS:
+            for load in LOADS:
+                data.add_edge(change, slew, load, 0.2 + slew + 10 * load, 0.05, 0.003)
+    for pin, related in (("D1", "GATE1"), ("D2", "GATE2")):
+        for kind, sign in (("setup_falling", 1), ("hold_falling", -1)):
+            for edge in ("rise", "fall"):
+                for slew in slews:
+                    for other in slews:
+                        if (pin, kind, edge, slew, other) != skip:
+                            data.add_constraint(pin, related, kind, edge, slew, other, sign * (0.1 + slew) + other)
+    for pin in ("D1", "D2", "GATE1", "GATE2"):
+        data.add_capacitance(pin, 0.004, 0.002)
+        data.add_input_energy(pin, "rise", {"X": 0}, 0.05, 0.001)
+        data.add_input_energy(pin, "rise", {"X": 0}, 0.2, 0.001)
+    data.add_leakage({"D1": 0, "D2": 0, "GATE1": 0, "GATE2": 0, "Q1": 1, "Q2": 1}, 300.0)
+    return data
+
+
+def test_latch_reads_back():
+    text = library("colser_tt", Corner("tt", "tt", 1.2, 25), [(filled(), 19.9584), (latch_filled(), 110.07)], SLEWS, LOADS)
+    whole = parse(text)
+    template = whole.child("lu_table_template", "constraint_table")
+    assert template.attributes["variable_1"] == "constrained_pin_transition"
+    cell = whole.child("cell", "hzlat_1")
+    latch = cell.child("latch")
+    assert latch.names == ["IQ", "IQN"]
+    assert latch.attributes == {"enable": "GATE1 & GATE2", "data_in": "D1 & D2"}
+    assert cell.child("pin", "GATE2").attributes["clock"] == "true"
+    assert "clock" not in cell.child("pin", "D2").attributes
+    assert cell.child("leakage_power").attributes["when"] == "!D1&!D2&!GATE1&!GATE2&Q1&Q2"
+
+    # Setup against the closing edge of the same copy, data slew first
+    setup = [t for t in cell.child("pin", "D2").children("timing") if t.attributes["timing_type"] == "setup_falling"][0]
+    assert setup.attributes["related_pin"] == "GATE2"
+    table = [group for group in setup.groups if group.kind == "fall_constraint"][0]
+    assert table_value(table, 0.2, 0.05) == pytest.approx(0.1 + 0.2 + 0.05)
+
+    # An opening edge switches Q either way
+    arcs = {t.attributes["timing_type"]: t for t in cell.child("pin", "Q1").children("timing")}
+    assert arcs["rising_edge"].attributes["related_pin"] == "GATE1"
+    assert arcs["rising_edge"].attributes["timing_sense"] == "non_unate"
+    assert arcs["combinational"].attributes["timing_sense"] == "positive_unate"
+    assert "when" not in arcs["combinational"].attributes
+
+
+def test_library_without_latch_has_no_constraint_template():
+    text = library("colser_tt", Corner("tt", "tt", 1.2, 25), [(filled(), 19.9584)], SLEWS, LOADS)
+    assert "constraint_table" not in text and "latch" not in text
+
+
+def test_missing_constraint_point_fails():
+    data = latch_filled(skip=("D1", "hold_falling", "fall", 0.2, 0.05))
+    with pytest.raises(LibertyError, match="constraint lacks slews 0.2 and 0.05"):
+        library("colser_tt", Corner("tt", "tt", 1.2, 25), [(data, 110.07)], SLEWS, LOADS)
+
+
+def test_constraint_slews_that_differ_fail():
+    first, second = latch_filled(), latch_filled(slews=(0.05, 0.4))
+    second.name = "hzlat_2"
+    with pytest.raises(LibertyError, match="differ in their slews"):
+        library("colser_tt", Corner("tt", "tt", 1.2, 25), [(first, 110.07), (second, 110.07)], SLEWS, LOADS)

@@ -77,3 +77,113 @@ def test_output_without_function_fails(tmp_path):
     path.write_text('cell = "cell"\ninputs = ["A"]\n[outputs.Y]\nthree_state = "A"\n')
     with pytest.raises(LogicError, match="needs a function"):
         read_logic(path, "cell")
+
+
+# Latch cells
+
+LATCH = """\
+cell = "cell"
+inputs = ["D1", "D2", "G1", "G2"]
+
+[latch]
+state = ["IQ", "IQN"]
+enable = ["G1", "G2"]
+data = ["D1", "D2"]
+
+[outputs.Q1]
+function = "IQ"
+
+[outputs.Q2]
+function = "IQ"
+"""
+
+
+def latch_file(tmp_path, old="", new=""):
+    path = tmp_path / "cell.logic.toml"
+    path.write_text(LATCH.replace(old, new) if old else LATCH)
+    return path
+
+
+def test_hzlat_states_and_vectors():
+    logic = read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1")
+    states = list(logic.states())
+    print(states)
+    assert logic.groups == [("D1", "D2"), ("GATE1", "GATE2")]
+    assert len(list(logic.vectors())) == 4
+    assert len(states) == 6
+    assert ({"D1": 1, "D2": 1, "GATE1": 1, "GATE2": 1}, 1) in states
+    assert ({"D1": 1, "D2": 1, "GATE1": 1, "GATE2": 1}, 0) not in states
+
+
+def test_hzlat_changes():
+    logic = read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1")
+    kinds = {}
+    for change in logic.changes():
+        kinds.setdefault(change.kind, []).append(change)
+    print({kind: len(found) for kind, found in kinds.items()})
+    assert len(kinds["combinational"]) == 4 and len(kinds["rising_edge"]) == 4
+    assert "falling_edge" not in kinds
+
+    # D moves with its copy while the latch is open; Q2 answers to D2
+    data = [c for c in kinds["combinational"] if c.output.name == "Q2" and c.edge == "rise"][0]
+    assert data.pins == ("D1", "D2") and data.pin == "D2" and data.side == {"GATE1": 1, "GATE2": 1}
+    assert data.when() == "" and data.output_edge == "rise"
+
+    # Opening the latch on a new value switches Q; on the stored value it is quiet
+    opening = [c for c in logic.changes() if c.pins == ("GATE1", "GATE2") and c.edge == "rise" and c.side["D1"] == 1]
+    assert {c.stored: c.kind for c in opening} == {0: "rising_edge", 1: None}
+
+
+def test_write_path_starts_transparent():
+    logic = read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1")
+    path = logic.write_path({"D1": 0, "D2": 0, "GATE1": 0, "GATE2": 0}, 1)
+    assert path == [{"D1": 1, "D2": 1, "GATE1": 1, "GATE2": 1}, {"D1": 1, "D2": 1, "GATE1": 0, "GATE2": 0},
+                    {"D1": 0, "D2": 0, "GATE1": 0, "GATE2": 0}]
+    assert len(logic.write_path({"D1": 1, "D2": 1, "GATE1": 0, "GATE2": 0}, 1)) == 2
+    assert len(logic.write_path({"D1": 1, "D2": 1, "GATE1": 1, "GATE2": 1}, 1)) == 1
+
+
+def test_latch_holds_while_any_enable_copy_is_low():
+    latch = read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1").latch
+    for gates in ((0, 1), (1, 0), (0, 0)):
+        levels = {"D1": 1, "D2": 1, "GATE1": gates[0], "GATE2": gates[1]}
+        assert latch.next(levels, 0) == 0
+    assert latch.next({"D1": 1, "D2": 1, "GATE1": 1, "GATE2": 1}, 0) == 1
+
+
+def test_latch_file_reads(tmp_path):
+    logic = read_logic(latch_file(tmp_path), "cell")
+    assert logic.latch.state == ("IQ", "IQN") and logic.latch.enable == ("G1", "G2")
+
+
+def test_latch_inverse_state_is_a_name(tmp_path):
+    logic = read_logic(latch_file(tmp_path, 'function = "IQ"\n\n[outputs.Q2]', 'function = "IQN"\n\n[outputs.Q2]'), "cell")
+    levels = logic.levels({"D1": 0, "D2": 0, "G1": 0, "G2": 0}, 1)
+    assert [output.level(levels) for output in logic.outputs] == [0, 1]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('[latch]\nstate = ["IQ", "IQN"]\nenable = ["G1", "G2"]\ndata = ["D1", "D2"]\n', "latch = 3\n", "latch must be a table"),
+    ('data = ["D1", "D2"]\n', "", "latch needs data"),
+    ('data = ["D1", "D2"]\n', 'data = ["D1", "D2"]\nreset = "R"\n', "unknown keys"),
+    ('state = ["IQ", "IQN"]', 'state = ["IQ"]', "stored value and its inverse"),
+    ('state = ["IQ", "IQN"]', 'state = "IQ"', "must be a list"),
+    ('enable = ["G1", "G2"]', "enable = []", "must be a list"),
+    ('enable = ["G1", "G2"]', 'enable = ["G1"]', "1 enable and 2 data"),
+    ('data = ["D1", "D2"]', 'data = ["D1", "G2"]', "every input once"),
+    ('data = ["D1", "D2"]', 'data = ["D1", "D3"]', "every input once"),
+    ('state = ["IQ", "IQN"]', 'state = ["IQ", "IQ"]', "state names of its own"),
+    ('state = ["IQ", "IQN"]', 'state = ["D1", "IQN"]', "state names of its own"),
+    ('function = "IQ"\n\n[outputs.Q2]', 'function = "IQ"\nthree_state = "!G1"\n\n[outputs.Q2]', "cannot be three-state"),
+    ('function = "IQ"\n\n[outputs.Q2]', 'function = "IQX"\n\n[outputs.Q2]', "not an input"),
+])
+def test_garbled_latch_fails(tmp_path, old, new, message):
+    with pytest.raises(LogicError, match=message):
+        read_logic(latch_file(tmp_path, old, new), "cell")
+
+
+def test_function_of_state_without_latch_fails(tmp_path):
+    path = tmp_path / "cell.logic.toml"
+    path.write_text('cell = "cell"\ninputs = ["A"]\n[outputs.Y]\nfunction = "IQ"\n')
+    with pytest.raises(LogicError, match="not an input"):
+        read_logic(path, "cell")

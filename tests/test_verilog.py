@@ -1,10 +1,13 @@
 """Verilog writer."""
 
+import shutil
+import subprocess
+
 import pytest
 
 from colser.libread import parse
 from colser.logic import read_logic
-from colser.verilog import VerilogError, arc_delays, delays_text, module
+from colser.verilog import VerilogError, arc_delays, constraint_limits, delays_text, limit, module
 from conftest import ROOT
 
 
@@ -60,3 +63,105 @@ def test_missing_arc_fails():
     logic = read_logic(ROOT / "cells" / "hzinv_1.logic.toml", "hzinv_1")
     with pytest.raises(VerilogError, match="no arc from A2"):
         module(logic, hzinv_library(["A1"]), "x.lib")
+
+
+# hzlat_1
+
+def table(kind, value):
+    return (f'{kind} (t) {{ index_1 ("0.05, 0.2"); index_2 ("0.001, 0.01"); '
+            f'values ("{value}, {value}", "{value}, {value}"); }}')
+
+
+def hzlat_library(setup=0.09, hold=-0.08, drop=None):
+    pins = []
+    for copy in ("1", "2"):
+        arcs = []
+        for related, kind in ((f"D{copy}", "combinational"), (f"GATE{copy}", "rising_edge")):
+            if (related, kind) != drop:
+                arcs.append(f'timing () {{ related_pin : "{related}"; timing_type : {kind}; '
+                            f'{table("cell_rise", 0.2)} {table("cell_fall", 0.25)} }}')
+        pins.append(f"pin (Q{copy}) {{ {' '.join(arcs)} }}")
+        checks = []
+        for kind, value in (("setup_falling", setup), ("hold_falling", hold)):
+            if (f"D{copy}", kind) != drop:
+                checks.append(f'timing () {{ related_pin : "GATE{copy}"; timing_type : {kind}; '
+                              f'{table("rise_constraint", value)} {table("fall_constraint", value + 0.01)} }}')
+        pins.append(f"pin (D{copy}) {{ {' '.join(checks)} }}")
+    return parse("library (x) { cell (hzlat_1) { " + " ".join(pins) + " } }").child("cell", "hzlat_1")
+
+
+def hzlat_logic():
+    return read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1")
+
+
+def test_hzlat_paths_and_limits():
+    text = module(hzlat_logic(), hzlat_library(), "x.lib")
+    print(text)
+    assert "(D2 => Q2) = (0.2000, 0.2500);" in text
+    assert "(posedge GATE1 => (Q1 : D1)) = (0.2000, 0.2500);" in text
+    assert "$setuphold(negedge GATE2, posedge D2, 0.0900, -0.0800);" in text
+    assert "$setuphold(negedge GATE1, negedge D1, 0.1000, -0.0700);" in text
+    assert "assign Q1 = IQ;" in text and "IQN" not in text
+
+
+def test_limits_round_up():
+    assert limit(0.09221) == "0.0923"
+    assert limit(0.0922) == "0.0922"
+    assert limit(-0.09229) == "-0.0922"
+    assert limit(-0.0922) == "-0.0922"
+
+
+def test_greatest_limit_is_taken_in_both_orders():
+    for order in ((0.09, 0.12), (0.12, 0.09)):
+        tables = " ".join(f'timing () {{ related_pin : "GATE1"; timing_type : setup_falling; {table("rise_constraint", value)} }}'
+                          for value in order)
+        cell = parse(f"library (x) {{ cell (c) {{ pin (D1) {{ {tables} }} }} }}").child("cell", "c")
+        assert constraint_limits(cell, "D1", "GATE1") == {("setup_falling", "rise"): pytest.approx(0.12)}
+
+
+@pytest.mark.parametrize("drop, message", [(("GATE2", "rising_edge"), "no rising_edge arc from GATE2"),
+                                           (("D1", "combinational"), "no combinational arc from D1"),
+                                           (("D2", "hold_falling"), "no setup and hold of a rise at D2")])
+def test_missing_latch_entry_fails(drop, message):
+    with pytest.raises(VerilogError, match=message):
+        module(hzlat_logic(), hzlat_library(drop=drop), "x.lib")
+
+
+BENCH = """\
+`timescale 1ns/1ps
+module bench;
+  reg D1, D2, GATE1, GATE2;
+  wire Q1, Q2;
+  hzlat_1 dut (.Q1(Q1), .Q2(Q2), .D1(D1), .D2(D2), .GATE1(GATE1), .GATE2(GATE2));
+  task show; begin #1 $display("STEP %b%b%b%b %b%b", D1, D2, GATE1, GATE2, Q1, Q2); end endtask
+  initial begin
+    {D1, D2, GATE1, GATE2} = 4'b0000; show;
+    {D1, D2, GATE1, GATE2} = 4'b1111; show;
+    {D1, D2, GATE1, GATE2} = 4'b1100; show;
+    {D1, D2, GATE1, GATE2} = 4'b0000; show;
+    {D1, D2, GATE1, GATE2} = 4'b0010; show;
+    {D1, D2, GATE1, GATE2} = 4'b0011; show;
+    {D1, D2, GATE1, GATE2} = 4'b1011; show;
+    {D1, D2, GATE1, GATE2} = 4'b0111; show;
+    {D1, D2, GATE1, GATE2} = 4'bx111; show;
+    {D1, D2, GATE1, GATE2} = 4'b1111; show;
+    {D1, D2, GATE1, GATE2} = 4'b11x1; show;
+    {D1, D2, GATE1, GATE2} = 4'b00x1; show;
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_hzlat_model_in_icarus(tmp_path):
+    if not shutil.which("iverilog") or not shutil.which("vvp"):
+        pytest.fail("Icarus Verilog is not on PATH")
+    (tmp_path / "hzlat_1.v").write_text(module(hzlat_logic(), hzlat_library(), "x.lib"))
+    (tmp_path / "bench.v").write_text(BENCH)
+    subprocess.run(["iverilog", "-g2012", "-o", "bench.vvp", "bench.v", "hzlat_1.v"], cwd=tmp_path, check=True)
+    output = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True).stdout
+    steps = [line.split()[2] for line in output.splitlines() if line.startswith("STEP")]
+    print(output)
+
+    # Unknown at power-up, then written; unequal copies of D or GATE leave the stored value, unknowns spoil it
+    assert steps == ["xx", "11", "11", "11", "11", "00", "00", "00", "xx", "11", "11", "xx"]

@@ -83,18 +83,20 @@ Each cell has these views besides its GDS and LEF.
 
 | View | Path | Written by |
 |---|---|---|
-| Logic | `cells/CELL.logic.toml` | the source: inputs, and each output's Liberty function and three-state condition |
+| Logic | `cells/CELL.logic.toml` | the source: inputs, each output's Liberty function and three-state condition, and for a latch its state names and its enable and data copies |
 | Liberty | `lib/colser_tt.lib`, `lib/colser_ss.lib` | `python -m colser.characterise CELL` |
 | Verilog | `verilog/CELL.v` | `python -m colser.verilog CELL`, with specify delays from the tt Liberty file at 0.1 ns and 5 fF |
 | Datasheet | `doc/datasheets/CELL.md` | `python -m colser.datasheet CELL`, after a `signoff run` |
 
-The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output, and the measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
+The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold of each data copy against the falling edge of its own enable copy are found by bisection. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
 
 `tests/test_crosscheck.py` compares the figures that `signoff` does not simulate again (disable delays, the pin capacitance of three-state outputs, switching energy and the leakage of the floating states) and one enable delay with hand-written decks in `benches/crosscheck/` and with hand estimates.
 
 ## Routed block
 
-`make block` places and routes `flow/colser_block.v` with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform and writes everything under `build/block/`. A PRBS7 source drives a pair of kit flip-flops, whose outputs pass through three hzinv_1 to a second pair. The block is timed at the tt and ss corners from `build/lib`, and hzinv_1 is kept out of synthesis. `flow/check.tcl` stops the build when a hand-placed instance is lost. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 as now drawn and passes DRC and LVS.
+`make block` places and routes `flow/colser_block.v` with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform and writes everything under `build/block/`. A PRBS7 source drives a pair of kit flip-flops, whose outputs pass through three hzinv_1 to a second pair and through hzlat_1 to a third. The latch is open while the clock is low, and each gate copy has its own kit inverter. The block is timed at the tt and ss corners from `build/lib`, and hzinv_1 and hzlat_1 are kept out of synthesis. The flow stops before OpenROAD starts when either Liberty file lacks one of them.
+
+hzlat_1 is a block 13 tracks high, placed by hand in `flow/macro.tcl`. Its VSS rail lies on a VSS row boundary that the uncut row below shares, and `flow/pdn.tcl` drops a via stack from the VDD TopMetal1 strap onto its VDD rail. This holds only for the present core and latch position, and `flow/check.tcl` stops the build when a hand-placed instance is lost or the grid misses a rail of the latch. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 and hzlat_1 as now drawn and passes DRC and LVS.
 
 ## Rule table
 
@@ -124,7 +126,7 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 The figures come from `build/report/hzinv_1.json` of the CI run below. hzinv_1 passes every check of `signoff run signoff/colser.toml` in that run. The only open items are the specification rows of hzlat_1 and hzdff_1, which are not built yet.
 
-The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started by hand. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started by hand. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net and stored state to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 ## CI
 

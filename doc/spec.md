@@ -158,6 +158,12 @@ The Liberty views are measured with ngspice on the netlist that `signoff extract
 
 Each edge whose paired inputs differ before or after it is an enable or a disable of the outputs, and carries a `when` condition on the other copy. The sense of such an arc names the input edge that enables or disables, as OpenSTA reads it.
 
+The copies of a latch's data and enable pairs switch together on one ramp, as the signoff configuration's `legal` has them, and a latch's arcs carry no `when`. A state with the latch closed is reached from a transparent start: the enable falls, then the data moves to its level, with 0.05 ns edges 0.5 ns apart before the measured edge. Its leakage is taken at the DC operating point that starts from the node voltages after these edges. Latch decks run the gear method with trtol 0.15 and a 20 ps step cap, and other cells keep trapezoidal steps of at most 2 ps.
+
+### Setup and hold of latches
+
+Setup and hold are searched for each data edge at data and enable slews of 0.02, 0.2 and 1.6 ns. Both copies of each pair share one ramp, and the outputs carry the lightest load. The offset is the time between the data edge and the closing enable edge, both taken at 50 % of VDD. A trial passes when Q1 and Q2 lie within 10 % of VDD of the level they should hold 1 ns after the later ramp ends: the new level for setup, the old level for hold. Each search starts from a bracket that reaches 0.5 ns beyond both ramps on either side, checks that one end fails and the other passes, and then halves the bracket 12 times. The setup is the least lead of the data edge at the passing end of its final bracket. The hold is the least lag of the data edge at the passing end of its own, and it is negative when the data may change before the enable edge.
+
 ### Hold of hzinv_1
 
 The bench hzinv_hold drives A1 and A2 of hzinv_1 through two sg13g2_buf_1 cells and loads Y1 and Y2 with the inputs of a second hzinv_1. For each held level it first writes the opposite level, then drives both inputs to the held level and lets the output settle. One input then moves, A1 in one case and A2 in the other, and the inputs stay unequal for 10 ns after that input passes half of VDD. The drift of an output is the largest distance between its voltage in that time and its voltage just before the edge, as a percentage of VDD, so the kick that the moving input couples into the floating output counts. The figure drift_pct is the largest drift of Y1 and Y2 over both levels and both orders, and must not exceed 10 %.

@@ -1,0 +1,85 @@
+# hzlat_1
+
+This datasheet is written by `python -m colser.datasheet hzlat_1` from the files named under each table.
+Delays are quoted at an input slew of 0.1 ns and a load of 5 fF.
+
+## Size
+
+| Figure | Value |
+|---|---|
+| Width x height | 20.16 um x 5.46 um |
+| Area | 110.07 um2 |
+| Distance nq1 to nq2 | 6.400 um |
+| Distance nq3 to nq4 | 2.000 um |
+| Distance nq11 to nq22 | 2.000 um |
+| Distance nq1 to nq22 | 4.200 um |
+| Distance nq2 to nq11 | 4.200 um |
+
+Source: `lef/hzlat_1.lef` and `build/report/hzlat_1.json`, written by `python -m colser.generate hzlat_1`.
+
+## Pin capacitance
+
+| Pin | tt (fF) | ss (fF) |
+|---|---|---|
+| D1 | 7.53 | 7.59 |
+| D2 | 6.25 | 6.31 |
+| GATE1 | 5.31 | 5.17 |
+| GATE2 | 11.7 | 11.5 |
+
+Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzlat_1`.
+
+## Delays
+
+| From | To | Kind | When | Edge | tt (ps) | ss (ps) |
+|---|---|---|---|---|---|---|
+| D1 | Q1 | combinational |  | rise | 235.7 | 362.1 |
+| D1 | Q1 | combinational |  | fall | 245.5 | 374.4 |
+| GATE1 | Q1 | rising edge |  | rise | 284.2 | 440.9 |
+| GATE1 | Q1 | rising edge |  | fall | 271.0 | 416.5 |
+| D2 | Q2 | combinational |  | rise | 261.7 | 408.7 |
+| D2 | Q2 | combinational |  | fall | 280.1 | 431.4 |
+| GATE2 | Q2 | rising edge |  | rise | 307.8 | 480.9 |
+| GATE2 | Q2 | rising edge |  | fall | 308.6 | 477.5 |
+
+Source: the Liberty files above.
+
+## Setup and hold
+
+Both the data and the clock pin have a slew of 0.1 ns.
+
+| Pin | Against | Kind | Data edge | tt (ps) | ss (ps) |
+|---|---|---|---|---|---|
+| D1 | GATE1 | hold falling | rise | -112.4 | -160.6 |
+| D1 | GATE1 | hold falling | fall | -154.0 | -203.0 |
+| D1 | GATE1 | setup falling | rise | 113.2 | 170.4 |
+| D1 | GATE1 | setup falling | fall | 154.9 | 212.7 |
+| D2 | GATE2 | hold falling | rise | -112.4 | -160.6 |
+| D2 | GATE2 | hold falling | fall | -154.0 | -203.0 |
+| D2 | GATE2 | setup falling | rise | 113.2 | 170.4 |
+| D2 | GATE2 | setup falling | fall | 154.9 | 212.7 |
+
+Source: the Liberty files above.
+
+## Leakage
+
+| State | tt (pW) | ss (pW) |
+|---|---|---|
+| !D1&!D2&!GATE1&!GATE2&!Q1&!Q2 | 366 | 2.18e+03 |
+| !D1&!D2&!GATE1&!GATE2&Q1&Q2 | 409 | 1.75e+03 |
+| !D1&!D2&GATE1&GATE2&!Q1&!Q2 | 435 | 2.77e+03 |
+| D1&D2&!GATE1&!GATE2&!Q1&!Q2 | 481 | 2.72e+03 |
+| D1&D2&!GATE1&!GATE2&Q1&Q2 | 293 | 824 |
+| D1&D2&GATE1&GATE2&Q1&Q2 | 362 | 1.41e+03 |
+| Mean | 391 | 1.94e+03 |
+| Kit sg13g2_dlhq_1, mean | 369 | 1.7e+03 |
+
+Source: the Liberty files above, and the kit's sg13g2_stdcell Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib for its cells (areas sg13g2_dlhq_1 30.84 um2).
+
+## Specification rows
+
+| Row | tt | ss | Unit |
+|---|---|---|---|
+| hzlat_flips | 0 | 0 | cases |
+| hzlat_rect_flips | 0 | 0 | cases |
+
+Source: `build/signoff/colser/spec/values.csv`, written by `signoff run signoff/colser.toml`, on the extracted netlist.
