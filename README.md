@@ -90,6 +90,8 @@ Each cell has these views besides its GDS and LEF.
 
 The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold of each data copy against the falling edge of its own enable copy are found by bisection. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
 
+The upset bench was compared once by hand with a second simulation, on 2026-12-22. The injected charge, integrated with `meas integ`, was 997.8 fC for the 1000 fC double exponential at the bench's 10 ps step (999.995 fC at a 1 ps step) and exactly 1000, 5500 and 50500 fC for the 50, 500 and 5000 ps rectangles, whose 50 ps edges add 500 fC each. On the storage node of the kit's sg13g2_dlhq_1 at tt, the bench's bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and a separate deck that swept the charge in 0.02 fC steps flipped between 11.12 and 11.14 fC and between 17.42 and 17.46 fC. That sweep deck is not kept in the repository.
+
 `tests/test_crosscheck.py` compares the figures that `signoff` does not simulate again (disable delays, the pin capacitance of three-state outputs, switching energy and the leakage of the floating states) and one enable delay with hand-written decks in `benches/crosscheck/` and with hand estimates.
 
 ## Routed block
@@ -122,9 +124,10 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 | Cell | Size | Area | Pair distance | Datasheet |
 |---|---|---|---|---|
-| hzinv_1 | 5.76 um x 3.78 um (12 sites) | 21.77 um2 | Y1 to Y2: 2.000 um | `doc/datasheets/hzinv_1.md` |
+| hzinv_1 | 5.76 um x 3.78 um (12 sites), row cell | 21.77 um2 | Y1 to Y2: 2.000 um | `doc/datasheets/hzinv_1.md` |
+| hzlat_1 | 20.16 um x 5.46 um (13 tracks), block | 110.07 um2 | least 2.000 um (nq3 to nq4, nq11 to nq22) | `doc/datasheets/hzlat_1.md` |
 
-The figures come from `build/report/hzinv_1.json` of the CI run below. hzinv_1 passes every check of `signoff run signoff/colser.toml` in that run. The only open items are the specification rows of hzlat_1 and hzdff_1, which are not built yet.
+The figures come from `build/report/CELL.json` of the CI run below. Both cells pass every check of `signoff run signoff/colser.toml` in that run, and hzlat_1 shows no flip in the upset rows at either corner. The only open items are the specification rows of hzdff_1, which is not built yet. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2).
 
 The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started by hand. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net and stored state to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
@@ -134,19 +137,21 @@ The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per c
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
-| Python environment | 0.07 | 0.07 |
-| Package install | 0.15 | 0.14 |
+| Python environment | 0.05 | 0.05 |
+| Package install | 0.12 | 0.11 |
 | Cells | 0.01 | 0.02 |
-| Generator cases | 0.01 | 0.02 |
-| Extraction | 0.02 | 0.03 |
-| Characterisation, two corners | 0.75 | 5.11 |
-| Verilog | 0.00 | 0.01 |
-| Routed block | 1.00 | 1.54 |
-| Unit tests | 0.34 | 0.29 |
-| `signoff` on the library, with its planted fault | 0.33 | 1.07 |
-| Datasheets | 0.01 | 0.02 |
-| `signoff` on the generator cases | 0.10 | 0.45 |
-| Total | 2.80 | 8.77 |
+| Generator cases | 0.00 | 0.02 |
+| Extraction | 0.01 | 0.03 |
+| Characterisation, two corners | 1.40 | 8.48 |
+| Verilog | 0.00 | 0.02 |
+| Routed block | 1.09 | 1.88 |
+| Unit tests | 0.41 | 0.57 |
+| `signoff` on the library, with its benches and planted faults | 2.72 | 20.44 |
+| Datasheets | 0.01 | 0.03 |
+| `signoff` on the generator cases | 0.09 | 0.41 |
+| Total | 5.93 | 32.06 |
+
+The upset bench takes about 3.5 CPU minutes per corner for hzlat_1 (178 transient runs each), and the four planted faults take most of the rest of the `signoff` stage.
 
 ## Repository
 
