@@ -6,8 +6,9 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from colser.bench import ERROR_LINE, kit_stdcells, locked_max, signoff_corner
 
 BENCH = "hzinv_hold"
 CELL = "hzinv_1"
@@ -15,8 +16,6 @@ PORTS = ["A1", "A2", "Y1", "Y2", "VDD", "VSS"]
 FIGURE = "drift_pct"
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-REQUIRED = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
 
 # Write the held level from the opposite one. A real write leaves the floating stack node near the
 # opposite rail, which is the worst start for charge sharing when the second input moves first.
@@ -47,18 +46,7 @@ class HoldError(Exception):
 
 
 def settings(environment=os.environ):
-    missing = [name for name in REQUIRED if not environment.get(name)]
-    if missing:
-        raise HoldError(f"{', '.join(missing)} not set. The bench runs under signoff, "
-                        f"for example: signoff sim signoff/colser.toml {BENCH} --corner tt")
-    corner = {name: environment[name] for name in REQUIRED}
-    try:
-        corner["vdd"] = float(corner["SIGNOFF_VDD"])
-    except ValueError:
-        corner["vdd"] = math.nan
-    if not math.isfinite(corner["vdd"]) or corner["vdd"] <= 0:
-        raise HoldError(f"SIGNOFF_VDD reads '{corner['SIGNOFF_VDD']}', not a positive voltage")
-    return corner
+    return signoff_corner(BENCH, HoldError, environment)
 
 
 def check_netlist(path):
@@ -141,12 +129,7 @@ def deck(corner, stdcells, data):
 
 
 def simulate(corner):
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise HoldError("PDK_ROOT is not set, so the kit's sg13g2_buf_1 cannot be found")
-    stdcells = Path(kit) / STDCELLS
-    if not stdcells.is_file():
-        raise HoldError(f"the kit's standard-cell netlist {stdcells} does not exist")
+    stdcells = kit_stdcells(HoldError)
 
     # Write the deck into the run folder
     workdir = Path(corner["SIGNOFF_DIR"])
@@ -166,7 +149,7 @@ def simulate(corner):
 
     # Void the run on any error line, since ngspice can exit 0 after one
     errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
-              if re.search(r"\berror\b|\bfatal\b|aborted|too small", line, re.IGNORECASE)]
+              if ERROR_LINE.search(line)]
     if result.returncode != 0 or errors:
         first = errors[0] if errors else "no error line"
         raise HoldError(f"ngspice exited with {result.returncode} ({first}); see {log}")
@@ -272,17 +255,7 @@ def worst(found):
 
 def drift_limit(path=LIMITS):
     """The max of the locked row that judges this bench's figure."""
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except OSError as error:
-        raise HoldError(f"cannot read the limits {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise HoldError(f"the limits {path} are not TOML: {error}")
-    rows = [row for row in limits.get("spec", []) if row.get("figure") == f"{BENCH}.{FIGURE}"]
-    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
-        raise HoldError(f"the limits {path} need one row with a max for {BENCH}.{FIGURE}, and have {len(rows)} rows")
-    return float(rows[0]["max"])
+    return float(locked_max(f"{BENCH}.{FIGURE}", HoldError, path))
 
 
 def verdict(drift, limit):

@@ -14,13 +14,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from colser import spice
+from colser.bench import ERROR_LINE, kit_stdcells, locked_max, signoff_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
 CELLS = ROOT / "cells"
 RESULTS = ROOT / "build" / "upset"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-REQUIRED = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
 RAILS = {"vdd", "vss", "0", "gnd"}
 SUPPLY_TOLERANCE = 1e-3
 
@@ -50,7 +49,6 @@ RECT_PS = (50, 500, 5000)
 LOW_LEVEL, HIGH_LEVEL = 0.3, 0.7
 
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-18 noinit"
-ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|too small", re.IGNORECASE)
 SAFE_NAME = re.compile(r"^[^\s(){}=,;'\"]+$")
 
 
@@ -142,20 +140,7 @@ class Setup:
 # Environment and inputs
 
 def settings(environment=os.environ):
-    missing = [name for name in REQUIRED if not environment.get(name)]
-    if missing:
-        raise UpsetError(f"{', '.join(missing)} not set. The bench runs under signoff, "
-                         f"for example: signoff sim signoff/colser.toml upset_hzlat --corner tt")
-    corner = {name: environment[name] for name in REQUIRED}
-    try:
-        corner["vdd"] = float(corner["SIGNOFF_VDD"])
-    except ValueError:
-        corner["vdd"] = math.nan
-    if not math.isfinite(corner["vdd"]) or corner["vdd"] <= 0:
-        raise UpsetError(f"SIGNOFF_VDD reads '{corner['SIGNOFF_VDD']}', not a positive voltage")
-    if not re.fullmatch(r"[A-Za-z0-9_.-]+", corner["SIGNOFF_CORNER"]):
-        raise UpsetError(f"SIGNOFF_CORNER reads '{corner['SIGNOFF_CORNER']}', not a corner name")
-    return corner
+    return signoff_corner("upset_hzlat", UpsetError, environment)
 
 
 def choose(arguments):
@@ -268,21 +253,7 @@ def read_pairs(cell, nets, folder=CELLS):
 
 def read_limits(bench, path=LIMITS):
     """The max of each locked row that judges this bench's counts."""
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except OSError as error:
-        raise UpsetError(f"cannot read the limits {path}: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise UpsetError(f"the limits {path} are not TOML: {error}")
-    found = {}
-    for figure in ("flips", "rect_flips"):
-        rows = [row for row in limits.get("spec", []) if row.get("figure") == f"{bench}.{figure}"]
-        if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
-            raise UpsetError(f"the limits {path} need one row with a max for {bench}.{figure}, "
-                             f"and have {len(rows)} rows")
-        found[figure] = rows[0]["max"]
-    return found
+    return {figure: locked_max(f"{bench}.{figure}", UpsetError, path) for figure in ("flips", "rect_flips")}
 
 
 # Deck
@@ -686,12 +657,7 @@ def prepare(cell, fixture, corner, workers=None):
     """Setup of one corner's run from the signoff settings, with the netlist and pairs checked."""
     nets = read_netlist(corner["SIGNOFF_NETLIST"], cell, fixture.ports)
     pairs = read_pairs(cell, nets)
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise UpsetError("PDK_ROOT is not set, so the kit's sg13g2_buf_1 cannot be found")
-    stdcells = Path(kit) / STDCELLS
-    if not stdcells.is_file():
-        raise UpsetError(f"the kit's standard-cell netlist {stdcells} does not exist")
+    stdcells = kit_stdcells(UpsetError)
     outputs = [net for port in fixture.outputs for net in nets if net.upper() == port]
     return Setup(cell, fixture, nets, pairs, outputs, corner["SIGNOFF_CORNER"], corner["vdd"],
                  str(Path(corner["SIGNOFF_HEADER"]).resolve()), str(Path(corner["SIGNOFF_NETLIST"]).resolve()),
