@@ -3,10 +3,10 @@
 read_db $::env(BLOCK_ODB)
 set block [ord::get_db_block]
 
-# Check that the hand-placed instances survived
+# Check that the explicit instances survived
 # The floorplan's eliminate_dead_logic removes a flip-flop whose only loads are INOUT
 # pins, so a LEF that loses the pin directions of hzinv_1 shows up here.
-puts "flow: checking the hand-placed instances"
+puts "flow: checking the explicit instances"
 set wanted {
   launch_copy1 sg13g2_dfrbp_1
   launch_copy2 sg13g2_dfrbp_1

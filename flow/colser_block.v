@@ -19,7 +19,7 @@ module colser_block (
     end
 
     // Launch the pair from two kit flip-flops
-    // Instantiate them by hand so that yosys cannot merge the two copies into one.
+    // Instantiate them explicitly so that yosys cannot merge the two copies into one.
     wire launch1, launch2;
 
     (* keep *) sg13g2_dfrbp_1 launch_copy1 (.CLK(clk), .RESET_B(reset_n), .D(prbs[7]), .Q(launch1), .Q_N());

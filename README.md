@@ -90,7 +90,7 @@ Each cell has these views besides its GDS and LEF.
 
 The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold of each data copy against the falling edge of its own enable copy are found by bisection. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
 
-The upset bench was compared once by hand with a second simulation, on 2026-12-22. The injected charge, integrated with `meas integ`, was 997.8 fC for the 1000 fC double exponential at the bench's 10 ps step (999.995 fC at a 1 ps step) and exactly 1000, 5500 and 50500 fC for the 50, 500 and 5000 ps rectangles, whose 50 ps edges add 500 fC each. On the storage node of the kit's sg13g2_dlhq_1 at tt, the bench's bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and a separate deck that swept the charge in 0.02 fC steps flipped between 11.12 and 11.14 fC and between 17.42 and 17.46 fC. That sweep deck is not kept in the repository.
+The upset bench was compared once, on 2026-12-22, with the charge of its pulses worked out from their shape and with a second simulation. The injected charge, integrated with `meas integ`, was 997.8 fC for the 1000 fC double exponential at the bench's 10 ps step (999.995 fC at a 1 ps step) and exactly 1000, 5500 and 50500 fC for the 50, 500 and 5000 ps rectangles, whose 50 ps edges add 500 fC each. On the storage node of the kit's sg13g2_dlhq_1 at tt, the bench's bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and a separate deck that swept the charge in 0.02 fC steps flipped between 11.12 and 11.14 fC and between 17.42 and 17.46 fC. That sweep deck is not kept in the repository.
 
 `tests/test_crosscheck.py` compares the figures that `signoff` does not simulate again (disable delays, the pin capacitance of three-state outputs, switching energy and the leakage of the floating states) and one enable delay with hand-written decks in `benches/crosscheck/` and with hand estimates.
 
@@ -98,7 +98,7 @@ The upset bench was compared once by hand with a second simulation, on 2026-12-2
 
 `make block` places and routes `flow/colser_block.v` with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform and writes everything under `build/block/`. A PRBS7 source drives a pair of kit flip-flops, whose outputs pass through three hzinv_1 to a second pair and through hzlat_1 to a third. The latch is open while the clock is low, and each gate copy has its own kit inverter. The block is timed at the tt and ss corners from `build/lib`, and hzinv_1 and hzlat_1 are kept out of synthesis. The flow stops before OpenROAD starts when either Liberty file lacks one of them.
 
-hzlat_1 is a block 13 tracks high, placed by hand in `flow/macro.tcl`. Its VSS rail lies on a VSS row boundary that the uncut row below shares, and `flow/pdn.tcl` drops a via stack from the VDD TopMetal1 strap onto its VDD rail. This holds only for the present core and latch position, and `flow/check.tcl` stops the build when a hand-placed instance is lost or the grid misses a rail of the latch. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 and hzlat_1 as now drawn and passes DRC and LVS.
+hzlat_1 is a block 13 tracks high, placed at a fixed location by `flow/macro.tcl`. Its VSS rail lies on a VSS row boundary that the uncut row below shares, and `flow/pdn.tcl` drops a via stack from the VDD TopMetal1 strap onto its VDD rail. This holds only for the present core and latch position, and `flow/check.tcl` stops the build when one of its fixed instances is lost or the grid misses a rail of the latch. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 and hzlat_1 as now drawn and passes DRC and LVS.
 
 ## Rule table
 
@@ -129,7 +129,7 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 The figures come from `build/report/CELL.json` of the CI run below. Both cells pass every check of `signoff run signoff/colser.toml` in that run, and hzlat_1 shows no flip in the upset rows at either corner. The only open items are the specification rows of hzdff_1, which is not built yet. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2).
 
-The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started by hand. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net and stored state to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net and stored state to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 ## CI
 
