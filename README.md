@@ -44,8 +44,8 @@ The generator input holds no geometry.
 | Key | Meaning |
 |---|---|
 | `cell` | The cell name, equal to the subcircuit name |
-| `kind` | `row` for a cell on CoreSite, `slice` for a block that only stacks into columns |
-| `tracks` | Height in 0.42 um tracks, 9 for a row cell |
+| `kind` | `row` for a cell on CoreSite, `slice` for a block that only stacks into columns, `block` for a cell that does not fit a row and is placed as a macro |
+| `tracks` | Height in 0.42 um tracks, 9 for a row cell and at least 9 otherwise |
 | `variant` | Pin variant of a slice (`a`, `b` or `through`) |
 | `pair_gap` | Space drawn between copy 1 and copy 2 of each stage, in um |
 | `pairs` | The redundant node pairs, copy 1 first |
@@ -58,7 +58,7 @@ The stages run in this order:
 | Read | `netlist.py`, `cellinput.py` | Parses the CDL, flattens subcircuits and checks device, port and pair names |
 | Fold | `fold.py` | Splits each transistor into equal fingers that fit its row |
 | Order | `order.py` | Finds the gate order that shares the most diffusion in both rows. Copy 1 and copy 2 of each stage sit side by side, copy 2 mirrored so that the pair faces across the gap |
-| Count | `order.py` | Counts the nets over every cut against the six trunk tracks and the two gate rows, and stops before drawing, naming the cut |
+| Count | `order.py` | Counts the nets over every cut against the trunk tracks and the two gate rows, and the nets that need the gate band against its tracks, and stops before drawing, naming the cut |
 | Route | `route.py` | Puts each net on a Metal1 run along a gate row or on a Metal2 trunk, and gives every port a Metal2 pin |
 | Place | `place.py` | Places gates, contacts and pads left to right at the least distance that every rule allows |
 | Draw | `draw.py` | Adds diffusion, rails, taps, wells, implants, trunks and labels and writes the GDS |
