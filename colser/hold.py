@@ -4,11 +4,10 @@ import bisect
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from colser.bench import ERROR_LINE, kit_stdcells, locked_max, signoff_corner
+from colser.bench import kit_stdcells, locked_max, run_ngspice, signoff_corner
 
 BENCH = "hzinv_hold"
 CELL = "hzinv_1"
@@ -139,20 +138,7 @@ def simulate(corner):
 
     # Run one ngspice on one thread
     print(f"{BENCH} {corner['SIGNOFF_CORNER']}: simulating {len(CASES)} cases in {circuit}", file=sys.stderr)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with log.open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", circuit.name], cwd=workdir, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=environment)
-    except FileNotFoundError:
-        raise HoldError("ngspice is not on PATH")
-
-    # Void the run on any error line, since ngspice can exit 0 after one
-    errors = [line.strip() for line in log.read_text(errors="replace").splitlines()
-              if ERROR_LINE.search(line)]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else "no error line"
-        raise HoldError(f"ngspice exited with {result.returncode} ({first}); see {log}")
+    run_ngspice(circuit, log, HoldError)
     return read_waveforms(data)
 
 

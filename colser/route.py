@@ -89,11 +89,6 @@ def collect(sequence):
     return pins, contacts
 
 
-def band_rows(rows):
-    """Gate-band places a strap or pad can occupy: the two gate rows and the space between them."""
-    return ("low", "mid", "high")
-
-
 def reach(pin, y, rows):
     """Band places that a pin's Metal1 covers to reach height y, or None if it can't.
 
@@ -300,10 +295,6 @@ class Router:
                     continue
                 places.append((position, side))
         return places
-
-    def choose(self, net, pins, low, high):
-        found = self.options(net, pins, low, high)
-        return min(found, key=lambda option: (option[0], option[2])) if found else None
 
     def commit(self, net, pins, choice, plan, low, high):
         _, kind, y, claimed = choice

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 import time
 import tomllib
@@ -14,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from colser import spice
-from colser.bench import ERROR_LINE, kit_stdcells, locked_max, signoff_corner
+from colser.bench import kit_stdcells, locked_max, run_ngspice, signoff_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
@@ -385,19 +384,7 @@ def run_batch(setup, folder, strikes, title):
         raise UpsetError(str(error))
     circuit, log = Path(folder) / f"{title}.cir", Path(folder) / f"{title}.log"
     circuit.write_text(deck(setup, strikes, f"{setup.fixture.bench} {setup.corner}, {title}"))
-    try:
-        with log.open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", circuit.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=spice.environment())
-    except FileNotFoundError:
-        raise UpsetError("ngspice is not on PATH")
-
-    # Void the batch on any error line, since ngspice can exit 0 after one
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else "no error line"
-        raise UpsetError(f"ngspice exited with {result.returncode} ({first}); see {log}")
+    text = run_ngspice(circuit, log, UpsetError)
     sizes = [sum(len(nodes) for nodes in watched(setup, strike)) for strike in strikes]
     return read_batch(text, strikes, sizes, log)
 
