@@ -1,17 +1,27 @@
 # Colser build
 
-PYTHON ?= python3
+PYTHON3 ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 STAGE := $(PYTHON) -m colser.stage
+
+# Run every tool that calls python3, the signoff benches among them, in the project's environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CELLS := hzinv_1 hzlat_1
-CASES := nand2_case hzinv_cross_case
+CASES := nand2_case hzinv_cross_case nor2_yfirst_case
 
 .PHONY: all install cells cases views block datasheets refresh test unit signoff clean
 
 all: install cells cases views
 
-install:
+install: $(VENV)/installed
+
+# Create the environment and install the package with its dependencies from PyPI
+$(VENV)/installed: pyproject.toml
+	$(PYTHON3) -m colser.stage venv -- $(PYTHON3) -m venv $(VENV)
 	$(STAGE) install -- $(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	touch $@
 
 cells:
 	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS)
