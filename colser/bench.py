@@ -7,7 +7,6 @@ from pathlib import Path
 
 REQUIRED = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-ERROR_LINE = re.compile(r"\berror\b|\bfatal\b|aborted|too small", re.IGNORECASE)
 
 
 def signoff_corner(bench, error, environment=os.environ):
@@ -54,25 +53,3 @@ def locked_max(figure, error, path):
     if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
         raise error(f"the limits {path} need one row with a max for {figure}, and have {len(rows)} rows")
     return rows[0]["max"]
-
-
-def run_ngspice(circuit, log, error):
-    """Run one batch deck in its own folder on one thread and return the log text."""
-    import subprocess
-
-    from colser.spice import environment
-
-    try:
-        with Path(log).open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", Path(circuit).name], cwd=Path(circuit).parent, stdout=handle,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment())
-    except FileNotFoundError:
-        raise error("ngspice is not on PATH")
-
-    # Void the run on any error line, since ngspice can exit 0 after one
-    text = Path(log).read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0 or errors:
-        first = errors[0] if errors else "no error line"
-        raise error(f"ngspice exited with {result.returncode} ({first}); see {log}")
-    return text

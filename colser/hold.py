@@ -7,7 +7,8 @@ import re
 import sys
 from pathlib import Path
 
-from colser.bench import kit_stdcells, locked_max, run_ngspice, signoff_corner
+from colser.bench import kit_stdcells, locked_max, signoff_corner
+from colser.spice import SpiceError, run_ngspice
 
 BENCH = "hzinv_hold"
 CELL = "hzinv_1"
@@ -138,7 +139,10 @@ def simulate(corner):
 
     # Run one ngspice on one thread
     print(f"{BENCH} {corner['SIGNOFF_CORNER']}: simulating {len(CASES)} cases in {circuit}", file=sys.stderr)
-    run_ngspice(circuit, log, HoldError)
+    try:
+        run_ngspice(circuit, log)
+    except SpiceError as error:
+        raise HoldError(str(error))
     return read_waveforms(data)
 
 

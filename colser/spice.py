@@ -1,6 +1,7 @@
 """ngspice runs"""
 
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -9,6 +10,9 @@ from pathlib import Path
 import numpy
 
 KIT = "ihp-sg13g2"
+
+# ngspice can exit 0 after any of these, so a log line that holds one voids the run
+FAILED_LINE = re.compile(r"\berror\b|\bfatal\b|\baborted\b|too small", re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -91,38 +95,56 @@ def environment():
     return env
 
 
-def run(folder, name, deck, steps=2_000_000):
+def run_ngspice(circuit, log):
+    """Run one batch deck in its own folder on one thread and return the log text."""
+    circuit, log = Path(circuit), Path(log)
+    try:
+        with log.open("w") as handle:
+            result = subprocess.run(["ngspice", "-b", circuit.name], cwd=circuit.parent, stdout=handle,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment())
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH")
+    text = log.read_text(errors="replace")
+    failed = [line.strip() for line in text.splitlines() if FAILED_LINE.search(line)]
+    if result.returncode != 0 or failed:
+        first = failed[0] if failed else "no error line"
+        raise SpiceError(f"{circuit}: ngspice exited with {result.returncode} ({first}); see {log}")
+    return text
+
+
+def run(folder, name, deck):
     """Run one batch deck in its folder and return the columns that it wrote with wrdata."""
     folder = Path(folder)
-    deck_path = folder / f"{name}.cir"
-    data_path = folder / f"{name}.dat"
-    log_path = folder / f"{name}.log"
-    if data_path.exists():
-        data_path.unlink()
-    deck_path.write_text(deck.replace("{data}", data_path.name))
-    result = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck_path.name], cwd=folder,
-                            env=environment(), stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0 or "error" in log.lower().replace("reltol", ""):
-        problem = next((line for line in log.splitlines() if "error" in line.lower()), f"exit {result.returncode}")
-        raise SpiceError(f"{deck_path}: ngspice failed: {problem.strip()}")
-    return read_data(data_path)
+    circuit, data = folder / f"{name}.cir", folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    circuit.write_text(deck.replace("{data}", data.name))
+    run_ngspice(circuit, folder / f"{name}.log")
+    return read_data(data)
 
 
 def read_data(path):
+    """Columns of a wrdata file with a header line, keyed by lower-case vector name."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError:
         raise SpiceError(f"{path} was not written")
+    except UnicodeDecodeError:
+        raise SpiceError(f"{path} is not a text file")
     if len(lines) < 2:
         raise SpiceError(f"{path} holds no data")
     names = lines[0].split()
+    if not names:
+        raise SpiceError(f"{path} has no header line")
+    rows = [line.split() for line in lines[1:]]
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names):
+            raise SpiceError(f"{path}:{number}: {len(row)} values under {len(names)} names")
     try:
-        values = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
+        values = numpy.array([[float(word) for word in row] for row in rows])
     except ValueError:
         raise SpiceError(f"{path} holds a line that is not numbers")
-    if values.ndim != 2 or values.shape[1] != len(names):
-        raise SpiceError(f"{path}: rows do not match the header")
+    if not numpy.isfinite(values).all():
+        raise SpiceError(f"{path} holds a value that is not finite")
     return {name.lower(): values[:, column] for column, name in enumerate(names)}
 
 

@@ -1,8 +1,11 @@
 """ngspice helpers."""
 
+import os
+import stat
+
 import pytest
 
-from colser.spice import SpiceError, prepare, read_corners, read_data, run, subckt_ports
+from colser.spice import SpiceError, prepare, read_corners, read_data, run, run_ngspice, subckt_ports
 from conftest import CASES, ROOT, require_kit
 
 
@@ -43,6 +46,83 @@ def test_garbled_data_fails(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1 nan-ish\n")
     with pytest.raises(SpiceError, match="not numbers"):
         read_data(path)
+
+
+# Runner, with a stand-in ngspice that prints a given log, writes given data and exits with a given code
+
+GOOD_LOG = "Circuit: * stand-in\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\nNo. of Data Rows : 3\n"
+GOOD_DATA = " time v(a)\n 0 0\n 1e-9 0.6\n 2e-9 1.2\n"
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text('#!/bin/sh\ncat "$STAND_IN_LOG"\n'
+                      'if [ -f "$STAND_IN_DATA" ]; then cp "$STAND_IN_DATA" run.dat; fi\n'
+                      'exit "$STAND_IN_EXIT"\n')
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+
+    def simulate(log=GOOD_LOG, data=GOOD_DATA, code=0):
+        (tmp_path / "log.txt").write_text(log)
+        monkeypatch.setenv("STAND_IN_LOG", str(tmp_path / "log.txt"))
+        monkeypatch.setenv("STAND_IN_DATA", str(tmp_path / "data.txt") if data is not None else "")
+        monkeypatch.setenv("STAND_IN_EXIT", str(code))
+        if data is not None:
+            (tmp_path / "data.txt").write_bytes(data if isinstance(data, bytes) else data.encode())
+        return run(folder, "run", "* stand-in\n.end\n")
+
+    return simulate
+
+
+def test_clean_run_returns_its_columns(stand_in):
+    columns = stand_in()
+    assert list(columns) == ["time", "v(a)"] and columns["v(a)"][-1] == 1.2
+
+
+@pytest.mark.parametrize("log, code, says", [
+    (GOOD_LOG, 1, "exited with 1"),
+    (GOOD_LOG + "Error: unknown subckt: xnone a 0 no_such_cell\n", 0, "unknown subckt"),
+    (GOOD_LOG + "Fatal error: gmin stepping failed\n", 0, "gmin stepping failed"),
+    (GOOD_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n", 0, "Timestep too small"),
+    (GOOD_LOG + "tran simulation(s) aborted\n", 0, "aborted"),
+], ids=["exit_code", "error", "fatal", "timestep", "aborted"])
+def test_failed_run_fails(stand_in, log, code, says):
+    with pytest.raises(SpiceError, match=says):
+        stand_in(log=log, code=code)
+
+
+@pytest.mark.parametrize("data, says", [
+    (None, "was not written"),
+    ("", "holds no data"),
+    (" time v(a)\n", "holds no data"),
+    ("\n 0 0\n", "no header line"),
+    (" time v(a)\n 0 0\n 1e-9\n", "1 values under 2 names"),
+    (" time v(a)\n 0 0\n 1e-9 0.6 0.7\n", "3 values under 2 names"),
+    (" time v(a)\n 0 0\n 1e-9 nan\n", "not finite"),
+    (" time v(a)\n 0 0\n 1e-9 1.2V\n", "not numbers"),
+    (bytes(range(256)), "not a text file"),
+], ids=["missing", "empty", "header_only", "no_header", "short_row", "long_row", "nan", "unit", "binary"])
+def test_garbled_data_of_a_clean_run_fails(stand_in, data, says):
+    with pytest.raises(SpiceError, match=says):
+        stand_in(data=data)
+
+
+def test_data_of_an_earlier_run_is_not_read(stand_in, tmp_path):
+    stand_in()
+    with pytest.raises(SpiceError, match="was not written"):
+        stand_in(data=None)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    (tmp_path / "deck.cir").write_text("* nothing\n.end\n")
+    with pytest.raises(SpiceError, match="not on PATH"):
+        run_ngspice(tmp_path / "deck.cir", tmp_path / "deck.log")
 
 
 def test_failing_deck_fails(tmp_path):
