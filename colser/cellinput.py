@@ -2,7 +2,7 @@
 
 import tomllib
 
-KEYS = {"cell", "kind", "tracks", "variant", "pair_gap", "pairs", "pins"}
+KEYS = {"cell", "kind", "tracks", "variant", "pair_gap", "pairs", "unpaired", "pins"}
 
 
 class InputError(Exception):
@@ -47,6 +47,13 @@ def read_input(path, cell, circuit=None):
     seen = [net for pair in pairs for net in pair]
     if len(set(seen)) != len(seen):
         raise InputError(f"{path}: a net is in two pairs")
+    unpaired = data.get("unpaired", "")
+    if not isinstance(unpaired, str):
+        raise InputError(f"{path}: unpaired gives the reason, as text, why the cell has no redundant pair")
+    if pairs and unpaired:
+        raise InputError(f"{path}: a cell with pairs is not unpaired")
+    if not pairs and not unpaired.strip():
+        raise InputError(f"{path}: pairs is empty, and a cell without redundant pairs must say why in 'unpaired'")
     pins = data.get("pins", {})
     if not isinstance(pins, dict) or not all(isinstance(v, int) and not isinstance(v, bool) for v in pins.values()):
         raise InputError(f"{path}: pins maps a port to a track number")
@@ -59,4 +66,4 @@ def read_input(path, cell, circuit=None):
             if port not in circuit.ports:
                 raise InputError(f"{path}: pin {port} is not a port")
     return {"cell": cell, "kind": data["kind"], "tracks": data["tracks"], "variant": variant,
-            "pair_gap": float(gap), "pairs": [tuple(p) for p in pairs], "pins": pins}
+            "pair_gap": float(gap), "pairs": [tuple(p) for p in pairs], "unpaired": unpaired.strip(), "pins": pins}

@@ -8,7 +8,7 @@ from pathlib import Path
 from .cellinput import InputError, read_input
 from .draw import assemble, write_gds
 from .fold import FoldError, fold
-from .lef import write_lef
+from .lef import LefError, write_lef
 from .netlist import NetlistError, read_cdl
 from .order import OrderError, count_cuts, order
 from .place import Builder, PlaceError, Spacing, centre, compact, outline_width
@@ -18,7 +18,8 @@ from .spec import SPEC, SpecError
 from .template import Rows
 
 ROOT = Path(__file__).resolve().parent.parent
-ERRORS = (InputError, NetlistError, FoldError, OrderError, RouteError, PlaceError, ReportError, SpecError)
+ERRORS = (InputError, NetlistError, FoldError, OrderError, RouteError, PlaceError, ReportError, LefError,
+          SpecError)
 
 
 def layout(cell, cells=ROOT / "cells"):
@@ -48,30 +49,40 @@ def layout(cell, cells=ROOT / "cells"):
 
 
 def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=SPEC):
-    outputs = {"gds": build / "gds" / f"{cell}.gds", "lef": build / "lef" / f"{cell}.lef",
-               "report": build / "report" / f"{cell}.json"}
-    for path in outputs.values():
+    """Draw, report and abstract a cell, and put its outputs in place only when every stage passes."""
+    parts = {"gds": f"gds/{cell}.gds", "lef": f"lef/{cell}.lef", "report": f"report/{cell}.json"}
+    outputs = {kind: build / part for kind, part in parts.items()}
+    rejected = {kind: build / "rejected" / part for kind, part in parts.items()}
+    for path in [*outputs.values(), *rejected.values()]:
         path.unlink(missing_ok=True)
+    for path in rejected.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
+
+    # Stop before drawing when the netlist, fold, order, count or route fails
     print(f"{cell}: reading, folding, ordering and routing")
     made = layout(cell, cells)
     drawing = made["drawing"]
     print(f"{cell}: {drawing.width:.2f} x {drawing.height:.2f} um, cuts up to {max(made['cuts'])} nets")
-    outputs["gds"].parent.mkdir(parents=True, exist_ok=True)
-    write_gds(drawing, outputs["gds"])
-    print(f"{cell}: wrote {outputs['gds'].relative_to(build.parent) if build.parent in outputs['gds'].parents else outputs['gds']}")
-    result = report(cell, outputs["gds"], made, spec)
-    outputs["report"].parent.mkdir(parents=True, exist_ok=True)
-    outputs["report"].write_text(json.dumps(result, indent=2) + "\n")
-    outputs["lef"].parent.mkdir(parents=True, exist_ok=True)
+
+    # Draw and judge under build/rejected, which no later step reads
+    write_gds(drawing, rejected["gds"])
+    result = report(cell, rejected["gds"], made, spec)
+    rejected["report"].write_text(json.dumps(result, indent=2) + "\n")
     kinds = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
     directions = {port: kinds[kind] for port, kind in made["circuit"].directions.items()}
-    write_lef(drawing, made["options"], outputs["lef"], directions)
+    write_lef(drawing, made["options"], rejected["lef"], directions, made["circuit"].ports)
     for pair in result["pairs"]:
         verdict = "ok" if pair["ok"] else "BELOW THE LIMIT"
         print(f"{cell}: pair {pair['nets'][0]}/{pair['nets'][1]} {pair['distance_um']:.3f} um "
               f"(limit {pair['limit_um']:.3f} um) {verdict}")
     if not result["ok"]:
-        raise ReportError(f"{cell}: a redundant pair is closer than the specification allows")
+        raise ReportError(f"{cell}: {'; '.join(result['problems'])}; the drawing is kept in {build / 'rejected'}")
+
+    # Move the outputs into place
+    for kind, path in outputs.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        rejected[kind].replace(path)
+        print(f"{cell}: wrote {path}")
     return result
 
 

@@ -5,9 +5,17 @@ from .template import SITE_NAME
 DIRECTION = {"VDD": "INOUT", "VSS": "INOUT"}
 
 
-def write_lef(drawing, options, path, directions=None):
-    directions = directions or {}
+class LefError(Exception):
+    pass
+
+
+def write_lef(drawing, options, path, directions, ports):
+    """Write the abstract with its pins in the order of the subcircuit's ports, which LVS compares."""
     name = drawing.name
+    missing = [port for port in ports if port not in drawing.pins]
+    extra = sorted(set(drawing.pins) - set(ports))
+    if missing or extra:
+        raise LefError(f"{name}: the drawn pins lack {missing} and add {extra} to the ports {' '.join(ports)}")
     lines = [f"# {name}: written by colser.generate from cells/{name}.cdl and cells/{name}.toml", "",
              "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", f"MACRO {name}"]
     row = options["kind"] == "row"
@@ -16,7 +24,7 @@ def write_lef(drawing, options, path, directions=None):
     if row:
         lines += ["  SYMMETRY X Y ;", f"  SITE {SITE_NAME} ;"]
     pin_metal = set()
-    for net in sorted(drawing.pins, key=lambda n: (n in ("VDD", "VSS"), n)):
+    for net in ports:
         lines.append(f"  PIN {net}")
         if net == "VDD":
             lines += ["    DIRECTION INOUT ;", "    USE POWER ;", "    SHAPE ABUTMENT ;"]

@@ -114,6 +114,11 @@ def report(cell, gds, made, spec=SPEC):
     return measure(cell, gds, made, limit, [pair for pair, _ in wanted.values()])
 
 
+def layout_net(names, net):
+    """The extracted net of a schematic net, whose name the SPICE reader may have raised to upper case."""
+    return names.get(net, names.get(net.upper()))
+
+
 def measure(cell, gds, made, limit, wanted):
     lvs, layout, names, layers, matched = extract(gds, made["cdl"], cell)
     dbu = layout.dbu
@@ -121,10 +126,9 @@ def measure(cell, gds, made, limit, wanted):
     pairs = []
     for first, second in wanted:
         for net in (first, second):
-            if net not in names and net.upper() not in names:
+            if layout_net(names, net) is None:
                 raise ReportError(f"net {net} of a pair is not found in the layout")
-        a = names.get(first, names.get(first.upper()))
-        b = names.get(second, names.get(second.upper()))
+        a, b = layout_net(names, first), layout_net(names, second)
         value = distance(diffusion_of(lvs, a, layers), diffusion_of(lvs, b, layers), dbu)
         pairs.append({"nets": [first, second], "distance_um": value, "limit_um": limit, "ok": value >= limit - 1e-9})
 
@@ -138,15 +142,27 @@ def measure(cell, gds, made, limit, wanted):
                     if net not in ("VDD", "VSS"):
                         copies.setdefault((column.stage, column.copy), set()).add(net)
     cross = None
-    for (stage_a, copy_a), nets_a in copies.items():
+    for (stage_a, copy_a), nets_a in copies.items() if matched else ():
         for (stage_b, copy_b), nets_b in copies.items():
             if copy_a != 1 or copy_b != 2 or stage_a == stage_b:
                 continue
-            for net_a in nets_a - nets_b:
-                for net_b in nets_b - nets_a:
-                    if net_a in names and net_b in names:
-                        value = distance(diffusion_of(lvs, names[net_a], layers), diffusion_of(lvs, names[net_b], layers), dbu)
-                        cross = value if cross is None else min(cross, value)
+            for net_a in sorted(nets_a - nets_b):
+                for net_b in sorted(nets_b - nets_a):
+                    a, b = layout_net(names, net_a), layout_net(names, net_b)
+                    if a is None or b is None:
+                        raise ReportError(f"net {net_a if a is None else net_b} of a stage is not found in the layout")
+                    value = distance(diffusion_of(lvs, a, layers), diffusion_of(lvs, b, layers), dbu)
+                    if cross is None or value < cross["distance_um"]:
+                        cross = {"nets": [net_a, net_b], "distance_um": value}
+
+    # Judge the pairs, and refuse a cell that names none without saying why
+    problems = []
+    if not matched:
+        problems.append("the layout does not match its netlist")
+    if not pairs and not options.get("unpaired"):
+        problems.append("no redundant pair was measured")
+    problems += [f"{pair['nets'][0]}/{pair['nets'][1]} is {pair['distance_um']:.3f} um apart, under {limit:.3f} um"
+                 for pair in pairs if not pair["ok"]]
 
     wiring = {}
     for layer in ("Metal1", "Metal2"):
@@ -166,11 +182,14 @@ def measure(cell, gds, made, limit, wanted):
         "trunk_tracks": made["rows"].trunks,
         "routes": {net: track for net, track in sorted({**made["plan"].trunks, **made["plan"].stubs}.items())},
         "pairs": pairs,
+        "unpaired": options.get("unpaired", ""),
         "pair_limit_source": "doc/spec.md, Redundant pair distance",
-        "least_cross_stage_distance_um": cross,
+        "least_cross_stage_distance_um": cross["distance_um"] if cross else None,
+        "least_cross_stage_nets": cross["nets"] if cross else [],
         "metal_area_um2": wiring,
         "layout_matches_netlist": bool(matched),
-        "ok": all(p["ok"] for p in pairs),
+        "problems": problems,
+        "ok": not problems,
     }
 
 
@@ -195,6 +214,8 @@ def main(argv=None):
     for pair in result["pairs"]:
         print(f"{args.cell}: pair {pair['nets'][0]}/{pair['nets'][1]} {pair['distance_um']:.3f} um, "
               f"limit {pair['limit_um']:.3f} um: {'ok' if pair['ok'] else 'BELOW THE LIMIT'}")
+    for problem in result["problems"]:
+        print(f"{args.cell}: error: {problem}", file=sys.stderr)
     return 0 if result["ok"] else 1
 
 

@@ -40,13 +40,18 @@ def test_committed_input(circuit):
     data = read_input(CELLS / "hzinv_1.toml", "hzinv_1", circuit)
     print(data)
     assert data == {"cell": "hzinv_1", "kind": "row", "tracks": 9, "variant": "",
-                    "pair_gap": 2.0, "pairs": [("Y1", "Y2")], "pins": {}}
+                    "pair_gap": 2.0, "pairs": [("Y1", "Y2")], "unpaired": "", "pins": {}}
 
 
 def test_nine_track_slice(tmp_path, circuit):
     text = edit('"row"', '"slice"') + 'variant = "a"\npins = { Y1 = 2 }\n'
     data = read_input(write(tmp_path, text), "hzinv_1", circuit)
     assert (data["kind"], data["tracks"], data["variant"], data["pins"]) == ("slice", 9, "a", {"Y1": 2})
+
+
+def test_unpaired_cell_gives_its_reason(tmp_path, circuit):
+    text = edit('[["Y1", "Y2"]]', "[]") + 'unpaired = "a generator case"\n'
+    assert read_input(write(tmp_path, text), "hzinv_1", circuit)["unpaired"] == "a generator case"
 
 
 def test_thirteen_track_block(tmp_path, circuit):
@@ -73,6 +78,10 @@ BAD = {
     "net_twice": (edit('[["Y1", "Y2"]]', '[["Y1", "Y2"], ["Y2", "A1"]]'), "a net is in two pairs"),
     "net_unknown": (edit('"Y2"', '"Y3"'), "pair net Y3 is not in the netlist"),
     "pin_not_port": (BASE + "pins = { np1 = 3 }\n", "pin np1 is not a port"),
+    "no_pairs": (edit('[["Y1", "Y2"]]', "[]"), "must say why in 'unpaired'"),
+    "no_pairs_blank_reason": (edit('[["Y1", "Y2"]]', "[]") + 'unpaired = " "\n', "must say why in 'unpaired'"),
+    "unpaired_not_text": (edit('[["Y1", "Y2"]]', "[]") + "unpaired = true\n", "as text"),
+    "pairs_and_unpaired": (BASE + 'unpaired = "none"\n', "a cell with pairs is not unpaired"),
 }
 
 

@@ -50,6 +50,8 @@ def test_hzlat_keeps_every_pair_apart(tmp_path):
     assert set(distances) >= {("nq1", "nq2"), ("nq3", "nq4"), ("nq11", "nq22"), ("nq1", "nq22"), ("nq2", "nq11")}
     assert min(distances.values()) >= 2.0
     assert result["kind"] == "block" and result["tracks"] == 13
+    assert result["layout_matches_netlist"] and result["ok"] and result["problems"] == []
+    assert isinstance(result["least_cross_stage_distance_um"], float) and len(result["least_cross_stage_nets"]) == 2
 
 
 def test_hzlat_does_not_fit_nine_tracks(tmp_path, capsys):
@@ -66,11 +68,29 @@ def test_hzlat_does_not_fit_nine_tracks(tmp_path, capsys):
 
 def test_pair_just_under_the_limit_fails(tmp_path, capsys):
     folder = cell_folder(tmp_path, CASES / "cells" / "hzinv_1_gap_1995.toml")
-    with pytest.raises(ReportError, match="closer than the specification"):
-        generate("hzinv_1", tmp_path / "build", folder)
+    build = tmp_path / "build"
+    with pytest.raises(ReportError, match="Y1/Y2 is 1.995 um apart, under 2.000 um"):
+        generate("hzinv_1", build, folder)
     assert "pair Y1/Y2 1.995 um (limit 2.000 um) BELOW THE LIMIT" in capsys.readouterr().out
-    report = json.loads((tmp_path / "build" / "report" / "hzinv_1.json").read_text())
+
+    # Keep the failed drawing where no later step reads it
+    for part in ("gds/hzinv_1.gds", "lef/hzinv_1.lef", "report/hzinv_1.json"):
+        assert not (build / part).exists() and (build / "rejected" / part).is_file()
+    report = json.loads((build / "rejected" / "report" / "hzinv_1.json").read_text())
     assert report["ok"] is False
+
+
+def test_a_failed_run_removes_the_earlier_outputs(tmp_path):
+    build = tmp_path / "build"
+    generate("hzinv_1", build, cell_folder(tmp_path))
+    second = tmp_path / "second"
+    second.mkdir()
+    with pytest.raises(ReportError):
+        generate("hzinv_1", build, cell_folder(second, CASES / "cells" / "hzinv_1_gap_1995.toml"))
+    assert not any((build / part).exists() for part in ("gds/hzinv_1.gds", "lef/hzinv_1.lef", "report/hzinv_1.json"))
+    assert (build / "rejected" / "gds" / "hzinv_1.gds").is_file()
+    generate("hzinv_1", build, tmp_path / "cells")
+    assert not any((build / "rejected").rglob("*.*"))
 
 
 def test_pair_at_the_limit_passes(tmp_path):
@@ -99,3 +119,11 @@ def test_garbled_input_stops_and_writes_nothing(tmp_path, capsys, toml, cdl, say
     assert main(["hzinv_1", "--build", str(build), "--cells-dir", str(folder)]) == 1
     assert says in capsys.readouterr().err
     assert not build.exists() or not any(p.is_file() for p in build.rglob("*"))
+
+
+def test_lef_pins_follow_the_subcircuit(tmp_path):
+    generate("nor2_yfirst_case", tmp_path / "build", CASES / "cells")
+    lef = (tmp_path / "build" / "lef" / "nor2_yfirst_case.lef").read_text()
+    pins = [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")]
+    print(pins)
+    assert pins == ["Y", "A", "B", "VDD", "VSS"]

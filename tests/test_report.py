@@ -3,7 +3,12 @@
 import klayout.db as db
 import pytest
 
-from colser.report import ReportError, distance, extract
+import math
+
+from colser.draw import write_gds
+from colser.generate import layout
+from colser.report import ReportError, distance, extract, measure
+from colser.rules import RULES
 from conftest import ROOT
 
 DBU = 0.001
@@ -65,3 +70,71 @@ def test_hzinv_nets_are_named_from_the_schematic(tmp_path):
     lvs, layout, names, layers, matched = extract(tmp_path / "gds" / "hzinv_1.gds", ROOT / "cells" / "hzinv_1.cdl", "hzinv_1")
     assert matched
     assert {"Y1", "Y2", "A1", "A2"} <= set(names)
+
+
+# Verdicts
+
+@pytest.fixture(scope="module")
+def hzinv_drawn(tmp_path_factory):
+    made = layout("hzinv_1", ROOT / "cells")
+    gds = tmp_path_factory.mktemp("hzinv") / "hzinv_1.gds"
+    write_gds(made["drawing"], gds)
+    return made, gds
+
+
+def test_layout_that_differs_from_its_netlist_fails(hzinv_drawn, tmp_path):
+    made, gds = hzinv_drawn
+    cdl = tmp_path / "hzinv_1.cdl"
+    cdl.write_text((ROOT / "cells" / "hzinv_1.cdl").read_text().replace(
+        ".ENDS", "MNX Y1 A1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u\n.ENDS"))
+    result = measure("hzinv_1", gds, {**made, "cdl": cdl}, 2.0, [("Y1", "Y2")])
+    print(result["problems"])
+    assert not result["layout_matches_netlist"] and not result["ok"]
+    assert "the layout does not match its netlist" in result["problems"]
+
+
+def test_cell_without_pairs_fails_unless_it_says_why(hzinv_drawn):
+    made, gds = hzinv_drawn
+    result = measure("hzinv_1", gds, made, 2.0, [])
+    assert not result["ok"] and result["problems"] == ["no redundant pair was measured"]
+    options = {**made["options"], "pairs": [], "unpaired": "a generator case"}
+    result = measure("hzinv_1", gds, {**made, "options": options}, 2.0, [])
+    assert result["ok"] and result["unpaired"] == "a generator case"
+
+
+def test_each_pair_under_the_limit_is_named(hzinv_drawn):
+    made, gds = hzinv_drawn
+    result = measure("hzinv_1", gds, made, 2.001, [("Y1", "Y2")])
+    assert result["problems"] == ["Y1/Y2 is 2.000 um apart, under 2.001 um"]
+    assert measure("hzinv_1", gds, made, 2.0, [("Y1", "Y2")])["ok"]
+
+
+def test_cross_stage_distance_from_the_drawn_rectangles(tmp_path):
+    made = layout("hzlat_1", ROOT / "cells")
+    gds = tmp_path / "hzlat_1.gds"
+    write_gds(made["drawing"], gds)
+    result = measure("hzlat_1", gds, made, 2.0, [("nq1", "nq2")])
+
+    # Measure again between the drawn Activ rectangles of the copy-1 and copy-2 nets of different stages
+    copies = {}
+    for column in made["sequence"].columns:
+        for placed in (column.n, column.p):
+            if placed is not None and column.copy:
+                copies.setdefault((column.stage, column.copy), set()).update({placed.left, placed.right} - {"VDD", "VSS"})
+    boxes = {}
+    for layer, x0, y0, x1, y1, net in made["drawing"].shapes:
+        if layer == "Activ":
+            boxes.setdefault(net, []).append((x0, y0, x1, y1))
+
+    def apart(a, b):
+        return math.hypot(max(0, max(a[0], b[0]) - min(a[2], b[2])), max(0, max(a[1], b[1]) - min(a[3], b[3])))
+
+    least = min(apart(a, b)
+                for (stage_a, copy_a), nets_a in copies.items() if copy_a == 1
+                for (stage_b, copy_b), nets_b in copies.items() if copy_b == 2 and stage_b != stage_a
+                for net_a in nets_a - nets_b for net_b in nets_b - nets_a
+                for a in boxes.get(net_a, []) for b in boxes.get(net_b, []))
+    print(f"report {result['least_cross_stage_distance_um']} um between {result['least_cross_stage_nets']}, "
+          f"drawn rectangles {least:.4f} um, Act.b {RULES['Act.b']} um")
+    assert result["least_cross_stage_distance_um"] == pytest.approx(least, abs=1e-3)
+    assert result["least_cross_stage_distance_um"] >= RULES["Act.b"] - 1e-9

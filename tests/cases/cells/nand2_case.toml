@@ -3,3 +3,4 @@ kind = "row"
 tracks = 9
 pair_gap = 2.0
 pairs = []
+unpaired = "an unhardened gate that exercises the router"
