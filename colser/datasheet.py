@@ -3,13 +3,17 @@
 import argparse
 import csv
 import json
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
+from colser import upset
 from colser.libread import LibertyReadError, read, table_value
 from colser.liberty import LibertyError, lef_area
 from colser.logic import LogicError, read_logic
+from colser.netlist import NetlistError, read_cdl
 
 # Table point of the quoted delays, ns and pF
 SLEW = 0.1
@@ -20,6 +24,13 @@ KIT_CELLS = {"gate": ("sg13g2_inv_1", "sg13g2_einvn_2"), "latch": ("sg13g2_dlhq_
 
 # Rows of the specification that a cell's own bench gives
 SPEC_ROWS = {"hzinv_1": ("hzinv_hold",), "hzlat_1": ("hzlat_flips", "hzlat_rect_flips")}
+
+DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+SUPPLY_DIRECTIONS = {"VDD": "supply", "VSS": "ground"}
+
+# Hit outcome as colser.upset describes it
+OUTCOME = re.compile(r"held|(?:[^\s/]+/[^\s/]+|output)(?: (?:[^\s/]+/[^\s/]+|output))*")
+RECT_COLUMNS = [f"rect_{duration}ps" for duration in upset.RECT_PS]
 
 
 class DatasheetError(Exception):
@@ -54,6 +65,135 @@ def read_values(path, cell_rows):
         if not any(key[0] == name for key in found):
             raise DatasheetError(f"{path} holds no value for the row {name}")
     return found
+
+
+def port_rows(cell_name, logic, logic_path, cdl_path):
+    """(port, direction, function) for each port of the CDL subcircuit, in its order."""
+    circuit = read_cdl(cdl_path, cell_name)
+    if logic.ports is None:
+        raise DatasheetError(f"{logic_path} has no [ports] table to describe the ports")
+    extra = [port for port in circuit.ports if port not in logic.ports]
+    if extra:
+        raise DatasheetError(f"{cdl_path} has the ports {', '.join(extra)}, which {logic_path} does not describe")
+    absent = [port for port in logic.ports if port not in circuit.ports]
+    if absent:
+        raise DatasheetError(f"{logic_path} describes the ports {', '.join(absent)}, which {cdl_path} lacks")
+    outputs = {output.name: output for output in logic.outputs}
+    found = []
+    for port in circuit.ports:
+        code = circuit.directions.get(port)
+        if code is None:
+            raise DatasheetError(f"{cdl_path} gives no direction for {port}")
+        wanted = "I" if port in logic.inputs else "O" if port in outputs else code
+        if code != wanted:
+            raise DatasheetError(f"{cdl_path} gives {port} the direction {code}, but {logic_path} makes it "
+                                 f"{DIRECTIONS[wanted]}")
+        function = logic.ports[port]
+        if port in outputs:
+            output = outputs[port]
+            logic_text = f"function `{output.function.text}`"
+            if output.three_state is not None:
+                logic_text += f", high impedance while `{output.three_state.text}`"
+            function += f" ({logic_text})"
+        found.append((port, SUPPLY_DIRECTIONS.get(port, DIRECTIONS[code]), function))
+    return found
+
+
+def read_upset(path, cell_name, corner, states):
+    """{net: {state: (critical charge or None, {duration: flipped})}} from one corner's upset results."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            rows = list(reader)
+            columns = reader.fieldnames
+    except OSError as error:
+        raise DatasheetError(f"cannot read the upset results {path}: {error.strerror}")
+    if columns != upset.COLUMNS:
+        raise DatasheetError(f"{path}: the columns {columns} are not those of colser.upset ({', '.join(upset.COLUMNS)})")
+    if not rows:
+        raise DatasheetError(f"{path} holds no strike")
+
+    found = {}
+    for number, row in enumerate(rows, 2):
+        where = f"{path}, line {number}"
+        if None in row or None in row.values():
+            raise DatasheetError(f"{where}: the row does not have the {len(upset.COLUMNS)} fields of the header")
+        if row["corner"] != corner:
+            raise DatasheetError(f"{where}: the corner is '{row['corner']}', not {corner}")
+        if row["state"] not in states:
+            raise DatasheetError(f"{where}: the state '{row['state']}' is not one of {', '.join(states)}")
+        net, state = row["node"], row["state"]
+        if not net:
+            raise DatasheetError(f"{where}: the node is empty")
+
+        # Read every number, so that a garbled row fails even where its figure is not shown
+        figures = {}
+        for column in ("level_v", "peak_v", "qcrit_fc"):
+            try:
+                figures[column] = float(row[column])
+            except ValueError:
+                raise DatasheetError(f"{where}: {column} reads '{row[column]}'")
+            if not math.isfinite(figures[column]):
+                raise DatasheetError(f"{where}: {column} reads '{row[column]}'")
+        charge = figures["qcrit_fc"]
+        if row["qcrit_bound"] not in ("0", "1"):
+            raise DatasheetError(f"{where}: qcrit_bound reads '{row['qcrit_bound']}', not 0 or 1")
+        for column in ["hit_1000fc"] + RECT_COLUMNS:
+            if not OUTCOME.fullmatch(row[column]):
+                raise DatasheetError(f"{where}: {column} reads '{row[column]}'")
+        bound = row["qcrit_bound"] == "1"
+        if bound != (row["hit_1000fc"] == "held"):
+            raise DatasheetError(f"{where}: qcrit_bound is {row['qcrit_bound']}, but the {upset.TOP_FC:g} fC hit "
+                                 f"reads '{row['hit_1000fc']}'")
+        if bound and charge != upset.TOP_FC:
+            raise DatasheetError(f"{where}: qcrit_bound is 1, but qcrit_fc reads {row['qcrit_fc']}, "
+                                 f"not {upset.TOP_FC:.2f}")
+        if not bound and not 0 < charge <= upset.TOP_FC:
+            raise DatasheetError(f"{where}: qcrit_fc reads {row['qcrit_fc']}, outside 0 to {upset.TOP_FC:g} fC")
+
+        if state in found.setdefault(net, {}):
+            raise DatasheetError(f"{where}: {net} is listed twice for {state}")
+        found[net][state] = (None if bound else charge,
+                             {duration: row[column] != "held" for duration, column in zip(upset.RECT_PS, RECT_COLUMNS)})
+
+    for net, by_state in found.items():
+        missing = [state for state in states if state not in by_state]
+        if missing:
+            raise DatasheetError(f"{path}: {net} has no row for {', '.join(missing)}")
+    return found
+
+
+def upset_rows(cell_name, folder, corners):
+    """(net, least charge per corner, rectangular flips per corner) of every struck net, with the files read."""
+    states = list(upset.FIXTURES[cell_name].states)
+    paths = [Path(folder) / f"{cell_name}_{corner}.csv" for corner in corners]
+    results = {corner: read_upset(path, cell_name, corner, states) for corner, path in zip(corners, paths)}
+    nets = list(results[corners[0]])
+    for corner in corners[1:]:
+        for first, second in ((corners[0], corner), (corner, corners[0])):
+            missing = [net for net in results[first] if net not in results[second]]
+            if missing:
+                raise DatasheetError(f"{cell_name}: {', '.join(missing)} struck at {first} but not at {second}")
+    table = []
+    for net in nets:
+        charges, rects = [], []
+        for corner in corners:
+            by_state = results[corner][net]
+            flipped = [by_state[state][0] for state in states if by_state[state][0] is not None]
+            charges.append(min(flipped) if flipped else None)
+            rects.append({duration: [state for state in states if by_state[state][1][duration]]
+                          for duration in upset.RECT_PS})
+        table.append((net, charges, rects))
+    return table, paths
+
+
+def charge_text(charge):
+    return f"> {upset.TOP_FC:g} fC" if charge is None else f"{charge:.2f} fC"
+
+
+def rect_text(flips):
+    parts = [f"{duration} ps ({', '.join(states)})" for duration, states in flips.items() if states]
+    return "flipped by " + ", ".join(parts) if parts else "held"
 
 
 def leakage_states(cell):
@@ -102,8 +242,9 @@ def kit_figures(corner, names):
     return figures
 
 
-def write(cell_name, libraries, values_path, report_path, lef_path, logic_path):
+def write(cell_name, libraries, values_path, report_path, lef_path, logic_path, cdl_path, upset_folder):
     logic = read_logic(logic_path, cell_name)
+    ports = port_rows(cell_name, logic, logic_path, cdl_path)
     area = lef_area(lef_path, cell_name)
     try:
         report = json.loads(Path(report_path).read_text())
@@ -121,6 +262,15 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path):
     lines = [f"# {cell_name}", "",
              f"This datasheet is written by `python -m colser.datasheet {cell_name}` from the files named under each table.",
              "Delays are quoted at an input slew of 0.1 ns and a load of 5 fF.", ""]
+
+    # Ports
+    lines += ["## Ports", "", "| Port | Direction | Function |", "|---|---|---|"]
+    lines += [f"| {port} | {direction} | {function} |" for port, direction, function in ports]
+    lines.append("")
+    if logic.latch is not None:
+        lines += [f"In the functions, {logic.latch.state[0]} is the value that the latch holds.", ""]
+    lines += [f"Source: `{Path(cdl_path).as_posix()}` for the ports and their directions, "
+              f"and `{Path(logic_path).as_posix()}` for the functions.", ""]
 
     # Size
     lines += ["## Size", "", "| Figure | Value |", "|---|---|",
@@ -200,6 +350,28 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path):
               + " and ".join(KIT_LIBERTY[corner] for corner in corners if corner in KIT_LIBERTY)
               + f" for its cells (areas {', '.join(f'{name} {kit[corners[0]][name][0]:.2f} um2' for name in kit_cells)}).", ""]
 
+    # Critical charge
+    lines += ["## Critical charge", ""]
+    if cell_name in upset.FIXTURES:
+        table, paths = upset_rows(cell_name, upset_folder, corners)
+        durations = ", ".join(str(duration) for duration in upset.RECT_PS[:-1]) + f" and {upset.RECT_PS[-1]} ps"
+        lines += [f"Each net is struck in each stored state by a double-exponential current of {upset.RISE * 1e12:g} ps "
+                  f"rise and {upset.FALL * 1e12:g} ps fall time, and by rectangular currents of "
+                  f"{upset.RECT_AMPS * 1e3:g} mA that last {durations}. The critical charge of a net is the least "
+                  f"charge that flipped the cell in any stored state. It reads > {upset.TOP_FC:g} fC where no hit "
+                  f"up to {upset.TOP_FC:g} fC flipped the cell.", "",
+                  "| Net | " + " | ".join(f"Critical charge, {corner}" for corner in corners) + " | "
+                  + " | ".join(f"Rectangular hits, {corner}" for corner in corners) + " |",
+                  "|---|" + "---|" * (2 * len(corners))]
+        for net, charges, rects in table:
+            lines.append(f"| {net} | " + " | ".join(charge_text(charge) for charge in charges) + " | "
+                         + " | ".join(rect_text(flips) for flips in rects) + " |")
+        lines += ["", "Source: " + " and ".join(f"`{path.as_posix()}`" for path in paths)
+                  + f", written by `python -m colser.upset {cell_name}` under `signoff run signoff/colser.toml`, "
+                  "on the extracted netlist.", ""]
+    else:
+        lines += [f"No upset bench strikes {cell_name}.", ""]
+
     # Specification rows
     if rows:
         lines += ["## Specification rows", "", "| Row | " + " | ".join(corners) + " | Unit |", "|---|" + "---|" * (len(corners) + 1)]
@@ -224,6 +396,7 @@ def main(argv=None):
     parser.add_argument("--values", default="build/signoff/colser/spec/values.csv")
     parser.add_argument("--report", default="build/report")
     parser.add_argument("--lef", default="lef")
+    parser.add_argument("--upset", default="build/upset")
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--out", default="build/datasheets")
     arguments = parser.parse_args(argv)
@@ -233,8 +406,9 @@ def main(argv=None):
         libraries = {corner: Path(arguments.lib) / f"colser_{corner}.lib" for corner in ("tt", "ss")}
         try:
             text = write(cell, libraries, arguments.values, Path(arguments.report) / f"{cell}.json",
-                         Path(arguments.lef) / f"{cell}.lef", Path(arguments.cells_dir) / f"{cell}.logic.toml")
-        except (DatasheetError, LibertyReadError, LibertyError, LogicError) as error:
+                         Path(arguments.lef) / f"{cell}.lef", Path(arguments.cells_dir) / f"{cell}.logic.toml",
+                         Path(arguments.cells_dir) / f"{cell}.cdl", arguments.upset)
+        except (DatasheetError, LibertyReadError, LibertyError, LogicError, NetlistError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
             return 1
         folder.mkdir(parents=True, exist_ok=True)

@@ -4,6 +4,8 @@ import itertools
 import re
 import tomllib
 
+from colser.netlist import SUPPLIES
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
 
@@ -152,11 +154,12 @@ class Latch:
 
 
 class CellLogic:
-    def __init__(self, cell, inputs, outputs, latch=None):
+    def __init__(self, cell, inputs, outputs, latch=None, ports=None):
         self.cell = cell
         self.inputs = inputs
         self.outputs = outputs
         self.latch = latch
+        self.ports = ports
         known = set(inputs)
         if latch is not None:
             self._check_latch()
@@ -295,6 +298,23 @@ def read_latch(path, entry):
     return Latch(state, _pin_list(path, entry["enable"], "latch enable"), _pin_list(path, entry["data"], "latch data"))
 
 
+def read_ports(path, entry, pins):
+    """Port descriptions, one for each input, output and supply."""
+    if not isinstance(entry, dict):
+        raise LogicError(f"{path}: ports must be a table of port descriptions")
+    expected = list(pins) + list(SUPPLIES)
+    unknown = [name for name in entry if name not in expected]
+    if unknown:
+        raise LogicError(f"{path}: ports names {', '.join(unknown)}, which the cell does not have")
+    missing = [name for name in expected if name not in entry]
+    if missing:
+        raise LogicError(f"{path}: ports lacks {', '.join(missing)}")
+    for name, text in entry.items():
+        if not isinstance(text, str) or not text.strip():
+            raise LogicError(f"{path}: port {name} needs a description in quotes")
+    return {name: entry[name].strip() for name in expected}
+
+
 def read_logic(path, cell):
     try:
         with open(path, "rb") as handle:
@@ -303,7 +323,7 @@ def read_logic(path, cell):
         raise LogicError(f"cannot read {path}: {error.strerror}")
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise LogicError(f"{path}: {error}")
-    unknown = set(data) - {"cell", "inputs", "outputs", "latch"}
+    unknown = set(data) - {"cell", "inputs", "outputs", "latch", "ports"}
     if unknown:
         raise LogicError(f"{path}: unknown keys {sorted(unknown)}")
     if data.get("cell") != cell:
@@ -323,4 +343,5 @@ def read_logic(path, cell):
             raise LogicError(f"{path}: output {name} has unknown keys {sorted(extra)}")
         outputs.append(Output(name, entry["function"], entry.get("three_state")))
     latch = read_latch(path, data["latch"]) if "latch" in data else None
-    return CellLogic(cell, inputs, outputs, latch)
+    ports = read_ports(path, data["ports"], inputs + [output.name for output in outputs]) if "ports" in data else None
+    return CellLogic(cell, inputs, outputs, latch, ports)

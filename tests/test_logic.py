@@ -187,3 +187,62 @@ def test_function_of_state_without_latch_fails(tmp_path):
     path.write_text('cell = "cell"\ninputs = ["A"]\n[outputs.Y]\nfunction = "IQ"\n')
     with pytest.raises(LogicError, match="not an input"):
         read_logic(path, "cell")
+
+
+# Port descriptions
+
+PORTS = """\
+cell = "cell"
+inputs = ["A"]
+
+[ports]
+A = "Input"
+Y = "Inverse of A"
+VDD = "Supply"
+VSS = "Ground"
+
+[outputs.Y]
+function = "!A"
+"""
+
+
+def test_port_descriptions_read_in_pin_order(tmp_path):
+    path = tmp_path / "cell.logic.toml"
+    path.write_text(PORTS.replace('A = "Input"\n', "").replace('VSS = "Ground"\n', 'VSS = "Ground"\nA = " Input "\n'))
+    logic = read_logic(path, "cell")
+    print(logic.ports)
+    assert list(logic.ports.items()) == [("A", "Input"), ("Y", "Inverse of A"), ("VDD", "Supply"), ("VSS", "Ground")]
+
+
+def test_ports_are_optional(tmp_path):
+    path = tmp_path / "cell.logic.toml"
+    path.write_text(PORTS.replace('[ports]\nA = "Input"\nY = "Inverse of A"\nVDD = "Supply"\nVSS = "Ground"\n\n', ""))
+    assert read_logic(path, "cell").ports is None
+
+
+@pytest.mark.parametrize("name", ["hzinv_1", "hzlat_1"])
+def test_cells_describe_every_port(name):
+    logic = read_logic(ROOT / "cells" / f"{name}.logic.toml", name)
+    print(logic.ports)
+    assert list(logic.ports) == logic.inputs + [output.name for output in logic.outputs] + ["VDD", "VSS"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('VSS = "Ground"\n', 'VSS = "Ground"\nB = "Other input"\n', "names B, which the cell does not have"),
+    ('VSS = "Ground"\n', 'VSS = "Ground"\nIQ = "State"\n', "names IQ, which the cell does not have"),
+    ('A = "Input"\n', "", "ports lacks A"),
+    ('Y = "Inverse of A"\n', "", "ports lacks Y"),
+    ('VSS = "Ground"\n', "", "ports lacks VSS"),
+    ('A = "Input"', "A = 1", "port A needs a description"),
+    ('Y = "Inverse of A"', 'Y = ["Inverse of A"]', "port Y needs a description"),
+    ('VDD = "Supply"', 'VDD = "  "', "port VDD needs a description"),
+    ('[ports]\nA = "Input"\nY = "Inverse of A"\nVDD = "Supply"\nVSS = "Ground"\n', 'ports = "A Y VDD VSS"\n',
+     "ports must be a table"),
+])
+def test_garbled_ports_fail(tmp_path, old, new, message):
+    assert old in PORTS
+    path = tmp_path / "cell.logic.toml"
+    path.write_text(PORTS.replace(old, new))
+    with pytest.raises(LogicError, match=message):
+        read_logic(path, "cell")
+    print(f"{old!r} to {new!r}: refused")
