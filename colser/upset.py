@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from colser import spice
-from colser.bench import kit_stdcells, locked_max, run_ngspice, signoff_corner
+from colser.bench import kit_stdcells, locked_max, signoff_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
@@ -55,6 +55,7 @@ class UpsetError(Exception):
     pass
 
 
+# A cell without a generator input names its storage nodes in storage, and each node is judged alone
 @dataclass(frozen=True)
 class Fixture:
     bench: str
@@ -62,6 +63,7 @@ class Fixture:
     drives: dict
     outputs: tuple
     states: dict
+    storage: tuple = ()
 
 
 # Move D to the other level once the gate has closed, so that a hit which opens one copy's pass
@@ -82,6 +84,18 @@ FIXTURES = {
         drives={"D1": "data", "D2": "data", "GATE1": "gate", "GATE2": "gate"},
         outputs=("Q1", "Q2"),
         states={"stored0": latch_state(0), "stored1": latch_state(1)},
+    ),
+}
+
+# Kit cells, left off the command because signoff has no upset row for them
+KIT_FIXTURES = {
+    "sg13g2_dlhq_1": Fixture(
+        bench="upset_dlhq",
+        ports=("Q", "D", "GATE", "VDD", "VSS"),
+        drives={"D": "data", "GATE": "gate"},
+        outputs=("Q",),
+        states={"stored0": latch_state(0), "stored1": latch_state(1)},
+        storage=("qint",),
     ),
 }
 
@@ -250,6 +264,15 @@ def read_pairs(cell, nets, folder=CELLS):
     return [tuple(spelled[name.lower()] for name in pair) for pair in pairs]
 
 
+def named_storage(fixture, nets):
+    """The storage nodes that the fixture names, each as a group of one."""
+    spelled = {net.lower(): net for net in nets}
+    missing = [name for name in fixture.storage if name.lower() not in spelled]
+    if missing:
+        raise UpsetError(f"the netlist lacks the storage nodes {', '.join(missing)} that {fixture.bench} names")
+    return [(spelled[name.lower()],) for name in fixture.storage]
+
+
 def read_limits(bench, path=LIMITS):
     """The max of each locked row that judges this bench's counts."""
     return {figure: locked_max(f"{bench}.{figure}", UpsetError, path) for figure in ("flips", "rect_flips")}
@@ -378,13 +401,13 @@ def deck(setup, strikes, title):
 
 def run_batch(setup, folder, strikes, title):
     """Run one ngspice process over a batch of strikes and return each one's readings."""
+    circuit, log = Path(folder) / f"{title}.cir", Path(folder) / f"{title}.log"
     try:
         spice.prepare(folder)
+        circuit.write_text(deck(setup, strikes, f"{setup.fixture.bench} {setup.corner}, {title}"))
+        text = spice.run_ngspice(circuit, log)
     except spice.SpiceError as error:
         raise UpsetError(str(error))
-    circuit, log = Path(folder) / f"{title}.cir", Path(folder) / f"{title}.log"
-    circuit.write_text(deck(setup, strikes, f"{setup.fixture.bench} {setup.corner}, {title}"))
-    text = run_ngspice(circuit, log, UpsetError)
     sizes = [sum(len(nodes) for nodes in watched(setup, strike)) for strike in strikes]
     return read_batch(text, strikes, sizes, log)
 
@@ -454,15 +477,19 @@ def level(value, vdd):
 
 
 def judge(before, after, pairs, outputs, vdd):
-    """Storage pairs and output flip of one hit, from node voltages before it and 10 ns after it."""
+    """Flipped storage groups and output flip of one hit, from node voltages before it and 10 ns after it.
+
+    A group is a pair of copies of one value or a single storage node. It flips when any of its nodes reads
+    another level after the hit or no valid level.
+    """
     flipped = []
     for pair in pairs:
         old = [level(before[net], vdd) for net in pair]
         new = [level(after[net], vdd) for net in pair]
-        if None in old or old[0] != old[1]:
-            raise UpsetError(f"{'/'.join(pair)} read {before[pair[0]]:.3f} V and {before[pair[1]]:.3f} V "
-                             f"before the hit, not one stored value")
-        if new != old or new[0] != new[1]:
+        if None in old or len(set(old)) != 1:
+            readings = " and ".join(f"{before[net]:.3f} V" for net in pair)
+            raise UpsetError(f"{'/'.join(pair)} read {readings} before the hit, not one stored value")
+        if new != old:
             flipped.append(pair)
     output = any(level(after[net], vdd) != level(before[net], vdd) for net in outputs)
     return tuple(flipped), output
@@ -641,9 +668,9 @@ def upset(setup, progress):
 
 
 def prepare(cell, fixture, corner, workers=None):
-    """Setup of one corner's run from the signoff settings, with the netlist and pairs checked."""
+    """Setup of one corner's run from the signoff settings, with the netlist and storage nodes checked."""
     nets = read_netlist(corner["SIGNOFF_NETLIST"], cell, fixture.ports)
-    pairs = read_pairs(cell, nets)
+    pairs = named_storage(fixture, nets) if fixture.storage else read_pairs(cell, nets)
     stdcells = kit_stdcells(UpsetError)
     outputs = [net for port in fixture.outputs for net in nets if net.upper() == port]
     return Setup(cell, fixture, nets, pairs, outputs, corner["SIGNOFF_CORNER"], corner["vdd"],

@@ -185,6 +185,19 @@ def test_unsettled_state_refused():
         judge(held() | {"nq2": 0.0}, held(), PAIRS, ["Q1", "Q2"], VDD)
 
 
+@pytest.mark.parametrize("after, flipped", [(VDD, False), (0.0, True), (0.5 * VDD, True)],
+                         ids=["held", "other_level", "no_level"])
+def test_single_storage_node(after, flipped):
+    pairs, output = judge({"qint": VDD, "Q": VDD}, {"qint": after, "Q": VDD}, [("qint",)], ["Q"], VDD)
+    assert (pairs == (("qint",),)) == flipped and not output
+    print(f"qint from {VDD} V to {after:.2f} V: {Outcome(pairs, output).describe()}")
+
+
+def test_single_storage_node_without_a_level_refused():
+    with pytest.raises(UpsetError, match=r"qint read 0\.600 V before the hit"):
+        judge({"qint": 0.5 * VDD, "Q": VDD}, {"qint": VDD, "Q": VDD}, [("qint",)], ["Q"], VDD)
+
+
 # Netlist
 
 def schematic(folder, text=None):

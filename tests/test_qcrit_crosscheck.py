@@ -1,0 +1,153 @@
+"""sg13g2_dlhq_1 critical charge against a sweep."""
+
+import concurrent.futures
+import os
+import re
+import resource
+import time
+
+import pytest
+
+from colser import spice, upset
+from colser.bench import kit_stdcells
+from colser.upset import KIT_FIXTURES, ROUNDS, UpsetError, named_storage, read_netlist
+from conftest import ROOT, require_kit
+
+CELL = "sg13g2_dlhq_1"
+FIXTURE = KIT_FIXTURES[CELL]
+DECK = ROOT / "benches" / "crosscheck" / "dlhq_qcrit_sweep.sp"
+STATES = ("stored1", "stored0")
+STEP_FC = 0.02
+TOLERANCE = 0.01
+VDD = 1.2
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def line_starts(line, word):
+    return [item.lower() for item in line.split()[:1]] == [word]
+
+
+def kit_cell(folder, rename=None):
+    """A netlist that holds only the kit's sg13g2_dlhq_1, with one node renamed if asked."""
+    require_kit()
+    lines = kit_stdcells(UpsetError).read_text().splitlines()
+    heads = [number for number, line in enumerate(lines)
+             if line_starts(line, ".subckt") and line.split()[1:2] == [CELL]]
+    if len(heads) != 1:
+        pytest.fail(f"the kit's standard-cell netlist defines {CELL} {len(heads)} times")
+    ends = [number for number in range(heads[0], len(lines)) if line_starts(lines[number], ".ends")]
+    if not ends:
+        pytest.fail(f"{CELL} in the kit's standard-cell netlist has no .ends")
+    text = "\n".join(lines[heads[0]:ends[0] + 1]) + "\n"
+    if rename:
+        text = re.sub(rf"\b{rename[0]}\b", rename[1], text)
+    path = folder / f"{CELL}.spice"
+    path.write_text(text)
+    return path
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# Storage nodes of a kit cell
+
+def test_storage_node_named_by_the_fixture(tmp_path):
+    nets = read_netlist(kit_cell(tmp_path), CELL, FIXTURE.ports)
+    assert nets[:3] == ["Q", "D", "GATE"]
+    assert named_storage(FIXTURE, nets) == [("qint",)]
+    print(f"{CELL}: {len(nets)} nets, storage node qint")
+
+
+def test_missing_storage_node_refused(tmp_path):
+    nets = read_netlist(kit_cell(tmp_path, ("qint", "qstore")), CELL, FIXTURE.ports)
+    with pytest.raises(UpsetError, match="lacks the storage nodes qint that upset_dlhq names"):
+        named_storage(FIXTURE, nets)
+
+
+# Bisection and sweep
+
+def bisect(netlist, folder):
+    """The bench's searches on qint in both stored states, run outside signoff at tt."""
+    run = folder / "run"
+    run.mkdir(parents=True)
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.temp 25\n"
+                      f".param vdd={VDD}\n")
+    corner = {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(netlist), "vdd": VDD}
+
+    setup = upset.prepare(CELL, FIXTURE, corner, workers=len(STATES))
+    assert setup.pairs == [("qint",)]
+    upset.measure_levels(setup)
+    cases = [("qint", state) for state in STATES]
+    searches, _ = upset.search(cases, upset.spice_outcomes(setup), lambda text: print(f"bisection: {text}"))
+    return {state: searches[("qint", state)] for state in STATES}
+
+
+def sweep(netlist, folder):
+    """The held and the flipped charge of the sweep deck in each stored state."""
+    folder = spice.prepare(folder)
+    text = DECK.read_text()
+    for key, value in (("@PROCESS@", "tt"), ("@TEMP@", "25"), ("@VDD@", str(VDD)), ("@NETLIST@", str(netlist))):
+        text = text.replace(key, value)
+    circuit = folder / "sweep.cir"
+    circuit.write_text(text)
+    log = spice.run_ngspice(circuit, folder / "sweep.log")
+
+    # Refuse a sweep that found no bracket
+    for line in log.splitlines():
+        if line.startswith("stored"):
+            print(f"sweep: {line.strip()}")
+    failed = [line.strip() for line in log.splitlines() if "no flip found" in line or "already flips" in line]
+    if failed:
+        pytest.fail(f"{DECK.name}: {'; '.join(failed)}")
+
+    # Read the bracket of each state
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    brackets = {}
+    for state in STATES:
+        names = (f"held_{state}", f"flipped_{state}")
+        if not all(name in figures for name in names):
+            pytest.fail(f"{DECK.name} printed no {' or '.join(names)}; see {folder / 'sweep.log'}")
+        brackets[state] = tuple(figures[name] for name in names)
+    return brackets
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    """Bisection and sweep, run side by side on one copy of the kit cell."""
+    folder = tmp_path_factory.mktemp("dlhq_qcrit")
+    netlist = kit_cell(folder)
+    started, clock = time.monotonic(), cpu_seconds()
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        swept = pool.submit(sweep, netlist, folder / "sweep")
+        searches = bisect(netlist, folder / "bisection")
+        brackets = swept.result()
+    print(f"bisection and sweep: {time.monotonic() - started:.1f} s wall, {cpu_seconds() - clock:.1f} s CPU")
+    for state in STATES:
+        found, (held, flipped) = searches[state], brackets[state]
+        print(f"{state}: bisection {found.qcrit:.2f} fC in [{found.low:.3f}, {found.high:.3f}] fC, "
+              f"sweep held {held:.2f} fC and flipped {flipped:.2f} fC")
+    return searches, brackets
+
+
+@pytest.mark.parametrize("state", STATES)
+def test_bisection_within_one_percent_of_the_sweep(measured, state):
+    searches, brackets = measured
+    found, (_, flipped) = searches[state], brackets[state]
+    assert found.qcrit is not None and found.rounds == ROUNDS
+    assert abs(found.qcrit - flipped) <= TOLERANCE * flipped
+    print(f"{state}: bisection {found.qcrit:.3f} fC, first flip of the sweep {flipped:.2f} fC, "
+          f"{(found.qcrit / flipped - 1) * 100:+.2f} %")
+
+
+@pytest.mark.parametrize("state", STATES)
+def test_sweep_bracket_inside_the_bisection_bracket(measured, state):
+    searches, brackets = measured
+    found, (held, flipped) = searches[state], brackets[state]
+    assert flipped - held == pytest.approx(STEP_FC, abs=1e-6)
+    assert found.low * (1 - TOLERANCE) <= held and flipped <= found.high * (1 + TOLERANCE)
+    print(f"{state}: sweep [{held:.2f}, {flipped:.2f}] fC, bisection [{found.low:.3f}, {found.high:.3f}] fC")
