@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the design review of the Colser plan. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
+The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, and the fourth the review of the plan after its revision. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
 
 Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean clone.
 
@@ -82,8 +82,8 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
    * - S2
      - hzdff_1 can store old data when each copy meets setup to its own clock but the clocks are skewed.
      - High
-     - Liberty constrains D1 and D2 against both clocks and gives outputs arcs from both, characterised with skewed clocks.
-     - ``doc/spec.md``, section Timing of the paired inputs. Not built: ``plan:study:skewed-clocks``.
+     - Liberty constrains D1 and D2 against both clocks and gives outputs arcs from both. The fix first had these arcs characterised with skewed clocks, which the review after hzlat_1 (row H7) replaced by arcs taken with the copies switching together.
+     - ``doc/spec.md``, section Timing of the paired inputs. Not built: ``plan:study:both-copy-arcs``, ``plan:bench:skew``.
    * - S3
      - A deserialiser hold latch that is transparent while EN is high can take the next shift when EN is launched from a rising edge.
      - High
@@ -99,3 +99,80 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - Medium
      - The upset bench strikes every data slice and the clock buffer in every hold state.
      - ``doc/spec.md``, section Upset testing. Not built: ``plan:study:slice-upset``.
+
+.. list-table:: Review after hzlat_1
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - On a fresh clone, ``make`` and then ``make test``, as the README gives them, end SIGNOFF FAIL, because every planted-fault build calls ``build/venv/bin/python``, which only ``.ci/run`` created. ``make`` also installed the package into whichever ``python3`` came first on ``PATH``.
+     - High
+     - ``make`` creates ``build/venv`` and installs the package there, puts the environment first on ``PATH`` for every step, and the signoff configuration starts its benches and fault builds with the environment's Python. ``.ci/run`` adds only apt packages, the tool checks and the stage times.
+     - A clean-clone run of ``make`` and ``make test`` with an empty HOME and nothing run before (SIGNOFF OPEN, with only rows of ``signoff/pending`` open), and the CI run on a clean clone. The commit and times of both runs are given in the README's CI section.
+   * - H2
+     - The characteriser's ngspice runner looked only for "error" in its log, so a run that the benches would void for "fatal", "aborted", "timestep too small" or a missing data file was booked into the Liberty tables.
+     - Medium
+     - One runner, ``colser.spice.run_ngspice``, serves the characteriser, the hold bench and the upset bench. It voids a run on a non-zero exit or an error, fatal, aborted or "too small" line, and the characteriser's reader refuses a missing, empty, short, long or non-finite data file.
+     - ``tests/test_spice.py``: ``test_failed_run_fails`` (exit code, error, fatal, timestep, aborted, each with a clean data file), ``test_garbled_data_of_a_clean_run_fails`` (nine kinds of missing or garbled data), ``test_data_of_an_earlier_run_is_not_read``, ``test_missing_ngspice_fails`` and ``test_failing_deck_fails``, with a stand-in ngspice and with the real one.
+   * - H3
+     - The layout report's ``ok`` was true for a cell that lists no pairs and for a layout that does not match its netlist, ``least_cross_stage_distance_um`` stayed null for hzlat_1 because the SPICE reader raises net names to upper case, and a cell that failed the report left its GDS, LEF and JSON in ``build/``.
+     - High
+     - The report fails on a netlist mismatch, on a cell that measures no pair unless its generator input gives an ``unpaired`` reason, and on any pair under the limit, and lists each reason under ``problems``. It records the least cross-stage distance with its two nets (0.21 um, nq3 to D2, in hzlat_1). The generator draws and judges under ``build/rejected/`` and moves the outputs into place only when every stage passes.
+     - ``tests/test_report.py``: ``test_layout_that_differs_from_its_netlist_fails``, ``test_cell_without_pairs_fails_unless_it_says_why``, ``test_each_pair_under_the_limit_is_named`` and ``test_cross_stage_distance_from_the_drawn_rectangles`` (the figure measured again between the drawn Activ rectangles). ``tests/test_generate.py``: ``test_pair_just_under_the_limit_fails`` and ``test_a_failed_run_removes_the_earlier_outputs``. ``tests/test_cellinput.py``: the ``no_pairs`` and ``unpaired`` cases.
+   * - H4
+     - The LEF writer sorted the signal pins by name, so ``signoff`` LVS fails ``port_order`` for any cell whose ``.subckt`` line is not alphabetical, such as the usual output-first order.
+     - Medium
+     - The LEF writer lists the pins in the order of the ``.subckt`` line and fails when a port has no drawn pin or a pin is no port.
+     - ``tests/test_generate.py::test_lef_pins_follow_the_subcircuit`` on the new generator case ``tests/cases/cells/nor2_yfirst_case`` (ports Y A B VDD VSS), which ``signoff/cases.toml`` checks for drc, lvs, lef and abutment. With its pins sorted by name, as the old writer had them, ``signoff`` lvs failed ``nor2_yfirst_case/port_order``.
+   * - H5
+     - The datasheet gave no critical charge per node, which the requirements ask for, and did not start with the ports.
+     - Low
+     - The datasheet starts with a port table (direction from the CDL, function from a ``[ports]`` table in the logic file) and gives the least critical charge of every struck net over both stored states at tt and at ss, or "> 1000 fC", with the rectangular hits, read from ``build/upset/``.
+     - ``tests/test_datasheet.py`` and ``tests/test_logic.py`` (least charge with the lower value in either state, a bound in one state and a flip in the other, the limits of the bound, and missing or garbled results and port tables), and the datasheets that ``make test`` writes.
+   * - H6
+     - The README cited a 0.02 fC sweep of the critical charge on sg13g2_dlhq_1 as the second simulation of the upset bench's bisection, but its deck was not committed, so the comparison could not be run again.
+     - Low
+     - The sweep deck is committed, and the upset bench can strike a kit cell whose storage node its fixture names (qint of sg13g2_dlhq_1), which the TMR reference will also need.
+     - ``tests/test_qcrit_crosscheck.py`` runs the bench's bisection and ``benches/crosscheck/dlhq_qcrit_sweep.sp`` on qint in both stored states at tt and requires the bisection within 1 % of the sweep's first flip (11.19 against 11.14 fC and 17.47 against 17.44 fC in the unit-test run of 2026-12-22). The sweep fails when its first step already flips or when no step flips.
+   * - H7
+     - The specification's rule on paired-input timing had the arcs characterised with the clock copies skewed apart. ``signoff`` re-simulates every arc with the pair switching together under ``legal``, so a GATE1 to Q1 table of hzlat_1 taken with GATE2 100 ps late would fail its arcs check, and a timing tool that adds the skew would count it twice.
+     - Medium
+     - The rule now gives every output arcs from both copies of its clock and data, and every data copy constraints against both clock copies, all characterised with the copies switching together, and a testbench compares OpenSTA's prediction with ngspice at 50, 100 and 200 ps between the copies. It applies to hzlat_1 as well.
+     - ``doc/spec.md``, section Timing of the paired inputs. Not built: ``plan:study:both-copy-arcs``, ``plan:bench:skew``.
+
+The figures in the fourth table are the reviewer's, from about 115 ngspice transients on the extracted hzlat_1 at tt with the upset bench's fixture and from distances measured on the drawn GDS. They have not been run again here.
+
+.. list-table:: Review of the revised plan
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The first revision called a net sensitive through its N diffusion only while it holds 1 and through its P diffusion only while it holds 0. No row could then bind a P-only stack node such as pa1 of hzlat_1, which sits near VDD, yet pa1 pulled up together with nq22 pulled low flips the latch at 22 fC each. D1 and D2 pulled below VSS together open both input pass gates and flip it at 1000 fC, above the 200 fC where the study then started.
+     - High
+     - The spaced-node table comes from the two-node strike study. Each row names its nets, the diffusion type driven and the stored state. Nets with one diffusion type are always driven in that type's sense, nets with both toward the other rail, and the study starts at 1000 fC. The single-node bench drives single-type nets in their physical sense as well.
+     - Not built: ``plan:study:upset2``, ``plan:bench:upset-diffusion``.
+   * - V2
+     - The specification's table lacked combinations that flip the signed-off hzlat_1. The complement clocks gn1 and gn2 hold 1 during hold, and pulled low together they open both input pass gates, so the latch flips at 60 fC each, while their N diffusions lie 0.68 um apart. The report could not see it, because it measured copy 1 against copy 2 only and the clock inverters belong to neither. At 9 tracks the N and P rows sit about 1.4 um apart, so combinations of N with P diffusion bind as well.
+     - High
+     - The study runs before the generator changes, its full table goes into the specification, and the report measures every row for every stage, clock inverters included. A planted fault draws the two clock inverters side by side and must fail the report.
+     - The report measures every row of the specification's table for its cell (``colser/report.py``, ``tests/test_spec.py``), but the table does not hold the study's rows yet. Not built: ``plan:study:upset2``, ``plan:fault:clock-inverters``.
+   * - V3
+     - An arc of one copy characterised with the other copy late holds 383 ps in the GATE1 to Q1 table of hzlat_1, where ``signoff`` re-simulates 281 ps with the pair switching together, so the arcs check fails, and a timing tool that adds the skew itself counts it twice.
+     - Medium
+     - Arcs and constraints from both copies, characterised with the pair switching together, and a testbench that compares OpenSTA's prediction with ngspice at skews of 50, 100 and 200 ps.
+     - ``doc/spec.md``, section Timing of the paired inputs (row H7). Not built: ``plan:study:both-copy-arcs``, ``plan:bench:skew``.
+   * - V4
+     - The two-node study had no place in the CI budget. At about 0.9 CPU-s a run it needs about 460 runs for hzlat_1, 2,500 for hzdff_1 and over 7,000 for a data slice at one corner, so three slice types at two corners alone exceed the 480 core-minutes of 60 minutes on 8 cores. Left out of CI, its table goes stale.
+     - Medium
+     - The study on the schematics runs through ``make upset2`` when a cell's CDL changes and commits a CSV with the CDL's hash, which CI compares with the CDL and with the specification's table. The study of the extracted central cells runs in CI at tt.
+     - Not built: ``plan:study:upset2``, ``plan:study:upset2-extracted``.

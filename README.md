@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` installs the `colser` Python package with its dependencies, draws every cell into `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog views. `make test` also places and routes the block, runs the unit tests and then `signoff run signoff/colser.toml`.
+`make` creates a Python environment in `build/venv` from the `python3` on `PATH`, installs the `colser` package and its dependencies there, draws every cell into `build/`, extracts it with `signoff extract`, characterises it and writes its Liberty and Verilog views. `make test` also places and routes the block, runs the unit tests, runs `signoff run signoff/colser.toml` and writes the datasheets. Every step of both commands runs the environment's Python, and so do the benches and planted-fault builds that `signoff` starts, so nothing is installed outside the clone.
 
 ## Tools
 
@@ -29,12 +29,12 @@ The flow needs these tools on `PATH`, and the kit in `$PDK_ROOT/ihp-sg13g2`.
 | Icarus Verilog | Simulation of the Verilog views |
 | `signoff` | Sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. |
 
-All Python packages are served by PyPI under the names above, and `pip` installs them from `pyproject.toml`. The EDA tools and `signoff` come installed on the machine, and `.ci/run` stops with a message when one of them is missing.
+All Python packages are served by PyPI under the names above, and `make` installs them from `pyproject.toml` into `build/venv`. The EDA tools and `signoff` come installed on the machine, and `.ci/run` stops with a message when one of them is missing.
 
 ## Generating a cell
 
 ```
-python -m colser.generate hzinv_1
+build/venv/bin/python -m colser.generate hzinv_1
 ```
 
 The generator reads `cells/CELL.cdl` and `cells/CELL.toml` and writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/report/CELL.json`. It draws rectangles only, and every rectangle comes from the rule table in `colser/rules.py` and the template in `colser/template.py`.
@@ -49,6 +49,7 @@ The generator input holds no geometry.
 | `variant` | Pin variant of a slice (`a`, `b` or `through`) |
 | `pair_gap` | Space drawn between copy 1 and copy 2 of each stage, in um |
 | `pairs` | The redundant node pairs, copy 1 first |
+| `unpaired` | For a cell without redundant pairs, the reason, in words. A cell must give either `pairs` or `unpaired`. |
 | `pins` | Optional trunk track number for a port |
 
 The stages run in this order:
@@ -65,17 +66,17 @@ The stages run in this order:
 | Report | `report.py` | Reads the GDS back and measures the pair distances, size and metal |
 | LEF | `lef.py` | Writes the abstract from the drawn pins and obstructions |
 
-A cell that fails any stage stops with a one-line error and writes nothing.
+A cell that fails any stage stops with a one-line error, and its earlier GDS, LEF and report are removed from `build/`. A cell that fails before the drawing writes nothing. A drawn cell that fails the report keeps its GDS, LEF and report under `build/rejected/`, which no later step reads, so that you can look at what was drawn.
 
 ## Layout report
 
-`build/report/CELL.json` gives the size, the area, the cut counts, the route of every net, the metal area and, for each redundant pair, the least edge-to-edge distance between the diffusions of its two nodes. The nets are named by comparing the extracted layout with the CDL. The limit is read from the row "Redundant pair distance" of `doc/spec.md`, and the pairs are those of the generator input and of the specification's table of spaced nodes. The command fails when a pair is closer than the limit.
+`build/report/CELL.json` gives the size, the area, the cut counts, the route of every net, the metal area and, for each redundant pair, the least edge-to-edge distance between the diffusions of its two nodes. The nets are named by comparing the extracted layout with the CDL. The limit is read from the row "Redundant pair distance" of `doc/spec.md`, and the pairs are those of the generator input and of the specification's table of spaced nodes. The command fails when a pair is closer than the limit, when the layout does not match its netlist, or when no pair was measured and the generator input gives no `unpaired` reason. Each reason is listed under `problems`.
 
 ```
-python -m colser.report hzinv_1
+build/venv/bin/python -m colser.report hzinv_1
 ```
 
-The report also records, with no limit, the least distance between copy-1 and copy-2 diffusions of different stages.
+The report also records, with no limit, the least distance between copy-1 and copy-2 diffusions of different stages and the two nets that give it. In hzlat_1 it is 0.21 um (Act.b), between nq3 of copy 1 and D2 of copy 2, because the order places the first HZ inverter of copy 1 next to the pass gate of copy 2. hzinv_1 has one stage and records none.
 
 ## Views
 
@@ -83,14 +84,16 @@ Each cell has these views besides its GDS and LEF.
 
 | View | Path | Written by |
 |---|---|---|
-| Logic | `cells/CELL.logic.toml` | the source: inputs, each output's Liberty function and three-state condition, and for a latch its state names and its enable and data copies |
+| Logic | `cells/CELL.logic.toml` | the source: inputs, a description of every port, each output's Liberty function and three-state condition, and for a latch its state names and its enable and data copies |
 | Liberty | `lib/colser_tt.lib`, `lib/colser_ss.lib` | `python -m colser.characterise CELL` |
 | Verilog | `verilog/CELL.v` | `python -m colser.verilog CELL`, with specify delays from the tt Liberty file at 0.1 ns and 5 fF |
 | Datasheet | `doc/datasheets/CELL.md` | `python -m colser.datasheet CELL`, after a `signoff run` |
 
-The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold of each data copy against the falling edge of its own enable copy are found by bisection. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
+A datasheet starts with the ports, then gives the size, pin capacitances, delays, setup and hold, leakage beside the nearest kit cells, the critical charge of every struck net at each corner (read from `build/upset/`, for cells with an upset bench) and the specification rows of the cell's own benches.
 
-The upset bench was compared once, on 2026-12-22, with the charge of its pulses worked out from their shape and with a second simulation. The injected charge, integrated with `meas integ`, was 997.8 fC for the 1000 fC double exponential at the bench's 10 ps step (999.995 fC at a 1 ps step) and exactly 1000, 5500 and 50500 fC for the 50, 500 and 5000 ps rectangles, whose 50 ps edges add 500 fC each. On the storage node of the kit's sg13g2_dlhq_1 at tt, the bench's bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and a separate deck that swept the charge in 0.02 fC steps flipped between 11.12 and 11.14 fC and between 17.42 and 17.46 fC. That sweep deck is not kept in the repository.
+The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The characteriser and the benches run ngspice through one runner, `colser.spice.run_ngspice`, which voids a run that exits non-zero or whose log has a line with error, fatal, aborted or "too small" in it. The characteriser then also refuses a data file that is missing, empty, short of a column or holds a value that is not a finite number. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold of each data copy against the falling edge of its own enable copy are found by bisection. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
+
+The upset bench was compared once, on 2026-12-22, with the charge of its pulses worked out from their shape and with a second simulation. The injected charge, integrated with `meas integ`, was 997.8 fC for the 1000 fC double exponential at the bench's 10 ps step (999.995 fC at a 1 ps step) and exactly 1000, 5500 and 50500 fC for the 50, 500 and 5000 ps rectangles, whose 50 ps edges add 500 fC each. The critical charge is compared with a second simulation on every test run. `tests/test_qcrit_crosscheck.py` runs the bench's bisection on qint, the storage node of the kit's sg13g2_dlhq_1, at tt in both stored states, and runs `benches/crosscheck/dlhq_qcrit_sweep.sp`, a separate deck that raises the charge in 0.02 fC steps until the latch flips. The bisection must lie within 1 % of the sweep's first flipping charge. In the unit-test run of 2026-12-22 the bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and the sweep held at 11.12 and 17.42 fC and flipped at 11.14 and 17.44 fC.
 
 `tests/test_crosscheck.py` compares the figures that `signoff` does not simulate again (disable delays, the pin capacitance of three-state outputs, switching energy and the leakage of the floating states) and one enable delay with hand-written decks in `benches/crosscheck/` and with hand estimates.
 

@@ -104,7 +104,11 @@ The same combinations hold in the master (mq) and the slave (sq) of hzdff_1 and 
 
 ## Timing of the paired inputs
 
-Each copy of hzdff_1 is clocked by its own clock copy, and a copy whose data arrives after its own clock edge can restore the old value in the other copy. The Liberty view of hzdff_1 and of every data slice therefore constrains D1 and D2 against both CLK1 and CLK2, and gives Q1 and Q2 delay arcs from both clocks. These arcs are characterised with the clock copies skewed apart.
+An output copy of hzlat_1 and hzdff_1 moves only when both copies of its data and of its clock have moved, and in hzdff_1 a copy whose data arrives after its own clock edge can restore the old value in the other copy. The Liberty view of hzlat_1, hzdff_1 and every data slice therefore gives each output delay arcs from both copies of its clock and of its data, and constrains each data copy against both clock copies (D1 against GATE1 and GATE2 in hzlat_1).
+
+Every arc and constraint is characterised with the two copies switching together, as the signoff configuration's `legal` applies them, and the timing tool adds the skew between the copies. An arc taken with the other copy late would hold the skew in its table, where `signoff` re-simulates it with the copies together, and a timing tool that adds the skew would count it twice.
+
+A testbench drives the copies of the clock and of the data 50, 100 and 200 ps apart, in both orders, and compares the output delay that OpenSTA predicts from the Liberty view with the delay that ngspice gives on the extracted netlist.
 
 ## Columns
 
