@@ -3,6 +3,19 @@
 This datasheet is written by `python -m colser.datasheet hzinv_1` from the files named under each table.
 Delays are quoted at an input slew of 0.1 ns and a load of 5 fF.
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| A1 | input | Input A, copy 1 |
+| A2 | input | Input A, copy 2 |
+| Y1 | output | Inverse of A, copy 1 (function `!A1`, high impedance while `A1 ^ A2`) |
+| Y2 | output | Inverse of A, copy 2 (function `!A1`, high impedance while `A1 ^ A2`) |
+| VDD | supply | Supply |
+| VSS | ground | Ground |
+
+Source: `cells/hzinv_1.cdl` for the ports and their directions, and `cells/hzinv_1.logic.toml` for the functions.
+
 ## Size
 
 | Figure | Value |
@@ -60,6 +73,10 @@ Source: the Liberty files above.
 | Kit sg13g2_einvn_2, mean | 240 | 698 |
 
 Source: the Liberty files above, and the kit's sg13g2_stdcell Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib for its cells (areas sg13g2_inv_1 5.44 um2, sg13g2_einvn_2 16.33 um2).
+
+## Critical charge
+
+No upset bench strikes hzinv_1.
 
 ## Specification rows
 

@@ -3,6 +3,23 @@
 This datasheet is written by `python -m colser.datasheet hzlat_1` from the files named under each table.
 Delays are quoted at an input slew of 0.1 ns and a load of 5 fF.
 
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| D1 | input | Data, copy 1 |
+| D2 | input | Data, copy 2 |
+| GATE1 | input | Clock, copy 1, transparent while high |
+| GATE2 | input | Clock, copy 2, transparent while high |
+| Q1 | output | Stored value, copy 1 (function `IQ`) |
+| Q2 | output | Stored value, copy 2 (function `IQ`) |
+| VDD | supply | Supply |
+| VSS | ground | Ground |
+
+In the functions, IQ is the value that the latch holds.
+
+Source: `cells/hzlat_1.cdl` for the ports and their directions, and `cells/hzlat_1.logic.toml` for the functions.
+
 ## Size
 
 | Figure | Value |
@@ -74,6 +91,37 @@ Source: the Liberty files above.
 | Kit sg13g2_dlhq_1, mean | 369 | 1.7e+03 |
 
 Source: the Liberty files above, and the kit's sg13g2_stdcell Liberty files sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib for its cells (areas sg13g2_dlhq_1 30.84 um2).
+
+## Critical charge
+
+Each net is struck in each stored state by a double-exponential current of 10 ps rise and 100 ps fall time, and by rectangular currents of 10 mA that last 50, 500 and 5000 ps. The critical charge of a net is the least charge that flipped the cell in any stored state. It reads > 1000 fC where no hit up to 1000 fC flipped the cell.
+
+| Net | Critical charge, tt | Critical charge, ss | Rectangular hits, tt | Rectangular hits, ss |
+|---|---|---|---|---|
+| D1 | > 1000 fC | > 1000 fC | held | held |
+| D2 | > 1000 fC | > 1000 fC | held | held |
+| GATE1 | > 1000 fC | > 1000 fC | held | held |
+| GATE2 | > 1000 fC | > 1000 fC | held | held |
+| Q1 | > 1000 fC | > 1000 fC | held | held |
+| Q2 | > 1000 fC | > 1000 fC | held | held |
+| nq11 | > 1000 fC | > 1000 fC | held | held |
+| gn1 | > 1000 fC | > 1000 fC | held | held |
+| nq1 | > 1000 fC | > 1000 fC | held | held |
+| nb1 | > 1000 fC | > 1000 fC | held | held |
+| pc1 | > 1000 fC | > 1000 fC | held | held |
+| nq3 | > 1000 fC | > 1000 fC | held | held |
+| nq4 | > 1000 fC | > 1000 fC | held | held |
+| pb1 | > 1000 fC | > 1000 fC | held | held |
+| nc1 | > 1000 fC | > 1000 fC | held | held |
+| nq2 | > 1000 fC | > 1000 fC | held | held |
+| gn2 | > 1000 fC | > 1000 fC | held | held |
+| nq22 | > 1000 fC | > 1000 fC | held | held |
+| pd1 | > 1000 fC | > 1000 fC | held | held |
+| pa1 | > 1000 fC | > 1000 fC | held | held |
+| nd1 | > 1000 fC | > 1000 fC | held | held |
+| na1 | > 1000 fC | > 1000 fC | held | held |
+
+Source: `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, written by `python -m colser.upset hzlat_1` under `signoff run signoff/colser.toml`, on the extracted netlist.
 
 ## Specification rows
 
