@@ -8,6 +8,7 @@ STAGE := $(PYTHON) -m colser.stage
 
 # Run every tool that calls python3, the signoff benches among them, in the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CELLS := hzinv_1 hzlat_1
 CASES := nand2_case hzinv_cross_case nor2_yfirst_case
 
@@ -23,14 +24,14 @@ $(VENV)/installed: pyproject.toml
 	$(STAGE) install -- $(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
-cells:
+cells: install
 	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS)
 
-cases:
+cases: install
 	$(STAGE) cases -- $(PYTHON) -m colser.generate $(CASES) --cells-dir tests/cases/cells --build build/cases
 
 # Extract, characterise and write the models
-views:
+views: install
 	$(STAGE) extract -- $(SIGNOFF) extract signoff/colser.toml $(CELLS)
 	$(STAGE) characterise -- $(PYTHON) -m colser.characterise $(CELLS)
 	$(STAGE) verilog -- $(PYTHON) -m colser.verilog $(CELLS)
@@ -40,7 +41,7 @@ block:
 	$(STAGE) block -- $(MAKE) -C flow
 
 # Datasheets from the Liberty files and the last signoff run
-datasheets:
+datasheets: install
 	$(PYTHON) -m colser.datasheet $(CELLS)
 
 # Copy rebuilt views over the committed ones after a deliberate change
@@ -58,10 +59,10 @@ test: all block
 	$(STAGE) datasheets -- $(PYTHON) -m colser.datasheet $(CELLS)
 	$(STAGE) signoff-cases -- $(SIGNOFF) run signoff/cases.toml --only drc,lvs,lef,abutment
 
-unit:
+unit: install
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: install
 	$(SIGNOFF) run signoff/colser.toml
 	$(SIGNOFF) run signoff/cases.toml --only drc,lvs,lef,abutment
 

@@ -136,25 +136,27 @@ The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per c
 
 ## CI
 
-`.ci/run` installs what it needs, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone with an empty HOME on an 8-core machine, on 2026-12-22.
+`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit 0f2c784 with an empty HOME on an 8-core machine, on 2026-12-22. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open.
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
 | Python environment | 0.05 | 0.05 |
-| Package install | 0.12 | 0.11 |
-| Cells | 0.01 | 0.02 |
+| Package install | 0.13 | 0.13 |
+| Cells | 0.01 | 0.03 |
 | Generator cases | 0.00 | 0.02 |
-| Extraction | 0.01 | 0.03 |
-| Characterisation, two corners | 1.40 | 8.48 |
-| Verilog | 0.00 | 0.02 |
-| Routed block | 1.09 | 1.88 |
-| Unit tests | 0.41 | 0.57 |
-| `signoff` on the library, with its benches and planted faults | 2.72 | 20.44 |
-| Datasheets | 0.01 | 0.03 |
-| `signoff` on the generator cases | 0.09 | 0.41 |
-| Total | 5.93 | 32.06 |
+| Extraction | 0.02 | 0.03 |
+| Characterisation, two corners | 1.44 | 9.03 |
+| Verilog | 0.00 | 0.01 |
+| Routed block | 0.92 | 1.59 |
+| Unit tests | 1.16 | 1.90 |
+| `signoff` on the library, with its benches and planted faults | 3.24 | 24.23 |
+| Datasheets | 0.02 | 0.03 |
+| `signoff` on the generator cases | 0.11 | 0.49 |
+| Total | 7.12 | 37.54 |
 
-The upset bench takes about 3.5 CPU minutes per corner for hzlat_1 (178 transient runs each), and the four planted faults take most of the rest of the `signoff` stage.
+The upset bench takes about 3.5 CPU minutes per corner for hzlat_1 (178 transient runs each), and the four planted faults take most of the rest of the `signoff` stage. The unit tests include the critical-charge sweep on sg13g2_dlhq_1, about 1 CPU minute.
+
+The two commands of Setting up, `make` and then `make test`, were also run alone on a clean clone of commit 45c009d with an empty HOME and nothing run before. Both exited 0 and `signoff run signoff/colser.toml` ended SIGNOFF OPEN with only rows of `signoff/pending` open, in 9.0 minutes wall and 48.1 CPU minutes. `make test` builds the cells and views again, so characterisation runs twice in that sequence.
 
 ## Repository
 
