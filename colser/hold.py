@@ -1,14 +1,13 @@
 """Hold bench of hzinv_1."""
 
 import bisect
-import math
 import os
 import re
 import sys
 from pathlib import Path
 
 from colser.bench import kit_stdcells, locked_max, signoff_corner
-from colser.spice import SpiceError, run_ngspice
+from colser.spice import SpiceError, read_data, run_ngspice
 
 BENCH = "hzinv_hold"
 CELL = "hzinv_1"
@@ -149,25 +148,10 @@ def simulate(corner):
 def read_waveforms(path):
     """Vectors of a wrdata file with a header line and one time column, keyed by node."""
     try:
-        rows = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise HoldError(f"ngspice wrote no waveforms to {path}: {error.strerror}")
-    if len(rows) < 2:
-        raise HoldError(f"{path} holds no samples")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in rows[0].split()]
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], 2):
-        words = row.split()
-        if len(words) != len(names):
-            raise HoldError(f"{path}:{number}: {len(words)} values under {len(names)} names")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise HoldError(f"{path}:{number}: not a row of numbers")
-        if not all(math.isfinite(value) for value in values):
-            raise HoldError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
+        found = read_data(path)
+    except SpiceError as error:
+        raise HoldError(str(error))
+    columns = {re.sub(r"^v\((.*)\)$", r"\1", name): values.tolist() for name, values in found.items()}
     times = columns.get("time")
     if times is None or any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise HoldError(f"{path} has no rising time column")

@@ -2,8 +2,6 @@
 
 from .template import SITE_NAME
 
-DIRECTION = {"VDD": "INOUT", "VSS": "INOUT"}
-
 
 class LefError(Exception):
     pass

@@ -212,3 +212,19 @@ def test_binary_netlist_fails(corner):
     result = command(corner)
     assert result.returncode != 0
     assert "not a text file" in result.stderr
+
+
+@pytest.mark.parametrize("text, says", [
+    (" time v(y1_high_a1)\n 0 1.2\n 1e-9 nan\n", "not finite"),
+    (" time v(y1_high_a1)\n 0 1.2\n 0 1.2\n", "no rising time column"),
+    (" v(y1_high_a1)\n 1.2\n 1.2\n", "no rising time column"),
+], ids=["nan", "time_stands", "no_time"])
+def test_garbled_waveforms_fail(tmp_path, text, says):
+    from colser.hold import read_waveforms
+
+    path = tmp_path / "hold.dat"
+    path.write_text(text)
+    with pytest.raises(HoldError, match=says):
+        read_waveforms(path)
+    with pytest.raises(HoldError, match="was not written"):
+        read_waveforms(tmp_path / "absent.dat")
