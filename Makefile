@@ -10,7 +10,8 @@ STAGE := $(PYTHON) -m colser.stage
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := hzinv_1 hzlat_1
-CASES := nand2_case hzinv_cross_case nor2_yfirst_case
+CASES := nand2_case hzinv_cross_case nor2_yfirst_case nand2_kit_case aoi21_case inv4_case buf4_case celem_case \
+	tgmux2_case tglatch_case xortg_case
 
 .PHONY: all install cells cases views block datasheets refresh test unit signoff clean
 
@@ -28,7 +29,8 @@ cells: install
 	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS)
 
 cases: install
-	$(STAGE) cases -- $(PYTHON) -m colser.generate $(CASES) --cells-dir tests/cases/cells --build build/cases
+	$(STAGE) cases -- $(PYTHON) -m colser.generate $(CASES) --cells-dir tests/cases/cells --build build/cases \
+		--misses signoff/pending
 
 # Extract, characterise and write the models
 views: install

@@ -31,7 +31,11 @@ class Drawing:
 
 
 def fill_strips(drawing, features, rows):
-    """Join the diffusion of each strip and refuse notches narrower than Act.b."""
+    """Join the diffusion of each strip and refuse notches narrower than Act.b.
+
+    Beside a gate the fill is as high as the gate's channel; where two gates of different widths meet
+    across an uncontacted diffusion, the wider diffusion starts Gat.d from the narrower gate's poly.
+    """
     strips = {}
     for feature in features:
         for rect in feature.rects:
@@ -41,14 +45,28 @@ def fill_strips(drawing, features, rows):
     for strip, parts in strips.items():
         parts.sort()
         row = strip[0]
-        heights = []
-        for left, right in zip(parts, parts[1:]):
-            height = max(left[2], right[2])
-            heights.append(height)
+
+        def box(x0, x1, height):
             y0, y1 = (rows.n_bottom, rows.n_bottom + height) if row == "n" else (rows.p_top - height, rows.p_top)
-            drawing.add("Activ", left[1], y0, right[0], y1)
+            drawing.add("Activ", x0, y0, x1, y1)
+
+        for left, right in zip(parts, parts[1:]):
+            kinds = (left[3], right[3])
+            if kinds == ("gate", "gate") and left[2] < right[2] - 1e-9:
+                step = left[1] + rule("Gat.d")
+                box(left[1], step, left[2])
+                box(step, right[0], right[2])
+                continue
+            if kinds == ("gate", "gate") and right[2] < left[2] - 1e-9:
+                step = right[0] - rule("Gat.d")
+                box(left[1], step, left[2])
+                box(step, right[0], right[2])
+                continue
+            gates = [part[2] for part in (left, right) if part[3] == "gate"]
+            box(left[1], right[0], min(gates) if gates else max(left[2], right[2]))
         for index, part in enumerate(parts[1:-1], 1):
-            if part[3] == "gate" and heights[index - 1] > part[2] + 1e-9 and heights[index] > part[2] + 1e-9:
+            before, after = max(parts[index - 1][2], part[2]), max(parts[index + 1][2], part[2])
+            if part[3] == "gate" and before > part[2] + 1e-9 and after > part[2] + 1e-9:
                 raise PlaceError(f"a gate of {part[2]} um between wider diffusion leaves a notch at x = {part[0]:.3f}")
 
 
@@ -113,11 +131,23 @@ def frame(drawing, rows):
     drawing.add("prBoundary", 0, 0, width, height)
 
 
-def assemble(name, features, plan, rows, width, ports):
+def jogs(drawing, features, sequence, rows):
+    """Poly across the band between the gates of each crossed pass-gate pair."""
+    gates = {feature.position: feature for feature in features if feature.kind == "gate"}
+    bottom, top = rows.jog_span()
+    for first, second in sequence.jogs:
+        left, right = sorted((gates[2 * first + 1], gates[2 * second + 1]), key=lambda f: f.x)
+        finger = sequence.columns[first].n.finger
+        half = finger.length / 2
+        drawing.add("GatPoly", left.x - half, bottom, right.x + half, top, finger.gate)
+
+
+def assemble(name, features, plan, rows, width, ports, sequence):
     drawing = Drawing(name, width, rows.height)
     for feature in features:
         for rect in feature.rects:
             drawing.add(LAYER_OF[rect.layer], feature.x + rect.x0, rect.y0, feature.x + rect.x1, rect.y1, rect.net)
+    jogs(drawing, features, sequence, rows)
     fill_strips(drawing, features, rows)
     wires = trunks(drawing, features, plan)
     runs(drawing, features, plan)

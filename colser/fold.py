@@ -1,9 +1,8 @@
 """Transistor folding."""
 
-import math
 from dataclasses import dataclass
 
-from .rules import rule, snap
+from .rules import GRID, rule, snap
 
 
 class FoldError(Exception):
@@ -27,30 +26,64 @@ def contact_width_min():
     return snap(rule("Cnt.a") + 2 * rule("Cnt.c"))
 
 
+def nanometres(value, name):
+    """A width in whole grid steps, or an error when it is off the grid."""
+    steps = round(value / GRID, 6)
+    if abs(steps - round(steps)) > 1e-6:
+        raise FoldError(f"{name}: w = {value} um is off the {GRID * 1000:.0f} nm grid")
+    return int(round(steps))
+
+
+def split(name, width, count):
+    """Widths of count fingers on the grid that add up to width exactly: equal fingers rounded down to the
+    grid, and the last finger takes what the rounding left."""
+    steps = nanometres(width, name)
+    base = steps // count
+    if base < 1:
+        raise FoldError(f"{name}: w = {width} um does not split into {count} fingers")
+    widths = [base] * (count - 1) + [steps - base * (count - 1)]
+    return [round(w * GRID, 4) for w in widths]
+
+
+def fewest(device, limit):
+    """The fewest fingers, at least the netlist's own count, whose widths all fit the row."""
+    if limit < contact_width_min():
+        raise FoldError(f"{device.name}: the row takes {limit} um, under a contacted diffusion")
+    count = max(device.fingers, 1)
+    while True:
+        widths = split(device.name, device.w, count)
+        if max(widths) <= limit + 1e-9:
+            return count
+        count += 1
+
+
 def fold(devices, rows):
-    """Split every transistor into equal fingers that fit its row."""
+    """Split every transistor into the fewest fingers that fit its row.
+
+    Where a gate net drives exactly one N and one P device, both take the larger of their two counts, so
+    that every N finger has a P finger to share its gate column.
+    """
+    limits = {"n": rows.n_width_max, "p": rows.p_width_max}
+    counts = {device.name: fewest(device, limits[device.kind]) for device in devices}
+    by_gate = {}
+    for device in devices:
+        by_gate.setdefault(device.gate, {"n": [], "p": []})[device.kind].append(device)
+    for kinds in by_gate.values():
+        if len(kinds["n"]) == 1 and len(kinds["p"]) == 1:
+            n, p = kinds["n"][0], kinds["p"][0]
+            both = max(counts[n.name], counts[p.name])
+            if all(min(split(d.name, d.w, both)) >= contact_width_min() - 1e-9 for d in (n, p)):
+                counts[n.name] = counts[p.name] = both
+
     fingers = []
     for device in devices:
-        limit = rows.n_width_max if device.kind == "n" else rows.p_width_max
-        count = max(device.fingers, math.ceil(round(device.w / limit, 6)))
-        width = None
-        for trial in range(count, count + 4):
-            each = round(device.w / trial, 6)
-            if abs(each - snap(each)) < 1e-6:
-                count, width = trial, snap(each)
-                break
-        if width is None:
-            width = snap(device.w / count)
-            if abs(width * count - device.w) > 0.005 * device.w:
-                raise FoldError(f"{device.name}: w = {device.w} um does not split into {count} fingers on the grid")
-        if width > limit:
-            raise FoldError(f"{device.name}: finger of {width} um is wider than the row's {limit} um")
-        if width < contact_width_min():
-            raise FoldError(f"{device.name}: finger of {width} um is narrower than a contacted diffusion "
-                            f"({contact_width_min()} um)")
-        if abs(device.l - rule("Gat.a")) > 1e-6 and device.l < rule("Gat.a"):
+        if device.l < rule("Gat.a") - 1e-9:
             raise FoldError(f"{device.name}: l = {device.l} um is under Gat.a")
-        for index in range(count):
+        widths = split(device.name, device.w, counts[device.name])
+        if min(widths) < contact_width_min() - 1e-9:
+            raise FoldError(f"{device.name}: finger of {min(widths)} um is narrower than a contacted diffusion "
+                            f"({contact_width_min()} um)")
+        for index, width in enumerate(widths):
             # Alternate source and drain so fingers of one device share diffusion
             drain, source = (device.drain, device.source) if index % 2 == 0 else (device.source, device.drain)
             fingers.append(Finger(device.name, index, device.kind, device.gate, drain, source, width, device.l))

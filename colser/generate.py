@@ -10,7 +10,7 @@ from .draw import assemble, write_gds
 from .fold import FoldError, fold
 from .lef import LefError, write_lef
 from .netlist import NetlistError, read_cdl
-from .order import OrderError, count_cuts, order
+from .order import OrderError, count_cuts, variants
 from .place import Builder, PlaceError, Spacing, centre, compact, outline_width
 from .report import ReportError, report
 from .route import RouteError, Router
@@ -22,30 +22,61 @@ ERRORS = (InputError, NetlistError, FoldError, OrderError, RouteError, PlaceErro
           SpecError)
 
 
+# Bounds on the order search: orders tried, and routed orders compared by width
+ORDERS_TRIED = 48
+ROUTED_COMPARED = 6
+
+
 def layout(cell, cells=ROOT / "cells"):
-    """Everything up to the drawing, in memory."""
+    """Everything up to the drawing, in memory.
+
+    Orders are tried in a fixed sequence, the default first. Each is counted and routed, first with the
+    straps of each slot side kept M1.b apart in y and then, if that fails, with them set apart in x. A
+    cell with a redundant pair takes the first order that routes, and any other cell the narrowest of
+    the first ROUTED_COMPARED that route.
+    """
     circuit = read_cdl(cells / f"{cell}.cdl", cell)
     options = read_input(cells / f"{cell}.toml", cell, circuit)
     rows = Rows(options["tracks"])
     fingers = fold(circuit.devices, rows)
-    sequence = order(fingers, circuit, options["pairs"])
     band = [track for track in rows.trunks if rows.gate_low <= track <= rows.gate_high]
-    cuts = count_cuts(sequence, len(rows.trunks) + len(rows.gate_rows), len(band) + len(rows.gate_rows))
     fixed = {}
     for port, index in options["pins"].items():
         if not 0 <= index < len(rows.trunks):
             raise InputError(f"pin {port} asks for track {index}, and the cell has {len(rows.trunks)}")
         fixed[port] = rows.trunks[index]
     signals = [p for p in circuit.ports if p not in ("VDD", "VSS")]
-    plan = Router(sequence, rows, signals, fixed).route()
-    builder = Builder(sequence, plan, rows)
-    features = builder.features()
-    right = compact(features, Spacing(options["pair_gap"], builder.paired))
-    width = outline_width(right)
+
+    found, failures, tried = [], [], 0
+    for sequence in variants(fingers, circuit, options["pairs"], ORDERS_TRIED):
+        tried += 1
+        try:
+            cuts = count_cuts(sequence, len(rows.trunks) + len(rows.run_rows), len(band) + len(rows.run_rows),
+                              rows)
+            try:
+                plan = Router(sequence, rows, signals, fixed).route()
+            except RouteError:
+                # Let straps of one slot side pass each other at a cost in width
+                plan = Router(sequence, rows, signals, fixed, apart=True).route()
+        except (OrderError, RouteError) as error:
+            failures.append(error)
+            continue
+        builder = Builder(sequence, plan, rows)
+        features = builder.features()
+        right = compact(features, Spacing(options["pair_gap"], builder.paired))
+        found.append((outline_width(right), tried, sequence, cuts, plan, features, right))
+        if options["pairs"] or len(found) >= ROUTED_COMPARED:
+            break
+    if not found:
+        # The default order's error names the cut or net that fails
+        others = f" (and {tried - 1} other orders fail)" if tried > 1 else ""
+        raise type(failures[0])(f"{failures[0]}{others}")
+    width, _, sequence, cuts, plan, features, right = min(found, key=lambda item: item[:2])
     centre(features, right, width)
-    drawing = assemble(cell, features, plan, rows, width, signals)
-    return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows, "fingers": fingers, "sequence": sequence,
-            "cuts": cuts, "plan": plan, "drawing": drawing}
+    drawing = assemble(cell, features, plan, rows, width, signals, sequence)
+    search = {"orders_tried": tried, "orders_routed": len(found), "widths_routed": [item[0] for item in found]}
+    return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows, "fingers": fingers,
+            "sequence": sequence, "cuts": cuts, "plan": plan, "drawing": drawing, "search": search}
 
 
 def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=SPEC):
@@ -86,19 +117,48 @@ def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=SPEC):
     return result
 
 
+def listed_misses(path):
+    """Generator misses on the pending list: rows 'generate:CELL' whose reason is the cell's error."""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.startswith("generate:"):
+            continue
+        key, _, reason = line.partition(" ")
+        cell, reason = key.split(":", 1)[1], reason.strip()
+        if not cell or not reason:
+            raise ValueError(f"{path}, line {number}: a generate row needs a cell and the error it stops with")
+        misses[cell] = reason
+    return misses
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m colser.generate")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--build", default=str(ROOT / "build"))
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--spec", default=str(SPEC))
+    parser.add_argument("--misses", help="a pending list whose generate:CELL rows name the errors expected")
     args = parser.parse_args(argv)
+    try:
+        misses = listed_misses(args.misses) if args.misses else {}
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     failed = 0
     for cell in args.cells:
         try:
             generate(cell, Path(args.build), Path(args.cells_dir), Path(args.spec))
         except ERRORS as error:
+            if misses.get(cell) == str(error):
+                print(f"{cell}: listed miss, still open: {error}")
+                continue
             print(f"{cell}: error: {error}", file=sys.stderr)
+            if cell in misses:
+                print(f"{cell}: error: the pending list expects another error: {misses[cell]}", file=sys.stderr)
+            failed += 1
+            continue
+        if cell in misses:
+            print(f"{cell}: error: passes, so its generate row on the pending list must go", file=sys.stderr)
             failed += 1
     return 1 if failed else 0
 

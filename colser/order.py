@@ -1,9 +1,11 @@
 """Gate order and cut count."""
 
+import itertools
 from dataclasses import dataclass, field
 from functools import lru_cache
 
 from .netlist import SUPPLIES
+from .rules import metal1_clear
 
 
 class OrderError(Exception):
@@ -26,6 +28,10 @@ class Column:
     p: Placed = None
     stage: int = 0
     copy: int = 0
+    breaks: frozenset = frozenset()
+    # In a crossed pass-gate pair: "n_up" on the column whose N gate poly runs up to the jog, "p_down" on
+    # the column whose P gate poly comes down to it and has no pad
+    jog: str = ""
 
     def gate(self, row):
         placed = getattr(self, row)
@@ -55,6 +61,7 @@ class Sequence:
     columns: list
     slots: list
     stages: list = field(default_factory=list)
+    jogs: list = field(default_factory=list)
 
     def positions(self):
         """Slots at even positions and columns at odd ones."""
@@ -91,25 +98,42 @@ def channel_groups(fingers):
     return list(groups.values())
 
 
-def make_columns(group):
-    """Pair N and P fingers on one gate net, then transmission pairs, then singles."""
+def make_columns(group, pairing="gate"):
+    """Pair N and P fingers into gate columns; the rest stand alone.
+
+    With "gate", a shared gate net counts before shared source and drain nets. With "diffusion", a
+    pass-gate pair (same source and drain nets, different gates) takes one column with a split gate
+    first. With "apart", no N and P finger share a column.
+    """
     n_list = [f for f in group if f.kind == "n"]
     p_list = [f for f in group if f.kind == "p"]
-    columns = []
-    for finger in list(n_list):
-        match = next((p for p in p_list if p.gate == finger.gate), None)
-        if match:
-            p_list.remove(match)
-            n_list.remove(finger)
-            columns.append((finger, match))
-    for finger in list(n_list):
-        match = next((p for p in p_list if {p.drain, p.source} == {finger.drain, finger.source}), None)
-        if match:
-            p_list.remove(match)
-            n_list.remove(finger)
-            columns.append((finger, match))
-    columns += [(f, None) for f in n_list] + [(None, f) for f in p_list]
+    candidates = []
+    for i, n in enumerate(n_list):
+        for j, p in enumerate(p_list):
+            same_gate = n.gate == p.gate
+            same_diffusion = {n.drain, n.source} == {p.drain, p.source}
+            if pairing == "apart" or not (same_gate or same_diffusion):
+                continue
+            first, second = (same_diffusion, same_gate) if pairing == "diffusion" else (same_gate, same_diffusion)
+            candidates.append((not first, not second, i, j))
+    used_n, used_p, pairs = set(), set(), []
+    for _, _, i, j in sorted(candidates):
+        if i in used_n or j in used_p:
+            continue
+        used_n.add(i)
+        used_p.add(j)
+        pairs.append((i, j))
+
+    # Keep the fingers of a device in index order
+    columns = [(n_list[i], p_list[j]) for i, j in sorted(pairs)]
+    columns += [(f, None) for i, f in enumerate(n_list) if i not in used_n]
+    columns += [(None, f) for j, f in enumerate(p_list) if j not in used_p]
     return columns
+
+
+def has_pass_pairs(group):
+    """Whether pairing by source and drain nets first would pair the group differently."""
+    return make_columns(group) != make_columns(group, "diffusion")
 
 
 def orientations(finger):
@@ -118,32 +142,59 @@ def orientations(finger):
     return [Placed(finger, finger.source, finger.drain), Placed(finger, finger.drain, finger.source)]
 
 
+def extend(state, placed):
+    """A row's strip state after a finger: (net at its right end, finger width, narrower than the one before).
+
+    Returns the new state, the strips it starts (0 or 1) and whether it had to break a strip that shares
+    its net, because continuing would leave the last finger as a notch narrower than both neighbours.
+    """
+    if placed is None:
+        return None, 0, False
+    width = placed.finger.width
+    if state is not None and placed.left == state[0]:
+        last_net, last_width, falling = state
+        if not (falling and width > last_width + 1e-9):
+            return (placed.right, width, width < last_width - 1e-9), 0, False
+        return (placed.right, width, False), 1, True
+    return (placed.right, width, False), 1, False
+
+
 def best_order(columns, facing):
-    """Least strips over both rows, then a facing net at the right end."""
+    """Least strips over both rows, breaks at width steps included, then a facing net at the right end.
+
+    Returns the cost and the path, a list of (n, p, breaks) where breaks names the rows in which the
+    column starts a new strip although its left net continues the last one.
+    """
     count = len(columns)
     if count > 16:
         raise OrderError(f"a stage of {count} gate columns is too large to order")
     choices = [[(n, p) for n in orientations(column[0]) for p in orientations(column[1])] for column in columns]
+    # Fingers of one device of one width are interchangeable: try only the first one left
+    kinds = [tuple((f.device, f.width, f.kind) if f else None for f in column) for column in columns]
 
     @lru_cache(maxsize=None)
     def solve(used, last_n, last_p):
         if used == (1 << count) - 1:
-            end = 0 if (last_n in facing or last_p in facing) else 1
+            end = 0 if ((last_n and last_n[0] in facing) or (last_p and last_p[0] in facing)) else 1
             return (0, end), ()
         best = None
+        tried = set()
         for index in range(count):
-            if used & (1 << index):
+            if used & (1 << index) or kinds[index] in tried:
                 continue
+            tried.add(kinds[index])
             for n, p in choices[index]:
-                strips = 0
-                if n is not None and (last_n is None or n.left != last_n):
-                    strips += 1
-                if p is not None and (last_p is None or p.left != last_p):
-                    strips += 1
-                cost, rest = solve(used | (1 << index), n.right if n else None, p.right if p else None)
-                total = (cost[0] + strips, cost[1])
+                state_n, strips_n, break_n = extend(last_n, n)
+                state_p, strips_p, break_p = extend(last_p, p)
+                if n is None:
+                    state_n = None
+                if p is None:
+                    state_p = None
+                cost, rest = solve(used | (1 << index), state_n, state_p)
+                total = (cost[0] + strips_n + strips_p, cost[1])
+                breaks = frozenset(row for row, flag in (("n", break_n), ("p", break_p)) if flag)
                 if best is None or total < best[0]:
-                    best = (total, ((n, p),) + rest)
+                    best = (total, ((n, p, breaks),) + rest)
         return best
 
     cost, path = solve(0, None, None)
@@ -161,7 +212,8 @@ def internal_nets(fingers, ports):
             if uses == 2 and net not in gates and net not in ports and net not in SUPPLIES}
 
 
-def order(fingers, circuit, pairs):
+def tag_groups(fingers, circuit, pairs):
+    """Channel groups with the stage and copy that set their place, in their default order."""
     groups = channel_groups(fingers)
     first = {a: index for index, (a, b) in enumerate(pairs)}
     second = {b: index for index, (a, b) in enumerate(pairs)}
@@ -196,26 +248,71 @@ def order(fingers, circuit, pairs):
             stage = len(pairs) + min(device_index[f.device] for f in group)
         tagged.append((stage, 0, min(device_index[f.device] for f in group), group))
     tagged.sort(key=lambda item: item[:3])
-    tagged = [(stage, copy, group) for stage, copy, _, group in tagged]
+    return [(stage, copy, group) for stage, copy, _, group in tagged]
 
-    # Order each group, copy 2 mirrored so that its pair nets face copy 1
+
+def arrange(tagged, fingers, circuit, pairs, modes=None, mirrors=None):
+    """Columns and slots of the groups in the given order.
+
+    modes[i] is how group i pairs its fingers (see make_columns), and mirrors[i] reverses group i.
+    Copy 2 is mirrored by default, so that its pair nets face copy 1.
+    """
+    modes = modes or ["gate"] * len(tagged)
+    mirrors = mirrors or [False] * len(tagged)
     pair_nets = {a for a, b in pairs} | {b for a, b in pairs}
     columns, stages = [], []
-    for stage, copy, group in tagged:
+    for (stage, copy, group), mode, mirror in zip(tagged, modes, mirrors):
         nets = {f.drain for f in group} | {f.source for f in group}
-        cost, path = best_order(make_columns(group), frozenset(nets & pair_nets))
-        placed = [Column(n, p, stage, copy) for n, p in path]
-        if copy == 2:
-            placed = [Column(c.n.flipped() if c.n else None, c.p.flipped() if c.p else None, stage, copy)
-                      for c in reversed(placed)]
+        cost, path = best_order(make_columns(group, mode), frozenset(nets & pair_nets))
+        placed = [Column(n, p, stage, copy, breaks) for n, p, breaks in path]
+        if (copy == 2) != mirror:
+            # Mirrored, a break at a column's left falls at the left of the column before it
+            shifted = [placed[i + 1].breaks if i + 1 < len(placed) else frozenset() for i in range(len(placed))]
+            placed = [Column(c.n.flipped() if c.n else None, c.p.flipped() if c.p else None, stage, copy, b)
+                      for c, b in zip(reversed(placed), reversed(shifted))]
         stages.append({"stage": stage, "copy": copy, "strips": cost[0], "facing": cost[1] == 0,
-                       "devices": sorted({f.device for f in group})})
+                       "devices": sorted({f.device for f in group}),
+                       "pairing": mode,
+                       "mirrored": bool(mirror)})
         columns.extend(placed)
 
     internal = internal_nets(fingers, set(circuit.ports))
     slots = [make_slot(columns[i - 1] if i else None, columns[i] if i < len(columns) else None, internal)
              for i in range(len(columns) + 1)]
-    return Sequence(columns, slots, stages)
+    mend_notches(columns, slots)
+    return Sequence(columns, slots, stages, cross_pairs(columns))
+
+
+def order(fingers, circuit, pairs):
+    """The default order: groups by stage, each paired by gate net first."""
+    return arrange(tag_groups(fingers, circuit, pairs), fingers, circuit, pairs)
+
+
+def variants(fingers, circuit, pairs, limit):
+    """Orders to try, the default first, at most limit of them, in a fixed order.
+
+    Every group with pass-gate pairs may pair them by gate, by diffusion or not at all. A cell with no
+    redundant pair may also put its
+    groups in any order and mirror any of them; a cell with pairs keeps its stages in place.
+    """
+    tagged = tag_groups(fingers, circuit, pairs)
+    count = len(tagged)
+    mode_choices = [["gate", "diffusion", "apart"] if has_pass_pairs(group) else ["gate"] for _, _, group in tagged]
+    orders = [tuple(range(count))]
+    mirror_choices = [[False]] * count
+    if not pairs:
+        orders = list(itertools.islice(itertools.permutations(range(count)), limit))
+        mirror_choices = [[False, True]] * count
+    made = 0
+    for permutation in orders:
+        for mirrors in itertools.product(*mirror_choices):
+            for modes in itertools.product(*mode_choices):
+                if made >= limit:
+                    return
+                made += 1
+                chosen = [tagged[i] for i in permutation]
+                yield arrange(chosen, fingers, circuit, pairs, [modes[i] for i in permutation],
+                              [mirrors[i] for i in permutation])
 
 
 def make_slot(left, right, internal):
@@ -227,12 +324,96 @@ def make_slot(left, right, internal):
         pair_boundary = left is not None and right is not None and left.stage == right.stage and left.copy != right.copy
         if pair_boundary:
             slot.pair_gap = True
-        shared = a is not None and a == b and not pair_boundary and (same_group or a in SUPPLIES)
+        shared = (a is not None and a == b and not pair_boundary and (same_group or a in SUPPLIES)
+                  and row not in right.breaks)
         setattr(slot, f"{row}_shared", shared)
         setattr(slot, f"{row}_left", a)
         setattr(slot, f"{row}_right", None if shared else b)
         setattr(slot, f"{row}_contacted", not (shared and a in internal))
     return slot
+
+
+def split_gates(column):
+    return column.n is not None and column.p is not None and column.n.finger.gate != column.p.finger.gate
+
+
+def cross_pairs(columns):
+    """Join the crossed gates of neighbouring pass-gate columns with a poly jog across the band.
+
+    Two neighbouring split columns whose N gate on one is the P gate on the other (a pass-gate pair
+    whose selects swap) can share one gate net through poly. One column keeps both pads, its N net on
+    the low gate row and its P net on the high one; the other keeps only its N pad, on the low row,
+    whose Metal1 may then stretch across the band, and its P gate poly comes down to a jog that meets
+    the N gate poly of the first. Pairs are taken left to right, and the column that keeps both pads
+    is the one that agrees with the rows the pads of earlier split columns hold.
+
+    Returns the jogs as (column with both pads, column with the jog and one pad).
+    """
+    def crossed(left, right):
+        return (split_gates(left) and split_gates(right) and left.n.finger.gate == right.p.finger.gate
+                and left.p.finger.gate == right.n.finger.gate)
+
+    pairs, index = [], 0
+    while index + 1 < len(columns):
+        if crossed(columns[index], columns[index + 1]):
+            pairs.append(index)
+            index += 2
+        else:
+            index += 1
+    # The rows that the pads of split columns outside the pairs hold
+    paired = {i for first in pairs for i in (first, first + 1)}
+    held = {}
+    for index, column in enumerate(columns):
+        if split_gates(column) and index not in paired:
+            held.setdefault(column.n.finger.gate, "low")
+            held.setdefault(column.p.finger.gate, "high")
+    jogs = []
+    for index in pairs:
+        left, right = columns[index], columns[index + 1]
+        order = [(left, right, index, index + 1), (right, left, index + 1, index)]
+        fits = [item for item in order
+                if held.get(item[0].n.finger.gate, "low") == "low" and held.get(item[0].p.finger.gate, "high") == "high"]
+        both, single, both_index, single_index = (fits or order)[0]
+        held[both.n.finger.gate], held[both.p.finger.gate] = "low", "high"
+        both.jog, single.jog = "n_up", "p_down"
+        jogs.append((both_index, single_index))
+    return jogs
+
+
+def notches(columns, slots, row):
+    """Slots beside a gate that is narrower than the gates on both sides of it in one strip."""
+    found = []
+    for index in range(1, len(columns) - 1):
+        left, middle, right = (getattr(columns[i], row) for i in (index - 1, index, index + 1))
+        if left is None or middle is None or right is None:
+            continue
+        joined = getattr(slots[index], f"{row}_shared") and getattr(slots[index + 1], f"{row}_shared")
+        width = middle.finger.width
+        if joined and left.finger.width > width + 1e-9 and right.finger.width > width + 1e-9:
+            found.append(index)
+    return found
+
+
+def mend_notches(columns, slots):
+    """Break a shared supply slot between two groups where the join leaves a notch (Act.b).
+
+    The order keeps the fingers of one group free of notches; only a supply shared across a group
+    boundary can join a narrow finger to wider ones on both sides.
+    """
+    for row in ("n", "p"):
+        for index in notches(columns, slots, row):
+            # Break on the side where the groups meet
+            for slot_index in (index, index + 1):
+                a, b = columns[slot_index - 1], columns[slot_index]
+                if (a.stage, a.copy) != (b.stage, b.copy):
+                    slot = slots[slot_index]
+                    setattr(slot, f"{row}_shared", False)
+                    setattr(slot, f"{row}_right", getattr(slot, f"{row}_left"))
+                    setattr(slot, f"{row}_contacted", True)
+                    break
+            else:
+                raise OrderError(f"gate {columns[index].label()} is a notch inside its group")
+    return slots
 
 
 def pins_by_position(sequence):
@@ -261,13 +442,21 @@ def needs_band(seen):
     return "gate" in seen or {"n", "p"} <= seen
 
 
-def count_cuts(sequence, tracks, band=None):
+def count_cuts(sequence, tracks, band=None, rows=None):
     """Nets over each cut against the tracks, and band nets against the band's tracks.
 
-    Stops at the first cut that overflows.
+    With the row template given, it also counts what the router can use in the band: a Metal1 run
+    passes every column between its net's first and last pin, so it cannot pass a strap that crosses the
+    band, nor a strap or pad of another net that must come within M1.b of its row (see run_rows). The
+    band nets over a cut that no run can carry need a Metal2 track of the band each. Stops at the first
+    cut that overflows.
     """
     pins, kinds = pins_by_position(sequence)
     items = sequence.positions()
+    runs = run_rows(sequence, kinds, rows) if rows is not None else {}
+    if rows is not None:
+        unreachable(sequence, rows)
+    metal2 = len([t for t in rows.trunks if rows.gate_low <= t <= rows.gate_high]) if rows is not None else None
     report = []
     for cut in range(len(items) - 1):
         crossing = sorted(net for net, where in pins.items() if min(where) <= cut < max(where))
@@ -279,7 +468,88 @@ def count_cuts(sequence, tracks, band=None):
         if band is not None and len(banded) > band:
             raise OrderError(f"{where}: {len(banded)} nets need the gate band ({', '.join(banded)}) "
                              f"and it holds {band} tracks")
+        if rows is not None:
+            carried = most_runs({net: runs[net] for net in banded})
+            if len(banded) - carried > metal2:
+                raise OrderError(f"{where}: {len(banded)} nets need the gate band ({', '.join(banded)}), the straps "
+                                 f"there let {carried} of them run in Metal1, and the other "
+                                 f"{len(banded) - carried} need Metal2 where the band holds {metal2} tracks")
     return report
+
+
+def run_rows(sequence, kinds, rows):
+    """The run rows on which each net could run from its first pin to its last, as far as the pins of
+    other nets allow: a crossing strap blocks every row, a source or drain strap of a band net blocks
+    the rows that its least stretch into the band comes within M1.b of, and a gate column blocks the
+    rows that its pad comes within M1.b of wherever the pad sits."""
+    from .route import collect, reach, spans_between
+
+    pins, _ = collect(sequence)
+    runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
+    pads = {"n": [rows.band_metal("low_pad")], "p": [rows.band_metal("high_pad")],
+            "np": [rows.band_metal("low_pad"), rows.band_metal("high_pad")]}
+    least = {"n": rows.band_metal("n_run", rows.gate_low), "p": rows.band_metal("p_run", rows.gate_high)}
+    blocking = {}
+    for pin in pins:
+        if pin.kind == "cross":
+            blocked = set(rows.run_rows)
+        elif pin.kind == "contact" and needs_band(kinds.get(pin.net, set())):
+            blocked = {y for y, run in runs.items() if not metal1_clear(run, least[pin.row])}
+        elif pin.kind == "gate":
+            # A pad of a full column, or of a lone finger, may sit on either gate row
+            lone = pin.row != "np" and getattr(pin.column, "p" if pin.row == "n" else "n") is None
+            places = pads["np"] if lone else pads[pin.row]
+            blocked = {y for y, run in runs.items() if not any(metal1_clear(run, pad) for pad in places)}
+        else:
+            continue
+        blocking.setdefault((pin.position, pin.side), []).append((pin.net, blocked))
+    by_net = {}
+    for pin in pins:
+        by_net.setdefault(pin.net, []).append(pin)
+    found = {}
+    for net, own in by_net.items():
+        usable = {y for y in rows.run_rows if all(reach(pin, y, rows, via=False) is not None for pin in own)}
+        for place in spans_between(own):
+            for other, blocked in blocking.get(place, []):
+                if other != net:
+                    usable -= blocked
+        found[net] = usable
+    return found
+
+
+def unreachable(sequence, rows):
+    """Refuse a net whose pins no single trunk or gate row reaches, such as a gate net on the N gate of
+    one split column and on the P gate of another."""
+    from .route import collect, reach
+
+    pins, _ = collect(sequence)
+    by_net = {}
+    for pin in pins:
+        by_net.setdefault(pin.net, []).append(pin)
+    heights = sorted(set(rows.trunks) | set(rows.gate_rows))
+    for net, own in sorted(by_net.items()):
+        if len({(pin.position, pin.side) for pin in own}) < 2:
+            continue
+        if not any(all(reach(pin, y, rows) is not None for pin in own) for y in heights):
+            where = ", ".join(f"{pin.kind} {pin.row} at {pin.position}" for pin in own)
+            raise OrderError(f"net {net}: no one track reaches all its pins ({where})")
+
+
+def most_runs(usable):
+    """The most nets that can each take a different run row: a matching of nets to rows."""
+    owner = {}
+
+    def place(net, seen):
+        for row in sorted(usable[net]):
+            if row in seen:
+                continue
+            seen.add(row)
+            if row not in owner or place(owner[row], seen):
+                owner[row] = net
+                return True
+        return False
+
+    return sum(1 for net in sorted(usable) if place(net, set()))
 
 
 def describe(item):

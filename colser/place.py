@@ -21,6 +21,7 @@ class Rect:
     net: str = None
     strip: object = None
     owner: frozenset = frozenset()
+    channels: tuple = ()
 
 
 @dataclass
@@ -58,8 +59,10 @@ class Spacing:
         if layers == ("poly", "poly"):
             return rule("Gat.b")
         if layers == ("activ", "poly"):
+            # A gate's poly may touch diffusion of its own strip only as high as its own channel
             activ, poly = (a, b) if a.layer == "activ" else (b, a)
-            return None if activ.strip in poly.owner else rule("Gat.d")
+            inside = any(y0 - 1e-9 <= activ.y0 and activ.y1 <= y1 + 1e-9 for y0, y1 in poly.channels)
+            return None if activ.strip in poly.owner and inside else rule("Gat.d")
         if layers == ("cont_act", "poly"):
             return rule("Cnt.f")
         if layers in (("cont_act", "cont_act"), ("cont_act", "cont_poly"), ("cont_poly", "cont_poly")):
@@ -169,11 +172,14 @@ def strips_of(sequence):
     return gate_strip, contact_strip, paired
 
 
-def region_height(sequence, position, row):
-    """Diffusion height beside a slot: the wider of the gates on either side."""
+def region_height(sequence, position, row, side="mid"):
+    """Diffusion height of a contact in a slot: its own strip's gate, or the wider of the two gates that
+    share it. An end of a strip takes the height of its own gate only, so a strip that stops beside a
+    wider one keeps its own width."""
     items = sequence.positions()
     widths = []
-    for neighbour in (position - 1, position + 1):
+    neighbours = {"left": (position - 1,), "right": (position + 1,), "mid": (position - 1, position + 1)}[side]
+    for neighbour in neighbours:
         if 0 <= neighbour < len(items):
             placed = getattr(items[neighbour][1], row)
             if placed is not None:
@@ -252,7 +258,7 @@ class Builder:
 
     def row_part(self, position, row, side, net, tracks):
         """Diffusion, contacts and strap of one row; returns rects and the strap's y range."""
-        height = region_height(self.sequence, position, row)
+        height = region_height(self.sequence, position, row, side)
         strip = self.contact_strip[(position, row, side)]
         half = rule("Cnt.a") / 2
         enclosure = half + rule("Cnt.c")
@@ -334,6 +340,11 @@ class Builder:
             else:
                 feature.rects.append(Rect("activ", -length / 2, length / 2, snap(rows.p_top - finger.width), rows.p_top, None, strip))
 
+        channels = tuple((r.y0, r.y1) for r in feature.rects if r.layer == "activ")
+
+        def poly(half, low, high, net):
+            return Rect("poly", -half, half, low, high, net, owner=owner, channels=channels)
+
         pad_size = rule("Cnt.a") / 2 + rule("Cnt.d")
         half_cut = rule("Cnt.a") / 2
         half_line = length / 2
@@ -342,7 +353,7 @@ class Builder:
         for pin in pins:
             y = rows.gate_low if pin.pad == "low" else rows.gate_high
             pads[pin.row] = (pin, y)
-            feature.rects.append(Rect("poly", -pad_size, pad_size, snap(y - pad_size), snap(y + pad_size), pin.net, owner=owner))
+            feature.rects.append(poly(pad_size, snap(y - pad_size), snap(y + pad_size), pin.net))
             feature.rects.append(Rect("cont_poly", -half_cut, half_cut, snap(y - half_cut), snap(y + half_cut), pin.net))
             low, high = rows.low_pad if pin.pad == "low" else rows.high_pad
             if pin.extend is not None:
@@ -360,15 +371,21 @@ class Builder:
             y = pads["np"][1]
             low = bottom if column.n else snap(y - pad_size)
             high = top if column.p else snap(y + pad_size)
-            feature.rects.append(Rect("poly", -half_line, half_line, low, high, pads["np"][0].net, owner=owner))
+            feature.rects.append(poly(half_line, low, high, pads["np"][0].net))
+        jog = rows.jog_span() if column.jog else None
         for row in ("n", "p"):
             if row not in pads:
+                if row == "p" and column.jog == "p_down":
+                    # The P gate of a crossed pair comes down to the jog, which joins it to its net
+                    net = column.p.finger.gate
+                    feature.rects.append(poly(half_line, jog[0], top, net))
                 continue
             pin, y = pads[row]
             if row == "n":
-                feature.rects.append(Rect("poly", -half_line, half_line, bottom, snap(y + pad_size), pin.net, owner=owner))
+                line_top = snap(y + pad_size) if column.jog != "n_up" else max(snap(y + pad_size), jog[1])
+                feature.rects.append(poly(half_line, bottom, line_top, pin.net))
             else:
-                feature.rects.append(Rect("poly", -half_line, half_line, snap(y - pad_size), top, pin.net, owner=owner))
+                feature.rects.append(poly(half_line, snap(y - pad_size), top, pin.net))
         if not pins:
             raise PlaceError(f"gate {column.label()} has no contact")
         return feature

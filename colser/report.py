@@ -58,6 +58,9 @@ def extract(gds, cdl, cell):
         reference.read(str(cdl), db.NetlistSpiceReader())
     except RuntimeError as error:
         raise ReportError(f"cannot read {cdl}: {error}")
+    # Fingers of a folded device are parallel devices: combine them on both sides before comparing
+    lvs.netlist().combine_devices()
+    reference.combine_devices()
     lvs.reference = reference
     comparer = db.NetlistComparer()
     comparer.same_device_classes(lvs.netlist().device_class_by_name("sg13_lv_nmos"),
@@ -178,6 +181,8 @@ def measure(cell, gds, made, limit, wanted):
         "transistors": len(made["circuit"].devices),
         "fingers": len(made["fingers"]),
         "stages": sequence.stages,
+        "search": made.get("search", {}),
+        "jogs": len(sequence.jogs),
         "cut_counts": made["cuts"],
         "trunk_tracks": made["rows"].trunks,
         "routes": {net: track for net, track in sorted({**made["plan"].trunks, **made["plan"].stubs}.items())},

@@ -4,6 +4,7 @@ import copy
 from dataclasses import dataclass, field
 
 from .netlist import SUPPLIES
+from .rules import metal1_clear
 
 
 # Bound on the options tried over all nets before the router gives up
@@ -54,7 +55,8 @@ def collect(sequence):
             else:
                 if n_gate:
                     pins.append(Pin(n_gate, "gate", position, "n", column=item))
-                if p_gate:
+                # A P gate that comes down to a poly jog has no pad of its own
+                if p_gate and item.jog != "p_down":
                     pins.append(Pin(p_gate, "gate", position, "p", column=item))
             continue
 
@@ -89,61 +91,102 @@ def collect(sequence):
     return pins, contacts
 
 
-def reach(pin, y, rows):
-    """Band places that a pin's Metal1 covers to reach height y, or None if it can't.
+# Feature of a Metal1 run along a band track
+RUN = "run"
 
-    Gate pads sit on their row. A pad may stretch to the middle of the band, and a source or drain
-    strap may stretch into the band from its own row.
+
+def claim(pin, span):
+    """A pin's Metal1 span in its band column, with the feature that draws it."""
+    feature = ("gate", pin.position) if pin.kind == "gate" else (pin.kind, pin.position, pin.row, pin.side)
+    return (pin.position, pin.side, span, feature)
+
+
+def at(y, value):
+    return abs(y - value) < 1e-9
+
+
+def reach(pin, y, rows, via=True):
+    """Metal1 spans that a pin draws in its band column to reach height y, or None if it can't.
+
+    Gate pads sit on their row, and a pad of a full column may stretch into the band. A source or
+    drain strap may stretch into the band from its own row; it draws nothing in the band for a trunk
+    over its own row. via says whether a via ends the stretch (a trunk) or a Metal1 run meets it.
     """
     if pin.kind == "cross":
-        return ("low", "mid", "high")
+        return [rows.band_metal("cross")]
     if pin.kind == "contact":
-        if pin.row == "n":
-            if y in rows.n_trunks:
-                return ()
-            if not rows.gate_low <= y <= rows.gate_high:
-                return None
-            return tuple(name for name, top in (("low", rows.gate_low), ("mid", rows.gate_low + 1e-6), ("high", rows.gate_high)) if y >= top - 1e-9)
-        if y in rows.p_trunks:
-            return ()
-        if not rows.gate_low <= y <= rows.gate_high:
+        own = rows.n_trunks if pin.row == "n" else rows.p_trunks
+        if any(at(y, t) for t in own):
+            return []
+        if not rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9:
             return None
-        return tuple(name for name, bottom in (("high", rows.gate_high), ("mid", rows.gate_high - 1e-6), ("low", rows.gate_low)) if y <= bottom + 1e-9)
+        return [rows.band_metal(f"{pin.row}_{'via' if via else 'run'}", y)]
+    if jogged(pin):
+        # The N pad of a column whose P gate goes to a jog stays on the low row, and its Metal1 may
+        # stretch up across the band
+        if rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9:
+            return [rows.band_metal("low_pad", None if at(y, rows.gate_low) else y)]
+        return None
     single = pin.row in ("n", "p") and getattr(pin.column, "p" if pin.row == "n" else "n") is None
     can_low = pin.row in ("np", "n") or single
     can_high = pin.row in ("np", "p") or single
-    if abs(y - rows.gate_low) < 1e-9:
-        return ("low",) if can_low else None
-    if abs(y - rows.gate_high) < 1e-9:
-        return ("high",) if can_high else None
+    if at(y, rows.gate_low):
+        return [rows.band_metal("low_pad")] if can_low else None
+    if at(y, rows.gate_high):
+        return [rows.band_metal("high_pad")] if can_high else None
     if rows.gate_low < y < rows.gate_high and (pin.row == "np" or single):
-        return ("low", "mid")
+        return [rows.band_metal("high_pad" if pin.row == "p" else "low_pad", y)]
     return None
+
+
+def jogged(pin):
+    return pin.kind == "gate" and pin.row == "n" and getattr(pin.column, "jog", "") == "p_down"
 
 
 def landing(pin, track, rows):
     """Cost of a via at this track on this pin: 0 as drawn, 1 with the metal extended, None if it can't."""
-    places = reach(pin, track, rows)
-    if places is None:
+    spans = reach(pin, track, rows)
+    if spans is None:
         return None
     if pin.kind == "cross":
         return 0
     if pin.kind == "contact":
-        return 1 if places else 0
-    return 1 if "mid" in places else 0
+        return 1 if spans else 0
+    return 0 if pad_for(pin, track, rows)[1] is None else 1
 
 
 def pad_for(pin, track, rows):
+    if jogged(pin):
+        return "low", (None if abs(track - rows.gate_low) < 1e-9 else track)
     if abs(track - rows.gate_low) < 1e-9:
         return "low", None
     if abs(track - rows.gate_high) < 1e-9:
         return "high", None
-    return ("low" if pin.row in ("np", "n") else "high"), track
+    return ("high" if pin.row == "p" else "low"), track
+
+
+def spans_between(pins):
+    """Every (position, side) along a run from the leftmost pin to the rightmost one."""
+    order = ("left", "mid", "right")
+    first = min(pins, key=lambda p: (p.position, order.index(p.side)))
+    last = max(pins, key=lambda p: (p.position, order.index(p.side)))
+    places = []
+    for position in range(first.position, last.position + 1):
+        for index, side in enumerate(order):
+            if position == first.position and index < order.index(first.side):
+                continue
+            if position == last.position and index > order.index(last.side):
+                continue
+            places.append((position, side))
+    return places
 
 
 class Router:
-    def __init__(self, sequence, rows, ports, fixed=None):
+    def __init__(self, sequence, rows, ports, fixed=None, apart=False):
         self.rows = rows
+        # With apart, straps of different features at one slot side may come closer than M1.b in y,
+        # and the compaction sets them apart in x
+        self.apart = apart
         self.ports = ports
         self.fixed = fixed or {}
         self.pins, self.contacts = collect(sequence)
@@ -152,7 +195,7 @@ class Router:
         self.band = {}
         for pin in self.pins:
             if pin.kind == "cross":
-                self.take(pin.net, [(pin.position, pin.side, place) for place in ("low", "mid", "high")])
+                self.take(pin.net, [claim(pin, span) for span in reach(pin, 0.0, rows)])
 
     def nets(self):
         found = {}
@@ -163,12 +206,28 @@ class Router:
     def free(self, track, low, high):
         return all(high < a or low > b for a, b, net in self.busy[track])
 
-    def open(self, net, places):
-        return all(self.band.get(place, net) == net for place in places)
+    def open(self, net, claims):
+        """Whether Metal1 spans keep M1.b from other nets' spans that share their column.
 
-    def take(self, net, places):
-        for place in places:
-            self.band[place] = net
+        A claim is (position, side, span, feature). A run is drawn after compaction across every column
+        it passes, and the pads of one gate column are one feature, so these must keep the space in y.
+        Straps of different features at one slot side must too, unless the router was made with apart,
+        in which case the compaction sets them apart in x.
+        """
+        return all(metal1_clear(span, other) for position, side, span, feature in claims
+                   for other, owner, where in self.band.get((position, side), [])
+                   if owner != net and (not self.apart or feature == RUN or where == RUN or feature == where))
+
+    def crowded(self, net, claims):
+        """Straps of this net that come within M1.b of another net's strap at one slot side, which the
+        compaction then has to set apart in x at a cost in width."""
+        return sum(1 for position, side, span, feature in claims
+                   for other, owner, where in self.band.get((position, side), [])
+                   if owner != net and not metal1_clear(span, other))
+
+    def take(self, net, claims):
+        for position, side, span, feature in claims:
+            self.band.setdefault((position, side), []).append((span, net, feature))
 
     def route(self):
         """Try each net's options in cost order, and back up when a later net finds no room."""
@@ -228,29 +287,32 @@ class Router:
             self.failure = (index, text)
 
     def save(self, plan):
-        return (copy.deepcopy(self.busy), dict(self.band), [dict(vars(pin)) for pin in self.pins],
+        return (copy.deepcopy(self.busy), {key: list(spans) for key, spans in self.band.items()},
+                [dict(vars(pin)) for pin in self.pins],
                 dict(plan.trunks), dict(plan.runs), dict(plan.stubs))
 
     def restore(self, saved, plan):
         busy, band, pins, trunks, runs, stubs = saved
-        self.busy, self.band = copy.deepcopy(busy), dict(band)
+        self.busy, self.band = copy.deepcopy(busy), {key: list(spans) for key, spans in band.items()}
         for pin, values in zip(self.pins, pins):
             vars(pin).update(values)
         plan.trunks, plan.runs, plan.stubs = dict(trunks), dict(runs), dict(stubs)
 
     def settle_pad(self, pin):
-        for row, y in (("low", self.rows.gate_low), ("high", self.rows.gate_high)):
-            places = reach(pin, y, self.rows)
-            if places is not None and self.open(pin.net, [(pin.position, pin.side, p) for p in places]):
-                pin.pad = row
-                self.take(pin.net, [(pin.position, pin.side, p) for p in places])
+        for y in (self.rows.gate_low, self.rows.gate_high):
+            spans = reach(pin, y, self.rows)
+            if spans is not None and self.open(pin.net, [claim(pin, span) for span in spans]):
+                pin.pad, extend = pad_for(pin, y, self.rows)
+                pin.extend = extend if extend is not None else pin.extend
+                self.take(pin.net, [claim(pin, span) for span in spans])
                 return
         raise RouteError(f"gate of {pin.net} at position {pin.position} finds no free gate row")
 
     def options(self, net, pins, low, high):
-        """Every way to join the pins: a Metal1 run on a gate row or a Metal2 trunk.
+        """Every way to join the pins: a Metal1 run along a band track or a Metal2 trunk.
 
-        At equal cost a run wins, because Metal2 left free in a row cell is room for the block's router.
+        Options are ranked by the straps they crowd (each costs width), then by the metal they stretch,
+        and at equal cost a run wins, because Metal2 left free in a row cell is room for the block's router.
         """
         found = []
         tracks = [self.fixed[net]] if net in self.fixed and len(pins) > 1 else self.rows.trunks
@@ -259,42 +321,28 @@ class Router:
                 raise RouteError(f"pin {net} asks for track {track} um, which is not a trunk track")
             if not self.free(track, low, high):
                 continue
-            places = [reach(pin, track, self.rows) for pin in pins]
-            if any(p is None for p in places):
+            spans = [reach(pin, track, self.rows) for pin in pins]
+            if any(p is None for p in spans):
                 continue
-            claimed = [(pin.position, pin.side, place) for pin, group in zip(pins, places) for place in group]
+            claimed = [claim(pin, span) for pin, group in zip(pins, spans) for span in group]
             if not self.open(net, claimed):
                 continue
             cost = sum(landing(pin, track, self.rows) for pin in pins)
-            found.append(((cost, 1), "trunk", track, claimed))
+            found.append(((self.crowded(net, claimed), cost, 1), "trunk", track, claimed))
         if net in self.fixed:
             return found
-        for row, y in (("low", self.rows.gate_low), ("high", self.rows.gate_high)):
-            places = [reach(pin, y, self.rows) for pin in pins]
-            if any(p is None for p in places):
+        for y in self.rows.run_rows:
+            spans = [reach(pin, y, self.rows, via=False) for pin in pins]
+            if any(p is None for p in spans):
                 continue
-            claimed = [(pin.position, pin.side, place) for pin, group in zip(pins, places) for place in group]
-            claimed += [(position, side, row) for position, side in self.between(pins)]
+            claimed = [claim(pin, span) for pin, group in zip(pins, spans) for span in group]
+            run = self.rows.band_metal("run", y)
+            claimed += [(position, side, run, RUN) for position, side in spans_between(pins)]
             if not self.open(net, claimed):
                 continue
             cost = sum(landing(pin, y, self.rows) for pin in pins)
-            found.append(((cost, 0), "run", y, claimed))
+            found.append(((self.crowded(net, claimed), cost, 0), "run", y, claimed))
         return found
-
-    def between(self, pins):
-        """Every place along a run from the leftmost pin to the rightmost one."""
-        order = ("left", "mid", "right")
-        first = min(pins, key=lambda p: (p.position, order.index(p.side)))
-        last = max(pins, key=lambda p: (p.position, order.index(p.side)))
-        places = []
-        for position in range(first.position, last.position + 1):
-            for index, side in enumerate(order):
-                if position == first.position and index < order.index(first.side):
-                    continue
-                if position == last.position and index > order.index(last.side):
-                    continue
-                places.append((position, side))
-        return places
 
     def commit(self, net, pins, choice, plan, low, high):
         _, kind, y, claimed = choice
@@ -324,19 +372,19 @@ class Router:
                     raise RouteError(f"pin {net} asks for track {track} um, which is not a trunk track")
                 if not self.free(track, low, high):
                     continue
-                places = reach(pin, track, self.rows)
-                if places is None or (pin.kind == "gate" and pin.pad and pad_for(pin, track, self.rows)[0] != pin.pad):
+                spans = reach(pin, track, self.rows)
+                if spans is None or (pin.kind == "gate" and pin.pad and pad_for(pin, track, self.rows)[0] != pin.pad):
                     continue
-                if pin.kind == "contact" and pin.extend is not None and places:
+                if pin.kind == "contact" and pin.extend is not None and spans:
                     continue
-                claimed = [(pin.position, pin.side, place) for place in places]
+                claimed = [claim(pin, span) for span in spans]
                 if not self.open(net, claimed):
                     continue
                 self.take(net, claimed)
                 if pin.kind == "gate":
                     pin.pad, extend = pad_for(pin, track, self.rows)
                     pin.extend = extend if extend is not None else pin.extend
-                elif pin.kind == "contact" and places:
+                elif pin.kind == "contact" and spans:
                     pin.extend = track
                 pin.track = track
                 self.busy[track].append((low, high, net))

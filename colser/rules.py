@@ -102,3 +102,13 @@ def metal2_min_length():
 
 def metal1_min_length(width):
     return snap_up(rule("M1.d") / width)
+
+
+def metal1_gap(a, b):
+    """Vertical gap between two Metal1 spans (bottom, top) in one column; negative where they overlap."""
+    return round(max(a[0], b[0]) - min(a[1], b[1]), 6)
+
+
+def metal1_clear(a, b):
+    """Whether two Metal1 spans of different nets in one column keep M1.b."""
+    return metal1_gap(a, b) >= rule("M1.b") - 1e-9

@@ -77,6 +77,8 @@ class Rows:
         self.gate_low = self.trunks[1]
         self.gate_high = self.trunks[-3]
         self.gate_rows = [self.gate_low, self.gate_high]
+        # Metal1 runs may take any band track, the gate rows among them
+        self.run_rows = [t for t in self.trunks if self.gate_low <= t <= self.gate_high]
         self.n_top_max = snap(self.gate_low - half_cont - rule("Cnt.e"))
         self.p_bottom_min = snap_up(self.gate_high + half_cont + rule("Cnt.e"))
         self.p_bottom_min = max(self.p_bottom_min, snap_up(self.nwell[0] + rule("NW.c")), snap_up(self.psd[0] + rule("pSD.i")))
@@ -99,6 +101,44 @@ class Rows:
         self.n_width_max = snap(self.n_top_max - self.n_bottom)
         self.p_width_max = snap(self.p_top - self.p_bottom_min)
         self.strap = strap
+
+    def jog_span(self):
+        """Poly of the jog that crosses the band between the gates of a crossed pass-gate pair: Gat.b above
+        the gate pad poly of the low row and below that of the high row, at most two gate lengths tall."""
+        pad = rule("Cnt.a") / 2 + rule("Cnt.d")
+        bottom = snap_up(self.gate_low + pad + rule("Gat.b"))
+        top = snap(self.gate_high - pad - rule("Gat.b"))
+        if top - bottom < rule("Gat.a") - 1e-9:
+            raise ValueError(f"the band leaves {top - bottom:.3f} um for a poly jog, under Gat.a")
+        return (bottom, snap(min(top, bottom + 2 * rule("Gat.a"))))
+
+    def band_metal(self, use, y=None):
+        """Metal1 span (bottom, top) that one use of the gate band draws in a column.
+
+        cross: a strap from the N row to the P row; n_via, p_via: a source or drain strap from its row
+        to a via at y, whose end is an endcap; n_run, p_run: such a strap up to a Metal1 run at y;
+        low_pad, high_pad: a gate pad on its row, stretched to a via at y when y lies inside the band;
+        run: a Metal1 run along the gate row at y.
+        """
+        side = rule("V1.a") / 2 + rule("V1.c")
+        end = rule("V1.a") / 2 + rule("V1.c1")
+        half_run = rules.band_strap_width() / 2
+        spans = {
+            "cross": lambda: (self.n_strap_top, self.p_strap_bottom),
+            "n_via": lambda: (self.n_strap_top, y + end),
+            "n_run": lambda: (self.n_strap_top, y + side),
+            "p_via": lambda: (y - end, self.p_strap_bottom),
+            "p_run": lambda: (y - side, self.p_strap_bottom),
+            "low_pad": lambda: (self.low_pad[0], max(self.low_pad[1], (self.gate_low if y is None else y) + side)),
+            "high_pad": lambda: (min(self.high_pad[0], (self.gate_high if y is None else y) - side), self.high_pad[1]),
+            "run": lambda: (y - half_run, y + half_run),
+        }
+        if use not in spans:
+            raise ValueError(f"no band use {use!r}")
+        if y is None and use not in ("cross", "low_pad", "high_pad"):
+            raise ValueError(f"band use {use} needs a height")
+        low, high = spans[use]()
+        return (snap(low), snap(high))
 
     def summary(self):
         return {

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, and the fourth the review of the plan after its revision. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
+The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, the fourth the review of the plan after its revision, and the fifth the review that ran the generator on gate classes it had not been developed on. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
 
 Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean clone.
 
@@ -176,3 +176,45 @@ The figures in the fourth table are the reviewer's, from about 115 ngspice trans
      - Medium
      - The study on the schematics runs through ``make upset2`` when a cell's CDL changes and commits a CSV with the CDL's hash, which CI compares with the CDL and with the specification's table. The study of the extracted central cells runs in CI at tt.
      - Not built: ``plan:study:upset2``, ``plan:study:upset2-extracted``.
+
+The fifth review wrote cells of the slices' coming gate classes (wide clock-buffer devices, the load and shift multiplexer, the hold latch and the exclusive OR) as 9-track row cells at the kit's device sizes, and none came out. The rows give the failure classes it reported. Each new generator case named below is in ``tests/cases/cells`` and in ``signoff/cases.toml``, which checks drc, lvs, lef and abutment in the CI run.
+
+.. list-table:: Review of the generator on new gate classes
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A device wider than its row is split into fingers, and the report's own comparison of layout and netlist did not merge parallel devices, so every cell with a folded device stopped with "the layout of CELL does not match its netlist". At 9 tracks a finger takes at most 0.56 um (N) and 0.98 um (P), so the kit's 1x sizes already fold.
+     - High
+     - The report combines parallel devices in the extracted and in the schematic netlist before it compares them.
+     - ``tests/test_generate.py::test_cases_at_kit_sizes_come_out``: ``nand2_kit_case`` (8 fingers), ``aoi21_case``, ``inv4_case`` and ``celem_case`` match their netlists in the report, and pass ``signoff`` lvs in the CI run.
+   * - G2
+     - The folding rounded the finger width down to the 5 nm grid first, so 2.96 um became 8 x 0.37 um and 4.48 um 7 x 0.64 um, and N and P of one gate came out with different counts.
+     - Medium
+     - The fold takes the fewest fingers that fit, at least the netlist's own count, with equal fingers rounded down to the grid and the last one taking the rest, so the fingers add up to the device exactly; a width off the grid is refused. Where a gate net drives one N and one P device, both take the larger count unless a finger would drop under a contacted diffusion (0.30 um). 2.96 um folds into 5 x 0.49 um and 0.51 um, and 4.48 um beside it into 5 x 0.745 um and 0.755 um.
+     - ``tests/test_fold.py``: fewest fingers at and just past each row's width (0.56 and 0.565 um, 0.98 and 0.985 um, 4.9 and 4.905 um), the shared count with either row needing more, the shared count dropped at the contact width, the exact sums, and a width off the grid, a finger under 0.30 um and a gate under Gat.a, which fail. ``inv4_case`` and ``buf4_case`` pass ``signoff`` drc and lvs in the CI run.
+   * - G3
+     - The order ignored finger widths and put a narrow device (a 0.30 um keeper) between wider ones in one strip, and the draw stage refused the notch (Act.b). With unequal fingers of one device, the diffusion beside the narrower finger then touched its poly above the channel, which ``signoff`` drc failed as Gat.d in ``inv4_case`` and ``celem_case``.
+     - High
+     - The order carries each row's last finger width and whether it narrowed. A finger that would leave the one before it narrower than both neighbours starts a new strip, and the order counts that strip in its cost, so it keeps equal widths together and puts a narrow finger at a strip end. A supply shared across two groups is broken where it would leave a notch. Beside a gate, diffusion is as tall as that gate's channel, an end contact takes its own finger's height, and diffusion taller than a neighbouring channel keeps Gat.d from that poly in the compaction and in the fill.
+     - ``tests/test_order.py``: ``test_a_narrow_finger_goes_to_the_end_of_its_strip``, ``test_a_step_of_one_grid_is_a_step`` (0.495 um between 0.5 um fingers, in both orders), ``test_a_strip_breaks_only_where_a_finger_would_be_a_notch`` and ``test_a_supply_shared_across_groups_is_broken_at_a_notch``. ``tests/test_place.py``: ``test_own_diffusion_taller_than_the_channel_keeps_gat_d`` (at the channel top and 5 nm above it) and ``test_fill_beside_a_narrower_gate_steps_gat_d_from_its_poly`` (narrower finger first and second). ``celem_case`` passes ``signoff`` drc in the CI run.
+   * - G4
+     - N and P fingers were paired by gate net, so in a pass-gate pair the source and drain nets swap rows at both ends, and the two nets that swap cannot both reach the gate band. The track count passed (4 band nets against 5 tracks) and the failure showed only in the router.
+     - High
+     - Each group with pass-gate pairs is tried paired by gate net, by source and drain nets, and unpaired, and a cell without redundant pairs also tries other group orders and mirrors, in a fixed sequence bounded by count (``ORDERS_TRIED`` = 48); the narrowest of the first 6 that route is drawn. Neighbouring split columns whose selects swap are drawn as a crossed pair: one column keeps both gate pads, the other only its N pad, and a poly jog across the band, Gat.b from the pads of both gate rows, joins the crossed gates. The count now refuses a net whose pins no one track reaches (an N split gate and a P split gate), and it counts the Metal1 runs that the straps and pads over a cut leave possible, so that the band nets that no run can carry must fit the band's Metal2 tracks.
+     - ``tests/test_order.py``: ``test_pass_gates_pair_by_gate_or_by_diffusion`` (either input order), ``test_the_count_sees_straps_that_block_the_gate_rows`` (the order of ``tgmux2_case`` that the old count passed), ``test_the_count_refuses_a_gate_net_on_split_gates_of_both_rows``, ``test_neighbouring_crossed_columns_share_a_gate_through_a_jog``, ``test_the_column_that_keeps_both_pads_agrees_with_earlier_split_columns`` (either order), ``test_most_runs_takes_a_net_for_each_row`` (unequal sets in both orders) and ``test_variants_are_bounded_and_start_with_the_default``. ``tests/test_route.py``: ``test_the_jog_keeps_gat_b_from_both_gate_pads``, ``test_a_band_too_narrow_for_a_jog_is_refused`` (0.79 um between the gate rows passes, 0.75 um fails) and ``test_a_jogged_pad_stays_low_and_stretches_across_the_band``. ``tgmux2_case``, ``tglatch_case`` and ``xortg_case`` pass ``signoff`` drc, lvs, lef and abutment in the CI run.
+   * - G5
+     - A drain strap carrying a Via1 up to the middle band track ends its Metal1 at 1.825 um, and a Metal1 gate run on the 2.10 um row in the same column starts at 1.995 um: 0.17 um, under M1.b. The router treated the two band places as compatible. ``aoi21_case`` failed ``signoff`` drc M1.b at (0.965, 1.91).
+     - High
+     - The template gives the Metal1 span of every use of the band in a column (a strap to a via or a run at a height, a pad on its row or stretched, a run, a strap across the band), and the rule table decides whether two spans keep M1.b. The router claims spans instead of named places and refuses two nets whose spans come closer than M1.b where a run is one of them or both are pads of one gate column; straps of two contacts at one slot side are held M1.b apart as well, and only when no route exists that way does the router let the compaction set them apart in x.
+     - ``tests/test_route.py``: ``test_the_middle_via_and_the_high_run_are_refused`` (the 0.17 um case and its mirror), ``test_every_pair_of_band_positions_at_and_just_past_the_rule`` (17 uses, each pair moved to exactly M1.b, which passes, and 5 nm closer, which fails), ``test_a_run_is_refused_beside_a_strap_too_close_in_y``, ``test_straps_of_two_features_pass_only_when_set_apart`` and ``test_an_unknown_band_use_is_refused``. ``aoi21_case`` passes ``signoff`` drc in the CI run.
+   * - G6
+     - Cells drawn after hand fixes came out at 1.75 to 2.2 times the area of the nearest kit cell with the same device sizes.
+     - Medium
+     - The fold's fewer fingers and the crossed pass-gate pairs bring the new cases to the ratios of the README's area table. What remains is the template: its two gate rows hold a finger to 0.56 um (N) and 0.98 um (P), so every device at the kit's 1x sizes takes two fingers. ``nand2_case`` (0.50 and 0.70 um, one finger each) is 1.92 um wide like the kit's sg13g2_nand2_1, and the same gate at 0.74 and 1.12 um is 3.36 um (``nand2_kit_case``). A gate row in the middle of the band for columns whose N and P share a gate would take 0.96 um and 1.24 um fingers.
+     - The area table in the README, from the CI run. The middle gate row is not built; the ratio is a figure of the review and not a limit of the specification, so it has no row in ``signoff/pending``.

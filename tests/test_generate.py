@@ -55,15 +55,11 @@ def test_hzlat_keeps_every_pair_apart(tmp_path):
 
 
 def test_hzlat_does_not_fit_nine_tracks(tmp_path, capsys):
-    folder = tmp_path / "cells"
-    folder.mkdir()
-    shutil.copy(ROOT / "cells" / "hzlat_1.cdl", folder / "hzlat_1.cdl")
-    text = (ROOT / "cells" / "hzlat_1.toml").read_text().replace('"block"', '"row"').replace("tracks = 13", "tracks = 9")
-    (folder / "hzlat_1.toml").write_text(text)
+    folder = nine_track_hzlat(tmp_path)
     assert main(["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(folder)]) != 0
     error = capsys.readouterr().err
     print(error)
-    assert "need the gate band" in error and "holds 5 tracks" in error
+    assert "need the gate band" in error and "need Metal2 where the band holds 3 tracks" in error
 
 
 def test_pair_just_under_the_limit_fails(tmp_path, capsys):
@@ -127,3 +123,88 @@ def test_lef_pins_follow_the_subcircuit(tmp_path):
     pins = [line.split()[1] for line in lef.splitlines() if line.startswith("  PIN ")]
     print(pins)
     assert pins == ["Y", "A", "B", "VDD", "VSS"]
+
+
+# Gate classes beyond the library cells (issue: folded devices, width-aware order, pass gates, band spacing)
+
+@pytest.mark.parametrize("cell, fingers", [("nand2_kit_case", 8), ("aoi21_case", 12), ("inv4_case", 12),
+                                           ("celem_case", 14)])
+def test_cases_at_kit_sizes_come_out(tmp_path, cell, fingers):
+    result = generate(cell, tmp_path / "build", CASES / "cells")
+    # The report's comparison merges the fingers of a folded device
+    assert result["layout_matches_netlist"] and result["ok"] and result["fingers"] == fingers
+    assert (tmp_path / "build" / "gds" / f"{cell}.gds").is_file()
+
+
+def test_the_generator_tries_orders_and_keeps_the_narrowest(tmp_path):
+    from colser.generate import ROUTED_COMPARED, layout
+
+    made = layout("celem_case", CASES / "cells")
+    search = made["search"]
+    assert 1 <= search["orders_routed"] <= ROUTED_COMPARED
+    assert made["drawing"].width == min(search["widths_routed"])
+
+
+def test_a_cell_with_a_pair_keeps_its_first_routed_order():
+    from colser.generate import layout
+
+    search = layout("hzinv_1", ROOT / "cells")["search"]
+    assert search == {"orders_tried": 1, "orders_routed": 1, "widths_routed": [5.76]}
+
+
+def pending_with(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("# test list\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def nine_track_hzlat(tmp_path):
+    """hzlat_1 asked for as a 9-track row cell, which does not fit: a cell that stays a miss."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells" / "hzlat_1.cdl", folder / "hzlat_1.cdl")
+    text = (ROOT / "cells" / "hzlat_1.toml").read_text().replace('"block"', '"row"').replace("tracks = 13", "tracks = 9")
+    (folder / "hzlat_1.toml").write_text(text)
+    return folder
+
+
+def nine_track_error(folder):
+    from colser.generate import layout
+    from colser.order import OrderError
+
+    with pytest.raises(OrderError) as caught:
+        layout("hzlat_1", folder)
+    return str(caught.value)
+
+
+def test_a_listed_miss_does_not_fail_the_run(tmp_path, capsys):
+    folder = nine_track_hzlat(tmp_path)
+    pending = pending_with(tmp_path, [f"generate:hzlat_1 {nine_track_error(folder)}"])
+    args = ["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(folder), "--misses", str(pending)]
+    assert main(args) == 0
+    assert "listed miss, still open" in capsys.readouterr().out
+
+
+def test_a_miss_with_another_error_fails(tmp_path, capsys):
+    pending = pending_with(tmp_path, ["generate:hzlat_1 net S finds no track"])
+    args = ["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(nine_track_hzlat(tmp_path)),
+            "--misses", str(pending)]
+    assert main(args) == 1
+    assert "expects another error" in capsys.readouterr().err
+
+
+def test_a_listed_miss_that_passes_fails(tmp_path, capsys):
+    pending = pending_with(tmp_path, ["generate:nand2_kit_case cut 2 needs more tracks"])
+    args = ["nand2_kit_case", "--build", str(tmp_path / "build"), "--cells-dir", str(CASES / "cells"),
+            "--misses", str(pending)]
+    assert main(args) == 1
+    assert "its generate row on the pending list must go" in capsys.readouterr().err
+
+
+def test_a_garbled_miss_row_fails(tmp_path, capsys):
+    pending = pending_with(tmp_path, ["generate: no cell named"])
+    args = ["nand2_kit_case", "--build", str(tmp_path / "build"), "--cells-dir", str(CASES / "cells"),
+            "--misses", str(pending)]
+    assert main(args) == 1
+    assert "needs a cell" in capsys.readouterr().err
+    assert main(args[:-1] + [str(tmp_path / "missing")]) == 1

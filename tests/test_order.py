@@ -115,3 +115,206 @@ def test_clock_and_output_inverters_sit_beside_their_stages():
     print(labels)
     assert labels[:2] == ["MNG1.0/MPG1.0", "MNG2.0/MPG2.0"]
     assert labels[-2:] == ["MNO1.0/MPO1.0", "MNO2.0/MPO2.0"]
+
+
+# Widths in one strip (failure class 3)
+
+def strip_of(widths, net="x"):
+    """N-only columns of the given widths, all in series on one net pair so any order shares diffusion."""
+    columns = []
+    for index, width in enumerate(widths):
+        columns.append((Finger(f"M{index}", 0, "n", f"g{index}", net, net, width, 0.13), None))
+    return columns
+
+
+def strip_widths(path):
+    return [n.finger.width for n, p, breaks in path]
+
+
+def notch_in(widths, breaks):
+    return any(widths[i - 1] > widths[i] < widths[i + 1] and not ({"n"} & breaks[i] or {"n"} & breaks[i + 1])
+               for i in range(1, len(widths) - 1))
+
+
+def test_a_narrow_finger_goes_to_the_end_of_its_strip():
+    # A 0.30 um keeper among 0.37 um fingers: one strip, with the keeper at an end
+    cost, path = best_order(strip_of([0.37, 0.30, 0.37]), frozenset())
+    widths = strip_widths(path)
+    assert cost[0] == 1
+    assert widths[0] == 0.30 or widths[-1] == 0.30
+    assert not notch_in(widths, [b for _, _, b in path])
+
+
+def test_equal_widths_share_one_strip():
+    cost, path = best_order(strip_of([0.37, 0.37, 0.37]), frozenset())
+    assert cost[0] == 1 and not any(b for _, _, b in path)
+
+
+def test_a_step_of_one_grid_is_a_step():
+    # 5 nm narrower between wider fingers is still a notch; the order moves it to an end
+    for widths in ([0.5, 0.495, 0.5], [0.495, 0.5, 0.5]):
+        cost, path = best_order(strip_of(widths), frozenset())
+        found = strip_widths(path)
+        assert cost[0] == 1 and not notch_in(found, [b for _, _, b in path])
+
+
+def test_a_strip_breaks_only_where_a_finger_would_be_a_notch():
+    from colser.order import extend
+
+    def finger(width):
+        return Placed(Finger("M", 0, "n", "g", "x", "x", width, 0.13), "x", "x")
+
+    # After a wider finger, a narrower one continues the strip and is falling
+    after_narrow, strips, broke = extend(("x", 0.5, False), finger(0.3))
+    assert after_narrow == ("x", 0.3, True) and strips == 0 and not broke
+    # A wider finger next would leave the narrow one a notch: a new strip, counted
+    assert extend(after_narrow, finger(0.5)) == (("x", 0.5, False), 1, True)
+    assert extend(after_narrow, finger(0.305)) == (("x", 0.305, False), 1, True)
+    # An equal one continues
+    assert extend(after_narrow, finger(0.3)) == (("x", 0.3, False), 0, False)
+    # A different net always starts a strip
+    assert extend(("y", 0.5, False), finger(0.5))[1:] == (1, False)
+
+
+def test_a_supply_shared_across_groups_is_broken_at_a_notch():
+    from colser.order import mend_notches
+
+    def col(width, stage):
+        finger = Finger(f"M{stage}{width}", 0, "n", "g", "VSS", "VSS", width, 0.13)
+        return Column(Placed(finger, "VSS", "VSS"), None, stage, 0)
+
+    columns = [col(0.5, 0), col(0.3, 1), col(0.5, 2)]
+    slots = [Slot(n_left=None, n_right="VSS"), Slot(n_left="VSS", n_shared=True), Slot(n_left="VSS", n_shared=True),
+             Slot(n_left="VSS")]
+    mend_notches(columns, slots)
+    assert not slots[1].n_shared and slots[1].n_right == "VSS" and slots[2].n_shared
+
+
+# Pass-gate pairs (failure class 4)
+
+def pass_pair_group():
+    """Two pass gates on Y, each an N and a P with opposite selects."""
+    return [Finger("MN0", 0, "n", "SB", "Y", "A0", 0.5, 0.13), Finger("MP0", 0, "p", "S", "Y", "A0", 0.9, 0.13),
+            Finger("MN1", 0, "n", "S", "Y", "A1", 0.5, 0.13), Finger("MP1", 0, "p", "SB", "Y", "A1", 0.9, 0.13)]
+
+
+def test_pass_gates_pair_by_gate_or_by_diffusion():
+    from colser.order import has_pass_pairs, make_columns
+
+    group = pass_pair_group()
+    by_gate = {(n.device, p.device) for n, p in make_columns(group)}
+    by_diffusion = {(n.device, p.device) for n, p in make_columns(group, "diffusion")}
+    assert by_gate == {("MN0", "MP1"), ("MN1", "MP0")}
+    assert by_diffusion == {("MN0", "MP0"), ("MN1", "MP1")}
+    assert has_pass_pairs(group)
+    # Either input order gives the same pairs
+    assert {(n.device, p.device) for n, p in make_columns(group[::-1], "diffusion")} == by_diffusion
+    assert {(n.device, p.device) for n, p in make_columns(group[::-1])} == by_gate
+
+
+def test_an_inverter_has_no_pass_pairs():
+    from colser.order import has_pass_pairs
+
+    assert not has_pass_pairs([Finger("MN", 0, "n", "A", "Y", "VSS", 0.5, 0.13),
+                               Finger("MP", 0, "p", "A", "Y", "VDD", 0.9, 0.13)])
+
+
+def test_most_runs_takes_a_net_for_each_row():
+    from colser.order import most_runs
+
+    assert most_runs({}) == 0
+    assert most_runs({"a": {"low", "high"}, "b": {"low"}}) == 2
+    assert most_runs({"a": {"low"}, "b": {"low", "high"}}) == 2
+    assert most_runs({"a": {"low"}, "b": {"low"}}) == 1
+    assert most_runs({"a": set(), "b": {"high"}, "c": {"high"}}) == 1
+
+
+def tgmux():
+    from colser.cellinput import read_input
+    from colser.netlist import read_cdl
+    from colser.template import Rows
+    from conftest import ROOT
+
+    cells = ROOT / "tests" / "cases" / "cells"
+    circuit = read_cdl(cells / "tgmux2_case.cdl", "tgmux2_case")
+    options = read_input(cells / "tgmux2_case.toml", "tgmux2_case", circuit)
+    rows = Rows()
+    return circuit, options, rows, fold(circuit.devices, rows)
+
+
+def test_the_count_sees_straps_that_block_the_gate_rows():
+    circuit, options, rows, fingers = tgmux()
+    sequence = order(fingers, circuit, options["pairs"])
+    # The older count passes this order, which the router cannot route
+    count_cuts(sequence, 8, 5)
+    with pytest.raises(OrderError, match=r"let 0 of them run in Metal1, and the other 4 need Metal2 "
+                                         r"where the band holds 3"):
+        count_cuts(sequence, 8, 5, rows)
+
+
+def split_columns_apart():
+    """Two split columns with a full column between them: a is the N gate of one and the P gate of the other."""
+    def col(n_gate, p_gate, n_nets, p_nets):
+        n = Finger("MN" + n_gate, 0, "n", n_gate, *n_nets, 0.5, 0.13)
+        p = Finger("MP" + p_gate, 0, "p", p_gate, *p_nets, 0.9, 0.13)
+        return Column(Placed(n, n.source, n.drain), Placed(p, p.source, p.drain))
+
+    columns = [col("a", "b", ("y", "u"), ("y", "u")), col("c", "c", ("w", "VSS"), ("w", "VDD")),
+               col("b", "a", ("y", "v"), ("y", "v"))]
+    slots = [Slot(n_left=None, n_right=None, p_left=None, p_right=None, n_contacted=False, p_contacted=False)
+             for _ in range(4)]
+    return Sequence(columns, slots)
+
+
+def test_the_count_refuses_a_gate_net_on_split_gates_of_both_rows():
+    from colser.order import cross_pairs
+    from colser.template import Rows
+
+    sequence = split_columns_apart()
+    # Not neighbours, so no jog joins them
+    assert cross_pairs(sequence.columns) == []
+    with pytest.raises(OrderError, match="net a: no one track reaches all its pins"):
+        count_cuts(sequence, 8, 6, Rows())
+
+
+def test_neighbouring_crossed_columns_share_a_gate_through_a_jog():
+    from colser.order import cross_pairs
+    from colser.template import Rows
+
+    sequence = split_columns_apart()
+    sequence.columns = [sequence.columns[0], sequence.columns[2]]
+    sequence.slots = sequence.slots[:3]
+    sequence.jogs = cross_pairs(sequence.columns)
+    assert sequence.jogs == [(0, 1)]
+    assert [c.jog for c in sequence.columns] == ["n_up", "p_down"]
+    count_cuts(sequence, 8, 6, Rows())
+
+
+def test_the_column_that_keeps_both_pads_agrees_with_earlier_split_columns():
+    from colser.order import cross_pairs
+
+    sequence = split_columns_apart()
+    first, _, second = sequence.columns
+    # b is already held on the low row by a split column before the pair, so the right-hand column
+    # (b on its N gate) keeps both pads, in either input order of the pair
+    lone = Column(Placed(Finger("MNb2", 0, "n", "b", "k", "VSS", 0.5, 0.13), "k", "VSS"),
+                  Placed(Finger("MPd", 0, "p", "d", "k", "VDD", 0.9, 0.13), "k", "VDD"))
+    assert cross_pairs([lone, first, second]) == [(2, 1)]
+    lone.jog = first.jog = second.jog = ""
+    assert cross_pairs([lone, second, first]) == [(1, 2)]
+
+
+def test_variants_are_bounded_and_start_with_the_default():
+    from colser.order import variants
+
+    circuit, options, rows, fingers = tgmux()
+    found = list(variants(fingers, circuit, options["pairs"], 5))
+    assert len(found) == 5
+    default = order(fingers, circuit, options["pairs"])
+    assert [c.label() for c in found[0].columns] == [c.label() for c in default.columns]
+
+
+def test_a_stage_too_large_to_order_is_refused():
+    columns = strip_of([0.5] * 17)
+    with pytest.raises(OrderError, match="17 gate columns is too large"):
+        best_order(columns, frozenset())

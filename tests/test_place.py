@@ -6,7 +6,7 @@ import pytest
 
 from colser.draw import fill_strips, Drawing
 from colser.place import Feature, PlaceError, Rect, Spacing, compact, outline_width
-from colser.rules import rule
+from colser.rules import rule, snap
 
 
 def feature(name, *rects, kind="gate"):
@@ -41,9 +41,36 @@ def test_pair_gap_applies_only_between_paired_strips():
 
 def test_own_gate_poly_may_touch_its_diffusion():
     spacing = Spacing(2.0, set())
-    poly = Rect("poly", 0, 1, 0, 1, owner=frozenset({("n", 1)}))
+    poly = Rect("poly", 0, 1, 0, 1, owner=frozenset({("n", 1)}), channels=((0.0, 1.0),))
     assert spacing.between(poly, Rect("activ", 0, 1, 0, 1, strip=("n", 1))) is None
     assert spacing.between(poly, Rect("activ", 0, 1, 0, 1, strip=("n", 2))) == rule("Gat.d")
+
+
+def test_own_diffusion_taller_than_the_channel_keeps_gat_d():
+    # A contact beside a narrower finger of its own strip: its diffusion above the channel is
+    # diffusion beside the poly, not channel
+    spacing = Spacing(2.0, set())
+    poly = Rect("poly", 0, 0.13, 0.3, 1.2, owner=frozenset({("n", 1)}), channels=((0.48, 0.97),))
+    assert spacing.between(poly, Rect("activ", 0, 0.3, 0.48, 0.97, strip=("n", 1))) is None
+    assert spacing.between(poly, Rect("activ", 0, 0.3, 0.48, 0.975, strip=("n", 1))) == rule("Gat.d")
+
+
+def test_fill_beside_a_narrower_gate_steps_gat_d_from_its_poly():
+    from colser.template import Rows
+
+    rows = Rows()
+    # Two gates across an uncontacted diffusion, the narrower one first and then second
+    for first, second in ((0.49, 0.51), (0.51, 0.49)):
+        left = feature("g1", Rect("activ", -0.065, 0.065, 0.48, snap(0.48 + first), strip=("n", 1)))
+        right = feature("g2", Rect("activ", -0.065, 0.065, 0.48, snap(0.48 + second), strip=("n", 1)))
+        left.x, right.x = 1.0, 1.31
+        drawing = Drawing("t", 3.0, 3.78)
+        fill_strips(drawing, [left, right], rows)
+        fills = sorted((s[1], s[3], round(s[4] - s[2], 3)) for s in drawing.shapes if s[0] == "Activ")
+        narrow_edge = 1.065 if first < second else 1.245
+        step = snap(narrow_edge + rule("Gat.d")) if first < second else snap(narrow_edge - rule("Gat.d"))
+        assert [f[2] for f in fills] == ([0.49, 0.51] if first < second else [0.51, 0.49])
+        assert step in (fills[0][1], fills[1][0])
 
 
 def test_outline_rounds_up_to_sites():

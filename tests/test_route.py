@@ -5,6 +5,7 @@ import pytest
 from colser.order import Column, Placed
 from colser.fold import Finger
 from colser.route import Pin, RouteError, Router, landing
+from colser.rules import metal1_clear, metal1_gap, rule
 from colser.template import Rows
 
 ROWS = Rows()
@@ -108,5 +109,105 @@ def test_crossing_straps_block_runs():
 
 def test_two_nets_never_share_a_band_place():
     router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
-    assert not router.open("A1", [(4, "left", "low")])
-    assert router.open("Y1", [(4, "left", "low")])
+    # The crossing strap of Y1 at position 4 spans the band
+    assert not router.open("A1", [(4, "left", ROWS.band_metal("run", ROWS.gate_low), "run")])
+    assert router.open("Y1", [(4, "left", ROWS.band_metal("run", ROWS.gate_low), "run")])
+
+
+# Band positions in one column (failure class 5)
+
+USES = [("n_via", y) for y in (1.26, 1.68, 2.10)] + [("p_via", y) for y in (1.26, 1.68, 2.10)] + \
+       [("n_run", y) for y in (1.26, 2.10)] + [("p_run", y) for y in (1.26, 2.10)] + \
+       [("low_pad", None), ("low_pad", 1.68), ("high_pad", None), ("high_pad", 1.68), ("run", 1.26), ("run", 2.10)]
+
+
+def test_the_middle_via_and_the_high_run_are_refused():
+    # The drain strap with a via at 1.68 um ends at 1.825 um; the run on the 2.10 um row starts at 1.995 um
+    strap, run = ROWS.band_metal("n_via", 1.68), ROWS.band_metal("run", 2.10)
+    assert strap[1] == 1.825 and run[0] == 1.995
+    assert metal1_gap(strap, run) == 0.17 and not metal1_clear(strap, run)
+    assert not metal1_clear(ROWS.band_metal("run", 1.26), ROWS.band_metal("p_via", 1.68))
+    assert metal1_clear(ROWS.band_metal("low_pad"), ROWS.band_metal("high_pad"))
+
+
+@pytest.mark.parametrize("first", USES, ids=lambda u: f"{u[0]}@{u[1]}")
+def test_every_pair_of_band_positions_at_and_just_past_the_rule(first):
+    for second in USES:
+        a, b = ROWS.band_metal(*first), ROWS.band_metal(*second)
+        gap = metal1_gap(a, b)
+        assert metal1_clear(a, b) == (gap >= rule("M1.b") - 1e-9)
+        # Moved to exactly M1.b apart it passes, and 5 nm closer it fails; a span inside another
+        # cannot be moved apart along one direction and is left out of this part
+        lower, upper = sorted((a, b))
+        if upper[1] < lower[1]:
+            continue
+        shift = round(rule("M1.b") - metal1_gap(lower, upper), 4)
+        moved = (upper[0] + shift, upper[1] + shift)
+        assert metal1_clear(lower, moved)
+        closer = (moved[0] - 0.005, moved[1] - 0.005)
+        assert not metal1_clear(lower, closer)
+
+
+def test_an_unknown_band_use_is_refused():
+    with pytest.raises(ValueError, match="no band use"):
+        ROWS.band_metal("middle")
+    with pytest.raises(ValueError, match="needs a height"):
+        ROWS.band_metal("run")
+
+
+def test_a_run_is_refused_beside_a_strap_too_close_in_y():
+    from colser.route import RUN
+
+    router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+    router.band.clear()
+    router.take("x", [(9, "left", ROWS.band_metal("n_via", 1.68), ("contact", 9, "n", "left"))])
+    assert not router.open("y", [(9, "left", ROWS.band_metal("run", 2.10), RUN)])
+    # A via at the low band track leaves the high row free
+    router.band.clear()
+    router.take("x", [(9, "left", ROWS.band_metal("n_via", 1.26), ("contact", 9, "n", "left"))])
+    assert router.open("y", [(9, "left", ROWS.band_metal("run", 2.10), RUN)])
+
+
+def test_straps_of_two_features_pass_only_when_set_apart():
+    router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+    router.band.clear()
+    router.take("x", [(9, "left", ROWS.band_metal("n_via", 2.10), ("contact", 9, "n", "left"))])
+    claim = [(9, "left", ROWS.band_metal("p_via", 1.26), ("contact", 9, "p", "left"))]
+    assert not router.open("y", claim)
+    router.apart = True
+    assert router.open("y", claim)
+    # The pads of one gate column stay one feature
+    router.take("x", [(11, "mid", ROWS.band_metal("low_pad", 1.68), ("gate", 11))])
+    assert not router.open("y", [(11, "mid", ROWS.band_metal("high_pad"), ("gate", 11))])
+
+
+def test_the_jog_keeps_gat_b_from_both_gate_pads():
+    pad = rule("Cnt.a") / 2 + rule("Cnt.d")
+    bottom, top = ROWS.jog_span()
+    assert (bottom, top) == (1.59, 1.77)
+    assert round(bottom - (ROWS.gate_low + pad), 4) == rule("Gat.b")
+    assert round((ROWS.gate_high - pad) - top, 4) == rule("Gat.b")
+    assert top - bottom >= rule("Gat.a")
+
+
+def test_a_band_too_narrow_for_a_jog_is_refused():
+    rows = Rows()
+    # Gate rows 0.75 um apart leave 0.09 um between the two Gat.b spaces, under Gat.a
+    rows.gate_high = rows.gate_low + 0.75
+    with pytest.raises(ValueError, match="under Gat.a"):
+        rows.jog_span()
+    rows.gate_high = rows.gate_low + 0.79
+    assert round(rows.jog_span()[1] - rows.jog_span()[0], 4) == 0.13
+
+
+def test_a_jogged_pad_stays_low_and_stretches_across_the_band():
+    from colser.route import pad_for
+
+    left = column("a", "b")
+    right = column("b", "a")
+    right.jog = "p_down"
+    pin = Pin("b", "gate", 3, "n", column=right)
+    assert [landing(pin, t, ROWS) for t in ROWS.trunks] == [None, 0, 1, 1, None, None]
+    assert pad_for(pin, 2.10, ROWS) == ("low", 2.10)
+    assert pad_for(pin, 1.26, ROWS) == ("low", None)
+    assert left.jog == ""

@@ -1,0 +1,8 @@
+* Two-input NAND at the device sizes of the kit's 1x NAND2, a generator case whose devices fold
+.SUBCKT nand2_kit_case Y A B VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN1 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MP2 Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

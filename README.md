@@ -57,16 +57,44 @@ The stages run in this order:
 | Stage | Module | Does |
 |---|---|---|
 | Read | `netlist.py`, `cellinput.py` | Parses the CDL, flattens subcircuits and checks device, port and pair names |
-| Fold | `fold.py` | Splits each transistor into equal fingers that fit its row |
-| Order | `order.py` | Finds the gate order that shares the most diffusion in both rows. Copy 1 and copy 2 of each stage sit side by side, copy 2 mirrored so that the pair faces across the gap |
-| Count | `order.py` | Counts the nets over every cut against the trunk tracks and the two gate rows, and the nets that need the gate band against its tracks, and stops before drawing, naming the cut |
-| Route | `route.py` | Puts each net on a Metal1 run along a gate row or on a Metal2 trunk, and gives every port a Metal2 pin |
+| Fold | `fold.py` | Splits each transistor into the fewest fingers that fit its row, the last finger taking what the 5 nm grid leaves, and gives the N and P device of one gate the same count |
+| Order | `order.py` | Finds the gate order that shares the most diffusion in both rows, with a new strip wherever a finger would be a notch between wider ones. Copy 1 and copy 2 of each stage sit side by side, copy 2 mirrored so that the pair faces across the gap. Neighbouring pass-gate columns whose selects swap share their crossed gate through a poly jog |
+| Count | `order.py` | Counts the nets over every cut against the tracks, the nets that need the gate band against its tracks, and the band nets that no Metal1 run can carry past the straps and pads there against the band's Metal2 tracks, and refuses a net that no one track reaches; it stops before routing, naming the cut or net |
+| Route | `route.py` | Puts each net on a Metal1 run along a band track or on a Metal2 trunk, and gives every port a Metal2 pin. It claims the Metal1 span that each strap, pad and run draws in a column and keeps the spans of different nets M1.b apart, from the template's spans and the rule table |
 | Place | `place.py` | Places gates, contacts and pads left to right at the least distance that every rule allows |
 | Draw | `draw.py` | Adds diffusion, rails, taps, wells, implants, trunks and labels and writes the GDS |
 | Report | `report.py` | Reads the GDS back and measures the pair distances, size and metal |
 | LEF | `lef.py` | Writes the abstract from the drawn pins and obstructions |
 
+The order, count and route run as a search. The default order comes first; then every group with pass-gate pairs is also tried with its N and P fingers paired by source and drain nets and with them in columns of their own, and a cell without redundant pairs also tries other orders and mirrors of its groups. The search tries at most 48 orders, in a fixed sequence. A cell with redundant pairs takes the first order that counts and routes; any other cell takes the narrowest of the first 6 that do. `build/report/CELL.json` records the orders tried and routed under `search`.
+
 A cell that fails any stage stops with a one-line error, and its earlier GDS, LEF and report are removed from `build/`. A cell that fails before the drawing writes nothing. A drawn cell that fails the report keeps its GDS, LEF and report under `build/rejected/`, which no later step reads, so that you can look at what was drawn.
+
+## Generator cases
+
+`tests/cases/cells` holds cells of gate classes that the library cells do not use, written as 9-track row cells. `make cases` draws them into `build/cases/`, and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` checks them. A case that the generator cannot draw stays in both lists as a listed miss: a row `generate:CELL` in `signoff/pending` whose reason is the generator's one-line error. `make cases` then prints the miss and passes, and fails when the error changes or when the case passes with its row still there. No case is a miss today.
+
+The areas come from the reports (`build/report/CELL.json`) of the timed generator runs described below the table, and the CI run draws the same cells again. The kit cell is the nearest one of the same function; only the NAND2, AOI21, inverter and buffer rows use the kit cell's own device sizes, and the other kit cells are built from other circuits. The ratio is a figure, not a limit.
+
+| Cell | Class | Size (um) | Area (um2) | Fingers from devices | Nearest kit cell | Kit area (um2) | Ratio | Generator time (s) |
+|---|---|---|---|---|---|---|---|---|
+| hzinv_1 | HZ inverter | 5.76 x 3.78 | 21.77 | 8 from 8 | none of this function | | | 0.34 |
+| hzlat_1 | HZ latch, 13-track block | 20.16 x 5.46 | 110.07 | 32 from 32 | none; sg13g2_dlhq_1 is the unhardened latch | 30.84 | 3.57 | 0.41 |
+| nand2_case | NAND2 at 0.50/0.70 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nand2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.46 |
+| nor2_yfirst_case | NOR2 at 0.50/0.90 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nor2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.33 |
+| hzinv_cross_case | HZ inverter, crossing outputs | 5.28 x 3.78 | 19.96 | 8 from 8 | none of this function | | | 0.34 |
+| nand2_kit_case | NAND2 at kit sizes | 3.36 x 3.78 | 12.70 | 8 from 4 | sg13g2_nand2_1 | 7.26 | 1.75 | 0.32 |
+| aoi21_case | AND-OR-invert at kit sizes | 4.32 x 3.78 | 16.33 | 12 from 6 | sg13g2_a21oi_1 | 9.07 | 1.80 | 0.35 |
+| inv4_case | 4x inverter at kit sizes | 4.80 x 3.78 | 18.14 | 12 from 2 | sg13g2_inv_4 | 10.89 | 1.67 | 0.39 |
+| buf4_case | clock buffer at kit sizes | 6.24 x 3.78 | 23.59 | 16 from 4 | sg13g2_buf_4 | 14.52 | 1.63 | 0.40 |
+| celem_case | C-element with 0.30 um keeper | 5.76 x 3.78 | 21.77 | 14 from 8 | none of this function | | | 1.32 |
+| tgmux2_case | pass-gate multiplexer | 5.28 x 3.78 | 19.96 | 10 from 6 | sg13g2_mux2_1 (12 static devices) | 18.14 | 1.10 | 0.57 |
+| tglatch_case | pass-gate D latch | 6.24 x 3.78 | 23.59 | 14 from 10 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 0.90 |
+| xortg_case | pass-gate exclusive OR | 5.76 x 3.78 | 21.77 | 12 from 8 | sg13g2_xor2_1 (10 static devices) | 14.52 | 1.50 | 0.82 |
+
+What dominates the excess is folding. The template's two gate rows leave a finger at most 0.56 um (N) and 0.98 um (P), so every device at the kit's 1x sizes, 0.74 um and 1.12 um, takes two fingers and the cell twice the gate columns. The same NAND2 with one finger per device, `nand2_case`, is exactly as wide as sg13g2_nand2_1. A gate row in the middle of the band for columns whose N and P share a gate would take 0.96 um and 1.24 um fingers; it is not built (design review, row G6).
+
+The generator times are the wall time of one `python -m colser.generate` command per cell, Python start and layout report included, run on 2026-12-22 on the 8-core machine of the CI run below. The two library cells take 0.69 s in one command, and the eleven cases 2.02 s.
 
 ## Layout report
 
@@ -121,14 +149,14 @@ signoff run signoff/colser.toml
 
 The configuration includes the locked limits in `signoff/colser.limits.toml`, which is a copy of the specification's lock and is never edited. A verdict of SIGNOFF OPEN means that every failing item stands in `signoff/pending` with its reason. That list also holds every cell, bench, fault and study of the plan that is not built yet, and CI prints it. No release is cut while it holds a row.
 
-`signoff/cases.toml` runs the drawn checks on generator cases from `tests/cases/cells`, which exercise routes that the library cells do not use yet.
+`signoff/cases.toml` runs the drawn checks on the generator cases from `tests/cases/cells` (see Generator cases), which exercise gate classes and routes that the library cells do not use yet.
 
 ## Cells
 
 | Cell | Size | Area | Pair distance | Datasheet |
 |---|---|---|---|---|
-| hzinv_1 | 5.76 um x 3.78 um (12 sites), row cell | 21.77 um2 | Y1 to Y2: 2.000 um | `doc/datasheets/hzinv_1.md` |
-| hzlat_1 | 20.16 um x 5.46 um (13 tracks), block | 110.07 um2 | least 2.000 um (nq3 to nq4, nq11 to nq22) | `doc/datasheets/hzlat_1.md` |
+| hzinv_1 | 5.76 um x 3.78 um (12 sites), row cell | 21.77 um2 | Y1 to Y2: 2.000 um | `doc/datasheets/hzinv_1.md` | 0.34 |
+| hzlat_1 | 20.16 um x 5.46 um (13 tracks), block | 110.07 um2 | least 2.000 um (nq3 to nq4, nq11 to nq22) | `doc/datasheets/hzlat_1.md` | 0.41 |
 
 The figures come from `build/report/CELL.json` of the CI run below. Both cells pass every check of `signoff run signoff/colser.toml` in that run, and hzlat_1 shows no flip in the upset rows at either corner. The only open items are the specification rows of hzdff_1, which is not built yet. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2).
 

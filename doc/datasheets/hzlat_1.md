@@ -26,11 +26,11 @@ Source: `cells/hzlat_1.cdl` for the ports and their directions, and `cells/hzlat
 |---|---|
 | Width x height | 20.16 um x 5.46 um |
 | Area | 110.07 um2 |
-| Distance nq1 to nq2 | 6.400 um |
+| Distance nq1 to nq2 | 6.405 um |
 | Distance nq3 to nq4 | 2.000 um |
 | Distance nq11 to nq22 | 2.000 um |
-| Distance nq1 to nq22 | 4.200 um |
-| Distance nq2 to nq11 | 4.200 um |
+| Distance nq1 to nq22 | 4.290 um |
+| Distance nq2 to nq11 | 4.115 um |
 
 Source: `lef/hzlat_1.lef` and `build/report/hzlat_1.json`, written by `python -m colser.generate hzlat_1`.
 
@@ -38,10 +38,10 @@ Source: `lef/hzlat_1.lef` and `build/report/hzlat_1.json`, written by `python -m
 
 | Pin | tt (fF) | ss (fF) |
 |---|---|---|
-| D1 | 7.53 | 7.59 |
-| D2 | 6.25 | 6.31 |
-| GATE1 | 5.31 | 5.17 |
-| GATE2 | 11.7 | 11.5 |
+| D1 | 7.47 | 7.54 |
+| D2 | 6.69 | 6.76 |
+| GATE1 | 5.29 | 5.14 |
+| GATE2 | 9.16 | 9.01 |
 
 Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzlat_1`.
 
@@ -49,14 +49,14 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 
 | From | To | Kind | When | Edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| D1 | Q1 | combinational |  | rise | 235.7 | 362.1 |
-| D1 | Q1 | combinational |  | fall | 245.5 | 374.4 |
-| GATE1 | Q1 | rising edge |  | rise | 284.2 | 440.9 |
-| GATE1 | Q1 | rising edge |  | fall | 271.0 | 416.5 |
-| D2 | Q2 | combinational |  | rise | 261.7 | 408.7 |
-| D2 | Q2 | combinational |  | fall | 280.1 | 431.4 |
-| GATE2 | Q2 | rising edge |  | rise | 307.8 | 480.9 |
-| GATE2 | Q2 | rising edge |  | fall | 308.6 | 477.5 |
+| D1 | Q1 | combinational |  | rise | 272.4 | 425.7 |
+| D1 | Q1 | combinational |  | fall | 289.3 | 447.1 |
+| GATE1 | Q1 | rising edge |  | rise | 315.4 | 492.4 |
+| GATE1 | Q1 | rising edge |  | fall | 320.5 | 497.4 |
+| D2 | Q2 | combinational |  | rise | 239.3 | 368.6 |
+| D2 | Q2 | combinational |  | fall | 250.4 | 381.2 |
+| GATE2 | Q2 | rising edge |  | rise | 277.3 | 427.9 |
+| GATE2 | Q2 | rising edge |  | fall | 275.6 | 423.4 |
 
 Source: the Liberty files above.
 
@@ -66,14 +66,14 @@ Both the data and the clock pin have a slew of 0.1 ns.
 
 | Pin | Against | Kind | Data edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|
-| D1 | GATE1 | hold falling | rise | -112.4 | -160.6 |
-| D1 | GATE1 | hold falling | fall | -154.0 | -203.0 |
-| D1 | GATE1 | setup falling | rise | 113.2 | 170.4 |
-| D1 | GATE1 | setup falling | fall | 154.9 | 212.7 |
-| D2 | GATE2 | hold falling | rise | -112.4 | -160.6 |
-| D2 | GATE2 | hold falling | fall | -154.0 | -203.0 |
-| D2 | GATE2 | setup falling | rise | 113.2 | 170.4 |
-| D2 | GATE2 | setup falling | fall | 154.9 | 212.7 |
+| D1 | GATE1 | hold falling | rise | -123.8 | -181.4 |
+| D1 | GATE1 | hold falling | fall | -162.3 | -212.1 |
+| D1 | GATE1 | setup falling | rise | 124.9 | 190.6 |
+| D1 | GATE1 | setup falling | fall | 164.2 | 233.4 |
+| D2 | GATE2 | hold falling | rise | -123.8 | -181.4 |
+| D2 | GATE2 | hold falling | fall | -162.3 | -212.1 |
+| D2 | GATE2 | setup falling | rise | 124.9 | 190.6 |
+| D2 | GATE2 | setup falling | fall | 164.2 | 233.4 |
 
 Source: the Liberty files above.
 
@@ -104,21 +104,21 @@ Each net is struck in each stored state by a double-exponential current of 10 ps
 | GATE2 | > 1000 fC | > 1000 fC | held | held |
 | Q1 | > 1000 fC | > 1000 fC | held | held |
 | Q2 | > 1000 fC | > 1000 fC | held | held |
-| nq11 | > 1000 fC | > 1000 fC | held | held |
-| gn1 | > 1000 fC | > 1000 fC | held | held |
-| nq1 | > 1000 fC | > 1000 fC | held | held |
-| nb1 | > 1000 fC | > 1000 fC | held | held |
 | pc1 | > 1000 fC | > 1000 fC | held | held |
 | nq3 | > 1000 fC | > 1000 fC | held | held |
+| nq11 | > 1000 fC | > 1000 fC | held | held |
 | nq4 | > 1000 fC | > 1000 fC | held | held |
-| pb1 | > 1000 fC | > 1000 fC | held | held |
-| nc1 | > 1000 fC | > 1000 fC | held | held |
-| nq2 | > 1000 fC | > 1000 fC | held | held |
 | gn2 | > 1000 fC | > 1000 fC | held | held |
-| nq22 | > 1000 fC | > 1000 fC | held | held |
-| pd1 | > 1000 fC | > 1000 fC | held | held |
+| gn1 | > 1000 fC | > 1000 fC | held | held |
+| nq1 | > 1000 fC | > 1000 fC | held | held |
 | pa1 | > 1000 fC | > 1000 fC | held | held |
+| nq2 | > 1000 fC | > 1000 fC | held | held |
+| nq22 | > 1000 fC | > 1000 fC | held | held |
 | nd1 | > 1000 fC | > 1000 fC | held | held |
+| nc1 | > 1000 fC | > 1000 fC | held | held |
+| pb1 | > 1000 fC | > 1000 fC | held | held |
+| nb1 | > 1000 fC | > 1000 fC | held | held |
+| pd1 | > 1000 fC | > 1000 fC | held | held |
 | na1 | > 1000 fC | > 1000 fC | held | held |
 
 Source: `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, written by `python -m colser.upset hzlat_1` under `signoff run signoff/colser.toml`, on the extracted netlist.
