@@ -34,14 +34,21 @@ def nanometres(value, name):
     return int(round(steps))
 
 
-def split(name, width, count):
-    """Widths of count fingers on the grid that add up to width exactly: equal fingers rounded down to the
-    grid, and the last finger takes what the rounding left."""
+def split(name, width, count, limit=None):
+    """Widths of count fingers on the grid that add up to width exactly.
+
+    The fingers are equal, rounded down to the grid, and the last one takes what the rounding left.
+    Where that would make the last finger wider than limit, the rest is spread one grid step at a time
+    over the last fingers instead.
+    """
     steps = nanometres(width, name)
     base = steps // count
     if base < 1:
         raise FoldError(f"{name}: w = {width} um does not split into {count} fingers")
     widths = [base] * (count - 1) + [steps - base * (count - 1)]
+    if limit is not None and widths[-1] * GRID > limit + 1e-9:
+        extra = steps - base * count
+        widths = [base] * (count - extra) + [base + 1] * extra
     return [round(w * GRID, 4) for w in widths]
 
 
@@ -50,11 +57,9 @@ def fewest(device, limit):
     if limit < contact_width_min():
         raise FoldError(f"{device.name}: the row takes {limit} um, under a contacted diffusion")
     count = max(device.fingers, 1)
-    while True:
-        widths = split(device.name, device.w, count)
-        if max(widths) <= limit + 1e-9:
-            return count
+    while max(split(device.name, device.w, count, limit)) > limit + 1e-9:
         count += 1
+    return count
 
 
 def fold(devices, rows):
@@ -72,14 +77,14 @@ def fold(devices, rows):
         if len(kinds["n"]) == 1 and len(kinds["p"]) == 1:
             n, p = kinds["n"][0], kinds["p"][0]
             both = max(counts[n.name], counts[p.name])
-            if all(min(split(d.name, d.w, both)) >= contact_width_min() - 1e-9 for d in (n, p)):
+            if all(min(split(d.name, d.w, both, limits[d.kind])) >= contact_width_min() - 1e-9 for d in (n, p)):
                 counts[n.name] = counts[p.name] = both
 
     fingers = []
     for device in devices:
         if device.l < rule("Gat.a") - 1e-9:
             raise FoldError(f"{device.name}: l = {device.l} um is under Gat.a")
-        widths = split(device.name, device.w, counts[device.name])
+        widths = split(device.name, device.w, counts[device.name], limits[device.kind])
         if min(widths) < contact_width_min() - 1e-9:
             raise FoldError(f"{device.name}: finger of {min(widths)} um is narrower than a contacted diffusion "
                             f"({contact_width_min()} um)")

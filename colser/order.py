@@ -159,46 +159,62 @@ def extend(state, placed):
     return (placed.right, width, False), 1, False
 
 
+# Bound on the order search of one group: the number of ways its columns can be left over
+ORDER_STATES = 1 << 16
+
+
 def best_order(columns, facing):
     """Least strips over both rows, breaks at width steps included, then a facing net at the right end.
 
-    Returns the cost and the path, a list of (n, p, breaks) where breaks names the rows in which the
-    column starts a new strip although its left net continues the last one.
+    Columns whose fingers come from the same devices at the same widths are interchangeable, so the
+    search counts what is left of each kind rather than which column. Returns the cost and the path, a
+    list of (n, p, breaks) where breaks names the rows in which the column starts a new strip although
+    its left net continues the last one.
     """
-    count = len(columns)
-    if count > 16:
-        raise OrderError(f"a stage of {count} gate columns is too large to order")
-    choices = [[(n, p) for n in orientations(column[0]) for p in orientations(column[1])] for column in columns]
-    # Fingers of one device of one width are interchangeable: try only the first one left
-    kinds = [tuple((f.device, f.width, f.kind) if f else None for f in column) for column in columns]
+    kinds = {}
+    for index, column in enumerate(columns):
+        kinds.setdefault(tuple((f.device, f.width) if f else None for f in column), []).append(index)
+    members = list(kinds.values())
+    states = 1
+    for indices in members:
+        states *= len(indices) + 1
+    if states > ORDER_STATES:
+        raise OrderError(f"a stage of {len(columns)} gate columns in {len(members)} kinds is too large to order")
+    choices = [[(n, p) for n in orientations(columns[indices[0]][0]) for p in orientations(columns[indices[0]][1])]
+               for indices in members]
 
     @lru_cache(maxsize=None)
-    def solve(used, last_n, last_p):
-        if used == (1 << count) - 1:
+    def solve(left, last_n, last_p):
+        if not any(left):
             end = 0 if ((last_n and last_n[0] in facing) or (last_p and last_p[0] in facing)) else 1
             return (0, end), ()
         best = None
-        tried = set()
-        for index in range(count):
-            if used & (1 << index) or kinds[index] in tried:
+        for kind, remaining in enumerate(left):
+            if not remaining:
                 continue
-            tried.add(kinds[index])
-            for n, p in choices[index]:
+            rest_left = left[:kind] + (remaining - 1,) + left[kind + 1:]
+            for n, p in choices[kind]:
                 state_n, strips_n, break_n = extend(last_n, n)
                 state_p, strips_p, break_p = extend(last_p, p)
-                if n is None:
-                    state_n = None
-                if p is None:
-                    state_p = None
-                cost, rest = solve(used | (1 << index), state_n, state_p)
+                cost, rest = solve(rest_left, state_n, state_p)
                 total = (cost[0] + strips_n + strips_p, cost[1])
                 breaks = frozenset(row for row, flag in (("n", break_n), ("p", break_p)) if flag)
                 if best is None or total < best[0]:
-                    best = (total, ((n, p, breaks),) + rest)
+                    best = (total, ((kind, n, p, breaks),) + rest)
         return best
 
-    cost, path = solve(0, None, None)
-    return cost, list(path)
+    cost, steps = solve(tuple(len(indices) for indices in members), None, None)
+
+    # Give each step the next column of its kind
+    taken = [0] * len(members)
+    path = []
+    for kind, n, p, breaks in steps:
+        column = columns[members[kind][taken[kind]]]
+        taken[kind] += 1
+        placed_n = Placed(column[0], n.left, n.right) if n else None
+        placed_p = Placed(column[1], p.left, p.right) if p else None
+        path.append((placed_n, placed_p, breaks))
+    return cost, path
 
 
 def internal_nets(fingers, ports):

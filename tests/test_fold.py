@@ -94,3 +94,11 @@ def test_a_device_narrower_than_a_contact_is_refused():
 def test_a_gate_under_the_rule_is_refused():
     with pytest.raises(FoldError, match="under Gat.a"):
         fold([device("MN", "n", 0.5, l=0.125)], ROWS)
+
+
+def test_the_rest_is_spread_where_the_last_finger_would_not_fit():
+    # 11.84 um in 22 fingers leaves the last one 0.605 um, over the row's 0.56 um; spread, 14 fingers
+    # take 0.54 um and 8 take 0.535 um, and the count stays the fewest
+    assert split("M", 11.84, 22) == [0.535] * 21 + [0.605]
+    assert split("M", 11.84, 22, 0.56) == [0.535] * 8 + [0.54] * 14
+    assert fewest(device("M", "n", 11.84), ROWS.n_width_max) == 22

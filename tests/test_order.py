@@ -3,6 +3,8 @@
 import pytest
 
 from colser.fold import Finger, fold
+from colser.netlist import Transistor
+from colser.template import Rows
 from colser.netlist import read_cdl
 from colser.order import Column, OrderError, Placed, Sequence, Slot, best_order, channel_groups, count_cuts, order
 from colser.template import Rows
@@ -315,6 +317,19 @@ def test_variants_are_bounded_and_start_with_the_default():
 
 
 def test_a_stage_too_large_to_order_is_refused():
-    columns = strip_of([0.5] * 17)
-    with pytest.raises(OrderError, match="17 gate columns is too large"):
-        best_order(columns, frozenset())
+    # 16 columns of their own kinds are 2^16 ways to be left over, at the bound; 17 are past it
+    best_order(strip_of([0.5] * 16), frozenset())
+    with pytest.raises(OrderError, match="17 gate columns in 17 kinds is too large"):
+        best_order(strip_of([0.5] * 17), frozenset())
+
+
+def test_many_fingers_of_one_device_order_as_one_kind():
+    # A 16x inverter's 22 N and P fingers, the width of a clock-buffer output stage
+    circuit_fingers = fold([Transistor("MN", "n", "Y", "A", "VSS", "VSS", 11.84, 0.13),
+                            Transistor("MP", "p", "Y", "A", "VDD", "VDD", 17.92, 0.13)], Rows())
+    from colser.order import make_columns
+
+    columns = make_columns(circuit_fingers)
+    assert len(columns) == 22
+    cost, path = best_order(columns, frozenset())
+    assert cost[0] == 2 and len({id(n.finger) for n, p, b in path}) == 22
