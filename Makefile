@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := hzinv_1 hzlat_1
 CASES := nand2_case hzinv_cross_case nor2_yfirst_case nand2_kit_case aoi21_case inv4_case buf4_case celem_case \
-	tgmux2_case tglatch_case xortg_case
+	tgmux2_case tglatch_case xortg_case inv16_case cinvlatch_case buflatch_case
 
 .PHONY: all install cells cases views block datasheets refresh test unit signoff clean
 

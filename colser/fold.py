@@ -62,14 +62,21 @@ def fewest(device, limit):
     return count
 
 
-def fold(devices, rows):
+def fold(devices, rows, split_gates=frozenset()):
     """Split every transistor into the fewest fingers that fit its row.
 
-    Where a gate net drives exactly one N and one P device, both take the larger of their two counts, so
-    that every N finger has a P finger to share its gate column.
+    A device named in split_gates is to share a column with a finger of another gate, so its pad sits on
+    the low or high gate row and its fingers take that row's narrower limit. Where a gate net drives
+    exactly one N and one P device, both take the larger of their two counts, so that every N finger has
+    a P finger to share its gate column.
     """
-    limits = {"n": rows.n_width_max, "p": rows.p_width_max}
-    counts = {device.name: fewest(device, limits[device.kind]) for device in devices}
+    def limit(device):
+        if device.name in split_gates:
+            return rows.n_split_max if device.kind == "n" else rows.p_split_max
+        return rows.n_width_max if device.kind == "n" else rows.p_width_max
+
+    limits = {device.name: limit(device) for device in devices}
+    counts = {device.name: fewest(device, limits[device.name]) for device in devices}
     by_gate = {}
     for device in devices:
         by_gate.setdefault(device.gate, {"n": [], "p": []})[device.kind].append(device)
@@ -77,14 +84,14 @@ def fold(devices, rows):
         if len(kinds["n"]) == 1 and len(kinds["p"]) == 1:
             n, p = kinds["n"][0], kinds["p"][0]
             both = max(counts[n.name], counts[p.name])
-            if all(min(split(d.name, d.w, both, limits[d.kind])) >= contact_width_min() - 1e-9 for d in (n, p)):
+            if all(min(split(d.name, d.w, both, limits[d.name])) >= contact_width_min() - 1e-9 for d in (n, p)):
                 counts[n.name] = counts[p.name] = both
 
     fingers = []
     for device in devices:
         if device.l < rule("Gat.a") - 1e-9:
             raise FoldError(f"{device.name}: l = {device.l} um is under Gat.a")
-        widths = split(device.name, device.w, counts[device.name], limits[device.kind])
+        widths = split(device.name, device.w, counts[device.name], limits[device.name])
         if min(widths) < contact_width_min() - 1e-9:
             raise FoldError(f"{device.name}: finger of {min(widths)} um is narrower than a contacted diffusion "
                             f"({contact_width_min()} um)")

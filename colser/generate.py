@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .cellinput import InputError, read_input
 from .draw import assemble, write_gds
-from .fold import FoldError, fold
+from .fold import FoldError
 from .lef import LefError, write_lef
 from .netlist import NetlistError, read_cdl
 from .order import OrderError, count_cuts, variants
@@ -38,7 +38,6 @@ def layout(cell, cells=ROOT / "cells"):
     circuit = read_cdl(cells / f"{cell}.cdl", cell)
     options = read_input(cells / f"{cell}.toml", cell, circuit)
     rows = Rows(options["tracks"])
-    fingers = fold(circuit.devices, rows)
     band = [track for track in rows.trunks if rows.gate_low <= track <= rows.gate_high]
     fixed = {}
     for port, index in options["pins"].items():
@@ -48,7 +47,7 @@ def layout(cell, cells=ROOT / "cells"):
     signals = [p for p in circuit.ports if p not in ("VDD", "VSS")]
 
     found, failures, tried = [], [], 0
-    for sequence in variants(fingers, circuit, options["pairs"], ORDERS_TRIED):
+    for sequence in variants(circuit, options["pairs"], ORDERS_TRIED, rows):
         tried += 1
         try:
             cuts = count_cuts(sequence, len(rows.trunks) + len(rows.run_rows), len(band) + len(rows.run_rows),
@@ -75,7 +74,7 @@ def layout(cell, cells=ROOT / "cells"):
     centre(features, right, width)
     drawing = assemble(cell, features, plan, rows, width, signals, sequence)
     search = {"orders_tried": tried, "orders_routed": len(found), "widths_routed": [item[0] for item in found]}
-    return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows, "fingers": fingers,
+    return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows, "fingers": sequence.fingers,
             "sequence": sequence, "cuts": cuts, "plan": plan, "drawing": drawing, "search": search}
 
 

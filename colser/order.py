@@ -4,6 +4,7 @@ import itertools
 from dataclasses import dataclass, field
 from functools import lru_cache
 
+from .fold import FoldError, fold
 from .netlist import SUPPLIES
 from .rules import metal1_clear
 
@@ -62,6 +63,7 @@ class Sequence:
     slots: list
     stages: list = field(default_factory=list)
     jogs: list = field(default_factory=list)
+    fingers: list = field(default_factory=list)
 
     def positions(self):
         """Slots at even positions and columns at odd ones."""
@@ -98,12 +100,13 @@ def channel_groups(fingers):
     return list(groups.values())
 
 
-def make_columns(group, pairing="gate"):
+def make_columns(group, pairing="gate", split_limits=None):
     """Pair N and P fingers into gate columns; the rest stand alone.
 
     With "gate", a shared gate net counts before shared source and drain nets. With "diffusion", a
     pass-gate pair (same source and drain nets, different gates) takes one column with a split gate
-    first. With "apart", no N and P finger share a column.
+    first. With "apart", no N and P finger share a column. A split gate puts its pads on the low and
+    high gate rows, so with split_limits (N, P) given, two fingers wider than those never split a column.
     """
     n_list = [f for f in group if f.kind == "n"]
     p_list = [f for f in group if f.kind == "p"]
@@ -113,6 +116,8 @@ def make_columns(group, pairing="gate"):
             same_gate = n.gate == p.gate
             same_diffusion = {n.drain, n.source} == {p.drain, p.source}
             if pairing == "apart" or not (same_gate or same_diffusion):
+                continue
+            if not same_gate and split_limits and (n.width > split_limits[0] + 1e-9 or p.width > split_limits[1] + 1e-9):
                 continue
             first, second = (same_diffusion, same_gate) if pairing == "diffusion" else (same_gate, same_diffusion)
             candidates.append((not first, not second, i, j))
@@ -267,7 +272,7 @@ def tag_groups(fingers, circuit, pairs):
     return [(stage, copy, group) for stage, copy, _, group in tagged]
 
 
-def arrange(tagged, fingers, circuit, pairs, modes=None, mirrors=None):
+def arrange(tagged, fingers, circuit, pairs, modes=None, mirrors=None, rows=None):
     """Columns and slots of the groups in the given order.
 
     modes[i] is how group i pairs its fingers (see make_columns), and mirrors[i] reverses group i.
@@ -279,7 +284,8 @@ def arrange(tagged, fingers, circuit, pairs, modes=None, mirrors=None):
     columns, stages = [], []
     for (stage, copy, group), mode, mirror in zip(tagged, modes, mirrors):
         nets = {f.drain for f in group} | {f.source for f in group}
-        cost, path = best_order(make_columns(group, mode), frozenset(nets & pair_nets))
+        limits = (rows.n_split_max, rows.p_split_max) if rows is not None else None
+        cost, path = best_order(make_columns(group, mode, limits), frozenset(nets & pair_nets))
         placed = [Column(n, p, stage, copy, breaks) for n, p, breaks in path]
         if (copy == 2) != mirror:
             # Mirrored, a break at a column's left falls at the left of the column before it
@@ -296,7 +302,7 @@ def arrange(tagged, fingers, circuit, pairs, modes=None, mirrors=None):
     slots = [make_slot(columns[i - 1] if i else None, columns[i] if i < len(columns) else None, internal)
              for i in range(len(columns) + 1)]
     mend_notches(columns, slots)
-    return Sequence(columns, slots, stages, cross_pairs(columns))
+    return Sequence(columns, slots, stages, cross_pairs(columns), fingers)
 
 
 def order(fingers, circuit, pairs):
@@ -304,14 +310,26 @@ def order(fingers, circuit, pairs):
     return arrange(tag_groups(fingers, circuit, pairs), fingers, circuit, pairs)
 
 
-def variants(fingers, circuit, pairs, limit):
+def pass_devices(group):
+    """Devices of a group whose N and P share source and drain nets but not their gate."""
+    found = set()
+    for n in group:
+        for p in group:
+            if n.kind == "n" and p.kind == "p" and n.gate != p.gate and {n.drain, n.source} == {p.drain, p.source}:
+                found |= {n.device, p.device}
+    return found
+
+
+def variants(circuit, pairs, limit, rows):
     """Orders to try, the default first, at most limit of them, in a fixed order.
 
-    Every group with pass-gate pairs may pair them by gate, by diffusion or not at all. A cell with no
-    redundant pair may also put its
-    groups in any order and mirror any of them; a cell with pairs keeps its stages in place.
+    Every group with pass-gate pairs may pair them by gate, by diffusion or not at all; paired by
+    diffusion, its pass devices fold to the narrower fingers that split gates take. A cell with no
+    redundant pair may also put its groups in any order and mirror any of them; a cell with pairs keeps
+    its stages in place.
     """
-    tagged = tag_groups(fingers, circuit, pairs)
+    base = fold(circuit.devices, rows)
+    tagged = tag_groups(base, circuit, pairs)
     count = len(tagged)
     mode_choices = [["gate", "diffusion", "apart"] if has_pass_pairs(group) else ["gate"] for _, _, group in tagged]
     orders = [tuple(range(count))]
@@ -319,6 +337,7 @@ def variants(fingers, circuit, pairs, limit):
     if not pairs:
         orders = list(itertools.islice(itertools.permutations(range(count)), limit))
         mirror_choices = [[False, True]] * count
+    folded = {frozenset(): tagged}
     made = 0
     for permutation in orders:
         for mirrors in itertools.product(*mirror_choices):
@@ -326,9 +345,21 @@ def variants(fingers, circuit, pairs, limit):
                 if made >= limit:
                     return
                 made += 1
-                chosen = [tagged[i] for i in permutation]
+                split = frozenset().union(*[pass_devices(group) for (_, _, group), mode in zip(tagged, modes)
+                                            if mode == "diffusion"])
+                if split not in folded:
+                    try:
+                        folded[split] = tag_groups(fold(circuit.devices, rows, split), circuit, pairs)
+                    except FoldError:
+                        # Devices too wide for one split finger and too narrow for two stay unsplit
+                        folded[split] = None
+                groups = folded[split]
+                if groups is None:
+                    continue
+                chosen = [groups[i] for i in permutation]
+                fingers = [f for _, _, group in groups for f in group]
                 yield arrange(chosen, fingers, circuit, pairs, [modes[i] for i in permutation],
-                              [mirrors[i] for i in permutation])
+                              [mirrors[i] for i in permutation], rows)
 
 
 def make_slot(left, right, internal):
@@ -498,12 +529,10 @@ def run_rows(sequence, kinds, rows):
     other nets allow: a crossing strap blocks every row, a source or drain strap of a band net blocks
     the rows that its least stretch into the band comes within M1.b of, and a gate column blocks the
     rows that its pad comes within M1.b of wherever the pad sits."""
-    from .route import collect, reach, spans_between
+    from .route import collect, pad_rows, reach, spans_between
 
     pins, _ = collect(sequence)
     runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
-    pads = {"n": [rows.band_metal("low_pad")], "p": [rows.band_metal("high_pad")],
-            "np": [rows.band_metal("low_pad"), rows.band_metal("high_pad")]}
     least = {"n": rows.band_metal("n_run", rows.gate_low), "p": rows.band_metal("p_run", rows.gate_high)}
     blocking = {}
     for pin in pins:
@@ -512,9 +541,7 @@ def run_rows(sequence, kinds, rows):
         elif pin.kind == "contact" and needs_band(kinds.get(pin.net, set())):
             blocked = {y for y, run in runs.items() if not metal1_clear(run, least[pin.row])}
         elif pin.kind == "gate":
-            # A pad of a full column, or of a lone finger, may sit on either gate row
-            lone = pin.row != "np" and getattr(pin.column, "p" if pin.row == "n" else "n") is None
-            places = pads["np"] if lone else pads[pin.row]
+            places = [rows.band_metal(f"{name}_pad") for name in pad_rows(pin, rows)]
             blocked = {y for y, run in runs.items() if not any(metal1_clear(run, pad) for pad in places)}
         else:
             continue

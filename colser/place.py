@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from . import rules
 from .rules import rule, snap, snap_up
-from .template import SITE_WIDTH
+from .template import PSD_BESIDE, SITE_WIDTH
 
 
 class PlaceError(Exception):
@@ -38,8 +38,14 @@ HALF = 0.5
 
 
 def half_space(layer):
+    """Least distance from a shape to the cell edge, half its spacing rule so that abutted cells meet it.
+
+    Diffusion also keeps pSD.c inside the pSD that the template draws PSD_BESIDE beyond the edge.
+    """
     spacing = {"activ": rule("Act.b"), "poly": rule("Gat.b"), "m1": rule("M1.b"), "m2": rule("M2.b"),
                "cont_act": rule("Cnt.b"), "cont_poly": rule("Cnt.b"), "v1": rule("V1.b")}[layer]
+    if layer == "activ":
+        return max(snap_up(spacing / 2), snap_up(rule("pSD.c") - PSD_BESIDE))
     return snap_up(spacing / 2)
 
 
@@ -351,16 +357,23 @@ class Builder:
         endcap = rule("Gat.c")
         pads = {}
         for pin in pins:
-            y = rows.gate_low if pin.pad == "low" else rows.gate_high
+            y = {"low": rows.gate_low, "mid": rows.gate_mid, "high": rows.gate_high}[pin.pad]
             pads[pin.row] = (pin, y)
             feature.rects.append(poly(pad_size, snap(y - pad_size), snap(y + pad_size), pin.net))
             feature.rects.append(Rect("cont_poly", -half_cut, half_cut, snap(y - half_cut), snap(y + half_cut), pin.net))
-            low, high = rows.low_pad if pin.pad == "low" else rows.high_pad
+            half_pad = rules.strap_width() / 2
+            if pin.pad == "mid":
+                # A short, wide pad on the middle row leaves the runs of the other gate rows room to pass
+                low, high = rows.mid_pad
+                half_wide = rows.mid_pad_width / 2
+                feature.rects.append(Rect("m1", -half_wide, half_wide, low, high, pin.net))
+            else:
+                low, high = rows.low_pad if pin.pad == "low" else rows.high_pad
             if pin.extend is not None:
                 reach = snap(rule("V1.a") / 2 + rule("V1.c"))
                 low, high = min(low, pin.extend - reach), max(high, pin.extend + reach)
-            half_pad = rules.strap_width() / 2
-            feature.rects.append(Rect("m1", -half_pad, half_pad, snap(low), snap(high), pin.net))
+            if pin.pad != "mid" or pin.extend is not None:
+                feature.rects.append(Rect("m1", -half_pad, half_pad, snap(low), snap(high), pin.net))
             if pin.track is not None:
                 feature.rects += self.via_rects(pin, pin.track)
 

@@ -121,22 +121,46 @@ def reach(pin, y, rows, via=True):
         if not rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9:
             return None
         return [rows.band_metal(f"{pin.row}_{'via' if via else 'run'}", y)]
-    if jogged(pin):
-        # The N pad of a column whose P gate goes to a jog stays on the low row, and its Metal1 may
-        # stretch up across the band
-        if rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9:
-            return [rows.band_metal("low_pad", None if at(y, rows.gate_low) else y)]
-        return None
-    single = pin.row in ("n", "p") and getattr(pin.column, "p" if pin.row == "n" else "n") is None
-    can_low = pin.row in ("np", "n") or single
-    can_high = pin.row in ("np", "p") or single
-    if at(y, rows.gate_low):
-        return [rows.band_metal("low_pad")] if can_low else None
-    if at(y, rows.gate_high):
-        return [rows.band_metal("high_pad")] if can_high else None
-    if rows.gate_low < y < rows.gate_high and (pin.row == "np" or single):
-        return [rows.band_metal("high_pad" if pin.row == "p" else "low_pad", y)]
+    allowed = pad_rows(pin, rows)
+    for name in allowed:
+        if at(y, row_height(name, rows)):
+            return [rows.band_metal(f"{name}_pad")]
+    stretch = stretching(pin, allowed)
+    if stretch and rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9:
+        return [rows.band_metal(f"{stretch}_pad", y)]
     return None
+
+
+def row_height(name, rows):
+    return {"low": rows.gate_low, "mid": rows.gate_mid, "high": rows.gate_high}[name]
+
+
+def pad_rows(pin, rows):
+    """Gate rows on which a gate pin's pad may sit.
+
+    A split gate has its N pad on the low row and its P pad on the high one. A full column, or a finger
+    alone in its column, has its pad on the middle row, or on the low or high row where its fingers are
+    narrow enough for the pad beside them.
+    """
+    n, p = pin.column.n, pin.column.p
+    if pin.row == "n" and p is not None:
+        return ["low"]
+    if pin.row == "p" and n is not None:
+        return ["high"]
+    found = ["mid"]
+    if n is None or n.finger.width <= rows.n_split_max + 1e-9:
+        found.append("low")
+    if p is None or p.finger.width <= rows.p_split_max + 1e-9:
+        found.append("high")
+    return found
+
+
+def stretching(pin, allowed):
+    """The pad whose Metal1 may stretch across the band to a via or a run: the middle pad of a full
+    column, and the low pad of a column whose P gate goes to a jog (which has no pad above it)."""
+    if jogged(pin):
+        return "low"
+    return "mid" if "mid" in allowed else None
 
 
 def jogged(pin):
@@ -156,13 +180,12 @@ def landing(pin, track, rows):
 
 
 def pad_for(pin, track, rows):
-    if jogged(pin):
-        return "low", (None if abs(track - rows.gate_low) < 1e-9 else track)
-    if abs(track - rows.gate_low) < 1e-9:
-        return "low", None
-    if abs(track - rows.gate_high) < 1e-9:
-        return "high", None
-    return ("high" if pin.row == "p" else "low"), track
+    """The row of a gate pin's pad for a via or run at this height, and the height it stretches to."""
+    allowed = pad_rows(pin, rows)
+    for name in allowed:
+        if at(track, row_height(name, rows)):
+            return name, None
+    return stretching(pin, allowed), track
 
 
 def spans_between(pins):
@@ -219,11 +242,19 @@ class Router:
                    if owner != net and (not self.apart or feature == RUN or where == RUN or feature == where))
 
     def crowded(self, net, claims):
-        """Straps of this net that come within M1.b of another net's strap at one slot side, which the
-        compaction then has to set apart in x at a cost in width."""
-        return sum(1 for position, side, span, feature in claims
-                   for other, owner, where in self.band.get((position, side), [])
-                   if owner != net and not metal1_clear(span, other))
+        """Metal1 of this net that comes within M1.b in y of another net's Metal1 at one slot side, or of
+        another net's gate pad on the next gate column, which the compaction then sets apart in x at a
+        cost in width."""
+        count = 0
+        for position, side, span, feature in claims:
+            near = [(position, side)]
+            if feature[0] == "gate":
+                near += [(position - 2, "mid"), (position + 2, "mid")]
+            for place in near:
+                count += sum(1 for other, owner, where in self.band.get(place, [])
+                             if owner != net and (place == (position, side) or where[0] == "gate")
+                             and not metal1_clear(span, other))
+        return count
 
     def take(self, net, claims):
         for position, side, span, feature in claims:
@@ -299,14 +330,20 @@ class Router:
         plan.trunks, plan.runs, plan.stubs = dict(trunks), dict(runs), dict(stubs)
 
     def settle_pad(self, pin):
-        for y in (self.rows.gate_low, self.rows.gate_high):
+        """Put a pad that no route placed on the free gate row that crowds its neighbours least."""
+        found = []
+        for order, y in enumerate((self.rows.gate_low, self.rows.gate_high, self.rows.gate_mid)):
             spans = reach(pin, y, self.rows)
-            if spans is not None and self.open(pin.net, [claim(pin, span) for span in spans]):
-                pin.pad, extend = pad_for(pin, y, self.rows)
-                pin.extend = extend if extend is not None else pin.extend
-                self.take(pin.net, [claim(pin, span) for span in spans])
-                return
-        raise RouteError(f"gate of {pin.net} at position {pin.position} finds no free gate row")
+            if spans is not None:
+                claims = [claim(pin, span) for span in spans]
+                if self.open(pin.net, claims):
+                    found.append((self.crowded(pin.net, claims), order, y, claims))
+        if not found:
+            raise RouteError(f"gate of {pin.net} at position {pin.position} finds no free gate row")
+        _, _, y, claims = min(found, key=lambda item: item[:2])
+        pin.pad, extend = pad_for(pin, y, self.rows)
+        pin.extend = extend if extend is not None else pin.extend
+        self.take(pin.net, claims)
 
     def options(self, net, pins, low, high):
         """Every way to join the pins: a Metal1 run along a band track or a Metal2 trunk.
@@ -365,6 +402,7 @@ class Router:
         if net in plan.trunks:
             return
         tracks = [self.fixed[net]] if net in self.fixed else self.rows.trunks
+        found = []
         for pin in sorted(pins, key=lambda p: p.position):
             low, high = max(0, pin.position - 1), min(self.last, pin.position + 1)
             for track in tracks:
@@ -378,16 +416,19 @@ class Router:
                 if pin.kind == "contact" and pin.extend is not None and spans:
                     continue
                 claimed = [claim(pin, span) for span in spans]
-                if not self.open(net, claimed):
-                    continue
-                self.take(net, claimed)
-                if pin.kind == "gate":
-                    pin.pad, extend = pad_for(pin, track, self.rows)
-                    pin.extend = extend if extend is not None else pin.extend
-                elif pin.kind == "contact" and spans:
-                    pin.extend = track
-                pin.track = track
-                self.busy[track].append((low, high, net))
-                plan.stubs[net] = track
-                return
+                if self.open(net, claimed):
+                    found.append((self.crowded(net, claimed), len(found), pin, track, spans, claimed, low, high))
+        if found:
+            # The first place in pin and track order among those that crowd least
+            _, _, pin, track, spans, claimed, low, high = min(found, key=lambda item: item[:2])
+            self.take(net, claimed)
+            if pin.kind == "gate":
+                pin.pad, extend = pad_for(pin, track, self.rows)
+                pin.extend = extend if extend is not None else pin.extend
+            elif pin.kind == "contact" and spans:
+                pin.extend = track
+            pin.track = track
+            self.busy[track].append((low, high, net))
+            plan.stubs[net] = track
+            return
         raise RouteError(f"port {net} finds no track for its pin")

@@ -97,9 +97,23 @@ class Rows:
         self.n_trunks = [t for t in self.trunks if t + half_via + rule("V1.c") <= self.n_strap_top]
         self.p_trunks = [t for t in self.trunks if t - half_via - rule("V1.c") >= self.p_strap_bottom]
 
-        # Widest finger in each row
-        self.n_width_max = snap(self.n_top_max - self.n_bottom)
-        self.p_width_max = snap(self.p_top - self.p_bottom_min)
+        # Widest finger in each row under a pad on the low or high gate row
+        self.n_split_max = snap(self.n_top_max - self.n_bottom)
+        self.p_split_max = snap(self.p_top - self.p_bottom_min)
+
+        # Middle gate row, the lowest band track whose gate contact keeps Cnt.e from the tallest N row that
+        # the well and implant allow; a column whose pad sits there takes the widest fingers
+        n_well_top = min(snap(self.nwell[0] - rule("NW.d")), snap(self.psd[0] - rule("pSD.j")))
+        p_well_bottom = max(snap_up(self.nwell[0] + rule("NW.c")), snap_up(self.psd[0] + rule("pSD.i")))
+        self.gate_mid = min(t for t in self.run_rows if t - half_cont - rule("Cnt.e") >= n_well_top - 1e-9)
+        self.n_width_max = snap(min(n_well_top, self.gate_mid - half_cont - rule("Cnt.e")) - self.n_bottom)
+        self.p_width_max = snap(self.p_top - max(p_well_bottom, self.gate_mid + half_cont + rule("Cnt.e")))
+
+        # Middle pad Metal1: as tall as leaves M1.b to runs on the band tracks either side, and as wide
+        # as the area rule then needs
+        half_mid = snap(TRACK - rules.band_strap_width() / 2 - rule("M1.b"))
+        self.mid_pad = (snap(self.gate_mid - half_mid), snap(self.gate_mid + half_mid))
+        self.mid_pad_width = 2 * snap_up(rule("M1.d") / (4 * half_mid))
         self.strap = strap
 
     def jog_span(self):
@@ -117,7 +131,7 @@ class Rows:
 
         cross: a strap from the N row to the P row; n_via, p_via: a source or drain strap from its row
         to a via at y, whose end is an endcap; n_run, p_run: such a strap up to a Metal1 run at y;
-        low_pad, high_pad: a gate pad on its row, stretched to a via at y when y lies inside the band;
+        low_pad, mid_pad, high_pad: a gate pad on its row, stretched to a via at y when y lies inside the band;
         run: a Metal1 run along the gate row at y.
         """
         side = rule("V1.a") / 2 + rule("V1.c")
@@ -130,18 +144,21 @@ class Rows:
             "p_via": lambda: (y - end, self.p_strap_bottom),
             "p_run": lambda: (y - side, self.p_strap_bottom),
             "low_pad": lambda: (self.low_pad[0], max(self.low_pad[1], (self.gate_low if y is None else y) + side)),
+            "mid_pad": lambda: (min(self.mid_pad[0], (self.gate_mid if y is None else y) - side),
+                                max(self.mid_pad[1], (self.gate_mid if y is None else y) + side)),
             "high_pad": lambda: (min(self.high_pad[0], (self.gate_high if y is None else y) - side), self.high_pad[1]),
             "run": lambda: (y - half_run, y + half_run),
         }
         if use not in spans:
             raise ValueError(f"no band use {use!r}")
-        if y is None and use not in ("cross", "low_pad", "high_pad"):
+        if y is None and use not in ("cross", "low_pad", "mid_pad", "high_pad"):
             raise ValueError(f"band use {use} needs a height")
         low, high = spans[use]()
         return (snap(low), snap(high))
 
     def summary(self):
         return {
-            "height": self.height, "trunks": self.trunks, "gate_rows": [self.gate_low, self.gate_high],
-            "n_row": [self.n_bottom, self.n_top_max], "p_row": [self.p_bottom_min, self.p_top],
+            "height": self.height, "trunks": self.trunks, "gate_rows": [self.gate_low, self.gate_mid, self.gate_high],
+            "n_row": [self.n_bottom, snap(self.n_bottom + self.n_width_max)],
+            "p_row": [snap(self.p_top - self.p_width_max), self.p_top],
         }

@@ -192,12 +192,12 @@ The fifth review wrote cells of the slices' coming gate classes (wide clock-buff
      - A device wider than its row is split into fingers, and the report's own comparison of layout and netlist did not merge parallel devices, so every cell with a folded device stopped with "the layout of CELL does not match its netlist". At 9 tracks a finger takes at most 0.56 um (N) and 0.98 um (P), so the kit's 1x sizes already fold.
      - High
      - The report combines parallel devices in the extracted and in the schematic netlist before it compares them.
-     - ``tests/test_generate.py::test_cases_at_kit_sizes_come_out``: ``nand2_kit_case`` (8 fingers), ``aoi21_case``, ``inv4_case`` and ``celem_case`` match their netlists in the report, and pass ``signoff`` lvs in the CI run.
+     - ``tests/test_generate.py::test_cases_at_kit_sizes_come_out``: ``inv4_case`` (8 fingers from 2 devices), ``inv16_case`` (30 from 2), ``tgmux2_case`` (10 from 6) and three cases without folded devices match their netlists in the report, and every case passes ``signoff`` lvs in the CI run.
    * - G2
      - The folding rounded the finger width down to the 5 nm grid first, so 2.96 um became 8 x 0.37 um and 4.48 um 7 x 0.64 um, and N and P of one gate came out with different counts.
      - Medium
-     - The fold takes the fewest fingers that fit, at least the netlist's own count, with equal fingers rounded down to the grid and the last one taking the rest, so the fingers add up to the device exactly; a width off the grid is refused. Where a gate net drives one N and one P device, both take the larger count unless a finger would drop under a contacted diffusion (0.30 um). 2.96 um folds into 5 x 0.49 um and 0.51 um, and 4.48 um beside it into 5 x 0.745 um and 0.755 um.
-     - ``tests/test_fold.py``: fewest fingers at and just past each row's width (0.56 and 0.565 um, 0.98 and 0.985 um, 4.9 and 4.905 um), the shared count with either row needing more, the shared count dropped at the contact width, the exact sums, and a width off the grid, a finger under 0.30 um and a gate under Gat.a, which fail. ``inv4_case`` and ``buf4_case`` pass ``signoff`` drc and lvs in the CI run.
+     - The fold takes the fewest fingers that fit, at least the netlist's own count, with equal fingers rounded down to the grid and the last one taking the rest, or with the rest spread a grid step at a time where the last finger would not fit, so the fingers add up to the device exactly; a width off the grid is refused. Where a gate net drives one N and one P device, both take the larger count unless a finger would drop under a contacted diffusion (0.30 um). Under a gate pad on the middle row (row G6) 2.96 um folds into 4 x 0.74 um and 4.48 um into 4 x 1.12 um, the kit's own counts; folded for split gates, 2.96 um takes 5 x 0.49 um and 0.51 um.
+     - ``tests/test_fold.py``: fewest fingers at and just past each row's width (0.96 and 0.965 um, 1.24 and 1.245 um, 4.96 and 4.965 um, and 0.56 and 0.6 um for split gates, where 0.565 um has no fold), the shared count with either row needing more, the shared count dropped at the contact width, the exact sums, the rest spread over a 22-finger device, and a width off the grid, a finger under 0.30 um and a gate under Gat.a, which fail. ``inv4_case``, ``buf4_case`` and ``inv16_case`` pass ``signoff`` drc and lvs in the CI run.
    * - G3
      - The order ignored finger widths and put a narrow device (a 0.30 um keeper) between wider ones in one strip, and the draw stage refused the notch (Act.b). With unequal fingers of one device, the diffusion beside the narrower finger then touched its poly above the channel, which ``signoff`` drc failed as Gat.d in ``inv4_case`` and ``celem_case``.
      - High
@@ -206,7 +206,7 @@ The fifth review wrote cells of the slices' coming gate classes (wide clock-buff
    * - G4
      - N and P fingers were paired by gate net, so in a pass-gate pair the source and drain nets swap rows at both ends, and the two nets that swap cannot both reach the gate band. The track count passed (4 band nets against 5 tracks) and the failure showed only in the router.
      - High
-     - Each group with pass-gate pairs is tried paired by gate net, by source and drain nets, and unpaired, and a cell without redundant pairs also tries other group orders and mirrors, in a fixed sequence bounded by count (``ORDERS_TRIED`` = 48); the narrowest of the first 6 that route is drawn. Neighbouring split columns whose selects swap are drawn as a crossed pair: one column keeps both gate pads, the other only its N pad, and a poly jog across the band, Gat.b from the pads of both gate rows, joins the crossed gates. The count now refuses a net whose pins no one track reaches (an N split gate and a P split gate), and it counts the Metal1 runs that the straps and pads over a cut leave possible, so that the band nets that no run can carry must fit the band's Metal2 tracks.
+     - Each group with pass-gate pairs is tried paired by gate net, by source and drain nets (its pass devices then folded to the narrower fingers of split gates), and unpaired, and a cell without redundant pairs also tries other group orders and mirrors, in a fixed sequence bounded by count (``ORDERS_TRIED`` = 48); the narrowest of the first 6 that route is drawn. Neighbouring split columns whose selects swap are drawn as a crossed pair: one column keeps both gate pads, the other only its N pad, and a poly jog across the band, Gat.b from the pads of both gate rows, joins the crossed gates. The count now refuses a net whose pins no one track reaches (an N split gate and a P split gate), and it counts the Metal1 runs that the straps and pads over a cut leave possible, so that the band nets that no run can carry must fit the band's Metal2 tracks.
      - ``tests/test_order.py``: ``test_pass_gates_pair_by_gate_or_by_diffusion`` (either input order), ``test_the_count_sees_straps_that_block_the_gate_rows`` (the order of ``tgmux2_case`` that the old count passed), ``test_the_count_refuses_a_gate_net_on_split_gates_of_both_rows``, ``test_neighbouring_crossed_columns_share_a_gate_through_a_jog``, ``test_the_column_that_keeps_both_pads_agrees_with_earlier_split_columns`` (either order), ``test_most_runs_takes_a_net_for_each_row`` (unequal sets in both orders) and ``test_variants_are_bounded_and_start_with_the_default``. ``tests/test_route.py``: ``test_the_jog_keeps_gat_b_from_both_gate_pads``, ``test_a_band_too_narrow_for_a_jog_is_refused`` (0.79 um between the gate rows passes, 0.75 um fails) and ``test_a_jogged_pad_stays_low_and_stretches_across_the_band``. ``tgmux2_case``, ``tglatch_case`` and ``xortg_case`` pass ``signoff`` drc, lvs, lef and abutment in the CI run.
    * - G5
      - A drain strap carrying a Via1 up to the middle band track ends its Metal1 at 1.825 um, and a Metal1 gate run on the 2.10 um row in the same column starts at 1.995 um: 0.17 um, under M1.b. The router treated the two band places as compatible. ``aoi21_case`` failed ``signoff`` drc M1.b at (0.965, 1.91).
@@ -216,5 +216,10 @@ The fifth review wrote cells of the slices' coming gate classes (wide clock-buff
    * - G6
      - Cells drawn after hand fixes came out at 1.75 to 2.2 times the area of the nearest kit cell with the same device sizes.
      - Medium
-     - The fold's fewer fingers and the crossed pass-gate pairs bring the new cases to the ratios of the README's area table. What remains is the template: its two gate rows hold a finger to 0.56 um (N) and 0.98 um (P), so every device at the kit's 1x sizes takes two fingers. ``nand2_case`` (0.50 and 0.70 um, one finger each) is 1.92 um wide like the kit's sg13g2_nand2_1, and the same gate at 0.74 and 1.12 um is 3.36 um (``nand2_kit_case``). A gate row in the middle of the band for columns whose N and P share a gate would take 0.96 um and 1.24 um fingers.
-     - The area table in the README, from the CI run. The middle gate row is not built; the ratio is a figure of the review and not a limit of the specification, so it has no row in ``signoff/pending``.
+     - Besides the fold's fewer fingers, the template now has a third gate row between the two, on the middle band track (1.68 um in a 9-track cell). A gate shared by its N and P fingers has its pad there, which leaves 0.96 um for an N finger and 1.24 um for a P finger, so the kit's 1x sizes take one finger each. Split gates keep the low and high rows and their 0.56 um and 0.98 um limits. The middle pad is 0.27 um tall, so that Metal1 runs on the band tracks either side pass it, and 0.34 um wide for the area rule. Where a pad may sit on more than one row, the router takes the row that crowds the pads of the neighbouring gates least. Diffusion keeps pSD.c inside the pSD drawn beyond the cell edge, which ``signoff`` drc found missing in ``inv4_case`` once its diffusion reached the edge.
+     - The area table in the README, from the CI run: ``aoi21_case`` is as small as sg13g2_a21oi_1 and the other kit-size cases are 1.25 to 1.38 times their kit cells, most of it where a strap joins an N and a P drain across the band between two middle-row pads. ``tests/test_fold.py::test_nine_track_rows_take_these_fingers`` and ``tests/test_route.py::test_gate_pads_land_on_the_gate_rows`` (narrow fingers on any row, fingers 5 nm past the split limits only on the middle one).
+   * - G7
+     - Running the generator on further gate classes of the coming slices found three more failures: a clock-buffer output stage (16x, 30 fingers) stopped the order at its limit of 16 gate columns, a device of many fingers could not let its last finger take the rounding within the row, and a latch with buffered data and clock inputs (``buflatch_case``) needs four nets in the band's Metal2 beside its output inverter, where the 9-track band holds three.
+     - Medium
+     - The order counts interchangeable fingers (one device, one width) as a kind, and bounds the search by the ways the columns can be left over (2^16); the fold spreads the rest where the last finger would not fit. The latch stays a listed miss.
+     - ``tests/test_order.py``: ``test_many_fingers_of_one_device_order_as_one_kind`` (22 fingers) and ``test_a_stage_too_large_to_order_is_refused`` (16 columns of their own kinds pass, 17 fail). ``inv16_case`` passes ``signoff`` drc, lvs, lef and abutment in the CI run. ``buflatch_case`` stands on ``signoff/pending`` as ``generate:buflatch_case`` with its error, and under ``cases:`` for its four drawn checks; it waits for a router whose nets can change tracks.

@@ -127,11 +127,12 @@ def test_lef_pins_follow_the_subcircuit(tmp_path):
 
 # Gate classes beyond the library cells (issue: folded devices, width-aware order, pass gates, band spacing)
 
-@pytest.mark.parametrize("cell, fingers", [("nand2_kit_case", 8), ("aoi21_case", 12), ("inv4_case", 12),
-                                           ("celem_case", 14)])
+@pytest.mark.parametrize("cell, fingers", [("nand2_kit_case", 4), ("aoi21_case", 6), ("inv4_case", 8),
+                                           ("celem_case", 8), ("tgmux2_case", 10), ("inv16_case", 30)])
 def test_cases_at_kit_sizes_come_out(tmp_path, cell, fingers):
     result = generate(cell, tmp_path / "build", CASES / "cells")
-    # The report's comparison merges the fingers of a folded device
+    # The report's comparison merges the fingers of a folded device, and of the pass gates folded
+    # for split gates
     assert result["layout_matches_netlist"] and result["ok"] and result["fingers"] == fingers
     assert (tmp_path / "build" / "gds" / f"{cell}.gds").is_file()
 

@@ -245,9 +245,11 @@ def tgmux():
 
 
 def test_the_count_sees_straps_that_block_the_gate_rows():
-    circuit, options, rows, fingers = tgmux()
+    circuit, options, rows, _ = tgmux()
+    # The pass gates folded for split gates and paired by gate net: the older count passes this
+    # order, which the router cannot route
+    fingers = fold(circuit.devices, rows, frozenset({"MN0", "MP0", "MN1", "MP1"}))
     sequence = order(fingers, circuit, options["pairs"])
-    # The older count passes this order, which the router cannot route
     count_cuts(sequence, 8, 5)
     with pytest.raises(OrderError, match=r"let 0 of them run in Metal1, and the other 4 need Metal2 "
                                          r"where the band holds 3"):
@@ -310,7 +312,7 @@ def test_variants_are_bounded_and_start_with_the_default():
     from colser.order import variants
 
     circuit, options, rows, fingers = tgmux()
-    found = list(variants(fingers, circuit, options["pairs"], 5))
+    found = list(variants(circuit, options["pairs"], 5, rows))
     assert len(found) == 5
     default = order(fingers, circuit, options["pairs"])
     assert [c.label() for c in found[0].columns] == [c.label() for c in default.columns]
@@ -324,9 +326,10 @@ def test_a_stage_too_large_to_order_is_refused():
 
 
 def test_many_fingers_of_one_device_order_as_one_kind():
-    # A 16x inverter's 22 N and P fingers, the width of a clock-buffer output stage
-    circuit_fingers = fold([Transistor("MN", "n", "Y", "A", "VSS", "VSS", 11.84, 0.13),
-                            Transistor("MP", "p", "Y", "A", "VDD", "VDD", 17.92, 0.13)], Rows())
+    # A 16x inverter folded for split gates, 22 N and P fingers, the width of a clock-buffer output stage
+    devices = [Transistor("MN", "n", "Y", "A", "VSS", "VSS", 11.84, 0.13),
+               Transistor("MP", "p", "Y", "A", "VDD", "VDD", 17.92, 0.13)]
+    circuit_fingers = fold(devices, Rows(), frozenset({"MN", "MP"}))
     from colser.order import make_columns
 
     columns = make_columns(circuit_fingers)

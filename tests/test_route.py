@@ -30,8 +30,14 @@ def test_contacts_land_on_their_rows_and_reach_the_band_by_extension():
 
 
 def test_gate_pads_land_on_the_gate_rows():
+    # Fingers narrow enough for the low and high rows take a pad on any of the three
     shared = Pin("a", "gate", 1, "np", column=column("a", "a"))
-    assert [landing(shared, t, ROWS) for t in ROWS.trunks] == [None, 0, 1, 0, None, None]
+    assert [landing(shared, t, ROWS) for t in ROWS.trunks] == [None, 0, 0, 0, None, None]
+    # Wider ones only on the middle row, whose pad stretches to the others
+    wide = Column(Placed(Finger("MN", 0, "n", "a", "x", "y", 0.565, 0.13), "x", "y"),
+                  Placed(Finger("MP", 0, "p", "a", "x", "y", 0.985, 0.13), "x", "y"))
+    assert [landing(Pin("a", "gate", 1, "np", column=wide), t, ROWS) for t in ROWS.trunks] == \
+        [None, 1, 0, 1, None, None]
     split_n = Pin("a", "gate", 1, "n", column=column("a", "b"))
     split_p = Pin("b", "gate", 1, "p", column=column("a", "b"))
     assert [landing(split_n, t, ROWS) for t in ROWS.trunks] == [None, 0, None, None, None, None]
@@ -54,12 +60,12 @@ def test_cross_case_routes_its_inputs_on_the_gate_rows():
 
 def test_hzinv_needs_the_search(hzinv_layout):
     # Each output joins an N drain on one side of its stage to a P drain on the other. A greedy
-    # router gives both inputs a gate-row run first and leaves the outputs no way through the band.
+    # router gives the inputs the first runs and leaves the outputs no way through the band.
     router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
     plan = router.route()
     print(plan.trunks, plan.runs, router.attempts)
-    assert plan.trunks == {"A1": 1.26, "A2": 1.68}
-    assert plan.runs == {"Y1": (2.10, 0, 4), "Y2": (2.10, 4, 8)}
+    assert plan.trunks == {"A2": 1.68}
+    assert plan.runs == {"A1": (1.26, 1, 5), "Y1": (2.10, 0, 4), "Y2": (2.10, 4, 8)}
     assert router.attempts > len(router.nets_in_order)
 
 

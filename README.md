@@ -57,7 +57,7 @@ The stages run in this order:
 | Stage | Module | Does |
 |---|---|---|
 | Read | `netlist.py`, `cellinput.py` | Parses the CDL, flattens subcircuits and checks device, port and pair names |
-| Fold | `fold.py` | Splits each transistor into the fewest fingers that fit its row, the last finger taking what the 5 nm grid leaves, and gives the N and P device of one gate the same count |
+| Fold | `fold.py` | Splits each transistor into the fewest fingers that fit its row, the last finger taking what the 5 nm grid leaves, and gives the N and P device of one gate the same count. A finger under a pad on the middle gate row takes up to 0.96 um (N) and 1.24 um (P) in a 9-track cell, one under a split gate 0.56 um and 0.98 um |
 | Order | `order.py` | Finds the gate order that shares the most diffusion in both rows, with a new strip wherever a finger would be a notch between wider ones. Copy 1 and copy 2 of each stage sit side by side, copy 2 mirrored so that the pair faces across the gap. Neighbouring pass-gate columns whose selects swap share their crossed gate through a poly jog |
 | Count | `order.py` | Counts the nets over every cut against the tracks, the nets that need the gate band against its tracks, and the band nets that no Metal1 run can carry past the straps and pads there against the band's Metal2 tracks, and refuses a net that no one track reaches; it stops before routing, naming the cut or net |
 | Route | `route.py` | Puts each net on a Metal1 run along a band track or on a Metal2 trunk, and gives every port a Metal2 pin. It claims the Metal1 span that each strap, pad and run draws in a column and keeps the spans of different nets M1.b apart, from the template's spans and the rule table |
@@ -72,29 +72,32 @@ A cell that fails any stage stops with a one-line error, and its earlier GDS, LE
 
 ## Generator cases
 
-`tests/cases/cells` holds cells of gate classes that the library cells do not use, written as 9-track row cells. `make cases` draws them into `build/cases/`, and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` checks them. A case that the generator cannot draw stays in both lists as a listed miss: a row `generate:CELL` in `signoff/pending` whose reason is the generator's one-line error. `make cases` then prints the miss and passes, and fails when the error changes or when the case passes with its row still there. No case is a miss today.
+`tests/cases/cells` holds cells of gate classes that the library cells do not use, written as 9-track row cells. `make cases` draws them into `build/cases/`, and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` checks them. A case that the generator cannot draw stays in both lists as a listed miss: a row `generate:CELL` in `signoff/pending` whose reason is the generator's one-line error. `make cases` then prints the miss and passes, and fails when the error changes or when the case passes with its row still there. `buflatch_case` is such a miss.
 
 The areas come from the reports (`build/report/CELL.json`) of the timed generator runs described below the table, and the CI run draws the same cells again. The kit cell is the nearest one of the same function; only the NAND2, AOI21, inverter and buffer rows use the kit cell's own device sizes, and the other kit cells are built from other circuits. The ratio is a figure, not a limit.
 
 | Cell | Class | Size (um) | Area (um2) | Fingers from devices | Nearest kit cell | Kit area (um2) | Ratio | Generator time (s) |
 |---|---|---|---|---|---|---|---|---|
 | hzinv_1 | HZ inverter | 5.76 x 3.78 | 21.77 | 8 from 8 | none of this function | | | 0.34 |
-| hzlat_1 | HZ latch, 13-track block | 20.16 x 5.46 | 110.07 | 32 from 32 | none; sg13g2_dlhq_1 is the unhardened latch | 30.84 | 3.57 | 0.41 |
-| nand2_case | NAND2 at 0.50/0.70 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nand2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.46 |
-| nor2_yfirst_case | NOR2 at 0.50/0.90 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nor2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.33 |
-| hzinv_cross_case | HZ inverter, crossing outputs | 5.28 x 3.78 | 19.96 | 8 from 8 | none of this function | | | 0.34 |
-| nand2_kit_case | NAND2 at kit sizes | 3.36 x 3.78 | 12.70 | 8 from 4 | sg13g2_nand2_1 | 7.26 | 1.75 | 0.32 |
-| aoi21_case | AND-OR-invert at kit sizes | 4.32 x 3.78 | 16.33 | 12 from 6 | sg13g2_a21oi_1 | 9.07 | 1.80 | 0.35 |
-| inv4_case | 4x inverter at kit sizes | 4.80 x 3.78 | 18.14 | 12 from 2 | sg13g2_inv_4 | 10.89 | 1.67 | 0.39 |
-| buf4_case | clock buffer at kit sizes | 6.24 x 3.78 | 23.59 | 16 from 4 | sg13g2_buf_4 | 14.52 | 1.63 | 0.40 |
-| celem_case | C-element with 0.30 um keeper | 5.76 x 3.78 | 21.77 | 14 from 8 | none of this function | | | 1.32 |
-| tgmux2_case | pass-gate multiplexer | 5.28 x 3.78 | 19.96 | 10 from 6 | sg13g2_mux2_1 (12 static devices) | 18.14 | 1.10 | 0.57 |
-| tglatch_case | pass-gate D latch | 6.24 x 3.78 | 23.59 | 14 from 10 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 0.90 |
-| xortg_case | pass-gate exclusive OR | 5.76 x 3.78 | 21.77 | 12 from 8 | sg13g2_xor2_1 (10 static devices) | 14.52 | 1.50 | 0.82 |
+| hzlat_1 | HZ latch, 13-track block | 20.16 x 5.46 | 110.07 | 32 from 32 | none; sg13g2_dlhq_1 is the unhardened latch | 30.84 | 3.57 | 0.40 |
+| nand2_case | NAND2 at 0.50/0.70 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nand2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.36 |
+| nor2_yfirst_case | NOR2 at 0.50/0.90 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nor2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.29 |
+| hzinv_cross_case | HZ inverter, crossing outputs | 5.28 x 3.78 | 19.96 | 8 from 8 | none of this function | | | 0.29 |
+| nand2_kit_case | NAND2 at kit sizes | 2.40 x 3.78 | 9.07 | 4 from 4 | sg13g2_nand2_1 | 7.26 | 1.25 | 0.28 |
+| aoi21_case | AND-OR-invert at kit sizes | 2.40 x 3.78 | 9.07 | 6 from 6 | sg13g2_a21oi_1 | 9.07 | 1.00 | 0.36 |
+| inv4_case | 4x inverter at kit sizes | 3.84 x 3.78 | 14.52 | 8 from 2 | sg13g2_inv_4 | 10.89 | 1.33 | 0.29 |
+| buf4_case | clock buffer at kit sizes | 5.28 x 3.78 | 19.96 | 12 from 4 | sg13g2_buf_4 | 14.52 | 1.38 | 0.30 |
+| inv16_case | 16x inverter at kit sizes | 11.52 x 3.78 | 43.55 | 30 from 2 | sg13g2_inv_16 | 34.47 | 1.26 | 0.43 |
+| celem_case | C-element with 0.30 um keeper | 4.32 x 3.78 | 16.33 | 8 from 8 | none of this function | | | 0.48 |
+| tgmux2_case | pass-gate multiplexer | 5.28 x 3.78 | 19.96 | 10 from 6 | sg13g2_mux2_1 (12 static devices) | 18.14 | 1.10 | 0.50 |
+| tglatch_case | pass-gate D latch | 6.24 x 3.78 | 23.59 | 12 from 10 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 0.44 |
+| cinvlatch_case | clocked-inverter D latch | 6.24 x 3.78 | 23.59 | 12 from 12 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 0.59 |
+| xortg_case | pass-gate exclusive OR | 5.76 x 3.78 | 21.77 | 12 from 8 | sg13g2_xor2_1 (10 static devices) | 14.52 | 1.50 | 0.44 |
+| buflatch_case | D latch with buffered inputs | not drawn | | 18 devices | sg13g2_dlhq_1 | 30.84 | | 0.22 to its error |
 
-What dominates the excess is folding. The template's two gate rows leave a finger at most 0.56 um (N) and 0.98 um (P), so every device at the kit's 1x sizes, 0.74 um and 1.12 um, takes two fingers and the cell twice the gate columns. The same NAND2 with one finger per device, `nand2_case`, is exactly as wide as sg13g2_nand2_1. A gate row in the middle of the band for columns whose N and P share a gate would take 0.96 um and 1.24 um fingers; it is not built (design review, row G6).
+A gate shared by its N and P fingers has its pad on the middle gate row, where a finger takes up to 0.96 um (N) and 1.24 um (P), so the kit's 1x sizes take one finger each and `aoi21_case` is as small as sg13g2_a21oi_1. Pass gates paired by their source and drain nets split their gates onto the low and high rows, whose fingers take 0.56 um and 0.98 um, so the pass gates of the multiplexer, latch and exclusive OR take two fingers each. What dominates the rest of the excess is the strap that joins an N and a P drain across the band, because it must keep M1.b from the gate pads beside it. In `inv4_case` the gates stand 0.91 um apart across each such strap and 0.52 um apart across a supply contact.
 
-The generator times are the wall time of one `python -m colser.generate` command per cell, Python start and layout report included, run on 2026-12-22 on the 8-core machine of the CI run below. The two library cells take 0.69 s in one command, and the eleven cases 2.02 s.
+The generator times are the wall time of one `python -m colser.generate` command per cell, Python start and layout report included, run on 2026-12-22 on the 8-core machine of the CI run below. The two library cells take 0.43 s in one command, and the fourteen cases 1.50 s.
 
 ## Layout report
 

@@ -63,13 +63,13 @@ Gates are placed at the pitches that the design rules give, for example 0.51 um 
 | Metal2 | Horizontal trunks on the track grid where a via can land, signal pins, and the vertical serial stubs of slices |
 | Metal3 | No shapes inside a cell. Columns add vertical tracks for CLK1, CLK2, LOAD1, LOAD2, EN1 and EN2 |
 
-In a 9-track cell a via can land on six trunk tracks, at 0.84 um to 2.94 um. Gate contacts sit on the second and the fourth of these (1.26 um and 2.10 um), so that a trunk reaches a gate through one via.
+In a 9-track cell a via can land on six trunk tracks, at 0.84 um to 2.94 um. A gate shared by its N and P fingers has its contact on the third of these (1.68 um), which leaves 0.96 um of N row and 1.24 um of P row for a finger. A split gate, whose N and P fingers have different gate nets, has its N contact on the second track (1.26 um) and its P contact on the fourth (2.10 um), and its fingers take at most 0.56 um and 0.98 um. Every gate contact sits on a trunk track, so that a trunk reaches a gate through one via.
 
 ### Track count
 
-The generator counts the nets over every cut between two gates or contacts before it draws. Every net must find a track, and every net that touches a gate, or that joins an N diffusion to a P diffusion at another place, must find one in the gate band. In a 9-track cell the band holds five: the three trunk tracks from 1.26 um to 2.10 um and a Metal1 run on each gate row. A cell whose count or route fails at 9 tracks is drawn taller as a block (`row = false`) at the least height where both pass.
+The generator counts the nets over every cut between two gates or contacts before it draws. Every net must find a track, and every net that touches a gate, or that joins an N diffusion to a P diffusion at another place, must find one in the gate band. In a 9-track cell the band holds six: the three trunk tracks from 1.26 um to 2.10 um and a Metal1 run along each. A run passes every column between its first and last pin, so the band nets over a cut that no run can carry past the straps and pads there must fit the band's three Metal2 tracks. A cell whose count or route fails at 9 tracks is drawn taller as a block (`row = false`) at the least height where both pass.
 
-hzlat_1 is such a block. At 9 tracks six band nets cross the cut beside its first pass gate (D1, GATE1, GATE2, gn1, gn2 and nq11, from `python -m colser.generate hzlat_1` with `tracks = 9`), and the router first finds a route at 13 tracks, so hzlat_1 is 13 tracks (5.46 um) high.
+hzlat_1 is such a block. At 9 tracks six band nets cross the cut beside its first pass gate (D1, GATE1, GATE2, gn1, gn2 and nq11, from `python -m colser.generate hzlat_1` with `tracks = 9`), and none of them can run in Metal1 past the straps there, so they need six Metal2 tracks in the band. The count fails in the same way at 10 and 11 tracks, whose bands hold four and five. hzlat_1 is drawn 13 tracks (5.46 um) high, the height at which the earlier router first found a route; the present generator also routes it at 12 tracks.
 
 ### Pins
 

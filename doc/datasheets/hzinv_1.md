@@ -30,10 +30,10 @@ Source: `lef/hzinv_1.lef` and `build/report/hzinv_1.json`, written by `python -m
 
 | Pin | tt (fF) | ss (fF) |
 |---|---|---|
-| A1 | 4.66 | 4.55 |
-| A2 | 4.86 | 4.75 |
-| Y1 (driver off) | 2.55 | 2.6 |
-| Y2 (driver off) | 2.64 | 2.7 |
+| A1 | 4.2 | 4.09 |
+| A2 | 4.19 | 4.08 |
+| Y1 (driver off) | 2.63 | 2.68 |
+| Y2 (driver off) | 2.63 | 2.68 |
 
 Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzinv_1`.
 
@@ -41,22 +41,22 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 
 | From | To | Kind | When | Edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| A1 | Y1 | three state enable | !A2 | rise | 101.0 | 142.6 |
-| A1 | Y1 | three state enable | A2 | fall | 83.4 | 114.0 |
-| A2 | Y1 | three state enable | !A1 | rise | 91.4 | 124.9 |
-| A2 | Y1 | three state enable | A1 | fall | 91.6 | 129.5 |
-| A1 | Y1 | three state disable | !A2 | 1 to Z | 28.0 | 50.0 |
-| A1 | Y1 | three state disable | A2 | 0 to Z | 2.1 | 3.9 |
-| A2 | Y1 | three state disable | !A1 | 1 to Z | 10.2 | 12.7 |
-| A2 | Y1 | three state disable | A1 | 0 to Z | 13.6 | 25.4 |
-| A1 | Y2 | three state enable | !A2 | rise | 91.4 | 124.8 |
-| A1 | Y2 | three state enable | A2 | fall | 91.5 | 129.4 |
-| A2 | Y2 | three state enable | !A1 | rise | 103.5 | 146.5 |
-| A2 | Y2 | three state enable | A1 | fall | 85.5 | 117.4 |
-| A1 | Y2 | three state disable | !A2 | 1 to Z | 9.2 | 10.7 |
-| A1 | Y2 | three state disable | A2 | 0 to Z | 12.7 | 22.9 |
-| A2 | Y2 | three state disable | !A1 | 1 to Z | 32.8 | 66.8 |
-| A2 | Y2 | three state disable | A1 | 0 to Z | 4.1 | 8.4 |
+| A1 | Y1 | three state enable | !A2 | rise | 102.5 | 144.9 |
+| A1 | Y1 | three state enable | A2 | fall | 84.6 | 115.9 |
+| A2 | Y1 | three state enable | !A1 | rise | 92.2 | 126.2 |
+| A2 | Y1 | three state enable | A1 | fall | 92.2 | 130.6 |
+| A1 | Y1 | three state disable | !A2 | 1 to Z | 30.3 | 57.0 |
+| A1 | Y1 | three state disable | A2 | 0 to Z | 3.0 | 5.9 |
+| A2 | Y1 | three state disable | !A1 | 1 to Z | 10.6 | 13.5 |
+| A2 | Y1 | three state disable | A1 | 0 to Z | 14.1 | 26.4 |
+| A1 | Y2 | three state enable | !A2 | rise | 91.5 | 125.1 |
+| A1 | Y2 | three state enable | A2 | fall | 91.7 | 129.7 |
+| A2 | Y2 | three state enable | !A1 | rise | 102.7 | 145.3 |
+| A2 | Y2 | three state enable | A1 | fall | 84.7 | 116.2 |
+| A1 | Y2 | three state disable | !A2 | 1 to Z | 9.6 | 11.8 |
+| A1 | Y2 | three state disable | A2 | 0 to Z | 13.1 | 23.9 |
+| A2 | Y2 | three state disable | !A1 | 1 to Z | 30.8 | 58.4 |
+| A2 | Y2 | three state disable | A1 | 0 to Z | 3.3 | 6.5 |
 
 Source: the Liberty files above.
 
@@ -82,6 +82,6 @@ No upset bench strikes hzinv_1.
 
 | Row | tt | ss | Unit |
 |---|---|---|---|
-| hzinv_hold | 9.26 | 9.06 | % |
+| hzinv_hold | 9 | 8.78 | % |
 
 Source: `build/signoff/colser/spec/values.csv`, written by `signoff run signoff/colser.toml`, on the extracted netlist.

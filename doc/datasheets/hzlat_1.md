@@ -38,10 +38,10 @@ Source: `lef/hzlat_1.lef` and `build/report/hzlat_1.json`, written by `python -m
 
 | Pin | tt (fF) | ss (fF) |
 |---|---|---|
-| D1 | 7.47 | 7.54 |
-| D2 | 6.69 | 6.76 |
-| GATE1 | 5.29 | 5.14 |
-| GATE2 | 9.16 | 9.01 |
+| D1 | 7.4 | 7.47 |
+| D2 | 6.43 | 6.5 |
+| GATE1 | 5.01 | 4.86 |
+| GATE2 | 8.72 | 8.58 |
 
 Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzlat_1`.
 
@@ -49,14 +49,14 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 
 | From | To | Kind | When | Edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| D1 | Q1 | combinational |  | rise | 272.4 | 425.7 |
-| D1 | Q1 | combinational |  | fall | 289.3 | 447.1 |
-| GATE1 | Q1 | rising edge |  | rise | 315.4 | 492.4 |
-| GATE1 | Q1 | rising edge |  | fall | 320.5 | 497.4 |
-| D2 | Q2 | combinational |  | rise | 239.3 | 368.6 |
-| D2 | Q2 | combinational |  | fall | 250.4 | 381.2 |
-| GATE2 | Q2 | rising edge |  | rise | 277.3 | 427.9 |
-| GATE2 | Q2 | rising edge |  | fall | 275.6 | 423.4 |
+| D1 | Q1 | combinational |  | rise | 268.6 | 419.3 |
+| D1 | Q1 | combinational |  | fall | 285.3 | 440.6 |
+| GATE1 | Q1 | rising edge |  | rise | 310.2 | 483.7 |
+| GATE1 | Q1 | rising edge |  | fall | 316.3 | 490.5 |
+| D2 | Q2 | combinational |  | rise | 236.3 | 363.6 |
+| D2 | Q2 | combinational |  | fall | 247.5 | 376.4 |
+| GATE2 | Q2 | rising edge |  | rise | 272.9 | 420.8 |
+| GATE2 | Q2 | rising edge |  | fall | 272.5 | 418.3 |
 
 Source: the Liberty files above.
 
@@ -66,14 +66,14 @@ Both the data and the clock pin have a slew of 0.1 ns.
 
 | Pin | Against | Kind | Data edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|
-| D1 | GATE1 | hold falling | rise | -123.8 | -181.4 |
-| D1 | GATE1 | hold falling | fall | -162.3 | -212.1 |
-| D1 | GATE1 | setup falling | rise | 124.9 | 190.6 |
-| D1 | GATE1 | setup falling | fall | 164.2 | 233.4 |
-| D2 | GATE2 | hold falling | rise | -123.8 | -181.4 |
-| D2 | GATE2 | hold falling | fall | -162.3 | -212.1 |
-| D2 | GATE2 | setup falling | rise | 124.9 | 190.6 |
-| D2 | GATE2 | setup falling | fall | 164.2 | 233.4 |
+| D1 | GATE1 | hold falling | rise | -123.0 | -180.1 |
+| D1 | GATE1 | hold falling | fall | -161.6 | -211.3 |
+| D1 | GATE1 | setup falling | rise | 123.9 | 188.7 |
+| D1 | GATE1 | setup falling | fall | 163.4 | 232.3 |
+| D2 | GATE2 | hold falling | rise | -123.0 | -180.1 |
+| D2 | GATE2 | hold falling | fall | -161.6 | -211.3 |
+| D2 | GATE2 | setup falling | rise | 123.9 | 188.7 |
+| D2 | GATE2 | setup falling | fall | 163.4 | 232.3 |
 
 Source: the Liberty files above.
 
@@ -104,22 +104,22 @@ Each net is struck in each stored state by a double-exponential current of 10 ps
 | GATE2 | > 1000 fC | > 1000 fC | held | held |
 | Q1 | > 1000 fC | > 1000 fC | held | held |
 | Q2 | > 1000 fC | > 1000 fC | held | held |
-| pc1 | > 1000 fC | > 1000 fC | held | held |
-| nq3 | > 1000 fC | > 1000 fC | held | held |
-| nq11 | > 1000 fC | > 1000 fC | held | held |
-| nq4 | > 1000 fC | > 1000 fC | held | held |
-| gn2 | > 1000 fC | > 1000 fC | held | held |
-| gn1 | > 1000 fC | > 1000 fC | held | held |
-| nq1 | > 1000 fC | > 1000 fC | held | held |
-| pa1 | > 1000 fC | > 1000 fC | held | held |
 | nq2 | > 1000 fC | > 1000 fC | held | held |
+| nq3 | > 1000 fC | > 1000 fC | held | held |
+| pa1 | > 1000 fC | > 1000 fC | held | held |
 | nq22 | > 1000 fC | > 1000 fC | held | held |
+| nq4 | > 1000 fC | > 1000 fC | held | held |
 | nd1 | > 1000 fC | > 1000 fC | held | held |
 | nc1 | > 1000 fC | > 1000 fC | held | held |
+| nq11 | > 1000 fC | > 1000 fC | held | held |
+| na1 | > 1000 fC | > 1000 fC | held | held |
+| nq1 | > 1000 fC | > 1000 fC | held | held |
 | pb1 | > 1000 fC | > 1000 fC | held | held |
+| gn2 | > 1000 fC | > 1000 fC | held | held |
+| gn1 | > 1000 fC | > 1000 fC | held | held |
 | nb1 | > 1000 fC | > 1000 fC | held | held |
 | pd1 | > 1000 fC | > 1000 fC | held | held |
-| na1 | > 1000 fC | > 1000 fC | held | held |
+| pc1 | > 1000 fC | > 1000 fC | held | held |
 
 Source: `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, written by `python -m colser.upset hzlat_1` under `signoff run signoff/colser.toml`, on the extracted netlist.
 
