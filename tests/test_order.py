@@ -336,3 +336,17 @@ def test_many_fingers_of_one_device_order_as_one_kind():
     assert len(columns) == 22
     cost, path = best_order(columns, frozenset())
     assert cost[0] == 2 and len({id(n.finger) for n, p, b in path}) == 22
+
+
+def test_fingers_wider_than_the_split_rows_never_split_a_column():
+    from colser.order import make_columns
+
+    def pass_pair(n_width, p_width):
+        return [Finger("MN", 0, "n", "s", "y", "a", n_width, 0.13),
+                Finger("MP", 0, "p", "sb", "y", "a", p_width, 0.13)]
+
+    # At the split rows' widths one column, 5 nm past them in either row two lone fingers
+    limits = (0.56, 0.98)
+    assert len(make_columns(pass_pair(0.56, 0.98), "diffusion", limits)) == 1
+    assert len(make_columns(pass_pair(0.565, 0.98), "diffusion", limits)) == 2
+    assert len(make_columns(pass_pair(0.56, 0.985), "diffusion", limits)) == 2

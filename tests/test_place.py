@@ -101,3 +101,13 @@ def test_a_narrow_gate_between_wide_diffusion_is_refused():
         item.x = 0.5 + 0.4 * index
     with pytest.raises(PlaceError, match="notch"):
         fill_strips(Drawing("t", 2.0, 3.78), [wide, narrow, other], Rows())
+
+
+def test_diffusion_keeps_psd_c_at_the_cell_edge():
+    from colser.place import half_space
+    from colser.template import PSD_BESIDE
+
+    # Half of Act.b (0.105 um) would leave 0.175 um of pSD beyond the diffusion, under pSD.c
+    assert half_space("activ") == round(rule("pSD.c") - PSD_BESIDE, 4) == 0.11
+    assert half_space("activ") > rule("Act.b") / 2
+    assert half_space("m1") == rule("M1.b") / 2

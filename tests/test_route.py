@@ -217,3 +217,42 @@ def test_a_jogged_pad_stays_low_and_stretches_across_the_band():
     assert pad_for(pin, 2.10, ROWS) == ("low", 2.10)
     assert pad_for(pin, 1.26, ROWS) == ("low", None)
     assert left.jog == ""
+
+
+def test_the_middle_pad_leaves_m1b_to_runs_on_the_tracks_beside_it():
+    pad = ROWS.band_metal("mid_pad")
+    assert metal1_gap(pad, ROWS.band_metal("run", 1.26)) == rule("M1.b")
+    assert metal1_gap(pad, ROWS.band_metal("run", 2.10)) == rule("M1.b")
+    # Wide enough for the area rule, and one grid step a side narrower is not
+    height = pad[1] - pad[0]
+    assert ROWS.mid_pad_width * height >= rule("M1.d")
+    assert (ROWS.mid_pad_width - 0.01) * height < rule("M1.d")
+
+
+def test_pads_at_and_just_past_the_split_rows():
+    def full(n_width, p_width):
+        return Column(Placed(Finger("MN", 0, "n", "a", "x", "y", n_width, 0.13), "x", "y"),
+                      Placed(Finger("MP", 0, "p", "a", "x", "y", p_width, 0.13), "x", "y"))
+
+    from colser.route import pad_rows
+
+    assert pad_rows(Pin("a", "gate", 1, "np", column=full(0.56, 0.98)), ROWS) == ["mid", "low", "high"]
+    assert pad_rows(Pin("a", "gate", 1, "np", column=full(0.565, 0.98)), ROWS) == ["mid", "high"]
+    assert pad_rows(Pin("a", "gate", 1, "np", column=full(0.56, 0.985)), ROWS) == ["mid", "low"]
+    # A lone N finger may take the high row at any width, and a split gate only its own row
+    lone = Column(Placed(Finger("MN", 0, "n", "a", "x", "y", 0.9, 0.13), "x", "y"), None)
+    assert pad_rows(Pin("a", "gate", 1, "n", column=lone), ROWS) == ["mid", "high"]
+    assert pad_rows(Pin("a", "gate", 1, "n", column=column("a", "b")), ROWS) == ["low"]
+    assert pad_rows(Pin("b", "gate", 1, "p", column=column("a", "b")), ROWS) == ["high"]
+
+
+def test_a_pad_beside_another_net_pad_of_the_next_gate_is_crowded():
+    router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+    router.band.clear()
+    router.take("x", [(3, "mid", ROWS.band_metal("low_pad"), ("gate", 3))])
+    # On the neighbouring gate column a middle pad comes within M1.b of it, a high pad does not
+    assert router.crowded("y", [(5, "mid", ROWS.band_metal("mid_pad"), ("gate", 5))]) == 1
+    assert router.crowded("y", [(5, "mid", ROWS.band_metal("high_pad"), ("gate", 5))]) == 0
+    assert router.crowded("x", [(5, "mid", ROWS.band_metal("mid_pad"), ("gate", 5))]) == 0
+    # Two gate columns away there is a contact between, which the pads do not crowd
+    assert router.crowded("y", [(7, "mid", ROWS.band_metal("mid_pad"), ("gate", 7))]) == 0

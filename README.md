@@ -66,7 +66,7 @@ The stages run in this order:
 | Report | `report.py` | Reads the GDS back and measures the pair distances, size and metal |
 | LEF | `lef.py` | Writes the abstract from the drawn pins and obstructions |
 
-The order, count and route run as a search. The default order comes first; then every group with pass-gate pairs is also tried with its N and P fingers paired by source and drain nets and with them in columns of their own, and a cell without redundant pairs also tries other orders and mirrors of its groups. The search tries at most 48 orders, in a fixed sequence. A cell with redundant pairs takes the first order that counts and routes; any other cell takes the narrowest of the first 6 that do. `build/report/CELL.json` records the orders tried and routed under `search`.
+The order, count and route run as a search. The default order comes first; then every group with pass-gate pairs is also tried with its N and P fingers paired by source and drain nets and with them in columns of their own, and a cell without redundant pairs also tries other orders and mirrors of its groups. The search tries at most 48 orders, in a fixed sequence. A cell with redundant pairs takes the first order that counts and routes; any other cell takes the narrowest of the first 6 that do. `build/report/CELL.json` records the orders tried and routed under `search`, and the crossed pass-gate pairs under `jogs`.
 
 A cell that fails any stage stops with a one-line error, and its earlier GDS, LEF and report are removed from `build/`. A cell that fails before the drawing writes nothing. A drawn cell that fails the report keeps its GDS, LEF and report under `build/rejected/`, which no later step reads, so that you can look at what was drawn.
 
@@ -167,23 +167,23 @@ The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per c
 
 ## CI
 
-`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit 0f2c784 with an empty HOME on an 8-core machine, on 2026-12-22. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open.
+`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit a86e6bc with an empty HOME on an 8-core machine, on 2026-12-22. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the generator cases printed their one listed miss.
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
-| Python environment | 0.05 | 0.05 |
-| Package install | 0.13 | 0.13 |
-| Cells | 0.01 | 0.03 |
-| Generator cases | 0.00 | 0.02 |
-| Extraction | 0.02 | 0.03 |
-| Characterisation, two corners | 1.44 | 9.03 |
+| Python environment | 0.06 | 0.06 |
+| Package install | 0.16 | 0.15 |
+| Cells | 0.01 | 0.02 |
+| Generator cases | 0.04 | 0.05 |
+| Extraction | 0.02 | 0.04 |
+| Characterisation, two corners | 1.38 | 8.63 |
 | Verilog | 0.00 | 0.01 |
-| Routed block | 0.92 | 1.59 |
-| Unit tests | 1.16 | 1.90 |
-| `signoff` on the library, with its benches and planted faults | 3.24 | 24.23 |
-| Datasheets | 0.02 | 0.03 |
-| `signoff` on the generator cases | 0.11 | 0.49 |
-| Total | 7.12 | 37.54 |
+| Routed block | 0.93 | 1.59 |
+| Unit tests | 1.01 | 1.63 |
+| `signoff` on the library, with its benches and planted faults | 3.07 | 23.24 |
+| Datasheets | 0.01 | 0.03 |
+| `signoff` on the generator cases | 0.35 | 0.89 |
+| Total | 7.06 | 36.34 |
 
 The upset bench takes about 3.5 CPU minutes per corner for hzlat_1 (178 transient runs each), and the four planted faults take most of the rest of the `signoff` stage. The unit tests include the critical-charge sweep on sg13g2_dlhq_1, about 1 CPU minute.
 
