@@ -153,10 +153,11 @@ def test_a_cell_with_a_pair_keeps_its_first_routed_order():
     assert search == {"orders_tried": 1, "orders_routed": 1, "widths_routed": [5.76]}
 
 
-def pending_with(tmp_path, rows):
-    path = tmp_path / "pending"
-    path.write_text("# test list\n" + "".join(f"{row}\n" for row in rows))
-    return path
+def run_with_misses(tmp_path, rows, cell, folder):
+    """Run the generator on one cell with a pending list of the given rows."""
+    pending = tmp_path / "pending"
+    pending.write_text("# test list\n" + "".join(f"{row}\n" for row in rows))
+    return main([cell, "--build", str(tmp_path / "build"), "--cells-dir", str(folder), "--misses", str(pending)])
 
 
 def nine_track_hzlat(tmp_path):
@@ -180,32 +181,24 @@ def nine_track_error(folder):
 
 def test_a_listed_miss_does_not_fail_the_run(tmp_path, capsys):
     folder = nine_track_hzlat(tmp_path)
-    pending = pending_with(tmp_path, [f"generate:hzlat_1 {nine_track_error(folder)}"])
-    args = ["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(folder), "--misses", str(pending)]
-    assert main(args) == 0
+    assert run_with_misses(tmp_path, [f"generate:hzlat_1 {nine_track_error(folder)}"], "hzlat_1", folder) == 0
     assert "listed miss, still open" in capsys.readouterr().out
 
 
 def test_a_miss_with_another_error_fails(tmp_path, capsys):
-    pending = pending_with(tmp_path, ["generate:hzlat_1 net S finds no track"])
-    args = ["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(nine_track_hzlat(tmp_path)),
-            "--misses", str(pending)]
-    assert main(args) == 1
+    folder = nine_track_hzlat(tmp_path)
+    assert run_with_misses(tmp_path, ["generate:hzlat_1 net S finds no track"], "hzlat_1", folder) == 1
     assert "expects another error" in capsys.readouterr().err
 
 
 def test_a_listed_miss_that_passes_fails(tmp_path, capsys):
-    pending = pending_with(tmp_path, ["generate:nand2_kit_case cut 2 needs more tracks"])
-    args = ["nand2_kit_case", "--build", str(tmp_path / "build"), "--cells-dir", str(CASES / "cells"),
-            "--misses", str(pending)]
-    assert main(args) == 1
+    rows = ["generate:nand2_kit_case cut 2 needs more tracks"]
+    assert run_with_misses(tmp_path, rows, "nand2_kit_case", CASES / "cells") == 1
     assert "its generate row on the pending list must go" in capsys.readouterr().err
 
 
-def test_a_garbled_miss_row_fails(tmp_path, capsys):
-    pending = pending_with(tmp_path, ["generate: no cell named"])
-    args = ["nand2_kit_case", "--build", str(tmp_path / "build"), "--cells-dir", str(CASES / "cells"),
-            "--misses", str(pending)]
-    assert main(args) == 1
+def test_a_garbled_or_missing_list_fails(tmp_path, capsys):
+    assert run_with_misses(tmp_path, ["generate: no cell named"], "nand2_kit_case", CASES / "cells") == 1
     assert "needs a cell" in capsys.readouterr().err
-    assert main(args[:-1] + [str(tmp_path / "missing")]) == 1
+    args = ["nand2_kit_case", "--build", str(tmp_path / "build"), "--misses", str(tmp_path / "missing")]
+    assert main(args) == 1
