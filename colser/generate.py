@@ -30,10 +30,9 @@ ROUTED_COMPARED = 6
 def layout(cell, cells=ROOT / "cells"):
     """Everything up to the drawing, in memory.
 
-    Orders are tried in a fixed sequence, the default first. Each is counted and routed, first with the
-    straps of each slot side kept M1.b apart in y and then, if that fails, with them set apart in x. A
-    cell with a redundant pair takes the first order that routes, and any other cell the narrowest of
-    the first ROUTED_COMPARED that route.
+    Orders are tried in a fixed sequence, the default first. Each is counted and routed. A cell with a
+    redundant pair takes the first order that routes, and any other cell the narrowest of the first
+    ROUTED_COMPARED that route.
     """
     circuit = read_cdl(cells / f"{cell}.cdl", cell)
     options = read_input(cells / f"{cell}.toml", cell, circuit)
@@ -52,11 +51,7 @@ def layout(cell, cells=ROOT / "cells"):
         try:
             cuts = count_cuts(sequence, len(rows.trunks) + len(rows.run_rows), len(band) + len(rows.run_rows),
                               rows)
-            try:
-                plan = Router(sequence, rows, signals, fixed).route()
-            except RouteError:
-                # Let straps of one slot side pass each other at a cost in width
-                plan = Router(sequence, rows, signals, fixed, apart=True).route()
+            plan = Router(sequence, rows, signals, fixed).route()
         except (OrderError, RouteError) as error:
             failures.append(error)
             continue

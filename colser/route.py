@@ -205,11 +205,8 @@ def spans_between(pins):
 
 
 class Router:
-    def __init__(self, sequence, rows, ports, fixed=None, apart=False):
+    def __init__(self, sequence, rows, ports, fixed=None):
         self.rows = rows
-        # With apart, straps of different features at one slot side may come closer than M1.b in y,
-        # and the compaction sets them apart in x
-        self.apart = apart
         self.ports = ports
         self.fixed = fixed or {}
         self.pins, self.contacts = collect(sequence)
@@ -232,28 +229,22 @@ class Router:
     def open(self, net, claims):
         """Whether Metal1 spans keep M1.b from other nets' spans that share their column.
 
-        A claim is (position, side, span, feature). A run is drawn after compaction across every column
-        it passes, and the pads of one gate column are one feature, so these must keep the space in y.
-        Straps of different features at one slot side must too, unless the router was made with apart,
-        in which case the compaction sets them apart in x.
+        A claim is (position, side, span, feature). Runs are drawn after the compaction across every
+        column they pass, so every span in one column keeps the space in y.
         """
         return all(metal1_clear(span, other) for position, side, span, feature in claims
-                   for other, owner, where in self.band.get((position, side), [])
-                   if owner != net and (not self.apart or feature == RUN or where == RUN or feature == where))
+                   for other, owner, where in self.band.get((position, side), []) if owner != net)
 
     def crowded(self, net, claims):
-        """Metal1 of this net that comes within M1.b in y of another net's Metal1 at one slot side, or of
-        another net's gate pad on the next gate column, which the compaction then sets apart in x at a
-        cost in width."""
+        """Gate pads of this net that come within M1.b in y of another net's pad on the next gate
+        column, which the compaction then sets apart in x at a cost in width."""
         count = 0
         for position, side, span, feature in claims:
-            near = [(position, side)]
-            if feature[0] == "gate":
-                near += [(position - 2, "mid"), (position + 2, "mid")]
-            for place in near:
+            if feature[0] != "gate":
+                continue
+            for place in ((position - 2, "mid"), (position + 2, "mid")):
                 count += sum(1 for other, owner, where in self.band.get(place, [])
-                             if owner != net and (place == (position, side) or where[0] == "gate")
-                             and not metal1_clear(span, other))
+                             if owner != net and where[0] == "gate" and not metal1_clear(span, other))
         return count
 
     def take(self, net, claims):
@@ -348,7 +339,7 @@ class Router:
     def options(self, net, pins, low, high):
         """Every way to join the pins: a Metal1 run along a band track or a Metal2 trunk.
 
-        Options are ranked by the straps they crowd (each costs width), then by the metal they stretch,
+        Options are ranked by the pads they crowd (each costs width), then by the metal they stretch,
         and at equal cost a run wins, because Metal2 left free in a row cell is room for the block's router.
         """
         found = []

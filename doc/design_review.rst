@@ -211,8 +211,8 @@ The fifth review wrote cells of the slices' coming gate classes (wide clock-buff
    * - G5
      - A drain strap carrying a Via1 up to the middle band track ends its Metal1 at 1.825 um, and a Metal1 gate run on the 2.10 um row in the same column starts at 1.995 um: 0.17 um, under M1.b. The router treated the two band places as compatible. ``aoi21_case`` failed ``signoff`` drc M1.b at (0.965, 1.91).
      - High
-     - The template gives the Metal1 span of every use of the band in a column (a strap to a via or a run at a height, a pad on its row or stretched, a run, a strap across the band), and the rule table decides whether two spans keep M1.b. The router claims spans instead of named places and refuses two nets whose spans come closer than M1.b where a run is one of them or both are pads of one gate column; straps of two contacts at one slot side are held M1.b apart as well, and only when no route exists that way does the router let the compaction set them apart in x.
-     - ``tests/test_route.py``: ``test_the_middle_via_and_the_high_run_are_refused`` (the 0.17 um case and its mirror), ``test_every_pair_of_band_positions_at_and_just_past_the_rule`` (17 uses, each pair moved to exactly M1.b, which passes, and 5 nm closer, which fails), ``test_a_run_is_refused_beside_a_strap_too_close_in_y``, ``test_straps_of_two_features_pass_only_when_set_apart`` and ``test_an_unknown_band_use_is_refused``. ``aoi21_case`` passes ``signoff`` drc in the CI run.
+     - The template gives the Metal1 span of every use of the band in a column (a strap to a via or a run at a height, a pad on its row or stretched, a run, a strap across the band), and the rule table decides whether two spans keep M1.b. The router claims spans instead of named places and refuses two nets whose spans in one column come closer than M1.b.
+     - ``tests/test_route.py``: ``test_the_middle_via_and_the_high_run_are_refused`` (the 0.17 um case and its mirror), ``test_every_pair_of_band_positions_at_and_just_past_the_rule`` (17 uses, each pair moved to exactly M1.b, which passes, and 5 nm closer, which fails), ``test_a_run_is_refused_beside_a_strap_too_close_in_y``, ``test_straps_of_one_slot_side_keep_m1b_in_y`` and ``test_an_unknown_band_use_is_refused``. ``aoi21_case`` passes ``signoff`` drc in the CI run.
    * - G6
      - Cells drawn after hand fixes came out at 1.75 to 2.2 times the area of the nearest kit cell with the same device sizes.
      - Medium

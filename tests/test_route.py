@@ -174,15 +174,16 @@ def test_a_run_is_refused_beside_a_strap_too_close_in_y():
     assert router.open("y", [(9, "left", ROWS.band_metal("run", 2.10), RUN)])
 
 
-def test_straps_of_two_features_pass_only_when_set_apart():
+def test_straps_of_one_slot_side_keep_m1b_in_y():
     router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
     router.band.clear()
     router.take("x", [(9, "left", ROWS.band_metal("n_via", 2.10), ("contact", 9, "n", "left"))])
-    claim = [(9, "left", ROWS.band_metal("p_via", 1.26), ("contact", 9, "p", "left"))]
-    assert not router.open("y", claim)
-    router.apart = True
-    assert router.open("y", claim)
-    # The pads of one gate column stay one feature
+    # A P strap to the low band track would cross the N strap to the high one
+    assert not router.open("y", [(9, "left", ROWS.band_metal("p_via", 1.26), ("contact", 9, "p", "left"))])
+    router.band.clear()
+    router.take("x", [(9, "left", ROWS.band_metal("n_via", 1.26), ("contact", 9, "n", "left"))])
+    assert router.open("y", [(9, "left", ROWS.band_metal("p_via", 2.10), ("contact", 9, "p", "left"))])
+    # The pads of one gate column too
     router.take("x", [(11, "mid", ROWS.band_metal("low_pad", 1.68), ("gate", 11))])
     assert not router.open("y", [(11, "mid", ROWS.band_metal("high_pad"), ("gate", 11))])
 
