@@ -52,13 +52,9 @@ def fill_strips(drawing, features, rows):
 
         for left, right in zip(parts, parts[1:]):
             kinds = (left[3], right[3])
-            if kinds == ("gate", "gate") and left[2] < right[2] - 1e-9:
-                step = left[1] + rule("Gat.d")
-                box(left[1], step, left[2])
-                box(step, right[0], right[2])
-                continue
-            if kinds == ("gate", "gate") and right[2] < left[2] - 1e-9:
-                step = right[0] - rule("Gat.d")
+            if kinds == ("gate", "gate") and abs(left[2] - right[2]) > 1e-9:
+                # Step up Gat.d away from the narrower gate's poly
+                step = left[1] + rule("Gat.d") if left[2] < right[2] else right[0] - rule("Gat.d")
                 box(left[1], step, left[2])
                 box(step, right[0], right[2])
                 continue

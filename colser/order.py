@@ -6,6 +6,7 @@ from functools import lru_cache
 
 from .fold import FoldError, fold
 from .netlist import SUPPLIES
+from .route import collect, pad_rows, reach, spans_between
 from .rules import metal1_clear
 
 
@@ -500,9 +501,14 @@ def count_cuts(sequence, tracks, band=None, rows=None):
     """
     pins, kinds = pins_by_position(sequence)
     items = sequence.positions()
-    runs = run_rows(sequence, kinds, rows) if rows is not None else {}
+    runs = {}
     if rows is not None:
-        unreachable(sequence, rows)
+        band_pins, _ = collect(sequence)
+        by_net = {}
+        for pin in band_pins:
+            by_net.setdefault(pin.net, []).append(pin)
+        unreachable(by_net, rows)
+        runs = run_rows(band_pins, by_net, kinds, rows)
     metal2 = len([t for t in rows.trunks if rows.gate_low <= t <= rows.gate_high]) if rows is not None else None
     report = []
     for cut in range(len(items) - 1):
@@ -524,14 +530,11 @@ def count_cuts(sequence, tracks, band=None, rows=None):
     return report
 
 
-def run_rows(sequence, kinds, rows):
+def run_rows(pins, by_net, kinds, rows):
     """The run rows on which each net could run from its first pin to its last, as far as the pins of
     other nets allow: a crossing strap blocks every row, a source or drain strap of a band net blocks
     the rows that its least stretch into the band comes within M1.b of, and a gate column blocks the
     rows that its pad comes within M1.b of wherever the pad sits."""
-    from .route import collect, pad_rows, reach, spans_between
-
-    pins, _ = collect(sequence)
     runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
     least = {"n": rows.band_metal("n_run", rows.gate_low), "p": rows.band_metal("p_run", rows.gate_high)}
     blocking = {}
@@ -546,9 +549,6 @@ def run_rows(sequence, kinds, rows):
         else:
             continue
         blocking.setdefault((pin.position, pin.side), []).append((pin.net, blocked))
-    by_net = {}
-    for pin in pins:
-        by_net.setdefault(pin.net, []).append(pin)
     found = {}
     for net, own in by_net.items():
         usable = {y for y in rows.run_rows if all(reach(pin, y, rows, via=False) is not None for pin in own)}
@@ -560,15 +560,9 @@ def run_rows(sequence, kinds, rows):
     return found
 
 
-def unreachable(sequence, rows):
+def unreachable(by_net, rows):
     """Refuse a net whose pins no single trunk or gate row reaches, such as a gate net on the N gate of
     one split column and on the P gate of another."""
-    from .route import collect, reach
-
-    pins, _ = collect(sequence)
-    by_net = {}
-    for pin in pins:
-        by_net.setdefault(pin.net, []).append(pin)
     heights = sorted(set(rows.trunks) | set(rows.gate_rows))
     for net, own in sorted(by_net.items()):
         if len({(pin.position, pin.side) for pin in own}) < 2:
