@@ -13,7 +13,7 @@ CELLS := hzinv_1 hzlat_1
 CASES := nand2_case hzinv_cross_case nor2_yfirst_case nand2_kit_case aoi21_case inv4_case buf4_case celem_case \
 	tgmux2_case tglatch_case xortg_case inv16_case cinvlatch_case buflatch_case
 
-.PHONY: all install cells cases views block datasheets refresh test unit signoff clean
+.PHONY: all install cells cases views block datasheets refresh test unit signoff clean upset2
 
 all: install cells cases views
 
@@ -57,12 +57,18 @@ refresh:
 
 test: all block
 	$(STAGE) unit -- $(PYTHON) -m pytest -q
+	$(STAGE) upset2-extracted -- $(PYTHON) -m colser.upset2 hzlat_1 --netlist build/extracted/hzlat_1.spice \
+		--gds build/gds/hzlat_1.gds --pending signoff/pending
 	$(STAGE) signoff -- $(SIGNOFF) run signoff/colser.toml
 	$(STAGE) datasheets -- $(PYTHON) -m colser.datasheet $(CELLS)
 	$(STAGE) signoff-cases -- $(SIGNOFF) run signoff/cases.toml --only drc,lvs,lef,abutment
 
 unit: install
 	$(PYTHON) -m pytest -q
+
+# Two-node strike study of the schematic, committed with the hash of the CDL it ran on
+upset2: install
+	$(PYTHON) -m colser.upset2 hzlat_1 --netlist cells/hzlat_1.cdl --out doc/upset2/hzlat_1_tt.csv
 
 signoff: install
 	$(SIGNOFF) run signoff/colser.toml

@@ -2,7 +2,7 @@
 
 import tomllib
 
-KEYS = {"cell", "kind", "tracks", "variant", "pair_gap", "pairs", "unpaired", "pins"}
+KEYS = {"cell", "kind", "tracks", "variant", "pairs", "unpaired", "pins"}
 
 
 class InputError(Exception):
@@ -22,7 +22,7 @@ def read_input(path, cell, circuit=None):
     unknown = set(data) - KEYS
     if unknown:
         raise InputError(f"{path}: unknown keys {sorted(unknown)}")
-    for key in ("cell", "kind", "tracks", "pair_gap", "pairs"):
+    for key in ("cell", "kind", "tracks", "pairs"):
         if key not in data:
             raise InputError(f"{path}: '{key}' is missing")
     if data["cell"] != cell:
@@ -38,9 +38,6 @@ def read_input(path, cell, circuit=None):
         raise InputError(f"{path}: a slice needs variant 'a', 'b' or 'through'")
     if data["kind"] in ("row", "block") and variant:
         raise InputError(f"{path}: a {data['kind']} cell has no pin variant")
-    gap = data["pair_gap"]
-    if not isinstance(gap, (int, float)) or isinstance(gap, bool) or not 0 < gap < 100:
-        raise InputError(f"{path}: pair_gap must be a length in um above 0 and under 100")
     pairs = data["pairs"]
     if not isinstance(pairs, list) or not all(isinstance(p, list) and len(p) == 2 and all(isinstance(n, str) for n in p) for p in pairs):
         raise InputError(f"{path}: pairs must be a list of two-net lists")
@@ -66,4 +63,4 @@ def read_input(path, cell, circuit=None):
             if port not in circuit.ports:
                 raise InputError(f"{path}: pin {port} is not a port")
     return {"cell": cell, "kind": data["kind"], "tracks": data["tracks"], "variant": variant,
-            "pair_gap": float(gap), "pairs": [tuple(p) for p in pairs], "unpaired": unpaired.strip(), "pins": pins}
+            "pairs": [tuple(p) for p in pairs], "unpaired": unpaired.strip(), "pins": pins}

@@ -31,6 +31,7 @@ SUPPLY_DIRECTIONS = {"VDD": "supply", "VSS": "ground"}
 # Hit outcome as colser.upset describes it
 OUTCOME = re.compile(r"held|(?:[^\s/]+/[^\s/]+|output)(?: (?:[^\s/]+/[^\s/]+|output))*")
 RECT_COLUMNS = [f"rect_{duration}ps" for duration in upset.RECT_PS]
+PUSHES = ("down", "up")
 
 
 class DatasheetError(Exception):
@@ -100,7 +101,7 @@ def port_rows(cell_name, logic, logic_path, cdl_path):
 
 
 def read_upset(path, cell_name, corner, states):
-    """{net: {state: (critical charge or None, {duration: flipped})}} from one corner's upset results."""
+    """{net: {state: {push: (critical charge or None, {duration: flipped})}}} from one corner's upset results."""
     try:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
@@ -122,9 +123,11 @@ def read_upset(path, cell_name, corner, states):
             raise DatasheetError(f"{where}: the corner is '{row['corner']}', not {corner}")
         if row["state"] not in states:
             raise DatasheetError(f"{where}: the state '{row['state']}' is not one of {', '.join(states)}")
-        net, state = row["node"], row["state"]
+        net, state, push = row["node"], row["state"], row["push"]
         if not net:
             raise DatasheetError(f"{where}: the node is empty")
+        if push not in PUSHES:
+            raise DatasheetError(f"{where}: the push reads '{push}', not {' or '.join(PUSHES)}")
 
         # Read every number, so that a garbled row fails even where its figure is not shown
         figures = {}
@@ -151,10 +154,11 @@ def read_upset(path, cell_name, corner, states):
         if not bound and not 0 < charge <= upset.TOP_FC:
             raise DatasheetError(f"{where}: qcrit_fc reads {row['qcrit_fc']}, outside 0 to {upset.TOP_FC:g} fC")
 
-        if state in found.setdefault(net, {}):
-            raise DatasheetError(f"{where}: {net} is listed twice for {state}")
-        found[net][state] = (None if bound else charge,
-                             {duration: row[column] != "held" for duration, column in zip(upset.RECT_PS, RECT_COLUMNS)})
+        if push in found.setdefault(net, {}).setdefault(state, {}):
+            raise DatasheetError(f"{where}: {net} pushed {push} is listed twice for {state}")
+        found[net][state][push] = (None if bound else charge,
+                                   {duration: row[column] != "held"
+                                    for duration, column in zip(upset.RECT_PS, RECT_COLUMNS)})
 
     for net, by_state in found.items():
         missing = [state for state in states if state not in by_state]
@@ -179,9 +183,10 @@ def upset_rows(cell_name, folder, corners):
         charges, rects = [], []
         for corner in corners:
             by_state = results[corner][net]
-            flipped = [by_state[state][0] for state in states if by_state[state][0] is not None]
+            flipped = [charge for state in states for charge, _ in by_state[state].values() if charge is not None]
             charges.append(min(flipped) if flipped else None)
-            rects.append({duration: [state for state in states if by_state[state][1][duration]]
+            rects.append({duration: [state for state in states
+                                     if any(hits[duration] for _, hits in by_state[state].values())]
                           for duration in upset.RECT_PS})
         table.append((net, charges, rects))
     return table, paths
@@ -276,8 +281,14 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path, 
     lines += ["## Size", "", "| Figure | Value |", "|---|---|",
               f"| Width x height | {report['width_um']:.2f} um x {report['height_um']:.2f} um |",
               f"| Area | {area:.2f} um2 |"]
-    for pair in report["pairs"]:
-        lines.append(f"| Distance {pair['nets'][0]} to {pair['nets'][1]} | {pair['distance_um']:.3f} um |")
+    measured = [pair for pair in report["pairs"] if pair["distance_um"] is not None]
+    if measured:
+        least = min(measured, key=lambda pair: pair["distance_um"])
+        lines.append(f"| Least spaced-node distance | {least['distance_um']:.3f} um, {least['label']} |")
+        lines.append(f"| Spaced-node rows measured | {len(measured)} |")
+    unmeasured = len(report["pairs"]) - len(measured)
+    if unmeasured:
+        lines.append(f"| Spaced-node rows with a node that has no diffusion in the cell | {unmeasured} |")
     lines += ["", f"Source: `{Path(lef_path).as_posix()}` and `{Path(report_path).as_posix()}`, written by "
               f"`python -m colser.generate {cell_name}`.", ""]
 
@@ -357,9 +368,11 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path, 
         durations = ", ".join(str(duration) for duration in upset.RECT_PS[:-1]) + f" and {upset.RECT_PS[-1]} ps"
         lines += [f"Each net is struck in each stored state by a double-exponential current of {upset.RISE * 1e12:g} ps "
                   f"rise and {upset.FALL * 1e12:g} ps fall time, and by rectangular currents of "
-                  f"{upset.RECT_AMPS * 1e3:g} mA that last {durations}. The critical charge of a net is the least "
-                  f"charge that flipped the cell in any stored state. It reads > {upset.TOP_FC:g} fC where no hit "
-                  f"up to {upset.TOP_FC:g} fC flipped the cell.", "",
+                  f"{upset.RECT_AMPS * 1e3:g} mA that last {durations}. Every net is pushed toward the rail opposite "
+                  "its level. A net with only N diffusion is also pulled low in the states where it is low, and a "
+                  "net with only P diffusion is also pulled high where it is high. The critical charge of a net is "
+                  f"the least charge that flipped the cell in any stored state and push. It reads > {upset.TOP_FC:g} "
+                  f"fC where no hit up to {upset.TOP_FC:g} fC flipped the cell.", "",
                   "| Net | " + " | ".join(f"Critical charge, {corner}" for corner in corners) + " | "
                   + " | ".join(f"Rectangular hits, {corner}" for corner in corners) + " |",
                   "|---|" + "---|" * (2 * len(corners))]

@@ -10,11 +10,11 @@ from .draw import assemble, write_gds
 from .fold import FoldError
 from .lef import LefError, write_lef
 from .netlist import NetlistError, read_cdl
-from .order import OrderError, count_cuts, variants
-from .place import Builder, PlaceError, Spacing, centre, compact, outline_width
-from .report import ReportError, report
+from .order import ORDERS_ROUTED, ROUTES_COMPARED, OrderError, candidates
+from .place import Apart, Builder, PlaceError, Spacing, centre, compact, outline_width
+from .report import ReportError, cell_rows, pair_line, report
 from .route import RouteError, Router
-from .spec import SPEC, SpecError
+from .spec import SPEC, SpecError, pair_distance
 from .template import Rows
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,55 +22,63 @@ ERRORS = (InputError, NetlistError, FoldError, OrderError, RouteError, PlaceErro
           SpecError)
 
 
-# Bounds on the order search: orders tried, and routed orders compared by width
-ORDERS_TRIED = 48
-ROUTED_COMPARED = 6
+def heights(options):
+    """Track counts to try, least first: a row cell has 9, a block up to the height its input allows."""
+    if options["kind"] == "row":
+        return [options["tracks"]]
+    return list(range(9, options["tracks"] + 1))
 
 
-def layout(cell, cells=ROOT / "cells"):
+def layout(cell, cells=ROOT / "cells", spec=SPEC):
     """Everything up to the drawing, in memory.
 
-    Orders are tried in a fixed sequence, the default first. Each is counted and routed. A cell with a
-    redundant pair takes the first order that routes, and any other cell the narrowest of the first
-    ROUTED_COMPARED that route.
+    At the least height where an order routes, the counted orders are routed in the order of their
+    estimated width, at most ORDERS_ROUTED of them, and the narrowest of the first ROUTES_COMPARED
+    that route is drawn.
     """
     circuit = read_cdl(cells / f"{cell}.cdl", cell)
     options = read_input(cells / f"{cell}.toml", cell, circuit)
-    rows = Rows(options["tracks"])
-    band = [track for track in rows.trunks if rows.gate_low <= track <= rows.gate_high]
-    fixed = {}
-    for port, index in options["pins"].items():
-        if not 0 <= index < len(rows.trunks):
-            raise InputError(f"pin {port} asks for track {index}, and the cell has {len(rows.trunks)}")
-        fixed[port] = rows.trunks[index]
+    apart = Apart(cell_rows(cell, options, spec), pair_distance(spec))
     signals = [p for p in circuit.ports if p not in ("VDD", "VSS")]
-
-    found, failures, tried = [], [], 0
-    for sequence in variants(circuit, options["pairs"], ORDERS_TRIED, rows):
-        tried += 1
-        try:
-            cuts = count_cuts(sequence, len(rows.trunks) + len(rows.run_rows), len(band) + len(rows.run_rows),
-                              rows)
-            plan = Router(sequence, rows, signals, fixed).route()
-        except (OrderError, RouteError) as error:
-            failures.append(error)
-            continue
-        builder = Builder(sequence, plan, rows)
-        features = builder.features()
-        right = compact(features, Spacing(options["pair_gap"], builder.paired))
-        found.append((outline_width(right), tried, sequence, cuts, plan, features, right))
-        if options["pairs"] or len(found) >= ROUTED_COMPARED:
+    tried = []
+    for tracks in heights(options):
+        rows = Rows(tracks)
+        fixed = {}
+        for port, index in options["pins"].items():
+            if not 0 <= index < len(rows.trunks):
+                raise InputError(f"pin {port} asks for track {index}, and the cell has {len(rows.trunks)}")
+            fixed[port] = rows.trunks[index]
+        passed, failures, drawn = candidates(circuit, options["pairs"], rows, apart)
+        found, routed = [], 0
+        for guess, number, sequence, cuts in passed[:ORDERS_ROUTED]:
+            if len(found) == ROUTES_COMPARED:
+                break
+            routed += 1
+            try:
+                plan = Router(sequence, rows, signals, fixed).route()
+            except RouteError as error:
+                failures.append(error)
+                continue
+            builder = Builder(sequence, plan, rows)
+            features = builder.features()
+            right = compact(features, Spacing(apart))
+            found.append((outline_width(right), number, sequence, cuts, plan, features, right))
+        search = {"tracks": tracks, "orders_drawn": drawn, "counts_passed": len(passed), "orders_routed": routed,
+                  "routes_found": len(found), "widths_routed": [item[0] for item in found]}
+        tried.append(search)
+        if found:
             break
     if not found:
         # The default order's error names the cut or net that fails
-        others = f" (and {tried - 1} other orders fail)" if tried > 1 else ""
+        others = f" (and {drawn - 1} other orders fail)" if drawn > 1 else ""
         raise type(failures[0])(f"{failures[0]}{others}")
     width, _, sequence, cuts, plan, features, right = min(found, key=lambda item: item[:2])
     centre(features, right, width)
     drawing = assemble(cell, features, plan, rows, width, signals, sequence)
-    search = {"orders_tried": tried, "orders_routed": len(found), "widths_routed": [item[0] for item in found]}
-    return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows, "fingers": sequence.fingers,
-            "sequence": sequence, "cuts": cuts, "plan": plan, "drawing": drawing, "search": search}
+    search["heights"] = tried[:-1]
+    return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows,
+            "fingers": sequence.fingers, "sequence": sequence, "cuts": cuts, "plan": plan, "drawing": drawing,
+            "search": search, "apart": apart, "features": features}
 
 
 def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=SPEC):
@@ -85,7 +93,7 @@ def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=SPEC):
 
     # Stop before drawing when the netlist, fold, order, count or route fails
     print(f"{cell}: reading, folding, ordering and routing")
-    made = layout(cell, cells)
+    made = layout(cell, cells, spec)
     drawing = made["drawing"]
     print(f"{cell}: {drawing.width:.2f} x {drawing.height:.2f} um, cuts up to {max(made['cuts'])} nets")
 
@@ -97,9 +105,7 @@ def generate(cell, build=ROOT / "build", cells=ROOT / "cells", spec=SPEC):
     directions = {port: kinds[kind] for port, kind in made["circuit"].directions.items()}
     write_lef(drawing, made["options"], rejected["lef"], directions, made["circuit"].ports)
     for pair in result["pairs"]:
-        verdict = "ok" if pair["ok"] else "BELOW THE LIMIT"
-        print(f"{cell}: pair {pair['nets'][0]}/{pair['nets'][1]} {pair['distance_um']:.3f} um "
-              f"(limit {pair['limit_um']:.3f} um) {verdict}")
+        print(pair_line(cell, pair))
     if not result["ok"]:
         raise ReportError(f"{cell}: {'; '.join(result['problems'])}; the drawing is kept in {build / 'rejected'}")
 

@@ -1,13 +1,15 @@
 """Gate order and cut count."""
 
 import itertools
+import math
+import random
 from dataclasses import dataclass, field
 from functools import lru_cache
 
 from .fold import FoldError, fold
 from .netlist import SUPPLIES
 from .route import collect, pad_rows, reach, spans_between
-from .rules import metal1_clear
+from .rules import contact_end, contacted_gate_pitch, metal1_clear, rule, series_gate_pitch
 
 
 class OrderError(Exception):
@@ -55,7 +57,6 @@ class Slot:
     p_shared: bool = False
     n_contacted: bool = True
     p_contacted: bool = True
-    pair_gap: bool = False
 
 
 @dataclass
@@ -273,20 +274,25 @@ def tag_groups(fingers, circuit, pairs):
     return [(stage, copy, group) for stage, copy, _, group in tagged]
 
 
-def arrange(tagged, fingers, circuit, pairs, modes=None, mirrors=None, rows=None):
+def arrange(tagged, fingers, circuit, pairs, modes=None, mirrors=None, rows=None, cache=None):
     """Columns and slots of the groups in the given order.
 
     modes[i] is how group i pairs its fingers (see make_columns), and mirrors[i] reverses group i.
-    Copy 2 is mirrored by default, so that its pair nets face copy 1.
+    Copy 2 is mirrored by default, so that its pair nets face copy 1. cache keeps each group's own
+    order between calls.
     """
     modes = modes or ["gate"] * len(tagged)
     mirrors = mirrors or [False] * len(tagged)
+    cache = {} if cache is None else cache
     pair_nets = {a for a, b in pairs} | {b for a, b in pairs}
     columns, stages = [], []
     for (stage, copy, group), mode, mirror in zip(tagged, modes, mirrors):
         nets = {f.drain for f in group} | {f.source for f in group}
         limits = (rows.n_split_max, rows.p_split_max) if rows is not None else None
-        cost, path = best_order(make_columns(group, mode, limits), frozenset(nets & pair_nets))
+        key = (id(group), mode)
+        if key not in cache:
+            cache[key] = (group, best_order(make_columns(group, mode, limits), frozenset(nets & pair_nets)))
+        cost, path = cache[key][1]
         placed = [Column(n, p, stage, copy, breaks) for n, p, breaks in path]
         if (copy == 2) != mirror:
             # Mirrored, a break at a column's left falls at the left of the column before it
@@ -321,46 +327,255 @@ def pass_devices(group):
     return found
 
 
-def variants(circuit, pairs, limit, rows):
-    """Orders to try, the default first, at most limit of them, in a fixed order.
+# Bounds on the order search: its seed, the orders counted in all, the steps of one climb, the counted
+# orders routed and the routed orders compacted and compared
+SEARCH_SEED = 2026
+ORDERS_COUNTED = 3000
+CLIMB_STEPS = 150
+ORDERS_ROUTED = 60
+ROUTES_COMPARED = 12
 
-    Every group with pass-gate pairs may pair them by gate, by diffusion or not at all; paired by
-    diffusion, its pass devices fold to the narrower fingers that split gates take. A cell with no
-    redundant pair may also put its groups in any order and mirror any of them; a cell with pairs keeps
-    its stages in place.
-    """
+# Cost of a spaced-node clash against a net beyond its tracks, while climbing
+CLASH_COST = 4
+
+
+def choices(circuit, pairs, rows):
+    """The cell's groups and the ways each group can pair its fingers."""
     base = fold(circuit.devices, rows)
     tagged = tag_groups(base, circuit, pairs)
-    count = len(tagged)
-    mode_choices = [["gate", "diffusion", "apart"] if has_pass_pairs(group) else ["gate"] for _, _, group in tagged]
-    orders = [tuple(range(count))]
-    mirror_choices = [[False]] * count
-    if not pairs:
-        orders = list(itertools.islice(itertools.permutations(range(count)), limit))
-        mirror_choices = [[False, True]] * count
-    folded = {frozenset(): tagged}
-    made = 0
-    for permutation in orders:
-        for mirrors in itertools.product(*mirror_choices):
-            for modes in itertools.product(*mode_choices):
-                if made >= limit:
-                    return
-                made += 1
-                split = frozenset().union(*[pass_devices(group) for (_, _, group), mode in zip(tagged, modes)
-                                            if mode == "diffusion"])
-                if split not in folded:
-                    try:
-                        folded[split] = tag_groups(fold(circuit.devices, rows, split), circuit, pairs)
-                    except FoldError:
-                        # Devices too wide for one split finger and too narrow for two stay unsplit
-                        folded[split] = None
-                groups = folded[split]
-                if groups is None:
-                    continue
-                chosen = [groups[i] for i in permutation]
-                fingers = [f for _, _, group in groups for f in group]
-                yield arrange(chosen, fingers, circuit, pairs, [modes[i] for i in permutation],
-                              [mirrors[i] for i in permutation], rows)
+    modes = [["gate", "diffusion", "apart"] if has_pass_pairs(group) else ["gate"] for _, _, group in tagged]
+    return tagged, modes
+
+
+class OrderSearch:
+    """Orders of a cell's groups as (permutation, mirrors, modes), each built and counted once."""
+
+    def __init__(self, circuit, pairs, rows, apart):
+        self.circuit, self.pairs, self.rows, self.apart = circuit, pairs, rows, apart
+        self.tagged, self.modes = choices(circuit, pairs, rows)
+        band = [track for track in rows.trunks if rows.gate_low <= track <= rows.gate_high]
+        self.tracks, self.band = len(rows.trunks) + len(rows.run_rows), len(band) + len(rows.run_rows)
+        self.folded, self.cache = {frozenset(): self.tagged}, {}
+        self.scores, self.passed, self.failures = {}, {}, []
+
+    def default(self):
+        count = len(self.tagged)
+        return (tuple(range(count)), (False,) * count, tuple(m[0] for m in self.modes))
+
+    def space(self):
+        count = len(self.tagged)
+        return math.factorial(count) * 2 ** count * math.prod(len(m) for m in self.modes)
+
+    def build(self, order):
+        permutation, mirrors, chosen = order
+
+        # Fold the pass devices of groups paired by diffusion for split gates
+        split = frozenset().union(*[pass_devices(group) for (_, _, group), mode in zip(self.tagged, chosen)
+                                    if mode == "diffusion"])
+        if split not in self.folded:
+            try:
+                self.folded[split] = tag_groups(fold(self.circuit.devices, self.rows, split), self.circuit, self.pairs)
+            except FoldError:
+                self.folded[split] = None
+        groups = self.folded[split]
+        if groups is None:
+            raise OrderError("the pass devices are too wide for one split finger and too narrow for two")
+        fingers = [f for _, _, group in groups for f in group]
+        return arrange([groups[i] for i in permutation], fingers, self.circuit, self.pairs,
+                       [chosen[i] for i in permutation], [mirrors[i] for i in permutation], self.rows, self.cache)
+
+    def score(self, order):
+        """(nets beyond their tracks and spaced clashes, estimated width); each order is counted once."""
+        if order in self.scores:
+            return self.scores[order]
+        try:
+            sequence = self.build(order)
+            clash = conflicts(sequence, self.apart, self.rows)
+            excess = overflow(sequence, self.tracks, self.band, self.rows) + (CLASH_COST if clash else 0)
+            if excess:
+                self.failures.append(OrderError(clash or first_error(sequence, self.tracks, self.band, self.rows)))
+            else:
+                cuts = count_cuts(sequence, self.tracks, self.band, self.rows)
+                self.passed[order] = (estimate(sequence, self.apart, self.rows), len(self.scores), sequence, cuts)
+            found = (excess, estimate(sequence, self.apart, self.rows))
+        except OrderError as error:
+            self.failures.append(error)
+            found = (math.inf, math.inf)
+        self.scores[order] = found
+        return found
+
+    def neighbour(self, order, generator):
+        """The order with two groups swapped, one group moved, one mirrored or one paired another way."""
+        permutation, mirrors, chosen = list(order[0]), list(order[1]), list(order[2])
+        count = len(permutation)
+        move = generator.randrange(4)
+        if move == 0 and count > 1:
+            i, j = generator.sample(range(count), 2)
+            permutation[i], permutation[j] = permutation[j], permutation[i]
+        elif move == 1 and count > 1:
+            i, j = generator.sample(range(count), 2)
+            permutation.insert(j, permutation.pop(i))
+        elif move == 2:
+            i = generator.randrange(count)
+            mirrors[i] = not mirrors[i]
+        else:
+            flexible = [i for i, m in enumerate(self.modes) if len(m) > 1]
+            if flexible:
+                i = generator.choice(flexible)
+                chosen[i] = generator.choice([m for m in self.modes[i] if m != chosen[i]])
+            else:
+                i = generator.randrange(count)
+                mirrors[i] = not mirrors[i]
+        return (tuple(permutation), tuple(mirrors), tuple(chosen))
+
+    def random_order(self, generator):
+        permutation = list(range(len(self.tagged)))
+        generator.shuffle(permutation)
+        return (tuple(permutation), tuple(generator.random() < 0.5 for _ in permutation),
+                tuple(generator.choice(m) for m in self.modes))
+
+    def run(self, limit, seed):
+        """Count every order where the space is small, else climb from the default and from random starts."""
+        if self.space() <= limit:
+            count = len(self.tagged)
+            every = itertools.product(itertools.permutations(range(count)),
+                                      itertools.product((False, True), repeat=count), itertools.product(*self.modes))
+            self.score(self.default())
+            for order in every:
+                self.score(order)
+            return
+        generator = random.Random(seed)
+        start = self.default()
+        while len(self.scores) < limit:
+            current, best = start, self.score(start)
+            for _ in range(CLIMB_STEPS):
+                if len(self.scores) >= limit:
+                    break
+                trial = self.neighbour(current, generator)
+                found = self.score(trial)
+                if found <= best:
+                    current, best = trial, found
+            start = self.random_order(generator)
+
+
+def first_error(sequence, tracks, band, rows):
+    try:
+        count_cuts(sequence, tracks, band, rows)
+    except OrderError as error:
+        return str(error)
+    return "the count overflows"
+
+
+def candidates(circuit, pairs, rows, apart, limit=None, seed=SEARCH_SEED):
+    """Orders that pass the exact cut count and keep spaced nodes apart, the narrowest estimate first.
+
+    Returns the candidates as (estimate, count number, sequence, cut counts), the errors of the orders
+    that failed, the default order's first, and the number of orders counted.
+    """
+    search = OrderSearch(circuit, pairs, rows, apart)
+    search.run(limit or ORDERS_COUNTED, seed)
+    passed = sorted(search.passed.values(), key=lambda item: item[:2])
+    return passed, search.failures, len(search.scores)
+
+
+def regions(sequence, rows):
+    """Source and drain diffusions as (row, net, left column, left offset, right column, right offset, height).
+
+    Each edge lies at an offset from the centre of a gate column: half a gate length beside a channel,
+    and the end contact's reach at the end of a strip.
+    """
+    end = contact_end()
+    found = []
+    for index, slot in enumerate(sequence.slots):
+        for row in ("n", "p"):
+            left, right = getattr(slot, f"{row}_left"), getattr(slot, f"{row}_right")
+            before = getattr(sequence.columns[index - 1], row) if index > 0 else None
+            after = getattr(sequence.columns[index], row) if index < len(sequence.columns) else None
+            widths = [placed.finger.width for placed in (before, after) if placed is not None]
+            height = max(widths) if widths else 0.0
+            if getattr(slot, f"{row}_shared"):
+                half_before, half_after = before.finger.length / 2, after.finger.length / 2
+                found.append((row, left, index - 1, half_before, index, -half_after, height))
+                continue
+            if left is not None:
+                found.append((row, left, index - 1, before.finger.length / 2, index - 1,
+                              before.finger.length / 2 + end, before.finger.width))
+            if right is not None:
+                found.append((row, right, index, -after.finger.length / 2 - end, index, -after.finger.length / 2,
+                              after.finger.width))
+    return found
+
+
+def row_gap(first, second, rows):
+    """Vertical gap between two diffusions of the given rows and heights."""
+    if first[0] == second[0]:
+        return 0.0
+    n, p = (first, second) if first[0] == "n" else (second, first)
+    return round((rows.p_top - p[6]) - (rows.n_bottom + n[6]), 6)
+
+
+def conflicts(sequence, apart, rows):
+    """The first pair of spaced diffusions that the gates between them hold closer than the table allows."""
+    if not apart:
+        return ""
+    found = [region for region in regions(sequence, rows) if region[1] in apart.nets]
+    for i, a in enumerate(found):
+        for b in found[i + 1:]:
+            if apart.between(a[1], a[0], b[1], b[0]) is None:
+                continue
+            if a[4] < b[2] or b[4] < a[2]:
+                continue
+            if a[4] == b[2]:
+                across = max(0.0, b[3] - a[5])
+            elif b[4] == a[2]:
+                across = max(0.0, a[3] - b[5])
+            else:
+                across = 0.0
+            need = apart.across(a[1], a[0], b[1], b[0], row_gap(a, b, rows))
+            if need is not None and across < need - 1e-9:
+                gate = sequence.columns[min(a[4], b[4])].label()
+                return (f"{a[1]} ({a[0].upper()}) and {b[1]} ({b[0].upper()}) stand {across:.3f} um apart beside "
+                        f"gate {gate}, under the {apart.distance:.2f} um that the spaced-node table asks")
+    return ""
+
+
+def estimate(sequence, apart, rows):
+    """Width of the gate columns from the gate pitches and the spaced nodes, before routing."""
+    end = contact_end()
+    found = [region for region in regions(sequence, rows) if region[1] in apart.nets] if apart else []
+    pulls = {}
+    for a in found:
+        for b in found:
+            if a[4] < b[2]:
+                need = apart.across(a[1], a[0], b[1], b[0], row_gap(a, b, rows))
+                if need is not None:
+                    pulls.setdefault(b[2], []).append((a[4], a[5] + need - b[3]))
+    x, last = [], {"n": None, "p": None}
+    for index, column in enumerate(sequence.columns):
+        here = 0.0 if index == 0 else x[-1] + column_length(column) / 2 + rule("Gat.b") + column_length(sequence.columns[index - 1]) / 2
+        for row in ("n", "p"):
+            if getattr(column, row) is None:
+                continue
+            previous = last[row]
+            if previous is not None:
+                slot = sequence.slots[index]
+                if previous == index - 1 and getattr(slot, f"{row}_shared"):
+                    pitch = contacted_gate_pitch() if getattr(slot, f"{row}_contacted") else series_gate_pitch()
+                else:
+                    pitch = column_length(sequence.columns[previous]) / 2 + 2 * end + rule("Act.b") + column_length(column) / 2
+                here = max(here, x[previous] + pitch)
+            last[row] = index
+        for source, offset in pulls.get(index, []):
+            here = max(here, x[source] + offset)
+        x.append(here)
+    if not x:
+        return 0.0
+    edges = column_length(sequence.columns[0]) / 2 + column_length(sequence.columns[-1]) / 2
+    return round(x[-1] + edges + 2 * (end + rule("Act.b") / 2), 4)
+
+
+def column_length(column):
+    return (column.n or column.p).finger.length
 
 
 def make_slot(left, right, internal):
@@ -369,11 +584,7 @@ def make_slot(left, right, internal):
         a = getattr(left, row).right if left and getattr(left, row) else None
         b = getattr(right, row).left if right and getattr(right, row) else None
         same_group = left is not None and right is not None and (left.stage, left.copy) == (right.stage, right.copy)
-        pair_boundary = left is not None and right is not None and left.stage == right.stage and left.copy != right.copy
-        if pair_boundary:
-            slot.pair_gap = True
-        shared = (a is not None and a == b and not pair_boundary and (same_group or a in SUPPLIES)
-                  and row not in right.breaks)
+        shared = a is not None and a == b and (same_group or a in SUPPLIES) and row not in right.breaks
         setattr(slot, f"{row}_shared", shared)
         setattr(slot, f"{row}_left", a)
         setattr(slot, f"{row}_right", None if shared else b)
@@ -499,35 +710,54 @@ def count_cuts(sequence, tracks, band=None, rows=None):
     band nets over a cut that no run can carry need a Metal2 track of the band each. Stops at the first
     cut that overflows.
     """
+    report = []
+    for counted, excess, error in cut_counts(sequence, tracks, band, rows):
+        if error:
+            raise OrderError(error)
+        report.append(counted)
+    return report
+
+
+def overflow(sequence, tracks, band, rows):
+    """Nets over all cuts beyond what their tracks hold, 0 where the count passes."""
+    return sum(excess for counted, excess, error in cut_counts(sequence, tracks, band, rows))
+
+
+def cut_counts(sequence, tracks, band=None, rows=None):
+    """Each cut's net count, the nets beyond its tracks and the error that names them."""
     pins, kinds = pins_by_position(sequence)
     items = sequence.positions()
-    runs = {}
+    runs = None
     if rows is not None:
         band_pins, _ = collect(sequence)
         by_net = {}
         for pin in band_pins:
             by_net.setdefault(pin.net, []).append(pin)
         unreachable(by_net, rows)
-        runs = run_rows(band_pins, by_net, kinds, rows)
     metal2 = len([t for t in rows.trunks if rows.gate_low <= t <= rows.gate_high]) if rows is not None else None
-    report = []
     for cut in range(len(items) - 1):
         crossing = sorted(net for net, where in pins.items() if min(where) <= cut < max(where))
-        report.append(len(crossing))
         where = f"cut {cut} between {describe(items[cut])} and {describe(items[cut + 1])}"
         if len(crossing) > tracks:
-            raise OrderError(f"{where}: {len(crossing)} nets cross ({', '.join(crossing)}) and {tracks} tracks are free")
+            yield len(crossing), len(crossing) - tracks, (f"{where}: {len(crossing)} nets cross "
+                                                          f"({', '.join(crossing)}) and {tracks} tracks are free")
+            continue
         banded = [net for net in crossing if needs_band(kinds[net])]
         if band is not None and len(banded) > band:
-            raise OrderError(f"{where}: {len(banded)} nets need the gate band ({', '.join(banded)}) "
-                             f"and it holds {band} tracks")
-        if rows is not None:
+            yield len(crossing), len(banded) - band, (f"{where}: {len(banded)} nets need the gate band "
+                                                      f"({', '.join(banded)}) and it holds {band} tracks")
+            continue
+        if rows is not None and len(banded) > metal2:
+            # Find the runs only where the band's Metal2 alone is short
+            runs = run_rows(band_pins, by_net, kinds, rows) if runs is None else runs
             carried = most_runs({net: runs[net] for net in banded})
             if len(banded) - carried > metal2:
-                raise OrderError(f"{where}: {len(banded)} nets need the gate band ({', '.join(banded)}), the straps "
-                                 f"there let {carried} of them run in Metal1, and the other "
-                                 f"{len(banded) - carried} need Metal2 where the band holds {metal2} tracks")
-    return report
+                yield len(crossing), len(banded) - carried - metal2, (
+                    f"{where}: {len(banded)} nets need the gate band ({', '.join(banded)}), the straps "
+                    f"there let {carried} of them run in Metal1, and the other "
+                    f"{len(banded) - carried} need Metal2 where the band holds {metal2} tracks")
+                continue
+        yield len(crossing), 0, ""
 
 
 def run_rows(pins, by_net, kinds, rows):

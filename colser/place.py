@@ -1,5 +1,6 @@
 """Feature placement by one-dimensional compaction."""
 
+import math
 from dataclasses import dataclass, field
 
 from . import rules
@@ -24,6 +25,17 @@ class Rect:
     channels: tuple = ()
 
 
+@dataclass(frozen=True)
+class Mark:
+    """Where a net's source or drain diffusion ends, for the least distances between nodes."""
+    net: str
+    row: str
+    x0: float
+    x1: float
+    y0: float
+    y1: float
+
+
 @dataclass
 class Feature:
     name: str
@@ -32,6 +44,35 @@ class Feature:
     rects: list = field(default_factory=list)
     x: float = None
     net: str = None
+    marks: list = field(default_factory=list)
+
+
+class Apart:
+    """Least distances between the diffusions of node pairs, as (net, row) pairs in either order."""
+
+    def __init__(self, rows=(), distance=0.0):
+        self.distance = distance
+        self.table = {}
+        for row in rows:
+            for first in row.first_kinds:
+                for second in row.second_kinds:
+                    self.table[frozenset(((row.first, first), (row.second, second)))] = distance
+        self.nets = {net for key in self.table for net, _ in key}
+
+    def __bool__(self):
+        return bool(self.table)
+
+    def between(self, net_a, row_a, net_b, row_b):
+        if net_a is None or net_b is None or net_a == net_b:
+            return None
+        return self.table.get(frozenset(((net_a, row_a), (net_b, row_b))))
+
+    def across(self, net_a, row_a, net_b, row_b, gap):
+        """Least horizontal gap between two diffusions that stand gap apart vertically, or None."""
+        least = self.between(net_a, row_a, net_b, row_b)
+        if least is None or gap >= least - 1e-9:
+            return None
+        return snap_up(math.sqrt(least * least - max(gap, 0.0) ** 2))
 
 
 HALF = 0.5
@@ -50,18 +91,13 @@ def half_space(layer):
 
 
 class Spacing:
-    def __init__(self, pair_gap, pairs_of_strips):
-        self.pair_gap = pair_gap
-        self.paired = pairs_of_strips
+    def __init__(self, apart=None):
+        self.apart = apart or Apart()
 
     def between(self, a, b):
         layers = tuple(sorted((a.layer, b.layer)))
         if layers == ("activ", "activ"):
-            if a.strip == b.strip:
-                return None
-            if frozenset((a.strip, b.strip)) in self.paired:
-                return max(self.pair_gap, rule("Act.b"))
-            return rule("Act.b")
+            return None if a.strip == b.strip else rule("Act.b")
         if layers == ("poly", "poly"):
             return rule("Gat.b")
         if layers == ("activ", "poly"):
@@ -94,6 +130,18 @@ def required(previous, feature, spacing):
                 continue
             gap = max(a.y0 - b.y1, b.y0 - a.y1)
             if gap >= space - 1e-9:
+                continue
+            x = previous.x + a.x1 - b.x0 + space
+            least = x if least is None else max(least, x)
+    if not spacing.apart:
+        return least
+
+    # Keep spaced nodes apart, diagonally where they sit in different rows
+    for a in previous.marks:
+        for b in feature.marks:
+            gap = max(a.y0 - b.y1, b.y0 - a.y1)
+            space = spacing.apart.across(a.net, a.row, b.net, b.row, gap)
+            if space is None:
                 continue
             x = previous.x + a.x1 - b.x0 + space
             least = x if least is None else max(least, x)
@@ -139,8 +187,7 @@ def centre(features, right, width):
 
 
 def strips_of(sequence):
-    """Strip number of every gate and contact in each row, and the stage and copy of each strip."""
-    owner = {}
+    """Strip number of every gate and contact in each row."""
     gate_strip = {}
     contact_strip = {}
     count = 0
@@ -153,7 +200,6 @@ def strips_of(sequence):
                         count += 1
                         current = (row, count)
                     gate_strip[(position, row)] = current
-                    owner.setdefault(current, set()).add((item.stage, item.copy))
                 else:
                     current = None
                 continue
@@ -168,14 +214,7 @@ def strips_of(sequence):
                     contact_strip[(position, row, "right")] = current
                 else:
                     current = None
-    # A strip that runs on through a shared supply into another group keeps every owner
-    paired = set()
-    for a, owners_a in owner.items():
-        for b, owners_b in owner.items():
-            if any(stage_a == stage_b and {copy_a, copy_b} == {1, 2}
-                   for stage_a, copy_a in owners_a for stage_b, copy_b in owners_b):
-                paired.add(frozenset((a, b)))
-    return gate_strip, contact_strip, paired
+    return gate_strip, contact_strip
 
 
 def region_height(sequence, position, row, side="mid"):
@@ -198,7 +237,7 @@ class Builder:
         self.sequence = sequence
         self.plan = plan
         self.rows = rows
-        self.gate_strip, self.contact_strip, self.paired = strips_of(sequence)
+        self.gate_strip, self.contact_strip = strips_of(sequence)
         self.roles = self.via_roles()
 
     def via_roles(self):
@@ -312,6 +351,7 @@ class Builder:
                 tracks.append(track)
             rects, spans[part] = self.row_part(position, part, side, net, tracks)
             feature.rects += rects
+            feature.marks += [Mark(net, part, r.x0, r.x1, r.y0, r.y1) for r in rects if r.layer == "activ"]
             feature.rects.append(Rect("m1", -half_strap, half_strap, spans[part][0], spans[part][1], net))
         if row == "np":
             feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, spans["p"][0] + 0.05, net))
@@ -347,6 +387,16 @@ class Builder:
                 feature.rects.append(Rect("activ", -length / 2, length / 2, snap(rows.p_top - finger.width), rows.p_top, None, strip))
 
         channels = tuple((r.y0, r.y1) for r in feature.rects if r.layer == "activ")
+
+        # Mark the diffusion on either side of each channel, as high as the wider gate beside it
+        for row in ("n", "p"):
+            placed = getattr(column, row)
+            if placed is None:
+                continue
+            for net, x, slot in ((placed.left, -length / 2, position - 1), (placed.right, length / 2, position + 1)):
+                height = region_height(self.sequence, slot, row)
+                y0, y1 = (rows.n_bottom, snap(rows.n_bottom + height)) if row == "n" else (snap(rows.p_top - height), rows.p_top)
+                feature.marks.append(Mark(net, row, x, x, y0, y1))
 
         def poly(half, low, high, net):
             return Rect("poly", -half, half, low, high, net, owner=owner, channels=channels)

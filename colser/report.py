@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from .spec import SPEC, SpecError, pair_distance, spaced_nodes
+from .spec import SPEC, SpacedRow, SpecError, pair_distance, spaced_rows
 from .template import LAYERS
 
 
@@ -79,12 +79,13 @@ def extract(gds, cdl, cell):
     return lvs, layout, names, {"nsd": nsd, "psd": psd_region}, matched
 
 
-def diffusion_of(lvs, net, layers):
+def diffusion_of(lvs, net, layers, kinds=frozenset("np")):
+    """Merged source and drain diffusion of one net, of the kinds asked (n, p)."""
     import klayout.db as db
 
     region = db.Region()
-    for layer in layers.values():
-        region += lvs.shapes_of_net(net, layer, True)
+    for kind in sorted(kinds):
+        region += lvs.shapes_of_net(net, layers[f"{kind}sd"], True)
     return region.merged()
 
 
@@ -106,15 +107,65 @@ def distance(first, second, dbu, search=20.0):
     return round(best, 4)
 
 
+def input_rows(cell, options):
+    """Generator input pairs, kept apart between all their diffusions in any state."""
+    both = frozenset("np")
+    return [SpacedRow(cell, first, both, second, both, "any", reason="generator input")
+            for first, second in options["pairs"]]
+
+
+def cell_rows(cell, options, spec=SPEC):
+    """The spaced rows of a cell: the specification's, or its generator input pairs when it lists none."""
+    return spaced_rows(cell, spec) or input_rows(cell, options)
+
+
 def report(cell, gds, made, spec=SPEC):
     """Measure the written GDS against the specification's pair distance."""
     limit = pair_distance(spec)
-    wanted = {}
-    for first, second in made["options"]["pairs"]:
-        wanted.setdefault(frozenset((first, second)), ((first, second), "generator input"))
-    for first, second in spaced_nodes(cell, spec):
-        wanted.setdefault(frozenset((first, second)), ((first, second), "specification"))
-    return measure(cell, gds, made, limit, [pair for pair, _ in wanted.values()])
+    return measure(cell, gds, made, limit, cell_rows(cell, made["options"], spec))
+
+
+def row_distances(lvs, names, layers, dbu, rows):
+    """Drawn distance of each row between the diffusions it names; None where a node has none of them."""
+    found = []
+    for row in rows:
+        regions = []
+        for net, kinds in ((row.first, row.first_kinds), (row.second, row.second_kinds)):
+            if layout_net(names, net) is None:
+                raise ReportError(f"net {net} of a spaced row is not found in the layout")
+            region = diffusion_of(lvs, layout_net(names, net), layers, kinds)
+            if kinds and region.is_empty():
+                raise ReportError(f"{net} has no {'/'.join(sorted(kinds)).upper()} diffusion, which a spaced row "
+                                  f"of {row.cell} names")
+            regions.append(region)
+        # A node with no diffusion in the cell is struck in the cells that drive it
+        if not row.first_kinds or not row.second_kinds:
+            found.append(None)
+            continue
+        found.append(distance(regions[0], regions[1], dbu))
+    return found
+
+
+def measure_rows(cell, gds, cdl, rows):
+    """Drawn distances of spaced rows in a written GDS, for benches that report them."""
+    lvs, layout, names, layers, matched = extract(gds, cdl, cell)
+    if not matched:
+        raise ReportError(f"the layout {gds} does not match {cdl}, so its nets cannot be named")
+    return row_distances(lvs, names, layers, layout.dbu, rows)
+
+
+def pair_label(first, first_kinds, second, second_kinds, state):
+    where = "" if state == "any" else f" in {state}"
+    return f"{first} ({first_kinds}) and {second} ({second_kinds}){where}"
+
+
+def pair_line(cell, pair):
+    """One printed line of a measured row, or of a row with a node that has no diffusion in the cell."""
+    if pair["distance_um"] is None:
+        return (f"{cell}: pair {pair['label']} not measured: a node has no diffusion in {cell}, "
+                f"so the row binds the cells that drive it")
+    verdict = "ok" if pair["ok"] else "BELOW THE LIMIT"
+    return f"{cell}: pair {pair['label']} {pair['distance_um']:.3f} um (limit {pair['limit_um']:.3f} um) {verdict}"
 
 
 def layout_net(names, net):
@@ -127,13 +178,11 @@ def measure(cell, gds, made, limit, wanted):
     dbu = layout.dbu
     drawing, options, sequence = made["drawing"], made["options"], made["sequence"]
     pairs = []
-    for first, second in wanted:
-        for net in (first, second):
-            if layout_net(names, net) is None:
-                raise ReportError(f"net {net} of a pair is not found in the layout")
-        a, b = layout_net(names, first), layout_net(names, second)
-        value = distance(diffusion_of(lvs, a, layers), diffusion_of(lvs, b, layers), dbu)
-        pairs.append({"nets": [first, second], "distance_um": value, "limit_um": limit, "ok": value >= limit - 1e-9})
+    for row, value in zip(wanted, row_distances(lvs, names, layers, dbu, wanted)):
+        kinds = ["/".join(sorted(k)).upper() or "none" for k in (row.first_kinds, row.second_kinds)]
+        pairs.append({"nets": [row.first, row.second], "diffusions": kinds, "state": row.state,
+                      "distance_um": value, "limit_um": limit, "ok": value is None or value >= limit - 1e-9,
+                      "label": pair_label(row.first, kinds[0], row.second, kinds[1], row.state)})
 
     # Least distance between the copies of different stages, recorded only
     copies = {}
@@ -164,7 +213,7 @@ def measure(cell, gds, made, limit, wanted):
         problems.append("the layout does not match its netlist")
     if not pairs and not options.get("unpaired"):
         problems.append("no redundant pair was measured")
-    problems += [f"{pair['nets'][0]}/{pair['nets'][1]} is {pair['distance_um']:.3f} um apart, under {limit:.3f} um"
+    problems += [f"{pair['label']} are {pair['distance_um']:.3f} um apart, under {limit:.3f} um"
                  for pair in pairs if not pair["ok"]]
 
     wiring = {}
@@ -177,7 +226,7 @@ def measure(cell, gds, made, limit, wanted):
         "height_um": drawing.height,
         "area_um2": round(drawing.width * drawing.height, 4),
         "sites": int(round(drawing.width / 0.48)),
-        "tracks": options["tracks"],
+        "tracks": made["rows"].tracks,
         "transistors": len(made["circuit"].devices),
         "fingers": len(made["fingers"]),
         "stages": sequence.stages,
@@ -211,14 +260,13 @@ def main(argv=None):
     try:
         if not gds.exists():
             raise ReportError(f"{gds} does not exist; run python -m colser.generate {args.cell}")
-        result = report(args.cell, gds, layout(args.cell, Path(args.cells_dir)), Path(args.spec))
+        result = report(args.cell, gds, layout(args.cell, Path(args.cells_dir), Path(args.spec)), Path(args.spec))
     except ERRORS as error:
         print(f"{args.cell}: error: {error}", file=sys.stderr)
         return 1
     print(json.dumps(result, indent=2))
     for pair in result["pairs"]:
-        print(f"{args.cell}: pair {pair['nets'][0]}/{pair['nets'][1]} {pair['distance_um']:.3f} um, "
-              f"limit {pair['limit_um']:.3f} um: {'ok' if pair['ok'] else 'BELOW THE LIMIT'}")
+        print(pair_line(args.cell, pair))
     for problem in result["problems"]:
         print(f"{args.cell}: error: {problem}", file=sys.stderr)
     return 0 if result["ok"] else 1

@@ -1,6 +1,7 @@
 """Specification reader."""
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 SPEC = Path(__file__).resolve().parent.parent / "doc" / "spec.md"
@@ -35,8 +36,47 @@ def pair_distance(path=SPEC):
     return table_value("Redundant pair distance", path)
 
 
-def spaced_nodes(cell, path=SPEC):
-    """Node pairs that the specification keeps apart in one cell."""
+DIFFUSIONS = {"N": frozenset("n"), "P": frozenset("p"), "N, P": frozenset("np"), "none": frozenset()}
+STATES = ("stored0", "stored1", "any")
+HEADER = ["Cell", "Node", "Diffusion", "Node", "Diffusion", "State", "Least charge", "Reason"]
+
+
+@dataclass(frozen=True)
+class SpacedRow:
+    """Two nodes of a cell whose named diffusions must stand apart."""
+    cell: str
+    first: str
+    first_kinds: frozenset
+    second: str
+    second_kinds: frozenset
+    state: str
+    charge_fc: float = None
+    reason: str = ""
+
+    def nets(self):
+        return (self.first, self.second)
+
+    def key(self):
+        """The row's nets, diffusions and state, the same in either order of its nodes."""
+        return (self.state, frozenset(((self.first, self.first_kinds), (self.second, self.second_kinds))))
+
+    def label(self):
+        def side(net, kinds):
+            return f"{net} ({'/'.join(sorted(kinds)).upper() or 'no diffusion'})"
+        return f"{side(self.first, self.first_kinds)} with {side(self.second, self.second_kinds)} in {self.state}"
+
+
+def parse_charge(text, where):
+    if not text:
+        return None
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)\s*fC", text)
+    if not match:
+        raise SpecError(f"{where}: the least charge reads '{text}', not a charge in fC")
+    return float(match.group(1))
+
+
+def spaced_rows(cell, path=SPEC):
+    """Rows of the specification's spaced-node table for one cell."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -51,16 +91,30 @@ def spaced_nodes(cell, path=SPEC):
         if cells is None:
             header = None
             continue
-        if cells[:3] == ["Cell", "Node", "Node"]:
+        if cells[:2] == ["Cell", "Node"]:
+            if cells != HEADER:
+                raise SpecError(f"{path}:{number}: the spaced-node table's columns are {', '.join(HEADER)}")
             header = number
             seen = True
             continue
         if header is None or set(line.replace("|", "").strip()) <= set("-: "):
             continue
-        if len(cells) < 3 or not all(cells[:3]):
-            raise SpecError(f"{path}:{number}: a spaced-node row needs a cell and two nodes")
+        where = f"{path}:{number}"
+        if len(cells) != len(HEADER) or not all(cells[:6]):
+            raise SpecError(f"{where}: a spaced-node row needs a cell, two nodes with their diffusions and a state")
+        for kinds in (cells[2], cells[4]):
+            if kinds not in DIFFUSIONS:
+                raise SpecError(f"{where}: the diffusion '{kinds}' is not one of {', '.join(DIFFUSIONS)}")
+        if cells[5] not in STATES:
+            raise SpecError(f"{where}: the state '{cells[5]}' is not one of {', '.join(STATES)}")
+        if cells[1] == cells[3]:
+            raise SpecError(f"{where}: a spaced-node row names {cells[1]} twice")
         if cells[0] == cell:
-            found.append((cells[1], cells[2]))
+            found.append(SpacedRow(cell, cells[1], DIFFUSIONS[cells[2]], cells[3], DIFFUSIONS[cells[4]], cells[5],
+                                   parse_charge(cells[6], where), cells[7]))
     if not seen:
         raise SpecError("the specification has no spaced-node table")
+    keys = [row.key() for row in found]
+    if len(set(keys)) != len(keys):
+        raise SpecError(f"the specification's spaced-node table repeats a row of {cell}")
     return found

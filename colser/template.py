@@ -49,6 +49,7 @@ class Rows:
         if tracks < ROW_TRACKS:
             raise ValueError(f"a cell needs at least {ROW_TRACKS} tracks, not {tracks}")
         self.tracks = tracks
+        self.spans = {}
         self.height = snap(tracks * TRACK)
         half_cont = rule("Cnt.a") / 2
         half_via = rule("V1.a") / 2
@@ -134,6 +135,12 @@ class Rows:
         low_pad, mid_pad, high_pad: a gate pad on its row, stretched to a via at y when y lies inside the band;
         run: a Metal1 run along the gate row at y.
         """
+        key = (use, y)
+        if key not in self.spans:
+            self.spans[key] = self.band_span(use, y)
+        return self.spans[key]
+
+    def band_span(self, use, y):
         side = rule("V1.a") / 2 + rule("V1.c")
         end = rule("V1.a") / 2 + rule("V1.c1")
         half_run = rules.band_strap_width() / 2

@@ -100,12 +100,45 @@ KIT_FIXTURES = {
 }
 
 
+# A push of 0 drives the net toward the rail opposite the level it holds in the level run
+@dataclass(frozen=True)
+class Case:
+    state: str
+    nets: tuple
+    pushes: tuple
+
+    @property
+    def net(self):
+        return "+".join(self.nets)
+
+    def label(self):
+        return f"{self.net} in {self.state}"
+
+
+def as_case(key):
+    """The case of a search key: a Case, or (net, state) with an optional push."""
+    if isinstance(key, Case):
+        return key
+    net, state, *push = key
+    return Case(state, (net,), tuple(push) or (0,))
+
+
 @dataclass(frozen=True)
 class Strike:
-    net: str
-    state: str
+    case: Case
     pulse: str = "none"
     size: float = 0.0
+
+    @property
+    def net(self):
+        return self.case.net
+
+    @property
+    def state(self):
+        return self.case.state
+
+    def hits(self):
+        return () if self.pulse == "none" else tuple(zip(self.case.nets, self.case.pushes))
 
     def label(self):
         if self.pulse == "dexp":
@@ -115,15 +148,23 @@ class Strike:
         return "no hit"
 
 
+def level_strike(state):
+    return Strike(Case(state, (), ()))
+
+
 @dataclass(frozen=True)
 class Outcome:
     pairs: tuple = ()
     output: bool = False
-    peak: float = 0.0
+    peaks: tuple = ()
 
     @property
     def flip(self):
         return bool(self.pairs)
+
+    @property
+    def peak(self):
+        return self.peaks[0] if self.peaks else 0.0
 
     def describe(self):
         parts = ["/".join(pair) for pair in self.pairs] + (["output"] if self.output else [])
@@ -144,6 +185,8 @@ class Setup:
     stdcells: str
     folder: Path
     workers: int
+    kinds: dict = field(default_factory=dict)
+    pulses: tuple = ("dexp", "rect")
     push: dict = field(default_factory=dict)
     reference: dict = field(default_factory=dict)
     transients: int = 0
@@ -196,8 +239,8 @@ def card_nodes(path, number, words):
     raise UpsetError(f"{path}:{number}: cannot read the line starting '{' '.join(words[:3])}'")
 
 
-def read_netlist(path, cell, ports):
-    """Every net of the cell's flat subcircuit except the rails, the ports first."""
+def subcircuit(path, cell, ports):
+    """The port names and the cards up to .ends of the cell's subcircuit."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -212,19 +255,45 @@ def read_netlist(path, cell, ports):
     found = cards[heads[0]][1][2:]
     if [port.upper() for port in found] != list(ports):
         raise UpsetError(f"{cell} in {path} has the ports {' '.join(found)}, not {' '.join(ports)}")
-
-    # Collect the nodes of every card up to .ends
-    nodes, devices = [], 0
+    body = []
     for number, words in cards[heads[0] + 1:]:
         if words[0].startswith("*"):
             continue
         if words[0].lower() == ".ends":
-            break
+            return found, body
+        body.append((number, words))
+    raise UpsetError(f"{cell} in {path} has no .ends")
+
+
+def transistor(path, number, words):
+    """Diffusion kind (n or p) and drain and source of a transistor card."""
+    nodes = card_nodes(path, number, words)
+    model = words[5] if words[0][0].lower() == "m" else words[len(nodes) + 1]
+    if "=" in model:
+        raise UpsetError(f"{path}:{number}: {words[0]} names no model after its terminals")
+    kinds = [kind for kind in "np" if f"{kind}mos" in model.lower()]
+    if len(kinds) != 1:
+        raise UpsetError(f"{path}:{number}: {words[0]} is a {model}, and only nmos and pmos devices are read")
+    if len(nodes) != 4:
+        raise UpsetError(f"{path}:{number}: {words[0]} has {len(nodes)} terminals, not drain, gate, source and bulk")
+    return kinds[0], (nodes[0], nodes[2])
+
+
+def read_cell(path, cell, ports):
+    """Every net of the cell's flat subcircuit except the rails, the ports first, with its diffusion kinds."""
+    found, body = subcircuit(path, cell, ports)
+
+    # Collect the nodes of every card and the drains and sources of the transistors
+    nodes, diffusions = [], []
+    for number, words in body:
         nodes += card_nodes(path, number, words)
-        devices += words[0][0].lower() in "xm"
-    else:
-        raise UpsetError(f"{cell} in {path} has no .ends")
-    if not devices:
+        kind = words[0][0].lower()
+        if kind in "xm":
+            diffusion, terminals = transistor(path, number, words)
+            diffusions += [(node, diffusion) for node in terminals]
+        elif kind == "d":
+            raise UpsetError(f"{path}:{number}: {words[0]} is a diode, and only nmos and pmos devices are read")
+    if not diffusions:
         raise UpsetError(f"{cell} in {path} holds no transistors")
 
     # Keep each net once, compared in ngspice's lower case
@@ -240,7 +309,12 @@ def read_netlist(path, cell, ports):
         if lower not in seen:
             seen[lower] = name
             nets.append(name)
-    return nets
+    kinds = {net: frozenset(kind for node, kind in diffusions if node.lower() == net.lower()) for net in nets}
+    return nets, kinds
+
+
+def read_netlist(path, cell, ports):
+    return read_cell(path, cell, ports)[0]
 
 
 def read_pairs(cell, nets, folder=CELLS):
@@ -319,41 +393,51 @@ def watched(setup, strike):
     return nodes, nodes
 
 
+def readings_of(setup, strike):
+    """Count of the values that a strike echoes: the stop time, a peak per struck net and the nodes."""
+    return 1 + len(strike.hits()) + sum(len(nodes) for nodes in watched(setup, strike))
+
+
+def sign_of(setup, strike, net, push):
+    return push or setup.push[(net, strike.state)]
+
+
 def strike_lines(setup, index, strike):
     _, waveforms = setup.fixture.states[strike.state]
     before, after = watched(setup, strike)
     moment = read_time(strike)
     lines = ["", f"* {index}: {strike.net or 'levels'} in {strike.state}, {strike.label()}"]
 
-    # Set the state's drives and arm the hit
+    # Set the state's drives and arm the hit on each struck net
     for source, points in waveforms.items():
         lines.append(f"alter @v{source}[pwl] = [ {pwl(points, setup.vdd)} ]")
-    if strike.pulse != "none":
-        sign = setup.push[(strike.net, strike.state)]
-        source = f"i{strike.pulse}{setup.nets.index(strike.net)}"
-        kind = "exp" if strike.pulse == "dexp" else "pulse"
+    kind = "exp" if strike.pulse == "dexp" else "pulse"
+    sources = []
+    for net, push in strike.hits():
+        sign = sign_of(setup, strike, net, push)
+        source = f"i{strike.pulse}{setup.nets.index(net)}"
         shape = hit_shape(strike.pulse, hit_amplitude(strike, sign), strike.size)
         lines.append(f"alter @{source}[{kind}] = [ {numbers(shape)} ]")
+        sources.append((source, net, sign))
 
-    # Run and read the nodes
+    # Run and read the nodes and the peak of each struck net
     lines.append(f"tran 1p {moment + MARGIN:.6e} 0 {STEP:.6e}")
     names = []
+    for number, (_, net, sign) in enumerate(sources):
+        extreme = "max" if sign > 0 else "min"
+        lines.append(f"meas tran p{number} {extreme} v({probe(setup, net)}) from={STRIKE:.6e} to={moment:.6e}")
+        names.append(f"p{number}")
     for number, node in enumerate(before):
         lines.append(f"meas tran b{number} find v({node}) at={STRIKE:.6e}")
         names.append(f"b{number}")
     for number, node in enumerate(after):
         lines.append(f"meas tran a{number} find v({node}) at={moment:.6e}")
         names.append(f"a{number}")
-    if strike.pulse != "none":
-        extreme = "max" if sign > 0 else "min"
-        lines.append(f"meas tran peak {extreme} v({probe(setup, strike.net)}) from={STRIKE:.6e} to={moment:.6e}")
-    else:
-        lines.append("let peak = 0")
     lines.append("let stop = time[length(time) - 1]")
-    lines.append(f"echo strike {index} $&stop $&peak " + " ".join(f"$&{name}" for name in names))
+    lines.append(f"echo strike {index} $&stop " + " ".join(f"$&{name}" for name in names))
 
-    # Disarm the hit and free the run
-    if strike.pulse != "none":
+    # Disarm the hits and free the run
+    for source, _, _ in sources:
         lines.append(f"alter @{source}[{kind}] = [ {numbers(hit_shape(strike.pulse, 0))} ]")
     lines.append("destroy all")
     return lines
@@ -387,8 +471,10 @@ def deck(setup, strikes, title):
     lines.append("")
     for number, net in enumerate(setup.nets):
         node = probe(setup, net)
-        lines.append(f"idexp{number} 0 {node} exp({numbers(hit_shape('dexp', 0))})")
-        lines.append(f"irect{number} 0 {node} pulse({numbers(hit_shape('rect', 0))})")
+        if "dexp" in setup.pulses:
+            lines.append(f"idexp{number} 0 {node} exp({numbers(hit_shape('dexp', 0))})")
+        if "rect" in setup.pulses:
+            lines.append(f"irect{number} 0 {node} pulse({numbers(hit_shape('rect', 0))})")
 
     lines += ["", OPTIONS, ".control", "set num_threads=1", "set numdgt=10"]
     for index, strike in enumerate(strikes):
@@ -408,12 +494,12 @@ def run_batch(setup, folder, strikes, title):
         text = spice.run_ngspice(circuit, log)
     except spice.SpiceError as error:
         raise UpsetError(str(error))
-    sizes = [sum(len(nodes) for nodes in watched(setup, strike)) for strike in strikes]
+    sizes = [readings_of(setup, strike) for strike in strikes]
     return read_batch(text, strikes, sizes, log)
 
 
 def read_batch(text, strikes, sizes, log):
-    """Peak and node readings of each strike, from the lines that the deck echoes."""
+    """Peaks and node readings of each strike, from the lines that the deck echoes."""
     readings = {}
     for line in text.splitlines():
         words = line.split()
@@ -428,13 +514,14 @@ def read_batch(text, strikes, sizes, log):
             raise UpsetError(f"{log}: strike {index} is not expected there")
         if not all(math.isfinite(value) for value in values):
             raise UpsetError(f"{log}: strike {index} reads a value that is not finite")
-        if len(values) != 2 + sizes[index]:
-            raise UpsetError(f"{log}: strike {index} reads {len(values)} values, not {2 + sizes[index]}")
-        stop, peak, *nodes = values
+        if len(values) != sizes[index]:
+            raise UpsetError(f"{log}: strike {index} reads {len(values)} values, not {sizes[index]}")
+        hits = len(strikes[index].hits())
+        stop, peaks, nodes = values[0], tuple(values[1:1 + hits]), values[1 + hits:]
         if stop < read_time(strikes[index]):
             raise UpsetError(f"{log}: strike {index} stopped at {stop * 1e9:.3f} ns, "
                              f"before its read at {read_time(strikes[index]) * 1e9:.3f} ns")
-        readings[index] = (peak, nodes)
+        readings[index] = (peaks, nodes)
     missing = [index for index in range(len(strikes)) if index not in readings]
     if missing:
         raise UpsetError(f"{log}: strikes {', '.join(map(str, missing))} wrote no readings")
@@ -497,7 +584,7 @@ def judge(before, after, pairs, outputs, vdd):
 
 def measure_levels(setup, run=run_round):
     """Hold each state once without a hit, check it and take every net's level at the strike time."""
-    strikes = [Strike("", state) for state in setup.fixture.states]
+    strikes = [level_strike(state) for state in setup.fixture.states]
     readings = run(setup, strikes, "levels")
     kept = [net for pair in setup.pairs for net in pair] + list(setup.outputs)
     for strike in strikes:
@@ -526,14 +613,14 @@ def spice_outcomes(setup):
     def run(strikes, title):
         readings = run_round(setup, strikes, title)
         outcomes = {}
-        for strike, (peak, nodes) in readings.items():
+        for strike, (peaks, nodes) in readings.items():
             before, after = dict(zip(kept, nodes[:len(kept)])), dict(zip(kept, nodes[len(kept):]))
             reference = setup.reference[strike.state]
             if any(level(before[net], setup.vdd) != level(reference[net], setup.vdd) for net in kept):
-                raise UpsetError(f"{strike.net} in {strike.state}: the cell held another state before the hit "
+                raise UpsetError(f"{strike.case.label()}: the cell held another state before the hit "
                                  f"than in the level run")
             pairs, output = judge(before, after, setup.pairs, setup.outputs, setup.vdd)
-            outcomes[strike] = Outcome(pairs, output, peak)
+            outcomes[strike] = Outcome(pairs, output, peaks)
         return outcomes
 
     return run
@@ -579,24 +666,24 @@ class Search:
         return self.high
 
 
-def search(cases, run, report=lambda text: None):
-    """Searches and rectangular outcomes of every (net, state) case. run maps strikes to outcomes."""
-    searches = {case: Search() for case in cases}
+def search(cases, run, report=lambda text: None, durations=RECT_PS):
+    """Searches and rectangular outcomes of every case, keyed as given. run maps strikes to outcomes."""
+    searches = {key: Search() for key in cases}
     rects = {}
-    pending = [Strike(net, state, "rect", duration) for net, state in cases for duration in RECT_PS]
+    pending = {Strike(as_case(key), "rect", duration): (key, duration) for key in cases for duration in durations}
     for number in range(1, ROUNDS + 3):
-        strikes = [Strike(net, state, "dexp", searches[(net, state)].next_charge()) for net, state in cases
-                   if searches[(net, state)].next_charge() is not None]
+        strikes = {Strike(as_case(key), "dexp", found.next_charge()): key for key, found in searches.items()
+                   if found.next_charge() is not None}
         if not strikes and not pending:
             break
         report(f"round {number}, {len(strikes) + len(pending)} strikes")
-        outcomes = run(strikes + pending, f"round{number}")
-        for strike in strikes:
-            searches[(strike.net, strike.state)].record(strike.size, outcomes[strike])
-        for strike in pending:
-            rects[(strike.net, strike.state, strike.size)] = outcomes[strike]
-        pending = []
-    undecided = [case for case, found in searches.items() if found.next_charge() is not None]
+        outcomes = run(list(strikes) + list(pending), f"round{number}")
+        for strike, key in strikes.items():
+            searches[key].record(strike.size, outcomes[strike])
+        for strike, rect in pending.items():
+            rects[rect] = outcomes[strike]
+        pending = {}
+    undecided = [key for key, found in searches.items() if found.next_charge() is not None]
     if undecided:
         raise UpsetError(f"the search of {len(undecided)} cases did not end within {ROUNDS + 2} rounds")
     return searches, rects
@@ -604,8 +691,7 @@ def search(cases, run, report=lambda text: None):
 
 def figures(searches, rects):
     flips = sum(1 for found in searches.values() if found.qcrit is not None)
-    rect_flips = sum(1 for net, state in searches
-                     if any(rects[(net, state, duration)].flip for duration in RECT_PS))
+    rect_flips = sum(1 for key in searches if any(rects[(key, duration)].flip for duration in RECT_PS))
     charges = [found.qcrit for found in searches.values() if found.qcrit is not None]
     least = min(charges) if charges else TOP_FC
     return {"flips": flips, "rect_flips": rect_flips, "qcrit_min_fc": least, "qcrit_bound": 0 if charges else 1}
@@ -621,15 +707,27 @@ COLUMNS = ["corner", "state", "node", "level_v", "push", "peak_v", "qcrit_fc", "
           [f"rect_{duration}ps" for duration in RECT_PS] + ["miss"]
 
 
+def direction(sign):
+    return "down" if sign < 0 else "up"
+
+
+def single(key, push):
+    """Net, state and sign of a single-node case, with a push of 0 taken from the level run."""
+    case = as_case(key)
+    net, sign = case.nets[0], case.pushes[0]
+    return net, case.state, sign or push[(net, case.state)]
+
+
 def rows(corner, searches, rects, reference, push):
     table = []
-    for (net, state), found in searches.items():
+    for key, found in searches.items():
+        net, state, sign = single(key, push)
         top = found.outcomes[TOP_FC]
-        rect = [rects[(net, state, duration)] for duration in RECT_PS]
+        rect = [rects[(key, duration)] for duration in RECT_PS]
         table.append({
             "corner": corner, "state": state, "node": net,
             "level_v": f"{reference[state][net]:.4f}",
-            "push": "down" if push[(net, state)] < 0 else "up",
+            "push": direction(sign),
             "peak_v": f"{top.peak:.4f}",
             "qcrit_fc": f"{found.qcrit if found.qcrit is not None else TOP_FC:.2f}",
             "qcrit_bound": 0 if found.qcrit is not None else 1,
@@ -648,34 +746,62 @@ def write_rows(path, table):
         writer.writerows(table)
 
 
-def misses(searches, rects):
+def misses(searches, rects, push):
     lines = []
-    for (net, state), found in searches.items():
-        failed = [f"rect {duration} ps: {rects[(net, state, duration)].describe()}" for duration in RECT_PS
-                  if rects[(net, state, duration)].flip]
+    for key, found in searches.items():
+        net, state, sign = single(key, push)
+        failed = [f"rect {duration} ps: {rects[(key, duration)].describe()}" for duration in RECT_PS
+                  if rects[(key, duration)].flip]
         if found.qcrit is not None:
             failed.insert(0, f"qcrit {found.qcrit:.2f} fC, 1000 fC: {found.outcomes[TOP_FC].describe()}")
         if failed:
-            lines.append(f"miss on {net} in {state}, {'; '.join(failed)}")
+            lines.append(f"miss on {net} in {state} pushed {direction(sign)}, {'; '.join(failed)}")
     return lines
+
+
+def physical_push(kinds):
+    """The push of a net with one diffusion kind: down for N only, up for P only, else 0."""
+    if kinds == {"n"}:
+        return -1
+    if kinds == {"p"}:
+        return 1
+    return 0
+
+
+def single_cases(setup):
+    """Every net in every state pushed toward the other rail, and N-only or P-only nets also in their own sense."""
+    cases = []
+    for state in setup.fixture.states:
+        for net in setup.nets:
+            toward = setup.push[(net, state)]
+            cases.append((net, state, toward))
+            own = physical_push(setup.kinds[net])
+            if own and own != toward:
+                cases.append((net, state, own))
+    return cases
 
 
 def upset(setup, progress):
     measure_levels(setup)
-    cases = [(net, state) for state in setup.fixture.states for net in setup.nets]
+    cases = single_cases(setup)
     progress(f"levels taken, {len(cases)} cases on {setup.workers} workers")
     return search(cases, spice_outcomes(setup), progress)
 
 
 def prepare(cell, fixture, corner, workers=None):
     """Setup of one corner's run from the signoff settings, with the netlist and storage nodes checked."""
-    nets = read_netlist(corner["SIGNOFF_NETLIST"], cell, fixture.ports)
+    return build_setup(cell, fixture, corner["SIGNOFF_CORNER"], corner["vdd"], corner["SIGNOFF_HEADER"],
+                       corner["SIGNOFF_NETLIST"], corner["SIGNOFF_DIR"], workers)
+
+
+def build_setup(cell, fixture, name, vdd, header, netlist, folder, workers=None):
+    nets, kinds = read_cell(netlist, cell, fixture.ports)
     pairs = named_storage(fixture, nets) if fixture.storage else read_pairs(cell, nets)
     stdcells = kit_stdcells(UpsetError)
     outputs = [net for port in fixture.outputs for net in nets if net.upper() == port]
-    return Setup(cell, fixture, nets, pairs, outputs, corner["SIGNOFF_CORNER"], corner["vdd"],
-                 str(Path(corner["SIGNOFF_HEADER"]).resolve()), str(Path(corner["SIGNOFF_NETLIST"]).resolve()),
-                 str(stdcells), Path(corner["SIGNOFF_DIR"]).resolve(), workers or os.cpu_count() or 1)
+    return Setup(cell, fixture, nets, pairs, outputs, name, vdd, str(Path(header).resolve()),
+                 str(Path(netlist).resolve()), str(stdcells), Path(folder).resolve(), workers or os.cpu_count() or 1,
+                 kinds)
 
 
 def main(arguments=None):
@@ -707,7 +833,7 @@ def main(arguments=None):
     # Print the misses, the verdicts, the effort and the figures
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - clock.ru_utime - clock.ru_stime
-    for line in misses(searches, rects):
+    for line in misses(searches, rects, setup.push):
         print(f"{bench} {name}: {line}")
     for figure in ("flips", "rect_flips"):
         print(f"{bench} {name}: {figure} {found[figure]}, {verdict(found[figure], limits[figure])} "

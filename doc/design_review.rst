@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, the fourth the review of the plan after its revision, and the fifth the review that ran the generator on gate classes it had not been developed on. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
+The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, the fourth the review of the plan after its revision, the fifth the review that ran the generator on gate classes it had not been developed on, and the sixth the review of how hzlat_1 keeps its nodes apart. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
 
 Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean clone.
 
@@ -17,8 +17,8 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
    * - R1
      - With copy 1 and copy 2 in opposite halves of a 9-track cell, every HZ inverter sends both input copies across the centre, and the data slices need more crossing nets than the trunks can hold.
      - High
-     - Copy 1 and copy 2 of each stage sit side by side with the pair gap between them. The generator counts the nets at every cut against the free tracks and stops before drawing.
-     - ``tests/test_order.py``: ``test_copies_face_across_the_gap``, ``test_count_at_the_track_count_passes`` (6 nets on 6 tracks) and ``test_count_one_net_over_names_the_cut`` (7 nets). The free tracks are the six Metal2 trunks and the two gate rows, where the router lays Metal1 runs (``tests/test_route.py::test_a_run_on_a_gate_row_wins_at_equal_cost``). The drawn run of ``tests/cases/cells/nand2_case`` passes ``signoff`` drc and lvs through ``signoff/cases.toml`` in the CI run. Nets that touch a gate, or join N and P diffusion at different places, are also counted against the gate band (``test_band_count_at_its_tracks_passes``, ``test_band_count_one_net_over_names_the_cut``). hzlat_1 fails that count at 9 tracks, with six band nets beside its first pass gate (``tests/test_generate.py::test_hzlat_does_not_fit_nine_tracks``), and is drawn as a 13-track block whose pairs all keep 2.0 um (``test_hzlat_keeps_every_pair_apart``) and which passes ``signoff`` drc and lvs in the CI run.
+     - Copy 1 and copy 2 of each stage sat side by side with the pair gap between them; since the node-spacing review (row N2) the order search places the groups and the table keeps the nodes apart. The generator counts the nets at every cut against the free tracks and stops before drawing.
+     - ``tests/test_order.py``: ``test_copies_meet_at_a_shared_supply``, ``test_count_at_the_track_count_passes`` (6 nets on 6 tracks) and ``test_count_one_net_over_names_the_cut`` (7 nets). The free tracks are the six Metal2 trunks and the two gate rows, where the router lays Metal1 runs (``tests/test_route.py::test_a_run_on_a_gate_row_wins_at_equal_cost``). The drawn run of ``tests/cases/cells/nand2_case`` passes ``signoff`` drc and lvs through ``signoff/cases.toml`` in the CI run. Nets that touch a gate, or join N and P diffusion at different places, are also counted against the gate band (``test_band_count_at_its_tracks_passes``, ``test_band_count_one_net_over_names_the_cut``). hzlat_1 fails that count at 9 tracks, with six band nets beside its first pass gate (``tests/test_generate.py::test_hzlat_does_not_fit_nine_tracks``), and is drawn as a 10-track block whose spaced-node rows all keep 2.0 um (``test_hzlat_keeps_every_row_apart``) and which passes ``signoff`` drc and lvs in the CI run.
    * - R2
      - The PRBS slice had no load, and a Galois register started from all zeros stays there, so the bench could only reach its seed by forcing internal nodes.
      - High
@@ -42,8 +42,8 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
    * - R6
      - A pair-distance fault that lowers the limit in the generator input passes when the report reads that limit, and moves no shape when the order alone keeps the pair apart.
      - Medium
-     - The limit lives in the specification and the report reads it there. The pair gap in the generator input sets the drawn distance.
-     - ``tests/test_generate.py``: ``test_pair_just_under_the_limit_fails`` (1.995 um), ``test_pair_at_the_limit_passes`` (2.000 um) and ``test_limit_comes_from_the_specification``. The ``signoff`` faults check in the CI run catches ``tests/faults/hzlat_pair_gap.patch``, a pair gap of 1.9 um in hzlat_1's generator input, in the generator's report, which prints the measured distances.
+     - The limit lives in the specification and the report reads it there. Since the node-spacing review (row N2) the generator reads it there too, and the input has no pair gap.
+     - ``tests/test_generate.py``: ``test_pair_just_under_the_limit_fails`` (the generator made to space at 1.95 um against the specification's 2.0 um) and ``test_limit_comes_from_the_specification`` (2.5 um drawn and judged). The ``signoff`` faults check in the CI run catches ``tests/faults/hzlat_node_spacing.patch``, which compacts nq3 and nq4 0.1 um closer than their rows, in the generator's report, which prints the measured distances.
    * - R7
      - Slices as row cells can be placed above each other by a router and short their serial stubs.
      - Medium
@@ -223,3 +223,41 @@ The fifth review wrote cells of the slices' coming gate classes (wide clock-buff
      - Medium
      - The order counts interchangeable fingers (one device, one width) as a kind, and bounds the search by the ways the columns can be left over (2^16); the fold spreads the rest where the last finger would not fit. The latch stays a listed miss.
      - ``tests/test_order.py``: ``test_many_fingers_of_one_device_order_as_one_kind`` (22 fingers) and ``test_a_stage_too_large_to_order_is_refused`` (16 columns of their own kinds pass, 17 fail). ``inv16_case`` passes ``signoff`` drc, lvs, lef and abutment in the CI run. ``buflatch_case`` stands on ``signoff/pending`` as ``generate:buflatch_case`` with its error, and under ``cases:`` for its four drawn checks; it waits for a router whose nets can change tracks.
+
+The sixth review struck the extracted hzlat_1 at two nets at once and found combinations that flip the latch and that the spaced-node table did not hold, and it found that the generator spent two empty 2.0 um gaps between the copies of each stage in one fixed stage order (4.95 um of the 20.16 um width, 13 tracks high). The runs named below are the CI run on a clean clone of the commit that closed the review, and the schematic study committed in ``doc/upset2/hzlat_1_tt.csv``.
+
+.. list-table:: Review of hzlat_1's node spacing
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Struck two at a time on the extracted hzlat_1 at tt, gn1 with gn2 (both pulled low in hold, which opens both input pass gates) flipped the latch at 60 fC, 0.68 um apart, and nq2 with nq3, nq3 with nq22, nq1 with nq4, nq4 with nq11 and pa1 with nq22 at 16.5 to 23 fC, none of them in the table.
+     - High
+     - The two-node study (``colser/upset2.py``, ``make upset2``) strikes every pair of nets of the schematic at tt in both stored states, N-only nets pulled low, P-only nets high and the others toward the rail opposite their level. Every combination that flips goes into the spaced-node table with the diffusion driven on each net, the state and the least charge: 116 rows, from 12.89 fC (nq1 N with nq3 P) to 632.09 fC, among them gn1 with gn2 (46.14 fC in stored0) and the copy-1 pairs that flip the whole copy, such as nq1 with nq3. The report measures every row between exactly those diffusions, for every stage and the clock inverters, and fails below 2.0 um. The 26 rows with GATE1 or GATE2 name a node without diffusion in the cell and bind its drivers (``plan:block:driver-spacing``). The study drives a net with both diffusions only toward the rail opposite its level, so D1 and D2 pulled below VSS at level 0, which the review's probe flipped at 1000 fC, is not struck (``plan:study:upset2-own-rail``).
+     - ``tests/test_upset2.py``: the committed study's hash against ``cells/hzlat_1.cdl``, every flipping row in the table with its charge, the table rows equal to those the study writes, a pair that flips exactly at the top charge, unequal charges in both orders, garbled and missing netlists, and the bisection of nq3 with nq4 within 1 % of a second simulation that raises the charge in 0.05 fC steps (27.63 and 32.93 fC against 27.60 and 32.85 fC). ``tests/test_generate.py::test_hzlat_keeps_every_row_apart``. The ``signoff`` faults check catches ``tests/faults/hzlat_node_spacing.patch`` (nq3 and nq4 1.900 um apart) and ``tests/faults/hzlat_clock_inverters.patch`` (gn1 and gn2 0.640 um apart) in the generator's report.
+   * - N2
+     - The generator kept stages apart instead of nodes, with a pair gap between the two copies of each stage in a fixed stage order, so hzlat_1 was a 13-track block of 110.07 um2.
+     - High
+     - The input has no pair gap. The compaction keeps each row's diffusions apart, diagonally where they lie in different rows, and lets other devices stand between them. The order stage searches the placement, mirroring and pass-gate pairing of the groups with exact cut counts: a climb from the default order and from random starts (seed 2026, 150 steps, 3000 orders counted) that lowers the nets beyond their tracks, the spaced pairs that stand too close across one gate, and an estimated width. The counted orders are routed narrowest first (at most 60), the narrowest of the first 12 routes is drawn, and the heights are tried from 9 tracks up. hzlat_1 comes out 16.80 x 4.20 um (10 tracks, 70.56 um2), 0.56 times the 125.19 um2 of a TMR latch of kit cells. The search also draws ``buflatch_case``, the listed miss of row G7, and shrinks ``hzinv_cross_case`` and ``cinvlatch_case``.
+     - ``tests/test_order.py``: the search's count limit, default first and fixed seed, a small space counted whole, the overflow count, a spaced pair across one gate and one just past its row gap, and the estimate's pull. ``tests/test_place.py``: a row's diffusions only, the diagonal at and past the row gap, and the compaction in one row and across rows. ``tests/test_report.py::test_typed_rows_against_the_generator_marks`` compares the report's distances with the generator's own marks. hzlat_1 and every generator case pass ``signoff`` drc, lvs, lef and abutment in the CI run.
+   * - N3
+     - The study had no place in CI: nothing tied the table to the CDL, and the extracted cell was never struck at two nets.
+     - Medium
+     - The committed CSV carries the CDL's sha256, and the unit tests fail when it differs or when the table lacks a flipping row. CI runs the study on the extracted hzlat_1 at tt (stage upset2-extracted), and each combination that flips there and that the table lacks must stand on ``signoff/pending`` with its nets, state, charge and drawn distance.
+     - The CI run's upset2-extracted stage: 119 combinations flip the extracted cell, the least 14.46 fC (nq2 P with nq3 N), and the six that the table lacks each have GATE1 or GATE2 on one side, so they stand on ``signoff/pending`` as ``upset2:`` rows. ``tests/test_upset2.py`` covers a listed, an unlisted, a stale and a changed pending row.
+   * - N4
+     - The single-node bench drove every net toward the rail opposite its level only, while a hit on an N-only node pulls it below VSS and one on a P-only node above VDD whatever it holds.
+     - Medium
+     - upset_hzlat strikes N-only nets low and P-only nets high as well, in the states where the first strike drives them the other way, so each corner has 60 cases instead of 44.
+     - ``tests/test_upset.py`` covers the added cases, and the CI run's ``signoff`` spec check holds hzlat_flips and hzlat_rect_flips at zero at both corners.
+   * - N5
+     - The search drew hzinv_1 at 5.28 um instead of 5.76 um, and the order it took routes A1 on the 1.26 um trunk and A2 on the 1.68 um one. Its floating outputs then drifted 10.11 % at tt in hzinv_hold, over the 10 % limit; the eight orders of the cell drift from 9.00 % to 10.28 %.
+     - High
+     - The generator input fixes A1 on the 1.68 um trunk and A2 on the 1.26 um one, and the drawn 5.28 um cell drifts 9.54 % at tt and 9.34 % at ss.
+     - The hzinv_hold row of ``signoff`` in the CI run.
+

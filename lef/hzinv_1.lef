@@ -8,7 +8,7 @@ MACRO hzinv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN hzinv_1 0 0 ;
-  SIZE 5.760 BY 3.780 ;
+  SIZE 5.280 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A1
@@ -16,7 +16,7 @@ MACRO hzinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.710 1.160 1.430 1.360 ;
+        RECT 0.980 1.580 4.705 1.780 ;
     END
   END A1
   PIN A2
@@ -24,7 +24,7 @@ MACRO hzinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.420 1.580 5.015 1.780 ;
+        RECT 1.475 1.160 4.210 1.360 ;
     END
   END A2
   PIN Y1
@@ -32,7 +32,7 @@ MACRO hzinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.280 0.740 1.000 0.940 ;
+        RECT 0.310 0.740 1.030 0.940 ;
     END
   END Y1
   PIN Y2
@@ -40,7 +40,7 @@ MACRO hzinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.760 2.420 4.480 2.620 ;
+        RECT 3.275 0.740 3.995 0.940 ;
     END
   END Y2
   PIN VDD
@@ -49,9 +49,9 @@ MACRO hzinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 5.760 4.000 ;
-        RECT 0.290 2.680 0.580 3.780 ;
-        RECT 4.980 2.680 5.270 3.780 ;
+        RECT 0.000 3.560 5.280 4.000 ;
+        RECT 0.320 2.680 0.610 3.780 ;
+        RECT 2.240 2.680 2.530 3.780 ;
     END
   END VDD
   PIN VSS
@@ -60,31 +60,32 @@ MACRO hzinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.760 0.220 ;
-        RECT 1.675 0.000 1.965 0.760 ;
-        RECT 3.975 0.000 4.265 0.760 ;
+        RECT 0.000 -0.220 5.280 0.220 ;
+        RECT 1.730 0.000 2.020 0.760 ;
+        RECT 4.670 0.000 4.960 0.760 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.495 0.500 0.785 0.945 ;
-      RECT 0.535 0.895 0.745 2.205 ;
-      RECT 0.640 1.995 1.820 2.205 ;
-      RECT 0.925 1.155 1.215 1.470 ;
-      RECT 1.070 1.155 4.375 1.365 ;
-      RECT 1.395 1.545 1.735 1.815 ;
-      RECT 1.675 2.680 1.965 3.280 ;
-      RECT 1.715 1.995 1.925 2.730 ;
-      RECT 3.975 2.415 4.265 3.280 ;
-      RECT 4.015 1.995 4.225 2.465 ;
-      RECT 4.120 1.995 5.325 2.205 ;
-      RECT 4.230 1.155 4.520 1.470 ;
-      RECT 4.700 1.545 5.040 1.815 ;
-      RECT 5.180 0.445 5.470 0.760 ;
-      RECT 5.220 0.710 5.430 2.205 ;
+      RECT 0.525 0.500 0.815 0.945 ;
+      RECT 0.565 0.895 0.775 2.205 ;
+      RECT 0.670 1.995 1.875 2.205 ;
+      RECT 0.955 1.545 1.295 1.815 ;
+      RECT 1.475 1.155 1.765 1.470 ;
+      RECT 1.730 2.680 2.020 3.280 ;
+      RECT 1.770 1.995 1.980 2.730 ;
+      RECT 3.490 0.500 3.780 0.945 ;
+      RECT 3.530 0.895 3.740 2.205 ;
+      RECT 3.635 1.995 4.815 2.205 ;
+      RECT 3.920 1.155 4.210 1.470 ;
+      RECT 4.390 1.545 4.730 1.815 ;
+      RECT 4.670 2.680 4.960 3.280 ;
+      RECT 4.710 1.995 4.920 2.730 ;
     LAYER Metal2 ;
-      RECT 1.420 1.580 1.660 1.780 ;
-      RECT 4.775 1.580 5.015 1.780 ;
+      RECT 0.980 1.580 1.220 1.780 ;
+      RECT 1.475 1.160 1.715 1.360 ;
+      RECT 3.970 1.160 4.210 1.360 ;
+      RECT 4.465 1.580 4.705 1.780 ;
   END
 END hzinv_1
 

@@ -8,13 +8,13 @@ MACRO hzlat_1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN hzlat_1 0 0 ;
-  SIZE 20.160 BY 5.460 ;
+  SIZE 16.800 BY 4.200 ;
   PIN D1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.590 1.160 4.695 1.360 ;
+        RECT 14.015 0.740 14.735 0.940 ;
     END
   END D1
   PIN D2
@@ -22,7 +22,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 9.820 2.420 11.950 2.620 ;
+        RECT 1.150 0.740 1.870 0.940 ;
     END
   END D2
   PIN GATE1
@@ -30,7 +30,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.405 1.580 3.335 1.780 ;
+        RECT 12.940 2.420 15.460 2.620 ;
     END
   END GATE1
   PIN GATE2
@@ -38,7 +38,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.625 2.000 11.495 2.200 ;
+        RECT 0.425 1.160 2.085 1.360 ;
     END
   END GATE2
   PIN Q1
@@ -46,7 +46,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.110 0.740 18.830 0.940 ;
+        RECT 5.040 0.740 5.760 0.940 ;
     END
   END Q1
   PIN Q2
@@ -54,7 +54,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 19.305 1.160 20.025 1.360 ;
+        RECT 15.920 0.740 16.640 0.940 ;
     END
   END Q2
   PIN VDD
@@ -63,14 +63,13 @@ MACRO hzlat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 5.240 20.160 5.680 ;
-        RECT 0.150 4.360 0.440 5.460 ;
-        RECT 1.370 4.360 1.660 5.460 ;
-        RECT 4.915 4.360 5.205 5.460 ;
-        RECT 9.255 4.360 9.545 5.460 ;
-        RECT 11.970 4.360 12.260 5.460 ;
-        RECT 16.930 4.360 17.220 5.460 ;
-        RECT 18.835 4.360 19.125 5.460 ;
+        RECT 0.000 3.980 16.800 4.420 ;
+        RECT 0.170 3.100 0.460 4.200 ;
+        RECT 3.665 3.100 3.955 4.200 ;
+        RECT 5.940 3.100 6.230 4.200 ;
+        RECT 8.340 3.100 8.630 4.200 ;
+        RECT 12.000 3.100 12.290 4.200 ;
+        RECT 15.425 3.100 15.715 4.200 ;
     END
   END VDD
   PIN VSS
@@ -79,129 +78,116 @@ MACRO hzlat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 20.160 0.220 ;
-        RECT 0.150 0.000 0.440 0.760 ;
-        RECT 1.370 0.000 1.660 0.760 ;
-        RECT 5.875 0.000 6.165 0.760 ;
-        RECT 8.175 0.000 8.465 0.760 ;
-        RECT 13.400 0.000 13.690 0.760 ;
-        RECT 15.700 0.000 15.990 0.760 ;
-        RECT 17.640 0.000 17.930 0.760 ;
-        RECT 18.835 0.000 19.125 0.760 ;
+        RECT 0.000 -0.220 16.800 0.220 ;
+        RECT 0.170 0.000 0.460 0.760 ;
+        RECT 4.570 0.000 4.860 0.760 ;
+        RECT 5.940 0.000 6.230 0.760 ;
+        RECT 7.630 0.000 7.920 0.760 ;
+        RECT 10.170 0.000 10.460 0.760 ;
+        RECT 15.425 0.000 15.715 0.760 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.380 1.545 0.720 1.815 ;
-      RECT 0.860 0.445 1.150 0.760 ;
-      RECT 0.860 4.360 1.150 4.960 ;
-      RECT 0.900 0.710 1.110 4.410 ;
-      RECT 1.600 1.545 1.940 1.815 ;
-      RECT 1.625 1.545 1.915 2.205 ;
-      RECT 2.080 0.445 2.370 0.760 ;
-      RECT 2.080 4.360 2.370 4.960 ;
-      RECT 2.120 0.710 2.330 4.410 ;
-      RECT 2.590 0.445 2.880 0.760 ;
-      RECT 2.590 4.360 2.880 4.960 ;
-      RECT 2.630 0.710 2.840 1.405 ;
-      RECT 2.630 2.375 2.840 4.410 ;
-      RECT 3.020 1.545 3.360 1.815 ;
+      RECT 0.425 1.155 0.715 1.470 ;
+      RECT 0.855 0.445 1.145 0.760 ;
+      RECT 0.855 3.100 1.145 3.700 ;
+      RECT 0.895 0.710 1.105 3.150 ;
+      RECT 1.365 0.500 1.655 0.945 ;
+      RECT 1.365 3.100 1.655 3.700 ;
+      RECT 1.405 0.895 1.615 3.150 ;
+      RECT 1.795 1.155 2.085 1.470 ;
+      RECT 1.795 2.310 2.085 2.625 ;
+      RECT 2.295 0.445 2.585 0.760 ;
+      RECT 2.295 3.100 2.585 3.700 ;
+      RECT 2.335 0.710 2.545 3.150 ;
+      RECT 2.725 1.155 3.015 2.625 ;
+      RECT 3.155 3.100 3.445 3.700 ;
+      RECT 3.195 1.155 3.405 3.150 ;
+      RECT 3.300 1.155 4.890 1.365 ;
       RECT 3.545 0.445 3.835 0.760 ;
-      RECT 3.545 4.360 3.835 4.960 ;
-      RECT 3.585 0.710 3.795 4.410 ;
-      RECT 3.975 3.570 4.265 3.885 ;
-      RECT 4.405 4.360 4.695 4.960 ;
-      RECT 4.445 1.115 4.655 4.410 ;
-      RECT 4.795 0.445 5.085 0.760 ;
-      RECT 4.835 0.710 5.045 2.665 ;
-      RECT 5.225 1.155 5.515 1.470 ;
-      RECT 5.620 3.570 5.910 3.885 ;
-      RECT 6.050 4.360 6.340 4.960 ;
-      RECT 6.090 2.375 6.300 4.410 ;
-      RECT 8.350 4.360 8.640 4.960 ;
-      RECT 8.390 3.215 8.600 4.410 ;
-      RECT 8.605 1.155 8.895 1.470 ;
-      RECT 9.000 3.570 9.290 3.885 ;
-      RECT 9.430 0.445 9.720 0.760 ;
-      RECT 9.470 0.710 9.680 3.505 ;
-      RECT 9.820 4.360 10.110 4.960 ;
-      RECT 9.860 2.375 10.070 4.410 ;
-      RECT 10.225 1.545 10.565 1.815 ;
-      RECT 10.250 1.545 10.540 3.045 ;
-      RECT 10.750 0.445 11.040 0.760 ;
-      RECT 10.750 4.360 11.040 4.960 ;
-      RECT 10.790 0.710 11.000 4.410 ;
-      RECT 11.180 1.545 11.520 1.815 ;
-      RECT 11.205 1.545 11.495 2.205 ;
-      RECT 11.460 4.360 11.750 4.960 ;
-      RECT 11.500 3.215 11.710 4.410 ;
-      RECT 11.660 0.445 11.950 0.760 ;
-      RECT 11.700 0.710 11.910 2.665 ;
-      RECT 12.170 0.445 12.460 0.760 ;
-      RECT 12.210 0.710 12.420 1.405 ;
-      RECT 12.600 1.545 12.940 1.815 ;
-      RECT 13.120 1.545 13.460 1.815 ;
-      RECT 13.145 1.545 13.435 3.045 ;
-      RECT 13.600 4.360 13.890 4.960 ;
-      RECT 13.640 1.115 13.850 4.410 ;
-      RECT 15.900 4.360 16.190 4.960 ;
-      RECT 15.940 3.635 16.150 4.410 ;
-      RECT 16.130 1.545 16.470 1.815 ;
-      RECT 16.650 1.545 16.990 1.815 ;
-      RECT 16.675 1.545 16.965 3.045 ;
-      RECT 17.130 0.445 17.420 0.760 ;
-      RECT 17.170 0.710 17.380 3.925 ;
-      RECT 17.895 1.155 18.185 1.470 ;
-      RECT 18.325 0.500 18.615 0.945 ;
-      RECT 18.325 4.360 18.615 4.960 ;
-      RECT 18.365 0.895 18.575 4.410 ;
-      RECT 19.090 3.570 19.380 3.885 ;
-      RECT 19.520 0.445 19.810 0.760 ;
-      RECT 19.520 4.360 19.810 4.960 ;
-      RECT 19.560 0.710 19.770 4.410 ;
+      RECT 3.585 0.710 3.795 1.365 ;
+      RECT 3.895 1.545 4.235 1.815 ;
+      RECT 4.315 2.310 4.605 2.625 ;
+      RECT 4.745 3.100 5.035 3.700 ;
+      RECT 4.785 1.155 4.995 3.150 ;
+      RECT 5.255 0.500 5.545 0.945 ;
+      RECT 5.255 3.100 5.545 3.700 ;
+      RECT 5.295 0.895 5.505 3.150 ;
+      RECT 5.685 2.310 5.975 2.625 ;
+      RECT 6.450 0.445 6.740 0.760 ;
+      RECT 6.490 0.710 6.700 1.825 ;
+      RECT 6.880 1.155 7.170 1.470 ;
+      RECT 7.350 1.545 7.690 1.815 ;
+      RECT 7.375 1.545 7.665 2.205 ;
+      RECT 7.830 3.100 8.120 3.700 ;
+      RECT 7.870 1.535 8.080 3.150 ;
+      RECT 8.965 0.445 9.255 0.760 ;
+      RECT 9.005 0.710 9.215 2.665 ;
+      RECT 9.395 1.545 9.735 1.815 ;
+      RECT 9.420 1.545 9.710 2.205 ;
+      RECT 9.915 1.155 10.205 1.470 ;
+      RECT 10.170 3.100 10.460 3.700 ;
+      RECT 10.210 2.375 10.420 3.150 ;
+      RECT 10.895 3.100 11.185 3.700 ;
+      RECT 10.935 1.155 11.145 3.150 ;
+      RECT 11.040 1.155 12.655 1.365 ;
+      RECT 11.325 1.545 11.665 1.815 ;
+      RECT 11.745 2.310 12.035 2.625 ;
+      RECT 12.000 0.445 12.290 0.760 ;
+      RECT 12.040 0.710 12.250 1.365 ;
+      RECT 12.510 3.100 12.800 3.700 ;
+      RECT 12.550 1.155 12.760 3.150 ;
+      RECT 12.940 1.155 13.230 1.470 ;
+      RECT 12.940 2.310 13.230 2.625 ;
+      RECT 13.370 0.445 13.660 0.760 ;
+      RECT 13.370 3.100 13.660 3.700 ;
+      RECT 13.410 0.710 13.620 3.150 ;
+      RECT 13.800 1.155 14.090 2.625 ;
+      RECT 14.230 0.500 14.520 0.945 ;
+      RECT 14.230 3.100 14.520 3.700 ;
+      RECT 14.270 0.895 14.480 3.150 ;
+      RECT 14.740 0.445 15.030 0.760 ;
+      RECT 14.740 3.100 15.030 3.700 ;
+      RECT 14.780 0.710 14.990 3.150 ;
+      RECT 15.170 2.310 15.460 2.625 ;
+      RECT 15.655 1.545 15.995 1.815 ;
+      RECT 16.135 0.500 16.425 0.945 ;
+      RECT 16.135 3.100 16.425 3.700 ;
+      RECT 16.175 0.895 16.385 3.150 ;
     LAYER Metal2 ;
-      RECT 0.405 1.580 0.645 1.780 ;
-      RECT 0.860 3.680 1.100 3.880 ;
-      RECT 0.860 3.680 4.265 3.880 ;
-      RECT 1.625 2.000 1.865 2.200 ;
-      RECT 2.080 2.840 2.320 3.040 ;
-      RECT 2.080 2.840 10.540 3.040 ;
-      RECT 2.590 1.160 2.830 1.360 ;
-      RECT 2.590 2.420 2.830 2.620 ;
-      RECT 2.590 2.420 6.340 2.620 ;
-      RECT 3.095 1.580 3.335 1.780 ;
-      RECT 3.545 1.580 3.785 1.780 ;
-      RECT 3.545 1.580 16.445 1.780 ;
-      RECT 4.025 3.680 4.265 3.880 ;
-      RECT 4.455 1.160 4.695 1.360 ;
-      RECT 4.845 2.420 5.035 2.620 ;
-      RECT 5.225 1.160 5.465 1.360 ;
-      RECT 5.225 1.160 18.185 1.360 ;
-      RECT 5.620 3.680 5.860 3.880 ;
-      RECT 5.620 3.680 19.380 3.880 ;
-      RECT 6.100 2.420 6.340 2.620 ;
-      RECT 8.350 3.260 8.590 3.460 ;
-      RECT 8.350 3.260 11.750 3.460 ;
-      RECT 8.655 1.160 8.845 1.360 ;
-      RECT 9.050 3.680 9.240 3.880 ;
-      RECT 9.480 3.260 9.670 3.460 ;
-      RECT 9.820 2.420 10.060 2.620 ;
-      RECT 10.300 2.840 10.540 3.040 ;
-      RECT 10.750 2.840 10.990 3.040 ;
-      RECT 10.750 2.840 16.965 3.040 ;
-      RECT 11.255 2.000 11.495 2.200 ;
-      RECT 11.510 3.260 11.750 3.460 ;
-      RECT 11.710 2.420 11.950 2.620 ;
-      RECT 12.220 1.160 12.410 1.360 ;
-      RECT 12.675 1.580 12.865 1.780 ;
-      RECT 13.195 2.840 13.385 3.040 ;
-      RECT 13.650 1.160 13.840 1.360 ;
-      RECT 15.950 3.680 16.140 3.880 ;
-      RECT 16.205 1.580 16.445 1.780 ;
-      RECT 16.725 2.840 16.965 3.040 ;
-      RECT 17.180 3.680 17.370 3.880 ;
-      RECT 17.945 1.160 18.185 1.360 ;
-      RECT 19.140 3.680 19.380 3.880 ;
+      RECT 0.425 1.160 0.665 1.360 ;
+      RECT 0.855 2.420 1.095 2.620 ;
+      RECT 0.855 2.420 3.015 2.620 ;
+      RECT 1.845 1.160 2.085 1.360 ;
+      RECT 1.845 2.420 2.035 2.620 ;
+      RECT 2.295 1.160 2.535 1.360 ;
+      RECT 2.295 1.160 10.205 1.360 ;
+      RECT 2.775 2.420 3.015 2.620 ;
+      RECT 3.920 1.580 4.160 1.780 ;
+      RECT 3.920 1.580 15.970 1.780 ;
+      RECT 4.315 2.420 4.555 2.620 ;
+      RECT 4.315 2.420 12.035 2.620 ;
+      RECT 5.735 2.420 5.925 2.620 ;
+      RECT 6.500 1.580 6.690 1.780 ;
+      RECT 6.930 1.160 7.120 1.360 ;
+      RECT 7.375 2.000 7.615 2.200 ;
+      RECT 7.375 2.000 13.660 2.200 ;
+      RECT 7.880 1.580 8.070 1.780 ;
+      RECT 9.015 2.420 9.205 2.620 ;
+      RECT 9.470 2.000 9.660 2.200 ;
+      RECT 9.965 1.160 10.205 1.360 ;
+      RECT 10.220 2.420 10.410 2.620 ;
+      RECT 11.400 1.580 11.590 1.780 ;
+      RECT 11.795 2.420 12.035 2.620 ;
+      RECT 12.940 1.160 13.180 1.360 ;
+      RECT 12.940 1.160 15.030 1.360 ;
+      RECT 12.940 2.420 13.180 2.620 ;
+      RECT 13.420 2.000 13.660 2.200 ;
+      RECT 13.850 2.420 14.040 2.620 ;
+      RECT 14.790 1.160 15.030 1.360 ;
+      RECT 15.220 2.420 15.460 2.620 ;
+      RECT 15.730 1.580 15.970 1.780 ;
   END
 END hzlat_1
 

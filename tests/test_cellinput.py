@@ -13,7 +13,6 @@ BASE = """\
 cell = "hzinv_1"
 kind = "row"
 tracks = 9
-pair_gap = 2.0
 pairs = [["Y1", "Y2"]]
 """
 
@@ -40,7 +39,7 @@ def test_committed_input(circuit):
     data = read_input(CELLS / "hzinv_1.toml", "hzinv_1", circuit)
     print(data)
     assert data == {"cell": "hzinv_1", "kind": "row", "tracks": 9, "variant": "",
-                    "pair_gap": 2.0, "pairs": [("Y1", "Y2")], "unpaired": "", "pins": {}}
+                    "pairs": [("Y1", "Y2")], "unpaired": "", "pins": {"A1": 2, "A2": 1}}
 
 
 def test_nine_track_slice(tmp_path, circuit):
@@ -64,7 +63,8 @@ def test_thirteen_track_block(tmp_path, circuit):
 
 BAD = {
     "garbled": (edit("tracks = 9", "tracks = = 9"), "Invalid"),
-    "missing_key": (edit("pair_gap = 2.0\n", ""), "'pair_gap' is missing"),
+    "missing_key": (edit("tracks = 9\n", ""), "'tracks' is missing"),
+    "old_pair_gap": (BASE + "pair_gap = 2.0\n", r"unknown keys \['pair_gap'\]"),
     "unknown_key": (BASE + "height = 3.78\n", r"unknown keys \['height'\]"),
     "wrong_cell": (edit('"hzinv_1"', '"hzlat_1"'), "describes hzlat_1, not hzinv_1"),
     "kind": (edit('"row"', '"column"'), "kind must be 'row', 'slice' or 'block'"),
@@ -72,9 +72,6 @@ BAD = {
     "tracks_8": (edit('"row"', '"slice"').replace("tracks = 9", "tracks = 8") + 'variant = "a"\n', "at least 9"),
     "row_tracks_10": (edit("tracks = 9", "tracks = 10"), "a row cell is 9 tracks high"),
     "slice_no_variant": (edit('"row"', '"slice"').replace("tracks = 9", "tracks = 10"), "a slice needs variant"),
-    "gap_zero": (edit("2.0", "0"), "pair_gap must be a length in um above 0"),
-    "gap_negative": (edit("2.0", "-2.0"), "pair_gap must be a length in um above 0"),
-    "gap_string": (edit("2.0", '"2.0 um"'), "pair_gap must be a length in um above 0"),
     "net_twice": (edit('[["Y1", "Y2"]]', '[["Y1", "Y2"], ["Y2", "A1"]]'), "a net is in two pairs"),
     "net_unknown": (edit('"Y2"', '"Y3"'), "pair net Y3 is not in the netlist"),
     "pin_not_port": (BASE + "pins = { np1 = 3 }\n", "pin np1 is not a port"),
@@ -103,8 +100,3 @@ def test_binary_file(tmp_path):
     path.write_bytes(bytes(range(256)))
     with pytest.raises(InputError):
         read_input(path, "hzinv_1")
-
-
-def test_gap_nan(tmp_path):
-    with pytest.raises(InputError, match="pair_gap"):
-        read_input(write(tmp_path, edit("2.0", "nan")), "hzinv_1")

@@ -61,7 +61,8 @@ def test_hzinv_sheet(tmp_path):
     text = write("hzinv_1", libraries, values(tmp_path, "hzinv_hold,tt,1.5,%,layout\nhzinv_hold,ss,3,%,layout\n"),
                  report, ROOT / "lef" / "hzinv_1.lef", ROOT / "cells" / "hzinv_1.logic.toml",
                  ROOT / "cells" / "hzinv_1.cdl", tmp_path / "no_upset")
-    assert "| Distance Y1 to Y2 | 2.000 um |" in text
+    assert "| Least spaced-node distance | 2.002 um, Y1 (N/P) and Y2 (N/P) |" in text
+    assert "| Spaced-node rows measured | 1 |" in text
     assert "| hzinv_hold | 1.5 | 3 | % |" in text
     assert "Kit sg13g2_einvn_2" in text
 
@@ -211,11 +212,11 @@ def test_missing_cdl_fails(tmp_path):
 COLUMNS = "corner,state,node,level_v,push,peak_v,qcrit_fc,qcrit_bound,hit_1000fc,rect_50ps,rect_500ps,rect_5000ps,miss\n"
 
 
-def strike(corner, state, node, charge=None, rects=("held", "held", "held")):
+def strike(corner, state, node, charge=None, rects=("held", "held", "held"), push="up"):
     """One results row, which no hit up to 1000 fC flips where charge is None."""
     qcrit, bound, hit = ("1000.00", 1, "held") if charge is None else (f"{charge:.2f}", 0, "nq1/nq2 output")
     miss = "yes" if charge is not None or any(rect != "held" for rect in rects) else "no"
-    return f"{corner},{state},{node},0.0000,up,2.2000,{qcrit},{bound},{hit},{','.join(rects)},{miss}\n"
+    return f"{corner},{state},{node},0.0000,{push},2.2000,{qcrit},{bound},{hit},{','.join(rects)},{miss}\n"
 
 
 def results(tmp_path, tt, ss):
@@ -265,6 +266,33 @@ def test_least_charge_over_both_states(tmp_path, stored0, stored1, least):
     shown = [charge_text(charge) for charge in table[0][1]]
     print(f"stored0 {stored0}, stored1 {stored1}: {shown}")
     assert shown == [least, least]
+
+
+@pytest.mark.parametrize("up, down, least", [
+    (35.5, 410.0, "35.50 fC"),
+    (410.0, 35.5, "35.50 fC"),
+    (None, 35.5, "35.50 fC"),
+    (35.5, None, "35.50 fC"),
+    (None, None, "> 1000 fC"),
+])
+def test_least_charge_over_both_pushes(tmp_path, up, down, least):
+    tt = (strike("tt", "stored0", "pa1", up) + strike("tt", "stored0", "pa1", down, push="down")
+          + strike("tt", "stored1", "pa1"))
+    ss = (strike("ss", "stored0", "pa1", push="down") + strike("ss", "stored0", "pa1", down)
+          + strike("ss", "stored1", "pa1", up))
+    table, _ = upset_rows("hzlat_1", results(tmp_path, tt, ss), CORNERS)
+    shown = [charge_text(charge) for charge in table[0][1]]
+    print(f"pa1 pushed up {up}, down {down}: {shown}")
+    assert shown == [least, least]
+
+
+def test_rectangular_flip_of_either_push(tmp_path):
+    flipped = ("held", "nq1/nq2", "held")
+    tt = (strike("tt", "stored0", "pa1") + strike("tt", "stored0", "pa1", rects=flipped, push="down")
+          + strike("tt", "stored1", "pa1"))
+    ss = strike("ss", "stored0", "pa1") + strike("ss", "stored1", "pa1", push="down")
+    table, _ = upset_rows("hzlat_1", results(tmp_path, tt, ss), CORNERS)
+    assert [rect_text(flips) for flips in table[0][2]] == ["flipped by 500 ps (stored0)", "held"]
 
 
 @pytest.mark.parametrize("stored0, stored1, shown", [
@@ -332,8 +360,10 @@ def test_results_written_by_the_bench_read(tmp_path):
     ("ss", "ss,stored0,Q1", "tt,stored0,Q1", "the corner is 'tt', not ss"),
     ("tt", "tt,stored1,Q1", "tt,stored2,Q1", "the state 'stored2' is not one of stored0, stored1"),
     ("tt", "tt,stored1,Q1", "tt,stored1,", "the node is empty"),
-    ("tt", "tt,stored1,nq3", "tt,stored1,nq1", "nq1 is listed twice for stored1"),
-    ("ss", "ss,stored0,nq3", "ss,stored1,nq3", "nq3 is listed twice for stored1"),
+    ("tt", "tt,stored1,nq3,0.0000,up", "tt,stored1,nq1,0.0000,down", "nq1 pushed down is listed twice for stored1"),
+    ("ss", "ss,stored0,nq3,1.0800,down", "ss,stored1,nq3,1.0800,up", "nq3 pushed up is listed twice for stored1"),
+    ("tt", "0.0000,up,1.1874", "0.0000,sideways,1.1874", "the push reads 'sideways', not down or up"),
+    ("ss", "1.0800,down,-0.9407", "1.0800,,-0.9407", "the push reads '', not down or up"),
 ])
 def test_garbled_results_fail(tmp_path, corner, old, new, message):
     folder = changed_case(tmp_path, corner, old, new)

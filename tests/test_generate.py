@@ -1,6 +1,7 @@
 """Generator runs end to end."""
 
 import json
+import re
 import shutil
 
 import pytest
@@ -30,44 +31,54 @@ def test_hzinv_writes_every_view(tmp_path):
     result = generate("hzinv_1", tmp_path / "build", cell_folder(tmp_path))
     for part in ("gds/hzinv_1.gds", "lef/hzinv_1.lef", "report/hzinv_1.json"):
         assert (tmp_path / "build" / part).exists()
-    assert result["width_um"] == 5.76 and result["height_um"] == 3.78
-    assert result["pairs"][0]["distance_um"] == 2.0
+    assert result["width_um"] == 5.28 and result["height_um"] == 3.78
+    assert 2.0 <= result["pairs"][0]["distance_um"] < 2.01
     lef = (tmp_path / "build" / "lef" / "hzinv_1.lef").read_text()
     for pin in ("A1", "A2", "Y1", "Y2", "VDD", "VSS"):
         assert f"PIN {pin}\n" in lef
 
 
-def test_hzlat_keeps_every_pair_apart(tmp_path):
-    # Copy 2 of the first HZ inverter shares its VDD strip with the output inverters, which
-    # must not cost the strip its pair gap
+def test_hzlat_keeps_every_row_apart(tmp_path):
+    from colser.spec import spaced_rows
+
     folder = tmp_path / "cells"
     folder.mkdir()
     for suffix in ("cdl", "toml"):
         shutil.copy(ROOT / "cells" / f"hzlat_1.{suffix}", folder / f"hzlat_1.{suffix}")
     result = generate("hzlat_1", tmp_path / "build", folder)
-    distances = {tuple(pair["nets"]): pair["distance_um"] for pair in result["pairs"]}
-    print(distances)
-    assert set(distances) >= {("nq1", "nq2"), ("nq3", "nq4"), ("nq11", "nq22"), ("nq1", "nq22"), ("nq2", "nq11")}
-    assert min(distances.values()) >= 2.0
-    assert result["kind"] == "block" and result["tracks"] == 13
+    measured = [pair for pair in result["pairs"] if pair["distance_um"] is not None]
+    print({pair["label"]: pair["distance_um"] for pair in measured})
+    rows = spaced_rows("hzlat_1")
+    assert len(result["pairs"]) == len(rows) and measured
+    assert min(pair["distance_um"] for pair in measured) >= 2.0
+    assert result["kind"] == "block" and result["tracks"] == 10
     assert result["layout_matches_netlist"] and result["ok"] and result["problems"] == []
-    assert isinstance(result["least_cross_stage_distance_um"], float) and len(result["least_cross_stage_nets"]) == 2
+    assert result["search"]["heights"][0]["tracks"] == 9 and result["search"]["heights"][0]["routes_found"] == 0
 
 
-def test_hzlat_does_not_fit_nine_tracks(tmp_path, capsys):
+def test_hzlat_does_not_fit_nine_tracks(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 100)
     folder = nine_track_hzlat(tmp_path)
     assert main(["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(folder)]) != 0
     error = capsys.readouterr().err
     print(error)
     assert "need the gate band" in error and "need Metal2 where the band holds 3 tracks" in error
+    assert "(and 99 other orders fail)" in error
 
 
-def test_pair_just_under_the_limit_fails(tmp_path, capsys):
-    folder = cell_folder(tmp_path, CASES / "cells" / "hzinv_1_gap_1995.toml")
+def draw_spaced_at(monkeypatch, distance):
+    """Have the generator keep spaced nodes at distance while the report keeps the specification's."""
+    import colser.generate
+
+    monkeypatch.setattr(colser.generate, "pair_distance", lambda spec: distance)
+
+
+def test_pair_just_under_the_limit_fails(tmp_path, capsys, monkeypatch):
+    draw_spaced_at(monkeypatch, 1.95)
     build = tmp_path / "build"
-    with pytest.raises(ReportError, match="Y1/Y2 is 1.995 um apart, under 2.000 um"):
-        generate("hzinv_1", build, folder)
-    assert "pair Y1/Y2 1.995 um (limit 2.000 um) BELOW THE LIMIT" in capsys.readouterr().out
+    with pytest.raises(ReportError, match=r"Y1 \(N/P\) and Y2 \(N/P\) are 1\.9\d\d um apart, under 2\.000 um"):
+        generate("hzinv_1", build, cell_folder(tmp_path))
+    assert "BELOW THE LIMIT" in capsys.readouterr().out
 
     # Keep the failed drawing where no later step reads it
     for part in ("gds/hzinv_1.gds", "lef/hzinv_1.lef", "report/hzinv_1.json"):
@@ -76,33 +87,26 @@ def test_pair_just_under_the_limit_fails(tmp_path, capsys):
     assert report["ok"] is False
 
 
-def test_a_failed_run_removes_the_earlier_outputs(tmp_path):
+def test_a_failed_run_removes_the_earlier_outputs(tmp_path, monkeypatch):
     build = tmp_path / "build"
     generate("hzinv_1", build, cell_folder(tmp_path))
-    second = tmp_path / "second"
-    second.mkdir()
-    with pytest.raises(ReportError):
-        generate("hzinv_1", build, cell_folder(second, CASES / "cells" / "hzinv_1_gap_1995.toml"))
+    with monkeypatch.context() as patched:
+        draw_spaced_at(patched, 1.95)
+        with pytest.raises(ReportError):
+            generate("hzinv_1", build, tmp_path / "cells")
     assert not any((build / part).exists() for part in ("gds/hzinv_1.gds", "lef/hzinv_1.lef", "report/hzinv_1.json"))
     assert (build / "rejected" / "gds" / "hzinv_1.gds").is_file()
     generate("hzinv_1", build, tmp_path / "cells")
     assert not any((build / "rejected").rglob("*.*"))
 
 
-def test_pair_at_the_limit_passes(tmp_path):
-    folder = cell_folder(tmp_path, CASES / "cells" / "hzinv_1_gap_2000.toml")
-    assert generate("hzinv_1", tmp_path / "build", folder)["pairs"][0]["distance_um"] == 2.0
-
-
-def test_limit_comes_from_the_specification(tmp_path):
+def test_limit_comes_from_the_specification(tmp_path, monkeypatch):
     folder = cell_folder(tmp_path)
-    with pytest.raises(ReportError):
-        generate("hzinv_1", tmp_path / "build", folder, spec_with_limit(tmp_path, 2.005))
-    second = tmp_path / "second"
-    second.mkdir()
-    folder = cell_folder(second, CASES / "cells" / "hzinv_1_gap_1995.toml")
-    result = generate("hzinv_1", tmp_path / "build2", folder, spec_with_limit(tmp_path, 1.995))
-    assert result["pairs"][0]["limit_um"] == 1.995 and result["ok"]
+    wider = generate("hzinv_1", tmp_path / "build", folder, spec_with_limit(tmp_path, 2.5))
+    assert wider["pairs"][0]["limit_um"] == 2.5 and wider["pairs"][0]["distance_um"] >= 2.5 and wider["ok"]
+    draw_spaced_at(monkeypatch, 1.95)
+    result = generate("hzinv_1", tmp_path / "build2", folder, spec_with_limit(tmp_path, 1.9))
+    assert result["pairs"][0]["limit_um"] == 1.9 and result["ok"]
 
 
 @pytest.mark.parametrize("toml, cdl, says", [
@@ -138,19 +142,21 @@ def test_cases_at_kit_sizes_come_out(tmp_path, cell, fingers):
 
 
 def test_the_generator_tries_orders_and_keeps_the_narrowest(tmp_path):
-    from colser.generate import ROUTED_COMPARED, layout
+    from colser.generate import layout
+    from colser.order import ORDERS_ROUTED, ROUTES_COMPARED
 
     made = layout("celem_case", CASES / "cells")
     search = made["search"]
-    assert 1 <= search["orders_routed"] <= ROUTED_COMPARED
+    assert 1 <= search["routes_found"] <= ROUTES_COMPARED and search["orders_routed"] <= ORDERS_ROUTED
     assert made["drawing"].width == min(search["widths_routed"])
 
 
-def test_a_cell_with_a_pair_keeps_its_first_routed_order():
+def test_a_small_cell_counts_every_order():
     from colser.generate import layout
 
     search = layout("hzinv_1", ROOT / "cells")["search"]
-    assert search == {"orders_tried": 1, "orders_routed": 1, "widths_routed": [5.76]}
+    assert (search["tracks"], search["orders_drawn"], search["counts_passed"]) == (9, 8, 8)
+    assert min(search["widths_routed"]) == 5.28
 
 
 def run_with_misses(tmp_path, rows, cell, folder):
@@ -165,7 +171,7 @@ def nine_track_hzlat(tmp_path):
     folder = tmp_path / "cells"
     folder.mkdir()
     shutil.copy(ROOT / "cells" / "hzlat_1.cdl", folder / "hzlat_1.cdl")
-    text = (ROOT / "cells" / "hzlat_1.toml").read_text().replace('"block"', '"row"').replace("tracks = 13", "tracks = 9")
+    text = re.sub(r"tracks = \d+", "tracks = 9", (ROOT / "cells" / "hzlat_1.toml").read_text()).replace('"block"', '"row"')
     (folder / "hzlat_1.toml").write_text(text)
     return folder
 
@@ -179,13 +185,15 @@ def nine_track_error(folder):
     return str(caught.value)
 
 
-def test_a_listed_miss_does_not_fail_the_run(tmp_path, capsys):
+def test_a_listed_miss_does_not_fail_the_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 100)
     folder = nine_track_hzlat(tmp_path)
     assert run_with_misses(tmp_path, [f"generate:hzlat_1 {nine_track_error(folder)}"], "hzlat_1", folder) == 0
     assert "listed miss, still open" in capsys.readouterr().out
 
 
-def test_a_miss_with_another_error_fails(tmp_path, capsys):
+def test_a_miss_with_another_error_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 100)
     folder = nine_track_hzlat(tmp_path)
     assert run_with_misses(tmp_path, ["generate:hzlat_1 net S finds no track"], "hzlat_1", folder) == 1
     assert "expects another error" in capsys.readouterr().err

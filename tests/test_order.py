@@ -6,7 +6,9 @@ from colser.fold import Finger, fold
 from colser.netlist import Transistor
 from colser.template import Rows
 from colser.netlist import read_cdl
-from colser.order import Column, OrderError, Placed, Sequence, Slot, best_order, channel_groups, count_cuts, order
+from colser.order import (Column, OrderError, Placed, Sequence, Slot, best_order, channel_groups, conflicts,
+                          count_cuts, estimate, order, overflow)
+from colser.rules import rule
 from colser.template import Rows
 from conftest import ROOT
 
@@ -24,21 +26,20 @@ def test_groups_split_the_copies():
         frozenset({"MP11", "MP12", "MN11", "MN12"}), frozenset({"MP21", "MP22", "MN21", "MN22"})}
 
 
-def test_copies_face_across_the_gap():
+def test_copies_meet_at_a_shared_supply():
     circuit, fingers = hzinv()
     sequence = order(fingers, circuit, [("Y1", "Y2")])
     assert [s["strips"] for s in sequence.stages] == [2, 2]
     assert all(s["facing"] for s in sequence.stages)
-    gap = [s for s in sequence.slots if s.pair_gap]
-    assert len(gap) == 1
-    assert (gap[0].n_left, gap[0].n_right, gap[0].p_left, gap[0].p_right) == ("VSS", "VSS", "Y1", "Y2")
+    middle = sequence.slots[2]
+    assert (middle.n_left, middle.n_shared, middle.p_left, middle.p_right) == ("VSS", True, "Y1", "Y2")
     assert [c.copy for c in sequence.columns] == [1, 1, 2, 2]
 
 
 def test_stack_nodes_take_no_contact():
     circuit, fingers = hzinv()
     sequence = order(fingers, circuit, [("Y1", "Y2")])
-    inner = [s for s in sequence.slots if s.n_shared]
+    inner = [s for s in sequence.slots if s.n_shared and s.n_left not in ("VDD", "VSS")]
     assert {s.n_left for s in inner} == {"nn1", "nn2"}
     assert not any(s.n_contacted or s.p_contacted for s in inner)
 
@@ -308,14 +309,94 @@ def test_the_column_that_keeps_both_pads_agrees_with_earlier_split_columns():
     assert cross_pairs([lone, second, first]) == [(1, 2)]
 
 
-def test_variants_are_bounded_and_start_with_the_default():
-    from colser.order import variants
+def hzlat():
+    from colser.cellinput import read_input
+    from colser.order import OrderSearch
+    from colser.place import Apart
 
-    circuit, options, rows, fingers = tgmux()
-    found = list(variants(circuit, options["pairs"], 5, rows))
-    assert len(found) == 5
-    default = order(fingers, circuit, options["pairs"])
-    assert [c.label() for c in found[0].columns] == [c.label() for c in default.columns]
+    circuit = read_cdl(ROOT / "cells" / "hzlat_1.cdl", "hzlat_1")
+    options = read_input(ROOT / "cells" / "hzlat_1.toml", "hzlat_1", circuit)
+    return circuit, options, OrderSearch(circuit, options["pairs"], Rows(10), Apart())
+
+
+def test_search_counts_its_limit_and_starts_with_the_default():
+    circuit, options, search = hzlat()
+    assert search.space() > 40
+    search.run(40, 7)
+    assert len(search.scores) == 40
+    first = next(iter(search.scores))
+    assert first == search.default()
+    default = order(fold(circuit.devices, Rows(10)), circuit, options["pairs"])
+    assert [c.label() for c in search.build(first).columns] == [c.label() for c in default.columns]
+
+
+def test_search_is_fixed_by_its_seed():
+    runs = []
+    for seed in (7, 7, 8):
+        circuit, options, search = hzlat()
+        search.run(30, seed)
+        runs.append(list(search.scores))
+    assert runs[0] == runs[1]
+    assert runs[0] != runs[2]
+
+
+def test_a_small_space_is_counted_whole():
+    from colser.order import OrderSearch
+    from colser.place import Apart
+
+    circuit, fingers = hzinv()
+    search = OrderSearch(circuit, [("Y1", "Y2")], Rows(), Apart())
+    assert search.space() == 8
+    search.run(100, 7)
+    assert len(search.scores) == 8 and next(iter(search.scores)) == search.default()
+
+
+def test_overflow_adds_the_nets_beyond_each_cut():
+    assert overflow(nested(6), 6, None, None) == 0
+    # Seven nets cross the two cuts beside the middle diffusion
+    assert overflow(nested(7), 6, None, None) == 2
+    counts = count_cuts(nested(7), 100)
+    assert overflow(nested(7), 4, None, None) == sum(max(0, count - 4) for count in counts) > 2
+    with pytest.raises(OrderError, match="cut 13"):
+        count_cuts(nested(7), 6)
+
+
+def spaced(first, first_kinds, second, second_kinds, distance=2.0):
+    from colser.place import Apart
+    from colser.spec import SpacedRow
+
+    return Apart([SpacedRow("hzinv_1", first, frozenset(first_kinds), second, frozenset(second_kinds), "any")],
+                 distance)
+
+
+def test_spaced_nodes_across_one_gate_conflict():
+    circuit, fingers = hzinv()
+    sequence = order(fingers, circuit, [("Y1", "Y2")])
+    message = conflicts(sequence, spaced("nn1", "n", "Y1", "n"), Rows())
+    assert message.startswith("Y1 (N) and nn1 (N) stand 0.130 um apart beside gate MN11.0/MP11.0")
+    assert conflicts(sequence, spaced("nn1", "p", "Y1", "n"), Rows()) == ""
+    assert conflicts(sequence, spaced("Y1", "n", "Y2", "n"), Rows()) == ""
+
+
+def test_spaced_rows_of_one_slot_conflict_just_past_their_gap():
+    # nn1 (N) and np1 (P) share a slot, one above the other
+    circuit, fingers = hzinv()
+    sequence = order(fingers, circuit, [("Y1", "Y2")])
+    rows = Rows()
+    gap = round((rows.p_top - 0.9) - (rows.n_bottom + 0.55), 4)
+    assert conflicts(sequence, spaced("nn1", "n", "np1", "p", gap), rows) == ""
+    assert "nn1 (N) and np1 (P) stand 0.000 um apart" in conflicts(sequence, spaced("nn1", "n", "np1", "p", gap + 0.005), rows)
+
+
+def test_estimate_grows_by_what_a_spaced_pair_asks():
+    # Y1 and Y2 meet across a P strip break, 2 x 0.405 um of end contacts and Act.b apart
+    circuit, fingers = hzinv()
+    sequence = order(fingers, circuit, [("Y1", "Y2")])
+    plain = estimate(sequence, spaced("a", "n", "b", "n"), Rows())
+    assert plain == 2.66
+    assert round(estimate(sequence, spaced("Y1", "p", "Y2", "p"), Rows()) - plain, 4) == round(2.0 - rule("Act.b"), 4)
+    # Y1 and Y2 (N) stand at the two ends, four gates and three pitches (1.64 um) apart between centres
+    assert round(estimate(sequence, spaced("Y1", "n", "Y2", "n"), Rows()) - plain, 4) == round(2.0 - 1.64 - 0.13, 4)
 
 
 def test_a_stage_too_large_to_order_is_refused():

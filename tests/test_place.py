@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from colser.draw import fill_strips, Drawing
-from colser.place import Feature, PlaceError, Rect, Spacing, compact, outline_width
+from colser.place import Apart, Feature, Mark, PlaceError, Rect, Spacing, compact, outline_width
+from colser.spec import SpacedRow
 from colser.rules import rule, snap
 
 
@@ -16,31 +17,73 @@ def feature(name, *rects, kind="gate"):
 def test_metal1_spacing_sets_the_pitch():
     a = feature("a", Rect("m1", -0.1, 0.1, 0.5, 1.0))
     b = feature("b", Rect("m1", -0.1, 0.1, 0.5, 1.0))
-    compact([a, b], Spacing(2.0, set()))
+    compact([a, b], Spacing())
     assert round(b.x - a.x, 4) == round(0.2 + rule("M1.b"), 4)
 
 
 def test_shapes_apart_by_the_spacing_in_y_do_not_interact():
     a = feature("a", Rect("m1", -0.1, 0.1, 0.0, 1.0))
     at_limit = feature("b", Rect("m1", -0.1, 0.1, 1.0 + rule("M1.b"), 2.0))
-    compact([a, at_limit], Spacing(2.0, set()))
+    compact([a, at_limit], Spacing())
     assert at_limit.x == a.x
     a = feature("a", Rect("m1", -0.1, 0.1, 0.0, 1.0))
     just_under = feature("b", Rect("m1", -0.1, 0.1, 1.0 + rule("M1.b") - 0.005, 2.0))
-    compact([a, just_under], Spacing(2.0, set()))
+    compact([a, just_under], Spacing())
     assert just_under.x > a.x
 
 
-def test_pair_gap_applies_only_between_paired_strips():
-    spacing = Spacing(2.0, {frozenset((("n", 1), ("n", 2)))})
-    first = Rect("activ", 0, 1, 0, 1, strip=("n", 1))
-    assert spacing.between(first, Rect("activ", 0, 1, 0, 1, strip=("n", 2))) == 2.0
-    assert spacing.between(first, Rect("activ", 0, 1, 0, 1, strip=("n", 3))) == rule("Act.b")
-    assert spacing.between(first, Rect("activ", 0, 1, 0, 1, strip=("n", 1))) is None
+def spaced(first, first_kinds, second, second_kinds):
+    return SpacedRow("case", first, frozenset(first_kinds), second, frozenset(second_kinds), "any")
+
+
+def test_apart_names_exactly_the_diffusions_of_its_rows():
+    apart = Apart([spaced("a", "n", "b", "p"), spaced("c", "np", "d", "n")], 2.0)
+    assert apart.between("a", "n", "b", "p") == apart.between("b", "p", "a", "n") == 2.0
+    assert apart.between("a", "p", "b", "p") is None
+    assert apart.between("a", "n", "b", "n") is None
+    assert apart.between("c", "p", "d", "n") == apart.between("c", "n", "d", "n") == 2.0
+    assert apart.between("c", "n", "d", "p") is None
+    assert apart.between("a", "n", "a", "n") is None
+    assert apart.nets == {"a", "b", "c", "d"}
+    assert not Apart()
+
+
+def test_apart_across_rows_takes_the_diagonal():
+    apart = Apart([spaced("a", "n", "b", "p")], 2.0)
+    assert apart.across("a", "n", "b", "p", 0.0) == 2.0
+    assert apart.across("a", "n", "b", "p", 1.2) == 1.6
+    assert apart.across("a", "n", "b", "p", 2.0) is None
+    assert apart.across("a", "n", "b", "p", 1.995) == 0.145
+    assert apart.across("a", "n", "c", "p", 0.0) is None
+
+
+def marked(name, net, row, y0=0.0, y1=0.5):
+    return Feature(name, 0, "contact", [Rect("activ", -0.15, 0.15, y0, y1, net, (row, name))],
+                   marks=[Mark(net, row, -0.15, 0.15, y0, y1)])
+
+
+def test_spaced_diffusions_are_compacted_to_the_distance():
+    apart = Apart([spaced("a", "n", "b", "n")], 2.0)
+    first, second = marked("one", "a", "n"), marked("two", "b", "n")
+    compact([first, second], Spacing(apart))
+    assert round(second.x - first.x - 0.3, 4) == 2.0
+
+    # Another net keeps only Act.b
+    first, third = marked("one", "a", "n"), marked("three", "c", "n")
+    compact([first, third], Spacing(apart))
+    assert round(third.x - first.x - 0.3, 4) == rule("Act.b")
+
+
+def test_spaced_diffusions_in_two_rows_keep_the_diagonal():
+    apart = Apart([spaced("a", "n", "b", "p")], 2.0)
+    first, second = marked("one", "a", "n", 0.0, 0.5), marked("two", "b", "p", 1.7, 2.2)
+    compact([first, second], Spacing(apart))
+    assert round(second.x - first.x - 0.3, 4) == 1.6
+    assert ((second.x - first.x - 0.3) ** 2 + 1.2 ** 2) ** 0.5 >= 2.0 - 1e-9
 
 
 def test_own_gate_poly_may_touch_its_diffusion():
-    spacing = Spacing(2.0, set())
+    spacing = Spacing()
     poly = Rect("poly", 0, 1, 0, 1, owner=frozenset({("n", 1)}), channels=((0.0, 1.0),))
     assert spacing.between(poly, Rect("activ", 0, 1, 0, 1, strip=("n", 1))) is None
     assert spacing.between(poly, Rect("activ", 0, 1, 0, 1, strip=("n", 2))) == rule("Gat.d")
@@ -49,7 +92,7 @@ def test_own_gate_poly_may_touch_its_diffusion():
 def test_own_diffusion_taller_than_the_channel_keeps_gat_d():
     # A contact beside a narrower finger of its own strip: its diffusion above the channel is
     # diffusion beside the poly, not channel
-    spacing = Spacing(2.0, set())
+    spacing = Spacing()
     poly = Rect("poly", 0, 0.13, 0.3, 1.2, owner=frozenset({("n", 1)}), channels=((0.48, 0.97),))
     assert spacing.between(poly, Rect("activ", 0, 0.3, 0.48, 0.97, strip=("n", 1))) is None
     assert spacing.between(poly, Rect("activ", 0, 0.3, 0.48, 0.975, strip=("n", 1))) == rule("Gat.d")
@@ -88,7 +131,9 @@ def test_series_gates_with_pads_in_both_rows():
                     if s[0] == "GatPoly" and round(s[3] - s[1], 3) == 0.13})
     assert len(gates) == 4
     assert round(gates[1] - gates[0], 3) == 0.395
-    assert round(gates[3] - gates[2], 3) == 0.395
+
+    # The second stack's gates may stand further apart, where Y2 keeps its distance from Y1
+    assert round(gates[3] - gates[2], 3) >= 0.395
 
 
 def test_a_narrow_gate_between_wide_diffusion_is_refused():

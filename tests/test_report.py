@@ -7,11 +7,19 @@ import math
 
 from colser.draw import write_gds
 from colser.generate import layout
-from colser.report import ReportError, distance, extract, measure
+from colser.report import ReportError, distance, extract, measure, measure_rows
+from colser.spec import SpacedRow
 from colser.rules import RULES
 from conftest import ROOT
 
 DBU = 0.001
+
+
+def row(first, first_kinds, second, second_kinds, state="any"):
+    return SpacedRow("case", first, frozenset(first_kinds), second, frozenset(second_kinds), state)
+
+
+Y1_Y2 = row("Y1", "np", "Y2", "np")
 
 
 def boxes(*corners):
@@ -87,7 +95,7 @@ def test_layout_that_differs_from_its_netlist_fails(hzinv_drawn, tmp_path):
     cdl = tmp_path / "hzinv_1.cdl"
     cdl.write_text((ROOT / "cells" / "hzinv_1.cdl").read_text().replace(
         ".ENDS", "MNX Y1 A1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u\n.ENDS"))
-    result = measure("hzinv_1", gds, {**made, "cdl": cdl}, 2.0, [("Y1", "Y2")])
+    result = measure("hzinv_1", gds, {**made, "cdl": cdl}, 2.0, [Y1_Y2])
     print(result["problems"])
     assert not result["layout_matches_netlist"] and not result["ok"]
     assert "the layout does not match its netlist" in result["problems"]
@@ -104,16 +112,54 @@ def test_cell_without_pairs_fails_unless_it_says_why(hzinv_drawn):
 
 def test_each_pair_under_the_limit_is_named(hzinv_drawn):
     made, gds = hzinv_drawn
-    result = measure("hzinv_1", gds, made, 2.001, [("Y1", "Y2")])
-    assert result["problems"] == ["Y1/Y2 is 2.000 um apart, under 2.001 um"]
-    assert measure("hzinv_1", gds, made, 2.0, [("Y1", "Y2")])["ok"]
+    drawn = measure("hzinv_1", gds, made, 2.0, [Y1_Y2])["pairs"][0]["distance_um"]
+    result = measure("hzinv_1", gds, made, drawn + 0.001, [Y1_Y2])
+    assert result["problems"] == [f"Y1 (N/P) and Y2 (N/P) are {drawn:.3f} um apart, under {drawn + 0.001:.3f} um"]
+    assert measure("hzinv_1", gds, made, drawn, [Y1_Y2])["ok"]
+
+
+def mark_distance(features, first, first_row, second, second_row):
+    """Least distance between the generator's diffusion marks of two nets, from the placed features."""
+    def placed(net, row):
+        return [(f.x + m.x0, m.y0, f.x + m.x1, m.y1) for f in features for m in f.marks if m.net == net and m.row == row]
+
+    return min(math.hypot(max(0, max(a[0], b[0]) - min(a[2], b[2])), max(0, max(a[1], b[1]) - min(a[3], b[3])))
+               for a in placed(first, first_row) for b in placed(second, second_row))
+
+
+def test_typed_rows_against_the_generator_marks(hzinv_drawn):
+    # Within a row the marks bound each diffusion exactly; across rows they stand as high as the wider
+    # gate beside them, so the drawn distance may only be larger
+    made, gds = hzinv_drawn
+    rows = [row("Y1", "n", "Y2", "n"), row("Y1", "p", "Y2", "p"), row("Y1", "n", "Y2", "p"), row("Y1", "p", "Y2", "n")]
+    drawn = measure_rows("hzinv_1", gds, made["cdl"], rows)
+    marks = [mark_distance(made["features"], r.first, min(r.first_kinds), r.second, min(r.second_kinds)) for r in rows]
+    print(f"drawn {drawn}, marks {marks}")
+    assert drawn[0] == pytest.approx(marks[0], abs=1e-3) and drawn[1] == pytest.approx(marks[1], abs=1e-3)
+    assert drawn[2] >= marks[2] - 1e-3 and drawn[3] >= marks[3] - 1e-3
+    both = measure_rows("hzinv_1", gds, made["cdl"], [Y1_Y2])[0]
+    assert both == pytest.approx(min(drawn), abs=1e-4)
+
+
+def test_a_row_without_diffusion_is_not_measured_and_says_so(hzinv_drawn):
+    made, gds = hzinv_drawn
+    result = measure("hzinv_1", gds, made, 2.0, [row("A1", "", "Y2", "n")])
+    assert result["ok"] and result["pairs"][0]["distance_um"] is None
+    from colser.report import pair_line
+    assert "not measured: a node has no diffusion in hzinv_1" in pair_line("hzinv_1", result["pairs"][0])
+
+
+def test_a_row_naming_a_diffusion_the_net_lacks_fails(hzinv_drawn):
+    made, gds = hzinv_drawn
+    with pytest.raises(ReportError, match="A1 has no N diffusion"):
+        measure_rows("hzinv_1", gds, made["cdl"], [row("A1", "n", "Y2", "n")])
 
 
 def test_cross_stage_distance_from_the_drawn_rectangles(tmp_path):
     made = layout("hzlat_1", ROOT / "cells")
     gds = tmp_path / "hzlat_1.gds"
     write_gds(made["drawing"], gds)
-    result = measure("hzlat_1", gds, made, 2.0, [("nq1", "nq2")])
+    result = measure("hzlat_1", gds, made, 2.0, [row("nq1", "np", "nq2", "np")])
 
     # Measure again between the drawn Activ rectangles of the copy-1 and copy-2 nets of different stages
     copies = {}

@@ -44,12 +44,31 @@ def test_gate_pads_land_on_the_gate_rows():
     assert [landing(split_p, t, ROWS) for t in ROWS.trunks] == [None, None, None, 0, None, None]
 
 
+def default_order(cell, folder):
+    """The default order of a cell and its route, which the router tests below were worked out on."""
+    from colser.cellinput import read_input
+    from colser.fold import fold
+    from colser.netlist import read_cdl
+    from colser.order import order
+
+    circuit = read_cdl(folder / f"{cell}.cdl", cell)
+    options = read_input(folder / f"{cell}.toml", cell, circuit)
+    sequence = order(fold(circuit.devices, ROWS), circuit, options["pairs"])
+    ports = [port for port in circuit.ports if port not in ("VDD", "VSS")]
+    return {"sequence": sequence, "plan": Router(sequence, ROWS, ports).route()}
+
+
 def cross_case():
     from pathlib import Path
 
-    from colser.generate import layout
+    return default_order("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")
 
-    return layout("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")
+
+@pytest.fixture(scope="module")
+def hzinv_default():
+    from conftest import ROOT
+
+    return default_order("hzinv_1", ROOT / "cells")
 
 
 def test_cross_case_routes_its_inputs_on_the_gate_rows():
@@ -58,10 +77,10 @@ def test_cross_case_routes_its_inputs_on_the_gate_rows():
     assert set(plan.stubs) == {"Y1", "Y2"}
 
 
-def test_hzinv_needs_the_search(hzinv_layout):
+def test_hzinv_needs_the_search(hzinv_default):
     # Each output joins an N drain on one side of its stage to a P drain on the other. A greedy
     # router gives the inputs the first runs and leaves the outputs no way through the band.
-    router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+    router = Router(hzinv_default["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
     plan = router.route()
     print(plan.trunks, plan.runs, router.attempts)
     assert plan.trunks == {"A2": 1.68}
@@ -69,21 +88,21 @@ def test_hzinv_needs_the_search(hzinv_layout):
     assert router.attempts > len(router.nets_in_order)
 
 
-def test_search_stops_at_its_attempt_count(hzinv_layout, monkeypatch):
+def test_search_stops_at_its_attempt_count(hzinv_default, monkeypatch):
     import colser.route
 
     monkeypatch.setattr(colser.route, "ATTEMPTS", 3)
     with pytest.raises(RouteError, match="no route after 3 attempts"):
-        Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"]).route()
+        Router(hzinv_default["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"]).route()
 
 
-def test_a_pin_fixed_off_the_grid_is_refused(hzinv_layout):
+def test_a_pin_fixed_off_the_grid_is_refused(hzinv_default):
     with pytest.raises(RouteError, match="not a trunk track"):
-        Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"], {"A1": 1.0}).route()
+        Router(hzinv_default["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"], {"A1": 1.0}).route()
 
 
-def test_a_net_with_every_track_taken_is_refused(hzinv_layout):
-    router = Router(hzinv_layout["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+def test_a_net_with_every_track_taken_is_refused(hzinv_default):
+    router = Router(hzinv_default["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
     for track in ROWS.trunks:
         router.busy[track].append((0, 100, "blocker"))
     with pytest.raises(RouteError, match="finds no track"):
@@ -93,9 +112,7 @@ def test_a_net_with_every_track_taken_is_refused(hzinv_layout):
 def nand_case():
     from pathlib import Path
 
-    from colser.generate import layout
-
-    return layout("nand2_case", Path(__file__).resolve().parent / "cases" / "cells")
+    return default_order("nand2_case", Path(__file__).resolve().parent / "cases" / "cells")
 
 
 def test_a_run_on_a_gate_row_wins_at_equal_cost():

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from colser.spec import SpecError, pair_distance, spaced_nodes, table_value
+from colser.spec import SpacedRow, SpecError, pair_distance, spaced_rows, table_value
 
 CASES = Path(__file__).parent / "cases" / "spec"
 
@@ -21,13 +21,33 @@ def test_pair_distance():
     assert pair_distance() == 2.0
 
 
-def test_hzinv_1_spaced_nodes():
-    assert spaced_nodes("hzinv_1") == [("Y1", "Y2")]
+def test_hzinv_1_spaced_rows():
+    assert spaced_rows("hzinv_1") == [SpacedRow("hzinv_1", "Y1", frozenset("np"), "Y2", frozenset("np"), "any",
+                                                 None, "The two outputs of one stage")]
 
 
 def test_unit_is_exact():
     assert pair_distance(case("pair_1995")) == 1.995
-    assert spaced_nodes("hzinv_1", case("pair_1995")) == [("Y1", "Y2")]
+    assert [row.nets() for row in spaced_rows("hzinv_1", case("pair_1995"))] == [("Y1", "Y2")]
+
+
+def test_rows_of_each_kind():
+    rows = spaced_rows("hzlat_1", case("node_rows"))
+    assert [(row.nets(), row.first_kinds, row.second_kinds, row.state, row.charge_fc) for row in rows] == [
+        (("nq1", "nq2"), frozenset("n"), frozenset("n"), "stored1", 26.41),
+        (("gn1", "GATE2"), frozenset(), frozenset(), "stored0", 1000.0),
+        (("nq3", "nq4"), frozenset("p"), frozenset("p"), "stored0", 16.5),
+    ]
+    assert rows[0].label() == "nq1 (N) with nq2 (N) in stored1"
+    assert spaced_rows("nokit_cell", case("node_rows")) == []
+
+
+def test_row_key_ignores_the_order_of_its_nodes():
+    first = SpacedRow("hzlat_1", "nq1", frozenset("n"), "nq4", frozenset("p"), "stored0")
+    second = SpacedRow("hzlat_1", "nq4", frozenset("p"), "nq1", frozenset("n"), "stored0", 16.5)
+    assert first.key() == second.key()
+    assert first.key() != SpacedRow("hzlat_1", "nq1", frozenset("p"), "nq4", frozenset("n"), "stored0").key()
+    assert first.key() != SpacedRow("hzlat_1", "nq1", frozenset("n"), "nq4", frozenset("p"), "stored1").key()
 
 
 # Refused specifications
@@ -47,18 +67,25 @@ def test_pair_distance_refused(name, message):
 
 
 @pytest.mark.parametrize("name, message", [
-    ("node_empty", r"node_empty.md:6: a spaced-node row needs a cell and two nodes"),
+    ("node_empty", r"node_empty.md:6: a spaced-node row needs a cell, two nodes with their diffusions and a state"),
     ("no_node_table", "no spaced-node table"),
+    ("node_old_columns", "the spaced-node table's columns are Cell, Node, Diffusion"),
+    ("node_bad_diffusion", "the diffusion 'NP' is not one of N, P, N, P, none"),
+    ("node_bad_state", "the state 'hold' is not one of stored0, stored1, any"),
+    ("node_bad_charge", "the least charge reads '0.02 pC', not a charge in fC"),
+    ("node_twice", "a spaced-node row names nq1 twice"),
+    ("node_repeated", "repeats a row of hzlat_1"),
+    ("node_short_row", "a spaced-node row needs a cell, two nodes"),
 ])
-def test_spaced_nodes_refused(name, message):
+def test_spaced_rows_refused(name, message):
     path = case(name)
     with pytest.raises(SpecError, match=message) as caught:
-        spaced_nodes("hzinv_1", path)
+        spaced_rows("hzlat_1", path)
     print(f"{name}: {caught.value}")
 
 
-@pytest.mark.parametrize("read", [pair_distance, lambda path: spaced_nodes("hzinv_1", path)],
-                         ids=["pair_distance", "spaced_nodes"])
+@pytest.mark.parametrize("read", [pair_distance, lambda path: spaced_rows("hzinv_1", path)],
+                         ids=["pair_distance", "spaced_rows"])
 def test_missing_file(tmp_path, read):
     with pytest.raises(SpecError, match="cannot read the specification .*absent.md"):
         read(tmp_path / "absent.md")

@@ -10,8 +10,9 @@ import sys
 import pytest
 
 from colser import upset
-from colser.upset import (FLOOR_FC, FIXTURES, RECT_PS, ROUNDS, TOP_FC, Outcome, Strike, UpsetError, figures, judge,
-                          read_limits, read_netlist, read_pairs, rows, search, verdict, write_rows)
+from colser.upset import (FLOOR_FC, FIXTURES, RECT_PS, ROUNDS, TOP_FC, Outcome, Strike, UpsetError, as_case, figures,
+                          judge, misses, physical_push, read_limits, read_netlist, read_pairs, rows, search, single_cases,
+                          verdict, write_rows)
 from conftest import CASES, ROOT, require_kit
 
 FIXTURE = FIXTURES["hzlat_1"]
@@ -25,13 +26,17 @@ RATIO = (TOP_FC / FLOOR_FC) ** (1 / 2 ** ROUNDS)
 
 
 def stand_in(thresholds, rect_hits=None, calls=None):
-    """A run function whose cases flip at or above a threshold charge and at the given durations."""
+    """A run function whose cases flip at or above a threshold charge and at the given durations.
+
+    A case is keyed (net, state), or (net, state, push) where the push is not 0.
+    """
     def run(strikes, title):
         if calls is not None:
             calls.append(len(strikes))
         outcomes = {}
         for strike in strikes:
-            case = (strike.net, strike.state)
+            push = strike.case.pushes[0]
+            case = (strike.net, strike.state) + ((push,) if push else ())
             if strike.pulse == "dexp":
                 flip = strike.size >= thresholds.get(case, math.inf)
             else:
@@ -124,6 +129,85 @@ def test_rect_flip_counted_apart(duration):
 def test_rect_flips_count_cases_not_pulses():
     searches, rects = search(CASES_STORED1, stand_in({}, {("gn1", "stored1"): set(RECT_PS), ("nq11", "stored1"): {50}}))
     assert figures(searches, rects)["rect_flips"] == 2
+
+
+# Physical strikes
+
+N, P, BOTH, NONE = frozenset("n"), frozenset("p"), frozenset("np"), frozenset()
+
+
+class Levels:
+    """The parts of a setup that single_cases reads."""
+    def __init__(self, kinds, push):
+        self.fixture, self.nets, self.kinds, self.push = FIXTURE, list(kinds), kinds, push
+
+
+@pytest.mark.parametrize("kinds, own", [(N, -1), (P, 1), (BOTH, 0), (NONE, 0)])
+def test_physical_push(kinds, own):
+    assert physical_push(kinds) == own
+
+
+def test_physical_cases_where_the_level_push_differs():
+    kinds = {"na1": N, "pa1": P, "nq1": BOTH, "GATE1": NONE}
+    push = {("na1", "stored0"): 1, ("pa1", "stored0"): -1, ("nq1", "stored0"): 1, ("GATE1", "stored0"): 1,
+            ("na1", "stored1"): -1, ("pa1", "stored1"): 1, ("nq1", "stored1"): -1, ("GATE1", "stored1"): 1}
+    cases = single_cases(Levels(kinds, push))
+    print(cases)
+    assert cases == [("na1", "stored0", 1), ("na1", "stored0", -1), ("pa1", "stored0", -1), ("pa1", "stored0", 1),
+                     ("nq1", "stored0", 1), ("GATE1", "stored0", 1),
+                     ("na1", "stored1", -1), ("pa1", "stored1", 1), ("nq1", "stored1", -1), ("GATE1", "stored1", 1)]
+
+
+PHYSICAL = [("na1", "stored0", 1), ("na1", "stored0", -1), ("pa1", "stored1", -1), ("pa1", "stored1", 1)]
+LEVEL_PUSH = {("na1", "stored0"): 1, ("pa1", "stored1"): -1}
+
+
+@pytest.mark.parametrize("thresholds, flips, pushes", [
+    ({("na1", "stored0", -1): 80.0}, 1, {"down"}),
+    ({("na1", "stored0", 1): 80.0}, 1, {"up"}),
+    ({("na1", "stored0", 1): 80.0, ("na1", "stored0", -1): 500.0, ("pa1", "stored1", 1): 5.0}, 3, {"up", "down"}),
+], ids=["own_sense", "level_sense", "both"])
+def test_every_case_counted(thresholds, flips, pushes):
+    searches, rects = search(PHYSICAL, stand_in(thresholds))
+    found = figures(searches, rects)
+    table = rows("tt", searches, rects, {"stored0": {"na1": 0.0}, "stored1": {"pa1": VDD}}, LEVEL_PUSH)
+    assert found["flips"] == flips and len(table) == len(PHYSICAL)
+    assert [(row["node"], row["state"], row["push"]) for row in table] == [
+        ("na1", "stored0", "up"), ("na1", "stored0", "down"), ("pa1", "stored1", "down"), ("pa1", "stored1", "up")]
+    assert {row["push"] for row in table if row["miss"] == "yes"} == pushes
+    print(f"{sorted(thresholds.values())}: {found['flips']} flips, qcrit_min {found['qcrit_min_fc']:.2f} fC")
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_least_of_both_pushes(order):
+    cases = PHYSICAL[:2] if order == "forward" else PHYSICAL[1::-1]
+    thresholds = {("na1", "stored0", 1): 400.0, ("na1", "stored0", -1): 40.0}
+    searches, rects = search(cases, stand_in(thresholds))
+    assert 40.0 <= figures(searches, rects)["qcrit_min_fc"] <= 40.0 * RATIO
+    assert searches[("na1", "stored0", -1)].qcrit < searches[("na1", "stored0", 1)].qcrit
+
+
+def test_rect_flip_of_one_push_counted_once():
+    searches, rects = search(PHYSICAL, stand_in({}, {("na1", "stored0", -1): {50, 500}}))
+    assert figures(searches, rects)["rect_flips"] == 1
+    assert misses(searches, rects, LEVEL_PUSH) == [
+        "miss on na1 in stored0 pushed down, rect 50 ps: nq1/nq2 output; rect 500 ps: nq1/nq2 output"]
+
+
+def test_physical_rows_read_by_the_datasheet(tmp_path):
+    from colser.datasheet import upset_rows
+
+    folder = tmp_path / "upset"
+    reference = {"stored0": {"na1": 0.0, "pa1": VDD}, "stored1": {"na1": 0.0, "pa1": VDD}}
+    cases = [(net, state, push) for state in FIXTURE.states for net in ("na1", "pa1") for push in (1, -1)]
+    for corner, threshold in (("tt", 90.0), ("ss", 60.0)):
+        searches, rects = search(cases, stand_in({("pa1", "stored1", 1): threshold}))
+        write_rows(folder / f"hzlat_1_{corner}.csv", rows(corner, searches, rects, reference, {}))
+    table, _ = upset_rows("hzlat_1", folder, ["tt", "ss"])
+    charges = {net: found for net, found, _ in table}
+    assert charges["na1"] == [None, None]
+    assert 90.0 <= charges["pa1"][0] <= 90.0 * RATIO and 60.0 <= charges["pa1"][1] <= 60.0 * RATIO
+    print(f"pa1 pushed up in stored1: {charges['pa1']}")
 
 
 # Limits
@@ -276,13 +360,29 @@ def hits(corner, strikes):
     return setup, upset.spice_outcomes(setup)(strikes, "unit")
 
 
+def hit(net, state, pulse, size, push=0):
+    return Strike(as_case((net, state, push)), pulse, size)
+
+
 def test_simulated_hit_held(corner):
-    setup, outcomes = hits(corner, [Strike("nq1", "stored1", "dexp", TOP_FC), Strike("GATE1", "stored0", "rect", 50)])
+    setup, outcomes = hits(corner, [hit("nq1", "stored1", "dexp", TOP_FC), hit("GATE1", "stored0", "rect", 50)])
     assert setup.push[("nq1", "stored1")] == -1 and setup.push[("GATE1", "stored0")] == 1
     assert all(not outcome.flip and not outcome.output for outcome in outcomes.values())
-    assert outcomes[Strike("nq1", "stored1", "dexp", TOP_FC)].peak < 0
+    assert outcomes[hit("nq1", "stored1", "dexp", TOP_FC)].peak < 0
     assert setup.transients == 4 and setup.processes == 4
-    print(f"nq1 in stored1 at 1000 fC: held, lowest {outcomes[Strike('nq1', 'stored1', 'dexp', TOP_FC)].peak:.2f} V")
+    print(f"nq1 in stored1 at 1000 fC: held, lowest {outcomes[hit('nq1', 'stored1', 'dexp', TOP_FC)].peak:.2f} V")
+
+
+def test_simulated_physical_strikes(corner):
+    strikes = [hit("na1", "stored1", "dexp", TOP_FC, -1), hit("pa1", "stored0", "dexp", TOP_FC, 1)]
+    setup, outcomes = hits(corner, strikes)
+    extra = [case for case in single_cases(setup) if case[2] != setup.push[case[:2]]]
+    print(f"{len(single_cases(setup))} cases, in their own sense: {extra}")
+    assert len(extra) == 16 and len(single_cases(setup)) == 2 * len(setup.nets) + 16
+    assert {net for net, _, _ in extra} == {"na1", "nb1", "nc1", "nd1", "pa1", "pb1", "pc1", "pd1"}
+    assert setup.push[("na1", "stored1")] == 1 and setup.push[("pa1", "stored0")] == -1
+    assert outcomes[strikes[0]].peak < -0.3 and outcomes[strikes[1]].peak > VDD + 0.3
+    print(f"na1 pulled down to {outcomes[strikes[0]].peak:.2f} V, pa1 pulled up to {outcomes[strikes[1]].peak:.2f} V")
 
 
 def test_simulated_hit_on_joined_copies_flips(corner):
@@ -291,8 +391,8 @@ def test_simulated_hit_on_joined_copies_flips(corner):
         text = handle.read()
     with open(netlist, "w") as handle:
         handle.write(text.replace(".ENDS", "Rjoin nq1 nq2 1\n.ENDS"))
-    _, outcomes = hits(corner, [Strike("nq1", "stored1", "dexp", TOP_FC)])
-    outcome = outcomes[Strike("nq1", "stored1", "dexp", TOP_FC)]
+    _, outcomes = hits(corner, [hit("nq1", "stored1", "dexp", TOP_FC)])
+    outcome = outcomes[hit("nq1", "stored1", "dexp", TOP_FC)]
     assert ("nq1", "nq2") in outcome.pairs and outcome.output
     print(f"nq1 joined to nq2, 1000 fC: {outcome.describe()}")
 
@@ -332,12 +432,15 @@ def test_missing_netlist_fails(corner, tmp_path):
 
 @pytest.mark.parametrize("garble, message", [
     (lambda text: text[:len(text) // 2], "has no .ends"),
-    (lambda text: text.replace("sg13_lv_nmos", "sg13_lv_nmoz", 1), "ngspice exited with"),
-    (lambda text: re.sub(r"^(XMNA1 \S+ \S+ \S+) \S+", r"\1", text, count=1, flags=re.M), "ngspice exited with"),
+    (lambda text: text.replace("sg13_lv_nmos", "sg13_lv_nmoz", 1), "is a sg13_lv_nmoz, and only nmos and pmos"),
+    (lambda text: text.replace("sg13_lv_nmos", "sg13_lv_nmos_x", 1), "ngspice exited with"),
+    (lambda text: re.sub(r"^(XMNA1 \S+ \S+ \S+) \S+", r"\1", text, count=1, flags=re.M),
+     "XMNA1 has 3 terminals, not drain, gate, source and bulk"),
     (lambda text: text.replace("Q1 Q2 VDD VSS", "Q1 VDD VSS", 1), "has the ports"),
     (lambda text: text.replace("nq11", "nq5"), "lacks the storage nodes nq11"),
     (lambda text: text.replace(".ENDS", "Q9 nq1 nq2 VSS npn\n.ENDS"), "cannot read the line"),
-], ids=["truncated", "unknown_model", "missing_node", "missing_port", "missing_pair", "unknown_card"])
+], ids=["truncated", "unknown_model", "undefined_model", "missing_node", "missing_port", "missing_pair",
+        "unknown_card"])
 def test_garbled_netlist_fails(corner, garble, message):
     netlist = corner["SIGNOFF_NETLIST"]
     with open(netlist) as handle:

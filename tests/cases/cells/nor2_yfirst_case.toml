@@ -1,6 +1,5 @@
 cell = "nor2_yfirst_case"
 kind = "row"
 tracks = 9
-pair_gap = 2.0
 pairs = []
 unpaired = "an unhardened gate whose output comes first on its subcircuit line"

@@ -45,10 +45,9 @@ The generator input holds no geometry.
 |---|---|
 | `cell` | The cell name, equal to the subcircuit name |
 | `kind` | `row` for a cell on CoreSite, `slice` for a block that only stacks into columns, `block` for a cell that does not fit a row and is placed as a macro |
-| `tracks` | Height in 0.42 um tracks, 9 for a row cell and at least 9 otherwise |
+| `tracks` | Height in 0.42 um tracks: 9 for a row cell, and for a block or slice the tallest height the generator may use, at least 9 |
 | `variant` | Pin variant of a slice (`a`, `b` or `through`) |
-| `pair_gap` | Space drawn between copy 1 and copy 2 of each stage, in um |
-| `pairs` | The redundant node pairs, copy 1 first |
+| `pairs` | The redundant node pairs, copy 1 first. The upset benches judge a flip on them, and a cell that the specification's spaced-node table does not list keeps them apart |
 | `unpaired` | For a cell without redundant pairs, the reason, in words. A cell must give either `pairs` or `unpaired`. |
 | `pins` | Optional trunk track number for a port |
 
@@ -58,21 +57,21 @@ The stages run in this order:
 |---|---|---|
 | Read | `netlist.py`, `cellinput.py` | Parses the CDL, flattens subcircuits and checks device, port and pair names |
 | Fold | `fold.py` | Splits each transistor into the fewest fingers that fit its row, the last finger taking what the 5 nm grid leaves, and gives the N and P device of one gate the same count. A finger under a pad on the middle gate row takes up to 0.96 um (N) and 1.24 um (P) in a 9-track cell, one under a split gate 0.56 um and 0.98 um |
-| Order | `order.py` | Finds the gate order that shares the most diffusion in both rows, with a new strip wherever a finger would be a notch between wider ones. Copy 1 and copy 2 of each stage sit side by side, copy 2 mirrored so that the pair faces across the gap. Neighbouring pass-gate columns whose selects swap share their crossed gate through a poly jog |
+| Order | `order.py` | Finds the gate order within each group of devices joined by diffusion that shares the most diffusion in both rows, with a new strip wherever a finger would be a notch between wider ones, and searches the order, mirroring and pass-gate pairing of the groups. Neighbouring pass-gate columns whose selects swap share their crossed gate through a poly jog |
 | Count | `order.py` | Counts the nets over every cut against the tracks, the nets that need the gate band against its tracks, and the band nets that no Metal1 run can carry past the straps and pads there against the band's Metal2 tracks, and refuses a net that no one track reaches; it stops before routing, naming the cut or net |
 | Route | `route.py` | Puts each net on a Metal1 run along a band track or on a Metal2 trunk, and gives every port a Metal2 pin. It claims the Metal1 span that each strap, pad and run draws in a column and keeps the spans of different nets M1.b apart, from the template's spans and the rule table |
-| Place | `place.py` | Places gates, contacts and pads left to right at the least distance that every rule allows |
+| Place | `place.py` | Places gates, contacts and pads left to right at the least distance that every rule and every row of the spaced-node table allows. A row keeps the named diffusions apart diagonally where they lie in different rows, and other devices may stand between them |
 | Draw | `draw.py` | Adds diffusion, rails, taps, wells, implants, trunks and labels and writes the GDS |
-| Report | `report.py` | Reads the GDS back and measures the pair distances, size and metal |
+| Report | `report.py` | Reads the GDS back and measures every spaced-node row between exactly the diffusions it names, the size and the metal |
 | LEF | `lef.py` | Writes the abstract from the drawn pins and obstructions |
 
-The order, count and route run as a search. The default order comes first; then every group with pass-gate pairs is also tried with its N and P fingers paired by source and drain nets and with them in columns of their own, and a cell without redundant pairs also tries other orders and mirrors of its groups. The search tries at most 48 orders, in a fixed sequence. A cell with redundant pairs takes the first order that counts and routes; any other cell takes the narrowest of the first 6 that do. `build/report/CELL.json` records the orders tried and routed under `search`, and the crossed pass-gate pairs under `jogs`.
+The order, count and route run as a search at each height, from 9 tracks up to the input's `tracks`, and the generator stops at the least height where an order routes. An order places every group of the cell, mirrors any of them and pairs the pass gates of a group by gate, by source and drain or not at all. Where the cell has no more than 3000 such orders, every one is counted. Otherwise the search climbs from the default order and then from random starts (seed 2026, 150 steps a climb), swapping, moving or mirroring one group or pairing it another way, and keeps a step that does not raise the nets beyond their tracks over all cuts, a spaced pair that the gates between them hold too close, or the estimated width. It stops after 3000 orders counted. The orders that pass the count exactly are routed in the order of their estimated width, at most 60 of them, and the narrowest of the first 12 that route is drawn. The estimate places the gate columns at their contacted, series and strip-break pitches and pushes them apart where the spaced-node table asks. `build/report/CELL.json` records under `search` the height, the orders counted, the counts passed, the orders routed, the routes found and their widths, and the same figures for each lower height tried; the crossed pass-gate pairs stand under `jogs`.
 
 A cell that fails any stage stops with a one-line error, and its earlier GDS, LEF and report are removed from `build/`. A cell that fails before the drawing writes nothing. A drawn cell that fails the report keeps its GDS, LEF and report under `build/rejected/`, which no later step reads, so that you can look at what was drawn.
 
 ## Generator cases
 
-`tests/cases/cells` holds cells of gate classes that the library cells do not use, written as 9-track row cells. `make cases` draws them into `build/cases/`, and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` checks them. A case that the generator cannot draw stays in both lists as a listed miss: a row `generate:CELL` in `signoff/pending` whose reason is the generator's one-line error. `make cases` then prints the miss and passes, and fails when the error changes or when the case passes with its row still there. `buflatch_case` is such a miss.
+`tests/cases/cells` holds cells of gate classes that the library cells do not use, written as 9-track row cells. `make cases` draws them into `build/cases/`, and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` checks them. A case that the generator cannot draw stays in both lists as a listed miss: a row `generate:CELL` in `signoff/pending` whose reason is the generator's one-line error. `make cases` then prints the miss and passes, and fails when the error changes or when the case passes with its row still there. No case is such a miss at present; `buflatch_case` was one until the order search drew it.
 
 The areas come from the reports (`build/report/CELL.json`) of the timed generator runs described below the table, and the CI run draws the same cells again. The kit cell is the nearest one of the same function; only the NAND2, AOI21, inverter and buffer rows use the kit cell's own device sizes, and the other kit cells are built from other circuits. The ratio is a figure, not a limit.
 
@@ -101,13 +100,13 @@ The generator times are the wall time of one `python -m colser.generate` command
 
 ## Layout report
 
-`build/report/CELL.json` gives the size, the area, the cut counts, the route of every net, the metal area and, for each redundant pair, the least edge-to-edge distance between the diffusions of its two nodes. The nets are named by comparing the extracted layout with the CDL. The limit is read from the row "Redundant pair distance" of `doc/spec.md`, and the pairs are those of the generator input and of the specification's table of spaced nodes. The command fails when a pair is closer than the limit, when the layout does not match its netlist, or when no pair was measured and the generator input gives no `unpaired` reason. Each reason is listed under `problems`.
+`build/report/CELL.json` gives the size, the area, the cut counts, the route of every net, the metal area and, for each row of the specification's spaced-node table, the least edge-to-edge distance between exactly the diffusions that the row names. The nets are named by comparing the extracted layout with the CDL. The limit is read from the row "Redundant pair distance" of `doc/spec.md`. A cell that the table does not list is measured on the pairs of its generator input, between all their diffusions. A row whose node has no diffusion in the cell (GATE1 in hzlat_1) is printed as not measured, with the reason. The command fails when a row is closer than the limit, when the layout does not match its netlist, or when nothing was measured and the generator input gives no `unpaired` reason. Each reason is listed under `problems`.
 
 ```
 build/venv/bin/python -m colser.report hzinv_1
 ```
 
-The report also records, with no limit, the least distance between copy-1 and copy-2 diffusions of different stages and the two nets that give it. In hzlat_1 it is 0.21 um (Act.b), between nq3 of copy 1 and D2 of copy 2, because the order places the first HZ inverter of copy 1 next to the pass gate of copy 2. hzinv_1 has one stage and records none.
+The report also records, with no limit, the least distance between copy-1 and copy-2 diffusions of different stages and the two nets that give it. In hzlat_1 it is 2.765 um, between nq11 and nq4. hzinv_1 has one stage and records none.
 
 ## Views
 
@@ -132,7 +131,7 @@ The upset bench was compared once, on 2026-12-22, with the charge of its pulses 
 
 `make block` places and routes `flow/colser_block.v` with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform and writes everything under `build/block/`. A PRBS7 source drives a pair of kit flip-flops, whose outputs pass through three hzinv_1 to a second pair and through hzlat_1 to a third. The latch is open while the clock is low, and each gate copy has its own kit inverter. The block is timed at the tt and ss corners from `build/lib`, and hzinv_1 and hzlat_1 are kept out of synthesis. The flow stops before OpenROAD starts when either Liberty file lacks one of them.
 
-hzlat_1 is a block 13 tracks high, placed at a fixed location by `flow/macro.tcl`. Its VSS rail lies on a VSS row boundary that the uncut row below shares, and `flow/pdn.tcl` drops a via stack from the VDD TopMetal1 strap onto its VDD rail. This holds only for the present core and latch position, and `flow/check.tcl` stops the build when one of its fixed instances is lost or the grid misses a rail of the latch. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 and hzlat_1 as now drawn and passes DRC and LVS.
+hzlat_1 is a block 10 tracks high, placed at a fixed location by `flow/macro.tcl`. Its VSS rail lies on a VSS row boundary that the uncut row below shares, and `flow/pdn.tcl` drops a via stack from the VDD TopMetal1 strap onto its VDD rail. This holds only for the present core and latch position, and `flow/check.tcl` stops the build when one of its fixed instances is lost or the grid misses a rail of the latch. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 and hzlat_1 as now drawn and passes DRC and LVS.
 
 ## Rule table
 
@@ -163,7 +162,7 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 The figures come from `build/report/CELL.json` of the CI run below. Both cells pass every check of `signoff run signoff/colser.toml` in that run, and hzlat_1 shows no flip in the upset rows at either corner. The only open items are the specification rows of hzdff_1, which is not built yet. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2).
 
-The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net and stored state to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`; CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 ## CI
 

@@ -9,7 +9,7 @@ This document fixes the numbers that the generator, the layout report and the si
 | Cell | Kind | Function |
 |---|---|---|
 | hzinv_1 | row cell | HZ inverter. Y1 and Y2 are the inverse of A when A1 = A2, and float when A1 and A2 differ. |
-| hzlat_1 | block, 13 tracks | HZ latch, transparent while GATE1 and GATE2 are high. |
+| hzlat_1 | block, 10 tracks | HZ latch, transparent while GATE1 and GATE2 are high. |
 | hzdff_1 | row cell | Rising-edge flip-flop from two HZ latches. |
 | hzxor2_1 | slice | Paired exclusive OR for the PRBS feedback. |
 | Data, clock-buffer, tap, spacer and end-cap slices | slice | Building blocks of the columns. |
@@ -69,7 +69,7 @@ In a 9-track cell a via can land on six trunk tracks, at 0.84 um to 2.94 um. A g
 
 The generator counts the nets over every cut between two gates or contacts before it draws. Every net must find a track, and every net that touches a gate, or that joins an N diffusion to a P diffusion at another place, must find one in the gate band. In a 9-track cell the band holds six: the three trunk tracks from 1.26 um to 2.10 um and a Metal1 run along each. A run passes every column between its first and last pin, so the band nets over a cut that no run can carry past the straps and pads there must fit the band's three Metal2 tracks. A cell whose count or route fails at 9 tracks is drawn taller as a block (`row = false`) at the least height where both pass.
 
-hzlat_1 is such a block. At 9 tracks six band nets cross the cut beside its first pass gate (D1, GATE1, GATE2, gn1, gn2 and nq11, from `python -m colser.generate hzlat_1` with `tracks = 9`), and none of them can run in Metal1 past the straps there, so they need six Metal2 tracks in the band. The count fails in the same way at 10 and 11 tracks, whose bands hold four and five. hzlat_1 is drawn 13 tracks (5.46 um) high, the height at which the earlier router first found a route; the present generator also routes it at 12 tracks.
+hzlat_1 is such a block. At 9 tracks none of the 3000 orders that the generator counts passes: the default order needs six band nets in Metal2 beside its first pass gate (D1, GATE1, GATE2, gn1, gn2 and nq11), where the band holds three tracks. At 10 tracks (4.20 um) orders pass the count and route, and hzlat_1 is drawn there.
 
 ### Pins
 
@@ -83,24 +83,135 @@ All slices share one width W, a multiple of 0.48 um. W is not fixed yet. It will
 
 ## Redundant nodes
 
-Nodes whose joint disturbance could upset a cell are drawn apart. The least edge-to-edge distance between a diffusion connected to one node and a diffusion connected to the other must be at least the distance below. The layout report measures it on the written GDS and fails below it.
+Nodes whose joint disturbance could upset a cell are drawn apart. Each row of the table below names two nodes, the diffusion of each that a strike drives (N or P, or both), the stored state in which the pair flips the cell and the least charge that flips it. The least edge-to-edge distance between exactly those diffusions must be at least the distance below. The layout report measures every row on the written GDS and fails below it.
 
 | Limit | Value |
 |---|---|
 | Redundant pair distance | 2.0 um |
 
-The limit applies to every pair that a cell's generator input lists and to each row of the table below. The report also records, with no limit, the least distance between any copy-1 and any copy-2 diffusion of different stages.
+The hzlat_1 rows are every combination that flips the latch in the two-node strike study of its schematic at tt (see Upset testing), as committed in `doc/upset2/hzlat_1_tt.csv`, and are written from that file by `python -m colser.upset2 hzlat_1 --table doc/upset2/hzlat_1_tt.csv`. A node driven as "none" has no source or drain diffusion in the cell, so its row cannot be measured in the cell and binds the cells that drive that node in a block. The hzinv_1 row keeps the two outputs apart between all their diffusions. A cell that the table does not list keeps each pair of its generator input apart between all their diffusions. The report also records, with no limit, the least distance between any copy-1 and any copy-2 diffusion of different stages.
 
-| Cell | Node | Node | Reason |
-|---|---|---|---|
-| hzinv_1 | Y1 | Y2 | The two outputs of one stage |
-| hzlat_1 | nq1 | nq2 | Pass-gate side pair |
-| hzlat_1 | nq3 | nq4 | First HZ inverter pair |
-| hzlat_1 | nq11 | nq22 | Second HZ inverter pair |
-| hzlat_1 | nq1 | nq22 | While the feedback gates conduct, nq22 drives nq2, so a hit on both corrupts both inputs of the first HZ inverter |
-| hzlat_1 | nq2 | nq11 | The mirror case of nq1 and nq22 |
+| Cell | Node | Diffusion | Node | Diffusion | State | Least charge | Reason |
+|---|---|---|---|---|---|---|---|
+| hzinv_1 | Y1 | N, P | Y2 | N, P | any | | The two outputs of one stage |
+| hzlat_1 | nq1 | N | nq3 | P | stored1 | 12.89 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | N | nq4 | P | stored1 | 12.89 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | P | nq4 | N | stored0 | 12.98 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | P | nq3 | N | stored0 | 12.98 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | N | nq4 | P | stored1 | 12.98 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | N | nq3 | P | stored1 | 12.98 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | P | nq3 | N | stored0 | 13.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | P | nq4 | N | stored0 | 13.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | N | pb1 | P | stored1 | 13.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | N | pa1 | P | stored1 | 13.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | P | na1 | N | stored0 | 13.52 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | P | nb1 | N | stored0 | 13.52 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | P | nq4 | N | stored0 | 14.17 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq22 | P | nq3 | N | stored0 | 14.17 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | P | nq3 | N | stored0 | 14.36 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq22 | P | nq4 | N | stored0 | 14.36 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq3 | N | pd1 | P | stored0 | 14.66 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq4 | N | pc1 | P | stored0 | 14.66 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | N | nq3 | P | stored1 | 14.76 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq22 | N | nq4 | P | stored1 | 14.76 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | N | nq4 | P | stored1 | 14.86 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq22 | N | nq3 | P | stored1 | 14.86 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | P | na1 | N | stored0 | 15.47 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq22 | P | nb1 | N | stored0 | 15.47 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq3 | P | nc1 | N | stored1 | 15.57 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq4 | P | nd1 | N | stored1 | 15.57 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | N | pb1 | P | stored1 | 15.68 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq22 | N | pa1 | P | stored1 | 15.68 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | N | nq2 | N | stored1 | 20.81 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | P | nq2 | P | stored0 | 23.98 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq3 | N | nq4 | N | stored0 | 27.63 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | N | nq22 | N | stored1 | 29.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | N | nq22 | N | stored1 | 29.36 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | N | nq11 | N | stored1 | 29.36 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq3 | P | nq4 | P | stored1 | 32.93 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | P | nq22 | P | stored0 | 35.23 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | P | nq22 | P | stored0 | 35.23 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | P | nq11 | P | stored0 | 35.23 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | na1 | N | stored0 | 35.47 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nb1 | N | stored0 | 35.47 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nq3 | N | stored0 | 35.95 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nq4 | N | stored0 | 35.95 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nq4 | N | stored0 | 37.43 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nq3 | N | stored0 | 37.43 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nq2 | P | stored0 | 38.72 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nq1 | P | stored0 | 38.72 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nq22 | P | stored0 | 39.24 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nq11 | P | stored0 | 39.24 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nq4 | P | stored1 | 44.91 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nq3 | P | stored1 | 44.91 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | gn2 | N | stored0 | 46.14 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | pb1 | P | stored1 | 47.40 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | pa1 | P | stored1 | 47.40 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | nq3 | N | stored0 | 52.45 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nq4 | N | stored0 | 52.45 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | na1 | N | stored0 | 53.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nb1 | N | stored0 | 53.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | nq22 | P | stored0 | 53.52 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nq11 | P | stored0 | 53.52 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | nq2 | P | stored0 | 53.88 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nq1 | P | stored0 | 53.88 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | GATE2 | none | stored0 | 56.11 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | gn2 | N | stored0 | 56.11 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | gn1 | N | stored0 | 56.11 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | nq2 | N | stored1 | 56.87 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | nq22 | N | stored1 | 56.87 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nq1 | N | stored1 | 56.87 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nq11 | N | stored1 | 56.87 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | nq4 | N | stored0 | 57.64 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nq3 | N | stored0 | 57.64 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | nq4 | P | stored1 | 57.64 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nq3 | P | stored1 | 57.64 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | pb1 | P | stored1 | 58.03 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | pa1 | P | stored1 | 58.03 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | GATE2 | none | stored1 | 59.22 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nq22 | N | stored1 | 72.99 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nq3 | P | stored1 | 72.99 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nq11 | N | stored1 | 72.99 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nq4 | P | stored1 | 72.99 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nq2 | N | stored1 | 74.49 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nq1 | N | stored1 | 74.49 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | gn2 | N | stored1 | 85.82 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | gn1 | N | stored1 | 85.82 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nb1 | N | stored0 | 86.40 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | na1 | N | stored0 | 86.40 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | pa1 | P | nc1 | N | stored1 | 91.19 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | pb1 | P | nd1 | N | stored1 | 91.19 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | na1 | N | pd1 | P | stored0 | 94.32 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nb1 | N | pc1 | P | stored0 | 94.32 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | na1 | N | pc1 | P | stored0 | 98.88 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nb1 | N | pd1 | P | stored0 | 98.88 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | N | pa1 | P | stored1 | 98.88 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq22 | N | pb1 | P | stored1 | 98.88 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nc1 | N | nd1 | N | stored1 | 102.27 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | N | pa1 | P | stored1 | 103.66 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | N | pb1 | P | stored1 | 103.66 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq3 | N | pc1 | P | stored0 | 109.41 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq4 | N | pd1 | P | stored0 | 109.41 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | pa1 | P | nd1 | N | stored1 | 113.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | pb1 | P | nc1 | N | stored1 | 113.16 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | na1 | N | nb1 | N | stored0 | 113.93 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq11 | P | nb1 | N | stored0 | 119.44 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq22 | P | na1 | N | stored0 | 119.44 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | gn2 | N | stored1 | 123.54 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq1 | P | nb1 | N | stored0 | 126.92 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq2 | P | na1 | N | stored0 | 126.92 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq3 | P | nd1 | N | stored1 | 135.77 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | nq4 | P | nc1 | N | stored1 | 135.77 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | pa1 | P | stored1 | 146.23 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | pb1 | P | stored1 | 146.23 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | pc1 | P | pd1 | P | stored0 | 237.67 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | pa1 | P | pb1 | P | stored1 | 281.33 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE1 | none | nd1 | N | stored1 | 309.20 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | GATE2 | none | nc1 | N | stored1 | 309.20 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn1 | N | nd1 | N | stored1 | 632.09 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzlat_1 | gn2 | N | nc1 | N | stored1 | 632.09 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
 
-The same combinations hold in the master (mq) and the slave (sq) of hzdff_1 and in every data slice.
+hzdff_1 and every data slice take their rows from the same study on their own schematics.
 
 ## Timing of the paired inputs
 
@@ -122,7 +233,7 @@ The serial output obeys s[n] = s[n-6] xor s[n-7], the generator x^7 + x^6 + 1 wi
 
 ### Upset testing
 
-The bench upset_hzlat writes hzlat_1 with D1 and D2 at 0 or at 1 while GATE1 and GATE2 are high, closes the gates and then moves D to the other level, so that a hit which opens one copy's pass gate lets the wrong value in. The inputs are driven through sg13g2_buf_1 cells, and Q1 and Q2 carry 2 fF each. Every net of the extracted netlist except VDD and VSS is struck 3 ns into the hold in both stored states, with a current that drives it from its level toward the other rail.
+The bench upset_hzlat writes hzlat_1 with D1 and D2 at 0 or at 1 while GATE1 and GATE2 are high, closes the gates and then moves D to the other level, so that a hit which opens one copy's pass gate lets the wrong value in. The inputs are driven through sg13g2_buf_1 cells, and Q1 and Q2 carry 2 fF each. Every net of the extracted netlist except VDD and VSS is struck 3 ns into the hold in both stored states, with a current that drives it from its level toward the other rail. A net with only N source or drain diffusion is also pulled below VSS, and a net with only P diffusion above VDD, in the states where the first strike drives it the other way, as a hit on that diffusion does.
 
 | Item | Value |
 |---|---|
@@ -131,9 +242,11 @@ The bench upset_hzlat writes hzlat_1 with D1 and D2 at 0 or at 1 while GATE1 and
 | Read | 10 ns after the start of a double-exponential hit and after the end of a rectangular one |
 | Logic level | below 30 % of VDD reads 0, above 70 % reads 1, between reads as no value |
 
-A case flips when a pair of the generator input reads another value than before the hit, or its copies disagree. Q1 and Q2 are recorded apart. The figure flips counts the node and state cases flipped by a double-exponential hit, rect_flips those flipped by any rectangular hit, and qcrit_min_fc is the least critical charge, or 1000 with qcrit_bound = 1 when nothing flipped. Each case goes to `build/upset/hzlat_1_CORNER.csv`.
+A case flips when a pair of the generator input reads another value than before the hit, or its copies disagree. Q1 and Q2 are recorded apart. The figure flips counts the node, state and direction cases flipped by a double-exponential hit, rect_flips those flipped by any rectangular hit, and qcrit_min_fc is the least critical charge, or 1000 with qcrit_bound = 1 when nothing flipped. Each case goes to `build/upset/hzlat_1_CORNER.csv`.
 
 The upset bench also strikes every data slice and the clock-buffer slice on its extracted netlist, in every hold state. Every slice must show zero flips.
+
+The two-node study strikes every pair of nets of hzlat_1 other than VDD and VSS at once, with equal double-exponential hits on both, in the writes, holds, reads and charge search of upset_hzlat. A net with only N diffusion is pulled low and one with only P diffusion high, whatever it holds, and a net with both, or with none in the cell, is pulled toward the rail opposite its level. It runs on the schematic at tt through `make upset2`, which writes `doc/upset2/hzlat_1_tt.csv` with the sha256 of the CDL, and the spaced-node table must hold every combination that flips there. CI runs it again on the extracted hzlat_1 at tt, and each combination that flips there and that the table lacks must stand on the pending list with its nets, state, least charge and drawn distance.
 
 ## Corners
 

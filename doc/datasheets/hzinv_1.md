@@ -20,9 +20,10 @@ Source: `cells/hzinv_1.cdl` for the ports and their directions, and `cells/hzinv
 
 | Figure | Value |
 |---|---|
-| Width x height | 5.76 um x 3.78 um |
-| Area | 21.77 um2 |
-| Distance Y1 to Y2 | 2.000 um |
+| Width x height | 5.28 um x 3.78 um |
+| Area | 19.96 um2 |
+| Least spaced-node distance | 2.002 um, Y1 (N/P) and Y2 (N/P) |
+| Spaced-node rows measured | 1 |
 
 Source: `lef/hzinv_1.lef` and `build/report/hzinv_1.json`, written by `python -m colser.generate hzinv_1`.
 
@@ -30,10 +31,10 @@ Source: `lef/hzinv_1.lef` and `build/report/hzinv_1.json`, written by `python -m
 
 | Pin | tt (fF) | ss (fF) |
 |---|---|---|
-| A1 | 4.2 | 4.09 |
-| A2 | 4.19 | 4.08 |
-| Y1 (driver off) | 2.63 | 2.68 |
-| Y2 (driver off) | 2.63 | 2.68 |
+| A1 | 4.59 | 4.49 |
+| A2 | 4.52 | 4.41 |
+| Y1 (driver off) | 2.66 | 2.71 |
+| Y2 (driver off) | 2.71 | 2.77 |
 
 Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzinv_1`.
 
@@ -41,22 +42,22 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 
 | From | To | Kind | When | Edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| A1 | Y1 | three state enable | !A2 | rise | 102.5 | 144.9 |
-| A1 | Y1 | three state enable | A2 | fall | 84.6 | 115.9 |
-| A2 | Y1 | three state enable | !A1 | rise | 92.2 | 126.2 |
-| A2 | Y1 | three state enable | A1 | fall | 92.2 | 130.6 |
-| A1 | Y1 | three state disable | !A2 | 1 to Z | 30.3 | 57.0 |
-| A1 | Y1 | three state disable | A2 | 0 to Z | 3.0 | 5.9 |
-| A2 | Y1 | three state disable | !A1 | 1 to Z | 10.6 | 13.5 |
-| A2 | Y1 | three state disable | A1 | 0 to Z | 14.1 | 26.4 |
-| A1 | Y2 | three state enable | !A2 | rise | 91.5 | 125.1 |
-| A1 | Y2 | three state enable | A2 | fall | 91.7 | 129.7 |
-| A2 | Y2 | three state enable | !A1 | rise | 102.7 | 145.3 |
-| A2 | Y2 | three state enable | A1 | fall | 84.7 | 116.2 |
-| A1 | Y2 | three state disable | !A2 | 1 to Z | 9.6 | 11.8 |
-| A1 | Y2 | three state disable | A2 | 0 to Z | 13.1 | 23.9 |
-| A2 | Y2 | three state disable | !A1 | 1 to Z | 30.8 | 58.4 |
-| A2 | Y2 | three state disable | A1 | 0 to Z | 3.3 | 6.5 |
+| A1 | Y1 | three state enable | !A2 | rise | 102.4 | 144.8 |
+| A1 | Y1 | three state enable | A2 | fall | 84.5 | 115.8 |
+| A2 | Y1 | three state enable | !A1 | rise | 91.6 | 125.2 |
+| A2 | Y1 | three state enable | A1 | fall | 91.7 | 129.8 |
+| A1 | Y1 | three state disable | !A2 | 1 to Z | 29.4 | 53.8 |
+| A1 | Y1 | three state disable | A2 | 0 to Z | 2.7 | 5.2 |
+| A2 | Y1 | three state disable | !A1 | 1 to Z | 9.3 | 11.2 |
+| A2 | Y1 | three state disable | A1 | 0 to Z | 12.9 | 23.4 |
+| A1 | Y2 | three state enable | !A2 | rise | 93.1 | 127.6 |
+| A1 | Y2 | three state enable | A2 | fall | 93.0 | 131.9 |
+| A2 | Y2 | three state enable | !A1 | rise | 104.2 | 147.6 |
+| A2 | Y2 | three state enable | A1 | fall | 86.0 | 118.2 |
+| A1 | Y2 | three state disable | !A2 | 1 to Z | 11.1 | 14.4 |
+| A1 | Y2 | three state disable | A2 | 0 to Z | 14.5 | 27.9 |
+| A2 | Y2 | three state disable | !A1 | 1 to Z | 32.9 | 66.7 |
+| A2 | Y2 | three state disable | A1 | 0 to Z | 4.3 | 8.8 |
 
 Source: the Liberty files above.
 
@@ -82,6 +83,6 @@ No upset bench strikes hzinv_1.
 
 | Row | tt | ss | Unit |
 |---|---|---|---|
-| hzinv_hold | 9 | 8.78 | % |
+| hzinv_hold | 9.54 | 9.34 | % |
 
 Source: `build/signoff/colser/spec/values.csv`, written by `signoff run signoff/colser.toml`, on the extracted netlist.

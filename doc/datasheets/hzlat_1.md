@@ -24,13 +24,11 @@ Source: `cells/hzlat_1.cdl` for the ports and their directions, and `cells/hzlat
 
 | Figure | Value |
 |---|---|
-| Width x height | 20.16 um x 5.46 um |
-| Area | 110.07 um2 |
-| Distance nq1 to nq2 | 6.405 um |
-| Distance nq3 to nq4 | 2.000 um |
-| Distance nq11 to nq22 | 2.000 um |
-| Distance nq1 to nq22 | 4.290 um |
-| Distance nq2 to nq11 | 4.115 um |
+| Width x height | 16.80 um x 4.20 um |
+| Area | 70.56 um2 |
+| Least spaced-node distance | 2.000 um, nq3 (N) and nq4 (N) in stored0 |
+| Spaced-node rows measured | 90 |
+| Spaced-node rows with a node that has no diffusion in the cell | 26 |
 
 Source: `lef/hzlat_1.lef` and `build/report/hzlat_1.json`, written by `python -m colser.generate hzlat_1`.
 
@@ -38,10 +36,10 @@ Source: `lef/hzlat_1.lef` and `build/report/hzlat_1.json`, written by `python -m
 
 | Pin | tt (fF) | ss (fF) |
 |---|---|---|
-| D1 | 7.4 | 7.47 |
-| D2 | 6.43 | 6.5 |
-| GATE1 | 5.01 | 4.86 |
-| GATE2 | 8.72 | 8.58 |
+| D1 | 6.69 | 6.75 |
+| D2 | 5.8 | 5.86 |
+| GATE1 | 5.65 | 5.51 |
+| GATE2 | 4.99 | 4.85 |
 
 Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzlat_1`.
 
@@ -49,14 +47,14 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 
 | From | To | Kind | When | Edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| D1 | Q1 | combinational |  | rise | 268.6 | 419.3 |
-| D1 | Q1 | combinational |  | fall | 285.3 | 440.6 |
-| GATE1 | Q1 | rising edge |  | rise | 310.2 | 483.7 |
-| GATE1 | Q1 | rising edge |  | fall | 316.3 | 490.5 |
-| D2 | Q2 | combinational |  | rise | 236.3 | 363.6 |
-| D2 | Q2 | combinational |  | fall | 247.5 | 376.4 |
-| GATE2 | Q2 | rising edge |  | rise | 272.9 | 420.8 |
-| GATE2 | Q2 | rising edge |  | fall | 272.5 | 418.3 |
+| D1 | Q1 | combinational |  | rise | 230.1 | 352.3 |
+| D1 | Q1 | combinational |  | fall | 239.0 | 362.8 |
+| GATE1 | Q1 | rising edge |  | rise | 267.1 | 410.7 |
+| GATE1 | Q1 | rising edge |  | fall | 257.5 | 392.7 |
+| D2 | Q2 | combinational |  | rise | 268.1 | 419.4 |
+| D2 | Q2 | combinational |  | fall | 287.3 | 442.9 |
+| GATE2 | Q2 | rising edge |  | rise | 303.6 | 473.4 |
+| GATE2 | Q2 | rising edge |  | fall | 309.7 | 479.0 |
 
 Source: the Liberty files above.
 
@@ -66,14 +64,14 @@ Both the data and the clock pin have a slew of 0.1 ns.
 
 | Pin | Against | Kind | Data edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|
-| D1 | GATE1 | hold falling | rise | -123.0 | -180.1 |
-| D1 | GATE1 | hold falling | fall | -161.6 | -211.3 |
-| D1 | GATE1 | setup falling | rise | 123.9 | 188.7 |
-| D1 | GATE1 | setup falling | fall | 163.4 | 232.3 |
-| D2 | GATE2 | hold falling | rise | -123.0 | -180.1 |
-| D2 | GATE2 | hold falling | fall | -161.6 | -211.3 |
-| D2 | GATE2 | setup falling | rise | 123.9 | 188.7 |
-| D2 | GATE2 | setup falling | fall | 163.4 | 232.3 |
+| D1 | GATE1 | hold falling | rise | -114.0 | -161.4 |
+| D1 | GATE1 | hold falling | fall | -160.1 | -213.7 |
+| D1 | GATE1 | setup falling | rise | 115.0 | 174.1 |
+| D1 | GATE1 | setup falling | fall | 160.8 | 224.3 |
+| D2 | GATE2 | hold falling | rise | -114.0 | -161.4 |
+| D2 | GATE2 | hold falling | fall | -160.1 | -213.7 |
+| D2 | GATE2 | setup falling | rise | 115.0 | 174.1 |
+| D2 | GATE2 | setup falling | fall | 160.8 | 224.3 |
 
 Source: the Liberty files above.
 
@@ -94,7 +92,7 @@ Source: the Liberty files above, and the kit's sg13g2_stdcell Liberty files sg13
 
 ## Critical charge
 
-Each net is struck in each stored state by a double-exponential current of 10 ps rise and 100 ps fall time, and by rectangular currents of 10 mA that last 50, 500 and 5000 ps. The critical charge of a net is the least charge that flipped the cell in any stored state. It reads > 1000 fC where no hit up to 1000 fC flipped the cell.
+Each net is struck in each stored state by a double-exponential current of 10 ps rise and 100 ps fall time, and by rectangular currents of 10 mA that last 50, 500 and 5000 ps. Every net is pushed toward the rail opposite its level. A net with only N diffusion is also pulled low in the states where it is low, and a net with only P diffusion is also pulled high where it is high. The critical charge of a net is the least charge that flipped the cell in any stored state and push. It reads > 1000 fC where no hit up to 1000 fC flipped the cell.
 
 | Net | Critical charge, tt | Critical charge, ss | Rectangular hits, tt | Rectangular hits, ss |
 |---|---|---|---|---|
@@ -104,22 +102,22 @@ Each net is struck in each stored state by a double-exponential current of 10 ps
 | GATE2 | > 1000 fC | > 1000 fC | held | held |
 | Q1 | > 1000 fC | > 1000 fC | held | held |
 | Q2 | > 1000 fC | > 1000 fC | held | held |
-| nq2 | > 1000 fC | > 1000 fC | held | held |
-| nq3 | > 1000 fC | > 1000 fC | held | held |
-| pa1 | > 1000 fC | > 1000 fC | held | held |
 | nq22 | > 1000 fC | > 1000 fC | held | held |
-| nq4 | > 1000 fC | > 1000 fC | held | held |
-| nd1 | > 1000 fC | > 1000 fC | held | held |
-| nc1 | > 1000 fC | > 1000 fC | held | held |
+| nq2 | > 1000 fC | > 1000 fC | held | held |
 | nq11 | > 1000 fC | > 1000 fC | held | held |
-| na1 | > 1000 fC | > 1000 fC | held | held |
-| nq1 | > 1000 fC | > 1000 fC | held | held |
-| pb1 | > 1000 fC | > 1000 fC | held | held |
+| nq3 | > 1000 fC | > 1000 fC | held | held |
+| nc1 | > 1000 fC | > 1000 fC | held | held |
 | gn2 | > 1000 fC | > 1000 fC | held | held |
-| gn1 | > 1000 fC | > 1000 fC | held | held |
-| nb1 | > 1000 fC | > 1000 fC | held | held |
-| pd1 | > 1000 fC | > 1000 fC | held | held |
+| pb1 | > 1000 fC | > 1000 fC | held | held |
 | pc1 | > 1000 fC | > 1000 fC | held | held |
+| nq4 | > 1000 fC | > 1000 fC | held | held |
+| nq1 | > 1000 fC | > 1000 fC | held | held |
+| na1 | > 1000 fC | > 1000 fC | held | held |
+| gn1 | > 1000 fC | > 1000 fC | held | held |
+| pa1 | > 1000 fC | > 1000 fC | held | held |
+| pd1 | > 1000 fC | > 1000 fC | held | held |
+| nd1 | > 1000 fC | > 1000 fC | held | held |
+| nb1 | > 1000 fC | > 1000 fC | held | held |
 
 Source: `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, written by `python -m colser.upset hzlat_1` under `signoff run signoff/colser.toml`, on the extracted netlist.
 

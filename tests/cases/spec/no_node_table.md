@@ -4,6 +4,6 @@
 |---|---|
 | Redundant pair distance | 2.0 um |
 
-| Cell | Node | Reason |
+| Cell | Kind | Function |
 |---|---|---|
-| hzinv_1 | Y1 | One output |
+| hzinv_1 | row cell | HZ inverter |

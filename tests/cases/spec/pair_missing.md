@@ -4,6 +4,6 @@
 |---|---|
 | Pair distance | 2.0 um |
 
-| Cell | Node | Node | Reason |
-|---|---|---|---|
-| hzinv_1 | Y1 | Y2 | The two outputs of one stage |
+| Cell | Node | Diffusion | Node | Diffusion | State | Least charge | Reason |
+|---|---|---|---|---|---|---|---|
+| hzinv_1 | Y1 | N, P | Y2 | N, P | any | | The two outputs of one stage |

@@ -5,6 +5,6 @@
 | Redundant pair distance | 2.0 um |
 | Redundant pair distance | 2.5 um |
 
-| Cell | Node | Node | Reason |
-|---|---|---|---|
-| hzinv_1 | Y1 | Y2 | The two outputs of one stage |
+| Cell | Node | Diffusion | Node | Diffusion | State | Least charge | Reason |
+|---|---|---|---|---|---|---|---|
+| hzinv_1 | Y1 | N, P | Y2 | N, P | any | | The two outputs of one stage |

@@ -1,0 +1,9 @@
+# Spaced-node row with an unknown diffusion
+
+| Limit | Value |
+|---|---|
+| Redundant pair distance | 2.0 um |
+
+| Cell | Node | Diffusion | Node | Diffusion | State | Least charge | Reason |
+|---|---|---|---|---|---|---|---|
+| hzlat_1 | nq1 | NP | nq2 | N | stored0 | 20.00 fC | Pass-gate side pair |
