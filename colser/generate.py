@@ -48,7 +48,7 @@ def layout(cell, cells=ROOT / "cells", spec=SPEC):
             if not 0 <= index < len(rows.trunks):
                 raise InputError(f"pin {port} asks for track {index}, and the cell has {len(rows.trunks)}")
             fixed[port] = rows.trunks[index]
-        passed, failures, drawn = candidates(circuit, options["pairs"], rows, apart)
+        passed, failures, counted = candidates(circuit, options["pairs"], rows, apart)
         found, routed = [], 0
         for guess, number, sequence, cuts in passed[:ORDERS_ROUTED]:
             if len(found) == ROUTES_COMPARED:
@@ -63,14 +63,14 @@ def layout(cell, cells=ROOT / "cells", spec=SPEC):
             features = builder.features()
             right = compact(features, Spacing(apart))
             found.append((outline_width(right), number, sequence, cuts, plan, features, right))
-        search = {"tracks": tracks, "orders_drawn": drawn, "counts_passed": len(passed), "orders_routed": routed,
+        search = {"tracks": tracks, "orders_counted": counted, "counts_passed": len(passed), "orders_routed": routed,
                   "routes_found": len(found), "widths_routed": [item[0] for item in found]}
         tried.append(search)
         if found:
             break
     if not found:
-        # The default order's error names the cut or net that fails
-        others = f" (and {drawn - 1} other orders fail)" if drawn > 1 else ""
+        # The first failing order's error names the cut or net that fails
+        others = f" (and {counted - 1} other orders fail)" if counted > 1 else ""
         raise type(failures[0])(f"{failures[0]}{others}")
     width, _, sequence, cuts, plan, features, right = min(found, key=lambda item: item[:2])
     centre(features, right, width)

@@ -392,14 +392,17 @@ class OrderSearch:
             sequence = self.build(order)
             clash = conflicts(sequence, self.apart, self.rows)
             excess = overflow(sequence, self.tracks, self.band, self.rows) + (CLASH_COST if clash else 0)
-            if excess:
-                self.failures.append(OrderError(clash or first_error(sequence, self.tracks, self.band, self.rows)))
-            else:
+            width = estimate(sequence, self.apart, self.rows)
+            if not excess:
                 cuts = count_cuts(sequence, self.tracks, self.band, self.rows)
-                self.passed[order] = (estimate(sequence, self.apart, self.rows), len(self.scores), sequence, cuts)
-            found = (excess, estimate(sequence, self.apart, self.rows))
+                self.passed[order] = (width, len(self.scores), sequence, cuts)
+            elif not self.failures:
+                # Name only the first failing order's cut, which the error of a cell that fits nowhere gives
+                self.failures.append(OrderError(clash or first_error(sequence, self.tracks, self.band, self.rows)))
+            found = (excess, width)
         except OrderError as error:
-            self.failures.append(error)
+            if not self.failures:
+                self.failures.append(error)
             found = (math.inf, math.inf)
         self.scores[order] = found
         return found
@@ -446,7 +449,11 @@ class OrderSearch:
             return
         generator = random.Random(seed)
         start = self.default()
-        while len(self.scores) < limit:
+
+        # Bound the climbs as well, since a step may land on an order counted before
+        for _ in range(limit):
+            if len(self.scores) >= limit:
+                break
             current, best = start, self.score(start)
             for _ in range(CLIMB_STEPS):
                 if len(self.scores) >= limit:
@@ -469,8 +476,8 @@ def first_error(sequence, tracks, band, rows):
 def candidates(circuit, pairs, rows, apart, limit=None, seed=SEARCH_SEED):
     """Orders that pass the exact cut count and keep spaced nodes apart, the narrowest estimate first.
 
-    Returns the candidates as (estimate, count number, sequence, cut counts), the errors of the orders
-    that failed, the default order's first, and the number of orders counted.
+    Returns the candidates as (estimate, count number, sequence, cut counts), the error of the first order
+    that failed, the default one where it fails, and the number of orders counted.
     """
     search = OrderSearch(circuit, pairs, rows, apart)
     search.run(limit or ORDERS_COUNTED, seed)

@@ -155,7 +155,7 @@ def test_a_small_cell_counts_every_order():
     from colser.generate import layout
 
     search = layout("hzinv_1", ROOT / "cells")["search"]
-    assert (search["tracks"], search["orders_drawn"], search["counts_passed"]) == (9, 8, 8)
+    assert (search["tracks"], search["orders_counted"], search["counts_passed"]) == (9, 8, 8)
     assert min(search["widths_routed"]) == 5.28
 
 

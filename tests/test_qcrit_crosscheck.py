@@ -11,7 +11,7 @@ import pytest
 from colser import spice, upset
 from colser.bench import kit_stdcells
 from colser.upset import KIT_FIXTURES, ROUNDS, UpsetError, named_storage, read_netlist
-from conftest import ROOT, require_kit
+from conftest import ROOT, require_kit, run_sweep
 
 CELL = "sg13g2_dlhq_1"
 FIXTURE = KIT_FIXTURES[CELL]
@@ -20,7 +20,6 @@ STATES = ("stored1", "stored0")
 STEP_FC = 0.02
 TOLERANCE = 0.01
 VDD = 1.2
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def line_starts(line, word):
@@ -89,31 +88,8 @@ def bisect(netlist, folder):
 
 def sweep(netlist, folder):
     """The held and the flipped charge of the sweep deck in each stored state."""
-    folder = spice.prepare(folder)
-    text = DECK.read_text()
-    for key, value in (("@PROCESS@", "tt"), ("@TEMP@", "25"), ("@VDD@", str(VDD)), ("@NETLIST@", str(netlist))):
-        text = text.replace(key, value)
-    circuit = folder / "sweep.cir"
-    circuit.write_text(text)
-    log = spice.run_ngspice(circuit, folder / "sweep.log")
-
-    # Refuse a sweep that found no bracket
-    for line in log.splitlines():
-        if line.startswith("stored"):
-            print(f"sweep: {line.strip()}")
-    failed = [line.strip() for line in log.splitlines() if "no flip found" in line or "already flips" in line]
-    if failed:
-        pytest.fail(f"{DECK.name}: {'; '.join(failed)}")
-
-    # Read the bracket of each state
-    figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    brackets = {}
-    for state in STATES:
-        names = (f"held_{state}", f"flipped_{state}")
-        if not all(name in figures for name in names):
-            pytest.fail(f"{DECK.name} printed no {' or '.join(names)}; see {folder / 'sweep.log'}")
-        brackets[state] = tuple(figures[name] for name in names)
-    return brackets
+    substitutions = {"@PROCESS@": "tt", "@TEMP@": "25", "@VDD@": str(VDD), "@NETLIST@": str(netlist)}
+    return run_sweep(DECK, spice.prepare(folder), substitutions, STATES)
 
 
 @pytest.fixture(scope="module")

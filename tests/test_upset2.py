@@ -15,7 +15,7 @@ from colser.spec import SpacedRow, SpecError, spaced_rows
 from colser.upset import FLOOR_FC, ROUNDS, TOP_FC, Case, Outcome, UpsetError, read_cell, search
 from colser.upset2 import (check_pending, compare_pending, driven, least, main, pair_cases, read_pending, read_study,
                            spaced, study_rows, table_misses, write_study)
-from conftest import CASES, ROOT, require_kit
+from conftest import CASES, ROOT, require_kit, run_sweep
 
 CELL = "hzlat_1"
 FIXTURE = upset.FIXTURES[CELL]
@@ -559,7 +559,6 @@ DECK = ROOT / "benches" / "crosscheck" / "hzlat_pair_qcrit_sweep.sp"
 SWEPT = {"stored0": Case("stored0", ("nq3", "nq4"), (-1, -1)), "stored1": Case("stored1", ("nq3", "nq4"), (1, 1))}
 STEP_FC = 0.05
 TOLERANCE = 0.01
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def cpu_seconds():
@@ -582,31 +581,9 @@ def sweep(folder):
     corner = upset2.read_corner()
     folder = spice.prepare(folder)
     netlist = upset2.simulation_netlist(SCHEMATIC.read_text(), folder / "hzlat_1.spice")
-    text = DECK.read_text()
-    for key, value in (("@PROCESS@", corner.process), ("@TEMP@", f"{corner.temp:g}"), ("@VDD@", f"{corner.vdd:g}"),
-                       ("@NETLIST@", str(netlist))):
-        text = text.replace(key, value)
-    circuit = folder / "sweep.cir"
-    circuit.write_text(text)
-    log = spice.run_ngspice(circuit, folder / "sweep.log")
-
-    # Refuse a sweep that found no bracket
-    for line in log.splitlines():
-        if line.startswith("stored"):
-            print(f"sweep: {line.strip()}")
-    failed = [line.strip() for line in log.splitlines() if "no flip found" in line or "already flips" in line]
-    if failed:
-        pytest.fail(f"{DECK.name}: {'; '.join(failed)}")
-
-    # Read the bracket of each state
-    figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    brackets = {}
-    for state in SWEPT:
-        names = (f"held_{state}", f"flipped_{state}")
-        if not all(name in figures for name in names):
-            pytest.fail(f"{DECK.name} printed no {' or '.join(names)}; see {folder / 'sweep.log'}")
-        brackets[state] = tuple(figures[name] for name in names)
-    return brackets
+    substitutions = {"@PROCESS@": corner.process, "@TEMP@": f"{corner.temp:g}", "@VDD@": f"{corner.vdd:g}",
+                     "@NETLIST@": str(netlist)}
+    return run_sweep(DECK, folder, substitutions, SWEPT)
 
 
 @pytest.fixture(scope="module")

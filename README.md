@@ -77,26 +77,26 @@ The areas come from the reports (`build/report/CELL.json`) of the timed generato
 
 | Cell | Class | Size (um) | Area (um2) | Fingers from devices | Nearest kit cell | Kit area (um2) | Ratio | Generator time (s) |
 |---|---|---|---|---|---|---|---|---|
-| hzinv_1 | HZ inverter | 5.76 x 3.78 | 21.77 | 8 from 8 | none of this function | | | 0.34 |
-| hzlat_1 | HZ latch, 13-track block | 20.16 x 5.46 | 110.07 | 32 from 32 | none; sg13g2_dlhq_1 is the unhardened latch | 30.84 | 3.57 | 0.40 |
-| nand2_case | NAND2 at 0.50/0.70 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nand2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.36 |
-| nor2_yfirst_case | NOR2 at 0.50/0.90 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nor2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.29 |
-| hzinv_cross_case | HZ inverter, crossing outputs | 5.28 x 3.78 | 19.96 | 8 from 8 | none of this function | | | 0.29 |
-| nand2_kit_case | NAND2 at kit sizes | 2.40 x 3.78 | 9.07 | 4 from 4 | sg13g2_nand2_1 | 7.26 | 1.25 | 0.28 |
-| aoi21_case | AND-OR-invert at kit sizes | 2.40 x 3.78 | 9.07 | 6 from 6 | sg13g2_a21oi_1 | 9.07 | 1.00 | 0.36 |
-| inv4_case | 4x inverter at kit sizes | 3.84 x 3.78 | 14.52 | 8 from 2 | sg13g2_inv_4 | 10.89 | 1.33 | 0.29 |
-| buf4_case | clock buffer at kit sizes | 5.28 x 3.78 | 19.96 | 12 from 4 | sg13g2_buf_4 | 14.52 | 1.38 | 0.30 |
-| inv16_case | 16x inverter at kit sizes | 11.52 x 3.78 | 43.55 | 30 from 2 | sg13g2_inv_16 | 34.47 | 1.26 | 0.43 |
-| celem_case | C-element with 0.30 um keeper | 4.32 x 3.78 | 16.33 | 8 from 8 | none of this function | | | 0.48 |
-| tgmux2_case | pass-gate multiplexer | 5.28 x 3.78 | 19.96 | 10 from 6 | sg13g2_mux2_1 (12 static devices) | 18.14 | 1.10 | 0.50 |
-| tglatch_case | pass-gate D latch | 6.24 x 3.78 | 23.59 | 12 from 10 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 0.44 |
-| cinvlatch_case | clocked-inverter D latch | 6.24 x 3.78 | 23.59 | 12 from 12 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 0.59 |
-| xortg_case | pass-gate exclusive OR | 5.76 x 3.78 | 21.77 | 12 from 8 | sg13g2_xor2_1 (10 static devices) | 14.52 | 1.50 | 0.44 |
-| buflatch_case | D latch with buffered inputs | not drawn | | 18 devices | sg13g2_dlhq_1 | 30.84 | | 0.22 to its error |
+| hzinv_1 | HZ inverter | 5.28 x 3.78 | 19.96 | 8 from 8 | none of this function | | | 0.63 |
+| hzlat_1 | HZ latch, 10-track block | 16.80 x 4.20 | 70.56 | 32 from 32 | none; sg13g2_dlhq_1 is the unhardened latch | 30.84 | 2.29 | 17.80 |
+| nand2_case | NAND2 at 0.50/0.70 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nand2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.34 |
+| nor2_yfirst_case | NOR2 at 0.50/0.90 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nor2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.39 |
+| hzinv_cross_case | HZ inverter, crossing outputs | 3.84 x 3.78 | 14.52 | 8 from 8 | none of this function | | | 0.39 |
+| nand2_kit_case | NAND2 at kit sizes | 2.40 x 3.78 | 9.07 | 4 from 4 | sg13g2_nand2_1 | 7.26 | 1.25 | 0.41 |
+| aoi21_case | AND-OR-invert at kit sizes | 2.40 x 3.78 | 9.07 | 6 from 6 | sg13g2_a21oi_1 | 9.07 | 1.00 | 0.34 |
+| inv4_case | 4x inverter at kit sizes | 3.84 x 3.78 | 14.52 | 8 from 2 | sg13g2_inv_4 | 10.89 | 1.33 | 0.31 |
+| buf4_case | clock buffer at kit sizes | 5.28 x 3.78 | 19.96 | 12 from 4 | sg13g2_buf_4 | 14.52 | 1.38 | 0.33 |
+| inv16_case | 16x inverter at kit sizes | 11.52 x 3.78 | 43.55 | 30 from 2 | sg13g2_inv_16 | 34.47 | 1.26 | 0.33 |
+| celem_case | C-element with 0.30 um keeper | 4.32 x 3.78 | 16.33 | 8 from 8 | none of this function | | | 0.30 |
+| tgmux2_case | pass-gate multiplexer | 5.28 x 3.78 | 19.96 | 10 from 6 | sg13g2_mux2_1 (12 static devices) | 18.14 | 1.10 | 0.40 |
+| tglatch_case | pass-gate D latch | 6.24 x 3.78 | 23.59 | 12 from 10 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 0.45 |
+| cinvlatch_case | clocked-inverter D latch | 5.76 x 3.78 | 21.77 | 12 from 12 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.71 | 0.89 |
+| xortg_case | pass-gate exclusive OR | 5.76 x 3.78 | 21.77 | 12 from 8 | sg13g2_xor2_1 (10 static devices) | 14.52 | 1.50 | 0.37 |
+| buflatch_case | D latch with buffered inputs | 9.12 x 3.78 | 34.47 | 18 from 18 | sg13g2_dlhq_1 | 30.84 | 1.12 | 3.20 |
 
 A gate shared by its N and P fingers has its pad on the middle gate row, where a finger takes up to 0.96 um (N) and 1.24 um (P), so the kit's 1x sizes take one finger each and `aoi21_case` is as small as sg13g2_a21oi_1. Pass gates paired by their source and drain nets split their gates onto the low and high rows, whose fingers take 0.56 um and 0.98 um, so the pass gates of the multiplexer, latch and exclusive OR take two fingers each. What dominates the rest of the excess is the strap that joins an N and a P drain across the band, because it must keep M1.b from the gate pads beside it. In `inv4_case` the gates stand 0.91 um apart across each such strap and 0.52 um apart across a supply contact.
 
-The generator times are the wall time of one `python -m colser.generate` command per cell, Python start and layout report included, run on 2026-12-22 on the 8-core machine of the CI run below. The two library cells take 0.43 s in one command, and the fourteen cases 1.50 s.
+The generator times are the wall time of one `python -m colser.generate` command per cell, Python start and layout report included, run on 2026-12-23 on the 8-core machine of the CI run below. The two library cells take 19.76 s in one command, and the fourteen cases 5.53 s. hzlat_1 and buflatch_case have more orders than the search counts, so each counts 3000 orders at every height it tries (hzlat_1 at 9 and 10 tracks), and that takes most of their time.
 
 ## Layout report
 
@@ -155,36 +155,37 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 ## Cells
 
-| Cell | Size | Area | Pair distance | Datasheet |
+| Cell | Size | Area | Spaced nodes | Datasheet |
 |---|---|---|---|---|
-| hzinv_1 | 5.76 um x 3.78 um (12 sites), row cell | 21.77 um2 | Y1 to Y2: 2.000 um | `doc/datasheets/hzinv_1.md` | 0.34 |
-| hzlat_1 | 20.16 um x 5.46 um (13 tracks), block | 110.07 um2 | least 2.000 um (nq3 to nq4, nq11 to nq22) | `doc/datasheets/hzlat_1.md` | 0.41 |
+| hzinv_1 | 5.28 um x 3.78 um (11 sites), row cell | 19.96 um2 | Y1 to Y2: 2.002 um | `doc/datasheets/hzinv_1.md` |
+| hzlat_1 | 16.80 um x 4.20 um (10 tracks), block | 70.56 um2 | least 2.000 um over 90 measured rows (nq3 to nq4, N and P) | `doc/datasheets/hzlat_1.md` |
 
-The figures come from `build/report/CELL.json` of the CI run below. Both cells pass every check of `signoff run signoff/colser.toml` in that run, and hzlat_1 shows no flip in the upset rows at either corner. The only open items are the specification rows of hzdff_1, which is not built yet. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2).
+The figures come from `build/report/CELL.json` of the CI run below. Both cells pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.54 % (tt) and 9.34 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. The only open items of that run are the specification rows of hzdff_1, which is not built yet. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), and a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, so hzlat_1 is 2.29 and 0.56 times these. `signoff` reports hzlat_1's area as 83.12 um2, the extent of its drawn shapes (17.28 um x 4.81 um), which the well and the rails reach beyond the outline.
 
 The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`; CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 ## CI
 
-`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit a86e6bc with an empty HOME on an 8-core machine, on 2026-12-22. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the generator cases printed their one listed miss.
+`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit 83b13c5 with an empty HOME on an 8-core machine, on 2026-12-23. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the two-node study of the extracted hzlat_1 printed its six listed misses.
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
 | Python environment | 0.06 | 0.06 |
-| Package install | 0.16 | 0.15 |
-| Cells | 0.01 | 0.02 |
-| Generator cases | 0.04 | 0.05 |
-| Extraction | 0.02 | 0.04 |
-| Characterisation, two corners | 1.38 | 8.63 |
+| Package install | 0.13 | 0.12 |
+| Cells | 0.34 | 0.35 |
+| Generator cases | 0.08 | 0.09 |
+| Extraction | 0.02 | 0.03 |
+| Characterisation, two corners | 1.33 | 8.37 |
 | Verilog | 0.00 | 0.01 |
-| Routed block | 0.93 | 1.59 |
-| Unit tests | 1.01 | 1.63 |
-| `signoff` on the library, with its benches and planted faults | 3.07 | 23.24 |
+| Routed block | 0.84 | 1.36 |
+| Unit tests | 2.16 | 3.27 |
+| Two-node study of the extracted hzlat_1 | 4.13 | 30.72 |
+| `signoff` on the library, with its benches and planted faults | 5.10 | 26.60 |
 | Datasheets | 0.01 | 0.03 |
-| `signoff` on the generator cases | 0.35 | 0.89 |
-| Total | 7.06 | 36.34 |
+| `signoff` on the generator cases | 0.34 | 0.83 |
+| Total | 14.56 | 71.84 |
 
-The upset bench takes about 3.5 CPU minutes per corner for hzlat_1 (178 transient runs each), and the four planted faults take most of the rest of the `signoff` stage. The unit tests include the critical-charge sweep on sg13g2_dlhq_1, about 1 CPU minute.
+The two-node study runs 1773 transients in that run (462 cases, and the bisection of the 119 that flip). The upset bench takes about 4.7 CPU minutes per corner for hzlat_1 (242 transient runs each), and the five planted faults take most of the rest of the `signoff` stage. Four of them draw hzlat_1 again. Run alone, the generator took 25 s on the clock-inverter fault and 101 s on the merged-node fault, which first routes at 11 tracks. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes.
 
 The two commands of Setting up, `make` and then `make test`, were also run alone on a clean clone of commit 45c009d with an empty HOME and nothing run before. Both exited 0 and `signoff run signoff/colser.toml` ended SIGNOFF OPEN with only rows of `signoff/pending` open, in 9.0 minutes wall and 48.1 CPU minutes. `make test` builds the cells and views again, so characterisation runs twice in that sequence.
 
