@@ -221,8 +221,8 @@ The fifth review wrote cells of the slices' coming gate classes (wide clock-buff
    * - G7
      - Running the generator on further gate classes of the coming slices found three more failures: a clock-buffer output stage (16x, 30 fingers) stopped the order at its limit of 16 gate columns, a device of many fingers could not let its last finger take the rounding within the row, and a latch with buffered data and clock inputs (``buflatch_case``) needs four nets in the band's Metal2 beside its output inverter, where the 9-track band holds three.
      - Medium
-     - The order counts interchangeable fingers (one device, one width) as a kind, and bounds the search by the ways the columns can be left over (2^16); the fold spreads the rest where the last finger would not fit. The latch stays a listed miss.
-     - ``tests/test_order.py``: ``test_many_fingers_of_one_device_order_as_one_kind`` (22 fingers) and ``test_a_stage_too_large_to_order_is_refused`` (16 columns of their own kinds pass, 17 fail). ``inv16_case`` passes ``signoff`` drc, lvs, lef and abutment in the CI run. ``buflatch_case`` stands on ``signoff/pending`` as ``generate:buflatch_case`` with its error, and under ``cases:`` for its four drawn checks; it waits for a router whose nets can change tracks.
+     - The order counts interchangeable fingers (one device, one width) as a kind, and bounds the search by the ways the columns can be left over (2^16); the fold spreads the rest where the last finger would not fit. The latch stayed a listed miss.
+     - ``tests/test_order.py``: ``test_many_fingers_of_one_device_order_as_one_kind`` (22 fingers) and ``test_a_stage_too_large_to_order_is_refused`` (16 columns of their own kinds pass, 17 fail). ``inv16_case`` passes ``signoff`` drc, lvs, lef and abutment in the CI run. ``buflatch_case`` stood on ``signoff/pending`` as ``generate:buflatch_case`` with its error until the order search of row N2 drew it, 9.12 um wide; it now passes ``signoff`` drc, lvs, lef and abutment in the CI run.
 
 The sixth review struck the extracted hzlat_1 at two nets at once and found combinations that flip the latch and that the spaced-node table did not hold, and it found that the generator spent two empty 2.0 um gaps between the copies of each stage in one fixed stage order (4.95 um of the 20.16 um width, 13 tracks high). The runs named below are the CI run on a clean clone of the commit that closed the review, and the schematic study committed in ``doc/upset2/hzlat_1_tt.csv``.
 
