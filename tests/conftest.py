@@ -52,3 +52,36 @@ def run_sweep(deck, folder, substitutions, states):
             pytest.fail(f"{deck.name} printed no {' or '.join(names)}; see {folder / 'sweep.log'}")
         brackets[state] = tuple(figures[name] for name in names)
     return brackets
+
+
+def bisect_beside_sweep(bisect, sweep, states):
+    """Run a bisection and a sweep side by side, print their brackets and return both."""
+    import concurrent.futures
+    import resource
+    import time
+
+    def cpu_seconds():
+        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    started, clock = time.monotonic(), cpu_seconds()
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        swept = pool.submit(sweep)
+        searches = bisect()
+        brackets = swept.result()
+    print(f"bisection and sweep: {time.monotonic() - started:.1f} s wall, {cpu_seconds() - clock:.1f} s CPU")
+    for state in states:
+        found, (held, flipped) = searches[state], brackets[state]
+        print(f"{state}: bisection {found.qcrit:.2f} fC in [{found.low:.3f}, {found.high:.3f}] fC, "
+              f"sweep held {held:.2f} fC and flipped {flipped:.2f} fC")
+    return searches, brackets
+
+
+def check_bisection_against_sweep(found, held, flipped, rounds, step, tolerance):
+    """The bisection's charge within tolerance of the sweep's first flip, and the sweep's bracket inside its own."""
+    assert found.qcrit is not None and found.rounds == rounds
+    assert abs(found.qcrit - flipped) <= tolerance * flipped
+    assert flipped - held == pytest.approx(step, abs=1e-6)
+    assert found.low * (1 - tolerance) <= held and flipped <= found.high * (1 + tolerance)
+    print(f"bisection {found.qcrit:.3f} fC in [{found.low:.3f}, {found.high:.3f}] fC, sweep [{held:.2f}, "
+          f"{flipped:.2f}] fC, {(found.qcrit / flipped - 1) * 100:+.2f} %")

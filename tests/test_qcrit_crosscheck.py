@@ -1,17 +1,14 @@
 """sg13g2_dlhq_1 critical charge against a sweep."""
 
-import concurrent.futures
 import os
 import re
-import resource
-import time
 
 import pytest
 
 from colser import spice, upset
 from colser.bench import kit_stdcells
 from colser.upset import KIT_FIXTURES, ROUNDS, UpsetError, named_storage, read_netlist
-from conftest import ROOT, require_kit, run_sweep
+from conftest import ROOT, bisect_beside_sweep, check_bisection_against_sweep, require_kit, run_sweep
 
 CELL = "sg13g2_dlhq_1"
 FIXTURE = KIT_FIXTURES[CELL]
@@ -44,10 +41,6 @@ def kit_cell(folder, rename=None):
     path.write_text(text)
     return path
 
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Storage nodes of a kit cell
@@ -97,33 +90,12 @@ def measured(tmp_path_factory):
     """Bisection and sweep, run side by side on one copy of the kit cell."""
     folder = tmp_path_factory.mktemp("dlhq_qcrit")
     netlist = kit_cell(folder)
-    started, clock = time.monotonic(), cpu_seconds()
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        swept = pool.submit(sweep, netlist, folder / "sweep")
-        searches = bisect(netlist, folder / "bisection")
-        brackets = swept.result()
-    print(f"bisection and sweep: {time.monotonic() - started:.1f} s wall, {cpu_seconds() - clock:.1f} s CPU")
-    for state in STATES:
-        found, (held, flipped) = searches[state], brackets[state]
-        print(f"{state}: bisection {found.qcrit:.2f} fC in [{found.low:.3f}, {found.high:.3f}] fC, "
-              f"sweep held {held:.2f} fC and flipped {flipped:.2f} fC")
-    return searches, brackets
+    return bisect_beside_sweep(lambda: bisect(netlist, folder / "bisection"), lambda: sweep(netlist, folder / "sweep"),
+                               STATES)
 
 
 @pytest.mark.parametrize("state", STATES)
 def test_bisection_within_one_percent_of_the_sweep(measured, state):
     searches, brackets = measured
-    found, (_, flipped) = searches[state], brackets[state]
-    assert found.qcrit is not None and found.rounds == ROUNDS
-    assert abs(found.qcrit - flipped) <= TOLERANCE * flipped
-    print(f"{state}: bisection {found.qcrit:.3f} fC, first flip of the sweep {flipped:.2f} fC, "
-          f"{(found.qcrit / flipped - 1) * 100:+.2f} %")
+    check_bisection_against_sweep(searches[state], *brackets[state], ROUNDS, STEP_FC, TOLERANCE)
 
-
-@pytest.mark.parametrize("state", STATES)
-def test_sweep_bracket_inside_the_bisection_bracket(measured, state):
-    searches, brackets = measured
-    found, (held, flipped) = searches[state], brackets[state]
-    assert flipped - held == pytest.approx(STEP_FC, abs=1e-6)
-    assert found.low * (1 - TOLERANCE) <= held and flipped <= found.high * (1 + TOLERANCE)
-    print(f"{state}: sweep [{held:.2f}, {flipped:.2f}] fC, bisection [{found.low:.3f}, {found.high:.3f}] fC")

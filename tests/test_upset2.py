@@ -1,11 +1,8 @@
 """Two-node upset study."""
 
-import concurrent.futures
 import hashlib
 import math
 import re
-import resource
-import time
 
 import pytest
 
@@ -15,7 +12,7 @@ from colser.spec import SpacedRow, SpecError, spaced_rows
 from colser.upset import FLOOR_FC, ROUNDS, TOP_FC, Case, Outcome, UpsetError, read_cell, search
 from colser.upset2 import (check_pending, compare_pending, driven, least, main, pair_cases, read_pending, read_study,
                            spaced, study_rows, table_misses, write_study)
-from conftest import CASES, ROOT, require_kit, run_sweep
+from conftest import CASES, ROOT, bisect_beside_sweep, check_bisection_against_sweep, require_kit, run_sweep
 
 CELL = "hzlat_1"
 FIXTURE = upset.FIXTURES[CELL]
@@ -561,10 +558,6 @@ STEP_FC = 0.05
 TOLERANCE = 0.01
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def bisect(folder):
     """The study's searches on nq3 with nq4 in both states, on the schematic at tt."""
@@ -591,33 +584,11 @@ def measured(tmp_path_factory):
     """Bisection and sweep, run side by side."""
     require_kit()
     folder = tmp_path_factory.mktemp("hzlat_pair_qcrit")
-    started, clock = time.monotonic(), cpu_seconds()
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        swept = pool.submit(sweep, folder / "sweep")
-        searches = bisect(folder / "bisection")
-        brackets = swept.result()
-    print(f"bisection and sweep: {time.monotonic() - started:.1f} s wall, {cpu_seconds() - clock:.1f} s CPU")
-    for state in SWEPT:
-        found, (held, flipped) = searches[state], brackets[state]
-        print(f"{state}: bisection {found.qcrit:.2f} fC in [{found.low:.3f}, {found.high:.3f}] fC, "
-              f"sweep held {held:.2f} fC and flipped {flipped:.2f} fC")
-    return searches, brackets
+    return bisect_beside_sweep(lambda: bisect(folder / "bisection"), lambda: sweep(folder / "sweep"), SWEPT)
 
 
 @pytest.mark.parametrize("state", SWEPT)
 def test_pair_bisection_within_one_percent_of_the_sweep(measured, state):
     searches, brackets = measured
-    found, (_, flipped) = searches[state], brackets[state]
-    assert found.qcrit is not None and found.rounds == ROUNDS
-    assert abs(found.qcrit - flipped) <= TOLERANCE * flipped
-    print(f"{state}: bisection {found.qcrit:.3f} fC, first flip of the sweep {flipped:.2f} fC, "
-          f"{(found.qcrit / flipped - 1) * 100:+.2f} %")
+    check_bisection_against_sweep(searches[state], *brackets[state], ROUNDS, STEP_FC, TOLERANCE)
 
-
-@pytest.mark.parametrize("state", SWEPT)
-def test_pair_sweep_bracket_inside_the_bisection_bracket(measured, state):
-    searches, brackets = measured
-    found, (held, flipped) = searches[state], brackets[state]
-    assert flipped - held == pytest.approx(STEP_FC, abs=1e-6)
-    assert found.low * (1 - TOLERANCE) <= held and flipped <= found.high * (1 + TOLERANCE)
-    print(f"{state}: sweep [{held:.2f}, {flipped:.2f}] fC, bisection [{found.low:.3f}, {found.high:.3f}] fC")
