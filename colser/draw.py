@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from . import rules
 from .place import PlaceError
-from .rules import rule, snap
+from .rules import rule, snap, snap_up
 from .template import (LAYERS, NWELL_ABOVE_TOP, NWELL_BESIDE, PSD_BESIDE, RAIL_WIDTH, TAP_CONTACT_OFFSET,
                        TAP_CONTACT_PITCH, TAP_HALF)
 
@@ -66,26 +66,53 @@ def fill_strips(drawing, features, rows):
                 raise PlaceError(f"a gate of {part[2]} um between wider diffusion leaves a notch at x = {part[0]:.3f}")
 
 
-def trunks(drawing, features, plan):
-    """Metal2 between the first and last via of each routed net."""
-    vias = {}
+def via_places(features):
+    """x of every via, by net, track and the position of its feature."""
+    places = {}
     for feature in features:
         for rect in feature.rects:
             if rect.layer == "v1":
-                centre = ((rect.y0 + rect.y1) / 2)
-                vias.setdefault((rect.net, round(centre, 3)), []).append(feature.x + (rect.x0 + rect.x1) / 2)
+                centre = round((rect.y0 + rect.y1) / 2, 3)
+                places.setdefault((rect.net, centre), []).append((feature.position, feature.x + (rect.x0 + rect.x1) / 2))
+    return places
+
+
+def trunks(drawing, features, plan):
+    """Metal2 between the first and last via of each wire on a trunk, and the stubs."""
+    vias = via_places(features)
     end = rule("V1.a") / 2 + rule("M2.c1")
     shortest = rules.metal2_min_length()
     width = rule("M2.a") / 2
+    pieces = [(s.net, s.track.y, s.low, s.high, False) for s in plan.segments if s.track.layer == "m2"]
+    pieces += [(net, y, None, None, True) for net, y in plan.stubs.items()]
     wires = []
-    for (net, track), xs in vias.items():
-        left, right = min(xs) - end, max(xs) + end
-        if net in plan.stubs:
-            left, right = min(xs) - shortest / 2, max(xs) + shortest / 2
-        if right - left < shortest:
-            grow = (shortest - (right - left)) / 2
-            left, right = left - grow, right + grow
-        wires.append((net, track, snap(left), snap(right)))
+    for net, track, low, high, stub in pieces:
+        xs = [x for position, x in vias.get((net, round(track, 3)), [])
+              if stub or low <= position <= high]
+        if len(xs) < (1 if stub else 2):
+            raise PlaceError(f"the Metal2 wire of {net} on {track} um reaches fewer vias than its pins")
+        if stub:
+            wires.append([net, track, min(xs) - shortest / 2, max(xs) + shortest / 2])
+        else:
+            wires.append([net, track, min(xs) - end, max(xs) + end])
+
+    # Lengthen short wires to the area rule, into the room their track leaves on either side
+    for wire in sorted(wires, key=lambda w: (w[1], w[2])):
+        need = shortest - (wire[3] - wire[2])
+        if need <= 1e-9:
+            continue
+        others = [w for w in wires if w is not wire and abs(w[1] - wire[1]) < 1e-6 and w[0] != wire[0]]
+        left_limit = max([w[3] + rule("M2.b") for w in others if w[3] <= wire[2] + 1e-9] + [rule("M2.b") / 2])
+        right_limit = min([w[2] - rule("M2.b") for w in others if w[2] >= wire[3] - 1e-9] +
+                          [drawing.width - rule("M2.b") / 2])
+        left_room, right_room = max(0.0, wire[2] - left_limit), max(0.0, right_limit - wire[3])
+        grow_left = min(left_room, max(need / 2, need - right_room))
+        grow_right = min(right_room, need - grow_left)
+        wire[2], wire[3] = snap(wire[2] - grow_left), snap_up(wire[3] + grow_right)
+        if wire[3] - wire[2] < shortest - 1e-9:
+            raise PlaceError(f"Metal2 of {wire[0]} on track {wire[1]} has no room for the area rule")
+    wires = [tuple(w[:2]) + (snap(w[2]), snap(w[3])) for w in wires]
+    for net, track, left, right in wires:
         drawing.add("Metal2", left, track - width, right, track + width, net)
     for a in wires:
         for b in wires:
@@ -97,11 +124,15 @@ def trunks(drawing, features, plan):
 
 
 def runs(drawing, features, plan):
-    """Metal1 along a gate row between the pads and straps of each net routed there."""
+    """Metal1 along a gate row between the pads and straps of each wire routed there."""
     half = rules.band_strap_width() / 2
-    for net, (y, low, high) in plan.runs.items():
+    for segment in plan.segments:
+        if segment.track.layer != "m1":
+            continue
+        net, y = segment.net, segment.track.y
         xs = [feature.x + (rect.x0 + rect.x1) / 2 for feature in features for rect in feature.rects
-              if rect.layer == "m1" and rect.net == net and rect.y0 <= y - half + 1e-9 and rect.y1 >= y + half - 1e-9]
+              if rect.layer == "m1" and rect.net == net and segment.low <= feature.position <= segment.high
+              and rect.y0 <= y - half + 1e-9 and rect.y1 >= y + half - 1e-9]
         if len(xs) < 2:
             raise PlaceError(f"the Metal1 run of {net} reaches fewer than two of its pins")
         drawing.add("Metal1", min(xs), y - half, max(xs), y + half, net)

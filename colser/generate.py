@@ -56,13 +56,15 @@ def layout(cell, cells=ROOT / "cells", spec=SPEC):
             routed += 1
             try:
                 plan = Router(sequence, rows, signals, fixed).route()
-            except RouteError as error:
+                features = Builder(sequence, plan, rows).features()
+                right = compact(features, Spacing(apart))
+                width = outline_width(right)
+                centre(features, right, width)
+                drawing = assemble(cell, features, plan, rows, width, signals, sequence)
+            except (RouteError, PlaceError) as error:
                 failures.append(error)
                 continue
-            builder = Builder(sequence, plan, rows)
-            features = builder.features()
-            right = compact(features, Spacing(apart))
-            found.append((outline_width(right), number, sequence, cuts, plan, features, right))
+            found.append((width, number, sequence, cuts, plan, features, drawing))
         search = {"tracks": tracks, "orders_counted": counted, "counts_passed": len(passed), "orders_routed": routed,
                   "routes_found": len(found), "widths_routed": [item[0] for item in found]}
         tried.append(search)
@@ -72,9 +74,7 @@ def layout(cell, cells=ROOT / "cells", spec=SPEC):
         # The first failing order's error names the cut or net that fails
         others = f" (and {counted - 1} other orders fail)" if counted > 1 else ""
         raise type(failures[0])(f"{failures[0]}{others}")
-    width, _, sequence, cuts, plan, features, right = min(found, key=lambda item: item[:2])
-    centre(features, right, width)
-    drawing = assemble(cell, features, plan, rows, width, signals, sequence)
+    width, _, sequence, cuts, plan, features, drawing = min(found, key=lambda item: item[:2])
     search["heights"] = tried[:-1]
     return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows,
             "fingers": sequence.fingers, "sequence": sequence, "cuts": cuts, "plan": plan, "drawing": drawing,

@@ -8,7 +8,7 @@ from functools import lru_cache
 
 from .fold import FoldError, fold
 from .netlist import SUPPLIES
-from .route import collect, pad_rows, reach, spans_between
+from .route import Pin, chain, collect, jogged, metal, pad_rows, spans_between, tracks_of
 from .rules import contact_end, contacted_gate_pitch, metal1_clear, rule, series_gate_pitch
 
 
@@ -352,9 +352,8 @@ class OrderSearch:
 
     def __init__(self, circuit, pairs, rows, apart):
         self.circuit, self.pairs, self.rows, self.apart = circuit, pairs, rows, apart
+        self.ports = frozenset(port for port in circuit.ports if port not in SUPPLIES)
         self.tagged, self.modes = choices(circuit, pairs, rows)
-        band = [track for track in rows.trunks if rows.gate_low <= track <= rows.gate_high]
-        self.tracks, self.band = len(rows.trunks) + len(rows.run_rows), len(band) + len(rows.run_rows)
         self.folded, self.cache = {frozenset(): self.tagged}, {}
         self.scores, self.passed, self.failures = {}, {}, []
 
@@ -391,14 +390,14 @@ class OrderSearch:
         try:
             sequence = self.build(order)
             clash = conflicts(sequence, self.apart, self.rows)
-            excess = overflow(sequence, self.tracks, self.band, self.rows) + (CLASH_COST if clash else 0)
+            excess = overflow(sequence, self.rows, self.ports) + (CLASH_COST if clash else 0)
             width = estimate(sequence, self.apart, self.rows)
             if not excess:
-                cuts = count_cuts(sequence, self.tracks, self.band, self.rows)
+                cuts = count_cuts(sequence, self.rows, self.ports)
                 self.passed[order] = (width, len(self.scores), sequence, cuts)
             elif not self.failures:
                 # Name only the first failing order's cut, which the error of a cell that fits nowhere gives
-                self.failures.append(OrderError(clash or first_error(sequence, self.tracks, self.band, self.rows)))
+                self.failures.append(OrderError(clash or first_error(sequence, self.rows, self.ports)))
             found = (excess, width)
         except OrderError as error:
             if not self.failures:
@@ -465,9 +464,9 @@ class OrderSearch:
             start = self.random_order(generator)
 
 
-def first_error(sequence, tracks, band, rows):
+def first_error(sequence, rows, ports=()):
     try:
-        count_cuts(sequence, tracks, band, rows)
+        count_cuts(sequence, rows, ports)
     except OrderError as error:
         return str(error)
     return "the count overflows"
@@ -682,148 +681,148 @@ def mend_notches(columns, slots):
     return slots
 
 
-def pins_by_position(sequence):
-    """Positions at which each signal net needs a connection, and the rows it is seen in."""
-    pins, kinds = {}, {}
-    for position, (kind, item) in enumerate(sequence.positions()):
-        found = {}
-        if kind == "gate":
-            for net in (item.gate("n"), item.gate("p")):
-                found[net] = "gate"
+# Tracks that each shape of pin reaches, by template height
+REACHABLE = {}
+
+
+def reachable(pin, rows):
+    """The tracks that a pin reaches on its own, whatever else the column holds."""
+    column = pin.column
+    shape = None
+    if pin.kind == "gate":
+        shape = (tuple(pad_rows(pin, rows)), jogged(pin), column.n is not None, column.p is not None)
+    key = (rows.tracks, rows.gate_low, rows.gate_high, pin.kind, pin.row, shape)
+    if key not in REACHABLE:
+        REACHABLE[key] = frozenset(track for track in tracks_of(rows)
+                                   if metal(pin, [(track.y, track.layer == "m2")], rows) is not None)
+    return REACHABLE[key]
+
+
+def blockers(pins, rows):
+    """The run rows that each pin blocks in its band column wherever its metal goes: every row at a
+    crossing strap, and at a gate the rows that each of its pad rows comes within M1.b of."""
+    runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
+    found = {}
+    for pin in pins:
+        if pin.kind == "cross":
+            blocked = frozenset(rows.run_rows)
+        elif pin.kind == "gate":
+            pads = [rows.band_metal(f"{name}_pad") for name in pad_rows(pin, rows)]
+            blocked = frozenset(y for y, run in runs.items() if not any(metal1_clear(run, pad) for pad in pads))
         else:
-            for row in ("n", "p"):
-                if getattr(item, f"{row}_contacted"):
-                    for net in (getattr(item, f"{row}_left"), getattr(item, f"{row}_right")):
-                        found[net] = found.get(net, row) if found.get(net, row) == row else "np"
-        for net, seen in found.items():
-            if net is None or net in SUPPLIES:
+            continue
+        found.setdefault((pin.position, pin.side), []).append((pin.net, blocked))
+    return found
+
+
+def wires(sequence, rows, ports=()):
+    """Every wire between neighbouring pins of a net, as (net, first pin, last pin, tracks it may take).
+
+    A wire may take a track that both its pins reach, and a run only where no other net's crossing
+    strap, pad or band strap blocks its row on the way. A source or drain strap blocks the band where
+    every wire of its net that reaches it needs the band. A port with one pin takes a Metal2 stub,
+    written here as a wire from the position before the pin to the one after. Refuses a wire that no
+    track serves.
+    """
+    pins, _ = collect(sequence)
+    by_net = {}
+    for pin in pins:
+        by_net.setdefault(pin.net, []).append(pin)
+    chains = {net: chain(own) for net, own in sorted(by_net.items())}
+
+    # Tracks each wire's pins reach, and the band straps that such wires force
+    reached = {}
+    for net, ordered in chains.items():
+        reached[net] = [reachable(first, rows) & reachable(last, rows) for first, last in zip(ordered, ordered[1:])]
+    blocked = blockers(pins, rows)
+    runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
+    least = {"n": rows.band_metal("n_run", rows.gate_low), "p": rows.band_metal("p_run", rows.gate_high)}
+    for net, ordered in chains.items():
+        for index, pin in enumerate(ordered):
+            if pin.kind != "contact":
                 continue
-            pins.setdefault(net, []).append(position)
-            kinds.setdefault(net, set()).add(seen)
-    return pins, kinds
+            own = set(rows.n_trunks if pin.row == "n" else rows.p_trunks)
+            beside = [reached[net][i] for i in (index - 1, index) if 0 <= i < len(reached[net])]
+            if beside and all(not any(t.layer == "m2" and t.y in own for t in allowed) for allowed in beside):
+                stopped = frozenset(y for y, run in runs.items() if not metal1_clear(run, least[pin.row]))
+                blocked.setdefault((pin.position, pin.side), []).append((net, stopped))
+
+    found = []
+    for net, ordered in chains.items():
+        for (first, last), allowed in zip(zip(ordered, ordered[1:]), reached[net]):
+            stopped = set()
+            for place in spans_between(first, last):
+                for other, rows_blocked in blocked.get(place, []):
+                    if other != net:
+                        stopped |= rows_blocked
+            allowed = frozenset(t for t in allowed if t.layer == "m2" or t.y not in stopped)
+            if not allowed:
+                raise OrderError(f"net {net}: no one track reaches both its {first.kind} {first.row} at position "
+                                 f"{first.position} and its {last.kind} {last.row} at position {last.position}")
+            found.append((net, first, last, allowed))
+        if len(ordered) == 1 and net in ports:
+            pin = ordered[0]
+            allowed = frozenset(t for t in reachable(pin, rows) if t.layer == "m2")
+            before = Pin(net, "stub", max(0, pin.position - 1))
+            after = Pin(net, "stub", pin.position + 1)
+            found.append((net, before, after, allowed))
+    return found
 
 
-def needs_band(seen):
-    """A net with a gate, or with N and P contacts at different places, can only use the gate band."""
-    return "gate" in seen or {"n", "p"} <= seen
+def count_cuts(sequence, rows, ports=()):
+    """Nets over each cut, after checking that every cut finds each of its wires a track of its own.
 
-
-def count_cuts(sequence, tracks, band=None, rows=None):
-    """Nets over each cut against the tracks, and band nets against the band's tracks.
-
-    With the row template given, it also counts what the router can use in the band: a Metal1 run
-    passes every column between its net's first and last pin, so it cannot pass a strap that crosses the
-    band, nor a strap or pad of another net that must come within M1.b of its row (see run_rows). The
-    band nets over a cut that no run can carry need a Metal2 track of the band each. Stops at the first
-    cut that overflows.
+    Stops at the first cut that overflows, naming it and its nets.
     """
     report = []
-    for counted, excess, error in cut_counts(sequence, tracks, band, rows):
+    for counted, excess, error in cut_counts(sequence, rows, ports):
         if error:
             raise OrderError(error)
         report.append(counted)
     return report
 
 
-def overflow(sequence, tracks, band, rows):
-    """Nets over all cuts beyond what their tracks hold, 0 where the count passes."""
-    return sum(excess for counted, excess, error in cut_counts(sequence, tracks, band, rows))
+def overflow(sequence, rows, ports=()):
+    """Wires over all cuts beyond what the tracks can hold, 0 where the count passes."""
+    return sum(excess for counted, excess, error in cut_counts(sequence, rows, ports))
 
 
-def cut_counts(sequence, tracks, band=None, rows=None):
-    """Each cut's net count, the nets beyond its tracks and the error that names them."""
-    pins, kinds = pins_by_position(sequence)
+def cut_counts(sequence, rows, ports=()):
+    """Each cut's net count, the wires that find no track of their own there and the error that names them.
+
+    The wires over a cut are matched to the tracks that each may take, so that two wires never share
+    a track; a cut passes when every wire over it finds one.
+    """
     items = sequence.positions()
-    runs = None
-    if rows is not None:
-        band_pins, _ = collect(sequence)
-        by_net = {}
-        for pin in band_pins:
-            by_net.setdefault(pin.net, []).append(pin)
-        unreachable(by_net, rows)
-    metal2 = len([t for t in rows.trunks if rows.gate_low <= t <= rows.gate_high]) if rows is not None else None
+    found = wires(sequence, rows, ports)
     for cut in range(len(items) - 1):
-        crossing = sorted(net for net, where in pins.items() if min(where) <= cut < max(where))
-        where = f"cut {cut} between {describe(items[cut])} and {describe(items[cut + 1])}"
-        if len(crossing) > tracks:
-            yield len(crossing), len(crossing) - tracks, (f"{where}: {len(crossing)} nets cross "
-                                                          f"({', '.join(crossing)}) and {tracks} tracks are free")
+        crossing = [(net, allowed) for net, first, last, allowed in found if first.position <= cut < last.position]
+        matched = most_tracks([allowed for _, allowed in crossing])
+        nets = sorted({net for net, _ in crossing})
+        if matched < len(crossing):
+            where = f"cut {cut} between {describe(items[cut])} and {describe(items[cut + 1])}"
+            yield len(nets), len(crossing) - matched, (
+                f"{where}: {len(crossing)} wires cross ({', '.join(nets)}) and the tracks that their pins "
+                f"reach hold {matched} of them")
             continue
-        banded = [net for net in crossing if needs_band(kinds[net])]
-        if band is not None and len(banded) > band:
-            yield len(crossing), len(banded) - band, (f"{where}: {len(banded)} nets need the gate band "
-                                                      f"({', '.join(banded)}) and it holds {band} tracks")
-            continue
-        if rows is not None and len(banded) > metal2:
-            # Find the runs only where the band's Metal2 alone is short
-            runs = run_rows(band_pins, by_net, kinds, rows) if runs is None else runs
-            carried = most_runs({net: runs[net] for net in banded})
-            if len(banded) - carried > metal2:
-                yield len(crossing), len(banded) - carried - metal2, (
-                    f"{where}: {len(banded)} nets need the gate band ({', '.join(banded)}), the straps "
-                    f"there let {carried} of them run in Metal1, and the other "
-                    f"{len(banded) - carried} need Metal2 where the band holds {metal2} tracks")
-                continue
-        yield len(crossing), 0, ""
+        yield len(nets), 0, ""
 
 
-def run_rows(pins, by_net, kinds, rows):
-    """The run rows on which each net could run from its first pin to its last, as far as the pins of
-    other nets allow: a crossing strap blocks every row, a source or drain strap of a band net blocks
-    the rows that its least stretch into the band comes within M1.b of, and a gate column blocks the
-    rows that its pad comes within M1.b of wherever the pad sits."""
-    runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
-    least = {"n": rows.band_metal("n_run", rows.gate_low), "p": rows.band_metal("p_run", rows.gate_high)}
-    blocking = {}
-    for pin in pins:
-        if pin.kind == "cross":
-            blocked = set(rows.run_rows)
-        elif pin.kind == "contact" and needs_band(kinds.get(pin.net, set())):
-            blocked = {y for y, run in runs.items() if not metal1_clear(run, least[pin.row])}
-        elif pin.kind == "gate":
-            places = [rows.band_metal(f"{name}_pad") for name in pad_rows(pin, rows)]
-            blocked = {y for y, run in runs.items() if not any(metal1_clear(run, pad) for pad in places)}
-        else:
-            continue
-        blocking.setdefault((pin.position, pin.side), []).append((pin.net, blocked))
-    found = {}
-    for net, own in by_net.items():
-        usable = {y for y in rows.run_rows if all(reach(pin, y, rows, via=False) is not None for pin in own)}
-        for place in spans_between(own):
-            for other, blocked in blocking.get(place, []):
-                if other != net:
-                    usable -= blocked
-        found[net] = usable
-    return found
-
-
-def unreachable(by_net, rows):
-    """Refuse a net whose pins no single trunk or gate row reaches, such as a gate net on the N gate of
-    one split column and on the P gate of another."""
-    heights = sorted(set(rows.trunks) | set(rows.gate_rows))
-    for net, own in sorted(by_net.items()):
-        if len({(pin.position, pin.side) for pin in own}) < 2:
-            continue
-        if not any(all(reach(pin, y, rows) is not None for pin in own) for y in heights):
-            where = ", ".join(f"{pin.kind} {pin.row} at {pin.position}" for pin in own)
-            raise OrderError(f"net {net}: no one track reaches all its pins ({where})")
-
-
-def most_runs(usable):
-    """The most nets that can each take a different run row: a matching of nets to rows."""
+def most_tracks(allowed):
+    """The most wires that can each take a different track: a matching of wires to tracks."""
     owner = {}
 
-    def place(net, seen):
-        for row in sorted(usable[net]):
-            if row in seen:
+    def place(index, seen):
+        for track in sorted(allowed[index], key=lambda t: (t.layer, t.y)):
+            if track in seen:
                 continue
-            seen.add(row)
-            if row not in owner or place(owner[row], seen):
-                owner[row] = net
+            seen.add(track)
+            if track not in owner or place(owner[track], seen):
+                owner[track] = index
                 return True
         return False
 
-    return sum(1 for net in sorted(usable) if place(net, set()))
+    return sum(1 for index in range(len(allowed)) if place(index, set()))
 
 
 def describe(item):

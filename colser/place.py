@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import rules
+from .route import drawn_spans
 from .rules import rule, snap, snap_up
 from .template import PSD_BESIDE, SITE_WIDTH
 
@@ -241,27 +242,32 @@ class Builder:
         self.roles = self.via_roles()
 
     def via_roles(self):
-        """Which end of its trunk each via is, so the feature carries that end's Metal2."""
+        """How far each via's Metal2 reaches on either side: to the trunk where the wire goes on, to an
+        endcap where it ends, or the length of a stub."""
         roles = {}
-        by_net = {}
-        for pin in self.plan.pins:
-            if pin.track is not None:
-                by_net.setdefault(pin.net, []).append(pin)
-        for net, pins in by_net.items():
-            pins.sort(key=lambda p: (p.position, {"left": 0, "mid": 1, "right": 2}[p.side]))
-            if net in self.plan.stubs:
-                roles[id(pins[0])] = "stub"
+        for segment in self.plan.segments:
+            if segment.track.layer != "m2":
                 continue
-            for index, pin in enumerate(pins):
-                roles[id(pin)] = "first" if index == 0 else ("last" if index == len(pins) - 1 else "middle")
+            ordered = sorted(segment.pins, key=lambda p: p.place())
+            for index, pin in enumerate(ordered):
+                roles[(id(pin), segment.track.y)] = (index > 0, index < len(ordered) - 1)
+        for net, track in self.plan.stubs.items():
+            for pin in self.plan.pins:
+                if pin.net == net and any(abs(y - track) < 1e-9 for y in pin.vias):
+                    roles[(id(pin), track)] = "stub"
         return roles
 
     def via_rects(self, pin, track):
         half = rule("V1.a") / 2
         rects = [Rect("v1", -half, half, snap(track - half), snap(track + half), pin.net)]
         end = snap(half + rule("M2.c1"))
-        extent = {"first": (-end, half), "last": (-half, end), "middle": (-half, half),
-                  "stub": (-rules.metal2_min_length() / 2, rules.metal2_min_length() / 2)}[self.roles[id(pin)]]
+        role = self.roles.get((id(pin), track))
+        if role is None:
+            raise PlaceError(f"the via of {pin.net} at position {pin.position} on {track} um belongs to no wire")
+        if role == "stub":
+            extent = (-rules.metal2_min_length() / 2, rules.metal2_min_length() / 2)
+        else:
+            extent = (-half if role[0] else -end, half if role[1] else end)
         width = rule("M2.a") / 2
         rects.append(Rect("m2", snap(extent[0]), snap(extent[1]), snap(track - width), snap(track + width), pin.net))
         return rects
@@ -342,28 +348,26 @@ class Builder:
         feature = Feature(f"{net}@{position}{row}{side}", position, "contact", net=net)
         half_strap = rules.strap_width() / 2
         half_band = rules.band_strap_width() / 2
-        track = pin.track if pin else None
+        vias = pin.vias if pin else []
         rows_here = ("n", "p") if row == "np" else (row,)
         spans = {}
         for part in rows_here:
-            tracks = []
-            if track is not None and ((part == "n" and track in self.rows.n_trunks) or (part == "p" and track in self.rows.p_trunks)):
-                tracks.append(track)
+            own = self.rows.n_trunks if part == "n" else self.rows.p_trunks
+            tracks = [y for y in vias if any(abs(y - t) < 1e-9 for t in own)]
             rects, spans[part] = self.row_part(position, part, side, net, tracks)
             feature.rects += rects
             feature.marks += [Mark(net, part, r.x0, r.x1, r.y0, r.y1) for r in rects if r.layer == "activ"]
             feature.rects.append(Rect("m1", -half_strap, half_strap, spans[part][0], spans[part][1], net))
         if row == "np":
             feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, spans["p"][0] + 0.05, net))
-        elif pin is not None and pin.extend is not None:
-            # A via at the end of the narrow band strap has side enclosures only, so its end is an endcap
-            ending = "V1.c1" if pin.track is not None and abs(pin.track - pin.extend) < 1e-9 else "V1.c"
-            reach = snap(rule("V1.a") / 2 + rule(ending))
-            if row == "n":
-                feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, snap(pin.extend + reach), net))
-            else:
-                feature.rects.append(Rect("m1", -half_band, half_band, snap(pin.extend - reach), spans["p"][0] + 0.05, net))
-        if track is not None:
+        elif pin is not None:
+            for low, high in drawn_spans(pin, self.rows):
+                # A via at the end of the narrow band strap has side enclosures only, so its end is an endcap
+                if row == "n":
+                    feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, high, net))
+                else:
+                    feature.rects.append(Rect("m1", -half_band, half_band, low, spans["p"][0] + 0.05, net))
+        for track in vias:
             feature.rects += self.via_rects(pin, track)
         return feature
 
@@ -412,20 +416,15 @@ class Builder:
             feature.rects.append(poly(pad_size, snap(y - pad_size), snap(y + pad_size), pin.net))
             feature.rects.append(Rect("cont_poly", -half_cut, half_cut, snap(y - half_cut), snap(y + half_cut), pin.net))
             half_pad = rules.strap_width() / 2
+            (low, high), = drawn_spans(pin, rows)
             if pin.pad == "mid":
                 # A short, wide pad on the middle row leaves the runs of the other gate rows room to pass
-                low, high = rows.mid_pad
                 half_wide = rows.mid_pad_width / 2
-                feature.rects.append(Rect("m1", -half_wide, half_wide, low, high, pin.net))
-            else:
-                low, high = rows.low_pad if pin.pad == "low" else rows.high_pad
-            if pin.extend is not None:
-                reach = snap(rule("V1.a") / 2 + rule("V1.c"))
-                low, high = min(low, pin.extend - reach), max(high, pin.extend + reach)
-            if pin.pad != "mid" or pin.extend is not None:
+                feature.rects.append(Rect("m1", -half_wide, half_wide, rows.mid_pad[0], rows.mid_pad[1], pin.net))
+            if pin.pad != "mid" or (low, high) != rows.band_metal("mid_pad"):
                 feature.rects.append(Rect("m1", -half_pad, half_pad, snap(low), snap(high), pin.net))
-            if pin.track is not None:
-                feature.rects += self.via_rects(pin, pin.track)
+            for track in pin.vias:
+                feature.rects += self.via_rects(pin, track)
 
         # Poly lines from the row ends to their pads
         bottom = snap(rows.n_bottom - endcap)

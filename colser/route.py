@@ -1,14 +1,19 @@
 """Track assignment and wiring."""
 
-import copy
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 from .netlist import SUPPLIES
-from .rules import metal1_clear
+from .rules import metal1_clear, rule
 
 
 # Bound on the options tried over all nets before the router gives up
 ATTEMPTS = 20000
+
+# Routes of one net that the chain search hands to the backtracking, best first
+ROUTES_PER_NET = 16
+
+SIDES = ("left", "mid", "right")
 
 
 class RouteError(Exception):
@@ -17,28 +22,83 @@ class RouteError(Exception):
 
 @dataclass
 class Pin:
-    """A place where a net's metal can take a via: a contact strap, a crossing strap or a gate pad."""
+    """A place where a net's metal can take a via: a contact strap, a crossing strap or a gate pad.
+
+    heights holds the (y, via) places that its Metal1 reaches once routed, vias the Metal2 tracks
+    on which it takes a via.
+    """
     net: str
     kind: str
     position: int
     row: str = ""
     side: str = "mid"
     column: object = None
-    track: float = None
-    extend: float = None
     pad: str = ""
+    heights: tuple = ()
+
+    def __post_init__(self):
+        self.spot = (self.position, SIDES.index(self.side))
 
     def key(self):
         return (self.kind, self.position, self.row, self.side)
+
+    def place(self):
+        return self.spot
+
+    @property
+    def vias(self):
+        return sorted({y for y, via in self.heights if via})
+
+
+@dataclass(frozen=True)
+class Track:
+    """A horizontal wire: a Metal2 trunk ("m2") or a Metal1 run along a band track ("m1")."""
+    layer: str
+    y: float
+
+    def label(self):
+        return f"{'Metal2' if self.layer == 'm2' else 'Metal1'} {self.y:.2f}"
+
+
+@dataclass
+class Segment:
+    """Part of a net on one track, from its first pin to its last."""
+    net: str
+    track: Track
+    pins: list
+
+    @property
+    def low(self):
+        return min(pin.position for pin in self.pins)
+
+    @property
+    def high(self):
+        return max(pin.position for pin in self.pins)
 
 
 @dataclass
 class Plan:
     pins: list
-    trunks: dict = field(default_factory=dict)
-    runs: dict = field(default_factory=dict)
+    segments: list = field(default_factory=list)
     stubs: dict = field(default_factory=dict)
     contacts: list = field(default_factory=list)
+
+    def routes(self):
+        """Each net's wires as text, left to right, for the report."""
+        found = {}
+        for segment in sorted(self.segments, key=lambda s: (s.net, s.low, s.track.layer, s.track.y)):
+            found.setdefault(segment.net, []).append(f"{segment.track.label()} from {segment.low} to {segment.high}")
+        for net, y in self.stubs.items():
+            found.setdefault(net, []).append(f"Metal2 {y:.2f} stub")
+        return dict(sorted(found.items()))
+
+    def doglegs(self):
+        """Pins at which a net changes track."""
+        count = 0
+        for pin in self.pins:
+            tracks = {(s.track.layer, s.track.y) for s in self.segments if s.net == pin.net and pin in s.pins}
+            count += len(tracks) > 1
+        return count
 
 
 def collect(sequence):
@@ -77,7 +137,7 @@ def collect(sequence):
             if wrong:
                 raise RouteError(f"{net} reaches the {row.upper()} row at position {position}")
         # Same net on both rows at one side: one strap through the band
-        for side in ("left", "mid", "right"):
+        for side in SIDES:
             n_net, p_net = ends.get(("n", side)), ends.get(("p", side))
             if n_net and n_net == p_net and n_net not in SUPPLIES:
                 pins.append(Pin(n_net, "cross", position, "np", side))
@@ -105,30 +165,8 @@ def at(y, value):
     return abs(y - value) < 1e-9
 
 
-def reach(pin, y, rows, via=True):
-    """Metal1 spans that a pin draws in its band column to reach height y, or None if it can't.
-
-    Gate pads sit on their row, and a pad of a full column may stretch into the band. A source or
-    drain strap may stretch into the band from its own row; it draws nothing in the band for a trunk
-    over its own row. via says whether a via ends the stretch (a trunk) or a Metal1 run meets it.
-    """
-    if pin.kind == "cross":
-        return [rows.band_metal("cross")]
-    if pin.kind == "contact":
-        own = rows.n_trunks if pin.row == "n" else rows.p_trunks
-        if any(at(y, t) for t in own):
-            return []
-        if not rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9:
-            return None
-        return [rows.band_metal(f"{pin.row}_{'via' if via else 'run'}", y)]
-    allowed = pad_rows(pin, rows)
-    for name in allowed:
-        if at(y, row_height(name, rows)):
-            return [rows.band_metal(f"{name}_pad")]
-    stretch = stretching(pin, allowed)
-    if stretch and rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9:
-        return [rows.band_metal(f"{stretch}_pad", y)]
-    return None
+def in_band(y, rows):
+    return rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9
 
 
 def row_height(name, rows):
@@ -155,67 +193,171 @@ def pad_rows(pin, rows):
     return found
 
 
-def stretching(pin, allowed):
-    """The pad whose Metal1 may stretch across the band to a via or a run: the middle pad of a full
-    column, and the low pad of a column whose P gate goes to a jog (which has no pad above it)."""
-    if jogged(pin):
-        return "low"
-    return "mid" if "mid" in allowed else None
-
-
 def jogged(pin):
     return pin.kind == "gate" and pin.row == "n" and getattr(pin.column, "jog", "") == "p_down"
 
 
-def landing(pin, track, rows):
-    """Cost of a via at this track on this pin: 0 as drawn, 1 with the metal extended, None if it can't."""
-    spans = reach(pin, track, rows)
-    if spans is None:
+def facing_pad(pin, rows):
+    """The pad of the other gate of a split column, which a pad stretching toward it must keep M1.b from."""
+    if pin.kind != "gate" or pin.row == "np":
         return None
+    if pin.row == "n" and pin.column.p is not None and not jogged(pin):
+        return rows.band_metal("high_pad")
+    if pin.row == "p" and pin.column.n is not None:
+        return rows.band_metal("low_pad")
+    return None
+
+
+def metal(pin, needs, rows):
+    """The ways a pin's Metal1 reaches every (y, via) of needs in its band column, best first.
+
+    Each way is (pad row, spans, cost). A source or drain strap reaches the trunks over its own row as
+    drawn and stretches into the band from its row; a crossing strap reaches every height. A gate pad
+    sits on one of its rows and stretches up or down to the heights, and stretching out of the band
+    costs more, because its metal then meets the straps beside the gate. None where no way exists.
+    """
+    side = rule("V1.a") / 2 + rule("V1.c")
+    end = rule("V1.a") / 2 + rule("V1.c1")
     if pin.kind == "cross":
-        return 0
+        return [("", [rows.band_metal("cross")], 0)]
     if pin.kind == "contact":
-        return 1 if spans else 0
-    return 0 if pad_for(pin, track, rows)[1] is None else 1
+        own = rows.n_trunks if pin.row == "n" else rows.p_trunks
+        reach = None
+        for y, via in needs:
+            if via and any(at(y, t) for t in own):
+                continue
+            if not in_band(y, rows):
+                return None
+            edge = y + (end if via else side) if pin.row == "n" else y - (end if via else side)
+            reach = edge if reach is None else (max(reach, edge) if pin.row == "n" else min(reach, edge))
+        if reach is None:
+            return [("", [], 0)]
+        span = (rows.n_strap_top, reach) if pin.row == "n" else (reach, rows.p_strap_bottom)
+        return [("", [(round(span[0], 4), round(span[1], 4))], 1)]
+
+    found = []
+    facing = facing_pad(pin, rows)
+    for name in pad_rows(pin, rows):
+        low, high = rows.band_metal(f"{name}_pad")
+        height = row_height(name, rows)
+        for y, via in needs:
+            if not at(y, height):
+                low, high = min(low, y - side), max(high, y + side)
+        span = (round(low, 4), round(high, 4))
+        if facing is not None and not metal1_clear(span, facing):
+            continue
+        base = rows.band_metal(f"{name}_pad")
+        if span == base:
+            cost = 0
+        elif span[0] < rows.low_pad[0] - 1e-9 or span[1] > rows.high_pad[1] + 1e-9:
+            cost = 3
+        else:
+            cost = 1
+        found.append((name, [span], cost))
+    found.sort(key=lambda item: item[2])
+    return found or None
 
 
-def pad_for(pin, track, rows):
-    """The row of a gate pin's pad for a via or run at this height, and the height it stretches to."""
-    allowed = pad_rows(pin, rows)
-    for name in allowed:
-        if at(track, row_height(name, rows)):
-            return name, None
-    return stretching(pin, allowed), track
+def reach(pin, y, rows, via=True):
+    """Metal1 spans that a pin draws in its band column to reach height y by its cheapest way, or None."""
+    ways = metal(pin, [(y, via)], rows)
+    return ways[0][1] if ways else None
 
 
-def spans_between(pins):
-    """Every (position, side) along a run from the leftmost pin to the rightmost one."""
-    order = ("left", "mid", "right")
-    first = min(pins, key=lambda p: (p.position, order.index(p.side)))
-    last = max(pins, key=lambda p: (p.position, order.index(p.side)))
+def landing(pin, track, rows):
+    """Cost of a via at this track on this pin: 0 as drawn, more with the metal stretched, None if it can't."""
+    ways = metal(pin, [(track, True)], rows)
+    return ways[0][2] if ways else None
+
+
+def spans_between(first, last):
+    """Every (position, side) along a run from one pin to another."""
+    return places_between(*sorted((first.place(), last.place())))
+
+
+@lru_cache(maxsize=None)
+def places_between(first, last):
     places = []
-    for position in range(first.position, last.position + 1):
-        for index, side in enumerate(order):
-            if position == first.position and index < order.index(first.side):
-                continue
-            if position == last.position and index > order.index(last.side):
-                continue
-            places.append((position, side))
-    return places
+    for position in range(first[0], last[0] + 1):
+        for index, side in enumerate(SIDES):
+            if first <= (position, index) <= last:
+                places.append((position, side))
+    return tuple(places)
+
+
+def chain(pins):
+    """A net's pins left to right, one for each place."""
+    ordered, seen = [], set()
+    for pin in sorted(pins, key=lambda p: (p.place(), p.row)):
+        if pin.place() not in seen:
+            seen.add(pin.place())
+            ordered.append(pin)
+    return ordered
+
+
+def tracks_of(rows):
+    return [Track("m2", y) for y in rows.trunks] + [Track("m1", y) for y in rows.run_rows]
+
+
+def add(a, b):
+    return tuple(x + y for x, y in zip(a, b))
+
+
+# Bounds of the negotiation: rounds of rip-up and reroute, rounds without fewer clashes before it gives
+# up, the price of metal that two nets share in the
+# first round and its growth from round to round, and the history added where nets still clash
+ROUNDS = 40
+STALLED = 12
+SHARE_PRICE = 4.0
+SHARE_GROWTH = 1.4
+HISTORY_STEP = 1.0
+
+# Weights of the costs of a route: crowded metal, stretched metal, a change of track, a wire on Metal2
+CROWD, STRETCH, DOGLEG, METAL2 = 8.0, 2.0, 2.0, 1.0
 
 
 class Router:
+    """Routes each net as a chain of wires between its pins, left to right.
+
+    Each wire between two neighbouring pins of a net takes one track, a Metal2 trunk or a Metal1 run
+    along a band track, and a net changes track at a pin whose Metal1 reaches both (a dogleg). The
+    nets are routed by negotiation: each round rips up every net in turn and routes it again at the
+    least cost, where metal that another net holds costs a price that grows from round to round, and
+    places where nets still clash after a round cost more in every round after it. The route stands
+    when a round ends with no clash.
+    """
+
     def __init__(self, sequence, rows, ports, fixed=None):
         self.rows = rows
         self.ports = ports
         self.fixed = fixed or {}
         self.pins, self.contacts = collect(sequence)
         self.last = len(sequence.positions()) - 1
+        self.tracks = tracks_of(rows)
         self.busy = {track: [] for track in rows.trunks}
         self.band = {}
+        self.held = {}
+        self.history = {}
+        self.price = SHARE_PRICE
+        self.rounds = 0
+        self.strapped = {(position, part) for row, side, position, net in self.contacts
+                         for part in ("n", "p") if part in row}
+        for net, track in self.fixed.items():
+            if not any(at(track, t) for t in rows.trunks):
+                raise RouteError(f"pin {net} asks for track {track} um, which is not a trunk track")
+
+        # Claim what cannot move: crossing straps and pads with one row
+        self.standing = {}
         for pin in self.pins:
             if pin.kind == "cross":
-                self.take(pin.net, [claim(pin, span) for span in reach(pin, 0.0, rows)])
+                spans = metal(pin, [], rows)[0][1]
+            elif pin.kind == "gate" and len(pad_rows(pin, rows)) == 1:
+                spans = [rows.band_metal(f"{pad_rows(pin, rows)[0]}_pad")]
+            else:
+                continue
+            for span in spans:
+                position, side, span, feature = claim(pin, span)
+                self.standing.setdefault((position, side), []).append((span, pin.net, feature))
 
     def nets(self):
         found = {}
@@ -223,8 +365,16 @@ class Router:
             found.setdefault(pin.net, []).append(pin)
         return found
 
-    def free(self, track, low, high):
-        return all(high < a or low > b for a, b, net in self.busy[track])
+    # Occupancy
+
+    def others(self, net, place):
+        for held in (self.standing.get(place, ()), self.band.get(place, ())):
+            for span, owner, feature in held:
+                if owner != net:
+                    yield span, owner, feature
+
+    def free(self, track, low, high, net=None):
+        return all(high < a or low > b for a, b, owner in self.busy[track] if owner != net)
 
     def open(self, net, claims):
         """Whether Metal1 spans keep M1.b from other nets' spans that share their column.
@@ -232,194 +382,290 @@ class Router:
         A claim is (position, side, span, feature). Runs are drawn after the compaction across every
         column they pass, so every span in one column keeps the space in y.
         """
-        return all(metal1_clear(span, other) for position, side, span, feature in claims
-                   for other, owner, where in self.band.get((position, side), []) if owner != net)
+        return self.clashes(net, claims) == 0
+
+    def clashes(self, net, claims):
+        return sum(1 for position, side, span, feature in claims
+                   for other, owner, where in self.others(net, (position, side)) if not metal1_clear(span, other))
 
     def crowded(self, net, claims):
-        """Gate pads of this net that come within M1.b in y of another net's pad on the next gate
-        column, which the compaction then sets apart in x at a cost in width."""
+        """Metal1 of this net that comes within M1.b in y of another net's metal one column over, which
+        the compaction then sets apart in x at a cost in width: a gate pad beside the pad of the next
+        gate or the band strap of the contact between, and a pad stretched beside the straps of a row."""
         count = 0
         for position, side, span, feature in claims:
-            if feature[0] != "gate":
-                continue
-            for place in ((position - 2, "mid"), (position + 2, "mid")):
-                count += sum(1 for other, owner, where in self.band.get(place, [])
-                             if owner != net and where[0] == "gate" and not metal1_clear(span, other))
+            if feature[0] == "gate":
+                near = [(position + step, "mid") for step in (-2, 2)] + \
+                       [(position + step, name) for step in (-1, 1) for name in SIDES]
+                for place in near:
+                    count += sum(1 for other, owner, where in self.others(net, place)
+                                 if where != RUN and not metal1_clear(span, other))
+                for row, beyond in (("n", span[0] < self.rows.low_pad[0] - 1e-9),
+                                    ("p", span[1] > self.rows.high_pad[1] + 1e-9)):
+                    if beyond:
+                        count += sum(1 for step in (-1, 1) if (position + step, row) in self.strapped)
+            elif feature != RUN:
+                for step in (-1, 1):
+                    count += sum(1 for other, owner, where in self.others(net, (position + step, "mid"))
+                                 if where[0] == "gate" and not metal1_clear(span, other))
         return count
+
+    def ends_near(self, net, track, low, high, reach=2):
+        """Other nets' Metal2 on a track that ends within reach positions of a wire's ends, which the
+        compaction then sets M2.b apart from it at a cost in width."""
+        return sum(1 for a, b, owner in self.busy[track] if owner != net
+                   and (low - reach <= b < low or high < a <= high + reach))
 
     def take(self, net, claims):
         for position, side, span, feature in claims:
             self.band.setdefault((position, side), []).append((span, net, feature))
+        self.held.setdefault(net, {"claims": [], "busy": []})["claims"] += claims
+
+    def hold(self, net, track, low, high):
+        self.busy[track].append((low, high, net))
+        self.held.setdefault(net, {"claims": [], "busy": []})["busy"].append((track, low, high))
+
+    def rip_up(self, net, pins):
+        held = self.held.pop(net, None)
+        if held is not None:
+            for position, side, span, feature in held["claims"]:
+                place = (position, side)
+                self.band[place] = [item for item in self.band[place] if item[1] != net]
+            for track, low, high in held["busy"]:
+                self.busy[track] = [item for item in self.busy[track] if item[2] != net]
+        for pin in pins:
+            pin.pad, pin.heights = "", ()
+
+    # Costs
+
+    def history_of(self, places):
+        return sum(self.history.get(("band",) + place, 0.0) for place in places)
+
+    def claim_cost(self, net, claims):
+        """History and the price of clashes of a set of Metal1 claims."""
+        places = {(position, side) for position, side, span, feature in claims}
+        return self.history_of(places) + self.price * self.clashes(net, claims)
+
+    def wire_cost(self, net, track, first, last):
+        """Cost of a wire on a track between two pins, with the claims of a run, or None."""
+        fixed = self.fixed.get(net)
+        if fixed is not None and not (track.layer == "m2" and at(track.y, fixed)):
+            return None
+        low, high = first.position, last.position
+        if track.layer == "m2":
+            shared = sum(1 for a, b, owner in self.busy[track.y] if owner != net and not (high < a or low > b))
+            history = sum(self.history.get(("m2", track.y, position), 0.0) for position in range(low, high + 1))
+            return METAL2 + CROWD * self.ends_near(net, track.y, low, high) + history + self.price * shared, []
+        run = self.rows.band_metal("run", track.y)
+        claims = [(position, side, run, RUN) for position, side in spans_between(first, last)]
+        return self.claim_cost(net, claims), claims
+
+    def pin_way(self, net, pin, tracks):
+        """The cheapest way for a pin to reach the tracks of the wires beside it, or None."""
+        needs = sorted({(track.y, track.layer == "m2") for track in tracks})
+        best = None
+        for pad, spans, cost in metal(pin, needs, self.rows) or []:
+            claims = [claim(pin, span) for span in spans]
+            total = (CROWD * self.crowded(net, claims) + STRETCH * cost + DOGLEG * (len(tracks) - 1)
+                     + self.claim_cost(net, claims))
+            if best is None or total < best[0]:
+                best = (total, pad, needs, claims)
+        return best
+
+    # Search
+
+    def options(self, net, ordered):
+        """The cheapest chain of tracks for a net as (cost, wires, ways), or None where its pins share no track."""
+        gaps = []
+        for first, last in zip(ordered, ordered[1:]):
+            found = []
+            for track in self.tracks:
+                priced = self.wire_cost(net, track, first, last)
+                if priced is not None:
+                    found.append((track, priced[0], priced[1]))
+            gaps.append(found)
+        memo = {}
+
+        def way(index, tracks):
+            key = (index, tracks)
+            if key not in memo:
+                memo[key] = self.pin_way(net, ordered[index], tracks)
+            return memo[key]
+
+        # Keep the cheapest chain that ends on each track of each wire
+        layer = {}
+        for track, cost, claims in gaps[0]:
+            first = way(0, (track,))
+            if first is not None:
+                layer[track] = (cost + first[0], [(track, claims)], [first])
+        for index in range(1, len(gaps)):
+            following = {}
+            for track, cost, claims in gaps[index]:
+                for before, (total, wires, ways) in layer.items():
+                    pin = way(index, tuple(sorted({before, track}, key=lambda t: (t.layer, t.y))))
+                    if pin is None:
+                        continue
+                    value = total + cost + pin[0]
+                    if track not in following or value < following[track][0] - 1e-9:
+                        following[track] = (value, wires + [(track, claims)], ways + [pin])
+            layer = following
+        best = None
+        for track in self.tracks:
+            if track not in layer:
+                continue
+            last = way(len(ordered) - 1, (track,))
+            if last is None:
+                continue
+            total, wires, ways = layer[track]
+            if best is None or total + last[0] < best[0] - 1e-9:
+                best = (total + last[0], wires, ways + [last])
+        return best
 
     def route(self):
-        """Try each net's options in cost order, and back up when a later net finds no room."""
+        """Negotiate until a round ends with no clash, at most ROUNDS rounds."""
 
         # Widest nets first, then by name for a fixed result
-        def span(item):
+        def width(item):
             net, pins = item
             positions = [p.position for p in pins]
             return (-(max(positions) - min(positions)), net)
 
-        self.nets_in_order = sorted(self.nets().items(), key=span)
-        self.attempts = 0
-        self.failure = (-1, "")
-        plan = Plan(self.pins, contacts=self.contacts)
-        if not self.search(0, plan):
-            raise RouteError(self.failure[1])
-        return plan
+        self.nets_in_order = sorted(self.nets().items(), key=width)
+        fewest, best_round = None, 0
+        for self.rounds in range(1, ROUNDS + 1):
+            for net, pins in self.nets_in_order:
+                self.rip_up(net, pins)
+                self.route_net(net, pins)
+            clashes = self.clash_places()
+            if not clashes:
+                return self.plan()
+            if fewest is None or len(clashes) < fewest:
+                fewest, best_round = len(clashes), self.rounds
+            if self.rounds - best_round >= STALLED:
+                break
+            for place in clashes:
+                self.history[place] = self.history.get(place, 0.0) + HISTORY_STEP
+            self.price *= SHARE_GROWTH
+        first = sorted(clashes, key=str)[0]
+        where = (f"Metal2 {first[1]:.2f} um at position {first[2]}" if first[0] == "m2"
+                 else f"Metal1 at position {first[1]} {first[2]}")
+        raise RouteError(f"no route after {self.rounds} rounds: nets still meet at {len(clashes)} places, "
+                         f"the first {where} ({', '.join(self.clash_nets(first))})")
 
-    def search(self, index, plan):
-        if index == len(self.nets_in_order):
-            return True
-        net, pins = self.nets_in_order[index]
-        positions = [p.position for p in pins]
-        low, high = min(positions), max(positions)
-        if len(pins) > 1:
-            found = self.options(net, pins, low, high)
-            choices = sorted(found, key=lambda option: (option[0], option[2]))
-            if not choices:
-                self.fail(index, f"net {net} finds no track over positions {low} to {high}")
-                return False
-        else:
-            choices = [None]
-        for choice in choices:
-            self.attempts += 1
-            if self.attempts > ATTEMPTS:
-                raise RouteError(f"no route after {ATTEMPTS} attempts; last failure: {self.failure[1]}")
-            saved = self.save(plan)
-            try:
-                if choice is not None:
-                    self.commit(net, pins, choice, plan, low, high)
-                if net in self.ports:
-                    self.stub(net, pins, plan)
-                for pin in pins:
-                    if pin.kind == "gate" and not pin.pad:
-                        self.settle_pad(pin)
-            except RouteError as error:
-                self.fail(index, str(error))
-                self.restore(saved, plan)
-                continue
-            if self.search(index + 1, plan):
-                return True
-            self.restore(saved, plan)
-        return False
+    def route_net(self, net, pins):
+        ordered = chain(pins)
+        if len(ordered) > 1:
+            best = self.options(net, ordered)
+            if best is None:
+                raise RouteError(f"net {net} finds no track over positions {ordered[0].position} "
+                                 f"to {ordered[-1].position}")
+            self.commit(net, ordered, best)
+        if net in self.ports and not any(track.layer == "m2" for track, _, _ in self.held.get(net, {}).get("wires", [])):
+            self.stub(net, ordered)
+        for pin in pins:
+            if pin.kind == "gate" and not pin.pad:
+                self.settle_pad(pin)
 
-    def fail(self, index, text):
-        if index >= self.failure[0]:
-            self.failure = (index, text)
-
-    def save(self, plan):
-        return (copy.deepcopy(self.busy), {key: list(spans) for key, spans in self.band.items()},
-                [dict(vars(pin)) for pin in self.pins],
-                dict(plan.trunks), dict(plan.runs), dict(plan.stubs))
-
-    def restore(self, saved, plan):
-        busy, band, pins, trunks, runs, stubs = saved
-        self.busy, self.band = copy.deepcopy(busy), {key: list(spans) for key, spans in band.items()}
-        for pin, values in zip(self.pins, pins):
-            vars(pin).update(values)
-        plan.trunks, plan.runs, plan.stubs = dict(trunks), dict(runs), dict(stubs)
+    def commit(self, net, ordered, choice):
+        _, wires, ways = choice
+        for pin, (_, pad, needs, claims) in zip(ordered, ways):
+            self.take(net, claims)
+            if pin.kind == "gate":
+                pin.pad = pad
+            pin.heights = tuple(needs)
+        held = self.held.setdefault(net, {"claims": [], "busy": []})
+        held["wires"] = []
+        for index, (track, claims) in enumerate(wires):
+            self.take(net, claims)
+            held["wires"].append((track, ordered[index], ordered[index + 1]))
+            if track.layer == "m2":
+                self.hold(net, track.y, ordered[index].position, ordered[index + 1].position)
 
     def settle_pad(self, pin):
-        """Put a pad that no route placed on the free gate row that crowds its neighbours least."""
+        """Put a pad that no route placed on the gate row that costs least."""
         found = []
-        for order, y in enumerate((self.rows.gate_low, self.rows.gate_high, self.rows.gate_mid)):
-            spans = reach(pin, y, self.rows)
-            if spans is not None:
-                claims = [claim(pin, span) for span in spans]
-                if self.open(pin.net, claims):
-                    found.append((self.crowded(pin.net, claims), order, y, claims))
-        if not found:
-            raise RouteError(f"gate of {pin.net} at position {pin.position} finds no free gate row")
-        _, _, y, claims = min(found, key=lambda item: item[:2])
-        pin.pad, extend = pad_for(pin, y, self.rows)
-        pin.extend = extend if extend is not None else pin.extend
+        for order, name in enumerate(("low", "high", "mid")):
+            if name not in pad_rows(pin, self.rows):
+                continue
+            claims = [claim(pin, self.rows.band_metal(f"{name}_pad"))]
+            found.append((CROWD * self.crowded(pin.net, claims) + self.claim_cost(pin.net, claims), order, name,
+                          claims))
+        _, _, pin.pad, claims = min(found, key=lambda item: item[:2])
         self.take(pin.net, claims)
 
-    def options(self, net, pins, low, high):
-        """Every way to join the pins: a Metal1 run along a band track or a Metal2 trunk.
-
-        Options are ranked by the pads they crowd (each costs width), then by the metal they stretch,
-        and at equal cost a run wins, because Metal2 left free in a row cell is room for the block's router.
-        """
+    def stub(self, net, ordered):
+        """A short Metal2 pin on a port that has no trunk, at the place that costs least."""
+        fixed = self.fixed.get(net)
+        tracks = [fixed] if fixed is not None else self.rows.trunks
         found = []
-        tracks = [self.fixed[net]] if net in self.fixed and len(pins) > 1 else self.rows.trunks
-        for track in tracks:
-            if track not in self.busy:
-                raise RouteError(f"pin {net} asks for track {track} um, which is not a trunk track")
-            if not self.free(track, low, high):
-                continue
-            spans = [reach(pin, track, self.rows) for pin in pins]
-            if any(p is None for p in spans):
-                continue
-            claimed = [claim(pin, span) for pin, group in zip(pins, spans) for span in group]
-            if not self.open(net, claimed):
-                continue
-            cost = sum(landing(pin, track, self.rows) for pin in pins)
-            found.append(((self.crowded(net, claimed), cost, 1), "trunk", track, claimed))
-        if net in self.fixed:
-            return found
-        for y in self.rows.run_rows:
-            spans = [reach(pin, y, self.rows, via=False) for pin in pins]
-            if any(p is None for p in spans):
-                continue
-            claimed = [claim(pin, span) for pin, group in zip(pins, spans) for span in group]
-            run = self.rows.band_metal("run", y)
-            claimed += [(position, side, run, RUN) for position, side in spans_between(pins)]
-            if not self.open(net, claimed):
-                continue
-            cost = sum(landing(pin, y, self.rows) for pin in pins)
-            found.append(((self.crowded(net, claimed), cost, 0), "run", y, claimed))
+        for pin in ordered:
+            low = high = pin.position
+            for track in tracks:
+                shared = sum(1 for a, b, owner in self.busy[track] if owner != net and not (high < a or low > b))
+                history = sum(self.history.get(("m2", track, position), 0.0) for position in range(low, high + 1))
+                needs = sorted(set(pin.heights) | {(track, True)})
+                for pad, spans, cost in metal(pin, needs, self.rows) or []:
+                    if pin.kind == "gate" and pin.pad and pad != pin.pad:
+                        continue
+                    claims = [claim(pin, span) for span in spans]
+                    total = (CROWD * (self.crowded(net, claims) + self.ends_near(net, track, low, high, 3))
+                             + STRETCH * cost + self.claim_cost(net, claims) + history + self.price * shared)
+                    found.append((total, len(found), pin, track, pad, needs, claims, low, high))
+        if not found:
+            raise RouteError(f"port {net} finds no track for its pin")
+
+        # The first place in pin and track order among those that cost least
+        _, _, pin, track, pad, needs, claims, low, high = min(found, key=lambda item: item[:2])
+        self.take(net, claims)
+        if pin.kind == "gate":
+            pin.pad = pad
+        pin.heights = tuple(needs)
+        self.hold(net, track, low, high)
+        self.held[net]["stub"] = track
+
+    # Clashes and the result
+
+    def clash_places(self):
+        """Every place where two nets' metal clashes: Metal2 positions and band places."""
+        found = set()
+        for track, held in self.busy.items():
+            for i, (a, b, first) in enumerate(held):
+                for c, d, second in held[i + 1:]:
+                    if first != second and not (b < c or a > d):
+                        found |= {("m2", track, position) for position in range(max(a, c), min(b, d) + 1)}
+        for place in set(self.band) | set(self.standing):
+            items = list(self.standing.get(place, ())) + list(self.band.get(place, ()))
+            for i, (span, first, _) in enumerate(items):
+                if any(first != second and not metal1_clear(span, other) for other, second, _ in items[i + 1:]):
+                    found.add(("band",) + place)
+                    break
         return found
 
-    def commit(self, net, pins, choice, plan, low, high):
-        _, kind, y, claimed = choice
-        self.take(net, claimed)
-        for pin in pins:
-            if pin.kind == "gate":
-                pin.pad, pin.extend = pad_for(pin, y, self.rows)
-            elif pin.kind == "contact" and landing(pin, y, self.rows):
-                pin.extend = y
-            if kind == "trunk":
-                pin.track = y
-        if kind == "trunk":
-            self.busy[y].append((low, high, net))
-            plan.trunks[net] = y
-        else:
-            plan.runs[net] = (y, low, high)
+    def clash_nets(self, place):
+        if place[0] == "m2":
+            return sorted({owner for a, b, owner in self.busy[place[1]] if a <= place[2] <= b})
+        key = place[1:]
+        return sorted({owner for _, owner, _ in list(self.standing.get(key, ())) + list(self.band.get(key, ()))})
 
-    def stub(self, net, pins, plan):
-        """A short Metal2 pin on a net that has no trunk."""
-        if net in plan.trunks:
-            return
-        tracks = [self.fixed[net]] if net in self.fixed else self.rows.trunks
-        found = []
-        for pin in sorted(pins, key=lambda p: p.position):
-            low, high = max(0, pin.position - 1), min(self.last, pin.position + 1)
-            for track in tracks:
-                if track not in self.busy:
-                    raise RouteError(f"pin {net} asks for track {track} um, which is not a trunk track")
-                if not self.free(track, low, high):
-                    continue
-                spans = reach(pin, track, self.rows)
-                if spans is None or (pin.kind == "gate" and pin.pad and pad_for(pin, track, self.rows)[0] != pin.pad):
-                    continue
-                if pin.kind == "contact" and pin.extend is not None and spans:
-                    continue
-                claimed = [claim(pin, span) for span in spans]
-                if self.open(net, claimed):
-                    found.append((self.crowded(net, claimed), len(found), pin, track, spans, claimed, low, high))
-        if found:
-            # The first place in pin and track order among those that crowd least
-            _, _, pin, track, spans, claimed, low, high = min(found, key=lambda item: item[:2])
-            self.take(net, claimed)
-            if pin.kind == "gate":
-                pin.pad, extend = pad_for(pin, track, self.rows)
-                pin.extend = extend if extend is not None else pin.extend
-            elif pin.kind == "contact" and spans:
-                pin.extend = track
-            pin.track = track
-            self.busy[track].append((low, high, net))
-            plan.stubs[net] = track
-            return
-        raise RouteError(f"port {net} finds no track for its pin")
+    def plan(self):
+        plan = Plan(self.pins, contacts=self.contacts)
+        for net, held in sorted(self.held.items()):
+            for track, first, last in held.get("wires", []):
+                previous = plan.segments[-1] if plan.segments else None
+                if previous is not None and previous.net == net and previous.track == track and previous.pins[-1] is first:
+                    previous.pins.append(last)
+                else:
+                    plan.segments.append(Segment(net, track, [first, last]))
+            if "stub" in held:
+                plan.stubs[net] = held["stub"]
+        return plan
+
+
+def drawn_spans(pin, rows):
+    """The Metal1 spans that a routed pin draws in its band column, on the pad row the route chose."""
+    ways = metal(pin, list(pin.heights), rows) or []
+    for pad, spans, cost in ways:
+        if pin.kind != "gate" or pad == pin.pad:
+            return spans
+    raise RouteError(f"the {pin.kind} of {pin.net} at position {pin.position} cannot reach its heights "
+                     f"{[y for y, _ in pin.heights]} from its {pin.pad or 'strap'}")

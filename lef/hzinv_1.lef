@@ -8,7 +8,7 @@ MACRO hzinv_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN hzinv_1 0 0 ;
-  SIZE 5.280 BY 3.780 ;
+  SIZE 4.800 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A1
@@ -16,7 +16,7 @@ MACRO hzinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.980 1.580 4.705 1.780 ;
+        RECT 0.930 1.580 3.690 1.780 ;
     END
   END A1
   PIN A2
@@ -24,7 +24,7 @@ MACRO hzinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.475 1.160 4.210 1.360 ;
+        RECT 0.435 1.160 4.185 1.360 ;
     END
   END A2
   PIN Y1
@@ -32,7 +32,7 @@ MACRO hzinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.310 0.740 1.030 0.940 ;
+        RECT 0.180 2.000 1.675 2.200 ;
     END
   END Y1
   PIN Y2
@@ -40,7 +40,7 @@ MACRO hzinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.275 0.740 3.995 0.940 ;
+        RECT 2.930 2.420 3.650 2.620 ;
     END
   END Y2
   PIN VDD
@@ -49,9 +49,9 @@ MACRO hzinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 5.280 4.000 ;
-        RECT 0.320 2.680 0.610 3.780 ;
-        RECT 2.240 2.680 2.530 3.780 ;
+        RECT 0.000 3.560 4.800 4.000 ;
+        RECT 1.185 2.680 1.475 3.780 ;
+        RECT 4.150 2.680 4.440 3.780 ;
     END
   END VDD
   PIN VSS
@@ -60,32 +60,33 @@ MACRO hzinv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.280 0.220 ;
-        RECT 1.730 0.000 2.020 0.760 ;
-        RECT 4.670 0.000 4.960 0.760 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+        RECT 0.180 0.000 0.470 0.760 ;
+        RECT 1.895 0.000 2.185 0.760 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.525 0.500 0.815 0.945 ;
-      RECT 0.565 0.895 0.775 2.205 ;
-      RECT 0.670 1.995 1.875 2.205 ;
-      RECT 0.955 1.545 1.295 1.815 ;
-      RECT 1.475 1.155 1.765 1.470 ;
-      RECT 1.730 2.680 2.020 3.280 ;
-      RECT 1.770 1.995 1.980 2.730 ;
-      RECT 3.490 0.500 3.780 0.945 ;
-      RECT 3.530 0.895 3.740 2.205 ;
-      RECT 3.635 1.995 4.815 2.205 ;
-      RECT 3.920 1.155 4.210 1.470 ;
-      RECT 4.390 1.545 4.730 1.815 ;
-      RECT 4.670 2.680 4.960 3.280 ;
-      RECT 4.710 1.995 4.920 2.730 ;
+      RECT 0.180 2.680 0.470 3.280 ;
+      RECT 0.220 1.955 0.430 2.730 ;
+      RECT 0.435 1.155 0.725 1.470 ;
+      RECT 0.905 1.545 1.245 1.815 ;
+      RECT 1.385 0.445 1.675 0.760 ;
+      RECT 1.425 0.710 1.635 2.245 ;
+      RECT 3.145 2.415 3.435 3.280 ;
+      RECT 3.185 1.995 3.395 2.465 ;
+      RECT 3.290 1.995 4.470 2.205 ;
+      RECT 3.375 1.545 3.715 1.815 ;
+      RECT 3.895 1.155 4.185 1.470 ;
+      RECT 4.325 0.445 4.615 0.760 ;
+      RECT 4.365 0.710 4.575 2.205 ;
     LAYER Metal2 ;
-      RECT 0.980 1.580 1.220 1.780 ;
-      RECT 1.475 1.160 1.715 1.360 ;
-      RECT 3.970 1.160 4.210 1.360 ;
-      RECT 4.465 1.580 4.705 1.780 ;
+      RECT 0.180 2.000 0.420 2.200 ;
+      RECT 0.435 1.160 0.675 1.360 ;
+      RECT 0.930 1.580 1.170 1.780 ;
+      RECT 1.435 2.000 1.675 2.200 ;
+      RECT 3.450 1.580 3.690 1.780 ;
+      RECT 3.945 1.160 4.185 1.360 ;
   END
 END hzinv_1
 

@@ -5,16 +5,18 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO hzlat_1
-  CLASS BLOCK ;
+  CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN hzlat_1 0 0 ;
-  SIZE 16.800 BY 4.200 ;
+  SIZE 16.320 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
   PIN D1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 14.015 0.740 14.735 0.940 ;
+        RECT 1.115 0.740 1.835 0.940 ;
     END
   END D1
   PIN D2
@@ -22,7 +24,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.150 0.740 1.870 0.940 ;
+        RECT 10.315 0.740 11.035 0.940 ;
     END
   END D2
   PIN GATE1
@@ -30,7 +32,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 12.940 2.420 15.460 2.620 ;
+        RECT 0.565 1.160 2.050 1.360 ;
     END
   END GATE1
   PIN GATE2
@@ -38,7 +40,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.425 1.160 2.085 1.360 ;
+        RECT 6.260 2.000 10.390 2.200 ;
     END
   END GATE2
   PIN Q1
@@ -46,7 +48,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.040 0.740 5.760 0.940 ;
+        RECT 4.940 0.740 5.660 0.940 ;
     END
   END Q1
   PIN Q2
@@ -54,7 +56,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 15.920 0.740 16.640 0.940 ;
+        RECT 13.320 0.740 14.040 0.940 ;
     END
   END Q2
   PIN VDD
@@ -63,13 +65,13 @@ MACRO hzlat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.980 16.800 4.420 ;
-        RECT 0.170 3.100 0.460 4.200 ;
-        RECT 3.665 3.100 3.955 4.200 ;
-        RECT 5.940 3.100 6.230 4.200 ;
-        RECT 8.340 3.100 8.630 4.200 ;
-        RECT 12.000 3.100 12.290 4.200 ;
-        RECT 15.425 3.100 15.715 4.200 ;
+        RECT 0.000 3.560 16.320 4.000 ;
+        RECT 0.820 2.680 1.110 3.780 ;
+        RECT 3.560 2.680 3.850 3.780 ;
+        RECT 5.865 2.680 6.155 3.780 ;
+        RECT 8.205 2.680 8.495 3.780 ;
+        RECT 11.040 2.680 11.330 3.780 ;
+        RECT 14.220 2.680 14.510 3.780 ;
     END
   END VDD
   PIN VSS
@@ -78,116 +80,116 @@ MACRO hzlat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 16.800 0.220 ;
-        RECT 0.170 0.000 0.460 0.760 ;
-        RECT 4.570 0.000 4.860 0.760 ;
-        RECT 5.940 0.000 6.230 0.760 ;
-        RECT 7.630 0.000 7.920 0.760 ;
-        RECT 10.170 0.000 10.460 0.760 ;
-        RECT 15.425 0.000 15.715 0.760 ;
+        RECT 0.000 -0.220 16.320 0.220 ;
+        RECT 0.820 0.000 1.110 0.760 ;
+        RECT 4.645 0.000 4.935 0.760 ;
+        RECT 5.865 0.000 6.155 0.760 ;
+        RECT 7.200 0.000 7.490 0.760 ;
+        RECT 12.810 0.000 13.100 0.760 ;
+        RECT 14.220 0.000 14.510 0.760 ;
+        RECT 15.720 0.000 16.010 0.760 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.425 1.155 0.715 1.470 ;
-      RECT 0.855 0.445 1.145 0.760 ;
-      RECT 0.855 3.100 1.145 3.700 ;
-      RECT 0.895 0.710 1.105 3.150 ;
-      RECT 1.365 0.500 1.655 0.945 ;
-      RECT 1.365 3.100 1.655 3.700 ;
-      RECT 1.405 0.895 1.615 3.150 ;
-      RECT 1.795 1.155 2.085 1.470 ;
-      RECT 1.795 2.310 2.085 2.625 ;
-      RECT 2.295 0.445 2.585 0.760 ;
-      RECT 2.295 3.100 2.585 3.700 ;
-      RECT 2.335 0.710 2.545 3.150 ;
-      RECT 2.725 1.155 3.015 2.625 ;
-      RECT 3.155 3.100 3.445 3.700 ;
-      RECT 3.195 1.155 3.405 3.150 ;
-      RECT 3.300 1.155 4.890 1.365 ;
-      RECT 3.545 0.445 3.835 0.760 ;
-      RECT 3.585 0.710 3.795 1.365 ;
-      RECT 3.895 1.545 4.235 1.815 ;
-      RECT 4.315 2.310 4.605 2.625 ;
-      RECT 4.745 3.100 5.035 3.700 ;
-      RECT 4.785 1.155 4.995 3.150 ;
-      RECT 5.255 0.500 5.545 0.945 ;
-      RECT 5.255 3.100 5.545 3.700 ;
-      RECT 5.295 0.895 5.505 3.150 ;
-      RECT 5.685 2.310 5.975 2.625 ;
-      RECT 6.450 0.445 6.740 0.760 ;
-      RECT 6.490 0.710 6.700 1.825 ;
-      RECT 6.880 1.155 7.170 1.470 ;
-      RECT 7.350 1.545 7.690 1.815 ;
-      RECT 7.375 1.545 7.665 2.205 ;
-      RECT 7.830 3.100 8.120 3.700 ;
-      RECT 7.870 1.535 8.080 3.150 ;
-      RECT 8.965 0.445 9.255 0.760 ;
-      RECT 9.005 0.710 9.215 2.665 ;
-      RECT 9.395 1.545 9.735 1.815 ;
-      RECT 9.420 1.545 9.710 2.205 ;
-      RECT 9.915 1.155 10.205 1.470 ;
-      RECT 10.170 3.100 10.460 3.700 ;
-      RECT 10.210 2.375 10.420 3.150 ;
-      RECT 10.895 3.100 11.185 3.700 ;
-      RECT 10.935 1.155 11.145 3.150 ;
-      RECT 11.040 1.155 12.655 1.365 ;
-      RECT 11.325 1.545 11.665 1.815 ;
-      RECT 11.745 2.310 12.035 2.625 ;
-      RECT 12.000 0.445 12.290 0.760 ;
-      RECT 12.040 0.710 12.250 1.365 ;
-      RECT 12.510 3.100 12.800 3.700 ;
-      RECT 12.550 1.155 12.760 3.150 ;
-      RECT 12.940 1.155 13.230 1.470 ;
-      RECT 12.940 2.310 13.230 2.625 ;
-      RECT 13.370 0.445 13.660 0.760 ;
-      RECT 13.370 3.100 13.660 3.700 ;
-      RECT 13.410 0.710 13.620 3.150 ;
-      RECT 13.800 1.155 14.090 2.625 ;
-      RECT 14.230 0.500 14.520 0.945 ;
-      RECT 14.230 3.100 14.520 3.700 ;
-      RECT 14.270 0.895 14.480 3.150 ;
-      RECT 14.740 0.445 15.030 0.760 ;
-      RECT 14.740 3.100 15.030 3.700 ;
-      RECT 14.780 0.710 14.990 3.150 ;
-      RECT 15.170 2.310 15.460 2.625 ;
-      RECT 15.655 1.545 15.995 1.815 ;
-      RECT 16.135 0.500 16.425 0.945 ;
-      RECT 16.135 3.100 16.425 3.700 ;
-      RECT 16.175 0.895 16.385 3.150 ;
+      RECT 0.135 0.445 0.425 0.760 ;
+      RECT 0.135 2.680 0.425 3.280 ;
+      RECT 0.175 0.710 0.385 2.730 ;
+      RECT 0.565 1.155 0.855 1.470 ;
+      RECT 1.330 0.500 1.620 0.945 ;
+      RECT 1.330 2.680 1.620 3.280 ;
+      RECT 1.370 0.895 1.580 2.730 ;
+      RECT 1.760 1.155 2.050 1.470 ;
+      RECT 1.760 1.890 2.050 2.205 ;
+      RECT 2.190 0.445 2.480 0.760 ;
+      RECT 2.190 2.415 2.480 3.280 ;
+      RECT 2.230 0.710 2.440 2.465 ;
+      RECT 2.620 1.155 2.910 2.205 ;
+      RECT 3.050 2.680 3.340 3.280 ;
+      RECT 3.090 1.995 3.300 2.730 ;
+      RECT 3.195 1.995 4.790 2.205 ;
+      RECT 3.440 0.445 3.730 0.760 ;
+      RECT 3.480 0.710 3.690 2.205 ;
+      RECT 3.870 1.545 4.210 1.815 ;
+      RECT 4.390 1.155 4.680 1.470 ;
+      RECT 4.645 2.680 4.935 3.280 ;
+      RECT 4.685 1.995 4.895 2.730 ;
+      RECT 5.155 0.500 5.445 0.945 ;
+      RECT 5.155 2.680 5.445 3.280 ;
+      RECT 5.195 0.895 5.405 2.730 ;
+      RECT 5.585 1.545 5.925 1.815 ;
+      RECT 6.260 1.890 6.550 2.205 ;
+      RECT 6.690 0.500 6.980 0.945 ;
+      RECT 6.690 2.680 6.980 3.280 ;
+      RECT 6.730 0.895 6.940 2.730 ;
+      RECT 7.200 2.680 7.490 3.280 ;
+      RECT 7.240 1.995 7.450 2.730 ;
+      RECT 7.345 1.995 8.915 2.205 ;
+      RECT 7.430 1.545 7.770 1.815 ;
+      RECT 7.950 1.155 8.240 1.470 ;
+      RECT 8.380 0.445 8.670 0.760 ;
+      RECT 8.420 0.710 8.630 2.205 ;
+      RECT 8.770 2.680 9.060 3.280 ;
+      RECT 8.810 1.995 9.020 2.730 ;
+      RECT 9.200 0.735 9.490 1.470 ;
+      RECT 9.200 1.890 9.490 2.205 ;
+      RECT 9.670 0.445 9.960 0.760 ;
+      RECT 9.670 2.680 9.960 3.280 ;
+      RECT 9.710 0.710 9.920 2.730 ;
+      RECT 10.100 1.155 10.390 2.205 ;
+      RECT 10.530 0.500 10.820 0.945 ;
+      RECT 10.530 2.680 10.820 3.280 ;
+      RECT 10.570 0.895 10.780 2.730 ;
+      RECT 11.645 0.445 11.935 0.760 ;
+      RECT 11.685 0.710 11.895 1.825 ;
+      RECT 11.790 1.155 13.170 1.365 ;
+      RECT 12.075 1.890 12.365 2.625 ;
+      RECT 12.555 1.890 12.845 3.045 ;
+      RECT 13.025 2.680 13.315 3.280 ;
+      RECT 13.065 1.155 13.275 2.730 ;
+      RECT 13.535 0.500 13.825 0.945 ;
+      RECT 13.535 2.680 13.825 3.280 ;
+      RECT 13.575 0.895 13.785 2.730 ;
+      RECT 13.965 1.155 14.255 1.470 ;
+      RECT 14.110 1.155 16.040 1.365 ;
+      RECT 14.730 0.445 15.020 0.760 ;
+      RECT 14.770 0.710 14.980 1.365 ;
+      RECT 14.985 1.890 15.275 3.045 ;
+      RECT 15.465 1.890 15.755 2.205 ;
+      RECT 15.895 2.680 16.185 3.280 ;
+      RECT 15.935 1.155 16.145 2.730 ;
     LAYER Metal2 ;
-      RECT 0.425 1.160 0.665 1.360 ;
-      RECT 0.855 2.420 1.095 2.620 ;
-      RECT 0.855 2.420 3.015 2.620 ;
-      RECT 1.845 1.160 2.085 1.360 ;
-      RECT 1.845 2.420 2.035 2.620 ;
-      RECT 2.295 1.160 2.535 1.360 ;
-      RECT 2.295 1.160 10.205 1.360 ;
-      RECT 2.775 2.420 3.015 2.620 ;
-      RECT 3.920 1.580 4.160 1.780 ;
-      RECT 3.920 1.580 15.970 1.780 ;
-      RECT 4.315 2.420 4.555 2.620 ;
-      RECT 4.315 2.420 12.035 2.620 ;
-      RECT 5.735 2.420 5.925 2.620 ;
-      RECT 6.500 1.580 6.690 1.780 ;
-      RECT 6.930 1.160 7.120 1.360 ;
-      RECT 7.375 2.000 7.615 2.200 ;
-      RECT 7.375 2.000 13.660 2.200 ;
-      RECT 7.880 1.580 8.070 1.780 ;
-      RECT 9.015 2.420 9.205 2.620 ;
-      RECT 9.470 2.000 9.660 2.200 ;
-      RECT 9.965 1.160 10.205 1.360 ;
-      RECT 10.220 2.420 10.410 2.620 ;
-      RECT 11.400 1.580 11.590 1.780 ;
-      RECT 11.795 2.420 12.035 2.620 ;
-      RECT 12.940 1.160 13.180 1.360 ;
-      RECT 12.940 1.160 15.030 1.360 ;
-      RECT 12.940 2.420 13.180 2.620 ;
-      RECT 13.420 2.000 13.660 2.200 ;
-      RECT 13.850 2.420 14.040 2.620 ;
-      RECT 14.790 1.160 15.030 1.360 ;
-      RECT 15.220 2.420 15.460 2.620 ;
-      RECT 15.730 1.580 15.970 1.780 ;
+      RECT 0.135 2.000 0.375 2.200 ;
+      RECT 0.135 2.000 2.910 2.200 ;
+      RECT 0.565 1.160 0.805 1.360 ;
+      RECT 1.810 1.160 2.050 1.360 ;
+      RECT 1.810 2.000 2.000 2.200 ;
+      RECT 2.190 2.420 2.430 2.620 ;
+      RECT 2.190 2.420 12.365 2.620 ;
+      RECT 2.670 2.000 2.910 2.200 ;
+      RECT 3.895 1.580 4.135 1.780 ;
+      RECT 3.895 1.580 11.935 1.780 ;
+      RECT 4.390 1.160 4.630 1.360 ;
+      RECT 4.390 1.160 14.255 1.360 ;
+      RECT 5.660 1.580 5.850 1.780 ;
+      RECT 6.260 2.000 6.500 2.200 ;
+      RECT 6.690 0.740 6.930 0.940 ;
+      RECT 6.690 0.740 9.490 0.940 ;
+      RECT 7.505 1.580 7.695 1.780 ;
+      RECT 8.000 1.160 8.190 1.360 ;
+      RECT 9.250 0.740 9.490 0.940 ;
+      RECT 9.250 2.000 9.440 2.200 ;
+      RECT 9.670 2.840 9.910 3.040 ;
+      RECT 9.670 2.840 15.275 3.040 ;
+      RECT 10.150 2.000 10.390 2.200 ;
+      RECT 11.695 1.580 11.935 1.780 ;
+      RECT 12.075 2.000 12.315 2.200 ;
+      RECT 12.075 2.000 15.755 2.200 ;
+      RECT 12.125 2.420 12.365 2.620 ;
+      RECT 12.605 2.840 12.795 3.040 ;
+      RECT 14.015 1.160 14.255 1.360 ;
+      RECT 15.035 2.840 15.275 3.040 ;
+      RECT 15.515 2.000 15.755 2.200 ;
   END
 END hzlat_1
 
