@@ -189,13 +189,19 @@ def best_order(columns, facing):
         raise OrderError(f"a stage of {len(columns)} gate columns in {len(members)} kinds is too large to order")
     choices = [[(n, p) for n in orientations(columns[indices[0]][0]) for p in orientations(columns[indices[0]][1])]
                for indices in members]
+    memo = {}
 
-    @lru_cache(maxsize=None)
+    # Keep only the best first step of each state, and walk the steps out afterwards
     def solve(left, last_n, last_p):
+        key = (left, last_n, last_p)
+        found = memo.get(key)
+        if found is not None:
+            return found[0]
         if not any(left):
             end = 0 if ((last_n and last_n[0] in facing) or (last_p and last_p[0] in facing)) else 1
-            return (0, end), ()
-        best = None
+            memo[key] = ((0, end), None)
+            return (0, end)
+        best, step = None, None
         for kind, remaining in enumerate(left):
             if not remaining:
                 continue
@@ -203,14 +209,22 @@ def best_order(columns, facing):
             for n, p in choices[kind]:
                 state_n, strips_n, break_n = extend(last_n, n)
                 state_p, strips_p, break_p = extend(last_p, p)
-                cost, rest = solve(rest_left, state_n, state_p)
+                cost = solve(rest_left, state_n, state_p)
                 total = (cost[0] + strips_n + strips_p, cost[1])
-                breaks = frozenset(row for row, flag in (("n", break_n), ("p", break_p)) if flag)
-                if best is None or total < best[0]:
-                    best = (total, ((kind, n, p, breaks),) + rest)
+                if best is None or total < best:
+                    best = total
+                    step = (kind, n, p, break_n, break_p, rest_left, state_n, state_p)
+        memo[key] = (best, step)
         return best
 
-    cost, steps = solve(tuple(len(indices) for indices in members), None, None)
+    start = (tuple(len(indices) for indices in members), None, None)
+    cost = solve(*start)
+    steps, key = [], start
+    while memo[key][1] is not None:
+        kind, n, p, break_n, break_p, rest_left, state_n, state_p = memo[key][1]
+        breaks = frozenset(row for row, flag in (("n", break_n), ("p", break_p)) if flag)
+        steps.append((kind, n, p, breaks))
+        key = (rest_left, state_n, state_p)
 
     # Give each step the next column of its kind
     taken = [0] * len(members)
@@ -289,7 +303,7 @@ def arrange(tagged, fingers, circuit, pairs, modes=None, mirrors=None, rows=None
     for (stage, copy, group), mode, mirror in zip(tagged, modes, mirrors):
         nets = {f.drain for f in group} | {f.source for f in group}
         limits = (rows.n_split_max, rows.p_split_max) if rows is not None else None
-        key = (id(group), mode)
+        key = (tuple((f.device, f.index, f.kind, f.gate, f.drain, f.source, f.width, f.length) for f in group), mode)
         if key not in cache:
             cache[key] = (group, best_order(make_columns(group, mode, limits), frozenset(nets & pair_nets)))
         cost, path = cache[key][1]
