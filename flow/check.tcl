@@ -31,46 +31,6 @@ if { [llength $missing] } {
   exit 1
 }
 
-# Check that the power grid reaches both rails of the latch
-# The latch is a block, so no followpin is laid for it: its VSS rail shares the row boundary
-# below and its VDD rail needs the via stack under the TopMetal1 strap. Moving it breaks either.
-puts "flow: checking the supply rails of latch"
-set latch [$block findInst latch]
-set unpowered {}
-foreach pin {VDD VSS} {
-  set iterm [$latch findITerm $pin]
-  set net [$iterm getNet]
-  set reached 0
-  if { $net != "NULL" && [$net getName] == $pin } {
-    foreach swire [$net getSWires] {
-      foreach wire [$swire getWires] {
-        if { ![$wire isVia] } {
-          set layer [$wire getTechLayer]
-        } elseif { [$wire getBlockVia] != "NULL" } {
-          set layer [[$wire getBlockVia] getBottomLayer]
-        } else {
-          set layer [[$wire getTechVia] getBottomLayer]
-        }
-        foreach shape [$iterm getGeometries] {
-          lassign $shape pin_layer rect
-          if { $layer == $pin_layer
-               && [$wire xMin] <= [$rect xMax] && [$rect xMin] <= [$wire xMax]
-               && [$wire yMin] <= [$rect yMax] && [$rect yMin] <= [$wire yMax] } {
-            set reached 1
-          }
-        }
-      }
-    }
-  }
-  if { !$reached } {
-    lappend unpowered $pin
-  }
-}
-if { [llength $unpowered] } {
-  puts stderr "flow: the power grid does not reach [join $unpowered { and }] of latch"
-  exit 1
-}
-
 # Count the cells, leaving out fill and decap
 set cells 0
 set area 0

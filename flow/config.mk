@@ -31,11 +31,3 @@ export DONT_USE_CELLS = hzinv_1 hzlat_1
 export DIE_AREA = 0 0 92.16 94.5
 export CORE_AREA = 17.76 18.9 74.4 75.6
 export PLACE_DENSITY = 0.60
-
-# Place and power the HZ latch
-# Replace the platform's 40 um halo, which does not fit the core, and leave none above or
-# below, so that the row under the latch keeps the VSS followpin along the latch's VSS rail.
-export MACRO_PLACEMENT_TCL = $(FLOW_DIR)/macro.tcl
-export MACRO_PLACE_HALO = 1.44 0
-export TAPCELL_TCL = $(FLOW_DIR)/tapcell.tcl
-export PDN_TCL = $(FLOW_DIR)/pdn.tcl
