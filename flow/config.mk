@@ -28,6 +28,6 @@ export DONT_USE_CELLS = hzinv_1 hzlat_1
 # Size the floorplan
 # Keep the core at least 54 um on each side. The platform's PDN puts a VDD and VSS pair of
 # TopMetal straps 13.6 um in and 37.8 um apart, and stops with PDN-0185 on a smaller core.
-export DIE_AREA = 0 0 92.16 94.5
-export CORE_AREA = 17.76 18.9 74.4 75.6
+export DIE_AREA = 0 0 89.76 94.5
+export CORE_AREA = 17.76 18.9 72.0 75.6
 export PLACE_DENSITY = 0.60
