@@ -131,7 +131,27 @@ The upset bench was compared once, on 2026-12-22, with the charge of its pulses 
 
 `make block` places and routes `flow/colser_block.v` with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform and writes everything under `build/block/`. A PRBS7 source drives a pair of kit flip-flops, whose outputs pass through three hzinv_1 to a second pair and through hzlat_1 to a third. The latch is open while the clock is low, and each gate copy has its own kit inverter. The block is timed at the tt and ss corners from `build/lib`, and hzinv_1 and hzlat_1 are kept out of synthesis. The flow stops before OpenROAD starts when either Liberty file lacks one of them.
 
-hzlat_1 is a block 10 tracks high, placed at a fixed location by `flow/macro.tcl`. Its VSS rail lies on a VSS row boundary that the uncut row below shares, and `flow/pdn.tcl` drops a via stack from the VDD TopMetal1 strap onto its VDD rail. This holds only for the present core and latch position, and `flow/check.tcl` stops the build when one of its fixed instances is lost or the grid misses a rail of the latch. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 and hzlat_1 as now drawn and passes DRC and LVS.
+hzinv_1 and hzlat_1 are row cells on the kit's CoreSite, and the placer places them like any kit cell, with no fixed position and no halo. The latch keeps its instance name `latch`. The platform's own tapcell and PDN scripts cut the rows and lay the grid, and the Metal1 followpins run along the rails of every row cell. The core is at least 54 um on each side, rounded up to whole sites and rows, because the platform's PDN needs that much (see `flow/config.mk`). `flow/check.tcl` stops the build when one of the explicit instances (the six kit flip-flops of the pairs, the three hzinv_1 and `latch`) is lost, and `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 and hzlat_1 as now drawn and passes DRC and LVS.
+
+After the build, `flow/check.tcl` prints the die, the core, the cell count and the utilisation, and writes the routed wire length and the Metal2 count to `build/block/metal2.txt` as well. The wire length is the centre-line length of every routed net except VDD and VSS, clock included, which is how the detailed router measures its own figure. For every master in the block, the Metal2 pin and obstruction shapes of its LEF are counted and multiplied by its instance count. The sums are given separately for the Colser cells and the kit cells (`sg13g2_*`), so you can see how much Metal2 the router had to avoid inside the Colser cells. The build fails when the odb, hzinv_1, hzlat_1 or the master of an instance is missing, or when a master is neither a Colser nor a kit cell.
+
+These are the figures of a run of `make block` on branch block-row at commit af1fc4a, on 2026-12-23. `signoff run signoff/colser.toml --only routed` passed on its output (990 devices match in LVS, no DRC violation). The placer put `latch` at 44.64 um, 49.14 um in orientation R0.
+
+| Figure | Value |
+|---|---|
+| Die | 89.76 um x 94.50 um |
+| Core | 54.24 um x 56.70 um (15 rows) |
+| Cells | 45, or 234 with fill and decap |
+| Cell area | 1132.2 um2 |
+| Core utilisation | 36.8 % |
+| Routed wire length | 882.8 um over 48 nets |
+| Metal2 shapes of hzinv_1 | 10 per instance, 30 in 3 instances |
+| Metal2 shapes of hzlat_1 | 37 per instance, 37 in 1 instance |
+| Metal2 shapes of the Colser cells | 67 in 4 instances |
+| Metal2 shapes of the kit cells | 0 in 230 instances |
+| Wall time of `make block` | 2.36 min (5.43 CPU min) |
+
+None of the kit cells that the block uses has a Metal2 shape in its LEF, so every Metal2 blockage inside a cell belongs to hzinv_1 or hzlat_1.
 
 ## Rule table
 
