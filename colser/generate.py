@@ -49,7 +49,7 @@ def layout(cell, cells=ROOT / "cells", spec=SPEC):
                 raise InputError(f"pin {port} asks for track {index}, and the cell has {len(rows.trunks)}")
             fixed[port] = rows.trunks[index]
         passed, failures, counted = candidates(circuit, options["pairs"], rows, apart)
-        found, routed = [], 0
+        found, routed, refused = [], 0, []
         for guess, number, sequence, cuts in passed[:ORDERS_ROUTED]:
             if len(found) == ROUTES_COMPARED:
                 break
@@ -62,7 +62,7 @@ def layout(cell, cells=ROOT / "cells", spec=SPEC):
                 centre(features, right, width)
                 drawing = assemble(cell, features, plan, rows, width, signals, sequence)
             except (RouteError, PlaceError) as error:
-                failures.append(error)
+                refused.append(error)
                 continue
             found.append((width, number, sequence, cuts, plan, features, drawing))
         search = {"tracks": tracks, "orders_counted": counted, "counts_passed": len(passed), "orders_routed": routed,
@@ -70,10 +70,19 @@ def layout(cell, cells=ROOT / "cells", spec=SPEC):
         tried.append(search)
         if found:
             break
+        last_failures, last_refused = failures, refused
     if not found:
-        # The first failing order's error names the cut or net that fails
-        others = f" (and {counted - 1} other orders fail)" if counted > 1 else ""
-        raise type(failures[0])(f"{failures[0]}{others}")
+        # Give the search figures of every height, the first count failure and the first route failure
+        figures = "; ".join(f"{item['tracks']} tracks: {item['orders_counted']} orders counted, "
+                            f"{item['counts_passed']} passed the count, {item['orders_routed']} routed"
+                            for item in tried)
+        causes = []
+        if last_failures:
+            causes.append(f"first count failure: {last_failures[0]}")
+        if last_refused:
+            causes.append(f"first route failure: {last_refused[0]}")
+        error = (last_refused or last_failures or [OrderError("no order")])[0]
+        raise type(error)(f"no order routes ({figures}); {'; '.join(causes)}")
     width, _, sequence, cuts, plan, features, drawing = min(found, key=lambda item: item[:2])
     search["heights"] = tried[:-1]
     return {"circuit": circuit, "cdl": cells / f"{cell}.cdl", "options": options, "rows": rows,

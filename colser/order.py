@@ -8,7 +8,7 @@ from functools import lru_cache
 
 from .fold import FoldError, fold
 from .netlist import SUPPLIES
-from .route import Pin, chain, collect, jogged, metal, pad_rows, spans_between, tracks_of
+from .route import Pin, chain, collect, contact_pad, jogged, metal, pad_rows, spans_between, tracks_of
 from .rules import contact_end, contacted_gate_pitch, metal1_clear, rule, series_gate_pitch
 
 
@@ -714,14 +714,14 @@ def reachable(pin, rows):
 
 def blockers(pins, rows):
     """The run rows that each pin blocks in its band column wherever its metal goes: every row at a
-    crossing strap, and at a gate the rows that each of its pad rows comes within M1.b of."""
+    crossing strap, and at a gate the rows that the contact of each of its pad rows comes within M1.b of."""
     runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
     found = {}
     for pin in pins:
         if pin.kind == "cross":
             blocked = frozenset(rows.run_rows)
         elif pin.kind == "gate":
-            pads = [rows.band_metal(f"{name}_pad") for name in pad_rows(pin, rows)]
+            pads = [contact_pad(name, rows) for name in pad_rows(pin, rows)]
             blocked = frozenset(y for y, run in runs.items() if not any(metal1_clear(run, pad) for pad in pads))
         else:
             continue

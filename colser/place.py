@@ -417,11 +417,11 @@ class Builder:
             feature.rects.append(Rect("cont_poly", -half_cut, half_cut, snap(y - half_cut), snap(y + half_cut), pin.net))
             half_pad = rules.strap_width() / 2
             (low, high), = drawn_spans(pin, rows)
-            if pin.pad == "mid":
+            if pin.pad == "mid" and (low, high) == rows.band_metal("mid_pad"):
                 # A short, wide pad on the middle row leaves the runs of the other gate rows room to pass
                 half_wide = rows.mid_pad_width / 2
                 feature.rects.append(Rect("m1", -half_wide, half_wide, rows.mid_pad[0], rows.mid_pad[1], pin.net))
-            if pin.pad != "mid" or (low, high) != rows.band_metal("mid_pad"):
+            else:
                 feature.rects.append(Rect("m1", -half_pad, half_pad, snap(low), snap(high), pin.net))
             for track in pin.vias:
                 feature.rects += self.via_rects(pin, track)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 
 from .netlist import SUPPLIES
-from .rules import metal1_clear, rule
+from .rules import metal1_clear, rule, strap_width
 
 
 # Bound on the options tried over all nets before the router gives up
@@ -197,14 +197,22 @@ def jogged(pin):
     return pin.kind == "gate" and pin.row == "n" and getattr(pin.column, "jog", "") == "p_down"
 
 
+def contact_pad(name, rows):
+    """Metal1 that encloses a gate contact on its row and nothing more; it stands alone only where other
+    metal of its net meets the area rule."""
+    half = rule("Cnt.a") / 2 + rule("M1.c")
+    y = row_height(name, rows)
+    return (round(y - half, 4), round(y + half, 4))
+
+
 def facing_pad(pin, rows):
     """The pad of the other gate of a split column, which a pad stretching toward it must keep M1.b from."""
     if pin.kind != "gate" or pin.row == "np":
         return None
     if pin.row == "n" and pin.column.p is not None and not jogged(pin):
-        return rows.band_metal("high_pad")
+        return contact_pad("high", rows)
     if pin.row == "p" and pin.column.n is not None:
-        return rows.band_metal("low_pad")
+        return contact_pad("low", rows)
     return None
 
 
@@ -213,8 +221,9 @@ def metal(pin, needs, rows):
 
     Each way is (pad row, spans, cost). A source or drain strap reaches the trunks over its own row as
     drawn and stretches into the band from its row; a crossing strap reaches every height. A gate pad
-    sits on one of its rows and stretches up or down to the heights, and stretching out of the band
-    costs more, because its metal then meets the straps beside the gate. None where no way exists.
+    sits on one of its rows, encloses its contact and stretches up or down to the heights; stretching
+    out of the band costs more, because its metal then meets the straps beside the gate. A pad that no
+    run meets is grown to the area rule on its own row's pad.
     """
     side = rule("V1.a") / 2 + rule("V1.c")
     end = rule("V1.a") / 2 + rule("V1.c1")
@@ -237,17 +246,18 @@ def metal(pin, needs, rows):
 
     found = []
     facing = facing_pad(pin, rows)
+    width = strap_width()
     for name in pad_rows(pin, rows):
-        low, high = rows.band_metal(f"{name}_pad")
-        height = row_height(name, rows)
+        grown = rows.band_metal(f"{name}_pad")
+        low, high = contact_pad(name, rows)
         for y, via in needs:
-            if not at(y, height):
-                low, high = min(low, y - side), max(high, y + side)
+            low, high = min(low, y - side), max(high, y + side)
+        if all(via for _, via in needs) and (high - low) * width < rule("M1.d") - 1e-9:
+            low, high = min(low, grown[0]), max(high, grown[1])
         span = (round(low, 4), round(high, 4))
         if facing is not None and not metal1_clear(span, facing):
             continue
-        base = rows.band_metal(f"{name}_pad")
-        if span == base:
+        if grown[0] - 1e-9 <= span[0] and span[1] <= grown[1] + 1e-9:
             cost = 0
         elif span[0] < rows.low_pad[0] - 1e-9 or span[1] > rows.high_pad[1] + 1e-9:
             cost = 3
@@ -352,7 +362,7 @@ class Router:
             if pin.kind == "cross":
                 spans = metal(pin, [], rows)[0][1]
             elif pin.kind == "gate" and len(pad_rows(pin, rows)) == 1:
-                spans = [rows.band_metal(f"{pad_rows(pin, rows)[0]}_pad")]
+                spans = [contact_pad(pad_rows(pin, rows)[0], rows)]
             else:
                 continue
             for span in spans:
