@@ -1,10 +1,13 @@
 """Track assignment."""
 
+import copy
+
 import pytest
 
-from colser.order import Column, Placed
 from colser.fold import Finger
-from colser.route import Pin, RouteError, Router, landing
+from colser.order import Column, Placed, Sequence, Slot
+from colser.route import (Pin, Plan, RouteError, Router, Segment, Track, chain, collect, drawn_spans, landing, metal,
+                          reach)
 from colser.rules import metal1_clear, metal1_gap, rule
 from colser.template import Rows
 
@@ -17,31 +20,20 @@ def column(n_gate=None, p_gate=None):
     return Column(n, p)
 
 
-def test_contacts_land_on_their_rows_and_reach_the_band_by_extension():
-    n = Pin("x", "contact", 2, "n")
-    p = Pin("x", "contact", 2, "p")
-    assert landing(n, 0.84, ROWS) == 0
-    assert landing(n, 1.26, ROWS) == 1
-    assert landing(n, 2.52, ROWS) is None
-    assert landing(p, 2.94, ROWS) == 0
-    assert landing(p, 2.10, ROWS) == 1
-    assert landing(p, 0.84, ROWS) is None
-    assert all(landing(Pin("x", "cross", 2, "np"), t, ROWS) == 0 for t in ROWS.trunks)
+def full(n_width, p_width):
+    return Column(Placed(Finger("MN", 0, "n", "a", "x", "y", n_width, 0.13), "x", "y"),
+                  Placed(Finger("MP", 0, "p", "a", "x", "y", p_width, 0.13), "x", "y"))
 
 
-def test_gate_pads_land_on_the_gate_rows():
-    # Fingers narrow enough for the low and high rows take a pad on any of the three
-    shared = Pin("a", "gate", 1, "np", column=column("a", "a"))
-    assert [landing(shared, t, ROWS) for t in ROWS.trunks] == [None, 0, 0, 0, None, None]
-    # Wider ones only on the middle row, whose pad stretches to the others
-    wide = Column(Placed(Finger("MN", 0, "n", "a", "x", "y", 0.565, 0.13), "x", "y"),
-                  Placed(Finger("MP", 0, "p", "a", "x", "y", 0.985, 0.13), "x", "y"))
-    assert [landing(Pin("a", "gate", 1, "np", column=wide), t, ROWS) for t in ROWS.trunks] == \
-        [None, 1, 0, 1, None, None]
-    split_n = Pin("a", "gate", 1, "n", column=column("a", "b"))
-    split_p = Pin("b", "gate", 1, "p", column=column("a", "b"))
-    assert [landing(split_n, t, ROWS) for t in ROWS.trunks] == [None, 0, None, None, None, None]
-    assert [landing(split_p, t, ROWS) for t in ROWS.trunks] == [None, None, None, 0, None, None]
+def lands(pin):
+    return [landing(pin, track, ROWS) for track in ROWS.trunks]
+
+
+def split_sequence(n_gate="a", p_gate="b"):
+    """One split column between two crossing straps, x on its left and y on its right."""
+    split = Column(Placed(Finger("MN", 0, "n", n_gate, "x", "y", 0.5, 0.13), "x", "y"),
+                   Placed(Finger("MP", 0, "p", p_gate, "x", "y", 0.9, 0.13), "x", "y"))
+    return Sequence([split], [Slot(n_right="x", p_right="x"), Slot(n_left="y", p_left="y")])
 
 
 def default_order(cell, folder):
@@ -55,13 +47,22 @@ def default_order(cell, folder):
     options = read_input(folder / f"{cell}.toml", cell, circuit)
     sequence = order(fold(circuit.devices, ROWS), circuit, options["pairs"])
     ports = [port for port in circuit.ports if port not in ("VDD", "VSS")]
-    return {"sequence": sequence, "plan": Router(sequence, ROWS, ports).route()}
+    router = Router(sequence, ROWS, ports)
+    return {"sequence": sequence, "ports": ports, "plan": router.route(), "rounds": router.rounds}
+
+
+def case(cell):
+    from conftest import CASES as FOLDER
+
+    return default_order(cell, FOLDER / "cells")
 
 
 def cross_case():
-    from pathlib import Path
+    return case("hzinv_cross_case")
 
-    return default_order("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")
+
+def nand_case():
+    return case("nand2_case")
 
 
 @pytest.fixture(scope="module")
@@ -71,63 +72,298 @@ def hzinv_default():
     return default_order("hzinv_1", ROOT / "cells")
 
 
+def segments(plan):
+    """Each segment as (net, layer, y, pins), a pin as (kind, position, row, side)."""
+    return [(s.net, s.track.layer, s.track.y, [(p.kind, p.position, p.row, p.side) for p in s.pins])
+            for s in plan.segments]
+
+
+def pads(plan):
+    return [(p.net, p.position, p.row, p.pad) for p in plan.pins if p.kind == "gate"]
+
+
+# Landing on each trunk
+
+def test_contacts_land_on_their_rows_and_reach_the_band_by_extension():
+    # 0.84 um is the only trunk over the N row, 2.52 and 2.94 um over the P row
+    assert lands(Pin("x", "contact", 2, "n")) == [0, 1, 1, 1, None, None]
+    assert lands(Pin("x", "contact", 2, "p")) == [None, 1, 1, 1, 0, 0]
+    assert lands(Pin("x", "cross", 2, "np")) == [0] * 6
+
+
+def test_gate_pads_land_on_every_trunk():
+    # Narrow fingers take a pad on any of the three rows, stretched out of the band to the outer trunks
+    assert lands(Pin("a", "gate", 1, "np", column=column("a", "a"))) == [3, 0, 0, 0, 3, 3]
+    # Wider ones only on the middle row, whose pad stretches to the others
+    assert lands(Pin("a", "gate", 1, "np", column=full(0.565, 0.985))) == [3, 1, 0, 1, 3, 3]
+    # A lone N finger too wide for the low row
+    lone = Column(Placed(Finger("MN", 0, "n", "a", "x", "y", 0.9, 0.13), "x", "y"), None)
+    assert lands(Pin("a", "gate", 1, "n", column=lone)) == [3, 1, 0, 0, 3, 3]
+
+
+def test_split_pads_stretch_away_from_each_other_only():
+    split_n = Pin("a", "gate", 1, "n", column=column("a", "b"))
+    split_p = Pin("b", "gate", 1, "p", column=column("a", "b"))
+    assert lands(split_n) == [3, 0, None, None, None, None]
+    assert lands(split_p) == [None, None, None, 0, 3, 3]
+
+
+def test_metal_lists_every_pad_row_cheapest_first():
+    pin = Pin("a", "gate", 1, "np", column=column("a", "a"))
+    assert metal(pin, [(1.26, True)], ROWS) == [("low", [(1.155, 1.47)], 0), ("mid", [(1.155, 1.815)], 1),
+                                               ("high", [(1.155, 2.205)], 1)]
+    # Below the band every row costs the same, and the pad rows keep their order
+    assert metal(pin, [(0.84, True)], ROWS) == [("mid", [(0.735, 1.815)], 3), ("low", [(0.735, 1.47)], 3),
+                                               ("high", [(0.735, 2.205)], 3)]
+    # A via and a run on one pad stretch it to both
+    assert metal(pin, [(1.26, False), (2.52, True)], ROWS)[0] == ("mid", [(1.155, 2.625)], 3)
+
+
+def test_contact_metal_covers_every_height_it_needs():
+    n = Pin("x", "contact", 2, "n")
+    assert metal(n, [], ROWS) == [("", [], 0)]
+    assert metal(n, [(0.84, True)], ROWS) == [("", [], 0)]
+    # A via ends in an endcap, a run on the side enclosure
+    assert metal(n, [(0.84, True), (1.68, True)], ROWS) == [("", [(0.975, 1.825)], 1)]
+    assert metal(n, [(1.68, False)], ROWS) == [("", [(0.975, 1.785)], 1)]
+    assert metal(n, [(1.26, True), (2.1, False)], ROWS) == [("", [(0.975, 2.205)], 1)]
+    assert metal(n, [(1.26, True), (2.52, True)], ROWS) is None
+    p = Pin("x", "contact", 2, "p")
+    assert metal(p, [(1.26, False), (1.26, True)], ROWS) == [("", [(1.115, 2.385)], 1)]
+    assert metal(Pin("x", "cross", 2, "np"), [(0.84, True), (2.94, True)], ROWS) == [("", [(0.975, 2.385)], 0)]
+
+
+def test_reach_gives_the_spans_of_the_cheapest_way():
+    assert reach(Pin("x", "contact", 2, "n"), 0.84, ROWS) == []
+    assert reach(Pin("x", "contact", 2, "n"), 1.68, ROWS) == [(0.975, 1.825)]
+    assert reach(Pin("x", "contact", 2, "n"), 1.68, ROWS, via=False) == [(0.975, 1.785)]
+    assert reach(Pin("x", "contact", 2, "n"), 2.52, ROWS) is None
+    assert reach(Pin("x", "contact", 2, "p"), 1.26, ROWS) == [(1.115, 2.385)]
+    assert reach(Pin("x", "cross", 2, "np"), 2.94, ROWS) == [(0.975, 2.385)]
+    assert reach(Pin("a", "gate", 1, "np", column=column("a", "a")), 2.1, ROWS) == [(1.89, 2.205)]
+    assert reach(Pin("a", "gate", 1, "n", column=column("a", "b")), 0.84, ROWS) == [(0.735, 1.47)]
+    assert reach(Pin("b", "gate", 1, "p", column=column("a", "b")), 1.68, ROWS) is None
+
+
+def test_a_pad_on_its_row_costs_nothing_and_stretched_in_the_band_costs_one():
+    wide = Pin("a", "gate", 1, "np", column=full(0.565, 0.985))
+    # The middle pad stretched to the edge of the band, at the low pad's bottom and the high pad's top
+    assert metal(wide, [(1.26, True)], ROWS) == [("mid", [(1.155, 1.815)], 1)]
+    assert metal(wide, [(2.1, True)], ROWS) == [("mid", [(1.545, 2.205)], 1)]
+    # 5 nm past either edge costs as much as a trunk outside the band
+    assert metal(wide, [(1.255, True)], ROWS)[0][2] == 3
+    assert metal(wide, [(2.105, True)], ROWS)[0][2] == 3
+
+
+# Split gates
+
+def test_a_split_pad_keeps_m1b_from_the_facing_pad():
+    split_n = Pin("a", "gate", 1, "n", column=column("a", "b"))
+    split_p = Pin("b", "gate", 1, "p", column=column("a", "b"))
+    low_top = ROWS.band_metal("low_pad")[1]
+    high_bottom = ROWS.band_metal("high_pad")[0]
+    side = rule("V1.a") / 2 + rule("V1.c")
+
+    # The N pad stretched up to exactly M1.b under the high pad, and 5 nm further
+    limit = round(high_bottom - rule("M1.b") - side, 4)
+    (way,) = metal(split_n, [(limit, True)], ROWS)
+    assert way[0] == "low" and metal1_gap(way[1][0], ROWS.band_metal("high_pad")) == rule("M1.b")
+    assert metal(split_n, [(round(limit + 0.005, 4), True)], ROWS) is None
+
+    # The P pad stretched down to exactly M1.b over the low pad, and 5 nm further
+    limit = round(low_top + rule("M1.b") + side, 4)
+    (way,) = metal(split_p, [(limit, True)], ROWS)
+    assert way[0] == "high" and metal1_gap(way[1][0], ROWS.band_metal("low_pad")) == rule("M1.b")
+    assert metal(split_p, [(round(limit - 0.005, 4), True)], ROWS) is None
+
+
+def test_a_jogged_pad_stays_low_and_stretches_across_the_band():
+    left = column("a", "b")
+    right = column("b", "a")
+    right.jog = "p_down"
+    pin = Pin("b", "gate", 3, "n", column=right)
+    # The P gate comes down to the jog and has no pad to keep away from
+    assert lands(pin) == [3, 0, 1, 1, 3, 3]
+    assert metal(pin, [(2.1, True)], ROWS) == [("low", [(1.155, 2.205)], 1)]
+    assert metal(pin, [(1.26, True)], ROWS) == [("low", [(1.155, 1.47)], 0)]
+    assert left.jog == ""
+
+
+@pytest.mark.parametrize("p_track", [2.52, 2.94])
+def test_split_pads_reach_the_outer_trunks_each_with_its_own_contact(p_track):
+    from colser.draw import assemble
+    from colser.place import Builder, Spacing, centre, compact, outline_width
+
+    sequence = split_sequence()
+    plan = Router(sequence, ROWS, ["a", "b"], {"a": 0.84, "b": p_track}).route()
+    assert plan.stubs == {"a": 0.84, "b": p_track} and plan.segments == []
+    assert [(p.net, p.pad, p.heights) for p in plan.pins if p.kind == "gate"] == [
+        ("a", "low", ((0.84, True),)), ("b", "high", ((p_track, True),))]
+
+    features = Builder(sequence, plan, ROWS).features()
+    right = compact(features, Spacing())
+    width = outline_width(right)
+    centre(features, right, width)
+    assemble("split", features, plan, ROWS, width, ["a", "b"], sequence)
+    gate = next(f for f in features if f.kind == "gate")
+    contacts = sorted((r.net, r.y0, r.y1) for r in gate.rects if r.layer == "cont_poly")
+    metal1 = sorted((r.net, r.y0, r.y1) for r in gate.rects if r.layer == "m1")
+    vias = sorted((r.net, round((r.y0 + r.y1) / 2, 3)) for r in gate.rects if r.layer == "v1")
+    print(f"split pads to 0.84 and {p_track} um, {width} um wide: {metal1}")
+    assert contacts == [("a", 1.18, 1.34), ("b", 2.02, 2.18)]
+    assert metal1 == [("a", 0.735, 1.47), ("b", 1.89, round(p_track + 0.105, 4))]
+    assert vias == [("a", 0.84), ("b", p_track)]
+    assert metal1_gap(metal1[0][1:], metal1[1][1:]) >= rule("M1.b")
+
+
+def test_split_pads_sit_on_their_own_rows_without_pins():
+    plan = Router(split_sequence(), ROWS, ["a", "b"]).route()
+    assert plan.stubs == {"a": 1.26, "b": 2.1}
+    assert [p.pad for p in plan.pins if p.kind == "gate"] == ["low", "high"]
+
+
+def test_a_split_pad_fixed_toward_the_other_is_refused():
+    with pytest.raises(RouteError, match="port a finds no track for its pin"):
+        Router(split_sequence(), ROWS, ["a", "b"], {"a": 2.52}).route()
+
+
+def test_a_gate_net_on_both_pads_of_a_split_column_is_not_split():
+    pins, _ = collect(split_sequence("a", "a"))
+    assert [(p.net, p.kind, p.row) for p in pins if p.kind == "gate"] == [("a", "gate", "np")]
+
+
+# Garbled sequences
+
+def test_a_gate_tied_to_a_supply_is_refused():
+    with pytest.raises(RouteError, match="tied to VSS"):
+        collect(split_sequence("VSS", "b"))
+
+
+def test_a_supply_on_the_wrong_row_is_refused():
+    sequence = split_sequence()
+    sequence.slots[0].n_right = "VDD"
+    with pytest.raises(RouteError, match="VDD reaches the N row at position 0"):
+        collect(sequence)
+
+
+def test_a_pin_whose_heights_no_way_reaches_is_refused():
+    pin = Pin("x", "contact", 2, "n", heights=((2.52, True),))
+    with pytest.raises(RouteError, match="cannot reach its heights"):
+        drawn_spans(pin, ROWS)
+    pad = Pin("a", "gate", 1, "np", column=column("a", "a"), pad="side", heights=((1.26, True),))
+    with pytest.raises(RouteError, match="from its side"):
+        drawn_spans(pad, ROWS)
+
+
+# Routes of the case cells
+
+def test_hzinv_needs_more_than_one_round(hzinv_default):
+    # Each output joins an N drain on one side of its stage to a P drain on the other. The first
+    # round puts nets on one another, and the later rounds price them apart.
+    plan = hzinv_default["plan"]
+    print(plan.routes(), hzinv_default["rounds"])
+    assert segments(plan) == [
+        ("A1", "m2", 0.84, [("gate", 1, "np", "mid"), ("gate", 5, "np", "mid")]),
+        ("A2", "m2", 2.1, [("gate", 3, "np", "mid"), ("gate", 7, "np", "mid")]),
+        ("Y1", "m2", 1.68, [("contact", 0, "n", "right"), ("contact", 4, "p", "left")]),
+        ("Y2", "m2", 1.26, [("contact", 4, "p", "right"), ("contact", 8, "n", "left")]),
+    ]
+    assert pads(plan) == [("A1", 1, "np", "low"), ("A2", 3, "np", "high"), ("A1", 5, "np", "low"),
+                          ("A2", 7, "np", "high")]
+    assert plan.stubs == {} and plan.doglegs() == 0
+    assert hzinv_default["rounds"] == 7
+
+
+def test_hzinv_with_its_pins_routes_in_one_round(hzinv_default):
+    router = Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"], {"A1": 1.68, "A2": 1.26})
+    plan = router.route()
+    print(plan.routes())
+    assert router.rounds == 1
+    assert segments(plan) == [
+        ("A1", "m2", 1.68, [("gate", 1, "np", "mid"), ("gate", 5, "np", "mid")]),
+        ("A2", "m2", 1.26, [("gate", 3, "np", "mid"), ("gate", 7, "np", "mid")]),
+        ("Y1", "m1", 2.1, [("contact", 0, "n", "right"), ("contact", 4, "p", "left")]),
+        ("Y2", "m1", 2.1, [("contact", 4, "p", "right"), ("contact", 8, "n", "left")]),
+    ]
+    assert plan.stubs == {"Y1": 2.52, "Y2": 2.94}
+
+
 def test_cross_case_routes_its_inputs_on_the_gate_rows():
     plan = cross_case()["plan"]
-    assert plan.trunks == {"A1": 1.26, "A2": 2.10}
-    assert set(plan.stubs) == {"Y1", "Y2"}
-
-
-def test_hzinv_needs_the_search(hzinv_default):
-    # Each output joins an N drain on one side of its stage to a P drain on the other. A greedy
-    # router gives the inputs the first runs and leaves the outputs no way through the band.
-    router = Router(hzinv_default["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
-    plan = router.route()
-    print(plan.trunks, plan.runs, router.attempts)
-    assert plan.trunks == {"A2": 1.68}
-    assert plan.runs == {"A1": (1.26, 1, 5), "Y1": (2.10, 0, 4), "Y2": (2.10, 4, 8)}
-    assert router.attempts > len(router.nets_in_order)
-
-
-def test_search_stops_at_its_attempt_count(hzinv_default, monkeypatch):
-    import colser.route
-
-    monkeypatch.setattr(colser.route, "ATTEMPTS", 3)
-    with pytest.raises(RouteError, match="no route after 3 attempts"):
-        Router(hzinv_default["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"]).route()
-
-
-def test_a_pin_fixed_off_the_grid_is_refused(hzinv_default):
-    with pytest.raises(RouteError, match="not a trunk track"):
-        Router(hzinv_default["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"], {"A1": 1.0}).route()
-
-
-def test_a_net_with_every_track_taken_is_refused(hzinv_default):
-    router = Router(hzinv_default["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
-    for track in ROWS.trunks:
-        router.busy[track].append((0, 100, "blocker"))
-    with pytest.raises(RouteError, match="finds no track"):
-        router.route()
-
-
-def nand_case():
-    from pathlib import Path
-
-    return default_order("nand2_case", Path(__file__).resolve().parent / "cases" / "cells")
+    assert segments(plan) == [
+        ("A1", "m2", 1.26, [("gate", 1, "np", "mid"), ("gate", 7, "np", "mid")]),
+        ("A2", "m2", 2.1, [("gate", 3, "np", "mid"), ("gate", 5, "np", "mid")]),
+    ]
+    assert pads(plan) == [("A1", 1, "np", "low"), ("A2", 3, "np", "high"), ("A2", 5, "np", "high"),
+                          ("A1", 7, "np", "low")]
+    assert plan.stubs == {"Y1": 0.84, "Y2": 1.68}
 
 
 def test_a_run_on_a_gate_row_wins_at_equal_cost():
-    plan = nand_case()["plan"]
-    assert plan.runs == {"Y": (1.26, 2, 4)}
-    pads = {p.net: p.pad for p in plan.pins if p.kind == "gate"}
+    routed = nand_case()
+    plan = routed["plan"]
+    assert segments(plan) == [("Y", "m1", 1.26, [("contact", 2, "p", "mid"), ("contact", 4, "n", "left")])]
     # The run holds the low row at B's column, so B's pad moves to the high row
-    assert pads == {"A": "low", "B": "high"}
+    assert pads(plan) == [("A", 1, "np", "mid"), ("B", 3, "np", "high")]
+    # A port without Metal2 of its own takes a stub
+    assert plan.stubs == {"A": 1.68, "B": 2.1, "Y": 1.26}
+    assert routed["rounds"] == 1
+
+
+# Bounds and refusals
+
+def test_negotiation_stops_at_its_round_count(hzinv_default, monkeypatch):
+    import colser.route
+
+    monkeypatch.setattr(colser.route, "ROUNDS", 1)
+    with pytest.raises(RouteError, match=r"no route after 1 rounds: nets still meet at 3 places, the first "
+                                         r"Metal1 at position 4 left \(A1, A2, Y1\)"):
+        Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"]).route()
+
+
+def test_negotiation_stops_when_it_stalls(hzinv_default, monkeypatch):
+    import colser.route
+
+    # The second round meets as often as the first
+    monkeypatch.setattr(colser.route, "STALLED", 1)
+    with pytest.raises(RouteError, match="no route after 2 rounds"):
+        Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"]).route()
+
+
+def test_a_pin_fixed_off_the_grid_is_refused(hzinv_default):
+    with pytest.raises(RouteError, match="pin A1 asks for track 1.0 um, which is not a trunk track"):
+        Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"], {"A1": 1.0}).route()
+    # 5 nm off a trunk is off the grid too
+    with pytest.raises(RouteError, match="not a trunk track"):
+        Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"], {"A1": 1.685}).route()
+
+
+def test_a_pin_fixed_where_a_pin_cannot_reach_is_refused(hzinv_default):
+    # Y1 joins an N drain to a P drain, and 0.84 um lies over the N row only
+    with pytest.raises(RouteError, match="net Y1 finds no track over positions 0 to 4"):
+        Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"], {"Y1": 0.84}).route()
+
+
+def test_a_cell_with_every_trunk_taken_is_refused(hzinv_default):
+    router = Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"])
+    for track in ROWS.trunks:
+        router.busy[track].append((0, 100, "blocker"))
+    with pytest.raises(RouteError, match=r"no route after \d+ rounds"):
+        router.route()
+    # The ports' stubs still meet the blocker
+    assert any(place[0] == "m2" and "blocker" in router.clash_nets(place) for place in router.clash_places())
 
 
 def test_crossing_straps_block_runs():
     router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
-    pins = [p for p in router.pins if p.net == "A1"]
-    kinds = {kind for _, kind, _, _ in router.options("A1", pins, 1, 7)}
-    assert kinds == {"trunk"}
+    first, last = chain([p for p in router.pins if p.net == "A1"])
+    # A run passes the straps of Y1 and Y2 at position 4 and meets both
+    for y in ROWS.run_rows:
+        cost, claims = router.wire_cost("A1", Track("m1", y), first, last)
+        assert cost == 2 * router.price and claims
+    assert router.wire_cost("A1", Track("m2", 1.26), first, last) == (1.0, [])
+    _, wires, _ = router.options("A1", [first, last])
+    assert [track.layer for track, _ in wires] == ["m2"]
 
 
 def test_two_nets_never_share_a_band_place():
@@ -224,19 +460,6 @@ def test_a_band_too_narrow_for_a_jog_is_refused():
     assert round(rows.jog_span()[1] - rows.jog_span()[0], 4) == 0.13
 
 
-def test_a_jogged_pad_stays_low_and_stretches_across_the_band():
-    from colser.route import pad_for
-
-    left = column("a", "b")
-    right = column("b", "a")
-    right.jog = "p_down"
-    pin = Pin("b", "gate", 3, "n", column=right)
-    assert [landing(pin, t, ROWS) for t in ROWS.trunks] == [None, 0, 1, 1, None, None]
-    assert pad_for(pin, 2.10, ROWS) == ("low", 2.10)
-    assert pad_for(pin, 1.26, ROWS) == ("low", None)
-    assert left.jog == ""
-
-
 def test_the_middle_pad_leaves_m1b_to_runs_on_the_tracks_beside_it():
     pad = ROWS.band_metal("mid_pad")
     assert metal1_gap(pad, ROWS.band_metal("run", 1.26)) == rule("M1.b")
@@ -248,10 +471,6 @@ def test_the_middle_pad_leaves_m1b_to_runs_on_the_tracks_beside_it():
 
 
 def test_pads_at_and_just_past_the_split_rows():
-    def full(n_width, p_width):
-        return Column(Placed(Finger("MN", 0, "n", "a", "x", "y", n_width, 0.13), "x", "y"),
-                      Placed(Finger("MP", 0, "p", "a", "x", "y", p_width, 0.13), "x", "y"))
-
     from colser.route import pad_rows
 
     assert pad_rows(Pin("a", "gate", 1, "np", column=full(0.56, 0.98)), ROWS) == ["mid", "low", "high"]
@@ -264,9 +483,19 @@ def test_pads_at_and_just_past_the_split_rows():
     assert pad_rows(Pin("b", "gate", 1, "p", column=column("a", "b")), ROWS) == ["high"]
 
 
-def test_a_pad_beside_another_net_pad_of_the_next_gate_is_crowded():
-    router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
+# Crowding and Metal2 ends
+
+@pytest.fixture
+def empty_router(hzinv_default):
+    """A router of hzinv_1's default order with nothing claimed in the band."""
+    router = Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"])
     router.band.clear()
+    router.standing.clear()
+    return router
+
+
+def test_a_pad_beside_another_net_pad_of_the_next_gate_is_crowded(empty_router):
+    router = empty_router
     router.take("x", [(3, "mid", ROWS.band_metal("low_pad"), ("gate", 3))])
     # On the neighbouring gate column a middle pad comes within M1.b of it, a high pad does not
     assert router.crowded("y", [(5, "mid", ROWS.band_metal("mid_pad"), ("gate", 5))]) == 1
@@ -274,3 +503,287 @@ def test_a_pad_beside_another_net_pad_of_the_next_gate_is_crowded():
     assert router.crowded("x", [(5, "mid", ROWS.band_metal("mid_pad"), ("gate", 5))]) == 0
     # Two gate columns away there is a contact between, which the pads do not crowd
     assert router.crowded("y", [(7, "mid", ROWS.band_metal("mid_pad"), ("gate", 7))]) == 0
+
+
+def test_crowding_starts_just_inside_m1b(empty_router):
+    router = empty_router
+    low_top = ROWS.band_metal("low_pad")[1]
+    router.take("x", [(3, "mid", ROWS.band_metal("low_pad"), ("gate", 3))])
+    at = round(low_top + rule("M1.b"), 4)
+    assert router.crowded("y", [(5, "mid", (at, 2.2), ("gate", 5))]) == 0
+    assert router.crowded("y", [(5, "mid", (round(at - 0.005, 4), 2.2), ("gate", 5))]) == 1
+    # A strap beside the pad counts the same way, and a run beside it never
+    assert router.crowded("y", [(4, "left", (at, 2.2), ("contact", 4, "p", "left"))]) == 0
+    assert router.crowded("y", [(4, "left", (round(at - 0.005, 4), 2.2), ("contact", 4, "p", "left"))]) == 1
+    router.take("z", [(4, "right", (1.0, 2.3), "run")])
+    assert router.crowded("y", [(5, "mid", (at, 2.2), ("gate", 5))]) == 0
+
+
+def test_a_pad_stretched_out_of_the_band_is_crowded_by_the_straps_beside_it(empty_router):
+    router = empty_router
+    bottom = ROWS.low_pad[0]
+    # Gate 5 has N straps at position 4 and none at 6, where the stack node has no contact
+    assert router.crowded("y", [(5, "mid", (bottom, 1.47), ("gate", 5))]) == 0
+    assert router.crowded("y", [(5, "mid", (round(bottom - 0.005, 4), 1.47), ("gate", 5))]) == 1
+    top = ROWS.high_pad[1]
+    assert router.crowded("y", [(5, "mid", (1.89, top), ("gate", 5))]) == 0
+    assert router.crowded("y", [(5, "mid", (1.89, round(top + 0.005, 4)), ("gate", 5))]) == 1
+
+
+def test_metal2_ends_near_a_wire_are_counted_within_reach(empty_router):
+    router = empty_router
+    router.hold("x", 1.26, 0, 3)
+    router.hold("z", 1.26, 11, 14)
+    # A wire from 5 to 9: x ends two positions before it and z starts two after
+    assert router.ends_near("y", 1.26, 5, 9) == 2
+    assert router.ends_near("y", 1.26, 6, 8) == 0
+    assert router.ends_near("y", 1.26, 6, 8, reach=3) == 2
+    assert router.ends_near("x", 1.26, 5, 9) == 1
+    assert router.ends_near("y", 1.68, 5, 9) == 0
+    # A wire over another's end meets it, which is a clash and not a near end
+    assert router.ends_near("y", 1.26, 3, 9) == 1
+
+
+# Doglegs
+
+@pytest.fixture(scope="module")
+def xor_dogleg():
+    """An order of xortg_case whose input A changes track at the N drain strap of its inverter."""
+    from colser.cellinput import read_input
+    from colser.netlist import read_cdl
+    from colser.order import OrderSearch
+    from colser.place import Apart
+    from conftest import CASES as FOLDER
+
+    circuit = read_cdl(FOLDER / "cells" / "xortg_case.cdl", "xortg_case")
+    options = read_input(FOLDER / "cells" / "xortg_case.toml", "xortg_case", circuit)
+    sequence = OrderSearch(circuit, options["pairs"], ROWS, Apart()).build(
+        ((0, 1), (False, True), ("gate", "gate")))
+    ports = ["Y", "A", "B"]
+    router = Router(sequence, ROWS, ports)
+    return {"sequence": sequence, "plan": router.route(), "ports": ports, "rounds": router.rounds}
+
+
+def test_a_net_changes_track_at_a_pin_that_reaches_both(xor_dogleg):
+    plan = xor_dogleg["plan"]
+    print(plan.routes())
+    assert segments(plan) == [
+        ("A", "m2", 2.1, [("contact", 2, "p", "right"), ("contact", 6, "n", "left")]),
+        ("A", "m2", 1.68, [("contact", 6, "n", "left"), ("gate", 7, "np", "mid")]),
+        ("B", "m2", 1.68, [("gate", 1, "np", "mid"), ("gate", 3, "np", "mid")]),
+        ("ab", "m2", 1.26, [("contact", 2, "n", "right"), ("contact", 6, "p", "mid")]),
+        ("ab", "m1", 1.26, [("contact", 6, "p", "mid"), ("contact", 6, "n", "right")]),
+        ("bb", "m2", 2.52, [("cross", 2, "np", "left"), ("gate", 5, "np", "mid")]),
+    ]
+    dogleg = plan.segments[0].pins[1]
+    assert dogleg is plan.segments[1].pins[0]
+    assert dogleg.heights == ((1.68, True), (2.1, True)) and dogleg.vias == [1.68, 2.1]
+    # ab leaves Metal2 for a run at the P strap that takes its via
+    assert plan.segments[3].pins[1].heights == ((1.26, False), (1.26, True))
+    assert plan.doglegs() == 2 and plan.stubs == {"Y": 0.84}
+
+
+def test_the_vias_of_a_dogleg_keep_v1b_on_one_strap(xor_dogleg):
+    from colser.draw import assemble
+    from colser.place import Builder, Spacing, centre, compact, outline_width
+
+    sequence, plan = xor_dogleg["sequence"], xor_dogleg["plan"]
+    features = Builder(sequence, plan, ROWS).features()
+    right = compact(features, Spacing())
+    width = outline_width(right)
+    centre(features, right, width)
+    drawing = assemble("xortg_case", features, plan, ROWS, width, xor_dogleg["ports"], sequence)
+    strap = next(f for f in features if f.name == "A@6nleft")
+    vias = sorted((r.y0, r.y1) for r in strap.rects if r.layer == "v1")
+    print(f"dogleg vias {vias} in a {drawing.width} um cell")
+    assert len(vias) == 2
+    assert round(vias[1][0] - vias[0][1], 4) == 0.23 >= rule("V1.b")
+    # The band strap encloses both, the upper one with an endcap
+    band = [r for r in strap.rects if r.layer == "m1" and r.x1 - r.x0 < 0.22]
+    assert [(r.y1) for r in band] == [round(vias[1][1] + rule("V1.c1"), 4)]
+
+
+def dogleg_plan():
+    """Net a changes from 2.10 um to 1.68 um at its pin at position 2; net b starts on 2.10 um beside it."""
+    a_start = Pin("a", "contact", 0, "p", "right", heights=((2.1, True),))
+    a_dogleg = Pin("a", "contact", 2, "n", "left", heights=((1.68, True), (2.1, True)))
+    a_end = Pin("a", "contact", 4, "n", "left", heights=((1.68, True),))
+    b_start = Pin("b", "contact", 2, "p", "right", heights=((2.1, True),))
+    b_end = Pin("b", "contact", 6, "p", "left", heights=((2.1, True),))
+    pins = [a_start, a_dogleg, a_end, b_start, b_end]
+    return Plan(pins, [Segment("a", Track("m2", 2.1), [a_start, a_dogleg]),
+                       Segment("a", Track("m2", 1.68), [a_dogleg, a_end]),
+                       Segment("b", Track("m2", 2.1), [b_start, b_end])])
+
+
+def via_features(plan):
+    from colser.place import Builder, Feature
+
+    builder = Builder(Sequence([], [Slot()]), plan, ROWS)
+    found = []
+    for pin in plan.pins:
+        rects = [rect for y in pin.vias for rect in builder.via_rects(pin, y)]
+        found.append(Feature(f"{pin.net}@{pin.position}{pin.side}", pin.position, "contact", rects, net=pin.net))
+    return found
+
+
+def test_a_dogleg_end_is_compacted_to_m2b_from_the_next_wire():
+    from colser.draw import Drawing, trunks
+    from colser.place import PlaceError, Spacing, compact
+
+    plan = dogleg_plan()
+    a_start, a_dogleg, a_end, b_start, b_end = via_features(plan)
+    compact([a_dogleg, b_start], Spacing())
+    # Each end takes an endcap of V1.a / 2 + M2.c1 beyond its via
+    end = rule("V1.a") / 2 + rule("M2.c1")
+    assert round(b_start.x - a_dogleg.x, 4) == round(2 * end + rule("M2.b"), 4)
+
+    # The other ends stand well away, so that only the ends at position 2 meet
+    shift = 2.0 - a_dogleg.x
+    a_dogleg.x, b_start.x = a_dogleg.x + shift, b_start.x + shift
+    a_start.x, a_end.x, b_end.x = a_dogleg.x - 1.0, a_dogleg.x + 1.0, b_start.x + 1.0
+    features = [a_start, a_dogleg, b_start, a_end, b_end]
+    wires = trunks(Drawing("dogleg", 6.0, ROWS.height), features, plan)
+    ends = {(net, y): (left, right) for net, y, left, right in wires}
+    print(f"Metal2 on 2.10 um: {ends[('a', 2.1)]} and {ends[('b', 2.1)]}")
+    assert round(ends[("b", 2.1)][0] - ends[("a", 2.1)][1], 4) == rule("M2.b")
+
+    # One grid step closer is refused
+    b_start.x, b_end.x = round(b_start.x - 0.005, 4), round(b_end.x - 0.005, 4)
+    with pytest.raises(PlaceError, match="Metal2 of a and b come closer than M2.b on track 2.1"):
+        trunks(Drawing("dogleg", 6.0, ROWS.height), features, plan)
+
+
+def test_vias_beside_a_dogleg_are_compacted_to_v1b():
+    from colser.place import Feature, Rect, Spacing, compact
+
+    plan = dogleg_plan()
+    _, a_dogleg, _, _, _ = via_features(plan)
+    upper = max(r.y1 for r in a_dogleg.rects if r.layer == "v1")
+    half, width = rule("V1.a") / 2, rule("M2.a") / 2
+
+    def beside(net, gap):
+        # A via gap above the dogleg's upper via, on Metal2 as long as the via
+        bottom = round(upper + gap, 4)
+        middle = bottom + half
+        return Feature(net, 3, "contact", [Rect("v1", -half, half, bottom, round(bottom + rule("V1.a"), 4), net),
+                                           Rect("m2", -half, half, round(middle - width, 4),
+                                                round(middle + width, 4), net)])
+
+    def placed(net, gap):
+        alone = beside(net, gap)
+        compact([alone], Spacing())
+        first, second = copy.deepcopy(a_dogleg), beside(net, gap)
+        compact([first, second], Spacing())
+        return second.x - alone.x, round(second.x - first.x, 4)
+
+    # At V1.b in y a via of the same net stays where it would stand alone, and 5 nm closer it keeps
+    # V1.b in x
+    assert placed("a", rule("V1.b"))[0] == 0
+    pushed, apart = placed("a", round(rule("V1.b") - 0.005, 4))
+    assert pushed > 0 and apart == round(rule("V1.a") + rule("V1.b"), 4)
+
+    # Another net's Metal2 is then exactly M2.b away too, and 5 nm closer its endcap sets the distance
+    assert placed("b", rule("V1.b"))[0] == 0
+    end = half + rule("M2.c1")
+    pushed, apart = placed("b", round(rule("V1.b") - 0.005, 4))
+    assert pushed > 0 and apart == round(end + rule("M2.b") + half, 4)
+
+
+def metal2_gaps(wires):
+    """Gaps between neighbouring Metal2 wires on each track, of any net, that neither touch nor overlap."""
+    found = []
+    for y in sorted({wire[1] for wire in wires}):
+        pieces = sorted((left, right) for net, track, left, right in wires if track == y)
+        reach = pieces[0][1]
+        for left, right in pieces[1:]:
+            if left > reach + 1e-9:
+                found.append((y, round(left - reach, 4)))
+            reach = max(reach, right)
+    return found
+
+
+def draw_order(cell, chosen):
+    from colser.cellinput import read_input
+    from colser.draw import assemble, trunks
+    from colser.netlist import read_cdl
+    from colser.order import OrderSearch
+    from colser.place import Apart, Builder, Spacing, centre, compact, outline_width
+    from conftest import CASES as FOLDER
+
+    circuit = read_cdl(FOLDER / "cells" / f"{cell}.cdl", cell)
+    options = read_input(FOLDER / "cells" / f"{cell}.toml", cell, circuit)
+    sequence = OrderSearch(circuit, options["pairs"], ROWS, Apart()).build(chosen)
+    ports = [port for port in circuit.ports if port not in ("VDD", "VSS")]
+    plan = Router(sequence, ROWS, ports).route()
+    features = Builder(sequence, plan, ROWS).features()
+    right = compact(features, Spacing())
+    width = outline_width(right)
+    centre(features, right, width)
+    drawing = assemble(cell, features, plan, ROWS, width, ports, sequence)
+    return plan, drawing, trunks(drawing, features, plan)
+
+
+def test_the_dogleg_cell_keeps_m2b_on_every_track():
+    _, _, wires = draw_order("xortg_case", ((0, 1), (False, True), ("gate", "gate")))
+    gaps = metal2_gaps(wires)
+    print(f"Metal2 gaps {gaps}")
+    assert gaps and min(gap for _, gap in gaps) >= rule("M2.b")
+
+
+def test_a_via_that_belongs_to_no_wire_is_refused():
+    from colser.place import Builder, PlaceError
+
+    plan = dogleg_plan()
+    stray = Pin("c", "contact", 8, "n", "left", heights=((0.84, True),))
+    plan.pins.append(stray)
+    with pytest.raises(PlaceError, match="the via of c at position 8 on 0.84 um belongs to no wire"):
+        Builder(Sequence([], [Slot()]), plan, ROWS).via_rects(stray, 0.84)
+
+
+# Plan summaries
+
+def test_plan_routes_and_doglegs():
+    plan = dogleg_plan()
+    plan.stubs = {"c": 0.84}
+    expected = {"a": ["Metal2 2.10 from 0 to 2", "Metal2 1.68 from 2 to 4"], "b": ["Metal2 2.10 from 2 to 6"],
+                "c": ["Metal2 0.84 stub"]}
+    assert plan.routes() == expected and plan.doglegs() == 1
+    # The same segments in the other order
+    plan.segments.reverse()
+    assert plan.routes() == expected and plan.doglegs() == 1
+
+
+def test_a_change_of_layer_on_one_height_is_a_dogleg():
+    first = Pin("a", "contact", 0, "p", "right", heights=((1.26, True),))
+    middle = Pin("a", "contact", 2, "p", "mid", heights=((1.26, False), (1.26, True)))
+    last = Pin("a", "contact", 2, "n", "right", heights=((1.26, False),))
+    plan = Plan([first, middle, last], [Segment("a", Track("m2", 1.26), [first, middle]),
+                                        Segment("a", Track("m1", 1.26), [middle, last])])
+    assert plan.routes() == {"a": ["Metal2 1.26 from 0 to 2", "Metal1 1.26 from 2 to 2"]}
+    assert plan.doglegs() == 1
+    # One track throughout is none
+    plan.segments[1].track = Track("m2", 1.26)
+    assert plan.doglegs() == 0
+
+
+def test_an_empty_plan_has_no_routes():
+    assert Plan([]).routes() == {} and Plan([]).doglegs() == 0
+
+
+def test_the_router_joins_wires_on_one_track_into_one_segment():
+    # Three pins of xortg_case's default order on one trunk
+    from colser.cellinput import read_input
+    from colser.fold import fold
+    from colser.netlist import read_cdl
+    from colser.order import order
+    from conftest import CASES as FOLDER
+
+    circuit = read_cdl(FOLDER / "cells" / "xortg_case.cdl", "xortg_case")
+    options = read_input(FOLDER / "cells" / "xortg_case.toml", "xortg_case", circuit)
+    sequence = order(fold(circuit.devices, ROWS), circuit, options["pairs"])
+    plan = Router(sequence, ROWS, ["Y", "A", "B"]).route()
+    print(plan.routes())
+    assert ("A", "m2", 2.1, [("gate", 3, "np", "mid"), ("contact", 4, "n", "right"),
+                             ("contact", 8, "p", "left")]) in segments(plan)
+    assert plan.routes()["A"] == ["Metal2 2.10 from 3 to 8"]
