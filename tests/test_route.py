@@ -731,6 +731,44 @@ def test_the_dogleg_cell_keeps_m2b_on_every_track():
     assert gaps and min(gap for _, gap in gaps) >= rule("M2.b")
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: a net that leaves a trunk for a Metal1 run and comes back "
+                                       "to the same trunk gets two Metal2 wires 0.14 um apart, under M2.b, "
+                                       "because Spacing and trunks() space Metal2 of different nets only")
+def test_a_net_back_on_its_own_trunk_keeps_m2b():
+    plan, _, wires = draw_order("xortg_case", ((1, 0), (True, True), ("gate", "apart")))
+    print(plan.routes())
+    assert plan.routes()["A"] == ["Metal2 2.10 from 0 to 5", "Metal1 2.10 from 5 to 6", "Metal2 2.10 from 6 to 11"]
+    gaps = metal2_gaps(wires)
+    print(f"Metal2 gaps {gaps}")
+    assert min(gap for _, gap in gaps) >= rule("M2.b")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: two Metal2 wires of one net on one track are compacted "
+                                       "by V1.b alone and drawn 0.12 um apart, under M2.b")
+def test_two_wires_of_one_net_on_one_track_join_or_keep_m2b():
+    from colser.draw import Drawing, trunks
+    from colser.place import PlaceError, Spacing, compact
+
+    # The first wire ends on a gate pad and the second starts on the strap beside it, as a Metal1 run
+    # between the two would join them
+    first = [Pin("a", "contact", 0, "p", "right", heights=((2.1, True),)),
+             Pin("a", "gate", 1, "np", heights=((2.1, True),))]
+    second = [Pin("a", "contact", 2, "n", "right", heights=((2.1, True),)),
+              Pin("a", "gate", 3, "np", heights=((2.1, True),))]
+    plan = Plan(first + second, [Segment("a", Track("m2", 2.1), first), Segment("a", Track("m2", 2.1), second)])
+    features = via_features(plan)
+    compact(features[1:3], Spacing())
+    shift = 2.0 - features[1].x
+    features[1].x, features[2].x = features[1].x + shift, features[2].x + shift
+    features[0].x, features[3].x = features[1].x - 1.0, features[2].x + 1.0
+    try:
+        wires = trunks(Drawing("join", 6.0, ROWS.height), features, plan)
+    except PlaceError:
+        return
+    print(f"Metal2 gaps {metal2_gaps(wires)}")
+    assert all(gap >= rule("M2.b") for _, gap in metal2_gaps(wires))
+
+
 def test_a_via_that_belongs_to_no_wire_is_refused():
     from colser.place import Builder, PlaceError
 
