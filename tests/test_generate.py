@@ -31,8 +31,12 @@ def test_hzinv_writes_every_view(tmp_path):
     result = generate("hzinv_1", tmp_path / "build", cell_folder(tmp_path))
     for part in ("gds/hzinv_1.gds", "lef/hzinv_1.lef", "report/hzinv_1.json"):
         assert (tmp_path / "build" / part).exists()
-    assert result["width_um"] == 5.28 and result["height_um"] == 3.78
+    assert result["width_um"] == 4.8 and result["height_um"] == 3.78
     assert 2.0 <= result["pairs"][0]["distance_um"] < 2.01
+    # The inputs keep the trunks that the cell's pins ask for
+    print(result["routes"])
+    assert result["routes"]["A1"] == ["Metal2 1.68 from 3 to 5"] and result["routes"]["A2"] == ["Metal2 1.26 from 1 to 7"]
+    assert result["doglegs"] == 0
     lef = (tmp_path / "build" / "lef" / "hzinv_1.lef").read_text()
     for pin in ("A1", "A2", "Y1", "Y2", "VDD", "VSS"):
         assert f"PIN {pin}\n" in lef
@@ -51,19 +55,20 @@ def test_hzlat_keeps_every_row_apart(tmp_path):
     rows = spaced_rows("hzlat_1")
     assert len(result["pairs"]) == len(rows) and measured
     assert min(pair["distance_um"] for pair in measured) >= 2.0
-    assert result["kind"] == "block" and result["tracks"] == 10
+    assert result["kind"] == "row" and result["tracks"] == 9
     assert result["layout_matches_netlist"] and result["ok"] and result["problems"] == []
-    assert result["search"]["heights"][0]["tracks"] == 9 and result["search"]["heights"][0]["routes_found"] == 0
+    assert result["search"]["tracks"] == 9 and result["search"]["heights"] == []
 
 
-def test_hzlat_does_not_fit_nine_tracks(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 100)
-    folder = nine_track_hzlat(tmp_path)
+def test_hzlat_fails_where_no_counted_order_fits(tmp_path, capsys, monkeypatch):
+    # The first three orders that the search counts all overflow a cut
+    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 3)
+    folder = hzlat_folder(tmp_path)
     assert main(["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(folder)]) != 0
     error = capsys.readouterr().err
     print(error)
-    assert "need the gate band" in error and "need Metal2 where the band holds 3 tracks" in error
-    assert "(and 99 other orders fail)" in error
+    assert "cut 16 between diffusion nq22/VDD/D2 and gate MNF2.0/MPI2.0: 7 wires cross" in error
+    assert "hold 6 of them (and 2 other orders fail)" in error
 
 
 def draw_spaced_at(monkeypatch, distance):
@@ -156,7 +161,7 @@ def test_a_small_cell_counts_every_order():
 
     search = layout("hzinv_1", ROOT / "cells")["search"]
     assert (search["tracks"], search["orders_counted"], search["counts_passed"]) == (9, 8, 8)
-    assert min(search["widths_routed"]) == 5.28
+    assert min(search["widths_routed"]) == 4.8
 
 
 def run_with_misses(tmp_path, rows, cell, folder):
@@ -166,8 +171,8 @@ def run_with_misses(tmp_path, rows, cell, folder):
     return main([cell, "--build", str(tmp_path / "build"), "--cells-dir", str(folder), "--misses", str(pending)])
 
 
-def nine_track_hzlat(tmp_path):
-    """hzlat_1 asked for as a 9-track row cell, which does not fit: a cell that stays a miss."""
+def hzlat_folder(tmp_path):
+    """hzlat_1 as a 9-track row cell, which stays a miss while the search counts only three orders."""
     folder = tmp_path / "cells"
     folder.mkdir()
     shutil.copy(ROOT / "cells" / "hzlat_1.cdl", folder / "hzlat_1.cdl")
@@ -176,7 +181,7 @@ def nine_track_hzlat(tmp_path):
     return folder
 
 
-def nine_track_error(folder):
+def hzlat_error(folder):
     from colser.generate import layout
     from colser.order import OrderError
 
@@ -186,15 +191,15 @@ def nine_track_error(folder):
 
 
 def test_a_listed_miss_does_not_fail_the_run(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 100)
-    folder = nine_track_hzlat(tmp_path)
-    assert run_with_misses(tmp_path, [f"generate:hzlat_1 {nine_track_error(folder)}"], "hzlat_1", folder) == 0
+    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 3)
+    folder = hzlat_folder(tmp_path)
+    assert run_with_misses(tmp_path, [f"generate:hzlat_1 {hzlat_error(folder)}"], "hzlat_1", folder) == 0
     assert "listed miss, still open" in capsys.readouterr().out
 
 
 def test_a_miss_with_another_error_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 100)
-    folder = nine_track_hzlat(tmp_path)
+    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 3)
+    folder = hzlat_folder(tmp_path)
     assert run_with_misses(tmp_path, ["generate:hzlat_1 net S finds no track"], "hzlat_1", folder) == 1
     assert "expects another error" in capsys.readouterr().err
 
