@@ -96,6 +96,18 @@ def trunks(drawing, features, plan):
         else:
             wires.append([net, track, min(xs) - end, max(xs) + end])
 
+    # Join wires of one net on one track that end closer than M2.b, as a net that leaves its trunk for
+    # a short run and comes back does
+    wires.sort(key=lambda w: (w[1], w[0], w[2]))
+    joined = []
+    for wire in wires:
+        last = joined[-1] if joined else None
+        if last and last[0] == wire[0] and abs(last[1] - wire[1]) < 1e-6 and wire[2] < last[3] + rule("M2.b") - 1e-9:
+            last[3] = max(last[3], wire[3])
+        else:
+            joined.append(wire)
+    wires = joined
+
     # Lengthen short wires to the area rule, into the room their track leaves on either side
     for wire in sorted(wires, key=lambda w: (w[1], w[2])):
         need = shortest - (wire[3] - wire[2])
