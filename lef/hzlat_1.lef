@@ -8,7 +8,7 @@ MACRO hzlat_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN hzlat_1 0 0 ;
-  SIZE 16.320 BY 3.780 ;
+  SIZE 16.800 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN D1
@@ -16,7 +16,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.115 0.740 1.835 0.940 ;
+        RECT 12.650 2.420 13.370 2.620 ;
     END
   END D1
   PIN D2
@@ -24,7 +24,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.315 0.740 11.035 0.940 ;
+        RECT 4.785 1.160 5.505 1.360 ;
     END
   END D2
   PIN GATE1
@@ -32,7 +32,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.565 1.160 2.050 1.360 ;
+        RECT 11.925 1.160 13.585 1.360 ;
     END
   END GATE1
   PIN GATE2
@@ -40,7 +40,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.260 2.000 10.390 2.200 ;
+        RECT 5.820 1.160 10.255 1.360 ;
     END
   END GATE2
   PIN Q1
@@ -48,7 +48,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.940 0.740 5.660 0.940 ;
+        RECT 2.430 2.420 3.150 2.620 ;
     END
   END Q1
   PIN Q2
@@ -56,7 +56,7 @@ MACRO hzlat_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 13.320 0.740 14.040 0.940 ;
+        RECT 10.515 2.420 11.235 2.620 ;
     END
   END Q2
   PIN VDD
@@ -65,13 +65,14 @@ MACRO hzlat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 16.320 4.000 ;
-        RECT 0.820 2.680 1.110 3.780 ;
-        RECT 3.560 2.680 3.850 3.780 ;
-        RECT 5.865 2.680 6.155 3.780 ;
-        RECT 8.205 2.680 8.495 3.780 ;
-        RECT 11.040 2.680 11.330 3.780 ;
-        RECT 14.220 2.680 14.510 3.780 ;
+        RECT 0.000 3.560 16.800 4.000 ;
+        RECT 0.130 2.680 0.420 3.780 ;
+        RECT 1.935 2.680 2.225 3.780 ;
+        RECT 3.155 2.680 3.445 3.780 ;
+        RECT 7.620 2.680 7.910 3.780 ;
+        RECT 10.220 2.680 10.510 3.780 ;
+        RECT 11.670 2.680 11.960 3.780 ;
+        RECT 15.095 2.680 15.385 3.780 ;
     END
   END VDD
   PIN VSS
@@ -80,116 +81,120 @@ MACRO hzlat_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 16.320 0.220 ;
-        RECT 0.820 0.000 1.110 0.760 ;
-        RECT 4.645 0.000 4.935 0.760 ;
-        RECT 5.865 0.000 6.155 0.760 ;
-        RECT 7.200 0.000 7.490 0.760 ;
-        RECT 12.810 0.000 13.100 0.760 ;
-        RECT 14.220 0.000 14.510 0.760 ;
-        RECT 15.720 0.000 16.010 0.760 ;
+        RECT 0.000 -0.220 16.800 0.220 ;
+        RECT 1.250 0.000 1.540 0.760 ;
+        RECT 4.490 0.000 4.780 0.760 ;
+        RECT 8.825 0.000 9.115 0.760 ;
+        RECT 10.220 0.000 10.510 0.760 ;
+        RECT 11.455 0.000 11.745 0.760 ;
+        RECT 16.165 0.000 16.455 0.760 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.135 0.445 0.425 0.760 ;
-      RECT 0.135 2.680 0.425 3.280 ;
-      RECT 0.175 0.710 0.385 2.730 ;
-      RECT 0.565 1.155 0.855 1.470 ;
-      RECT 1.330 0.500 1.620 0.945 ;
-      RECT 1.330 2.680 1.620 3.280 ;
-      RECT 1.370 0.895 1.580 2.730 ;
-      RECT 1.760 1.155 2.050 1.470 ;
-      RECT 1.760 1.890 2.050 2.205 ;
-      RECT 2.190 0.445 2.480 0.760 ;
-      RECT 2.190 2.415 2.480 3.280 ;
-      RECT 2.230 0.710 2.440 2.465 ;
-      RECT 2.620 1.155 2.910 2.205 ;
-      RECT 3.050 2.680 3.340 3.280 ;
-      RECT 3.090 1.995 3.300 2.730 ;
-      RECT 3.195 1.995 4.790 2.205 ;
-      RECT 3.440 0.445 3.730 0.760 ;
-      RECT 3.480 0.710 3.690 2.205 ;
-      RECT 3.870 1.545 4.210 1.815 ;
-      RECT 4.390 1.155 4.680 1.470 ;
-      RECT 4.645 2.680 4.935 3.280 ;
-      RECT 4.685 1.995 4.895 2.730 ;
-      RECT 5.155 0.500 5.445 0.945 ;
-      RECT 5.155 2.680 5.445 3.280 ;
-      RECT 5.195 0.895 5.405 2.730 ;
-      RECT 5.585 1.545 5.925 1.815 ;
-      RECT 6.260 1.890 6.550 2.205 ;
-      RECT 6.690 0.500 6.980 0.945 ;
-      RECT 6.690 2.680 6.980 3.280 ;
-      RECT 6.730 0.895 6.940 2.730 ;
-      RECT 7.200 2.680 7.490 3.280 ;
-      RECT 7.240 1.995 7.450 2.730 ;
-      RECT 7.345 1.995 8.915 2.205 ;
-      RECT 7.430 1.545 7.770 1.815 ;
-      RECT 7.950 1.155 8.240 1.470 ;
-      RECT 8.380 0.445 8.670 0.760 ;
-      RECT 8.420 0.710 8.630 2.205 ;
-      RECT 8.770 2.680 9.060 3.280 ;
-      RECT 8.810 1.995 9.020 2.730 ;
-      RECT 9.200 0.735 9.490 1.470 ;
-      RECT 9.200 1.890 9.490 2.205 ;
-      RECT 9.670 0.445 9.960 0.760 ;
-      RECT 9.670 2.680 9.960 3.280 ;
-      RECT 9.710 0.710 9.920 2.730 ;
-      RECT 10.100 1.155 10.390 2.205 ;
-      RECT 10.530 0.500 10.820 0.945 ;
-      RECT 10.530 2.680 10.820 3.280 ;
-      RECT 10.570 0.895 10.780 2.730 ;
-      RECT 11.645 0.445 11.935 0.760 ;
-      RECT 11.685 0.710 11.895 1.825 ;
-      RECT 11.790 1.155 13.170 1.365 ;
-      RECT 12.075 1.890 12.365 2.625 ;
-      RECT 12.555 1.890 12.845 3.045 ;
-      RECT 13.025 2.680 13.315 3.280 ;
-      RECT 13.065 1.155 13.275 2.730 ;
-      RECT 13.535 0.500 13.825 0.945 ;
-      RECT 13.535 2.680 13.825 3.280 ;
-      RECT 13.575 0.895 13.785 2.730 ;
-      RECT 13.965 1.155 14.255 1.470 ;
-      RECT 14.110 1.155 16.040 1.365 ;
-      RECT 14.730 0.445 15.020 0.760 ;
-      RECT 14.770 0.710 14.980 1.365 ;
-      RECT 14.985 1.890 15.275 3.045 ;
-      RECT 15.465 1.890 15.755 2.205 ;
-      RECT 15.895 2.680 16.185 3.280 ;
-      RECT 15.935 1.155 16.145 2.730 ;
+      RECT 0.130 0.445 0.420 0.760 ;
+      RECT 0.170 0.710 0.380 1.825 ;
+      RECT 0.600 0.735 0.890 1.340 ;
+      RECT 0.995 1.890 1.285 2.205 ;
+      RECT 1.425 2.680 1.715 3.280 ;
+      RECT 1.465 1.535 1.675 2.730 ;
+      RECT 2.165 1.545 2.505 1.815 ;
+      RECT 2.645 0.445 2.935 0.760 ;
+      RECT 2.645 2.415 2.935 3.280 ;
+      RECT 2.685 0.710 2.895 2.465 ;
+      RECT 3.155 0.445 3.445 0.760 ;
+      RECT 3.195 0.710 3.405 1.785 ;
+      RECT 3.300 1.575 4.420 1.785 ;
+      RECT 3.625 1.995 3.915 3.045 ;
+      RECT 4.020 0.735 4.310 1.340 ;
+      RECT 4.275 2.415 4.565 3.280 ;
+      RECT 4.315 1.575 4.525 2.465 ;
+      RECT 5.000 0.445 5.290 0.760 ;
+      RECT 5.000 2.680 5.290 3.280 ;
+      RECT 5.040 0.710 5.250 2.730 ;
+      RECT 5.820 1.155 6.110 1.470 ;
+      RECT 5.820 1.890 6.110 2.205 ;
+      RECT 6.250 0.445 6.540 0.760 ;
+      RECT 6.250 2.680 6.540 3.280 ;
+      RECT 6.290 0.710 6.500 2.730 ;
+      RECT 6.680 1.180 6.970 2.205 ;
+      RECT 7.110 2.680 7.400 3.280 ;
+      RECT 7.150 1.575 7.360 2.730 ;
+      RECT 7.255 1.575 7.645 1.785 ;
+      RECT 7.500 0.445 7.790 0.760 ;
+      RECT 7.540 0.710 7.750 1.785 ;
+      RECT 7.645 1.155 9.170 1.365 ;
+      RECT 8.090 2.020 8.380 3.045 ;
+      RECT 8.545 1.545 8.885 1.815 ;
+      RECT 9.025 2.680 9.315 3.280 ;
+      RECT 9.065 1.155 9.275 2.730 ;
+      RECT 9.535 0.445 9.825 0.760 ;
+      RECT 9.535 2.680 9.825 3.280 ;
+      RECT 9.575 0.710 9.785 2.730 ;
+      RECT 9.965 1.155 10.255 1.470 ;
+      RECT 10.730 0.445 11.020 0.760 ;
+      RECT 10.730 2.415 11.020 3.280 ;
+      RECT 10.770 0.710 10.980 2.465 ;
+      RECT 11.200 2.020 11.490 3.045 ;
+      RECT 11.925 1.155 12.215 1.470 ;
+      RECT 12.355 0.445 12.645 0.760 ;
+      RECT 12.355 2.680 12.645 3.280 ;
+      RECT 12.395 0.710 12.605 2.730 ;
+      RECT 12.865 0.445 13.155 0.760 ;
+      RECT 12.865 2.415 13.155 3.280 ;
+      RECT 12.905 0.710 13.115 2.465 ;
+      RECT 13.295 1.155 13.585 1.470 ;
+      RECT 13.295 1.890 13.585 2.205 ;
+      RECT 13.725 0.500 14.015 0.945 ;
+      RECT 13.725 2.680 14.015 3.280 ;
+      RECT 13.765 0.895 13.975 2.730 ;
+      RECT 14.155 1.180 14.445 2.205 ;
+      RECT 14.585 2.680 14.875 3.280 ;
+      RECT 14.625 1.995 14.835 2.730 ;
+      RECT 14.730 1.995 15.120 2.205 ;
+      RECT 14.975 0.445 15.265 0.760 ;
+      RECT 15.015 0.710 15.225 2.205 ;
+      RECT 15.120 1.155 16.525 1.365 ;
+      RECT 15.405 1.545 15.745 1.815 ;
+      RECT 15.910 2.020 16.200 3.045 ;
+      RECT 16.380 2.680 16.670 3.280 ;
+      RECT 16.420 1.155 16.630 2.730 ;
     LAYER Metal2 ;
-      RECT 0.135 2.000 0.375 2.200 ;
-      RECT 0.135 2.000 2.910 2.200 ;
-      RECT 0.565 1.160 0.805 1.360 ;
-      RECT 1.810 1.160 2.050 1.360 ;
-      RECT 1.810 2.000 2.000 2.200 ;
-      RECT 2.190 2.420 2.430 2.620 ;
-      RECT 2.190 2.420 12.365 2.620 ;
-      RECT 2.670 2.000 2.910 2.200 ;
-      RECT 3.895 1.580 4.135 1.780 ;
-      RECT 3.895 1.580 11.935 1.780 ;
-      RECT 4.390 1.160 4.630 1.360 ;
-      RECT 4.390 1.160 14.255 1.360 ;
-      RECT 5.660 1.580 5.850 1.780 ;
-      RECT 6.260 2.000 6.500 2.200 ;
-      RECT 6.690 0.740 6.930 0.940 ;
-      RECT 6.690 0.740 9.490 0.940 ;
-      RECT 7.505 1.580 7.695 1.780 ;
-      RECT 8.000 1.160 8.190 1.360 ;
-      RECT 9.250 0.740 9.490 0.940 ;
-      RECT 9.250 2.000 9.440 2.200 ;
-      RECT 9.670 2.840 9.910 3.040 ;
-      RECT 9.670 2.840 15.275 3.040 ;
-      RECT 10.150 2.000 10.390 2.200 ;
-      RECT 11.695 1.580 11.935 1.780 ;
-      RECT 12.075 2.000 12.315 2.200 ;
-      RECT 12.075 2.000 15.755 2.200 ;
-      RECT 12.125 2.420 12.365 2.620 ;
-      RECT 12.605 2.840 12.795 3.040 ;
-      RECT 14.015 1.160 14.255 1.360 ;
-      RECT 15.035 2.840 15.275 3.040 ;
-      RECT 15.515 2.000 15.755 2.200 ;
+      RECT 0.130 1.580 0.370 1.780 ;
+      RECT 0.130 1.580 15.720 1.780 ;
+      RECT 0.600 0.740 0.840 0.940 ;
+      RECT 0.600 0.740 14.015 0.940 ;
+      RECT 0.995 2.000 1.235 2.200 ;
+      RECT 0.995 2.000 3.915 2.200 ;
+      RECT 1.475 1.580 1.665 1.780 ;
+      RECT 2.240 1.580 2.430 1.780 ;
+      RECT 3.625 2.840 3.865 3.040 ;
+      RECT 3.625 2.840 6.540 3.040 ;
+      RECT 3.675 2.000 3.915 2.200 ;
+      RECT 4.070 0.740 4.260 0.940 ;
+      RECT 4.275 2.420 4.515 2.620 ;
+      RECT 4.275 2.420 8.380 2.620 ;
+      RECT 5.820 1.160 6.060 1.360 ;
+      RECT 5.820 2.000 6.060 2.200 ;
+      RECT 5.820 2.000 9.825 2.200 ;
+      RECT 6.300 2.840 6.540 3.040 ;
+      RECT 6.730 2.000 6.920 2.200 ;
+      RECT 8.090 2.840 8.330 3.040 ;
+      RECT 8.090 2.840 16.200 3.040 ;
+      RECT 8.140 2.420 8.380 2.620 ;
+      RECT 8.620 1.580 8.810 1.780 ;
+      RECT 9.585 2.000 9.825 2.200 ;
+      RECT 10.015 1.160 10.255 1.360 ;
+      RECT 11.250 2.840 11.440 3.040 ;
+      RECT 11.925 1.160 12.165 1.360 ;
+      RECT 12.355 2.000 12.595 2.200 ;
+      RECT 12.355 2.000 14.445 2.200 ;
+      RECT 13.345 1.160 13.585 1.360 ;
+      RECT 13.345 2.000 13.535 2.200 ;
+      RECT 13.775 0.740 14.015 0.940 ;
+      RECT 14.205 2.000 14.445 2.200 ;
+      RECT 15.480 1.580 15.720 1.780 ;
+      RECT 15.960 2.840 16.200 3.040 ;
   END
 END hzlat_1
 
