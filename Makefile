@@ -5,6 +5,7 @@ SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 STAGE := $(PYTHON) -m colser.stage
+JOBS ?= $(shell nproc)
 
 # Run every tool that calls python3, the signoff benches among them, in the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -26,11 +27,11 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 cells: install
-	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS)
+	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS) --jobs $(JOBS)
 
 cases: install
 	$(STAGE) cases -- $(PYTHON) -m colser.generate $(CASES) --cells-dir tests/cases/cells --build build/cases \
-		--misses signoff/pending
+		--misses signoff/pending --jobs $(JOBS)
 
 # Extract, characterise and write the models
 views: install

@@ -3,6 +3,7 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .cellinput import InputError, read_input
@@ -140,6 +141,15 @@ def listed_misses(path):
     return misses
 
 
+def attempt(cell, build, cells, spec):
+    """Generate one cell, and return its error as text, or None."""
+    try:
+        generate(cell, build, cells, spec)
+    except ERRORS as error:
+        return str(error)
+    return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m colser.generate")
     parser.add_argument("cells", nargs="+")
@@ -147,18 +157,29 @@ def main(argv=None):
     parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
     parser.add_argument("--spec", default=str(SPEC))
     parser.add_argument("--misses", help="a pending list whose generate:CELL rows name the errors expected")
+    parser.add_argument("--jobs", type=int, default=1, help="cells generated at once, each in its own process")
     args = parser.parse_args(argv)
     try:
         misses = listed_misses(args.misses) if args.misses else {}
+        if args.jobs < 1:
+            raise ValueError(f"--jobs reads {args.jobs}, and at least one is needed")
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # Generate the cells, several at once where asked
+    places = (Path(args.build), Path(args.cells_dir), Path(args.spec))
+    if args.jobs == 1 or len(args.cells) == 1:
+        errors = [attempt(cell, *places) for cell in args.cells]
+    else:
+        with ProcessPoolExecutor(max_workers=min(args.jobs, len(args.cells))) as pool:
+            errors = list(pool.map(attempt, args.cells, *[[place] * len(args.cells) for place in places]))
+
+    # Hold each result against the pending list
     failed = 0
-    for cell in args.cells:
-        try:
-            generate(cell, Path(args.build), Path(args.cells_dir), Path(args.spec))
-        except ERRORS as error:
-            if misses.get(cell) == str(error):
+    for cell, error in zip(args.cells, errors):
+        if error is not None:
+            if misses.get(cell) == error:
                 print(f"{cell}: listed miss, still open: {error}")
                 continue
             print(f"{cell}: error: {error}", file=sys.stderr)
