@@ -58,14 +58,16 @@ The stages run in this order:
 | Read | `netlist.py`, `cellinput.py` | Parses the CDL, flattens subcircuits and checks device, port and pair names |
 | Fold | `fold.py` | Splits each transistor into the fewest fingers that fit its row, the last finger taking what the 5 nm grid leaves, and gives the N and P device of one gate the same count. A finger under a pad on the middle gate row takes up to 0.96 um (N) and 1.24 um (P) in a 9-track cell, one under a split gate 0.56 um and 0.98 um |
 | Order | `order.py` | Finds the gate order within each group of devices joined by diffusion that shares the most diffusion in both rows, with a new strip wherever a finger would be a notch between wider ones, and searches the order, mirroring and pass-gate pairing of the groups. Neighbouring pass-gate columns whose selects swap share their crossed gate through a poly jog |
-| Count | `order.py` | Counts the nets over every cut against the tracks, the nets that need the gate band against its tracks, and the band nets that no Metal1 run can carry past the straps and pads there against the band's Metal2 tracks, and refuses a net that no one track reaches; it stops before routing, naming the cut or net |
-| Route | `route.py` | Puts each net on a Metal1 run along a band track or on a Metal2 trunk, and gives every port a Metal2 pin. It claims the Metal1 span that each strap, pad and run draws in a column and keeps the spans of different nets M1.b apart, from the template's spans and the rule table |
+| Count | `order.py` | Splits each net into wires between its neighbouring pins, gives each wire the tracks that both its pins can reach and that no other net's crossing strap, gate contact or forced band strap blocks on the way, and at every cut matches the wires over it to the tracks, one track each. A port with one pin counts as a Metal2 stub over the cuts beside it. It stops before routing, naming the first cut where a wire finds no track, or a wire that no track serves |
+| Route | `route.py` | Routes each net as a chain of wires between its pins, left to right. Each wire takes a Metal2 trunk or a Metal1 run along a band track, and the net changes track (a dogleg) at a pin whose Metal1 reaches both. A source or drain strap reaches the trunks over its own row and stretches into the gate band, a strap that crosses the band reaches every track, and a gate pad stretches up or down from its gate row to any of the six trunks. Every port gets a Metal2 pin. The nets are routed by negotiation (see below) |
 | Place | `place.py` | Places gates, contacts and pads left to right at the least distance that every rule and every row of the spaced-node table allows. A row keeps the named diffusions apart diagonally where they lie in different rows, and other devices may stand between them |
 | Draw | `draw.py` | Adds diffusion, rails, taps, wells, implants, trunks and labels and writes the GDS |
 | Report | `report.py` | Reads the GDS back and measures every spaced-node row between exactly the diffusions it names, the size and the metal |
 | LEF | `lef.py` | Writes the abstract from the drawn pins and obstructions |
 
-The order, count and route run as a search at each height, from 9 tracks up to the input's `tracks`, and the generator stops at the least height where an order routes. An order places every group of the cell, mirrors any of them and pairs the pass gates of a group by gate, by source and drain or not at all. Where the cell has no more than 3000 such orders, every one is counted. Otherwise the search climbs from the default order and then from random starts (seed 2026, 150 steps a climb), swapping, moving or mirroring one group or pairing it another way, and keeps a step that does not raise the nets beyond their tracks over all cuts, a spaced pair that the gates between them hold too close, or the estimated width. It stops after 3000 orders counted. The orders that pass the count exactly are routed in the order of their estimated width, at most 60 of them, and the narrowest of the first 12 that route is drawn. The estimate places the gate columns at their contacted, series and strip-break pitches and pushes them apart where the spaced-node table asks. `build/report/CELL.json` records under `search` the height, the orders counted, the counts passed, the orders routed, the routes found and their widths, and the same figures for each lower height tried; the crossed pass-gate pairs stand under `jogs`.
+The order, count and route run as a search at each height, from 9 tracks up to the input's `tracks`, and the generator stops at the least height where an order routes. An order places every group of the cell, mirrors any of them and pairs the pass gates of a group by gate, by source and drain or not at all. Where the cell has no more than 3000 such orders, every one is counted. Otherwise the search climbs from the default order and then from random starts (seed 2026, 150 steps a climb), swapping, moving or mirroring one group or pairing it another way, and keeps a step that does not raise the nets beyond their tracks over all cuts, a spaced pair that the gates between them hold too close, or the estimated width. It stops after 3000 orders counted. The orders that pass the count are routed in the order of their estimated width, at most 60 of them, and the narrowest of the first 12 that route and place is drawn. The estimate places the gate columns at their contacted, series and strip-break pitches and pushes them apart where the spaced-node table asks. `build/report/CELL.json` records under `search` the height, the orders counted, the counts passed, the orders routed, the routes found and their widths, and the same figures for each lower height tried; the crossed pass-gate pairs stand under `jogs`.
+
+The router works in rounds. In each round it rips up every net in turn, widest first, and routes it again along the cheapest chain of tracks. The cost counts Metal1 that comes within M1.b of another net's metal in the next column (8 each, because the compaction then pushes the columns apart), Metal2 that ends within two positions of another net's Metal2 on the same track (8), metal stretched beyond a pad or strap (2, or 6 out of the band), a change of track (2) and a wire on Metal2 (1). Metal that another net already holds costs a price that starts at 4 and grows by 1.4 times each round, and every place where two nets still clash at the end of a round costs 1 more in every later round. The route stands when a round ends with no clash. The router gives up after 40 rounds, or after 12 rounds without fewer clashes, and names the first place where nets still meet. A gate pad is only as large as its contact needs where a run meets it, and grows to the area rule on its own row otherwise. Metal2 shorter than the area rule is lengthened into the free room of its track after the compaction, and a route whose Metal2 finds no such room is dropped. `build/report/CELL.json` lists each net's wires under `routes` and the pins at which a net changes track under `doglegs`.
 
 A cell that fails any stage stops with a one-line error, and its earlier GDS, LEF and report are removed from `build/`. A cell that fails before the drawing writes nothing. A drawn cell that fails the report keeps its GDS, LEF and report under `build/rejected/`, which no later step reads, so that you can look at what was drawn.
 

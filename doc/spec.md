@@ -9,7 +9,7 @@ This document fixes the numbers that the generator, the layout report and the si
 | Cell | Kind | Function |
 |---|---|---|
 | hzinv_1 | row cell | HZ inverter. Y1 and Y2 are the inverse of A when A1 = A2, and float when A1 and A2 differ. |
-| hzlat_1 | block, 10 tracks | HZ latch, transparent while GATE1 and GATE2 are high. |
+| hzlat_1 | row cell | HZ latch, transparent while GATE1 and GATE2 are high. |
 | hzdff_1 | row cell | Rising-edge flip-flop from two HZ latches. |
 | hzxor2_1 | slice | Paired exclusive OR for the PRBS feedback. |
 | Data, clock-buffer, tap, spacer and end-cap slices | slice | Building blocks of the columns. |
@@ -63,13 +63,13 @@ Gates are placed at the pitches that the design rules give, for example 0.51 um 
 | Metal2 | Horizontal trunks on the track grid where a via can land, signal pins, and the vertical serial stubs of slices |
 | Metal3 | No shapes inside a cell. Columns add vertical tracks for CLK1, CLK2, LOAD1, LOAD2, EN1 and EN2 |
 
-In a 9-track cell a via can land on six trunk tracks, at 0.84 um to 2.94 um. A gate shared by its N and P fingers has its contact on the third of these (1.68 um), which leaves 0.96 um of N row and 1.24 um of P row for a finger. A split gate, whose N and P fingers have different gate nets, has its N contact on the second track (1.26 um) and its P contact on the fourth (2.10 um), and its fingers take at most 0.56 um and 0.98 um. Every gate contact sits on a trunk track, so that a trunk reaches a gate through one via.
+In a 9-track cell a via can land on six trunk tracks, at 0.84 um to 2.94 um. A gate shared by its N and P fingers has its contact on the third of these (1.68 um), which leaves 0.96 um of N row and 1.24 um of P row for a finger. A split gate, whose N and P fingers have different gate nets, has its N contact on the second track (1.26 um) and its P contact on the fourth (2.10 um), and its fingers take at most 0.56 um and 0.98 um. Every gate contact sits on a trunk track, and its Metal1 pad may stretch up or down its gate column to any of the six trunks. A source or drain strap reaches the trunks over its own row and the three tracks of the gate band.
 
 ### Track count
 
-The generator counts the nets over every cut between two gates or contacts before it draws. Every net must find a track, and every net that touches a gate, or that joins an N diffusion to a P diffusion at another place, must find one in the gate band. In a 9-track cell the band holds six: the three trunk tracks from 1.26 um to 2.10 um and a Metal1 run along each. A run passes every column between its first and last pin, so the band nets over a cut that no run can carry past the straps and pads there must fit the band's three Metal2 tracks. A cell whose count or route fails at 9 tracks is drawn taller as a block (`row = false`) at the least height where both pass.
+A net is routed as a chain of wires between its neighbouring pins, and it may change track at a pin whose Metal1 reaches both tracks. The generator counts the wires over every cut between two gates or contacts before it routes. Each wire may take a Metal2 trunk or a Metal1 run along a band track that both its pins reach, and a run only where no crossing strap or gate contact of another net blocks its row on the way. At every cut each wire must find a track of its own. A cell whose count or route fails at 9 tracks is drawn taller as a block (`row = false`) at the least height where both pass.
 
-hzlat_1 is such a block. At 9 tracks none of the 3000 orders that the generator counts passes: the default order needs six band nets in Metal2 beside its first pass gate (D1, GATE1, GATE2, gn1, gn2 and nq11), where the band holds three tracks. At 10 tracks (4.20 um) orders pass the count and route, and hzlat_1 is drawn there.
+hzlat_1 passes at 9 tracks and is a row cell.
 
 ### Pins
 
