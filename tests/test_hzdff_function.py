@@ -1,0 +1,52 @@
+"""hzdff_1 function."""
+
+import re
+
+import pytest
+
+from colser import spice, upset2
+from conftest import ROOT, require_kit
+
+DECK = ROOT / "benches" / "hzdff_function.sp"
+SCHEMATIC = ROOT / "cells" / "hzdff_1.cdl"
+CHECKS = 14
+
+
+def run_deck(folder, netlist_text):
+    corner = upset2.read_corner()
+    folder = spice.prepare(folder)
+    netlist = upset2.simulation_netlist(netlist_text, folder / "hzdff_1.spice")
+    text = DECK.read_text()
+    for key, value in {"@PROCESS@": corner.process, "@TEMP@": f"{corner.temp:g}", "@VDD@": f"{corner.vdd:g}",
+                       "@NETLIST@": str(netlist)}.items():
+        text = text.replace(key, value)
+    circuit = folder / "function.cir"
+    circuit.write_text(text)
+    log = spice.run_ngspice(circuit, folder / "function.log")
+    for line in log.splitlines():
+        if line.startswith("check"):
+            print(line.strip())
+    found = re.search(r"^checks (\d+) wrong (\d+)\s*$", log, re.M)
+    if found is None:
+        pytest.fail(f"{DECK.name} printed no verdict; see {folder / 'function.log'}")
+    return int(found.group(1)), int(found.group(2))
+
+
+def test_captures_on_the_rising_edge_and_holds(tmp_path):
+    require_kit()
+    assert run_deck(tmp_path, SCHEMATIC.read_text()) == (CHECKS, 0)
+
+
+# Swap the slave's clock copies, so that both latches are open while the clock is low
+def test_slave_on_the_wrong_phase_caught(tmp_path):
+    require_kit()
+    swapped = {"CLK1": "cn1", "cn1": "CLK1", "CLK2": "cn2", "cn2": "CLK2"}
+    lines = []
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"M[NP]S[IF][12]", words[0]):
+            words[2] = swapped[words[2]]
+            line = " ".join(words)
+        lines.append(line)
+    checks, wrong = run_deck(tmp_path, "\n".join(lines) + "\n")
+    assert checks == CHECKS and wrong > 0
