@@ -32,6 +32,11 @@ MARGIN = 0.1e-9
 STEP = 10e-12
 LOAD = 2e-15
 
+# Clock edges and data move of the flip-flop writes
+CAPTURE = 0.5e-9
+RELEASE = 1.5e-9
+SHIFT = 2.0e-9
+
 # Double-exponential hit, charge in fC
 RISE = 10e-12
 FALL = 100e-12
@@ -77,6 +82,19 @@ def latch_state(stored):
     return stored, waveforms
 
 
+# Write the flip-flop with the clock rising at CAPTURE and, in the clock-low states, falling at RELEASE.
+# The high phase is as long as the latch's open gate, because the slave takes about 0.4 ns to capture
+# from the opposite value. D moves at SHIFT in every state, so that the master of a clock-low state
+# holds the other value at the strike.
+def flop_state(stored, clock):
+    """Output level and drive waveforms of a flip-flop holding the value stored with its clock held at clock."""
+    waveforms = {
+        "clock": ((0.0, 0), (CAPTURE, 0), (CAPTURE + RAMP, 1), (RELEASE, 1), (RELEASE + RAMP, clock)),
+        "data": ((0.0, stored), (SHIFT, stored), (SHIFT + RAMP, 1 - stored)),
+    }
+    return stored, waveforms
+
+
 FIXTURES = {
     "hzlat_1": Fixture(
         bench="upset_hzlat",
@@ -84,6 +102,14 @@ FIXTURES = {
         drives={"D1": "data", "D2": "data", "GATE1": "gate", "GATE2": "gate"},
         outputs=("Q1", "Q2"),
         states={"stored0": latch_state(0), "stored1": latch_state(1)},
+    ),
+    "hzdff_1": Fixture(
+        bench="upset_hzdff",
+        ports=("D1", "D2", "CLK1", "CLK2", "Q1", "Q2", "VDD", "VSS"),
+        drives={"D1": "data", "D2": "data", "CLK1": "clock", "CLK2": "clock"},
+        outputs=("Q1", "Q2"),
+        states={f"stored{stored}_clk{phase}": flop_state(stored, clock)
+                for stored in (0, 1) for phase, clock in (("low", 0), ("high", 1))},
     ),
 }
 
@@ -195,8 +221,8 @@ class Setup:
 
 # Environment and inputs
 
-def settings(environment=os.environ):
-    return signoff_corner("upset_hzlat", UpsetError, environment)
+def settings(environment=os.environ, bench="upset_hzlat"):
+    return signoff_corner(bench, UpsetError, environment)
 
 
 def choose(arguments):
@@ -811,7 +837,7 @@ def main(arguments=None):
     try:
         cell, fixture = choose(arguments)
         bench = fixture.bench
-        corner = settings()
+        corner = settings(bench=bench)
         name = corner["SIGNOFF_CORNER"]
         limits = read_limits(bench)
         setup = prepare(cell, fixture, corner)
