@@ -37,7 +37,7 @@ def pair_distance(path=SPEC):
 
 
 DIFFUSIONS = {"N": frozenset("n"), "P": frozenset("p"), "N, P": frozenset("np"), "none": frozenset()}
-STATES = ("stored0", "stored1", "any")
+STATE = re.compile(r"any|stored[01](?:_[a-z][a-z0-9]*)?")
 HEADER = ["Cell", "Node", "Diffusion", "Node", "Diffusion", "State", "Least charge", "Reason"]
 
 
@@ -105,8 +105,9 @@ def spaced_rows(cell, path=SPEC):
         for kinds in (cells[2], cells[4]):
             if kinds not in DIFFUSIONS:
                 raise SpecError(f"{where}: the diffusion '{kinds}' is not one of {', '.join(DIFFUSIONS)}")
-        if cells[5] not in STATES:
-            raise SpecError(f"{where}: the state '{cells[5]}' is not one of {', '.join(STATES)}")
+        if not STATE.fullmatch(cells[5]):
+            raise SpecError(f"{where}: the state '{cells[5]}' is not stored0 or stored1, either with a phase such as "
+                            f"stored0_clklow, or any")
         if cells[1] == cells[3]:
             raise SpecError(f"{where}: a spaced-node row names {cells[1]} twice")
         if cells[0] == cell:

@@ -42,6 +42,14 @@ def test_rows_of_each_kind():
     assert spaced_rows("nokit_cell", case("node_rows")) == []
 
 
+def test_clock_phase_states():
+    rows = spaced_rows("hzdff_1", case("node_phase_states"))
+    assert [(row.nets(), row.state) for row in rows] == [
+        (("mq1", "mq4"), "stored0_clkhigh"), (("sq1", "sq3"), "stored1_clklow"), (("sq1", "sq3"), "stored1")]
+    assert rows[1].key() != rows[2].key()
+    print([row.label() for row in rows])
+
+
 def test_row_key_ignores_the_order_of_its_nodes():
     first = SpacedRow("hzlat_1", "nq1", frozenset("n"), "nq4", frozenset("p"), "stored0")
     second = SpacedRow("hzlat_1", "nq4", frozenset("p"), "nq1", frozenset("n"), "stored0", 16.5)
@@ -71,7 +79,9 @@ def test_pair_distance_refused(name, message):
     ("no_node_table", "no spaced-node table"),
     ("node_old_columns", "the spaced-node table's columns are Cell, Node, Diffusion"),
     ("node_bad_diffusion", "the diffusion 'NP' is not one of N, P, N, P, none"),
-    ("node_bad_state", "the state 'hold' is not one of stored0, stored1, any"),
+    ("node_bad_state", "the state 'hold' is not stored0 or stored1, either with a phase"),
+    ("node_bad_phase", "the state 'stored0_' is not stored0 or stored1"),
+    ("node_bad_stored", "the state 'stored2_clklow' is not stored0 or stored1"),
     ("node_bad_charge", "the least charge reads '0.02 pC', not a charge in fC"),
     ("node_twice", "a spaced-node row names nq1 twice"),
     ("node_repeated", "repeats a row of hzlat_1"),
