@@ -66,9 +66,10 @@ test: all block
 unit: install
 	$(PYTHON) -m pytest -q
 
-# Two-node strike study of the schematic, committed with the hash of the CDL it ran on
+# Two-node strike study of each schematic, committed with the hash of the CDL it ran on
 upset2: install
 	$(PYTHON) -m colser.upset2 hzlat_1 --netlist cells/hzlat_1.cdl --out doc/upset2/hzlat_1_tt.csv
+	$(PYTHON) -m colser.upset2 hzdff_1 --netlist cells/hzdff_1.cdl --out doc/upset2/hzdff_1_tt.csv
 
 signoff: install
 	$(SIGNOFF) run signoff/colser.toml
