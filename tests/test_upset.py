@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 
+import numpy
 import pytest
 
 from colser import upset
@@ -208,6 +209,56 @@ def test_physical_rows_read_by_the_datasheet(tmp_path):
     assert charges["na1"] == [None, None]
     assert 90.0 <= charges["pa1"][0] <= 90.0 * RATIO and 60.0 <= charges["pa1"][1] <= 60.0 * RATIO
     print(f"pa1 pushed up in stored1: {charges['pa1']}")
+
+
+# Flip-flop fixture
+
+FLOP = FIXTURES["hzdff_1"]
+FLOP_STATES = {"stored0_clklow": (0, 0), "stored0_clkhigh": (0, 1), "stored1_clklow": (1, 0),
+               "stored1_clkhigh": (1, 1)}
+
+# The slave of the schematic takes about 0.4 ns to capture the opposite value at tt
+SETTLE = 0.4e-9
+
+
+def at(points, moment):
+    return float(numpy.interp(moment, *zip(*points)))
+
+
+def edges(points):
+    """Start and end of every change of a drive waveform."""
+    return [(first[0], second[0]) for first, second in zip(points, points[1:]) if first[1] != second[1]]
+
+
+def test_flip_flop_ports():
+    assert FLOP.bench == "upset_hzdff" and FLOP.outputs == ("Q1", "Q2") and FLOP.storage == ()
+    assert FLOP.drives == {"D1": "data", "D2": "data", "CLK1": "clock", "CLK2": "clock"}
+    assert set(FLOP.drives) | set(FLOP.outputs) | {"VDD", "VSS"} == set(FLOP.ports)
+    assert list(FLOP.states) == list(FLOP_STATES)
+
+
+@pytest.mark.parametrize("state", FLOP_STATES)
+def test_flip_flop_state(state):
+    stored, clock = FLOP_STATES[state]
+    value, waveforms = FLOP.states[state]
+    assert value == stored and set(waveforms) == {"clock", "data"}
+
+    # Check the capture: clock low with D at the value, then one rising edge
+    clocking, data = waveforms["clock"], waveforms["data"]
+    changes = edges(clocking)
+    assert at(clocking, 0.0) == 0 and at(data, 0.0) == stored
+    assert at(clocking, changes[0][1]) == 1 and len(changes) == (1 if clock else 2)
+
+    # Check that D moves only after the last clock edge, and that the strike finds both at rest
+    moves = edges(data)
+    assert len(moves) == 1 and moves[0][0] >= changes[-1][1] + SETTLE
+    assert moves[0][1] + SETTLE <= upset.STRIKE
+    assert at(clocking, upset.STRIKE) == clock and at(data, upset.STRIKE) == 1 - stored
+    print(f"{state}: clock edges {changes}, D moves {moves[0]}, strike {upset.STRIKE * 1e9:g} ns")
+
+
+def test_flip_flop_limits_are_the_locked_rows():
+    assert read_limits(FLOP.bench) == {"flips": 0, "rect_flips": 0}
 
 
 # Limits
