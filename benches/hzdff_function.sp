@@ -35,7 +35,7 @@ let low = 0.3 * supply
 let high = 0.7 * supply
 tran 1p 18n 0 10p
 
-* Read every node 0.1 ns before each D or clock edge after the first capture, with the value that Q must
+* Read every node at 14 moments between the edges, at least 0.4 ns after the last one, with the value that Q must
 * hold there and the value of the master, which follows D while the clock is low
 compose moments values 2.9n 3.9n 5.9n 6.9n 7.9n 8.4n 8.9n 9.9n 10.9n 12.4n 13.9n 14.9n 15.9n 17.9n
 compose expected values 1 1 1 0 0 0 0 0 1 1 1 0 0 0

@@ -162,7 +162,7 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 The figures come from `build/report/CELL.json` of the CI run below. Both cells pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.54 % (tt) and 9.34 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. The only open items of that run are the specification rows of hzdff_1, which is not built yet. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), and a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, so hzlat_1 is 2.29 and 0.56 times these. `signoff` reports hzlat_1's area as 83.12 um2, the extent of its drawn shapes (17.28 um x 4.81 um), which the well and the rails reach beyond the outline.
 
-The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. After a change of `cells/hzlat_1.cdl`, run `make upset2` and replace the hzlat_1 rows of the specification's spaced-node table with those that `python -m colser.upset2 hzlat_1 --table doc/upset2/hzlat_1_tt.csv` prints, since the unit tests compare both with the CDL. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The bench also holds the fixture of hzdff_1 (upset_hzdff), which the two-node study uses and which `signoff` does not run until hzdff_1 is drawn. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1, which is not drawn yet, is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 ## CI
 
@@ -196,7 +196,7 @@ The two commands of Setting up, `make` and then `make test`, were also run alone
 | `colser/` | Generator, report, rule table, deck reader, characteriser, view writers and benches |
 | `cells/` | CDL and generator input of each cell |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and Verilog views, written by the generator and the characteriser |
-| `benches/` | SPICE decks of the cross-checks |
+| `benches/` | SPICE decks of the cross-checks and of the hzdff_1 function check |
 | `flow/` | OpenROAD-flow-scripts configuration and Verilog of the routed block |
 | `signoff/` | Configurations, the locked limits and the pending list |
 | `doc/` | Specification, design review and datasheets |
