@@ -16,7 +16,6 @@ from conftest import CASES, ROOT, bisect_beside_sweep, check_bisection_against_s
 
 CELL = "hzlat_1"
 FIXTURE = upset.FIXTURES[CELL]
-STUDY = ROOT / "doc" / "upset2" / "hzlat_1_tt.csv"
 SCHEMATIC = ROOT / "cells" / "hzlat_1.cdl"
 SMALL = CASES / "upset2"
 RATIO = (TOP_FC / FLOOR_FC) ** (1 / 2 ** ROUNDS)
@@ -516,27 +515,42 @@ def test_specification_without_a_table_fails(tmp_path):
         check_pending(CELL, FLIPS, path, tmp_path / "absent.gds", SCHEMATIC, SMALL / "pending")
 
 
-# Committed study
+# Committed studies
 
-def test_committed_study_ran_on_the_schematic():
-    study = read_study(STUDY, CELL)
-    digest = hashlib.sha256(SCHEMATIC.read_bytes()).hexdigest()
-    print(f"{STUDY.name}: {len(study.rows)} cases, {len(study.flips)} flips, on {study.netlist} {study.sha256[:12]}")
-    assert study.netlist == "cells/hzlat_1.cdl"
-    assert study.sha256 == digest, f"cells/hzlat_1.cdl changed since the study ran, so make upset2 must run again"
-    assert len(study.rows) == math.comb(22, 2) * len(FIXTURE.states)
+NET_COUNTS = {"hzlat_1": 22, "hzdff_1": 36}
 
 
-def test_committed_study_in_the_specification():
-    misses = table_misses(read_study(STUDY, CELL).flips, spaced_rows(CELL))
+def committed(cell):
+    return ROOT / "doc" / "upset2" / f"{cell}_tt.csv"
+
+
+@pytest.mark.parametrize("cell", NET_COUNTS)
+def test_committed_study_ran_on_the_schematic(cell):
+    study = read_study(committed(cell), cell)
+    schematic = ROOT / "cells" / f"{cell}.cdl"
+    digest = hashlib.sha256(schematic.read_bytes()).hexdigest()
+    print(f"{committed(cell).name}: {len(study.rows)} cases, {len(study.flips)} flips, on {study.netlist} "
+          f"{study.sha256[:12]}")
+    assert study.netlist == f"cells/{cell}.cdl"
+    assert study.sha256 == digest, f"cells/{cell}.cdl changed since the study ran, so make upset2 must run again"
+    nets, _ = read_cell(schematic, cell, upset.FIXTURES[cell].ports)
+    assert len(nets) == NET_COUNTS[cell]
+    assert len(study.rows) == math.comb(NET_COUNTS[cell], 2) * len(upset.FIXTURES[cell].states)
+
+
+@pytest.mark.parametrize("cell", NET_COUNTS)
+def test_committed_study_in_the_specification(cell):
+    misses = table_misses(read_study(committed(cell), cell).flips, spaced_rows(cell))
     print("\n".join(misses))
     assert misses == []
 
 
-def test_specification_rows_are_the_ones_the_study_writes():
-    written = upset2.table_lines(read_study(STUDY, CELL).flips)
+@pytest.mark.parametrize("cell", NET_COUNTS)
+def test_specification_rows_are_the_ones_the_study_writes(cell):
+    written = upset2.table_lines(read_study(committed(cell), cell).flips)
     listed = [line for line in (ROOT / "doc" / "spec.md").read_text().splitlines()
-              if line.startswith(f"| {CELL} | ") and line.split("|")[3].strip() in upset2.KINDS]
+              if line.startswith(f"| {cell} | ") and line.split("|")[3].strip() in upset2.KINDS]
+    print(f"{cell}: {len(listed)} rows in the specification, {len(written)} written by the study")
     assert listed == written
 
 

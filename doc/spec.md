@@ -31,6 +31,14 @@ hzlat_1 follows "Integration of Robustness in the Design of a Cell", Figure 4. E
 | GATE1, GATE2 | input | Clock copies, transparent while high |
 | Q1, Q2 | output | Stored value copies |
 
+hzdff_1 puts two such latches in series. The master (mq1 to mq22) is transparent while its clock copy is low and the slave (sq1 to sq22) while it is high, so the flip-flop takes D on the rising edge. The slave's input pass gates take mq11 and mq22, each copy makes its own complement clock (cn1, cn2), and Q1 and Q2 come from separate output inverters on sq3 and sq4.
+
+| Port | Direction | Function |
+|---|---|---|
+| D1, D2 | input | Data copies |
+| CLK1, CLK2 | input | Clock copies, rising edge |
+| Q1, Q2 | output | Stored value copies |
+
 Every stack of an HZ inverter puts a different input next to the output in its P and its N half, as in hzinv_1.
 
 ## Template
@@ -210,8 +218,327 @@ The hzlat_1 rows are every combination that flips the latch in the two-node stri
 | hzlat_1 | GATE2 | none | nc1 | N | stored1 | 309.20 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
 | hzlat_1 | gn1 | N | nd1 | N | stored1 | 632.09 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
 | hzlat_1 | gn2 | N | nc1 | N | stored1 | 632.09 fC | 1000 fC flips nq1/nq2, nq3/nq4 and nq11/nq22 and the outputs |
+| hzdff_1 | sq1 | P | sq4 | N | stored0_clklow | 12.63 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | P | sq3 | N | stored0_clklow | 12.63 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | P | sq3 | N | stored0_clklow | 12.81 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | P | sq4 | N | stored0_clklow | 12.81 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | N | sq3 | P | stored1_clklow | 12.89 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | N | sq4 | P | stored1_clklow | 12.89 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | N | sq4 | P | stored1_clklow | 12.98 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | N | sq3 | P | stored1_clklow | 12.98 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | N | spb1 | P | stored1_clklow | 13.16 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | N | spa1 | P | stored1_clklow | 13.16 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | P | sna1 | N | stored0_clklow | 13.34 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | P | snb1 | N | stored0_clklow | 13.34 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | P | sq4 | N | stored0_clklow | 13.89 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq22 | P | sq3 | N | stored0_clklow | 13.89 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | P | sq3 | N | stored0_clklow | 14.07 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq22 | P | sq4 | N | stored0_clklow | 14.07 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq3 | N | spd1 | P | stored0_clklow | 14.36 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq4 | N | spc1 | P | stored0_clklow | 14.36 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | N | sq3 | P | stored1_clklow | 14.76 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq22 | N | sq4 | P | stored1_clklow | 14.76 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | N | sq4 | P | stored1_clklow | 14.86 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq22 | N | sq3 | P | stored1_clklow | 14.86 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | P | sna1 | N | stored0_clklow | 15.16 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq22 | P | snb1 | N | stored0_clklow | 15.16 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq3 | P | snc1 | N | stored1_clklow | 15.57 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq4 | P | snd1 | N | stored1_clklow | 15.57 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | N | spb1 | P | stored1_clklow | 15.68 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq22 | N | spa1 | P | stored1_clklow | 15.68 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | P | mq3 | N | stored0_clkhigh | 16.55 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq2 | P | mq4 | N | stored0_clkhigh | 16.55 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq1 | N | mq4 | P | stored1_clkhigh | 16.55 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq2 | N | mq3 | P | stored1_clkhigh | 16.55 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq1 | N | mpb1 | P | stored1_clkhigh | 16.89 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq2 | N | mpa1 | P | stored1_clkhigh | 16.89 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq1 | P | mna1 | N | stored0_clkhigh | 17.00 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq2 | P | mnb1 | N | stored0_clkhigh | 17.00 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq11 | P | mq3 | N | stored0_clkhigh | 17.23 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq22 | P | mq4 | N | stored0_clkhigh | 17.23 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | N | sq1 | P | stored0_clkhigh | 17.23 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | N | sq2 | P | stored0_clkhigh | 17.23 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq1 | N | mq3 | P | stored1_clkhigh | 17.70 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq11 | N | mq4 | P | stored1_clkhigh | 17.70 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq2 | N | mq4 | P | stored1_clkhigh | 17.70 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq22 | N | mq3 | P | stored1_clkhigh | 17.70 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq1 | P | mq4 | N | stored0_clkhigh | 17.82 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq2 | P | mq3 | N | stored0_clkhigh | 17.82 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | N | sq2 | P | stored0_clkhigh | 17.94 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | N | sq1 | P | stored0_clkhigh | 17.94 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq11 | P | mq4 | N | stored0_clkhigh | 18.19 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq22 | P | mq3 | N | stored0_clkhigh | 18.19 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | P | sq2 | N | stored1_clkhigh | 18.31 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | P | sq1 | N | stored1_clkhigh | 18.31 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq11 | P | mna1 | N | stored0_clkhigh | 18.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq22 | P | mnb1 | N | stored0_clkhigh | 18.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | N | mpd1 | P | stored0_clkhigh | 18.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | N | mpc1 | P | stored0_clkhigh | 18.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq11 | N | mq3 | P | stored1_clkhigh | 18.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq22 | N | mq4 | P | stored1_clkhigh | 18.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | P | sq1 | N | stored1_clkhigh | 18.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | P | sq2 | N | stored1_clkhigh | 18.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | P | mnc1 | N | stored1_clkhigh | 18.81 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | P | mnd1 | N | stored1_clkhigh | 18.81 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mna1 | N | sq1 | P | stored0_clkhigh | 18.94 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mnb1 | N | sq2 | P | stored0_clkhigh | 18.94 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq11 | N | mpb1 | P | stored1_clkhigh | 19.07 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq22 | N | mpa1 | P | stored1_clkhigh | 19.07 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpa1 | P | sq2 | N | stored1_clkhigh | 20.40 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpb1 | P | sq1 | N | stored1_clkhigh | 20.40 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | sq1 | N | sq2 | N | stored1_clklow | 20.81 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | N | mq2 | N | stored1_clkhigh | 22.57 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | P | sq2 | P | stored0_clklow | 23.50 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq3 | N | mq4 | N | stored0_clkhigh | 24.14 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | P | mq2 | P | stored0_clkhigh | 25.83 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq3 | N | sq4 | N | stored0_clklow | 26.72 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq3 | P | mq4 | P | stored1_clkhigh | 28.58 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | N | sq22 | N | stored1_clklow | 29.16 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | N | sq22 | N | stored1_clklow | 29.36 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | N | sq11 | N | stored1_clklow | 29.36 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq3 | P | sq4 | P | stored1_clklow | 32.93 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | P | sq22 | P | stored0_clklow | 34.29 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | P | sq22 | P | stored0_clklow | 34.52 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | P | sq11 | P | stored0_clklow | 34.52 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq11 | N | mq22 | N | stored1_clkhigh | 35.95 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq11 | N | sq2 | N | stored1_clkhigh | 36.93 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq22 | N | sq1 | N | stored1_clkhigh | 36.93 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | N | sq2 | N | stored1_clkhigh | 37.69 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | N | mq22 | N | stored1_clkhigh | 38.20 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq2 | N | mq11 | N | stored1_clkhigh | 38.20 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | sna1 | N | stored0_clklow | 39.51 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | snb1 | N | stored0_clklow | 39.51 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | sq3 | N | stored0_clklow | 39.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sq4 | N | stored0_clklow | 39.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | N | sq2 | N | stored1_clkhigh | 41.14 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq2 | N | sq1 | N | stored1_clkhigh | 41.14 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | sq4 | N | stored0_clklow | 41.42 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sq3 | N | stored0_clklow | 41.42 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | sq2 | P | stored0_clklow | 42.26 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | sq22 | P | stored0_clklow | 42.26 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sq1 | P | stored0_clklow | 42.26 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sq11 | P | stored0_clklow | 42.26 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq11 | P | mq22 | P | stored0_clkhigh | 42.84 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | mq2 | N | stored1_clkhigh | 43.42 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | P | mq1 | N | stored1_clkhigh | 43.42 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | mq22 | N | stored1_clkhigh | 44.01 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | P | mq11 | N | stored1_clkhigh | 44.01 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq11 | P | sq2 | P | stored0_clkhigh | 44.31 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq22 | P | sq1 | P | stored0_clkhigh | 44.31 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | sq2 | N | stored1_clkhigh | 44.61 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | P | sq1 | N | stored1_clkhigh | 44.61 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | mq22 | N | stored1_clkhigh | 44.91 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sq2 | N | stored1_clkhigh | 44.91 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | mq11 | N | stored1_clkhigh | 44.91 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq1 | N | stored1_clkhigh | 44.91 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | P | sq2 | P | stored0_clkhigh | 45.21 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | mq2 | N | stored1_clkhigh | 45.21 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | mq1 | N | stored1_clkhigh | 45.21 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | P | mq22 | P | stored0_clkhigh | 46.14 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq2 | P | mq11 | P | stored0_clkhigh | 46.14 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | CLK2 | none | stored1_clkhigh | 46.45 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | mpb1 | P | stored1_clkhigh | 47.08 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn2 | P | mpa1 | P | stored1_clkhigh | 47.08 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn1 | P | cn2 | P | stored1_clkhigh | 47.72 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | sq4 | P | stored1_clklow | 48.04 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sq3 | P | stored1_clklow | 48.04 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | mq4 | P | stored1_clkhigh | 48.37 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn2 | P | mq3 | P | stored1_clkhigh | 48.37 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn1 | N | cn2 | N | stored0_clklow | 49.03 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | mq2 | P | stored0_clkhigh | 49.36 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | mq22 | P | stored0_clkhigh | 49.36 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | mq1 | P | stored0_clkhigh | 49.36 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | mq11 | P | stored0_clkhigh | 49.36 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sq2 | P | stored0_clkhigh | 49.69 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq1 | P | stored0_clkhigh | 49.69 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | cn2 | P | stored1_clkhigh | 49.69 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | cn1 | P | stored1_clkhigh | 49.69 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mna1 | N | mpd1 | P | stored0_clkhigh | 50.03 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mnb1 | N | mpc1 | P | stored0_clkhigh | 50.03 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpa1 | P | mnc1 | N | stored1_clkhigh | 50.71 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpb1 | P | mnd1 | N | stored1_clkhigh | 50.71 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn1 | N | spb1 | P | stored1_clklow | 50.71 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | spa1 | P | stored1_clklow | 50.71 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | P | sq2 | P | stored0_clkhigh | 51.40 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq2 | P | sq1 | P | stored0_clkhigh | 51.40 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | CLK2 | none | stored0_clkhigh | 51.74 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | mq3 | P | stored1_clkhigh | 54.25 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn2 | P | mq4 | P | stored1_clkhigh | 54.25 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mna1 | N | sq2 | P | stored0_clkhigh | 54.98 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mnb1 | N | sq1 | P | stored0_clkhigh | 54.98 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpa1 | P | sq1 | N | stored1_clkhigh | 58.03 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpb1 | P | sq2 | N | stored1_clkhigh | 58.03 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | CLK1 | none | sq3 | N | stored0_clklow | 59.62 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq4 | N | stored0_clklow | 59.62 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq11 | N | mpa1 | P | stored1_clkhigh | 59.62 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq22 | N | mpb1 | P | stored1_clkhigh | 59.62 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | CLK1 | none | sq22 | N | stored1_clklow | 59.62 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq11 | N | stored1_clklow | 59.62 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq3 | P | sq22 | N | stored1_clkhigh | 60.02 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | P | sq11 | N | stored1_clkhigh | 60.02 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | CLK1 | none | sq2 | N | stored1_clklow | 60.02 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq1 | N | stored1_clklow | 60.02 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sq22 | P | stored0_clklow | 60.84 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq11 | P | stored0_clklow | 60.84 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sna1 | N | stored0_clklow | 61.25 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sq2 | P | stored0_clklow | 61.25 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | snb1 | N | stored0_clklow | 61.25 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq1 | P | stored0_clklow | 61.25 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpa1 | P | sq22 | N | stored1_clkhigh | 61.25 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpb1 | P | sq11 | N | stored1_clkhigh | 61.25 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | CLK1 | none | spb1 | P | stored1_clklow | 62.08 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sq4 | P | stored1_clklow | 62.08 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | spa1 | P | stored1_clklow | 62.08 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq3 | P | stored1_clklow | 62.08 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | cn2 | N | stored0_clklow | 63.35 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | cn1 | N | stored0_clklow | 63.35 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | CLK2 | none | stored1_clklow | 63.35 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | CLK2 | none | stored0_clklow | 64.65 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq3 | P | sq11 | N | stored1_clkhigh | 65.52 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | P | sq22 | N | stored1_clkhigh | 65.52 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn1 | P | mpa1 | P | stored1_clkhigh | 65.97 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn2 | P | mpb1 | P | stored1_clkhigh | 65.97 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | N | sq11 | P | stored0_clkhigh | 67.32 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | N | sq22 | P | stored0_clkhigh | 67.32 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mna1 | N | sq11 | P | stored0_clkhigh | 67.77 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mnb1 | N | sq22 | P | stored0_clkhigh | 67.77 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq11 | P | mnb1 | N | stored0_clkhigh | 67.77 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq22 | P | mna1 | N | stored0_clkhigh | 67.77 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpa1 | P | sq11 | N | stored1_clkhigh | 71.05 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpb1 | P | sq22 | N | stored1_clkhigh | 71.05 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | N | sq22 | P | stored0_clkhigh | 72.50 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | N | sq11 | P | stored0_clkhigh | 72.50 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mna1 | N | sq22 | P | stored0_clkhigh | 75.50 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mnb1 | N | sq11 | P | stored0_clkhigh | 75.50 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn1 | N | snb1 | N | stored0_clklow | 80.22 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sna1 | N | stored0_clklow | 80.22 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | N | mpa1 | P | stored1_clkhigh | 80.77 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq2 | N | mpb1 | P | stored1_clkhigh | 80.77 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn1 | N | sq22 | N | stored1_clklow | 81.31 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sq11 | N | stored1_clklow | 81.31 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | sq2 | N | stored1_clklow | 84.10 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sq1 | N | stored1_clklow | 84.10 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | sq3 | P | stored1_clklow | 85.82 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | sq4 | P | stored1_clklow | 85.82 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sna1 | N | spd1 | P | stored0_clklow | 90.58 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | snb1 | N | spc1 | P | stored0_clklow | 90.58 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mna1 | N | mnb1 | N | stored0_clkhigh | 91.19 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | spa1 | P | snc1 | N | stored1_clklow | 91.19 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | spb1 | P | snd1 | N | stored1_clklow | 91.19 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sna1 | N | spc1 | P | stored0_clklow | 95.60 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | snb1 | N | spd1 | P | stored0_clklow | 95.60 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | mq22 | P | stored0_clkhigh | 96.25 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | P | mq11 | P | stored0_clkhigh | 96.25 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sna1 | N | snb1 | N | stored0_clklow | 96.25 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | N | spa1 | P | stored1_clklow | 99.55 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq22 | N | spb1 | P | stored1_clklow | 99.55 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sq4 | N | stored0_clklow | 100.23 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq3 | N | stored0_clklow | 100.23 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | mq2 | P | stored0_clkhigh | 100.90 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | P | mq1 | P | stored0_clkhigh | 100.90 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | sq2 | P | stored0_clkhigh | 101.59 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | P | sq1 | P | stored0_clkhigh | 101.59 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | snc1 | N | snd1 | N | stored1_clklow | 102.27 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | cn2 | N | stored1_clklow | 103.66 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | cn1 | N | stored1_clklow | 103.66 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | N | spa1 | P | stored1_clklow | 103.66 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | N | spb1 | P | stored1_clklow | 103.66 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | P | mnb1 | N | stored0_clkhigh | 105.07 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq2 | P | mna1 | N | stored0_clkhigh | 105.07 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | sq3 | N | spc1 | P | stored0_clklow | 107.22 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq4 | N | spd1 | P | stored0_clklow | 107.22 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | spa1 | P | snd1 | N | stored1_clklow | 113.16 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | spb1 | P | snc1 | N | stored1_clklow | 113.16 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | P | snb1 | N | stored0_clklow | 116.26 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq22 | P | sna1 | N | stored0_clklow | 116.26 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | P | snb1 | N | stored0_clklow | 124.37 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | P | sna1 | N | stored0_clklow | 124.37 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | cn2 | P | stored0_clkhigh | 131.27 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | cn1 | P | stored0_clkhigh | 131.27 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpc1 | P | sna1 | N | stored0_clklow | 135.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpc1 | P | sq3 | N | stored0_clklow | 135.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpd1 | P | snb1 | N | stored0_clklow | 135.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpd1 | P | sq4 | N | stored0_clklow | 135.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq3 | P | snd1 | N | stored1_clklow | 135.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq4 | P | snc1 | N | stored1_clklow | 135.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | mnd1 | N | stored1_clkhigh | 140.43 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | sq4 | P | stored1_clklow | 145.25 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnd1 | N | sq3 | P | stored1_clklow | 145.25 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | spb1 | P | stored1_clklow | 146.23 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnd1 | N | spa1 | P | stored1_clklow | 146.23 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpc1 | P | sq4 | N | stored0_clklow | 149.22 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpd1 | P | sq3 | N | stored0_clklow | 149.22 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpc1 | P | snb1 | N | stored0_clklow | 150.23 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpd1 | P | sna1 | N | stored0_clklow | 150.23 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mna1 | N | mpc1 | P | stored0_clkhigh | 158.56 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mnb1 | N | mpd1 | P | stored0_clkhigh | 158.56 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn1 | N | cn2 | N | stored1_clklow | 158.56 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq3 | N | mpc1 | P | stored0_clkhigh | 160.71 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | N | mpd1 | P | stored0_clkhigh | 160.71 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | cn1 | N | spa1 | P | stored1_clklow | 160.71 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | spb1 | P | stored1_clklow | 160.71 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | sq22 | N | stored1_clkhigh | 164.00 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnd1 | N | sq11 | N | stored1_clkhigh | 164.00 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | sq3 | P | stored1_clklow | 164.00 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnd1 | N | sq4 | P | stored1_clklow | 164.00 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | spa1 | P | stored1_clklow | 167.35 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnd1 | N | spb1 | P | stored1_clklow | 167.35 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpa1 | P | mnd1 | N | stored1_clkhigh | 188.96 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mpb1 | P | mnc1 | N | stored1_clkhigh | 188.96 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq3 | P | mnd1 | N | stored1_clkhigh | 192.82 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | mq4 | P | mnc1 | N | stored1_clkhigh | 192.82 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22 and sq1/sq2 |
+| hzdff_1 | spc1 | P | spd1 | P | stored0_clklow | 200.79 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sq22 | N | stored1_clkhigh | 219.19 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq11 | N | stored1_clkhigh | 219.19 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | snd1 | N | stored1_clklow | 229.79 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | snc1 | N | stored1_clklow | 229.79 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpa1 | P | mpb1 | P | stored1_clkhigh | 231.34 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | cn2 | P | stored0_clkhigh | 266.55 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | spa1 | P | spb1 | P | stored1_clklow | 281.33 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | sq22 | N | stored1_clkhigh | 285.15 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | P | sq11 | N | stored1_clkhigh | 285.15 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | mnd1 | N | stored1_clklow | 294.94 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | mnc1 | N | stored1_clklow | 294.94 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | N | sq22 | N | stored1_clkhigh | 303.00 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpc1 | P | mpd1 | P | stored0_clkhigh | 311.29 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mna1 | N | mq4 | N | stored0_clkhigh | 313.40 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq3 | N | mnb1 | N | stored0_clkhigh | 313.40 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | sq22 | N | stored1_clklow | 319.80 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnd1 | N | sq11 | N | stored1_clklow | 319.80 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | sq2 | N | stored1_clklow | 330.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnd1 | N | sq1 | N | stored1_clklow | 330.77 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpc1 | P | sq22 | P | stored0_clkhigh | 342.12 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpd1 | P | sq11 | P | stored0_clkhigh | 342.12 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | mnd1 | N | stored1_clklow | 353.86 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | mnc1 | N | stored1_clklow | 353.86 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | snd1 | N | stored1_clklow | 353.86 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnd1 | N | snc1 | N | stored1_clklow | 353.86 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mnc1 | N | mnd1 | N | stored1_clklow | 370.97 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | spd1 | P | stored0_clklow | 519.78 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | spc1 | P | stored0_clklow | 519.78 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq11 | P | sq22 | P | stored0_clkhigh | 544.91 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | snd1 | N | stored1_clklow | 567.42 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | snc1 | N | stored1_clklow | 567.42 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq1 | N | sq22 | N | stored1_clkhigh | 680.78 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | sq2 | N | sq11 | N | stored1_clkhigh | 680.78 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | P | sq22 | P | stored0_clkhigh | 743.18 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | P | sq11 | P | stored0_clkhigh | 743.18 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpc1 | P | spd1 | P | stored0_clklow | 839.13 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mpd1 | P | spc1 | P | stored0_clklow | 839.13 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | sq22 | P | stored0_clkhigh | 873.79 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | sq11 | P | stored0_clkhigh | 873.79 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | mpd1 | P | stored0_clklow | 891.65 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | mpc1 | P | stored0_clklow | 891.65 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn1 | N | mpd1 | P | stored0_clklow | 903.76 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | cn2 | N | mpc1 | P | stored0_clklow | 903.76 fC | 1000 fC flips sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq11 | N | sq22 | N | stored1_clkhigh | 909.88 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq22 | N | sq11 | N | stored1_clkhigh | 909.88 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK1 | none | mnd1 | N | stored1_clkhigh | 947.46 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | CLK2 | none | mnc1 | N | stored1_clkhigh | 947.46 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq1 | N | sq22 | N | stored1_clkhigh | 973.38 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
+| hzdff_1 | mq2 | N | sq11 | N | stored1_clkhigh | 973.38 fC | 1000 fC flips mq1/mq2, mq3/mq4, mq11/mq22, sq1/sq2, sq3/sq4 and sq11/sq22 and the outputs |
 
-hzdff_1 and every data slice take their rows from the same study on their own schematics.
+The hzdff_1 rows are every combination that flips the flip-flop in the same study of its schematic at tt, as committed in `doc/upset2/hzdff_1_tt.csv`, and are written by `python -m colser.upset2 hzdff_1 --table doc/upset2/hzdff_1_tt.csv`. Their state names the stored value and the level at which the clock is held. Every data slice will take its rows from the same study on its own schematic.
 
 ## Timing of the paired inputs
 
@@ -244,9 +571,11 @@ The bench upset_hzlat writes hzlat_1 with D1 and D2 at 0 or at 1 while GATE1 and
 
 A case flips when a pair of the generator input reads another value than before the hit, or its copies disagree. Q1 and Q2 are recorded apart. The figure flips counts the node, state and direction cases flipped by a double-exponential hit, rect_flips those flipped by any rectangular hit, and qcrit_min_fc is the least critical charge, or 1000 with qcrit_bound = 1 when nothing flipped. Each case goes to `build/upset/hzlat_1_CORNER.csv`.
 
+The bench upset_hzdff writes hzdff_1 in four states, each stored value with the clock held low and held high (stored0_clklow, stored0_clkhigh, stored1_clklow and stored1_clkhigh). D1 and D2 stand at the value while CLK1 and CLK2 are low, the clocks rise at 0.5 ns and, in the clock-low states, fall again at 1.5 ns. D moves to the other level at 2.0 ns in every state, so that the master of a clock-low state holds the other value when the hit comes. The drivers, loads, hits, read, logic levels and flip rule are those of upset_hzlat, with the six pairs of the generator input judged.
+
 The upset bench also strikes every data slice and the clock-buffer slice on its extracted netlist, in every hold state. Every slice must show zero flips.
 
-The two-node study strikes every pair of nets of hzlat_1 other than VDD and VSS at once, with equal double-exponential hits on both, in the writes, holds, reads and charge search of upset_hzlat. A net with only N diffusion is pulled low and one with only P diffusion high, whatever it holds, and a net with both, or with none in the cell, is pulled toward the rail opposite its level. It runs on the schematic at tt through `make upset2`, which writes `doc/upset2/hzlat_1_tt.csv` with the sha256 of the CDL, and the spaced-node table must hold every combination that flips there. CI runs it again on the extracted hzlat_1 at tt, and each combination that flips there and that the table lacks must stand on the pending list with its nets, state, least charge and drawn distance.
+The two-node study strikes every pair of nets of hzlat_1, and of hzdff_1, other than VDD and VSS at once, with equal double-exponential hits on both, in the writes, holds, reads and charge search of the cell's upset bench. A net with only N diffusion is pulled low and one with only P diffusion high, whatever it holds, and a net with both, or with none in the cell, is pulled toward the rail opposite its level. It runs on each schematic at tt through `make upset2`, which writes `doc/upset2/CELL_tt.csv` with the sha256 of the CDL, and the spaced-node table must hold every combination that flips there. CI runs it again on the extracted hzlat_1 at tt, and each combination that flips there and that the table lacks must stand on the pending list with its nets, state, least charge and drawn distance.
 
 ## Corners
 
