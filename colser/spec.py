@@ -107,7 +107,7 @@ def spaced_rows(cell, path=SPEC):
                 raise SpecError(f"{where}: the diffusion '{kinds}' is not one of {', '.join(DIFFUSIONS)}")
         if not STATE.fullmatch(cells[5]):
             raise SpecError(f"{where}: the state '{cells[5]}' is not stored0 or stored1, either with a phase such as "
-                            f"stored0_clklow, or any")
+                            "stored0_clklow, or any")
         if cells[1] == cells[3]:
             raise SpecError(f"{where}: a spaced-node row names {cells[1]} twice")
         if cells[0] == cell:
