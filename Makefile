@@ -11,6 +11,8 @@ JOBS ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := hzinv_1 hzlat_1
+# Drawn and signed off in the drawn checks only, until their views are written
+DRAWN := hzdff_1
 CASES := nand2_case hzinv_cross_case nor2_yfirst_case nand2_kit_case aoi21_case inv4_case buf4_case celem_case \
 	tgmux2_case tglatch_case xortg_case inv16_case cinvlatch_case buflatch_case
 
@@ -27,7 +29,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 cells: install
-	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS) --jobs $(JOBS)
+	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS) $(DRAWN) --jobs $(JOBS)
 
 cases: install
 	$(STAGE) cases -- $(PYTHON) -m colser.generate $(CASES) --cells-dir tests/cases/cells --build build/cases \

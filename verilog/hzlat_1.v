@@ -22,14 +22,14 @@ module hzlat_1 (Q1, Q2, D1, D2, GATE1, GATE2);
   assign Q2 = IQ;
 
   specify
-    (D1 => Q1) = (0.2301, 0.2390);
-    (posedge GATE1 => (Q1 : D1)) = (0.2671, 0.2575);
-    (D2 => Q2) = (0.2681, 0.2873);
-    (posedge GATE2 => (Q2 : D2)) = (0.3036, 0.3097);
-    $setuphold(negedge GATE1, posedge D1, 0.1151, -0.1139);
-    $setuphold(negedge GATE1, negedge D1, 0.1609, -0.1600);
-    $setuphold(negedge GATE2, posedge D2, 0.1151, -0.1139);
-    $setuphold(negedge GATE2, negedge D2, 0.1609, -0.1600);
+    (D1 => Q1) = (0.2578, 0.2782);
+    (posedge GATE1 => (Q1 : D1)) = (0.2917, 0.3068);
+    (D2 => Q2) = (0.2426, 0.2574);
+    (posedge GATE2 => (Q2 : D2)) = (0.2737, 0.2798);
+    $setuphold(negedge GATE1, posedge D1, 0.1164, -0.1158);
+    $setuphold(negedge GATE1, negedge D1, 0.1572, -0.1548);
+    $setuphold(negedge GATE2, posedge D2, 0.1164, -0.1158);
+    $setuphold(negedge GATE2, negedge D2, 0.1572, -0.1548);
   endspecify
 endmodule
 `endcelldefine
