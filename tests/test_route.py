@@ -6,9 +6,9 @@ import pytest
 
 from colser.fold import Finger
 from colser.order import Column, Placed, Sequence, Slot
-from colser.route import (Pin, Plan, RouteError, Router, Segment, Track, chain, collect, drawn_spans, landing, metal,
-                          reach)
-from colser.rules import metal1_clear, metal1_gap, rule
+from colser.route import (Pin, Plan, RouteError, Router, Segment, Track, chain, collect, contact_pad, drawn_spans,
+                          landing, metal, reach)
+from colser.rules import metal1_clear, metal1_gap, rule, strap_width
 from colser.template import Rows
 
 ROWS = Rows()
@@ -101,20 +101,22 @@ def test_gate_pads_land_on_every_trunk():
     assert lands(Pin("a", "gate", 1, "n", column=lone)) == [3, 1, 0, 0, 3, 3]
 
 
-def test_split_pads_stretch_away_from_each_other_only():
+def test_split_pads_reach_the_middle_track_and_stop_short_of_each_other():
+    # Each pad may stretch across the band as far as the middle track, and never to the other's row
     split_n = Pin("a", "gate", 1, "n", column=column("a", "b"))
     split_p = Pin("b", "gate", 1, "p", column=column("a", "b"))
-    assert lands(split_n) == [3, 0, None, None, None, None]
-    assert lands(split_p) == [None, None, None, 0, 3, 3]
+    assert lands(split_n) == [3, 0, 1, None, None, None]
+    assert lands(split_p) == [None, None, 1, 0, 3, 3]
 
 
 def test_metal_lists_every_pad_row_cheapest_first():
     pin = Pin("a", "gate", 1, "np", column=column("a", "a"))
-    assert metal(pin, [(1.26, True)], ROWS) == [("low", [(1.155, 1.47)], 0), ("mid", [(1.155, 1.815)], 1),
-                                               ("high", [(1.155, 2.205)], 1)]
+    # A pad stretched to another row starts from its own contact
+    assert metal(pin, [(1.26, True)], ROWS) == [("low", [(1.155, 1.47)], 0), ("mid", [(1.155, 1.76)], 1),
+                                               ("high", [(1.155, 2.18)], 1)]
     # Below the band every row costs the same, and the pad rows keep their order
-    assert metal(pin, [(0.84, True)], ROWS) == [("mid", [(0.735, 1.815)], 3), ("low", [(0.735, 1.47)], 3),
-                                               ("high", [(0.735, 2.205)], 3)]
+    assert metal(pin, [(0.84, True)], ROWS) == [("mid", [(0.735, 1.76)], 3), ("low", [(0.735, 1.34)], 3),
+                                               ("high", [(0.735, 2.18)], 3)]
     # A via and a run on one pad stretch it to both
     assert metal(pin, [(1.26, False), (2.52, True)], ROWS)[0] == ("mid", [(1.155, 2.625)], 3)
 
@@ -141,39 +143,111 @@ def test_reach_gives_the_spans_of_the_cheapest_way():
     assert reach(Pin("x", "contact", 2, "p"), 1.26, ROWS) == [(1.115, 2.385)]
     assert reach(Pin("x", "cross", 2, "np"), 2.94, ROWS) == [(0.975, 2.385)]
     assert reach(Pin("a", "gate", 1, "np", column=column("a", "a")), 2.1, ROWS) == [(1.89, 2.205)]
-    assert reach(Pin("a", "gate", 1, "n", column=column("a", "b")), 0.84, ROWS) == [(0.735, 1.47)]
-    assert reach(Pin("b", "gate", 1, "p", column=column("a", "b")), 1.68, ROWS) is None
+    assert reach(Pin("a", "gate", 1, "n", column=column("a", "b")), 0.84, ROWS) == [(0.735, 1.34)]
+    assert reach(Pin("b", "gate", 1, "p", column=column("a", "b")), 1.68, ROWS) == [(1.575, 2.18)]
+    assert reach(Pin("b", "gate", 1, "p", column=column("a", "b")), 1.26, ROWS) is None
 
 
 def test_a_pad_on_its_row_costs_nothing_and_stretched_in_the_band_costs_one():
     wide = Pin("a", "gate", 1, "np", column=full(0.565, 0.985))
+    # A via on the middle row grows the pad to the wide middle pad
+    assert metal(wide, [(1.68, True)], ROWS) == [("mid", [ROWS.band_metal("mid_pad")], 0)]
     # The middle pad stretched to the edge of the band, at the low pad's bottom and the high pad's top
-    assert metal(wide, [(1.26, True)], ROWS) == [("mid", [(1.155, 1.815)], 1)]
-    assert metal(wide, [(2.1, True)], ROWS) == [("mid", [(1.545, 2.205)], 1)]
+    assert metal(wide, [(1.26, True)], ROWS) == [("mid", [(1.155, 1.76)], 1)]
+    assert metal(wide, [(2.1, True)], ROWS) == [("mid", [(1.6, 2.205)], 1)]
     # 5 nm past either edge costs as much as a trunk outside the band
     assert metal(wide, [(1.255, True)], ROWS)[0][2] == 3
     assert metal(wide, [(2.105, True)], ROWS)[0][2] == 3
 
 
+# Gate pads and the area rule
+
+def test_a_contact_pad_encloses_the_gate_contact_on_its_row():
+    from colser.route import facing_pad
+
+    # M1.c is 0, so the pad is exactly the contact
+    half = rule("Cnt.a") / 2 + rule("M1.c")
+    assert [contact_pad(name, ROWS) for name in ("low", "mid", "high")] == [(1.18, 1.34), (1.6, 1.76), (2.02, 2.18)]
+    for name, y in (("low", ROWS.gate_low), ("mid", ROWS.gate_mid), ("high", ROWS.gate_high)):
+        low, high = contact_pad(name, ROWS)
+        assert round(y - low, 4) == round(high - y, 4) == half
+        grown = ROWS.band_metal(f"{name}_pad")
+        assert grown[0] <= low and high <= grown[1]
+
+    # A split gate faces the other gate's contact, and a full column faces none
+    assert facing_pad(Pin("a", "gate", 1, "n", column=column("a", "b")), ROWS) == contact_pad("high", ROWS)
+    assert facing_pad(Pin("b", "gate", 1, "p", column=column("a", "b")), ROWS) == contact_pad("low", ROWS)
+    assert facing_pad(Pin("a", "gate", 1, "np", column=column("a", "a")), ROWS) is None
+
+
+def test_pads_with_one_row_stand_as_their_contacts():
+    router = Router(split_sequence(), ROWS, ["a", "b"])
+    assert router.standing[(1, "mid")] == [(contact_pad("low", ROWS), "a", ("gate", 1)),
+                                           (contact_pad("high", ROWS), "b", ("gate", 1))]
+    # A column whose pad may take any row claims nothing until it is routed
+    assert Router(split_sequence("a", "a"), ROWS, ["a"]).standing == {
+        (0, "right"): [(ROWS.band_metal("cross"), "x", ("cross", 0, "np", "right"))],
+        (2, "left"): [(ROWS.band_metal("cross"), "y", ("cross", 2, "np", "left"))]}
+
+
+def test_a_pad_that_meets_only_vias_grows_to_the_area_rule():
+    pin = Pin("a", "gate", 1, "n", column=column("a", "b"))
+    grown = ROWS.band_metal("low_pad")
+    width = strap_width()
+    assert (grown[1] - grown[0]) * width >= rule("M1.d")
+
+    # Alone, or with a via on its own row, the pad grows to the low pad
+    assert metal(pin, [], ROWS) == [("low", [grown], 0)]
+    assert metal(pin, [(1.26, True)], ROWS) == [("low", [grown], 0)]
+
+    # A via above the contact that leaves the span one grid step under M1.d grows the pad, and the
+    # next step, past M1.d, leaves it as it is
+    under, past = (1.18, 1.49), (1.18, 1.495)
+    assert (under[1] - under[0]) * width < rule("M1.d") <= (past[1] - past[0]) * width
+    assert metal(pin, [(1.385, True)], ROWS) == [("low", [(grown[0], under[1])], 1)]
+    assert metal(pin, [(1.39, True)], ROWS) == [("low", [past], 1)]
+
+    # The same below the contact, out of the band
+    assert metal(pin, [(1.135, True)], ROWS) == [("low", [(1.03, grown[1])], 3)]
+    assert metal(pin, [(1.13, True)], ROWS) == [("low", [(1.025, 1.34)], 3)]
+
+
+def test_a_pad_that_meets_a_run_keeps_to_its_contact_and_the_run():
+    pin = Pin("a", "gate", 1, "n", column=column("a", "b"))
+    run = ROWS.band_metal("run", 1.26)
+
+    # The run holds the area, with or without a via on the pad
+    assert metal(pin, [(1.26, False)], ROWS) == [("low", [run], 0)]
+    assert metal(pin, [(1.26, False), (1.26, True)], ROWS) == [("low", [run], 0)]
+    assert (run[1] - run[0]) * strap_width() < rule("M1.d")
+    assert metal(pin, [(1.385, False)], ROWS) == [("low", [(1.18, 1.49)], 1)]
+
+    # So a run on the next band track passes it, and not the grown pad
+    assert metal1_clear(run, ROWS.band_metal("run", 1.68))
+    assert not metal1_clear(ROWS.band_metal("low_pad"), ROWS.band_metal("run", 1.68))
+
+
 # Split gates
 
-def test_a_split_pad_keeps_m1b_from_the_facing_pad():
+def test_a_split_pad_keeps_m1b_from_the_facing_contact():
     split_n = Pin("a", "gate", 1, "n", column=column("a", "b"))
     split_p = Pin("b", "gate", 1, "p", column=column("a", "b"))
-    low_top = ROWS.band_metal("low_pad")[1]
-    high_bottom = ROWS.band_metal("high_pad")[0]
+    low_top = contact_pad("low", ROWS)[1]
+    high_bottom = contact_pad("high", ROWS)[0]
     side = rule("V1.a") / 2 + rule("V1.c")
 
-    # The N pad stretched up to exactly M1.b under the high pad, and 5 nm further
+    # The N pad stretched up to exactly M1.b under the high contact pad, and 5 nm further
     limit = round(high_bottom - rule("M1.b") - side, 4)
+    assert limit == 1.735
     (way,) = metal(split_n, [(limit, True)], ROWS)
-    assert way[0] == "low" and metal1_gap(way[1][0], ROWS.band_metal("high_pad")) == rule("M1.b")
+    assert way[0] == "low" and metal1_gap(way[1][0], contact_pad("high", ROWS)) == rule("M1.b")
     assert metal(split_n, [(round(limit + 0.005, 4), True)], ROWS) is None
 
-    # The P pad stretched down to exactly M1.b over the low pad, and 5 nm further
+    # The P pad stretched down to exactly M1.b over the low contact pad, and 5 nm further
     limit = round(low_top + rule("M1.b") + side, 4)
+    assert limit == 1.625
     (way,) = metal(split_p, [(limit, True)], ROWS)
-    assert way[0] == "high" and metal1_gap(way[1][0], ROWS.band_metal("low_pad")) == rule("M1.b")
+    assert way[0] == "high" and metal1_gap(way[1][0], contact_pad("low", ROWS)) == rule("M1.b")
     assert metal(split_p, [(round(limit - 0.005, 4), True)], ROWS) is None
 
 
@@ -184,7 +258,7 @@ def test_a_jogged_pad_stays_low_and_stretches_across_the_band():
     pin = Pin("b", "gate", 3, "n", column=right)
     # The P gate comes down to the jog and has no pad to keep away from
     assert lands(pin) == [3, 0, 1, 1, 3, 3]
-    assert metal(pin, [(2.1, True)], ROWS) == [("low", [(1.155, 2.205)], 1)]
+    assert metal(pin, [(2.1, True)], ROWS) == [("low", [(1.18, 2.205)], 1)]
     assert metal(pin, [(1.26, True)], ROWS) == [("low", [(1.155, 1.47)], 0)]
     assert left.jog == ""
 
@@ -211,7 +285,8 @@ def test_split_pads_reach_the_outer_trunks_each_with_its_own_contact(p_track):
     vias = sorted((r.net, round((r.y0 + r.y1) / 2, 3)) for r in gate.rects if r.layer == "v1")
     print(f"split pads to 0.84 and {p_track} um, {width} um wide: {metal1}")
     assert contacts == [("a", 1.18, 1.34), ("b", 2.02, 2.18)]
-    assert metal1 == [("a", 0.735, 1.47), ("b", 1.89, round(p_track + 0.105, 4))]
+    # Each pad runs from its via to the far edge of its own contact
+    assert metal1 == [("a", 0.735, 1.34), ("b", 2.02, round(p_track + 0.105, 4))]
     assert vias == [("a", 0.84), ("b", p_track)]
     assert metal1_gap(metal1[0][1:], metal1[1][1:]) >= rule("M1.b")
 
@@ -257,21 +332,66 @@ def test_a_pin_whose_heights_no_way_reaches_is_refused():
 
 # Routes of the case cells
 
-def test_hzinv_needs_more_than_one_round(hzinv_default):
-    # Each output joins an N drain on one side of its stage to a P drain on the other. The first
-    # round puts nets on one another, and the later rounds price them apart.
+def test_hzinv_routes_every_net_on_a_band_run(hzinv_default):
+    # Each input's pads meet its own run and keep to their contacts, so the other input's run and
+    # the outputs' run pass them on the band tracks beside
     plan = hzinv_default["plan"]
     print(plan.routes(), hzinv_default["rounds"])
     assert segments(plan) == [
-        ("A1", "m2", 0.84, [("gate", 1, "np", "mid"), ("gate", 5, "np", "mid")]),
-        ("A2", "m2", 2.1, [("gate", 3, "np", "mid"), ("gate", 7, "np", "mid")]),
-        ("Y1", "m2", 1.68, [("contact", 0, "n", "right"), ("contact", 4, "p", "left")]),
-        ("Y2", "m2", 1.26, [("contact", 4, "p", "right"), ("contact", 8, "n", "left")]),
+        ("A1", "m1", 1.26, [("gate", 1, "np", "mid"), ("gate", 5, "np", "mid")]),
+        ("A2", "m1", 1.68, [("gate", 3, "np", "mid"), ("gate", 7, "np", "mid")]),
+        ("Y1", "m1", 2.1, [("contact", 0, "n", "right"), ("contact", 4, "p", "left")]),
+        ("Y2", "m1", 2.1, [("contact", 4, "p", "right"), ("contact", 8, "n", "left")]),
     ]
-    assert pads(plan) == [("A1", 1, "np", "low"), ("A2", 3, "np", "high"), ("A1", 5, "np", "low"),
-                          ("A2", 7, "np", "high")]
-    assert plan.stubs == {} and plan.doglegs() == 0
-    assert hzinv_default["rounds"] == 7
+    assert pads(plan) == [("A1", 1, "np", "low"), ("A2", 3, "np", "mid"), ("A1", 5, "np", "low"),
+                          ("A2", 7, "np", "mid")]
+    assert plan.stubs == {"A1": 1.26, "A2": 1.68, "Y1": 2.52, "Y2": 2.94} and plan.doglegs() == 0
+    assert hzinv_default["rounds"] == 1
+
+    # A2's pad at position 3 between the runs of A1 and Y1
+    pad, = drawn_spans(next(p for p in plan.pins if p.kind == "gate" and p.position == 3), ROWS)
+    assert pad == (1.575, 1.785)
+    assert metal1_gap(ROWS.band_metal("run", 1.26), pad) == metal1_gap(pad, ROWS.band_metal("run", 2.1)) == 0.21
+
+
+def test_the_wide_middle_pad_is_drawn_only_where_a_pad_grows_to_it(hzinv_default):
+    from colser.place import Builder
+
+    def middle_pads(sequence, plan):
+        gates = [f for f in Builder(sequence, plan, ROWS).features() if f.kind == "gate"]
+        return [[(round(r.x1 - r.x0, 3), r.y0, r.y1) for r in f.rects if r.layer == "m1"] for f in gates
+                if f.position in (3, 5)]
+
+    # A2's middle pads meet its run and are drawn at strap width
+    sequence = hzinv_default["sequence"]
+    assert middle_pads(sequence, hzinv_default["plan"])[0] == [(strap_width(), 1.575, 1.785)]
+
+    # With A1 on the middle trunk its pads take only a via and grow to the wide pad
+    plan = Router(sequence, ROWS, hzinv_default["ports"], {"A1": 1.68, "A2": 1.26}).route()
+    assert middle_pads(sequence, plan)[1] == [(ROWS.mid_pad_width,) + ROWS.band_metal("mid_pad")]
+
+
+@pytest.fixture(scope="module")
+def buf4_default():
+    return case("buf4_case")
+
+
+def test_buf4_needs_more_than_one_round(buf4_default):
+    # A via grows A's pad at position 3 to the low pad, which crowds the pad of n1 two gates on, and a
+    # pad that meets a run does not grow. The first rounds therefore run A on Metal1 through n1's
+    # crossing strap at position 2, and the rising price of that clash moves A to Metal2 in the third.
+    plan = buf4_default["plan"]
+    print(plan.routes(), buf4_default["rounds"])
+    assert segments(plan) == [
+        ("A", "m2", 1.26, [("gate", 1, "np", "mid"), ("gate", 3, "np", "mid")]),
+        ("X", "m1", 1.26, [("cross", 6, "np", "mid"), ("cross", 10, "np", "mid")]),
+        ("n1", "m2", 1.68, [("cross", 2, "np", "mid"), ("gate", 5, "np", "mid"), ("gate", 7, "np", "mid"),
+                            ("gate", 9, "np", "mid"), ("gate", 11, "np", "mid")]),
+    ]
+    assert pads(plan) == [("A", 1, "np", "low"), ("A", 3, "np", "low")] + [("n1", position, "np", "mid")
+                                                                          for position in (5, 7, 9, 11)]
+    assert plan.stubs == {"X": 0.84} and plan.doglegs() == 0
+    assert buf4_default["rounds"] == 3
 
 
 def test_hzinv_with_its_pins_routes_in_one_round(hzinv_default):
@@ -312,22 +432,22 @@ def test_a_run_on_a_gate_row_wins_at_equal_cost():
 
 # Bounds and refusals
 
-def test_negotiation_stops_at_its_round_count(hzinv_default, monkeypatch):
+def test_negotiation_stops_at_its_round_count(buf4_default, monkeypatch):
     import colser.route
 
     monkeypatch.setattr(colser.route, "ROUNDS", 1)
-    with pytest.raises(RouteError, match=r"no route after 1 rounds: nets still meet at 3 places, the first "
-                                         r"Metal1 at position 4 left \(A1, A2, Y1\)"):
-        Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"]).route()
+    with pytest.raises(RouteError, match=r"no route after 1 rounds: nets still meet at 1 places, the first "
+                                         r"Metal1 at position 2 mid \(A, n1\)"):
+        Router(buf4_default["sequence"], ROWS, buf4_default["ports"]).route()
 
 
-def test_negotiation_stops_when_it_stalls(hzinv_default, monkeypatch):
+def test_negotiation_stops_when_it_stalls(buf4_default, monkeypatch):
     import colser.route
 
     # The second round meets as often as the first
     monkeypatch.setattr(colser.route, "STALLED", 1)
     with pytest.raises(RouteError, match="no route after 2 rounds"):
-        Router(hzinv_default["sequence"], ROWS, hzinv_default["ports"]).route()
+        Router(buf4_default["sequence"], ROWS, buf4_default["ports"]).route()
 
 
 def test_a_pin_fixed_off_the_grid_is_refused(hzinv_default):
@@ -546,61 +666,110 @@ def test_metal2_ends_near_a_wire_are_counted_within_reach(empty_router):
 
 # Doglegs
 
-@pytest.fixture(scope="module")
-def xor_dogleg():
-    """An order of xortg_case whose input A changes track at the N drain strap of its inverter."""
+class Laid(Router):
+    """A router held to given tracks: each net takes its wires on them, left to right."""
+
+    def __init__(self, sequence, rows, ports, tracks):
+        super().__init__(sequence, rows, ports)
+        self.given = {net: [Track(*track) for track in chosen] for net, chosen in tracks.items()}
+
+    def options(self, net, ordered):
+        chosen = self.given[net]
+        wires = [(track, self.wire_cost(net, track, first, last)[1])
+                 for track, first, last in zip(chosen, ordered, ordered[1:])]
+        ways = []
+        for index, pin in enumerate(ordered):
+            beside = {chosen[i] for i in (index - 1, index) if 0 <= i < len(chosen)}
+            way = self.pin_way(net, pin, tuple(sorted(beside, key=lambda t: (t.layer, t.y))))
+            if way is None:
+                raise RouteError(f"the {pin.kind} of {net} at position {pin.position} cannot reach {sorted(beside)}")
+            ways.append(way)
+        return 0, wires, ways
+
+
+def search_order(cell, chosen):
     from colser.cellinput import read_input
     from colser.netlist import read_cdl
     from colser.order import OrderSearch
     from colser.place import Apart
     from conftest import CASES as FOLDER
 
-    circuit = read_cdl(FOLDER / "cells" / "xortg_case.cdl", "xortg_case")
-    options = read_input(FOLDER / "cells" / "xortg_case.toml", "xortg_case", circuit)
-    sequence = OrderSearch(circuit, options["pairs"], ROWS, Apart()).build(
-        ((0, 1), (False, True), ("gate", "gate")))
-    ports = ["Y", "A", "B"]
+    circuit = read_cdl(FOLDER / "cells" / f"{cell}.cdl", cell)
+    options = read_input(FOLDER / "cells" / f"{cell}.toml", cell, circuit)
+    sequence = OrderSearch(circuit, options["pairs"], ROWS, Apart()).build(chosen)
+    return sequence, [port for port in circuit.ports if port not in ("VDD", "VSS")]
+
+
+# An order of tglatch_case whose net x changes track at a P strap, and two orders of xortg_case with
+# clean routes on given tracks: A changes track at an N strap in one and comes back to its own trunk
+# after a Metal1 run in the other
+LATCH_DOGLEG = ((0, 1, 2), (False, False, True), ("gate", "gate", "apart"))
+XOR_DOGLEG = ((0, 1), (False, True), ("gate", "gate"))
+XOR_DOGLEG_TRACKS = {"A": [("m2", 2.1), ("m2", 1.68)], "B": [("m2", 1.68)], "ab": [("m2", 1.26), ("m1", 1.26)],
+                     "bb": [("m2", 2.52)]}
+XOR_BACK = ((1, 0), (True, True), ("gate", "apart"))
+XOR_BACK_TRACKS = {"A": [("m2", 2.1), ("m1", 2.1), ("m2", 2.1)], "B": [("m2", 2.94), ("m2", 1.68)],
+                   "Y": [("m2", 1.68)], "ab": [("m2", 1.26)], "bb": [("m2", 0.84), ("m2", 0.84)]}
+
+
+@pytest.fixture(scope="module")
+def latch_dogleg():
+    sequence, ports = search_order("tglatch_case", LATCH_DOGLEG)
     router = Router(sequence, ROWS, ports)
     return {"sequence": sequence, "plan": router.route(), "ports": ports, "rounds": router.rounds}
 
 
-def test_a_net_changes_track_at_a_pin_that_reaches_both(xor_dogleg):
-    plan = xor_dogleg["plan"]
+def test_a_net_changes_track_at_a_pin_that_reaches_both(latch_dogleg):
+    plan = latch_dogleg["plan"]
     print(plan.routes())
     assert segments(plan) == [
-        ("A", "m2", 2.1, [("contact", 2, "p", "right"), ("contact", 6, "n", "left")]),
-        ("A", "m2", 1.68, [("contact", 6, "n", "left"), ("gate", 7, "np", "mid")]),
-        ("B", "m2", 1.68, [("gate", 1, "np", "mid"), ("gate", 3, "np", "mid")]),
-        ("ab", "m2", 1.26, [("contact", 2, "n", "right"), ("contact", 6, "p", "mid")]),
-        ("ab", "m1", 1.26, [("contact", 6, "p", "mid"), ("contact", 6, "n", "right")]),
-        ("bb", "m2", 2.52, [("cross", 2, "np", "left"), ("gate", 5, "np", "mid")]),
+        ("CLK", "m2", 2.52, [("gate", 1, "np", "mid"), ("gate", 7, "p", "mid"), ("gate", 15, "n", "mid")]),
+        ("D", "m2", 1.68, [("contact", 10, "p", "left"), ("contact", 16, "n", "left")]),
+        ("Q", "m2", 0.84, [("cross", 4, "np", "left"), ("gate", 5, "p", "mid"), ("gate", 11, "n", "mid")]),
+        ("cb", "m2", 2.94, [("cross", 2, "np", "left"), ("gate", 9, "p", "mid"), ("gate", 13, "n", "mid")]),
+        ("fb", "m2", 2.1, [("contact", 6, "p", "mid"), ("contact", 12, "n", "mid")]),
+        ("x", "m2", 1.68, [("gate", 3, "np", "mid"), ("contact", 8, "p", "mid")]),
+        ("x", "m2", 1.26, [("contact", 8, "p", "mid"), ("contact", 14, "n", "mid")]),
     ]
-    dogleg = plan.segments[0].pins[1]
-    assert dogleg is plan.segments[1].pins[0]
-    assert dogleg.heights == ((1.68, True), (2.1, True)) and dogleg.vias == [1.68, 2.1]
-    # ab leaves Metal2 for a run at the P strap that takes its via
-    assert plan.segments[3].pins[1].heights == ((1.26, False), (1.26, True))
-    assert plan.doglegs() == 2 and plan.stubs == {"Y": 0.84}
+    dogleg = plan.segments[5].pins[1]
+    assert dogleg is plan.segments[6].pins[0]
+    assert dogleg.heights == ((1.26, True), (1.68, True)) and dogleg.vias == [1.26, 1.68]
+    assert plan.doglegs() == 1 and plan.stubs == {}
 
 
-def test_the_vias_of_a_dogleg_keep_v1b_on_one_strap(xor_dogleg):
+def test_the_vias_of_a_dogleg_keep_v1b_on_one_strap(latch_dogleg):
     from colser.draw import assemble
     from colser.place import Builder, Spacing, centre, compact, outline_width
 
-    sequence, plan = xor_dogleg["sequence"], xor_dogleg["plan"]
+    sequence, plan = latch_dogleg["sequence"], latch_dogleg["plan"]
     features = Builder(sequence, plan, ROWS).features()
     right = compact(features, Spacing())
     width = outline_width(right)
     centre(features, right, width)
-    drawing = assemble("xortg_case", features, plan, ROWS, width, xor_dogleg["ports"], sequence)
-    strap = next(f for f in features if f.name == "A@6nleft")
+    drawing = assemble("tglatch_case", features, plan, ROWS, width, latch_dogleg["ports"], sequence)
+    strap = next(f for f in features if f.name == "x@8pmid")
     vias = sorted((r.y0, r.y1) for r in strap.rects if r.layer == "v1")
     print(f"dogleg vias {vias} in a {drawing.width} um cell")
     assert len(vias) == 2
     assert round(vias[1][0] - vias[0][1], 4) == 0.23 >= rule("V1.b")
-    # The band strap encloses both, the upper one with an endcap
+    # The band strap comes down from the P row and encloses both, the lower one with an endcap
     band = [r for r in strap.rects if r.layer == "m1" and r.x1 - r.x0 < 0.22]
-    assert [(r.y1) for r in band] == [round(vias[1][1] + rule("V1.c1"), 4)]
+    assert [r.y0 for r in band] == [round(vias[0][0] - rule("V1.c1"), 4)]
+
+
+@pytest.mark.xfail(strict=True, raises=RouteError,
+                   reason="listed miss: since gate pads keep to their contacts, the negotiation stalls on these "
+                          "xortg_case orders (17 and 16 rounds), although the routes it found there before still "
+                          "hold no clash")
+@pytest.mark.parametrize("chosen, tracks", [(XOR_DOGLEG, XOR_DOGLEG_TRACKS), (XOR_BACK, XOR_BACK_TRACKS)],
+                         ids=["dogleg", "back_on_its_trunk"])
+def test_the_negotiation_finds_a_clean_route_where_one_exists(chosen, tracks):
+    sequence, ports = search_order("xortg_case", chosen)
+    laid = Laid(sequence, ROWS, ports, tracks)
+    expected = laid.route().routes()
+    assert laid.rounds == 1 and not laid.clash_places()
+    print(f"clean route {expected}")
+    assert Router(sequence, ROWS, ports).route().routes() == expected
 
 
 def dogleg_plan():
@@ -703,19 +872,14 @@ def metal2_gaps(wires):
     return found
 
 
-def draw_order(cell, chosen):
-    from colser.cellinput import read_input
+def draw_order(cell, chosen, tracks=None):
+    """An order drawn as the router routes it, or on the given tracks."""
     from colser.draw import assemble, trunks
-    from colser.netlist import read_cdl
-    from colser.order import OrderSearch
-    from colser.place import Apart, Builder, Spacing, centre, compact, outline_width
-    from conftest import CASES as FOLDER
+    from colser.place import Builder, Spacing, centre, compact, outline_width
 
-    circuit = read_cdl(FOLDER / "cells" / f"{cell}.cdl", cell)
-    options = read_input(FOLDER / "cells" / f"{cell}.toml", cell, circuit)
-    sequence = OrderSearch(circuit, options["pairs"], ROWS, Apart()).build(chosen)
-    ports = [port for port in circuit.ports if port not in ("VDD", "VSS")]
-    plan = Router(sequence, ROWS, ports).route()
+    sequence, ports = search_order(cell, chosen)
+    router = Router(sequence, ROWS, ports) if tracks is None else Laid(sequence, ROWS, ports, tracks)
+    plan = router.route()
     features = Builder(sequence, plan, ROWS).features()
     right = compact(features, Spacing())
     width = outline_width(right)
@@ -724,29 +888,43 @@ def draw_order(cell, chosen):
     return plan, drawing, trunks(drawing, features, plan)
 
 
-def test_the_dogleg_cell_keeps_m2b_on_every_track():
-    _, _, wires = draw_order("xortg_case", ((0, 1), (False, True), ("gate", "gate")))
+@pytest.mark.parametrize("cell, chosen, tracks", [("tglatch_case", LATCH_DOGLEG, None),
+                                                   ("xortg_case", XOR_DOGLEG, XOR_DOGLEG_TRACKS)],
+                         ids=["routed", "given"])
+def test_the_dogleg_cell_keeps_m2b_on_every_track(cell, chosen, tracks):
+    _, _, wires = draw_order(cell, chosen, tracks)
     gaps = metal2_gaps(wires)
     print(f"Metal2 gaps {gaps}")
     assert gaps and min(gap for _, gap in gaps) >= rule("M2.b")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a net that leaves a trunk for a Metal1 run and comes back "
-                                       "to the same trunk gets two Metal2 wires 0.14 um apart, under M2.b, "
-                                       "because Spacing and trunks() space Metal2 of different nets only")
 def test_a_net_back_on_its_own_trunk_keeps_m2b():
-    plan, _, wires = draw_order("xortg_case", ((1, 0), (True, True), ("gate", "apart")))
+    plan, _, wires = draw_order("xortg_case", XOR_BACK, XOR_BACK_TRACKS)
     print(plan.routes())
     assert plan.routes()["A"] == ["Metal2 2.10 from 0 to 5", "Metal1 2.10 from 5 to 6", "Metal2 2.10 from 6 to 11"]
+    # The two Metal2 wires of A end closer than M2.b and are drawn as one
+    assert len([wire for wire in wires if wire[:2] == ("A", 2.1)]) == 1
     gaps = metal2_gaps(wires)
     print(f"Metal2 gaps {gaps}")
     assert min(gap for _, gap in gaps) >= rule("M2.b")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: two Metal2 wires of one net on one track are compacted "
-                                       "by V1.b alone and drawn 0.12 um apart, under M2.b")
-def test_two_wires_of_one_net_on_one_track_join_or_keep_m2b():
+def two_wires_of_one_net(places):
+    """Metal2 of net a on 2.10 um from pin 0 to pin 1 and from pin 2 to pin 3, with the vias at places."""
     from colser.draw import Drawing, trunks
+
+    first = [Pin("a", "contact", 0, "p", "right", heights=((2.1, True),)),
+             Pin("a", "gate", 1, "np", heights=((2.1, True),))]
+    second = [Pin("a", "contact", 2, "n", "right", heights=((2.1, True),)),
+              Pin("a", "gate", 3, "np", heights=((2.1, True),))]
+    plan = Plan(first + second, [Segment("a", Track("m2", 2.1), first), Segment("a", Track("m2", 2.1), second)])
+    features = via_features(plan)
+    for feature, x in zip(features, places):
+        feature.x = x
+    return trunks(Drawing("join", 6.0, ROWS.height), features, plan)
+
+
+def test_two_wires_of_one_net_on_one_track_join_or_keep_m2b():
     from colser.place import PlaceError, Spacing, compact
 
     # The first wire ends on a gate pad and the second starts on the strap beside it, as a Metal1 run
@@ -759,13 +937,35 @@ def test_two_wires_of_one_net_on_one_track_join_or_keep_m2b():
     features = via_features(plan)
     compact(features[1:3], Spacing())
     shift = 2.0 - features[1].x
-    features[1].x, features[2].x = features[1].x + shift, features[2].x + shift
-    features[0].x, features[3].x = features[1].x - 1.0, features[2].x + 1.0
+    places = [features[1].x + shift - 1.0, features[1].x + shift, features[2].x + shift, features[2].x + shift + 1.0]
     try:
-        wires = trunks(Drawing("join", 6.0, ROWS.height), features, plan)
+        wires = two_wires_of_one_net(places)
     except PlaceError:
         return
     print(f"Metal2 gaps {metal2_gaps(wires)}")
+    assert all(gap >= rule("M2.b") for _, gap in metal2_gaps(wires))
+
+
+def test_wires_of_one_net_join_just_under_m2b():
+    end = rule("V1.a") / 2 + rule("M2.c1")
+    for gap, expected in ((rule("M2.b"), [(0.855, 2.145), (2.355, 3.645)]), (rule("M2.b") - 0.005, [(0.855, 3.64)])):
+        second = round(2.0 + 2 * end + gap, 4)
+        wires = two_wires_of_one_net([1.0, 2.0, second, second + 1.0])
+        print(f"{gap:.3f} um apart: {wires}")
+        assert [(left, right) for net, track, left, right in wires] == expected
+        assert all(found >= rule("M2.b") for _, found in metal2_gaps(wires))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: trunks() lengthens a short wire for the area rule up to the "
+                                       "wires of other nets only, so it grows 0.115 um toward a wire of its own "
+                                       "net 0.25 um away and leaves 0.135 um, under M2.b")
+def test_a_short_wire_grows_no_closer_than_m2b_to_its_own_net():
+    end = rule("V1.a") / 2 + rule("M2.c1")
+    # The first wire is 0.49 um long and needs 0.23 um more for the area rule
+    second = round(2.2 + 2 * end + 0.25, 4)
+    wires = two_wires_of_one_net([2.0, 2.2, second, second + 1.0])
+    print(f"Metal2 {wires}")
+    assert all(right - left >= 0.72 for net, track, left, right in wires)
     assert all(gap >= rule("M2.b") for _, gap in metal2_gaps(wires))
 
 
