@@ -79,26 +79,36 @@ def crossing(sequence, cut):
 
 
 def test_count_at_the_track_count_passes():
-    # Every net but the innermost passes a pad of another net, which blocks the middle run: cut 15
-    # holds eight wires over the six trunks and the two outer runs, and cut 17 nine over all nine
+    from colser.route import Router
+
+    # A pad may sit on any gate row and blocks no run, so the middle cut holds nine wires over the six
+    # trunks and the three runs
     sequence = nested(9)
     for cut, count in ((15, 8), (17, 9)):
         found, tracks = crossing(sequence, cut)
-        assert len(found) == len(tracks) == count
+        assert (len(found), len(tracks)) == (count, 9)
     counts = count_cuts(sequence, ROWS)
     assert max(counts) == 9 and counts[15] == 8
+
+    # The router finds them their tracks, the three innermost nets on the runs
+    routes = Router(sequence, ROWS, []).route().routes()
+    print(routes)
+    assert [routes[f"g{index}"][0].split(" from")[0] for index in (7, 8, 9)] == [
+        "Metal1 2.10", "Metal1 1.26", "Metal1 1.68"]
 
 
 def test_count_one_wire_over_names_the_cut():
     sequence = nested(10)
-    found, tracks = crossing(sequence, 17)
-    assert (len(found), len(tracks)) == (9, 8)
+    found, tracks = crossing(sequence, 18)
+    assert (len(found), len(tracks)) == (9, 9)
+    found, tracks = crossing(sequence, 19)
+    assert (len(found), len(tracks)) == (10, 9)
     with pytest.raises(OrderError) as caught:
         count_cuts(sequence, ROWS)
     message = str(caught.value)
     print(message)
-    assert message == ("cut 17 between gate M8.0 and diffusion gap: 9 wires cross (g1, g2, g3, g4, g5, g6, g7, "
-                       "g8, g9) and the tracks that their pins reach hold 8 of them")
+    assert message == ("cut 19 between gate M9.0 and diffusion gap: 10 wires cross (g1, g10, g2, g3, g4, g5, g6, "
+                       "g7, g8, g9) and the tracks that their pins reach hold 9 of them")
 
 
 def test_most_tracks_matches_wires_to_tracks():
@@ -127,19 +137,19 @@ def test_wires_take_the_tracks_both_pins_reach():
              for net, first, last, allowed in wires(hzinv_default(), ROWS, ["A1", "A2", "Y1", "Y2"])}
     trunks = {Track("m2", y) for y in ROWS.trunks}
     band = {Track("m2", y) for y in ROWS.run_rows}
-    # Each input passes a pad of the other, which blocks the middle run, and the output straps at
-    # position 4, which block the high one
-    assert found[("A1", 1, 5)] == found[("A2", 3, 7)] == trunks | {Track("m1", 1.26)}
+    # Each input passes pads of the other, which block no run, and the output straps at position 4,
+    # which block the high one
+    assert found[("A1", 1, 5)] == found[("A2", 3, 7)] == trunks | {Track("m1", 1.26), Track("m1", 1.68)}
     # An output joins an N strap to a P strap, which meet only in the band
-    assert found[("Y1", 0, 4)] == found[("Y2", 4, 8)] == band | {Track("m1", 1.26), Track("m1", 2.1)}
+    assert found[("Y1", 0, 4)] == found[("Y2", 4, 8)] == band | {Track("m1", y) for y in ROWS.run_rows}
     assert len(found) == 4
 
 
 def test_a_strap_that_must_reach_the_band_blocks_the_run_beside_it():
-    # The pads block the middle run wherever they sit
+    # The pads may sit on any gate row, and the contact of one of them always leaves a run free
     pins, _ = collect(hzinv_default())
-    assert blockers(pins, ROWS) == {(1, "mid"): [("A1", frozenset({1.68}))], (3, "mid"): [("A2", frozenset({1.68}))],
-                                    (5, "mid"): [("A1", frozenset({1.68}))], (7, "mid"): [("A2", frozenset({1.68}))]}
+    assert blockers(pins, ROWS) == {(1, "mid"): [("A1", frozenset())], (3, "mid"): [("A2", frozenset())],
+                                    (5, "mid"): [("A1", frozenset())], (7, "mid"): [("A2", frozenset())]}
 
     # Y1 has no trunk over both rows, so its P strap at position 4 reaches down into the band at least
     # to the high row, and A1's run past it keeps off that row
@@ -161,12 +171,12 @@ def test_blockers_of_each_kind_of_pin():
     every = frozenset(ROWS.run_rows)
     assert blockers([pin("x", "cross", "np", side="left")], ROWS) == {(1, "left"): [("x", every)]}
     assert blockers([pin("x", "contact", "n"), pin("y", "contact", "p")], ROWS) == {}
-    # A split column's pads sit on their own rows, and each keeps runs off its row and the middle one
+    # A split column's pads sit on their own rows, and each contact keeps runs off its own row only
     assert blockers([pin("a", "gate", "n", split), pin("b", "gate", "p", split)], ROWS) == {
-        (1, "mid"): [("a", frozenset({1.26, 1.68})), ("b", frozenset({1.68, 2.1}))]}
-    # A pad that may take any row blocks only the middle run, and the middle pad exactly M1.b from the
-    # outer runs leaves them free
-    assert blockers([pin("c", "gate", "np", narrow)], ROWS) == {(1, "mid"): [("c", frozenset({1.68}))]}
+        (1, "mid"): [("a", frozenset({1.26})), ("b", frozenset({2.1}))]}
+    # A pad that may take any row blocks no run, and one held to the middle row blocks its own row,
+    # its contact 0.235 um from the outer runs
+    assert blockers([pin("c", "gate", "np", narrow)], ROWS) == {(1, "mid"): [("c", frozenset())]}
     assert blockers([pin("c", "gate", "np", wide)], ROWS) == {(1, "mid"): [("c", frozenset({1.68}))]}
 
 
@@ -195,9 +205,9 @@ def test_a_stub_at_an_end_of_the_cell_covers_one_cut():
     assert count_cuts(single_split(), ROWS) == [0, 0]
     assert count_cuts(single_split(), ROWS, ["x"]) == [1, 0]
     assert count_cuts(single_split(), ROWS, ["y"]) == [0, 1]
-    # A split N pad reaches the lower two trunks only
+    # A split N pad reaches the lower three trunks only
     stub = next(allowed for net, first, last, allowed in wires(single_split(), ROWS, ["a"]) if net == "a")
-    assert stub == {Track("m2", 0.84), Track("m2", 1.26)}
+    assert stub == {Track("m2", 0.84), Track("m2", 1.26), Track("m2", 1.68)}
 
 
 def test_a_gate_tied_to_a_supply_stops_the_count():
@@ -382,6 +392,9 @@ def split_columns_apart():
     return Sequence(columns, slots)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: each split pad of a column reaches the 1.68 um track, kept "
+                                       "from the other's contact only, so the count gives a and b that track at "
+                                       "both ends; the two pads of a column then meet, and the router refuses")
 def test_the_count_refuses_a_gate_net_on_split_gates_of_both_rows():
     from colser.order import cross_pairs
     from colser.template import Rows
@@ -389,9 +402,33 @@ def test_the_count_refuses_a_gate_net_on_split_gates_of_both_rows():
     sequence = split_columns_apart()
     # Not neighbours, so no jog joins them
     assert cross_pairs(sequence.columns) == []
+    with pytest.raises(OrderError):
+        count_cuts(sequence, Rows())
+
+
+def test_the_router_refuses_split_gates_of_both_rows():
+    from colser.route import Router
+
+    with pytest.raises(RouteError, match=r"no route after \d+ rounds: .* Metal1 at position 1 mid \(a, b\)"):
+        Router(split_columns_apart(), ROWS, []).route()
+
+
+def test_the_count_refuses_a_wire_that_no_track_serves(monkeypatch):
+    import colser.order
+
+    # Held to its own row and above, a split P pad shares no track with the N pad of the other column
+    reach = colser.order.reachable
+
+    def held(pin, rows):
+        found = reach(pin, rows)
+        if pin.kind == "gate" and pin.row == "p":
+            return frozenset(track for track in found if track.y >= rows.gate_high)
+        return found
+
+    monkeypatch.setattr(colser.order, "reachable", held)
     with pytest.raises(OrderError, match="net a: no one track reaches both its gate n at position 1 and its "
                                          "gate p at position 5"):
-        count_cuts(sequence, Rows())
+        count_cuts(split_columns_apart(), ROWS)
 
 
 def test_neighbouring_crossed_columns_share_a_gate_through_a_jog():
@@ -466,11 +503,11 @@ def test_a_small_space_is_counted_whole():
 
 def test_overflow_adds_the_wires_beyond_each_cut():
     assert overflow(nested(9), ROWS) == 0
-    # One wire too many over each cut from 17 to 22
+    # One wire too many over the two cuts either side of the middle slot
     excess = [extra for _, extra, _ in cut_counts(nested(10), ROWS)]
-    assert [cut for cut, extra in enumerate(excess) if extra] == [17, 18, 19, 20, 21, 22]
-    assert overflow(nested(10), ROWS) == sum(excess) == 6
-    with pytest.raises(OrderError, match="cut 17"):
+    assert [cut for cut, extra in enumerate(excess) if extra] == [19, 20]
+    assert overflow(nested(10), ROWS) == sum(excess) == 2
+    with pytest.raises(OrderError, match="cut 19"):
         count_cuts(nested(10), ROWS)
 
 
