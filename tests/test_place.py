@@ -124,16 +124,31 @@ def test_outline_rounds_up_to_sites():
 
 def test_series_gates_with_pads_in_both_rows():
     from colser.generate import layout
+    from colser.place import Builder
+    from colser.route import Router
 
-    drawing = layout("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")["drawing"]
-    # The A1 pad (0.30 um poly) beside the A2 line (0.13 um) needs 0.15 + Gat.b + 0.065 = 0.395 um
+    made = layout("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")
+    drawing = made["drawing"]
+    # The A2 pad on the low row and the A1 pad on the middle row (0.30 um poly each) come 0.12 um
+    # apart in y, under Gat.b, so their gates stand 0.15 + Gat.b + 0.15 = 0.48 um apart
     gates = sorted({round((s[1] + s[3]) / 2, 3) for s in drawing.shapes
                     if s[0] == "GatPoly" and round(s[3] - s[1], 3) == 0.13})
     assert len(gates) == 4
-    assert round(gates[1] - gates[0], 3) == 0.395
+    assert round(gates[1] - gates[0], 3) == 0.48
 
     # The second stack's gates may stand further apart, where Y2 keeps its distance from Y1
-    assert round(gates[3] - gates[2], 3) >= 0.395
+    assert round(gates[3] - gates[2], 3) >= 0.48
+
+    # Held to the trunks on the gate rows, the pads take the low and the high row, and the A2 pad
+    # beside the A1 line (0.13 um) needs 0.15 + Gat.b + 0.065 = 0.395 um, in either order of the rows
+    for fixed in ({"A2": 1.26, "A1": 2.1}, {"A2": 2.1, "A1": 1.26}):
+        plan = Router(made["sequence"], made["rows"], ["A1", "A2", "Y1", "Y2"], fixed).route()
+        assert {p.pad for p in plan.pins if p.kind == "gate"} == {"low", "high"}
+        features = Builder(made["sequence"], plan, made["rows"]).features()
+        compact(features, Spacing(made["apart"]))
+        first, second = sorted(f.x for f in features if f.kind == "gate")[:2]
+        print(f"pins {fixed}: first gates {round(second - first, 3)} um apart")
+        assert round(second - first, 3) == 0.395
 
 
 def test_a_narrow_gate_between_wide_diffusion_is_refused():
