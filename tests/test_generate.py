@@ -67,8 +67,24 @@ def test_hzlat_fails_where_no_counted_order_fits(tmp_path, capsys, monkeypatch):
     assert main(["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(folder)]) != 0
     error = capsys.readouterr().err
     print(error)
-    assert "cut 16 between diffusion nq22/VDD/D2 and gate MNF2.0/MPI2.0: 7 wires cross" in error
-    assert "hold 6 of them (and 2 other orders fail)" in error
+    assert error.strip() == (
+        "hzlat_1: error: no order routes (9 tracks: 3 orders counted, 0 passed the count, 0 routed); first count "
+        "failure: cut 16 between diffusion nq22/VDD/D2 and gate MNF2.0/MPI2.0: 7 wires cross (D2, GATE2, gn2, nq1, "
+        "nq22, nq3, nq4) and the tracks that their pins reach hold 6 of them")
+
+
+def test_a_cell_whose_orders_route_nowhere_names_the_first_route_failure(monkeypatch):
+    from colser.generate import layout
+    from colser.route import RouteError
+
+    # Every order of celem_case passes the count and needs more than one round
+    monkeypatch.setattr("colser.route.ROUNDS", 1)
+    with pytest.raises(RouteError) as caught:
+        layout("celem_case", CASES / "cells")
+    print(caught.value)
+    assert str(caught.value) == (
+        "no order routes (9 tracks: 8 orders counted, 8 passed the count, 8 routed); first route failure: no route "
+        "after 1 rounds: nets still meet at 2 places, the first Metal1 at position 2 right (Y, x)")
 
 
 def draw_spaced_at(monkeypatch, distance):
