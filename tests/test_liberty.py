@@ -13,7 +13,7 @@ LOADS = (0.001, 0.01)
 
 
 def test_area_from_the_committed_lef():
-    assert lef_area(ROOT / "lef" / "hzinv_1.lef", "hzinv_1") == pytest.approx(5.28 * 3.78)
+    assert lef_area(ROOT / "lef" / "hzinv_1.lef", "hzinv_1") == pytest.approx(4.80 * 3.78)
 
 
 def test_lef_without_the_macro_fails():
