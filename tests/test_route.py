@@ -758,9 +758,8 @@ def test_the_vias_of_a_dogleg_keep_v1b_on_one_strap(latch_dogleg):
 
 
 @pytest.mark.xfail(strict=True, raises=RouteError,
-                   reason="listed miss: since gate pads keep to their contacts, the negotiation stalls on these "
-                          "xortg_case orders (17 and 16 rounds), although the routes it found there before still "
-                          "hold no clash")
+                   reason="listed miss: the negotiation stalls on these xortg_case orders after 17 and 16 rounds, "
+                          "although the routes on the given tracks hold no clash")
 @pytest.mark.parametrize("chosen, tracks", [(XOR_DOGLEG, XOR_DOGLEG_TRACKS), (XOR_BACK, XOR_BACK_TRACKS)],
                          ids=["dogleg", "back_on_its_trunk"])
 def test_the_negotiation_finds_a_clean_route_where_one_exists(chosen, tracks):
