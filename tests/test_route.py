@@ -737,6 +737,19 @@ def test_a_net_changes_track_at_a_pin_that_reaches_both(latch_dogleg):
     assert plan.doglegs() == 1 and plan.stubs == {}
 
 
+def test_a_net_leaves_metal2_for_a_run_at_the_strap_that_takes_its_via():
+    plan = case("xortg_case")["plan"]
+    assert [item for item in segments(plan) if item[0] == "ab"] == [
+        ("ab", "m1", 1.26, [("contact", 4, "n", "left"), ("contact", 4, "p", "mid")]),
+        ("ab", "m2", 1.26, [("contact", 4, "p", "mid"), ("contact", 8, "n", "left")]),
+    ]
+    run, trunk = [segment for segment in plan.segments if segment.net == "ab"]
+    change = trunk.pins[0]
+    assert change is run.pins[1]
+    assert change.heights == ((1.26, False), (1.26, True)) and change.vias == [1.26]
+    assert plan.doglegs() == 1
+
+
 def test_the_vias_of_a_dogleg_keep_v1b_on_one_strap(latch_dogleg):
     from colser.draw import assemble
     from colser.place import Builder, Spacing, centre, compact, outline_width
