@@ -220,7 +220,10 @@ def test_a_pad_that_meets_a_run_keeps_to_its_contact_and_the_run():
     assert metal(pin, [(1.26, False)], ROWS) == [("low", [run], 0)]
     assert metal(pin, [(1.26, False), (1.26, True)], ROWS) == [("low", [run], 0)]
     assert (run[1] - run[0]) * strap_width() < rule("M1.d")
+
+    # A run one grid step under M1.d from the contact leaves the pad as it is, and so does the next step
     assert metal(pin, [(1.385, False)], ROWS) == [("low", [(1.18, 1.49)], 1)]
+    assert metal(pin, [(1.39, False)], ROWS) == [("low", [(1.18, 1.495)], 1)]
 
     # So a run on the next band track passes it, and not the grown pad
     assert metal1_clear(run, ROWS.band_metal("run", 1.68))
