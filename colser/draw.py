@@ -98,15 +98,7 @@ def trunks(drawing, features, plan):
 
     # Join wires of one net on one track that end closer than M2.b, as a net that leaves its trunk for
     # a short run and comes back does
-    wires.sort(key=lambda w: (w[1], w[0], w[2]))
-    joined = []
-    for wire in wires:
-        last = joined[-1] if joined else None
-        if last and last[0] == wire[0] and abs(last[1] - wire[1]) < 1e-6 and wire[2] < last[3] + rule("M2.b") - 1e-9:
-            last[3] = max(last[3], wire[3])
-        else:
-            joined.append(wire)
-    wires = joined
+    wires = join(wires)
 
     # Lengthen short wires to the area rule, into the room their track leaves on either side
     for wire in sorted(wires, key=lambda w: (w[1], w[2])):
@@ -123,7 +115,7 @@ def trunks(drawing, features, plan):
         wire[2], wire[3] = snap(wire[2] - grow_left), snap_up(wire[3] + grow_right)
         if wire[3] - wire[2] < shortest - 1e-9:
             raise PlaceError(f"Metal2 of {wire[0]} on track {wire[1]} has no room for the area rule")
-    wires = [tuple(w[:2]) + (snap(w[2]), snap(w[3])) for w in wires]
+    wires = [tuple(w[:2]) + (snap(w[2]), snap(w[3])) for w in join(wires)]
     for net, track, left, right in wires:
         drawing.add("Metal2", left, track - width, right, track + width, net)
     for a in wires:
@@ -133,6 +125,18 @@ def trunks(drawing, features, plan):
         if a[2] < rule("M2.b") / 2 - 1e-9 or a[3] > drawing.width - rule("M2.b") / 2 + 1e-9:
             raise PlaceError(f"Metal2 of {a[0]} reaches the cell edge")
     return wires
+
+
+def join(wires):
+    """Wires with those of one net on one track that end closer than M2.b joined into one."""
+    joined = []
+    for wire in sorted(wires, key=lambda w: (w[1], w[0], w[2])):
+        last = joined[-1] if joined else None
+        if last and last[0] == wire[0] and abs(last[1] - wire[1]) < 1e-6 and wire[2] < last[3] + rule("M2.b") - 1e-9:
+            last[3] = max(last[3], wire[3])
+        else:
+            joined.append(list(wire))
+    return joined
 
 
 def runs(drawing, features, plan):

@@ -971,9 +971,6 @@ def test_wires_of_one_net_join_just_under_m2b():
         assert all(found >= rule("M2.b") for _, found in metal2_gaps(wires))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: trunks() lengthens a short wire for the area rule up to the "
-                                       "wires of other nets only, so it grows 0.115 um toward a wire of its own "
-                                       "net 0.25 um away and leaves 0.135 um, under M2.b")
 def test_a_short_wire_grows_no_closer_than_m2b_to_its_own_net():
     end = rule("V1.a") / 2 + rule("M2.c1")
     # The first wire is 0.49 um long and needs 0.23 um more for the area rule
