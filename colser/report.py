@@ -89,7 +89,7 @@ def diffusion_of(lvs, net, layers, kinds=frozenset("np")):
     return region.merged()
 
 
-def distance(first, second, dbu, search=20.0):
+def distance(first, second, dbu):
     """Least edge-to-edge distance between two regions, in um."""
     import klayout.db as db
 
@@ -97,13 +97,17 @@ def distance(first, second, dbu, search=20.0):
         raise ReportError("a net has no diffusion to measure")
     if not (first & second).is_empty():
         return 0.0
-    pairs = first.separation_check(second, int(round(search / dbu)), False, db.Metrics.Euclidian)
+
+    # Search as far as the two regions reach, so that every pair is seen
+    box = (first + second).bbox()
+    search = int(box.width() + box.height()) + 1
+    pairs = first.separation_check(second, search, False, db.Metrics.Euclidian)
     best = None
     for pair in pairs.each():
         value = pair.distance() * dbu
         best = value if best is None else min(best, value)
     if best is None:
-        raise ReportError(f"no diffusion pair lies within {search} um")
+        raise ReportError(f"no diffusion pair lies within {search * dbu:.3f} um")
     return round(best, 4)
 
 

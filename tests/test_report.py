@@ -184,3 +184,9 @@ def test_cross_stage_distance_from_the_drawn_rectangles(tmp_path):
           f"drawn rectangles {least:.4f} um, Act.b {RULES['Act.b']} um")
     assert result["least_cross_stage_distance_um"] == pytest.approx(least, abs=1e-3)
     assert result["least_cross_stage_distance_um"] >= RULES["Act.b"] - 1e-9
+
+
+def test_a_pair_far_beyond_twenty_um_is_still_measured():
+    # A wide cell such as hzdff_1 holds spaced nodes more than 20 um apart
+    assert distance(boxes((0, 0, 1, 1)), boxes((31, 0, 32, 1)), DBU) == 30.0
+    assert distance(boxes((31, 0, 32, 1)), boxes((0, 0, 1, 1)), DBU) == 30.0
