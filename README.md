@@ -108,7 +108,7 @@ The generator times are the wall time of one `python -m colser.generate` command
 build/venv/bin/python -m colser.report hzinv_1
 ```
 
-The report also records, with no limit, the least distance between copy-1 and copy-2 diffusions of different stages and the two nets that give it. In hzlat_1 it is 2.765 um, between nq11 and nq4. hzinv_1 has one stage and records none.
+The report also records, with no limit, the least distance between copy-1 and copy-2 diffusions of different stages and the two nets that give it. In hzlat_1 it is 3.275 um, between nq3 and D2. hzinv_1 has one stage and records none.
 
 ## Views
 
