@@ -179,10 +179,11 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 | Cell | Size | Area | Spaced nodes | Datasheet |
 |---|---|---|---|---|
-| hzinv_1 | 5.28 um x 3.78 um (11 sites), row cell | 19.96 um2 | Y1 to Y2: 2.002 um | `doc/datasheets/hzinv_1.md` |
-| hzlat_1 | 16.80 um x 4.20 um (10 tracks), block | 70.56 um2 | least 2.000 um over 90 measured rows (nq3 to nq4, N and P) | `doc/datasheets/hzlat_1.md` |
+| hzinv_1 | 4.80 um x 3.78 um (10 sites), row cell | 18.14 um2 | Y1 to Y2: 2.002 um | `doc/datasheets/hzinv_1.md` |
+| hzlat_1 | 16.80 um x 3.78 um (35 sites), row cell | 63.50 um2 | least 2.002 um over 90 measured rows (nq2 N to nq4 P) | `doc/datasheets/hzlat_1.md` |
+| hzdff_1 | 25.44 um x 4.62 um (11 tracks), block | 117.53 um2 | least 2.000 um over 265 measured rows (sq3 to sq4, P, with the clock low) | none yet |
 
-The figures come from `build/report/CELL.json` of the CI run below. Both cells pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.54 % (tt) and 9.34 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. The only open items of that run are the specification rows of hzdff_1, which is not built yet. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), and a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, so hzlat_1 is 2.29 and 0.56 times these. `signoff` reports hzlat_1's area as 83.12 um2, the extent of its drawn shapes (17.28 um x 4.81 um), which the well and the rails reach beyond the outline.
+The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts HOLDTT % (tt) and HOLDSS % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes the drawn checks (drc, lvs, lef, abutment, original and pex). Its views, its upset bench and its place in the block are not built yet, and those items stand in `signoff/pending`. It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
 
 The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The bench also holds the fixture of hzdff_1 (upset_hzdff), which the two-node study uses and which `signoff` does not run until hzdff_1 is drawn. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1, which is not drawn yet, is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
