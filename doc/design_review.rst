@@ -18,7 +18,7 @@ Unit tests run under ``make test``. "CI run" means ``bash .ci/run`` on a clean c
      - With copy 1 and copy 2 in opposite halves of a 9-track cell, every HZ inverter sends both input copies across the centre, and the data slices need more crossing nets than the trunks can hold.
      - High
      - Copy 1 and copy 2 of each stage sat side by side with the pair gap between them; since the node-spacing review (row N2) the order search places the groups and the table keeps the nodes apart. The generator counts the nets at every cut against the free tracks and stops before drawing.
-     - ``tests/test_order.py``: ``test_copies_meet_at_a_shared_supply``, ``test_count_at_the_track_count_passes`` (6 nets on 6 tracks) and ``test_count_one_net_over_names_the_cut`` (7 nets). The free tracks are the six Metal2 trunks and the two gate rows, where the router lays Metal1 runs (``tests/test_route.py::test_a_run_on_a_gate_row_wins_at_equal_cost``). The drawn run of ``tests/cases/cells/nand2_case`` passes ``signoff`` drc and lvs through ``signoff/cases.toml`` in the CI run. Nets that touch a gate, or join N and P diffusion at different places, are also counted against the gate band (``test_band_count_at_its_tracks_passes``, ``test_band_count_one_net_over_names_the_cut``). hzlat_1 fails that count at 9 tracks, with six band nets beside its first pass gate (``tests/test_generate.py::test_hzlat_does_not_fit_nine_tracks``), and is drawn as a 10-track block whose spaced-node rows all keep 2.0 um (``test_hzlat_keeps_every_row_apart``) and which passes ``signoff`` drc and lvs in the CI run.
+     - ``tests/test_order.py``: ``test_copies_meet_at_a_shared_supply``, ``test_count_at_the_track_count_passes`` (nine wires on the nine tracks of a 9-track cell) and ``test_count_one_wire_over_names_the_cut`` (ten). A net is split into wires between neighbouring pins, and each wire may change track at a pin that reaches both (``tests/test_route.py::test_a_net_changes_track_at_a_pin_that_reaches_both``). hzlat_1 passes the count and routes at 9 tracks and is a row cell whose spaced-node rows all keep 2.0 um (``tests/test_generate.py::test_hzlat_keeps_every_row_apart``), and which passes ``signoff`` drc, lvs, lef, abutment and routed in the CI run. hzdff_1 routes at neither 9 nor 10 tracks and is an 11-track block (``plan:cell:hzdff_1-row``).
    * - R2
      - The PRBS slice had no load, and a Galois register started from all zeros stays there, so the bench could only reach its seed by forcing internal nodes.
      - High

@@ -49,8 +49,6 @@ def test_overlap_is_zero_and_empty_fails():
     assert distance(boxes((0, 0, 1, 1)), boxes((0.5, 0.5, 2, 2)), DBU) == 0.0
     with pytest.raises(ReportError, match="no diffusion"):
         distance(db.Region(), boxes((0, 0, 1, 1)), DBU)
-    with pytest.raises(ReportError, match="within"):
-        distance(boxes((0, 0, 1, 1)), boxes((50, 0, 51, 1)), DBU)
 
 
 def test_unreadable_or_wrong_gds_fails(tmp_path):
@@ -189,4 +187,5 @@ def test_cross_stage_distance_from_the_drawn_rectangles(tmp_path):
 def test_a_pair_far_beyond_twenty_um_is_still_measured():
     # A wide cell such as hzdff_1 holds spaced nodes more than 20 um apart
     assert distance(boxes((0, 0, 1, 1)), boxes((31, 0, 32, 1)), DBU) == 30.0
+    assert distance(boxes((0, 0, 1, 1)), boxes((50, 0, 51, 1)), DBU) == 49.0
     assert distance(boxes((31, 0, 32, 1)), boxes((0, 0, 1, 1)), DBU) == 30.0

@@ -79,26 +79,27 @@ The areas come from the reports (`build/report/CELL.json`) of the timed generato
 
 | Cell | Class | Size (um) | Area (um2) | Fingers from devices | Nearest kit cell | Kit area (um2) | Ratio | Generator time (s) |
 |---|---|---|---|---|---|---|---|---|
-| hzinv_1 | HZ inverter | 5.28 x 3.78 | 19.96 | 8 from 8 | none of this function | | | 0.63 |
-| hzlat_1 | HZ latch, 10-track block | 16.80 x 4.20 | 70.56 | 32 from 32 | none; sg13g2_dlhq_1 is the unhardened latch | 30.84 | 2.29 | 17.80 |
+| hzinv_1 | HZ inverter | 4.80 x 3.78 | 18.14 | 8 from 8 | none of this function |  |  | 0.54 |
+| hzlat_1 | HZ latch, row cell | 16.80 x 3.78 | 63.50 | 32 from 32 | none; sg13g2_dlhq_1 is the unhardened latch | 30.84 | 2.06 | 21.26 |
+| hzdff_1 | HZ flip-flop, 11-track block | 25.44 x 4.62 | 117.53 | 56 from 56 | none; sg13g2_dfrbp_1 is the unhardened flip-flop | 52.62 | 2.23 | 491.67 |
 | nand2_case | NAND2 at 0.50/0.70 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nand2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.34 |
-| nor2_yfirst_case | NOR2 at 0.50/0.90 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nor2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.39 |
-| hzinv_cross_case | HZ inverter, crossing outputs | 3.84 x 3.78 | 14.52 | 8 from 8 | none of this function | | | 0.39 |
-| nand2_kit_case | NAND2 at kit sizes | 2.40 x 3.78 | 9.07 | 4 from 4 | sg13g2_nand2_1 | 7.26 | 1.25 | 0.41 |
-| aoi21_case | AND-OR-invert at kit sizes | 2.40 x 3.78 | 9.07 | 6 from 6 | sg13g2_a21oi_1 | 9.07 | 1.00 | 0.34 |
-| inv4_case | 4x inverter at kit sizes | 3.84 x 3.78 | 14.52 | 8 from 2 | sg13g2_inv_4 | 10.89 | 1.33 | 0.31 |
-| buf4_case | clock buffer at kit sizes | 5.28 x 3.78 | 19.96 | 12 from 4 | sg13g2_buf_4 | 14.52 | 1.38 | 0.33 |
-| inv16_case | 16x inverter at kit sizes | 11.52 x 3.78 | 43.55 | 30 from 2 | sg13g2_inv_16 | 34.47 | 1.26 | 0.33 |
-| celem_case | C-element with 0.30 um keeper | 4.32 x 3.78 | 16.33 | 8 from 8 | none of this function | | | 0.30 |
-| tgmux2_case | pass-gate multiplexer | 5.28 x 3.78 | 19.96 | 10 from 6 | sg13g2_mux2_1 (12 static devices) | 18.14 | 1.10 | 0.40 |
-| tglatch_case | pass-gate D latch | 6.24 x 3.78 | 23.59 | 12 from 10 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 0.45 |
-| cinvlatch_case | clocked-inverter D latch | 5.76 x 3.78 | 21.77 | 12 from 12 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.71 | 0.89 |
-| xortg_case | pass-gate exclusive OR | 5.76 x 3.78 | 21.77 | 12 from 8 | sg13g2_xor2_1 (10 static devices) | 14.52 | 1.50 | 0.37 |
-| buflatch_case | D latch with buffered inputs | 9.12 x 3.78 | 34.47 | 18 from 18 | sg13g2_dlhq_1 | 30.84 | 1.12 | 3.20 |
+| nor2_yfirst_case | NOR2 at 0.50/0.90 um | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nor2_1 (0.74/1.12 um) | 7.26 | 1.00 | 0.47 |
+| hzinv_cross_case | HZ inverter, crossing outputs | 3.84 x 3.78 | 14.52 | 8 from 8 | none of this function |  |  | 0.51 |
+| nand2_kit_case | NAND2 at kit sizes | 1.92 x 3.78 | 7.26 | 4 from 4 | sg13g2_nand2_1 | 7.26 | 1.00 | 0.48 |
+| aoi21_case | AND-OR-invert at kit sizes | 2.40 x 3.78 | 9.07 | 6 from 6 | sg13g2_a21oi_1 | 9.07 | 1.00 | 0.49 |
+| inv4_case | 4x inverter at kit sizes | 3.84 x 3.78 | 14.52 | 8 from 2 | sg13g2_inv_4 | 10.89 | 1.33 | 0.45 |
+| buf4_case | clock buffer at kit sizes | 5.28 x 3.78 | 19.96 | 12 from 4 | sg13g2_buf_4 | 14.52 | 1.37 | 0.78 |
+| inv16_case | 16x inverter at kit sizes | 11.52 x 3.78 | 43.55 | 30 from 2 | sg13g2_inv_16 | 34.47 | 1.26 | 0.64 |
+| celem_case | C-element with 0.30 um keeper | 4.32 x 3.78 | 16.33 | 8 from 8 | none of this function |  |  | 0.61 |
+| tgmux2_case | pass-gate multiplexer | 5.28 x 3.78 | 19.96 | 10 from 6 | sg13g2_mux2_1 (12 static devices) | 18.14 | 1.10 | 2.76 |
+| tglatch_case | pass-gate D latch | 5.76 x 3.78 | 21.77 | 10 from 10 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.71 | 1.13 |
+| cinvlatch_case | clocked-inverter D latch | 6.24 x 3.78 | 23.59 | 12 from 12 | sg13g2_dlhq_1 (18 devices) | 30.84 | 0.76 | 1.9 |
+| xortg_case | pass-gate exclusive OR | 4.80 x 3.78 | 18.14 | 8 from 8 | sg13g2_xor2_1 (10 static devices) | 14.52 | 1.25 | 1.21 |
+| buflatch_case | D latch with buffered inputs | 9.12 x 3.78 | 34.47 | 18 from 18 | sg13g2_dlhq_1 | 30.84 | 1.12 | 9.91 |
 
-A gate shared by its N and P fingers has its pad on the middle gate row, where a finger takes up to 0.96 um (N) and 1.24 um (P), so the kit's 1x sizes take one finger each and `aoi21_case` is as small as sg13g2_a21oi_1. Pass gates paired by their source and drain nets split their gates onto the low and high rows, whose fingers take 0.56 um and 0.98 um, so the pass gates of the multiplexer, latch and exclusive OR take two fingers each. What dominates the rest of the excess is the strap that joins an N and a P drain across the band, because it must keep M1.b from the gate pads beside it. In `inv4_case` the gates stand 0.91 um apart across each such strap and 0.52 um apart across a supply contact.
+A gate shared by its N and P fingers has its pad on the middle gate row, where a finger takes up to 0.96 um (N) and 1.24 um (P), so the kit's 1x sizes take one finger each and `aoi21_case` is as small as sg13g2_a21oi_1. Pass gates paired by their source and drain nets split their gates onto the low and high rows, whose fingers take 0.56 um and 0.98 um, so the pass gates of the multiplexer take two fingers each. The latch and the exclusive OR are narrowest with their pass gates paired by gate net, and keep one finger a device. What dominates the rest of the excess is the strap that joins an N and a P drain across the band, because it must keep M1.b from the gate pads beside it. In `inv4_case` the gates stand 0.91 um apart across each such strap and 0.52 um apart across a supply contact.
 
-The generator times are the wall time of one `python -m colser.generate` command per cell, Python start and layout report included, run on 2026-12-23 on the 8-core machine of the CI run below. The two library cells take 19.76 s in one command, and the fourteen cases 5.53 s. hzlat_1 and buflatch_case have more orders than the search counts, so each counts 3000 orders at every height it tries (hzlat_1 at 9 and 10 tracks), and that takes most of their time.
+The generator times are the wall time of one `python -m colser.generate` command per cell, Python start and layout report included, run on 2026-12-23 on the 8-core machine of the CI run below, one command at a time. hzdff_1's time is that of its own command, run while other jobs shared the machine. hzlat_1, hzdff_1 and buflatch_case have more orders than the search counts, so each counts 3000 orders at every height it tries, and hzdff_1 tries 9, 10 and 11 tracks, counting and routing 60 orders at each of the first two. `make cells` and `make cases` draw the cells in parallel, one process a cell.
 
 ## Layout report
 

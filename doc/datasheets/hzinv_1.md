@@ -20,8 +20,8 @@ Source: `cells/hzinv_1.cdl` for the ports and their directions, and `cells/hzinv
 
 | Figure | Value |
 |---|---|
-| Width x height | 5.28 um x 3.78 um |
-| Area | 19.96 um2 |
+| Width x height | 4.80 um x 3.78 um |
+| Area | 18.14 um2 |
 | Least spaced-node distance | 2.002 um, Y1 (N/P) and Y2 (N/P) |
 | Spaced-node rows measured | 1 |
 
@@ -31,10 +31,10 @@ Source: `lef/hzinv_1.lef` and `build/report/hzinv_1.json`, written by `python -m
 
 | Pin | tt (fF) | ss (fF) |
 |---|---|---|
-| A1 | 4.59 | 4.49 |
-| A2 | 4.52 | 4.41 |
-| Y1 (driver off) | 2.66 | 2.71 |
-| Y2 (driver off) | 2.71 | 2.77 |
+| A1 | 4.59 | 4.48 |
+| A2 | 4.5 | 4.39 |
+| Y1 (driver off) | 2.72 | 2.77 |
+| Y2 (driver off) | 2.61 | 2.67 |
 
 Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzinv_1`.
 
@@ -42,22 +42,22 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 
 | From | To | Kind | When | Edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| A1 | Y1 | three state enable | !A2 | rise | 102.4 | 144.8 |
-| A1 | Y1 | three state enable | A2 | fall | 84.5 | 115.8 |
-| A2 | Y1 | three state enable | !A1 | rise | 91.6 | 125.2 |
-| A2 | Y1 | three state enable | A1 | fall | 91.7 | 129.8 |
-| A1 | Y1 | three state disable | !A2 | 1 to Z | 29.4 | 53.8 |
-| A1 | Y1 | three state disable | A2 | 0 to Z | 2.7 | 5.2 |
-| A2 | Y1 | three state disable | !A1 | 1 to Z | 9.3 | 11.2 |
-| A2 | Y1 | three state disable | A1 | 0 to Z | 12.9 | 23.4 |
-| A1 | Y2 | three state enable | !A2 | rise | 93.1 | 127.6 |
-| A1 | Y2 | three state enable | A2 | fall | 93.0 | 131.9 |
-| A2 | Y2 | three state enable | !A1 | rise | 104.2 | 147.6 |
-| A2 | Y2 | three state enable | A1 | fall | 86.0 | 118.2 |
-| A1 | Y2 | three state disable | !A2 | 1 to Z | 11.1 | 14.4 |
-| A1 | Y2 | three state disable | A2 | 0 to Z | 14.5 | 27.9 |
-| A2 | Y2 | three state disable | !A1 | 1 to Z | 32.9 | 66.7 |
-| A2 | Y2 | three state disable | A1 | 0 to Z | 4.3 | 8.8 |
+| A1 | Y1 | three state enable | !A2 | rise | 103.9 | 147.1 |
+| A1 | Y1 | three state enable | A2 | fall | 85.6 | 117.7 |
+| A2 | Y1 | three state enable | !A1 | rise | 92.5 | 126.6 |
+| A2 | Y1 | three state enable | A1 | fall | 92.4 | 131.0 |
+| A1 | Y1 | three state disable | !A2 | 1 to Z | 31.8 | 62.3 |
+| A1 | Y1 | three state disable | A2 | 0 to Z | 3.8 | 7.8 |
+| A2 | Y1 | three state disable | !A1 | 1 to Z | 10.0 | 12.5 |
+| A2 | Y1 | three state disable | A1 | 0 to Z | 13.5 | 25.0 |
+| A1 | Y2 | three state enable | !A2 | rise | 92.8 | 127.0 |
+| A1 | Y2 | three state enable | A2 | fall | 92.6 | 131.3 |
+| A2 | Y2 | three state enable | !A1 | rise | 101.3 | 143.1 |
+| A2 | Y2 | three state enable | A1 | fall | 83.6 | 114.3 |
+| A1 | Y2 | three state disable | !A2 | 1 to Z | 11.7 | 15.9 |
+| A1 | Y2 | three state disable | A2 | 0 to Z | 15.0 | 28.8 |
+| A2 | Y2 | three state disable | !A1 | 1 to Z | 27.6 | 48.3 |
+| A2 | Y2 | three state disable | A1 | 0 to Z | 1.8 | 3.4 |
 
 Source: the Liberty files above.
 
@@ -83,6 +83,6 @@ No upset bench strikes hzinv_1.
 
 | Row | tt | ss | Unit |
 |---|---|---|---|
-| hzinv_hold | 9.54 | 9.34 | % |
+| hzinv_hold | 9.55 | 9.18 | % |
 
 Source: `build/signoff/colser/spec/values.csv`, written by `signoff run signoff/colser.toml`, on the extracted netlist.

@@ -24,9 +24,9 @@ Source: `cells/hzlat_1.cdl` for the ports and their directions, and `cells/hzlat
 
 | Figure | Value |
 |---|---|
-| Width x height | 16.80 um x 4.20 um |
-| Area | 70.56 um2 |
-| Least spaced-node distance | 2.000 um, nq3 (N) and nq4 (N) in stored0 |
+| Width x height | 16.80 um x 3.78 um |
+| Area | 63.50 um2 |
+| Least spaced-node distance | 2.002 um, nq2 (N) and nq4 (P) in stored1 |
 | Spaced-node rows measured | 90 |
 | Spaced-node rows with a node that has no diffusion in the cell | 26 |
 
@@ -36,10 +36,10 @@ Source: `lef/hzlat_1.lef` and `build/report/hzlat_1.json`, written by `python -m
 
 | Pin | tt (fF) | ss (fF) |
 |---|---|---|
-| D1 | 6.69 | 6.75 |
-| D2 | 5.8 | 5.86 |
-| GATE1 | 5.65 | 5.51 |
-| GATE2 | 4.99 | 4.85 |
+| D1 | 5.89 | 5.95 |
+| D2 | 6.02 | 6.15 |
+| GATE1 | 5.31 | 5.16 |
+| GATE2 | 6.57 | 6.42 |
 
 Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colser.characterise hzlat_1`.
 
@@ -47,14 +47,14 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 
 | From | To | Kind | When | Edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| D1 | Q1 | combinational |  | rise | 230.1 | 352.3 |
-| D1 | Q1 | combinational |  | fall | 239.0 | 362.8 |
-| GATE1 | Q1 | rising edge |  | rise | 267.1 | 410.7 |
-| GATE1 | Q1 | rising edge |  | fall | 257.5 | 392.7 |
-| D2 | Q2 | combinational |  | rise | 268.1 | 419.4 |
-| D2 | Q2 | combinational |  | fall | 287.3 | 442.9 |
-| GATE2 | Q2 | rising edge |  | rise | 303.6 | 473.4 |
-| GATE2 | Q2 | rising edge |  | fall | 309.7 | 479.0 |
+| D1 | Q1 | combinational |  | rise | 257.8 | 400.1 |
+| D1 | Q1 | combinational |  | fall | 278.2 | 426.4 |
+| GATE1 | Q1 | rising edge |  | rise | 291.7 | 452.4 |
+| GATE1 | Q1 | rising edge |  | fall | 306.8 | 474.5 |
+| D2 | Q2 | combinational |  | rise | 242.6 | 374.1 |
+| D2 | Q2 | combinational |  | fall | 257.4 | 391.7 |
+| GATE2 | Q2 | rising edge |  | rise | 273.7 | 421.5 |
+| GATE2 | Q2 | rising edge |  | fall | 279.8 | 429.4 |
 
 Source: the Liberty files above.
 
@@ -64,14 +64,14 @@ Both the data and the clock pin have a slew of 0.1 ns.
 
 | Pin | Against | Kind | Data edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|
-| D1 | GATE1 | hold falling | rise | -114.0 | -161.4 |
-| D1 | GATE1 | hold falling | fall | -160.1 | -213.7 |
-| D1 | GATE1 | setup falling | rise | 115.0 | 174.1 |
-| D1 | GATE1 | setup falling | fall | 160.8 | 224.3 |
-| D2 | GATE2 | hold falling | rise | -114.0 | -161.4 |
-| D2 | GATE2 | hold falling | fall | -160.1 | -213.7 |
-| D2 | GATE2 | setup falling | rise | 115.0 | 174.1 |
-| D2 | GATE2 | setup falling | fall | 160.8 | 224.3 |
+| D1 | GATE1 | hold falling | rise | -115.8 | -169.7 |
+| D1 | GATE1 | hold falling | fall | -154.9 | -198.7 |
+| D1 | GATE1 | setup falling | rise | 116.4 | 174.4 |
+| D1 | GATE1 | setup falling | fall | 157.2 | 222.1 |
+| D2 | GATE2 | hold falling | rise | -115.8 | -169.7 |
+| D2 | GATE2 | hold falling | fall | -154.9 | -198.7 |
+| D2 | GATE2 | setup falling | rise | 116.4 | 174.4 |
+| D2 | GATE2 | setup falling | fall | 157.2 | 222.1 |
 
 Source: the Liberty files above.
 
@@ -102,22 +102,22 @@ Each net is struck in each stored state by a double-exponential current of 10 ps
 | GATE2 | > 1000 fC | > 1000 fC | held | held |
 | Q1 | > 1000 fC | > 1000 fC | held | held |
 | Q2 | > 1000 fC | > 1000 fC | held | held |
-| nq22 | > 1000 fC | > 1000 fC | held | held |
-| nq2 | > 1000 fC | > 1000 fC | held | held |
-| nq11 | > 1000 fC | > 1000 fC | held | held |
-| nq3 | > 1000 fC | > 1000 fC | held | held |
-| nc1 | > 1000 fC | > 1000 fC | held | held |
-| gn2 | > 1000 fC | > 1000 fC | held | held |
-| pb1 | > 1000 fC | > 1000 fC | held | held |
-| pc1 | > 1000 fC | > 1000 fC | held | held |
-| nq4 | > 1000 fC | > 1000 fC | held | held |
-| nq1 | > 1000 fC | > 1000 fC | held | held |
-| na1 | > 1000 fC | > 1000 fC | held | held |
 | gn1 | > 1000 fC | > 1000 fC | held | held |
-| pa1 | > 1000 fC | > 1000 fC | held | held |
-| pd1 | > 1000 fC | > 1000 fC | held | held |
 | nd1 | > 1000 fC | > 1000 fC | held | held |
+| nq4 | > 1000 fC | > 1000 fC | held | held |
+| nq22 | > 1000 fC | > 1000 fC | held | held |
+| nq1 | > 1000 fC | > 1000 fC | held | held |
 | nb1 | > 1000 fC | > 1000 fC | held | held |
+| pa1 | > 1000 fC | > 1000 fC | held | held |
+| nq3 | > 1000 fC | > 1000 fC | held | held |
+| nq2 | > 1000 fC | > 1000 fC | held | held |
+| pb1 | > 1000 fC | > 1000 fC | held | held |
+| gn2 | > 1000 fC | > 1000 fC | held | held |
+| nc1 | > 1000 fC | > 1000 fC | held | held |
+| nq11 | > 1000 fC | > 1000 fC | held | held |
+| na1 | > 1000 fC | > 1000 fC | held | held |
+| pd1 | > 1000 fC | > 1000 fC | held | held |
+| pc1 | > 1000 fC | > 1000 fC | held | held |
 
 Source: `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, written by `python -m colser.upset hzlat_1` under `signoff run signoff/colser.toml`, on the extracted netlist.
 
