@@ -22,18 +22,23 @@ def require_kit():
         pytest.fail("PDK_ROOT does not hold ihp-sg13g2")
 
 
-def run_sweep(deck, folder, substitutions, states):
-    """The held and the flipped charge that a sweep deck prints for each stored state."""
-    import re
-
+def run_filled(deck, folder, substitutions, name):
+    """Fill a deck's placeholders, run it in folder and return its log."""
     from colser import spice
 
     text = deck.read_text()
     for key, value in substitutions.items():
         text = text.replace(key, value)
-    circuit = folder / "sweep.cir"
+    circuit = folder / f"{name}.cir"
     circuit.write_text(text)
-    log = spice.run_ngspice(circuit, folder / "sweep.log")
+    return spice.run_ngspice(circuit, folder / f"{name}.log")
+
+
+def run_sweep(deck, folder, substitutions, states):
+    """The held and the flipped charge that a sweep deck prints for each stored state."""
+    import re
+
+    log = run_filled(deck, folder, substitutions, "sweep")
 
     # Refuse a sweep that found no bracket
     for line in log.splitlines():

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from colser import spice, upset2
-from conftest import ROOT, require_kit
+from conftest import ROOT, require_kit, run_filled
 
 DECK = ROOT / "benches" / "hzdff_function.sp"
 SCHEMATIC = ROOT / "cells" / "hzdff_1.cdl"
@@ -16,13 +16,8 @@ def run_deck(folder, netlist_text):
     corner = upset2.read_corner()
     folder = spice.prepare(folder)
     netlist = upset2.simulation_netlist(netlist_text, folder / "hzdff_1.spice")
-    text = DECK.read_text()
-    for key, value in {"@PROCESS@": corner.process, "@TEMP@": f"{corner.temp:g}", "@VDD@": f"{corner.vdd:g}",
-                       "@NETLIST@": str(netlist)}.items():
-        text = text.replace(key, value)
-    circuit = folder / "function.cir"
-    circuit.write_text(text)
-    log = spice.run_ngspice(circuit, folder / "function.log")
+    log = run_filled(DECK, folder, {"@PROCESS@": corner.process, "@TEMP@": f"{corner.temp:g}",
+                                    "@VDD@": f"{corner.vdd:g}", "@NETLIST@": str(netlist)}, "function")
     for line in log.splitlines():
         if line.startswith("check"):
             print(line.strip())
