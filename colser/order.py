@@ -4,7 +4,6 @@ import itertools
 import math
 import random
 from dataclasses import dataclass, field
-from functools import lru_cache
 
 from .fold import FoldError, fold
 from .netlist import SUPPLIES

@@ -7,12 +7,6 @@ from .netlist import SUPPLIES
 from .rules import metal1_clear, rule, strap_width
 
 
-# Bound on the options tried over all nets before the router gives up
-ATTEMPTS = 20000
-
-# Routes of one net that the chain search hands to the backtracking, best first
-ROUTES_PER_NET = 16
-
 SIDES = ("left", "mid", "right")
 
 
@@ -309,10 +303,6 @@ def tracks_of(rows):
     return [Track("m2", y) for y in rows.trunks] + [Track("m1", y) for y in rows.run_rows]
 
 
-def add(a, b):
-    return tuple(x + y for x, y in zip(a, b))
-
-
 # Bounds of the negotiation: rounds of rip-up and reroute, rounds without fewer clashes before it gives
 # up, the price of metal that two nets share in the
 # first round and its growth from round to round, and the history added where nets still clash
@@ -382,9 +372,6 @@ class Router:
             for span, owner, feature in held:
                 if owner != net:
                     yield span, owner, feature
-
-    def free(self, track, low, high, net=None):
-        return all(high < a or low > b for a, b, owner in self.busy[track] if owner != net)
 
     def open(self, net, claims):
         """Whether Metal1 spans keep M1.b from other nets' spans that share their column.
