@@ -138,21 +138,21 @@ hzinv_1 and hzlat_1 are row cells on the kit's CoreSite, and the placer places t
 
 After the build, `flow/check.tcl` prints the die, the core, the cell count and the utilisation, and writes the routed wire length and the Metal2 count to `build/block/metal2.txt` as well. The wire length is the centre-line length of every routed net except VDD and VSS, clock included, which is how the detailed router measures its own figure. For every master in the block, the Metal2 pin and obstruction shapes of its LEF are counted and multiplied by its instance count. The sums are given separately for the Colser cells and the kit cells (`sg13g2_*`), so you can see how much Metal2 the router had to avoid inside the Colser cells. The build fails when the odb, hzinv_1, hzlat_1 or the master of an instance is missing, or when a master is neither a Colser nor a kit cell.
 
-These are the figures of a run of `make block` on branch block-row at commit af1fc4a, on 2026-12-23. `signoff run signoff/colser.toml --only routed` passed on its output (990 devices match in LVS, no DRC violation). The placer put `latch` at 44.64 um, 49.14 um in orientation R0.
+These are the figures of the routed block in the CI run of commit a509bf9 described under CI. `signoff` passed its `routed` check on that output. The placer put `latch` at 36.48 um, 56.70 um in orientation R0.
 
 | Figure | Value |
 |---|---|
 | Die | 89.76 um x 94.50 um |
 | Core | 54.24 um x 56.70 um (15 rows) |
-| Cells | 45, or 234 with fill and decap |
-| Cell area | 1132.2 um2 |
-| Core utilisation | 36.8 % |
-| Routed wire length | 882.8 um over 48 nets |
+| Cells | 45, or 232 with fill and decap |
+| Cell area | 1134.0 um2 |
+| Core utilisation | 36.9 % |
+| Routed wire length | 971.6 um over 48 nets |
 | Metal2 shapes of hzinv_1 | 10 per instance, 30 in 3 instances |
-| Metal2 shapes of hzlat_1 | 37 per instance, 37 in 1 instance |
-| Metal2 shapes of the Colser cells | 67 in 4 instances |
-| Metal2 shapes of the kit cells | 0 in 230 instances |
-| Wall time of `make block` | 2.36 min (5.43 CPU min) |
+| Metal2 shapes of hzlat_1 | 41 per instance, 41 in 1 instance |
+| Metal2 shapes of the Colser cells | 71 in 4 instances |
+| Metal2 shapes of the kit cells | 0 in 228 instances |
+| Wall time of `make block` | 1.21 min (2.26 CPU min) |
 
 None of the kit cells that the block uses has a Metal2 shape in its LEF, so every Metal2 blockage inside a cell belongs to hzinv_1 or hzlat_1.
 
@@ -184,32 +184,32 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 | hzlat_1 | 16.80 um x 3.78 um (35 sites), row cell | 63.50 um2 | least 2.002 um over 90 measured rows (nq2 N to nq4 P) | `doc/datasheets/hzlat_1.md` |
 | hzdff_1 | 25.44 um x 4.62 um (11 tracks), block | 117.53 um2 | least 2.000 um over 265 measured rows (sq3 to sq4, P, with the clock low) | none yet |
 
-The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts HOLDTT % (tt) and HOLDSS % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes the drawn checks (drc, lvs, lef, abutment, original and pex). Its views, its upset bench and its place in the block are not built yet, and those items stand in `signoff/pending`. It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
+The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.55 % (tt) and 9.18 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes the drawn checks (drc, lvs, lef, abutment, original and pex). Its views, its upset bench and its place in the block are not built yet, and those items stand in `signoff/pending`. It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
 
-The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The bench also holds the fixture of hzdff_1 (upset_hzdff), which the two-node study uses and which `signoff` does not run until hzdff_1 is drawn. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1, which is not drawn yet, is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The bench also holds the fixture of hzdff_1 (upset_hzdff), which the two-node study uses. `signoff` does not run an upset_hzdff bench yet, and its rows stand in `signoff/pending`. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 ## CI
 
-`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit 83b13c5 with an empty HOME on an 8-core machine, on 2026-12-23. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the two-node study of the extracted hzlat_1 printed its six listed misses.
+`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit a509bf9 with an empty HOME on an 8-core machine, on 2026-12-23. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the two-node study of the extracted hzlat_1 printed its six listed misses.
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
-| Python environment | 0.06 | 0.06 |
-| Package install | 0.13 | 0.12 |
-| Cells | 0.34 | 0.35 |
-| Generator cases | 0.08 | 0.09 |
-| Extraction | 0.02 | 0.03 |
-| Characterisation, two corners | 1.33 | 8.37 |
-| Verilog | 0.00 | 0.01 |
-| Routed block | 0.84 | 1.36 |
-| Unit tests | 2.16 | 3.27 |
-| Two-node study of the extracted hzlat_1 | 4.13 | 30.72 |
-| `signoff` on the library, with its benches and planted faults | 5.10 | 26.60 |
-| Datasheets | 0.01 | 0.03 |
-| `signoff` on the generator cases | 0.34 | 0.83 |
-| Total | 14.56 | 71.84 |
+| Python environment | 0.08 | 0.08 |
+| Package install | 0.17 | 0.17 |
+| Cells | 9.56 | 10.01 |
+| Generator cases | 0.22 | 0.41 |
+| Extraction | 0.03 | 0.04 |
+| Characterisation, two corners | 1.96 | 12.65 |
+| Verilog | 0.00 | 0.02 |
+| Routed block | 1.21 | 2.26 |
+| Unit tests | 2.61 | 3.91 |
+| Two-node study of the extracted hzlat_1 | 5.48 | 37.05 |
+| `signoff` on the library, with its benches and planted faults | 5.26 | 31.88 |
+| Datasheets | 0.02 | 0.03 |
+| `signoff` on the generator cases | 0.35 | 0.93 |
+| Total | 26.97 | 97.67 |
 
-The two-node study runs 1773 transients in that run (462 cases, and the bisection of the 119 that flip). The upset bench takes about 4.7 CPU minutes per corner for hzlat_1 (242 transient runs each), and the five planted faults take most of the rest of the `signoff` stage. Four of them draw hzlat_1 again. Run alone, the generator took 25 s on the clock-inverter fault and 101 s on the merged-node fault, which first routes at 11 tracks. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes.
+The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. The two-node study runs 1795 transients in that run (462 cases, and the bisection of the 121 that flip). The upset bench takes about 4.7 CPU minutes per corner for hzlat_1 (242 transient runs each), and the five planted faults take most of the rest of the `signoff` stage. Four of them draw hzlat_1 again, each at 9 tracks. The merged-node fault took 36.9 s wall in a scratch copy while other jobs shared the machine. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes.
 
 The two commands of Setting up, `make` and then `make test`, were also run alone on a clean clone of commit 45c009d with an empty HOME and nothing run before. Both exited 0 and `signoff run signoff/colser.toml` ended SIGNOFF OPEN with only rows of `signoff/pending` open, in 9.0 minutes wall and 48.1 CPU minutes. `make test` builds the cells and views again, so characterisation runs twice in that sequence.
 

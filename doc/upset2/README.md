@@ -57,7 +57,7 @@ The run, `python -m colser.upset2 hzdff_1 --netlist cells/hzdff_1.cdl --out doc/
 
 The unit tests read both committed files. The sha256 of each must equal that of its CDL, so `make upset2` runs again whenever a CDL changes. Every flipping row must stand in the spaced-node table of `doc/spec.md` with the same nets, driven diffusions and state, and with the same least charge to two decimals. A table row with a least charge that the study does not flip fails as well.
 
-The same command runs on the extracted cell. CI runs it on hzlat_1 only, because hzdff_1 is not drawn yet.
+The same command runs on the extracted cell. CI runs it on hzlat_1 only. The extracted study of hzdff_1 is not run yet, and waits for its upset bench.
 
 ```
 python -m colser.upset2 hzlat_1 --netlist build/extracted/hzlat_1.spice --gds build/gds/hzlat_1.gds --pending signoff/pending
