@@ -711,17 +711,21 @@ def reachable(pin, rows):
     return REACHABLE[key]
 
 
+def runs_blocked(spans, rows):
+    """The run rows that every one of the spans, the metal a pin may draw, comes within M1.b of."""
+    return frozenset(y for y in rows.run_rows
+                     if not any(metal1_clear(rows.band_metal("run", y), span) for span in spans))
+
+
 def blockers(pins, rows):
     """The run rows that each pin blocks in its band column wherever its metal goes: every row at a
     crossing strap, and at a gate the rows that the contact of each of its pad rows comes within M1.b of."""
-    runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
     found = {}
     for pin in pins:
         if pin.kind == "cross":
             blocked = frozenset(rows.run_rows)
         elif pin.kind == "gate":
-            pads = [contact_pad(name, rows) for name in pad_rows(pin, rows)]
-            blocked = frozenset(y for y, run in runs.items() if not any(metal1_clear(run, pad) for pad in pads))
+            blocked = runs_blocked([contact_pad(name, rows) for name in pad_rows(pin, rows)], rows)
         else:
             continue
         found.setdefault((pin.position, pin.side), []).append((pin.net, blocked))
@@ -748,7 +752,6 @@ def wires(sequence, rows, ports=()):
     for net, ordered in chains.items():
         reached[net] = [reachable(first, rows) & reachable(last, rows) for first, last in zip(ordered, ordered[1:])]
     blocked = blockers(pins, rows)
-    runs = {y: rows.band_metal("run", y) for y in rows.run_rows}
     least = {"n": rows.band_metal("n_run", rows.gate_low), "p": rows.band_metal("p_run", rows.gate_high)}
     for net, ordered in chains.items():
         for index, pin in enumerate(ordered):
@@ -757,7 +760,7 @@ def wires(sequence, rows, ports=()):
             own = set(rows.n_trunks if pin.row == "n" else rows.p_trunks)
             beside = [reached[net][i] for i in (index - 1, index) if 0 <= i < len(reached[net])]
             if beside and all(not any(t.layer == "m2" and t.y in own for t in allowed) for allowed in beside):
-                stopped = frozenset(y for y, run in runs.items() if not metal1_clear(run, least[pin.row]))
+                stopped = runs_blocked([least[pin.row]], rows)
                 blocked.setdefault((pin.position, pin.side), []).append((net, stopped))
 
     found = []

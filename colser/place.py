@@ -362,7 +362,6 @@ class Builder:
             feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, spans["p"][0] + 0.05, net))
         elif pin is not None:
             for low, high in drawn_spans(pin, self.rows):
-                # A via at the end of the narrow band strap has side enclosures only, so its end is an endcap
                 if row == "n":
                     feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, high, net))
                 else:

@@ -225,17 +225,19 @@ def metal(pin, needs, rows):
         return [("", [rows.band_metal("cross")], 0)]
     if pin.kind == "contact":
         own = rows.n_trunks if pin.row == "n" else rows.p_trunks
-        reach = None
+        farthest = None
         for y, via in needs:
             if via and any(at(y, t) for t in own):
                 continue
             if not in_band(y, rows):
                 return None
+
+            # A via at the end of the narrow band strap has side enclosures only, so its end is an endcap
             edge = y + (end if via else side) if pin.row == "n" else y - (end if via else side)
-            reach = edge if reach is None else (max(reach, edge) if pin.row == "n" else min(reach, edge))
-        if reach is None:
+            farthest = edge if farthest is None else (max(farthest, edge) if pin.row == "n" else min(farthest, edge))
+        if farthest is None:
             return [("", [], 0)]
-        span = (rows.n_strap_top, reach) if pin.row == "n" else (reach, rows.p_strap_bottom)
+        span = (rows.n_strap_top, farthest) if pin.row == "n" else (farthest, rows.p_strap_bottom)
         return [("", [(round(span[0], 4), round(span[1], 4))], 1)]
 
     found = []
@@ -304,8 +306,8 @@ def tracks_of(rows):
 
 
 # Bounds of the negotiation: rounds of rip-up and reroute, rounds without fewer clashes before it gives
-# up, the price of metal that two nets share in the
-# first round and its growth from round to round, and the history added where nets still clash
+# up, the price of metal that two nets share in the first round and its growth from round to round,
+# and the history added where nets still clash
 ROUNDS = 40
 STALLED = 12
 SHARE_PRICE = 4.0
@@ -413,14 +415,18 @@ class Router:
         return sum(1 for a, b, owner in self.busy[track] if owner != net
                    and (low - reach <= b < low or high < a <= high + reach))
 
+    def holding(self, net):
+        """What a net holds: its Metal1 claims, its Metal2 spans, its wires and its stub."""
+        return self.held.setdefault(net, {"claims": [], "busy": [], "wires": []})
+
     def take(self, net, claims):
         for position, side, span, feature in claims:
             self.band.setdefault((position, side), []).append((span, net, feature))
-        self.held.setdefault(net, {"claims": [], "busy": []})["claims"] += claims
+        self.holding(net)["claims"] += claims
 
     def hold(self, net, track, low, high):
         self.busy[track].append((low, high, net))
-        self.held.setdefault(net, {"claims": [], "busy": []})["busy"].append((track, low, high))
+        self.holding(net)["busy"].append((track, low, high))
 
     def rip_up(self, net, pins):
         held = self.held.pop(net, None)
@@ -443,6 +449,12 @@ class Router:
         places = {(position, side) for position, side, span, feature in claims}
         return self.history_of(places) + self.price * self.clashes(net, claims)
 
+    def metal2_cost(self, net, track, low, high):
+        """History and the price of clashes of Metal2 on a track over positions low to high."""
+        shared = sum(1 for a, b, owner in self.busy[track] if owner != net and not (high < a or low > b))
+        history = sum(self.history.get(("m2", track, position), 0.0) for position in range(low, high + 1))
+        return history + self.price * shared
+
     def wire_cost(self, net, track, first, last):
         """Cost of a wire on a track between two pins, with the claims of a run, or None."""
         fixed = self.fixed.get(net)
@@ -450,9 +462,7 @@ class Router:
             return None
         low, high = first.position, last.position
         if track.layer == "m2":
-            shared = sum(1 for a, b, owner in self.busy[track.y] if owner != net and not (high < a or low > b))
-            history = sum(self.history.get(("m2", track.y, position), 0.0) for position in range(low, high + 1))
-            return METAL2 + CROWD * self.ends_near(net, track.y, low, high) + history + self.price * shared, []
+            return METAL2 + CROWD * self.ends_near(net, track.y, low, high) + self.metal2_cost(net, track.y, low, high), []
         run = self.rows.band_metal("run", track.y)
         claims = [(position, side, run, RUN) for position, side in spans_between(first, last)]
         return self.claim_cost(net, claims), claims
@@ -557,7 +567,7 @@ class Router:
                 raise RouteError(f"net {net} finds no track over positions {ordered[0].position} "
                                  f"to {ordered[-1].position}")
             self.commit(net, ordered, best)
-        if net in self.ports and not any(track.layer == "m2" for track, _, _ in self.held.get(net, {}).get("wires", [])):
+        if net in self.ports and not any(track.layer == "m2" for track, _, _ in self.holding(net)["wires"]):
             self.stub(net, ordered)
         for pin in pins:
             if pin.kind == "gate" and not pin.pad:
@@ -570,11 +580,9 @@ class Router:
             if pin.kind == "gate":
                 pin.pad = pad
             pin.heights = tuple(needs)
-        held = self.held.setdefault(net, {"claims": [], "busy": []})
-        held["wires"] = []
         for index, (track, claims) in enumerate(wires):
             self.take(net, claims)
-            held["wires"].append((track, ordered[index], ordered[index + 1]))
+            self.holding(net)["wires"].append((track, ordered[index], ordered[index + 1]))
             if track.layer == "m2":
                 self.hold(net, track.y, ordered[index].position, ordered[index + 1].position)
 
@@ -598,15 +606,14 @@ class Router:
         for pin in ordered:
             low = high = pin.position
             for track in tracks:
-                shared = sum(1 for a, b, owner in self.busy[track] if owner != net and not (high < a or low > b))
-                history = sum(self.history.get(("m2", track, position), 0.0) for position in range(low, high + 1))
+                occupied = self.metal2_cost(net, track, low, high)
                 needs = sorted(set(pin.heights) | {(track, True)})
                 for pad, spans, cost in metal(pin, needs, self.rows) or []:
                     if pin.kind == "gate" and pin.pad and pad != pin.pad:
                         continue
                     claims = [claim(pin, span) for span in spans]
                     total = (CROWD * (self.crowded(net, claims) + self.ends_near(net, track, low, high, 3))
-                             + STRETCH * cost + self.claim_cost(net, claims) + history + self.price * shared)
+                             + STRETCH * cost + self.claim_cost(net, claims) + occupied)
                     found.append((total, len(found), pin, track, pad, needs, claims, low, high))
         if not found:
             raise RouteError(f"port {net} finds no track for its pin")
@@ -618,7 +625,7 @@ class Router:
             pin.pad = pad
         pin.heights = tuple(needs)
         self.hold(net, track, low, high)
-        self.held[net]["stub"] = track
+        self.holding(net)["stub"] = track
 
     # Clashes and the result
 
@@ -647,7 +654,7 @@ class Router:
     def plan(self):
         plan = Plan(self.pins, contacts=self.contacts)
         for net, held in sorted(self.held.items()):
-            for track, first, last in held.get("wires", []):
+            for track, first, last in held["wires"]:
                 previous = plan.segments[-1] if plan.segments else None
                 if previous is not None and previous.net == net and previous.track == track and previous.pins[-1] is first:
                     previous.pins.append(last)
