@@ -10,13 +10,11 @@ JOBS ?= $(shell nproc)
 # Run every tool that calls python3, the signoff benches among them, in the project's environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CELLS := hzinv_1 hzlat_1
-# Drawn and signed off in the drawn checks only, until their views are written
-DRAWN := hzdff_1
+CELLS := hzinv_1 hzlat_1 hzdff_1
 CASES := nand2_case hzinv_cross_case nor2_yfirst_case nand2_kit_case aoi21_case inv4_case buf4_case celem_case \
 	tgmux2_case tglatch_case xortg_case inv16_case cinvlatch_case buflatch_case
 
-.PHONY: all install cells cases views block datasheets refresh test unit signoff clean upset2
+.PHONY: all install cells cases views block datasheets refresh test unit signoff clean upset2 skew
 
 all: install cells cases views
 
@@ -29,7 +27,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 cells: install
-	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS) $(DRAWN) --jobs $(JOBS)
+	$(STAGE) cells -- $(PYTHON) -m colser.generate $(CELLS) --jobs $(JOBS)
 
 cases: install
 	$(STAGE) cases -- $(PYTHON) -m colser.generate $(CASES) --cells-dir tests/cases/cells --build build/cases \
@@ -40,6 +38,11 @@ views: install
 	$(STAGE) extract -- $(SIGNOFF) extract signoff/colser.toml $(CELLS)
 	$(STAGE) characterise -- $(PYTHON) -m colser.characterise $(CELLS)
 	$(STAGE) verilog -- $(PYTHON) -m colser.verilog $(CELLS)
+
+# Compare OpenSTA with ngspice while the copies of a pair are apart
+skew: install
+	$(PYTHON) -m colser.skew hzdff_1
+	$(PYTHON) -m colser.skew hzlat_1
 
 # Place and route the block with the row cells
 block:
@@ -60,6 +63,7 @@ refresh:
 
 test: all block
 	$(STAGE) unit -- $(PYTHON) -m pytest -q
+	$(STAGE) skew -- $(MAKE) --no-print-directory skew
 	$(STAGE) upset2-extracted -- $(PYTHON) -m colser.upset2 hzlat_1 --netlist build/extracted/hzlat_1.spice \
 		--gds build/gds/hzlat_1.gds --pending signoff/pending
 	$(STAGE) signoff -- $(SIGNOFF) run signoff/colser.toml

@@ -110,15 +110,22 @@ def transient(cell, length, stop):
 
 
 class Writes:
-    """The edges that take a cell from a transparent start to a stored state, WRITE_STEP apart."""
+    """The edges that take a cell from a transparent start to a stored state, WRITE_STEP apart.
 
-    def __init__(self, cell, vector, stored):
+    A flip-flop starts with its outputs unknown and writes them on its first clock edge, so the
+    step after that edge is SETTLE longer, to let the heaviest load follow.
+    """
+
+    def __init__(self, cell, vector, stored, settle=0.0):
         self.path = cell.logic.write_path(vector, stored)
-        self.begin = EDGE_START + (len(self.path) - 1) * WRITE_STEP
+        flop = cell.logic.latch is not None and cell.logic.latch.kind == "flop"
+        self.starts = [EDGE_START + (step - 1) * WRITE_STEP + (settle if flop and step > 1 else 0.0)
+                       for step in range(len(self.path) + 1)]
+        self.begin = self.starts[len(self.path)]
 
     def edges(self, pin):
         length = ramp_length(WRITE_SLEW)
-        return [(EDGE_START + (step - 1) * WRITE_STEP, length) for step in range(1, len(self.path))
+        return [(self.starts[step], length) for step in range(1, len(self.path))
                 if self.path[step][pin] != self.path[step - 1][pin]]
 
     def sources(self, pins, vdd, moving=(), length=0.0):
@@ -164,9 +171,13 @@ class InputEdge(Task):
         super().__init__(cell, corner)
         self.pins, self.edge, self.side, self.slew, self.changes, self.stored = pins, edge, side, slew, changes, stored
         self.pin = pins[0]
+
+        # Simulate each output once; its arcs from every pin of the group share the run
+        self.switched = list({change.output.name: change for change in changes}.values())
         self.length = ramp_length(slew)
         vector = {**side, **{pin: int(edge == "fall") for pin in pins}}
-        self.writes = Writes(cell, {name: vector[name] for name in cell.logic.inputs}, stored)
+        settle = 6 * SETTLE_RESISTANCE * max(LOADS) * 1e-3
+        self.writes = Writes(cell, {name: vector[name] for name in cell.logic.inputs}, stored, settle)
         self.begin = self.writes.begin
 
     def start(self, title):
@@ -196,7 +207,7 @@ class EdgeTask(InputEdge):
             lines.append(f"Vdd{index} vdd{index} 0 {vdd:g}")
             lines.append(cell.instance(index, nodes))
             vectors.append(f"i(vdd{index})")
-            for change in self.changes:
+            for change in self.switched:
                 node = nodes[change.output.name]
                 vectors.append(f"v({node})")
                 if change.before is None:
@@ -218,7 +229,7 @@ class EdgeTask(InputEdge):
             leakage = current[-1]
             energy = integral(time_ns, current - leakage, start, stop) * vdd * 1e-9
             charged = 0.0
-            for change in self.changes:
+            for change in self.switched:
                 wave = data[f"v({change.output.name.lower()}_{index})"]
                 rising = change.after == 1
                 edge = "rise" if rising else "fall"
@@ -230,8 +241,8 @@ class EdgeTask(InputEdge):
                 if rising:
                     charged += load * 1e-12 * vdd * vdd
                 results.append({"output": change.output.name, "load": load, "delay": delay, "slew": slew})
-            share = (energy - charged) / len(self.changes)
-            for item in results[-len(self.changes):]:
+            share = (energy - charged) / len(self.switched)
+            for item in results[-len(self.switched):]:
                 item["energy"] = share * 1e12
         return results
 
@@ -244,12 +255,12 @@ class DisableTask(InputEdge):
         lines = self.start("disable")
         lines.append(f"Vdd vdd 0 {vdd:g}")
         vectors = [f"v({self.pin.lower()})"]
-        for change in self.changes:
+        for change in self.switched:
             held = DISABLE_HOLD if change.before else 1 - DISABLE_HOLD
             lines.append(f"Vhold{change.output.name} {change.output.name.lower()} 0 {vdd * held:g}")
             vectors.append(f"i(vhold{change.output.name.lower()})")
         for output in cell.logic.outputs:
-            if output.name not in {change.output.name for change in self.changes}:
+            if output.name not in {change.output.name for change in self.switched}:
                 lines.append(f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p")
         lines.append(cell.instance(0, self.nodes()))
         return "\n".join(lines), vectors, self.transient(self.begin + self.length + 1.0)
@@ -258,7 +269,7 @@ class DisableTask(InputEdge):
         time_ns = data["time"] * 1e9
         input_at = crossing(time_ns, data[f"v({self.pin.lower()})"], self.corner.vdd * DELAY_LEVEL, self.edge, self.begin)
         results = []
-        for change in self.changes:
+        for change in self.switched:
             current = abs(data[f"i(vhold{change.output.name.lower()})"])
             held = float(numpy.interp(self.begin - STANDING_LEAD, time_ns, current))
             if held <= 0:
@@ -409,7 +420,7 @@ class LeakageTask(Task):
 
 
 class ConstraintTask(Task):
-    """Setup and hold of a latch's data against the closing enable edge, over a grid of slews.
+    """Setup and hold of the data against the closing enable edge of a latch or the clock edge of a flop.
 
     Each grid point takes two bisections, whose trials of a round run one after another in one
     ngspice session. The setup is the least time by which the data edge may lead the enable edge,
@@ -423,6 +434,11 @@ class ConstraintTask(Task):
         self.edge = edge
         self.points = [(data, enable) for data in CONSTRAINT_SLEWS for enable in CONSTRAINT_SLEWS]
 
+        # A flip-flop takes the old value on a first clock pulse, and its rising edge then captures
+        self.flop = cell.logic.latch.kind == "flop"
+        self.base = EDGE_START + (2 * WRITE_STEP if self.flop else 0.0)
+        self.timing_edge = "rising" if self.flop else "falling"
+
     def reach(self, point):
         return (ramp_length(point[0]) + ramp_length(point[1])) / 2 + SEARCH_MARGIN
 
@@ -430,7 +446,7 @@ class ConstraintTask(Task):
         """(data edge start, enable edge start, judging time) of a trial; an offset counts towards the safe side."""
         data_length, enable_length = ramp_length(point[0]), ramp_length(point[1])
         lead = offset if kind == "setup" else -offset
-        closing = EDGE_START + max(lead + data_length / 2, enable_length / 2)
+        closing = self.base + max(lead + data_length / 2, enable_length / 2)
         judged = max(closing - lead + data_length / 2, closing + enable_length / 2) + JUDGE_TIME
         return closing - lead - data_length / 2, closing - enable_length / 2, judged
 
@@ -441,7 +457,7 @@ class ConstraintTask(Task):
         nodes.update({pin: "enable" for pin in latch.enable})
         nodes.update({output.name: output.name.lower() for output in cell.logic.outputs})
         lines = deck_header(cell, self.corner, f"{self.edge} setup and hold")
-        lines += [f"Vdd vdd 0 {vdd:g}", pwl("data", int(self.edge == "fall"), [], vdd), pwl("enable", 1, [], vdd)]
+        lines += [f"Vdd vdd 0 {vdd:g}", pwl("data", int(self.edge == "fall"), [], vdd), pwl("enable", int(not self.flop), [], vdd)]
         lines += [f"C{output.name} {output.name.lower()} 0 {LOADS[0]:g}p" for output in cell.logic.outputs]
         lines.append(cell.instance(0, nodes))
         return "\n".join(lines), [f"v({output.name.lower()})" for output in cell.logic.outputs]
@@ -451,11 +467,23 @@ class ConstraintTask(Task):
         vdd = self.corner.vdd
         data_start, enable_start, _ = self.timing(kind, point, offset)
         old = vdd * (self.edge == "fall")
+        data_length, enable_length = ramp_length(point[0]), ramp_length(point[1])
+        data = (0.0, old, data_start, old, data_start + data_length, vdd - old)
+        if self.flop and kind == "hold":
+            # Write the new level first, so that the output must move to show that the old one was taken
+            write = ramp_length(WRITE_SLEW)
+            back = EDGE_START + 1.5 * WRITE_STEP
+            data = (0.0, vdd - old, back, vdd - old, back + write, old) + data[2:]
+        if self.flop:
+            write = ramp_length(WRITE_SLEW)
+            enable = (0.0, 0.0, EDGE_START, 0.0, EDGE_START + write, vdd, EDGE_START + WRITE_STEP, vdd,
+                      EDGE_START + WRITE_STEP + write, 0.0, enable_start, 0.0, enable_start + enable_length, vdd)
+        else:
+            enable = (0.0, vdd, enable_start, vdd, enable_start + enable_length, 0.0)
         lines = []
-        for source, level, start, length in (("vdata", old, data_start, ramp_length(point[0])),
-                                             ("venable", vdd, enable_start, ramp_length(point[1]))):
-            points = (0.0, level, start * 1e-9, level, (start + length) * 1e-9, vdd - level)
-            lines.append(f"alter @{source}[pwl] = [ {' '.join(f'{value:.9g}' for value in points)} ]")
+        for source, points in (("vdata", data), ("venable", enable)):
+            scaled = [value * 1e-9 if index % 2 == 0 else value for index, value in enumerate(points)]
+            lines.append(f"alter @{source}[pwl] = [ {' '.join(f'{value:.9g}' for value in scaled)} ]")
         return lines
 
     def passes(self, folder, name, trials):
@@ -590,13 +618,16 @@ def collect(cell, corner, tasks, results):
     data = liberty.CellData(cell.name, cell.logic, corner, SLEWS, LOADS)
     for task, result in zip(tasks, results):
         if isinstance(task, EdgeTask):
+            # Share an output's energy among the arcs from the pins of the group, as the input energy is shared
             for item in result:
-                change = next(change for change in task.changes if change.output.name == item["output"])
-                data.add_edge(change, task.slew, item["load"], item["delay"], item["slew"], item["energy"])
+                arcs = [change for change in task.changes if change.output.name == item["output"]]
+                for change in arcs:
+                    data.add_edge(change, task.slew, item["load"], item["delay"], item["slew"], item["energy"] / len(arcs))
         elif isinstance(task, DisableTask):
             for item in result:
-                change = next(change for change in task.changes if change.output.name == item["output"])
-                data.add_disable(change, task.slew, item["delay"], item["slew"])
+                for change in task.changes:
+                    if change.output.name == item["output"]:
+                        data.add_disable(change, task.slew, item["delay"], item["slew"])
         elif isinstance(task, InputEnergyTask):
             for pin in task.pins:
                 data.add_input_energy(pin, task.edge, task.side, task.slew, result["energy"] / len(task.pins))
@@ -608,9 +639,11 @@ def collect(cell, corner, tasks, results):
         elif isinstance(task, ConstraintTask):
             latch = cell.logic.latch
             for (data_slew, enable_slew), figures in result.items():
-                for pin, related in zip(latch.data, latch.enable):
-                    for kind, value in figures.items():
-                        data.add_constraint(pin, related, f"{kind}_falling", task.edge, data_slew, enable_slew, value)
+                for pin in latch.data:
+                    for related in latch.enable:
+                        for kind, value in figures.items():
+                            data.add_constraint(pin, related, f"{kind}_{task.timing_edge}", task.edge, data_slew,
+                                                enable_slew, value)
     return data
 
 

@@ -20,10 +20,14 @@ SLEW = 0.1
 LOAD = 0.005
 
 KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
-KIT_CELLS = {"gate": ("sg13g2_inv_1", "sg13g2_einvn_2"), "latch": ("sg13g2_dlhq_1",)}
+KIT_CELLS = {"gate": ("sg13g2_inv_1", "sg13g2_einvn_2"), "latch": ("sg13g2_dlhq_1",), "flop": ("sg13g2_dfrbp_1",)}
+
+# Clock pin and output of the kit cell that a storage cell's clock-to-output is quoted beside
+KIT_CLOCKED = {"sg13g2_dlhq_1": ("GATE", "Q"), "sg13g2_dfrbp_1": ("CLK", "Q")}
 
 # Rows of the specification that a cell's own bench gives
-SPEC_ROWS = {"hzinv_1": ("hzinv_hold",), "hzlat_1": ("hzlat_flips", "hzlat_rect_flips")}
+SPEC_ROWS = {"hzinv_1": ("hzinv_hold",), "hzlat_1": ("hzlat_flips", "hzlat_rect_flips"),
+             "hzdff_1": ("hzdff_flips", "hzdff_rect_flips", "hzdff_stopped")}
 
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 SUPPLY_DIRECTIONS = {"VDD": "supply", "VSS": "ground"}
@@ -235,16 +239,28 @@ def constraints(cell, pin):
 
 
 def kit_figures(corner, names):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DatasheetError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBERTY[corner]
-    library = read(path)
+    library = kit_library(corner)
     figures = {}
     for name in names:
         cell = library.child("cell", name)
         figures[name] = (float(cell.attributes["area"]), float(cell.attributes["cell_leakage_power"]))
     return figures
+
+
+def kit_library(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set")
+    return read(Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBERTY[corner])
+
+
+def kit_delay(corner, name, pin, output, edge):
+    """A kit cell's delay from PIN to OUTPUT at the quoted point, in ns."""
+    found = [delay for related, _, _, kind, delay in arcs(kit_library(corner).child("cell", name), output)
+             if related == pin and kind == edge]
+    if not found:
+        raise DatasheetError(f"the kit's {name} has no {edge} arc from {pin} to {output}")
+    return max(found)
 
 
 def write(cell_name, libraries, values_path, report_path, lef_path, logic_path, cdl_path, upset_folder):
@@ -262,7 +278,7 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path, 
     rows = list(SPEC_ROWS.get(cell_name, ()))
     values = read_values(values_path, rows) if rows else {}
     outputs = [output.name for output in logic.outputs]
-    kit_cells = KIT_CELLS["latch" if logic.latch is not None else "gate"]
+    kit_cells = KIT_CELLS["gate" if logic.latch is None else logic.latch.kind]
 
     lines = [f"# {cell_name}", "",
              f"This datasheet is written by `python -m colser.datasheet {cell_name}` from the files named under each table.",
@@ -273,7 +289,8 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path, 
     lines += [f"| {port} | {direction} | {function} |" for port, direction, function in ports]
     lines.append("")
     if logic.latch is not None:
-        lines += [f"In the functions, {logic.latch.state[0]} is the value that the latch holds.", ""]
+        holder = "latch" if logic.latch.kind == "latch" else "flip-flop"
+        lines += [f"In the functions, {logic.latch.state[0]} is the value that the {holder} holds.", ""]
     lines += [f"Source: `{Path(cdl_path).as_posix()}` for the ports and their directions, "
               f"and `{Path(logic_path).as_posix()}` for the functions.", ""]
 
@@ -326,7 +343,17 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path, 
             if kind == "three_state_disable":
                 edge_text = "0 to Z" if edge == "rise" else "1 to Z"
             lines.append(f"| {pin} | {output} | {kind.replace('_', ' ')} | {when} | {edge_text} | " + " | ".join(shown) + " |")
-    lines += ["", "Source: the Liberty files above.", ""]
+    clocked = [name for name in kit_cells if name in KIT_CLOCKED]
+    for name in clocked:
+        pin, output = KIT_CLOCKED[name]
+        for edge in ("rise", "fall"):
+            shown = [f"{kit_delay(corner, name, pin, output, edge) * 1000:.1f}" if corner in KIT_LIBERTY else ""
+                     for corner in corners]
+            lines.append(f"| Kit {name} {pin} | {output} | rising edge | | {edge} | " + " | ".join(shown) + " |")
+    source = "Source: the Liberty files above"
+    if clocked:
+        source += ", and the kit's sg13g2_stdcell Liberty files for " + ", ".join(clocked)
+    lines += ["", source + ".", ""]
 
     # Setup and hold
     timed = [pin for pin in logic.inputs if constraints(cells[corners[0]], pin)]

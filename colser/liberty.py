@@ -234,7 +234,10 @@ def cell_group(data, area):
             lines.append("      }")
         lines.append("    }")
     latch = data.logic.latch
-    if latch is not None:
+    if latch is not None and latch.kind == "flop":
+        lines += [f"    ff ({', '.join(latch.state)}) {{", f'      clocked_on : "{" & ".join(latch.enable)}";',
+                  f'      next_state : "{" & ".join(latch.data)}";', "    }"]
+    elif latch is not None:
         lines += [f"    latch ({', '.join(latch.state)}) {{", f'      enable : "{" & ".join(latch.enable)}";',
                   f'      data_in : "{" & ".join(latch.data)}";', "    }"]
     lines.append("  }")

@@ -140,6 +140,8 @@ class Output:
 class Latch:
     """A latch whose enable and data pins come in copies that always carry equal values."""
 
+    kind = "latch"
+
     def __init__(self, state, enable, data):
         self.state, self.enable, self.data = tuple(state), tuple(enable), tuple(data)
 
@@ -149,8 +151,45 @@ class Latch:
     def next(self, levels, stored):
         return levels[self.data[0]] if self.transparent(levels) else stored
 
+    def step(self, before, after, stored):
+        """The value held after an input change."""
+        return self.next(after, stored)
+
     def levels(self, stored):
         return {self.state[0]: stored, self.state[1]: 1 - stored}
+
+    def write_path(self, vector, stored):
+        """Vectors from a transparent start to the state, so that the DC point holds no doubt."""
+        if self.transparent(vector):
+            return [dict(vector)]
+        start = dict(vector)
+        start.update({pin: 1 for pin in self.enable})
+        start.update({pin: stored for pin in self.data})
+        closed = {**start, **{pin: 0 for pin in self.enable}}
+        return [start, closed] + ([dict(vector)] if closed != vector else [])
+
+
+class Flop(Latch):
+    """A rising-edge flip-flop whose clock and data pins come in copies; enable names the clock copies."""
+
+    kind = "flop"
+
+    def transparent(self, levels):
+        return False
+
+    def step(self, before, after, stored):
+        rose = all(not before[pin] and after[pin] for pin in self.enable)
+        return after[self.data[0]] if rose else stored
+
+    def write_path(self, vector, stored):
+        """Vectors from a capturing clock edge to the state: the clock falls first, then the data moves."""
+        start = {**vector, **{pin: 0 for pin in self.enable}, **{pin: stored for pin in self.data}}
+        path = [start, {**start, **{pin: 1 for pin in self.enable}}]
+        clock = {pin: vector[pin] for pin in self.enable}
+        for target in ({**path[-1], **clock}, dict(vector)):
+            if target != path[-1]:
+                path.append(target)
+        return path
 
 
 class CellLogic:
@@ -176,13 +215,13 @@ class CellLogic:
         latch, cell = self.latch, self.cell
         pins = latch.enable + latch.data
         if len(latch.enable) != len(latch.data):
-            raise LogicError(f"{cell}: the latch has {len(latch.enable)} enable and {len(latch.data)} data copies")
+            raise LogicError(f"{cell}: the {latch.kind} has {len(latch.enable)} enable and {len(latch.data)} data copies")
         if len(set(pins)) != len(pins) or sorted(pins) != sorted(self.inputs):
-            raise LogicError(f"{cell}: the latch's enable and data must name every input once")
+            raise LogicError(f"{cell}: the {latch.kind}'s clock or enable and data must name every input once")
         if len(set(latch.state)) != 2 or set(latch.state) & (set(self.inputs) | {output.name for output in self.outputs}):
-            raise LogicError(f"{cell}: the latch needs two state names of its own")
+            raise LogicError(f"{cell}: the {latch.kind} needs two state names of its own")
         if any(output.three_state is not None for output in self.outputs):
-            raise LogicError(f"{cell}: a latch output cannot be three-state")
+            raise LogicError(f"{cell}: a {latch.kind} output cannot be three-state")
 
     @property
     def groups(self):
@@ -213,29 +252,26 @@ class CellLogic:
         return dict(vector) if stored is None else {**vector, **self.latch.levels(stored)}
 
     def write_path(self, vector, stored):
-        """Vectors from a transparent start to the state, so that the DC point holds no doubt."""
-        if self.latch is None or self.latch.transparent(vector):
+        if self.latch is None:
             return [dict(vector)]
-        start = dict(vector)
-        start.update({pin: 1 for pin in self.latch.enable})
-        start.update({pin: stored for pin in self.latch.data})
-        closed = {**start, **{pin: 0 for pin in self.latch.enable}}
-        return [start, closed] + ([dict(vector)] if closed != vector else [])
+        return self.latch.write_path(vector, stored)
 
     def changes(self):
-        """Every group edge from every state, with the outputs before and after."""
+        """Every group edge from every state, with the outputs before and after, once for each pin of the group."""
         for before, stored in self.states():
             for group in self.groups:
                 after = dict(before)
                 for pin in group:
                     after[pin] = 1 - before[pin]
-                kept = None if self.latch is None else self.latch.next(after, stored)
+                kept = None if self.latch is None else self.latch.step(before, after, stored)
                 role = None if self.latch is None else "enable" if group == self.latch.enable else "data"
                 side = {name: level for name, level in before.items() if name not in group}
                 edge = "rise" if after[group[0]] else "fall"
-                for index, output in enumerate(self.outputs):
-                    yield Change(group[index % len(group)], edge, side, output, output.level(self.levels(before, stored)),
-                                 output.level(self.levels(after, kept)), group, stored, role)
+                for output in self.outputs:
+                    was = output.level(self.levels(before, stored))
+                    now = output.level(self.levels(after, kept))
+                    for pin in group:
+                        yield Change(pin, edge, side, output, was, now, group, stored, role)
 
 
 class Change:
@@ -283,19 +319,22 @@ def _pin_list(path, value, what):
     return value
 
 
-def read_latch(path, entry):
+def read_storage(path, kind, entry):
+    """A [latch] table (state, enable, data) or a [flop] table (state, clock, data)."""
+    control = "enable" if kind == "latch" else "clock"
     if not isinstance(entry, dict):
-        raise LogicError(f"{path}: latch must be a table")
-    extra = set(entry) - {"state", "enable", "data"}
+        raise LogicError(f"{path}: {kind} must be a table")
+    extra = set(entry) - {"state", control, "data"}
     if extra:
-        raise LogicError(f"{path}: latch has unknown keys {sorted(extra)}")
-    for key in ("state", "enable", "data"):
+        raise LogicError(f"{path}: {kind} has unknown keys {sorted(extra)}")
+    for key in ("state", control, "data"):
         if key not in entry:
-            raise LogicError(f"{path}: latch needs {key}")
-    state = _pin_list(path, entry["state"], "latch state")
+            raise LogicError(f"{path}: {kind} needs {key}")
+    state = _pin_list(path, entry["state"], f"{kind} state")
     if len(state) != 2:
-        raise LogicError(f"{path}: latch state names the stored value and its inverse")
-    return Latch(state, _pin_list(path, entry["enable"], "latch enable"), _pin_list(path, entry["data"], "latch data"))
+        raise LogicError(f"{path}: {kind} state names the stored value and its inverse")
+    made = Latch if kind == "latch" else Flop
+    return made(state, _pin_list(path, entry[control], f"{kind} {control}"), _pin_list(path, entry["data"], f"{kind} data"))
 
 
 def read_ports(path, entry, pins):
@@ -323,7 +362,7 @@ def read_logic(path, cell):
         raise LogicError(f"cannot read {path}: {error.strerror}")
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise LogicError(f"{path}: {error}")
-    unknown = set(data) - {"cell", "inputs", "outputs", "latch", "ports"}
+    unknown = set(data) - {"cell", "inputs", "outputs", "latch", "flop", "ports"}
     if unknown:
         raise LogicError(f"{path}: unknown keys {sorted(unknown)}")
     if data.get("cell") != cell:
@@ -342,6 +381,9 @@ def read_logic(path, cell):
         if extra:
             raise LogicError(f"{path}: output {name} has unknown keys {sorted(extra)}")
         outputs.append(Output(name, entry["function"], entry.get("three_state")))
-    latch = read_latch(path, data["latch"]) if "latch" in data else None
+    if "latch" in data and "flop" in data:
+        raise LogicError(f"{path}: a cell holds either a latch or a flop")
+    kind = next((name for name in ("latch", "flop") if name in data), None)
+    latch = read_storage(path, kind, data[kind]) if kind else None
     ports = read_ports(path, data["ports"], inputs + [output.name for output in outputs]) if "ports" in data else None
     return CellLogic(cell, inputs, outputs, latch, ports)

@@ -79,25 +79,67 @@ def latch_lines(logic):
     return lines
 
 
-def latch_paths(logic, cell_group):
+def flop_lines(logic):
+    flop = logic.latch
+    data, clock = ", ".join(flop.data), ", ".join(flop.enable)
+    count = len(flop.data)
+    stored, master = flop.state[0], f"{flop.state[0]}_MASTER"
+    low, high = f"{count}'b{'0' * count}", f"{count}'b{'1' * count}"
+    not_high = " && ".join(f"{pin} !== 1'b1" for pin in flop.enable)
+    not_low = " && ".join(f"{pin} !== 1'b0" for pin in flop.enable)
+    lines = [f"  reg {stored}, {master};"]
+    if any(flop.state[1] in output.function.names() for output in logic.outputs):
+        lines.append(f"  wire {flop.state[1]} = ~{stored};")
+    lines += ["",
+              "  // Master open while both clock copies are low, slave while both are high",
+              "  // Copies that disagree leave the HZ stages floating, so each latch keeps its value",
+              f"  always @({' or '.join(flop.data + flop.enable)}) begin",
+              f"    if ({{{clock}}} === {low})",
+              f"      case ({{{data}}})",
+              f"        {low}: {master} = 1'b0;",
+              f"        {high}: {master} = 1'b1;",
+              f"        default: if (^{{{data}}} === 1'bx) {master} = 1'bx;",
+              "      endcase",
+              f"    else if ({not_high} && {{{data}}} !== {{{count}{{{master}}}}})",
+              f"      {master} = 1'bx;",
+              f"    if ({{{clock}}} === {high})",
+              f"      {stored} = {master};",
+              f"    else if ({not_low} && {master} !== {stored})",
+              f"      {stored} = 1'bx;",
+              "  end",
+              ""]
+    for output in logic.outputs:
+        lines.append(f"  assign {output.name} = {output.function.verilog()};")
+    return lines
+
+
+def storage_paths(logic, cell_group):
+    """Paths from every copy of the data and the clock or enable to every output, and the checks of every pair."""
     latch, lines = logic.latch, []
+    flop = latch.kind == "flop"
     for index, output in enumerate(logic.outputs):
-        data, enable = latch.data[index % len(latch.data)], latch.enable[index % len(latch.enable)]
-        for pin, kind in ((data, "combinational"), (enable, "rising_edge")):
+        own = latch.data[index % len(latch.data)]
+        sources = [(pin, "rising_edge") for pin in latch.enable]
+        if not flop:
+            sources = [(pin, "combinational") for pin in latch.data] + sources
+        for pin, kind in sources:
             found = arc_delays(cell_group, output.name, pin)
             if (kind, "rise") not in found or (kind, "fall") not in found:
                 raise VerilogError(f"{logic.cell}: no {kind} arc from {pin} to {output.name} in the Liberty file")
             delays = f"({found[(kind, 'rise')]:.4f}, {found[(kind, 'fall')]:.4f})"
             source = pin if kind == "combinational" else f"posedge {pin}"
-            target = output.name if kind == "combinational" else f"({output.name} : {data})"
+            target = output.name if kind == "combinational" else f"({output.name} : {own})"
             lines.append(f"    ({source} => {target}) = {delays};")
-    for data, enable in zip(latch.data, latch.enable):
-        found = constraint_limits(cell_group, data, enable)
-        for edge, word in (("rise", "posedge"), ("fall", "negedge")):
-            setup, hold = found.get(("setup_falling", edge)), found.get(("hold_falling", edge))
-            if setup is None or hold is None:
-                raise VerilogError(f"{logic.cell}: no setup and hold of a {edge} at {data} against {enable} in the Liberty file")
-            lines.append(f"    $setuphold(negedge {enable}, {word} {data}, {limit(setup)}, {limit(hold)});")
+    timing, word = ("rising", "posedge") if flop else ("falling", "negedge")
+    for data in latch.data:
+        for enable in latch.enable:
+            found = constraint_limits(cell_group, data, enable)
+            for edge, data_word in (("rise", "posedge"), ("fall", "negedge")):
+                setup, hold = found.get((f"setup_{timing}", edge)), found.get((f"hold_{timing}", edge))
+                if setup is None or hold is None:
+                    raise VerilogError(f"{logic.cell}: no setup and hold of a {edge} at {data} against {enable} "
+                                       "in the Liberty file")
+                lines.append(f"    $setuphold({word} {enable}, {data_word} {data}, {limit(setup)}, {limit(hold)});")
     return lines
 
 
@@ -129,7 +171,9 @@ def module(logic, cell_group, source):
              f"  output {', '.join(outputs)};", ""]
 
     # Function
-    if logic.latch is not None:
+    if logic.latch is not None and logic.latch.kind == "flop":
+        lines += flop_lines(logic)
+    elif logic.latch is not None:
         lines += latch_lines(logic)
     else:
         for output in logic.outputs:
@@ -142,7 +186,7 @@ def module(logic, cell_group, source):
     # Paths
     lines.append("  specify")
     if logic.latch is not None:
-        lines += latch_paths(logic, cell_group)
+        lines += storage_paths(logic, cell_group)
     else:
         for output in logic.outputs:
             used = output.function.names() + (output.three_state.names() if output.three_state else [])

@@ -4,9 +4,9 @@ import shutil
 
 import pytest
 
-from colser.characterise import (EDGE_START, JUDGE_BAND, LATCH_OPTIONS, SEARCH_ROUNDS, WRITE_STEP, CapacitanceTask, Cell,
-                                 CharacteriseError, ConstraintTask, DisableTask, EdgeTask, InputEnergyTask, LeakageTask,
-                                 collect, holds, main, runs_of, tasks_for)
+from colser.characterise import (EDGE_START, JUDGE_BAND, LATCH_OPTIONS, SEARCH_ROUNDS, SETTLE_RESISTANCE, WRITE_STEP,
+                                 CapacitanceTask, Cell, CharacteriseError, ConstraintTask, DisableTask, EdgeTask,
+                                 InputEnergyTask, LeakageTask, collect, holds, main, runs_of, tasks_for)
 from colser.measure import MeasureError
 from colser.logic import read_logic
 from colser.spice import Corner, prepare
@@ -87,17 +87,17 @@ def test_garbled_netlist_fails(tmp_path, capsys):
 
 # hzlat_1
 
-def flat_latch(tmp_path):
-    """The CDL of hzlat_1 with its M cards as X cards, the form of an extracted netlist."""
+def flat_latch(tmp_path, cell="hzlat_1"):
+    """The CDL of a cell with its M cards as X cards, the form of an extracted netlist."""
     lines = []
-    for line in (ROOT / "cells" / "hzlat_1.cdl").read_text().splitlines():
+    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0][0] in "Mm":
             words = ["X" + words[0][1:]] + [word for word in words[1:] if not word.startswith("ng=")]
         lines.append(" ".join(words))
-    path = tmp_path / "hzlat_1.spice"
+    path = tmp_path / f"{cell}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -213,8 +213,8 @@ def test_constraints_reach_both_copies(latch):
     task = ConstraintTask(latch, TT, "rise")
     result = {point: {"setup": 0.1, "hold": -0.05} for point in task.points}
     data = collect(latch, TT, [task], [result])
-    assert sorted(data.constraints) == [("D1", "GATE1", "hold_falling"), ("D1", "GATE1", "setup_falling"),
-                                        ("D2", "GATE2", "hold_falling"), ("D2", "GATE2", "setup_falling")]
+    assert sorted(data.constraints) == sorted((pin, gate, kind) for pin in ("D1", "D2") for gate in ("GATE1", "GATE2")
+                                              for kind in ("setup_falling", "hold_falling"))
 
 
 def test_missing_lef_fails(tmp_path, capsys):
@@ -241,3 +241,95 @@ def test_write_that_leaves_no_nodes_fails(latch, tmp_path, monkeypatch):
     (tmp_path / "write.nodes").write_text(".ic v(vdd) = 1.2\n.ic v(q1) = 1.2\n")
     with pytest.raises(CharacteriseError, match="holds no node of the cell"):
         task.written(tmp_path, "write")
+
+
+# hzdff_1
+
+@pytest.fixture
+def flop(tmp_path):
+    return Cell("hzdff_1", flat_latch(tmp_path, "hzdff_1"), read_logic(ROOT / "cells" / "hzdff_1.logic.toml", "hzdff_1"))
+
+
+def test_hzdff_task_counts(flop):
+    tasks = tasks_for(flop, TT)
+    counts = {}
+    for task in tasks:
+        counts[type(task).__name__] = counts.get(type(task).__name__, 0) + 1
+    print(counts)
+
+    # Two capturing edges, and quiet D edges in four states, CLK falls in two and CLK rises in two
+    assert counts == {"EdgeTask": 14, "InputEnergyTask": 56, "CapacitanceTask": 8, "LeakageTask": 8, "ConstraintTask": 2}
+
+
+def test_capturing_edge_is_written_first(flop):
+    task = next(t for t in tasks_for(flop, TT) if isinstance(t, EdgeTask) and t.side == {"D1": 1, "D2": 1} and t.slew == 0.1)
+    deck, _, _ = task.deck()
+    print(deck)
+    settle = 6 * SETTLE_RESISTANCE * 0.1e-3
+    assert task.pins == ("CLK1", "CLK2") and task.stored == 0
+    assert task.begin == pytest.approx(EDGE_START + 3 * WRITE_STEP + settle)
+
+    # The clock captures the stored 0 and the heaviest load settles; the clock falls, D rises, and the measured edge takes it
+    assert "Vclk1 clk1 0 PWL(0 0.0 0.05n 0.0 0.133333n 1.2 9.55n 1.2 9.63333n 0.0 10.55n 0.0 10.7167n 1.2)" in deck
+    assert "Vd2 d2 0 PWL(0 0.0 10.05n 0.0 10.1333n 1.2)" in deck
+    assert {(c.pin, c.output.name) for c in task.changes} == {(p, q) for p in ("CLK1", "CLK2") for q in ("Q1", "Q2")}
+    assert [c.output.name for c in task.switched] == ["Q1", "Q2"]
+
+
+def test_flop_arcs_share_one_run(flop):
+    task = next(t for t in tasks_for(flop, TT) if isinstance(t, EdgeTask) and t.side == {"D1": 1, "D2": 1} and t.slew == 0.1)
+    result = [{"output": q, "load": load, "delay": 0.3 if q == "Q1" else 0.31, "slew": 0.05, "energy": 0.008}
+              for load in (0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1) for q in ("Q1", "Q2")]
+    data = collect(flop, TT, [task], [result])
+    arcs = {key[:2]: entry for key, entry in data.edges.items()}
+    assert sorted(arcs) == [("Q1", "CLK1"), ("Q1", "CLK2"), ("Q2", "CLK1"), ("Q2", "CLK2")]
+
+    # Each arc keeps its output's delay, and the two arcs of an output share its energy
+    assert arcs[("Q1", "CLK2")]["tables"][("rise", 0.1, 0.005)][0] == 0.3
+    assert arcs[("Q2", "CLK1")]["tables"][("rise", 0.1, 0.005)][0] == 0.31
+    assert arcs[("Q1", "CLK1")]["tables"][("rise", 0.1, 0.005)][2] == pytest.approx(0.004)
+
+
+def test_flop_constraint_timing(flop):
+    task = ConstraintTask(flop, TT, "rise")
+    assert task.timing_edge == "rising" and task.base == pytest.approx(EDGE_START + 2 * WRITE_STEP)
+    point = (0.02, 0.02)
+    data_start, clock_start, judged = task.timing("setup", point, 0.2)
+    length = 0.02 / 0.6
+    assert clock_start + length / 2 - (data_start + length / 2) == pytest.approx(0.2)
+    assert data_start >= task.base and judged == pytest.approx(clock_start + length + 1.0)
+
+    # The clock's first pulse takes the old level before the measured edge
+    alters = task.alters("setup", point, 0.2)
+    print(alters)
+    assert alters[1].startswith("alter @venable[pwl] = [ 0 0 5e-11 0 ")
+    assert alters[1].endswith(f"{clock_start * 1e-9:.9g} 0 {(clock_start + length) * 1e-9:.9g} 1.2 ]")
+    assert alters[0].startswith("alter @vdata[pwl] = [ 0 0 ")
+
+    # A hold trial first writes the new level, so that taking the old one moves the outputs
+    alters = task.alters("hold", point, 0.1)
+    print(alters)
+    assert alters[0].startswith("alter @vdata[pwl] = [ 0 1.2 8e-10 1.2 ")
+    assert alters[0].endswith(" 1.2 ]") and " 0 " in alters[0]
+
+
+def test_flop_constraint_trials(flop, tmp_path):
+    require_kit()
+    task = ConstraintTask(flop, TT, "fall")
+    point = (0.2, 0.2)
+    reach = task.reach(point)
+    trials = [("setup", point, -reach), ("setup", point, reach), ("hold", point, -reach), ("hold", point, reach)]
+    found = task.passes(prepare(tmp_path / "worker"), "trials", trials)
+    print(found)
+    assert found == [False, True, False, True]
+
+
+def test_one_flop_edge_run(flop, tmp_path):
+    require_kit()
+    task = next(t for t in tasks_for(flop, TT) if isinstance(t, EdgeTask) and t.side == {"D1": 0, "D2": 0} and t.slew == 0.1)
+    results = task.run(prepare(tmp_path / "worker"), "edge")
+    light = [item for item in results if item["load"] == 0.0005 and item["output"] == "Q2"][0]
+    heavy = [item for item in results if item["load"] == 0.1 and item["output"] == "Q2"][0]
+    print(light, heavy)
+    assert 0.05 < light["delay"] < heavy["delay"] < 2.0
+    assert 0 < light["slew"] < heavy["slew"]

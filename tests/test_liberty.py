@@ -86,7 +86,7 @@ def latch_filled(skip=None, slews=(0.05, 0.2)):
         for slew in SLEWS:
             for load in LOADS:
                 data.add_edge(change, slew, load, 0.2 + slew + 10 * load, 0.05, 0.003)
-    for pin, related in (("D1", "GATE1"), ("D2", "GATE2")):
+    for pin, related in (("D1", "GATE1"), ("D1", "GATE2"), ("D2", "GATE1"), ("D2", "GATE2")):
         for kind, sign in (("setup_falling", 1), ("hold_falling", -1)):
             for edge in ("rise", "fall"):
                 for slew in slews:
@@ -114,18 +114,63 @@ def test_latch_reads_back():
     assert "clock" not in cell.child("pin", "D2").attributes
     assert cell.child("leakage_power").attributes["when"] == "!D1&!D2&!GATE1&!GATE2&Q1&Q2"
 
-    # Setup against the closing edge of the same copy, data slew first
-    setup = [t for t in cell.child("pin", "D2").children("timing") if t.attributes["timing_type"] == "setup_falling"][0]
-    assert setup.attributes["related_pin"] == "GATE2"
-    table = [group for group in setup.groups if group.kind == "fall_constraint"][0]
+    # Setup against the closing edge of both copies, data slew first
+    setups = [t for t in cell.child("pin", "D2").children("timing") if t.attributes["timing_type"] == "setup_falling"]
+    assert sorted(t.attributes["related_pin"] for t in setups) == ["GATE1", "GATE2"]
+    table = [group for group in setups[0].groups if group.kind == "fall_constraint"][0]
     assert table_value(table, 0.2, 0.05) == pytest.approx(0.1 + 0.2 + 0.05)
 
-    # An opening edge switches Q either way
-    arcs = {t.attributes["timing_type"]: t for t in cell.child("pin", "Q1").children("timing")}
-    assert arcs["rising_edge"].attributes["related_pin"] == "GATE1"
-    assert arcs["rising_edge"].attributes["timing_sense"] == "non_unate"
-    assert arcs["combinational"].attributes["timing_sense"] == "positive_unate"
-    assert "when" not in arcs["combinational"].attributes
+    # An opening edge of either copy switches Q either way
+    arcs = cell.child("pin", "Q1").children("timing")
+    opening = [t for t in arcs if t.attributes["timing_type"] == "rising_edge"]
+    assert sorted(t.attributes["related_pin"] for t in opening) == ["GATE1", "GATE2"]
+    assert all(t.attributes["timing_sense"] == "non_unate" for t in opening)
+    passing = [t for t in arcs if t.attributes["timing_type"] == "combinational"]
+    assert sorted(t.attributes["related_pin"] for t in passing) == ["D1", "D2"]
+    assert all(t.attributes["timing_sense"] == "positive_unate" and "when" not in t.attributes for t in passing)
+
+
+def flop_filled():
+    logic = read_logic(ROOT / "cells" / "hzdff_1.logic.toml", "hzdff_1")
+    data = CellData("hzdff_1", logic, Corner("tt", "tt", 1.2, 25), SLEWS, LOADS)
+    for change in logic.changes():
+        if change.kind is not None:
+            for slew in SLEWS:
+                for load in LOADS:
+                    data.add_edge(change, slew, load, 0.3 + slew + 10 * load, 0.05, 0.004)
+    for pin in ("D1", "D2"):
+        for related in ("CLK1", "CLK2"):
+            for kind, sign in (("setup_rising", 1), ("hold_rising", -1)):
+                for edge in ("rise", "fall"):
+                    for slew in (0.05, 0.2):
+                        for other in (0.05, 0.2):
+                            data.add_constraint(pin, related, kind, edge, slew, other, sign * 0.1)
+    for pin in ("D1", "D2", "CLK1", "CLK2"):
+        data.add_capacitance(pin, 0.004, 0.002)
+    data.add_leakage({"D1": 0, "D2": 0, "CLK1": 0, "CLK2": 0, "Q1": 1, "Q2": 1}, 500.0)
+    return data
+
+
+def test_flop_reads_back():
+    text = library("colser_tt", Corner("tt", "tt", 1.2, 25), [(flop_filled(), 117.5328)], SLEWS, LOADS)
+    cell = parse(text).child("cell", "hzdff_1")
+    flop = cell.child("ff")
+    assert flop.names == ["IQ", "IQN"]
+    assert flop.attributes == {"clocked_on": "CLK1 & CLK2", "next_state": "D1 & D2"}
+    assert "latch" not in text
+    assert cell.child("pin", "CLK1").attributes["clock"] == "true"
+
+    # Clock to Q from both clock copies, and no arc from D
+    for output in ("Q1", "Q2"):
+        arcs = cell.child("pin", output).children("timing")
+        assert sorted((t.attributes["related_pin"], t.attributes["timing_type"]) for t in arcs) == \
+            [("CLK1", "rising_edge"), ("CLK2", "rising_edge")]
+        assert all(t.attributes["timing_sense"] == "non_unate" for t in arcs)
+
+    # Each data copy against both clock copies, on the rising edge
+    for pin in ("D1", "D2"):
+        checks = {(t.attributes["related_pin"], t.attributes["timing_type"]) for t in cell.child("pin", pin).children("timing")}
+        assert checks == {(clock, kind) for clock in ("CLK1", "CLK2") for kind in ("setup_rising", "hold_rising")}
 
 
 def test_library_without_latch_has_no_constraint_template():

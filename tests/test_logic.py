@@ -121,13 +121,16 @@ def test_hzlat_changes():
     for change in logic.changes():
         kinds.setdefault(change.kind, []).append(change)
     print({kind: len(found) for kind, found in kinds.items()})
-    assert len(kinds["combinational"]) == 4 and len(kinds["rising_edge"]) == 4
+    assert len(kinds["combinational"]) == 8 and len(kinds["rising_edge"]) == 8
     assert "falling_edge" not in kinds
 
-    # D moves with its copy while the latch is open; Q2 answers to D2
-    data = [c for c in kinds["combinational"] if c.output.name == "Q2" and c.edge == "rise"][0]
-    assert data.pins == ("D1", "D2") and data.pin == "D2" and data.side == {"GATE1": 1, "GATE2": 1}
-    assert data.when() == "" and data.output_edge == "rise"
+    # D moves with its copy while the latch is open; each output has an arc from both copies
+    data = [c for c in kinds["combinational"] if c.output.name == "Q2" and c.edge == "rise"]
+    assert sorted(c.pin for c in data) == ["D1", "D2"]
+    assert all(c.pins == ("D1", "D2") and c.side == {"GATE1": 1, "GATE2": 1} for c in data)
+    assert all(c.when() == "" and c.output_edge == "rise" for c in data)
+    gates = {(c.pin, c.output.name) for c in kinds["rising_edge"]}
+    assert gates == {(pin, output) for pin in ("GATE1", "GATE2") for output in ("Q1", "Q2")}
 
     # Opening the latch on a new value switches Q; on the stored value it is quiet
     opening = [c for c in logic.changes() if c.pins == ("GATE1", "GATE2") and c.edge == "rise" and c.side["D1"] == 1]
@@ -246,3 +249,53 @@ def test_garbled_ports_fail(tmp_path, old, new, message):
     with pytest.raises(LogicError, match=message):
         read_logic(path, "cell")
     print(f"{old!r} to {new!r}: refused")
+
+
+def test_hzdff_changes_on_the_rising_edge_only():
+    logic = read_logic(ROOT / "cells" / "hzdff_1.logic.toml", "hzdff_1")
+    assert logic.latch.kind == "flop" and logic.groups == [("D1", "D2"), ("CLK1", "CLK2")]
+    states = list(logic.states())
+    assert len(states) == 8 and all(stored in (0, 1) for _, stored in states)
+    switching = [c for c in logic.changes() if c.kind is not None]
+    assert {c.kind for c in switching} == {"rising_edge"}
+    assert {(c.pin, c.output.name) for c in switching} == {(pin, output) for pin in ("CLK1", "CLK2")
+                                                           for output in ("Q1", "Q2")}
+
+    # A rising edge takes D; the same edge with D at the stored value and every falling edge are quiet
+    for change in switching:
+        assert change.edge == "rise" and change.side["D1"] == 1 - change.stored and change.after == change.side["D1"]
+    quiet = [c for c in logic.changes() if c.pins == ("CLK1", "CLK2") and c.edge == "rise" and c.side["D1"] == c.stored]
+    assert quiet and all(c.kind is None for c in quiet)
+
+
+def test_flop_holds_until_both_clock_copies_rise():
+    flop = read_logic(ROOT / "cells" / "hzdff_1.logic.toml", "hzdff_1").latch
+    low = {"D1": 1, "D2": 1, "CLK1": 0, "CLK2": 0}
+    for clocks in ((0, 1), (1, 0), (0, 0)):
+        assert flop.step(low, {"D1": 1, "D2": 1, "CLK1": clocks[0], "CLK2": clocks[1]}, 0) == 0
+    assert flop.step(low, {**low, "CLK1": 1, "CLK2": 1}, 0) == 1
+    high = {**low, "CLK1": 1, "CLK2": 1}
+    assert flop.step(high, {**high, "D1": 0, "D2": 0}, 1) == 1
+    assert flop.step(high, low, 1) == 1
+
+
+def test_flop_write_path_captures_then_moves():
+    logic = read_logic(ROOT / "cells" / "hzdff_1.logic.toml", "hzdff_1")
+    path = logic.write_path({"D1": 0, "D2": 0, "CLK1": 0, "CLK2": 0}, 1)
+    assert path == [{"D1": 1, "D2": 1, "CLK1": 0, "CLK2": 0}, {"D1": 1, "D2": 1, "CLK1": 1, "CLK2": 1},
+                    {"D1": 1, "D2": 1, "CLK1": 0, "CLK2": 0}, {"D1": 0, "D2": 0, "CLK1": 0, "CLK2": 0}]
+    assert len(logic.write_path({"D1": 1, "D2": 1, "CLK1": 1, "CLK2": 1}, 1)) == 2
+    assert len(logic.write_path({"D1": 0, "D2": 0, "CLK1": 1, "CLK2": 1}, 1)) == 3
+
+
+def test_flop_file_needs_a_clock(tmp_path):
+    path = tmp_path / "cell.logic.toml"
+    path.write_text('cell = "cell"\ninputs = ["D1", "D2", "C1", "C2"]\n[flop]\nstate = ["IQ", "IQN"]\n'
+                    'enable = ["C1", "C2"]\ndata = ["D1", "D2"]\n[outputs.Q1]\nfunction = "IQ"\n')
+    with pytest.raises(LogicError, match="flop has unknown keys"):
+        read_logic(path, "cell")
+    path.write_text(path.read_text().replace("enable =", "clock ="))
+    assert read_logic(path, "cell").latch.enable == ("C1", "C2")
+    path.write_text(path.read_text() + '[latch]\nstate = ["IQ", "IQN"]\nenable = ["C1", "C2"]\ndata = ["D1", "D2"]\n')
+    with pytest.raises(LogicError, match="either a latch or a flop"):
+        read_logic(path, "cell")

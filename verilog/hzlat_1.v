@@ -23,11 +23,19 @@ module hzlat_1 (Q1, Q2, D1, D2, GATE1, GATE2);
 
   specify
     (D1 => Q1) = (0.2578, 0.2782);
+    (D2 => Q1) = (0.2578, 0.2782);
     (posedge GATE1 => (Q1 : D1)) = (0.2917, 0.3068);
+    (posedge GATE2 => (Q1 : D1)) = (0.2917, 0.3068);
+    (D1 => Q2) = (0.2426, 0.2574);
     (D2 => Q2) = (0.2426, 0.2574);
+    (posedge GATE1 => (Q2 : D2)) = (0.2737, 0.2798);
     (posedge GATE2 => (Q2 : D2)) = (0.2737, 0.2798);
     $setuphold(negedge GATE1, posedge D1, 0.1164, -0.1158);
     $setuphold(negedge GATE1, negedge D1, 0.1572, -0.1548);
+    $setuphold(negedge GATE2, posedge D1, 0.1164, -0.1158);
+    $setuphold(negedge GATE2, negedge D1, 0.1572, -0.1548);
+    $setuphold(negedge GATE1, posedge D2, 0.1164, -0.1158);
+    $setuphold(negedge GATE1, negedge D2, 0.1572, -0.1548);
     $setuphold(negedge GATE2, posedge D2, 0.1164, -0.1158);
     $setuphold(negedge GATE2, negedge D2, 0.1572, -0.1548);
   endspecify

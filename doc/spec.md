@@ -606,9 +606,11 @@ Each edge whose paired inputs differ before or after it is an enable or a disabl
 
 The copies of a latch's data and enable pairs switch together on one ramp, as the signoff configuration's `legal` has them, and a latch's arcs carry no `when`. A state with the latch closed is reached from a transparent start: the enable falls, then the data moves to its level, with 0.05 ns edges 0.5 ns apart before the measured edge. Its leakage is taken at the DC operating point that starts from the node voltages after these edges. Latch decks run the gear method with trtol 0.15 and a 20 ps step cap, and other cells keep trapezoidal steps of at most 2 ps.
 
-### Setup and hold of latches
+### Setup and hold of latches and flip-flops
 
 Setup and hold are searched for each data edge at data and enable slews of 0.02, 0.2 and 1.6 ns. Both copies of each pair share one ramp, and the outputs carry the lightest load. The offset is the time between the data edge and the closing enable edge, both taken at 50 % of VDD. A trial passes when Q1 and Q2 lie within 10 % of VDD of the level they should hold 1 ns after the later ramp ends: the new level for setup, the old level for hold. Each search starts from a bracket that reaches 0.5 ns beyond both ramps on either side, checks that one end fails and the other passes, and then halves the bracket 12 times. The setup is the least lead of the data edge at the passing end of its final bracket. The hold is the least lag of the data edge at the passing end of its own, and it is negative when the data may change before the enable edge.
+
+A flip-flop is timed against the rising clock edge that captures. Before the measured edge, a first clock pulse writes the old level for a setup trial and the new level for a hold trial, and the data then stands at the old level. The outputs therefore have to move in both searches, so a trial in which the flip-flop takes neither level fails. For the delay arcs, the write of the stored value is followed by 9 ns (six times 15 kOhm and 100 fF), so that the heaviest load has settled before the measured edge.
 
 ### Hold of hzinv_1
 
