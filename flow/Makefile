@@ -6,7 +6,7 @@ BLOCK := $(ROOT)/build/block
 COLSER_LIBERTY ?= $(ROOT)/build/lib
 OPENROAD ?= openroad
 
-CELLS := hzinv_1 hzlat_1
+CELLS := hzinv_1 hzlat_1 hzdff_1
 LIBERTY := $(COLSER_LIBERTY)/colser_tt.lib $(COLSER_LIBERTY)/colser_ss.lib
 INPUTS := $(foreach cell,$(CELLS),$(ROOT)/lef/$(cell).lef $(ROOT)/build/gds/$(cell).gds) $(LIBERTY)
 

@@ -9,6 +9,7 @@ if { ![file exists $odb_file] } {
 read_db $odb_file
 set block [ord::get_db_block]
 set units [$block getDefUnits]
+set colser_cells {hzinv_1 hzlat_1 hzdff_1}
 
 # Name a count of instances
 proc instances_text { count } {
@@ -30,6 +31,10 @@ set wanted {
   latch hzlat_1
   held_copy1 sg13g2_dfrbp_1
   held_copy2 sg13g2_dfrbp_1
+  clock_copy1 sg13g2_buf_1
+  clock_copy2 sg13g2_buf_1
+  flop0 hzdff_1
+  flop1 hzdff_1
 }
 set missing {}
 dict for {name master} $wanted {
@@ -42,10 +47,26 @@ if { [llength $missing] } {
   puts stderr "flow: the final block lacks [join $missing {, }]"
   exit 1
 }
-set latch [$block findInst latch]
-lassign [$latch getLocation] latch_x latch_y
-puts [format "flow: latch (hzlat_1) %s at %.2f um %.2f um, %s" [string tolower [$latch getPlacementStatus]] \
-  [expr { double($latch_x) / $units }] [expr { double($latch_y) / $units }] [$latch getOrient]]
+
+# Report where the placers put the latch and the flip-flops
+foreach name {latch flop0 flop1} {
+  set inst [$block findInst $name]
+  lassign [$inst getLocation] x y
+  puts [format "flow: %s (%s) %s at %.2f um %.2f um, %s" $name [[$inst getMaster] getName] \
+    [string tolower [$inst getPlacementStatus]] [expr { double($x) / $units }] \
+    [expr { double($y) / $units }] [$inst getOrient]]
+}
+
+# Check that the grid reaches every supply shape and pin
+# The rails of hzdff_1 lie off the row followpins, so only the vias under the TopMetal1
+# straps join them.
+foreach net {VDD VSS} {
+  puts "flow: checking the $net grid"
+  if { [catch { check_power_grid -net $net }] } {
+    puts stderr "flow: the $net grid misses a shape or a pin (see PSM-0038 and PSM-0039 above)"
+    exit 1
+  }
+}
 
 # Count the cells, leaving out fill and decap
 set cells 0
@@ -115,7 +136,7 @@ set instances [dict create]
 foreach inst [$block getInsts] {
   dict incr instances [[$inst getMaster] getName]
 }
-foreach name {hzinv_1 hzlat_1} {
+foreach name $colser_cells {
   if { ![dict exists $instances $name] } {
     puts stderr "flow: the final block holds no $name"
     exit 1
@@ -131,7 +152,7 @@ foreach name [lsort [dict keys $instances]] {
     puts stderr "flow: the final odb has no master $name"
     exit 1
   }
-  if { $name in {hzinv_1 hzlat_1} } {
+  if { $name in $colser_cells } {
     set group colser
   } elseif { [string match sg13g2_* $name] } {
     set group kit

@@ -61,7 +61,47 @@ module colser_block (
     (* keep *) sg13g2_dfrbp_1 held_copy1 (.CLK(clk), .RESET_B(reset_n), .D(latched1), .Q(held1), .Q_N());
     (* keep *) sg13g2_dfrbp_1 held_copy2 (.CLK(clk), .RESET_B(reset_n), .D(latched2), .Q(held2), .Q_N());
 
-    // Flag copies that disagree, a bit that the chain did not invert or one that the latch lost
+    // Clock the HZ flip-flops
+    // Each clock copy has its own kit buffer, so that one upset cannot clock both copies.
+    // flow/keep.tcl keeps the global placement from removing the two buffers.
+    wire clock1, clock2;
+
+    (* keep *) sg13g2_buf_1 clock_copy1 (.A(clk), .X(clock1));
+    (* keep *) sg13g2_buf_1 clock_copy2 (.A(clk), .X(clock2));
+
+    // Shift the launched pair through two HZ flip-flops
+    wire [1:0] shifted1, shifted2;
+
+    (* keep *) hzdff_1 flop0 (
+        .D1(launch1), .D2(launch2),
+        .CLK1(clock1), .CLK2(clock2),
+        .Q1(shifted1[0]), .Q2(shifted2[0])
+    );
+    (* keep *) hzdff_1 flop1 (
+        .D1(shifted1[0]), .D2(shifted2[0]),
+        .CLK1(clock1), .CLK2(clock2),
+        .Q1(shifted1[1]), .Q2(shifted2[1])
+    );
+
+    // Delay the launched bit and a valid flag alongside the HZ flip-flops
+    // hzdff_1 has no reset, so each flip-flop is judged only once it has captured a bit
+    // launched after reset.
+    reg [1:0] expected, valid;
+
+    always @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            expected <= 2'b00;
+            valid    <= 2'b00;
+        end else begin
+            expected <= {expected[0], launch1};
+            valid    <= {valid[0], 1'b1};
+        end
+    end
+
+    wire [1:0] shift_fault = valid & ((shifted1 ^ shifted2) | (shifted1 ^ expected));
+
+    // Flag copies that disagree, a bit that the chain did not invert, one that the latch lost
+    // or one that an HZ flip-flop did not capture
     // Keep a second record of the launched bit that resets low like held1, as sent resets high
     // to match the inverting chain.
     reg sent, passed;
@@ -75,7 +115,7 @@ module colser_block (
             sent   <= launch1;
             passed <= launch1;
             fault  <= fault | (serial1 ^ serial2) | (serial1 == sent)
-                    | (held1 ^ held2) | (held1 != passed);
+                    | (held1 ^ held2) | (held1 != passed) | (|shift_fault);
         end
     end
 
