@@ -5,6 +5,7 @@ ROOT := $(abspath $(FLOW)/..)
 BLOCK := $(ROOT)/build/block
 COLSER_LIBERTY ?= $(ROOT)/build/lib
 OPENROAD ?= openroad
+SHELL := /bin/bash
 
 CELLS := hzinv_1 hzlat_1 hzdff_1
 LIBERTY := $(COLSER_LIBERTY)/colser_tt.lib $(COLSER_LIBERTY)/colser_ss.lib
@@ -16,7 +17,7 @@ ORFS = $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
 	RESULTS_DIR=$(BLOCK) LOG_DIR=$(BLOCK)/logs OBJECTS_DIR=$(BLOCK)/objects \
 	REPORTS_DIR=$(BLOCK)/reports COLSER_LIBERTY=$(COLSER_LIBERTY)
 
-.PHONY: all inputs clean
+.PHONY: all inputs sweep clean
 
 all: inputs
 	@echo "flow: building colser_block in $(BLOCK)"
@@ -38,6 +39,11 @@ inputs:
 				|| { echo "flow: $$lib has no $$cell; characterise it first" >&2; exit 1; }; \
 		done; \
 	done
+
+# Move flop0 over the floorplan and check that the grid reaches every shape and pin
+sweep:
+	@test -f $(BLOCK)/2_2_floorplan_macro.odb || { echo "flow: run make block first" >&2; exit 1; }
+	set -o pipefail; $(ORFS) run RUN_SCRIPT=$(FLOW)/sweep.tcl RUN_LOG_NAME_STEM=sweep | grep --line-buffered -v '^flow:'
 
 clean:
 	rm -rf $(BLOCK)

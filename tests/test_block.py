@@ -1,5 +1,6 @@
-"""Routed block: the fault check of the RTL."""
+"""Routed block: the fault check of the RTL and the sweep of the power grid."""
 
+import os
 import re
 import shutil
 import subprocess
@@ -60,3 +61,60 @@ def test_flop1_judged_one_cycle_early_is_caught(tmp_path):
     fault, _, first = simulate(tmp_path, rtl=early)
     assert fault != "0"
     assert first == 1
+
+
+def config_value(name):
+    found = re.search(rf"^export {name} = (.+)$", (FLOW / "config.mk").read_text(), re.M)
+    assert found, f"flow/config.mk sets no {name}"
+    return found.group(1).strip()
+
+
+def sweep(folder, pitch=None, floorplan=True):
+    """Sweep flop0 of the one-flop floorplan in R0 along one row and return the exit code and output."""
+    require("openroad")
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        pytest.fail("FLOW_HOME is not set")
+    env = dict(os.environ, FLOW_HOME=flow_home, COLSER_ROOT=str(ROOT), RESULTS_DIR=str(folder),
+               PDN_TCL=str(FLOW / "pdn.tcl"), TAPCELL_TCL=str(FLOW / "tapcell.tcl"),
+               MACRO_PLACE_HALO=config_value("MACRO_PLACE_HALO"),
+               COLSER_STRAP_PITCH=pitch or config_value("COLSER_STRAP_PITCH"),
+               COLSER_STRAP_WIDTH=config_value("COLSER_STRAP_WIDTH"),
+               SWEEP_ORIENTATIONS="R0", SWEEP_SPAN="0.42")
+    openroad = ["openroad", "-no_init", "-no_splash", "-exit"]
+    if floorplan:
+        subprocess.run([*openroad, str(BLOCK / "floorplan.tcl")], cwd=folder, env=env, check=True,
+                       capture_output=True)
+    result = subprocess.run([*openroad, str(FLOW / "sweep.tcl")], cwd=folder, env=env, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    for line in output.splitlines():
+        if line.startswith("sweep:"):
+            print(line)
+    return result.returncode, output
+
+
+def test_grid_of_the_flow_reaches_every_position(tmp_path):
+    code, output = sweep(tmp_path)
+    assert code == 0
+    assert "sweep: 121 positions of flop0, 0 grids with a loose shape or pin" in output
+
+
+def test_pitch_one_step_wider_than_the_flop_is_caught(tmp_path):
+    # At 25.68 um a strap of each net misses the 25.44 um flop at some position along the row
+    code, output = sweep(tmp_path, pitch="25.68")
+    assert code != 0
+    assert "sweep: VDD at" in output
+    assert "sweep: VSS at" in output
+
+
+def test_sweep_without_a_floorplan_fails(tmp_path):
+    code, output = sweep(tmp_path, floorplan=False)
+    assert code != 0
+    assert "2_2_floorplan_macro.odb is missing" in output
+
+
+def test_sweep_of_a_garbled_floorplan_fails(tmp_path):
+    (tmp_path / "2_2_floorplan_macro.odb").write_bytes(b"not an odb\n" * 100)
+    code, output = sweep(tmp_path, floorplan=False)
+    assert code != 0
+    assert "positions of flop0" not in output
