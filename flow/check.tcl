@@ -52,7 +52,7 @@ if { [llength $missing] } {
 foreach name {latch flop0 flop1} {
   set inst [$block findInst $name]
   lassign [$inst getLocation] x y
-  puts [format "flow: %s (%s) %s at %.2f um %.2f um, %s" $name [[$inst getMaster] getName] \
+  puts [format "flow: %s (%s) %s at %.3f um %.3f um, %s" $name [[$inst getMaster] getName] \
     [string tolower [$inst getPlacementStatus]] [expr { double($x) / $units }] \
     [expr { double($y) / $units }] [$inst getOrient]]
 }
