@@ -132,29 +132,58 @@ The upset bench was compared once, on 2026-12-22, with the charge of its pulses 
 
 ## Routed block
 
-`make block` places and routes `flow/colser_block.v` with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform and writes everything under `build/block/`. A PRBS7 source drives a pair of kit flip-flops, whose outputs pass through three hzinv_1 to a second pair and through hzlat_1 to a third. The latch is open while the clock is low, and each gate copy has its own kit inverter. The block is timed at the tt and ss corners from `build/lib`, and hzinv_1 and hzlat_1 are kept out of synthesis. The flow stops before OpenROAD starts when either Liberty file lacks one of them.
+`make block` places and routes `flow/colser_block.v` with OpenROAD-flow-scripts on the kit's ihp-sg13g2 platform and writes everything under `build/block/`. A PRBS7 source drives a pair of kit flip-flops, whose outputs pass through three hzinv_1 to a second pair, through hzlat_1 to a third, and through a shift register of two hzdff_1 (`flop0` and `flop1`). The latch is open while the clock is low, and each gate copy has its own kit inverter. Each clock copy of the flip-flops has its own kit buffer (`clock_copy1` drives CLK1 of both, `clock_copy2` CLK2). The block is timed at the tt and ss corners from the Liberty files in `build/lib`, or in the folder that `COLSER_LIBERTY` names, and hzinv_1, hzlat_1 and hzdff_1 are kept out of synthesis. The flow stops before OpenROAD starts when either Liberty file lacks one of them, so `make block` needs the characterised hzdff_1.
 
-hzinv_1 and hzlat_1 are row cells on the kit's CoreSite, and the placer places them like any kit cell, with no fixed position and no halo. The latch keeps its instance name `latch`. The platform's own tapcell and PDN scripts cut the rows and lay the grid, and the Metal1 followpins run along the rails of every row cell. The core is at least 54 um on each side, rounded up to whole sites and rows, because the platform's PDN needs that much (see `flow/config.mk`). `flow/check.tcl` stops the build when one of the explicit instances (the six kit flip-flops of the pairs, the three hzinv_1 and `latch`) is lost, and `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1 and hzlat_1 as now drawn and passes DRC and LVS.
+`fault` is set when any of these checks fails, and stays set until reset.
 
-After the build, `flow/check.tcl` prints the die, the core, the cell count and the utilisation, and writes the routed wire length and the Metal2 count to `build/block/metal2.txt` as well. The wire length is the centre-line length of every routed net except VDD and VSS, clock included, which is how the detailed router measures its own figure. For every master in the block, the Metal2 pin and obstruction shapes of its LEF are counted and multiplied by its instance count. The sums are given separately for the Colser cells and the kit cells (`sg13g2_*`), so you can see how much Metal2 the router had to avoid inside the Colser cells. The build fails when the odb, hzinv_1, hzlat_1 or the master of an instance is missing, or when a master is neither a Colser nor a kit cell.
+| Stage | Compared with | Fails when |
+|---|---|---|
+| Capture pair, after the three hzinv_1 | The launched bit, one cycle later | The copies differ, or the bit was not inverted |
+| Held pair, after hzlat_1 | The launched bit, one cycle later | The copies differ, or the bit differs |
+| `flop0` and `flop1` | `expected`, the launched bit delayed one and two cycles in kit flip-flops | The copies differ, or Q1 differs from `expected` |
 
-These are the figures of the routed block in the CI run of commit a509bf9 described under CI. `signoff` passed its `routed` check on that output. The placer put `latch` at 36.48 um, 56.70 um in orientation R0.
+hzdff_1 has no reset, so a flip-flop is judged only once `valid`, a two-bit register that resets low and shifts in ones, shows that it holds a bit launched after reset. `tests/test_block.py` runs the block in Icarus Verilog with stand-ins of hzdff_1 and of the kit cells from `tests/cases/block/`, and with no clock edge during reset, so that both hzdff_1 start unknown. fault must stay low for 254 cycles with both flip-flops unknown at first and with either of them starting with unequal copies. It must rise for either flip-flop stuck at 0 in both copies and for either with copy 2 stuck at 0, and must not stay low when `flop1` is judged a cycle early.
+
+### Placement and power
+
+hzinv_1 and hzlat_1 are row cells on the kit's CoreSite, and the placer places them like any kit cell, with no fixed position and no halo. The latch keeps its instance name `latch`. hzdff_1 is a block 4.62 um tall, so its rails cannot lie on the row followpins, and the ORFS macro placer (`rtl_macro_placer`) places both instances, with no fixed position. `flow/tapcell.tcl` then cuts the rows 1.44 um beside each macro and 1.68 um above and below it, so that no cell stands where the macro's rails, well and taps reach beyond its outline, and the Metal5 pads of the vias on its rails keep M5.b from those on the followpins. It also drops every row segment that reaches neither side of the core and is narrower than 22.36 um, because such a segment between two macros can miss the straps of a net.
+
+`flow/pdn.tcl` lays the platform's grid with its TopMetal1 straps 20.16 um apart instead of 75.6 um (`COLSER_STRAP_PITCH` in `flow/config.mk`), and a macro grid joins the Metal1 rails of every hzdff_1 to the TopMetal1 straps above it. The strap pitch plus the 2.2 um strap width is less than the 25.44 um width of hzdff_1, so a whole VDD strap and a whole VSS strap cross its rails wherever it lies. The core is at least 54 um tall because the grid's TopMetal2 straps need that much (see `flow/config.mk`).
+
+The timing-driven global placement removes every buffer that is not marked, and clock tree synthesis stops on a marked one. `flow/keep.tcl` therefore marks `clock_copy1` and `clock_copy2` after the floorplan, and `flow/release.tcl` clears the mark before clock tree synthesis.
+
+`flow/check.tcl` stops the build when one of the explicit instances (the six kit flip-flops of the pairs, the three hzinv_1, `latch`, `flop0`, `flop1` and the two clock buffers) is lost, or when `check_power_grid` finds a shape or a supply pin of VDD or VSS that the grid does not reach. `signoff` checks in `[routed]` that `build/block/6_final.gds` holds hzinv_1, hzlat_1 and hzdff_1 as now drawn and passes DRC and LVS.
+
+`make -C flow sweep`, run after `make block`, tests the grid away from the placement that the macro placer chose. It reads the floorplan with the macros placed (`build/block/2_2_floorplan_macro.odb`) and moves `flop0` over the whole width of the core in 0.24 um steps and over two rows in 0.42 um steps, in each of the orientations R0, MX, MY and R180. At every position it cuts the rows and lays the grid with the flow's own scripts and runs `check_power_grid` on both nets. `flop1` stays where it was placed, and this core is too narrow for two hzdff_1 side by side, so the sweep does not reach the dropped row segments. The unit tests sweep one row in R0 on a floorplan of one hzdff_1 (`tests/cases/block/floorplan.tcl`), which must pass at the flow's pitch and fail at a pitch of 25.68 um.
+
+### Reports and figures
+
+After the build, `flow/check.tcl` prints the die, the core, the cell count, the utilisation and where the placers put `latch`, `flop0` and `flop1`. It writes the routed wire length and the Metal2 count to `build/block/metal2.txt` as well. The wire length is the centre-line length of every routed net except VDD and VSS, clock included, which is how the detailed router measures its own figure. For every master in the block, the Metal2 pin and obstruction shapes of its LEF are counted and multiplied by its instance count. The sums are given separately for the Colser cells and the kit cells (`sg13g2_*`), so you can see how much Metal2 the router had to avoid inside the Colser cells. The build fails when the odb, one of the three Colser cells or the master of an instance is missing, or when a master is neither a Colser nor a kit cell.
+
+These are the figures of `make block` on commit 133d746 with `NUM_CORES=2`, on 2026-12-23. `lib/` holds no hzdff_1 yet, so that run read a development Liberty of hzdff_1, not committed, with a CLK-to-Q delay of 0.3 ns (tt) and 0.45 ns (ss), a setup time of 0.15 ns and a hold time of 0.05 ns. `signoff run signoff/colser.toml --only routed` passed on that output (1156 devices matched in LVS, no DRC violation), and the sweep checked 8712 positions of `flop0` and found no loose shape or pin, in 1.57 min wall (1.57 CPU min).
+
+| Instance | Cell | Position (um) | Orientation |
+|---|---|---|---|
+| `latch` | hzlat_1 | 21.120, 60.480 | MX |
+| `flop0` | hzdff_1 | 32.495, 48.930 | MX |
+| `flop1` | hzdff_1 | 32.495, 40.950 | MX |
 
 | Figure | Value |
 |---|---|
 | Die | 89.76 um x 94.50 um |
-| Core | 54.24 um x 56.70 um (15 rows) |
-| Cells | 45, or 232 with fill and decap |
-| Cell area | 1134.0 um2 |
-| Core utilisation | 36.9 % |
-| Routed wire length | 971.6 um over 48 nets |
+| Core | 54.24 um x 56.70 um (15 rows, cut into 20 around the two hzdff_1) |
+| Cells | 70, or 202 with fill and decap |
+| Cell area | 1697.5 um2 |
+| Core utilisation | 55.2 % |
+| Routed wire length | 1714.8 um over 75 nets |
 | Metal2 shapes of hzinv_1 | 10 per instance, 30 in 3 instances |
 | Metal2 shapes of hzlat_1 | 41 per instance, 41 in 1 instance |
-| Metal2 shapes of the Colser cells | 71 in 4 instances |
-| Metal2 shapes of the kit cells | 0 in 228 instances |
-| Wall time of `make block` | 1.21 min (2.26 CPU min) |
+| Metal2 shapes of hzdff_1 | 73 per instance, 146 in 2 instances |
+| Metal2 shapes of the Colser cells | 217 in 6 instances |
+| Metal2 shapes of the kit cells | 0 in 196 instances |
+| Wall time of `make block` | 1.18 min (1.47 CPU min) |
 
-None of the kit cells that the block uses has a Metal2 shape in its LEF, so every Metal2 blockage inside a cell belongs to hzinv_1 or hzlat_1.
+None of the kit cells that the block uses has a Metal2 shape in its LEF, so every Metal2 blockage inside a cell belongs to a Colser cell. The 73 shapes of hzdff_1 are the 7 Metal2 rectangles of its pins and the 66 of its obstructions in `lef/hzdff_1.lef`.
 
 ## Rule table
 
@@ -184,7 +213,7 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 | hzlat_1 | 16.80 um x 3.78 um (35 sites), row cell | 63.50 um2 | least 2.002 um over 90 measured rows (nq2 N to nq4 P) | `doc/datasheets/hzlat_1.md` |
 | hzdff_1 | 25.44 um x 4.62 um (11 tracks), block | 117.53 um2 | least 2.000 um over 265 measured rows (sq3 to sq4, P, with the clock low) | none yet |
 
-The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.55 % (tt) and 9.18 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes the drawn checks (drc, lvs, lef, abutment, original and pex). Its views, its upset bench and its place in the block are not built yet, and those items stand in `signoff/pending`. It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
+The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.55 % (tt) and 9.18 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes the drawn checks (drc, lvs, lef, abutment, original and pex). Its views and its upset bench are not built yet, and those items stand in `signoff/pending`. It is placed in the routed block (see Routed block). It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
 
 The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The bench also holds the fixture of hzdff_1 (upset_hzdff), which the two-node study uses. `signoff` does not run an upset_hzdff bench yet, and its rows stand in `signoff/pending`. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
