@@ -19,8 +19,11 @@ ORFS = $(MAKE) --no-print-directory -C $(BLOCK) -f $(FLOW_HOME)/Makefile \
 
 .PHONY: all inputs sweep clean
 
+# Start from an empty folder, because ORFS keeps its KLayout technology file, and the LEF list in it,
+# from an earlier run, and a cell added since then is merged into the GDS with no size
 all: inputs
 	@echo "flow: building colser_block in $(BLOCK)"
+	@rm -rf $(BLOCK)
 	@mkdir -p $(BLOCK)
 	$(ORFS) finish
 	BLOCK_ODB=$(BLOCK)/6_final.odb $(OPENROAD) -no_init -no_splash -exit $(FLOW)/check.tcl
