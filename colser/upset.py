@@ -820,13 +820,18 @@ def prepare(cell, fixture, corner, workers=None):
                        corner["SIGNOFF_NETLIST"], corner["SIGNOFF_DIR"], workers)
 
 
+# Count the cores that the process may run on, so that taskset limits the pool under signoff too
+def cores():
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def build_setup(cell, fixture, name, vdd, header, netlist, folder, workers=None):
     nets, kinds = read_cell(netlist, cell, fixture.ports)
     pairs = named_storage(fixture, nets) if fixture.storage else read_pairs(cell, nets)
     stdcells = kit_stdcells(UpsetError)
     outputs = [net for port in fixture.outputs for net in nets if net.upper() == port]
     return Setup(cell, fixture, nets, pairs, outputs, name, vdd, str(Path(header).resolve()),
-                 str(Path(netlist).resolve()), str(stdcells), Path(folder).resolve(), workers or os.cpu_count() or 1,
+                 str(Path(netlist).resolve()), str(stdcells), Path(folder).resolve(), workers or cores(),
                  kinds)
 
 

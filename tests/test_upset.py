@@ -261,6 +261,29 @@ def test_flip_flop_limits_are_the_locked_rows():
     assert read_limits(FLOP.bench) == {"flips": 0, "rect_flips": 0}
 
 
+def test_flip_flop_judges_the_six_pairs_of_its_generator_input(tmp_path):
+    nets = read_netlist(flop_schematic(tmp_path), "hzdff_1", FLOP.ports)
+    assert read_pairs("hzdff_1", nets) == [("mq1", "mq2"), ("mq3", "mq4"), ("mq11", "mq22"),
+                                           ("sq1", "sq2"), ("sq3", "sq4"), ("sq11", "sq22")]
+
+
+def test_flip_flop_levels_on_the_schematic(corner, tmp_path):
+    setup = upset.build_setup("hzdff_1", FLOP, "unit", VDD, corner["SIGNOFF_HEADER"], flop_schematic(tmp_path),
+                              corner["SIGNOFF_DIR"], workers=2)
+    upset.measure_levels(setup)
+    for state, (stored, clock) in FLOP_STATES.items():
+        levels = {net: upset.level(volts, VDD) for net, volts in setup.reference[state].items()}
+
+        # Check the slave and outputs on the stored value and the master on the moved D while the clock is low
+        master = 1 - stored if clock == 0 else stored
+        expected = {"mq1": master, "mq2": master, "mq3": 1 - master, "mq4": 1 - master, "mq11": master,
+                    "mq22": master, "sq1": stored, "sq2": stored, "sq3": 1 - stored, "sq4": 1 - stored,
+                    "sq11": stored, "sq22": stored, "Q1": stored, "Q2": stored, "CLK1": clock, "CLK2": clock,
+                    "D1": 1 - stored, "D2": 1 - stored}
+        assert {net: levels[net] for net in expected} == expected, state
+        print(f"{state}: master {master}, slave {stored}, clock {clock} at the strike")
+
+
 # Limits
 
 def test_limits_are_the_locked_rows():
@@ -340,6 +363,14 @@ def schematic(folder, text=None):
     lines = (ROOT / "cells" / "hzlat_1.cdl").read_text().splitlines()
     path = folder / "cells.spice"
     path.write_text(text or "\n".join("X" + line if line.startswith("M") else line for line in lines) + "\n")
+    return path
+
+
+def flop_schematic(folder):
+    """The CDL of hzdff_1 with its devices turned into kit subcircuit calls."""
+    lines = (ROOT / "cells" / "hzdff_1.cdl").read_text().splitlines()
+    path = folder / "hzdff_1.spice"
+    path.write_text("\n".join("X" + line if line.startswith("M") else line for line in lines) + "\n")
     return path
 
 
@@ -533,3 +564,10 @@ def test_command_prints_the_figures(corner, monkeypatch, tmp_path, capsys):
     assert sum("miss on" in line for line in printed) == 2
     assert (tmp_path / "upset" / "hzlat_1_unit.csv").is_file()
     print("\n".join(printed))
+
+
+def test_pool_follows_the_cores_the_process_may_use(corner):
+    setup = upset.prepare("hzlat_1", FIXTURE, corner)
+    assert setup.workers == len(os.sched_getaffinity(0)) == upset.cores()
+    assert upset.prepare("hzlat_1", FIXTURE, corner, workers=2).workers == 2
+    print(f"{setup.workers} workers by default")
