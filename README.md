@@ -184,9 +184,26 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 | hzlat_1 | 16.80 um x 3.78 um (35 sites), row cell | 63.50 um2 | least 2.002 um over 90 measured rows (nq2 N to nq4 P) | `doc/datasheets/hzlat_1.md` |
 | hzdff_1 | 25.44 um x 4.62 um (11 tracks), block | 117.53 um2 | least 2.000 um over 265 measured rows (sq3 to sq4, P, with the clock low) | none yet |
 
-The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.55 % (tt) and 9.18 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes the drawn checks (drc, lvs, lef, abutment, original and pex). Its views, its upset bench and its place in the block are not built yet, and those items stand in `signoff/pending`. It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
+The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.55 % (tt) and 9.18 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes the drawn checks (drc, lvs, lef, abutment, original and pex). Its views and its place in the block are not built yet, and those items stand in `signoff/pending`. Its upset and stopped-clock rows were run later, as described below. It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
 
-The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The bench also holds the fixture of hzdff_1 (upset_hzdff), which the two-node study uses. `signoff` does not run an upset_hzdff bench yet, and its rows stand in `signoff/pending`. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. `python3 -m colser.upset hzdff_1` runs the bench upset_hzdff (rows hzdff_flips and hzdff_rect_flips) on hzdff_1 in the same way, in its four states, and writes `build/upset/hzdff_1_tt.csv` and `build/upset/hzdff_1_ss.csv`. The bench runs one ngspice process per core that it may use, so `taskset` limits it under `signoff` as well. The two-node study `colser/upset2.py`, which uses the same fixtures, is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+
+The stopped-clock bench `colser/stopped.py` (row hzdff_stopped) runs as `python3 -m colser.stopped hzdff_1` under `signoff`, once per corner, and stops with a message when it is started outside `signoff`. It writes hzdff_1 in the four states of upset_hzdff, holds each for 1 ms with the clock stopped, and prints lost, the leakage of each state in nW, state_kept of each state, and its wall and CPU time. ngspice keeps one step limit for a whole transient, so the bench runs twice: the write at a 10 ps step, whose node voltages `wrnodev` saves at 5 ns, and the hold at a 1 us step, which starts from those voltages as `.ic` lines. Each state's cell has its own VDD source and the input buffers share another, so the leakage is the cell's alone.
+
+In the run of `signoff run signoff/colser.toml --only spec` on commit b68ff32, limited to 3 cores with `taskset -c 0-2`, every hzdff_1 row was met at both corners. No strike flipped hzdff_1, so qcrit_min_fc stands at its bound of 1000 fC. The wall times are those of benches that shared the 3 cores with each other.
+
+| Bench | Figure | tt | ss |
+|---|---|---|---|
+| upset_hzdff | flips, rect_flips | 0, 0 | 0, 0 |
+| upset_hzdff | qcrit_min_fc (qcrit_bound) | 1000 (1) | 1000 (1) |
+| upset_hzdff | transient runs | 836 | 836 |
+| upset_hzdff | wall, CPU (min) | 19.47, 25.52 | 15.82, 23.95 |
+| stopped_hzdff | lost | 0 | 0 |
+| stopped_hzdff | leakage stored0_clklow, stored0_clkhigh (nW) | 0.5709, 0.5212 | 3.168, 3.797 |
+| stopped_hzdff | leakage stored1_clklow, stored1_clkhigh (nW) | 0.5971, 0.6271 | 2.991, 2.800 |
+| stopped_hzdff | wall, CPU (min) | 0.38, 0.15 | 0.30, 0.15 |
+
+The leakage of the stopped-clock bench is compared with `benches/crosscheck/hzdff_leakage.sp`, a DC operating point of the same netlist with ideal inputs at the held levels and every stored node set by hand with `.nodeset`. `tests/test_stopped.py` runs both on the schematic at tt and requires them to agree within 2 %. In a run of `pytest tests/test_stopped.py` on commit b68ff32 the bench gave 0.6025, 0.5478, 0.6410 and 0.6680 nW for stored0_clklow, stored0_clkhigh, stored1_clklow and stored1_clkhigh, and the operating point 0.6008, 0.5467, 0.6388 and 0.6670 nW. On the extracted netlist of the run above, with the models of each corner, the deck gave 0.5699, 0.5206, 0.5965 and 0.6271 nW at tt, and 3.167, 3.797, 2.990 and 2.799 nW at ss. For scale, hzlat_1's Liberty leakage is 391 pW at tt and 1943 pW at ss, and hzdff_1 holds two such latches with one pair of clock inverters and one pair of output inverters fewer. The same test removes the four feedback pass gates of the slave, and then those of the master, and the bench must then lose the two clock-low states, or the two clock-high states, and keep the others.
 
 ## CI
 
@@ -209,7 +226,7 @@ The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per c
 | `signoff` on the generator cases | 0.35 | 0.93 |
 | Total | 26.97 | 97.67 |
 
-The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. The two-node study runs 1795 transients in that run (462 cases, and the bisection of the 121 that flip). The upset bench takes about 4.7 CPU minutes per corner for hzlat_1 (242 transient runs each), and the five planted faults take most of the rest of the `signoff` stage. Four of them draw hzlat_1 again, each at 9 tracks. The merged-node fault took 36.9 s wall in a scratch copy while other jobs shared the machine. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes.
+The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. The two-node study runs 1795 transients in that run (462 cases, and the bisection of the 121 that flip). The upset bench takes about 4.7 CPU minutes per corner for hzlat_1 (242 transient runs each), and the five planted faults take most of the rest of the `signoff` stage. Four of them draw hzlat_1 again, each at 9 tracks. The merged-node fault took 36.9 s wall in a scratch copy while other jobs shared the machine. That run predates upset_hzdff and stopped_hzdff, which add about 50 CPU minutes to the `signoff` stage over both corners (49.8 in the spec run of b68ff32 described under Cells, nearly all of it the 1672 transient runs of upset_hzdff). The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes.
 
 The two commands of Setting up, `make` and then `make test`, were also run alone on a clean clone of commit 45c009d with an empty HOME and nothing run before. Both exited 0 and `signoff run signoff/colser.toml` ended SIGNOFF OPEN with only rows of `signoff/pending` open, in 9.0 minutes wall and 48.1 CPU minutes. `make test` builds the cells and views again, so characterisation runs twice in that sequence.
 

@@ -571,11 +571,24 @@ The bench upset_hzlat writes hzlat_1 with D1 and D2 at 0 or at 1 while GATE1 and
 
 A case flips when a pair of the generator input reads another value than before the hit, or its copies disagree. Q1 and Q2 are recorded apart. The figure flips counts the node, state and direction cases flipped by a double-exponential hit, rect_flips those flipped by any rectangular hit, and qcrit_min_fc is the least critical charge, or 1000 with qcrit_bound = 1 when nothing flipped. Each case goes to `build/upset/hzlat_1_CORNER.csv`.
 
-The bench upset_hzdff writes hzdff_1 in four states, each stored value with the clock held low and held high (stored0_clklow, stored0_clkhigh, stored1_clklow and stored1_clkhigh). D1 and D2 stand at the value while CLK1 and CLK2 are low, the clocks rise at 0.5 ns and, in the clock-low states, fall again at 1.5 ns. D moves to the other level at 2.0 ns in every state, so that the master of a clock-low state holds the other value when the hit comes. The drivers, loads, hits, read, logic levels and flip rule are those of upset_hzlat, with the six pairs of the generator input judged.
+The bench upset_hzdff writes hzdff_1 in four states, each stored value with the clock held low and held high (stored0_clklow, stored0_clkhigh, stored1_clklow and stored1_clkhigh). D1 and D2 stand at the value while CLK1 and CLK2 are low, the clocks rise at 0.5 ns and, in the clock-low states, fall again at 1.5 ns. D moves to the other level at 2.0 ns in every state, so that the master of a clock-low state holds the other value when the hit comes. The drivers, loads, hits, read, logic levels and flip rule are those of upset_hzlat, with the six pairs of the generator input judged. Its cases go to `build/upset/hzdff_1_CORNER.csv`.
 
 The upset bench also strikes every data slice and the clock-buffer slice on its extracted netlist, in every hold state. Every slice must show zero flips.
 
 The two-node study strikes every pair of nets of hzlat_1, and of hzdff_1, other than VDD and VSS at once, with equal double-exponential hits on both, in the writes, holds, reads and charge search of the cell's upset bench. A net with only N diffusion is pulled low and one with only P diffusion high, whatever it holds, and a net with both, or with none in the cell, is pulled toward the rail opposite its level. It runs on each schematic at tt through `make upset2`, which writes `doc/upset2/CELL_tt.csv` with the sha256 of the CDL, and the spaced-node table must hold every combination that flips there. CI runs it again on the extracted hzlat_1 at tt, and each combination that flips there and that the table lacks must stand on the pending list with its nets, state, least charge and drawn distance.
+
+### Stopped clock
+
+The bench stopped_hzdff checks that hzdff_1 keeps its state while its clock is stopped. It writes the four states of upset_hzdff with the same drivers, loads and waveforms, and then leaves the clock and D at their last levels for 1 ms. The drivers run from a supply of their own, and each state's cell from its own VDD source, so the power of that source is the cell's leakage alone. The current that the inputs carry through the drivers is not counted.
+
+| Item | Value |
+|---|---|
+| Write | 0 to 5 ns, at most 10 ps a step |
+| Hold | 1 ms from the node voltages at 5 ns, at most 1 us a step |
+| Read | Q1, Q2 and the six pairs of the generator input, at the end of the write and at the end of the hold, with the logic levels of upset_hzdff |
+| Leakage | charge delivered by the cell's VDD source over the hold, times VDD, divided by 1 ms |
+
+A case is lost when a pair, or Q1 and Q2, reads another value at the end of the hold than at the end of the write, or its copies disagree. The figure lost counts the lost cases and must be 0 at every corner. A write that leaves a pair without one value, or Q1 and Q2 away from the stored value, stops the bench with an error. The leakage of each state is reported in nW and is bound by no row.
 
 ## Corners
 
