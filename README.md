@@ -25,7 +25,7 @@ The flow needs these tools on `PATH`, and the kit in `$PDK_ROOT/ihp-sg13g2`.
 | KLayout | The kit's DRC deck, run by `signoff` |
 | Magic and Netgen | Extraction and LVS, run by `signoff` |
 | ngspice | Benches and characterisation |
-| OpenROAD, OpenSTA, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME` | The routed block and the Liberty checks |
+| OpenROAD, OpenSTA (`sta`), Yosys and OpenROAD-flow-scripts in `$FLOW_HOME` | The routed block, the Liberty checks and the skew bench |
 | Icarus Verilog | Simulation of the Verilog views |
 | `signoff` | Sign-off of the library. Only a run whose last line is SIGNOFF PASS is signed off. |
 
