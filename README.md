@@ -211,7 +211,7 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 |---|---|---|---|---|
 | hzinv_1 | 4.80 um x 3.78 um (10 sites), row cell | 18.14 um2 | Y1 to Y2: 2.002 um | `doc/datasheets/hzinv_1.md` |
 | hzlat_1 | 16.80 um x 3.78 um (35 sites), row cell | 63.50 um2 | least 2.002 um over 90 measured rows (nq2 N to nq4 P) | `doc/datasheets/hzlat_1.md` |
-| hzdff_1 | 25.44 um x 4.62 um (11 tracks), block | 117.53 um2 | least 2.000 um over 265 measured rows (sq3 to sq4, P, with the clock low) | none yet |
+| hzdff_1 | 25.44 um x 4.62 um (11 tracks), block | 117.53 um2 | least 2.000 um over 265 measured rows (sq3 to sq4, P, with the clock low) | `doc/datasheets/hzdff_1.md` |
 
 The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.55 % (tt) and 9.18 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes every check of its own (drc, lvs, lef, abutment, original, pex, logic, liberty, arcs and its three specification rows), and it is placed in the routed block (see Routed block). It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
 

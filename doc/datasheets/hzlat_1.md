@@ -49,14 +49,24 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 |---|---|---|---|---|---|---|
 | D1 | Q1 | combinational |  | rise | 257.8 | 400.1 |
 | D1 | Q1 | combinational |  | fall | 278.2 | 426.4 |
+| D2 | Q1 | combinational |  | rise | 257.8 | 400.1 |
+| D2 | Q1 | combinational |  | fall | 278.2 | 426.4 |
 | GATE1 | Q1 | rising edge |  | rise | 291.7 | 452.4 |
 | GATE1 | Q1 | rising edge |  | fall | 306.8 | 474.5 |
+| GATE2 | Q1 | rising edge |  | rise | 291.7 | 452.4 |
+| GATE2 | Q1 | rising edge |  | fall | 306.8 | 474.5 |
+| D1 | Q2 | combinational |  | rise | 242.6 | 374.1 |
+| D1 | Q2 | combinational |  | fall | 257.4 | 391.7 |
 | D2 | Q2 | combinational |  | rise | 242.6 | 374.1 |
 | D2 | Q2 | combinational |  | fall | 257.4 | 391.7 |
+| GATE1 | Q2 | rising edge |  | rise | 273.7 | 421.5 |
+| GATE1 | Q2 | rising edge |  | fall | 279.8 | 429.4 |
 | GATE2 | Q2 | rising edge |  | rise | 273.7 | 421.5 |
 | GATE2 | Q2 | rising edge |  | fall | 279.8 | 429.4 |
+| Kit sg13g2_dlhq_1 GATE | Q | rising edge | | rise | 197.1 | 293.3 |
+| Kit sg13g2_dlhq_1 GATE | Q | rising edge | | fall | 206.0 | 310.0 |
 
-Source: the Liberty files above.
+Source: the Liberty files above, and the kit's sg13g2_stdcell Liberty files for sg13g2_dlhq_1.
 
 ## Setup and hold
 
@@ -68,6 +78,14 @@ Both the data and the clock pin have a slew of 0.1 ns.
 | D1 | GATE1 | hold falling | fall | -154.9 | -198.7 |
 | D1 | GATE1 | setup falling | rise | 116.4 | 174.4 |
 | D1 | GATE1 | setup falling | fall | 157.2 | 222.1 |
+| D1 | GATE2 | hold falling | rise | -115.8 | -169.7 |
+| D1 | GATE2 | hold falling | fall | -154.9 | -198.7 |
+| D1 | GATE2 | setup falling | rise | 116.4 | 174.4 |
+| D1 | GATE2 | setup falling | fall | 157.2 | 222.1 |
+| D2 | GATE1 | hold falling | rise | -115.8 | -169.7 |
+| D2 | GATE1 | hold falling | fall | -154.9 | -198.7 |
+| D2 | GATE1 | setup falling | rise | 116.4 | 174.4 |
+| D2 | GATE1 | setup falling | fall | 157.2 | 222.1 |
 | D2 | GATE2 | hold falling | rise | -115.8 | -169.7 |
 | D2 | GATE2 | hold falling | fall | -154.9 | -198.7 |
 | D2 | GATE2 | setup falling | rise | 116.4 | 174.4 |
