@@ -150,6 +150,11 @@ def row_distances(lvs, names, layers, dbu, rows):
     return found
 
 
+def closer(value, limit):
+    """Whether a measured distance lies under the limit, beyond the rounding of the measurement."""
+    return value < limit - 1e-9
+
+
 def measure_rows(cell, gds, cdl, rows):
     """Drawn distances of spaced rows in a written GDS, for benches that report them."""
     lvs, layout, names, layers, matched = extract(gds, cdl, cell)
@@ -185,7 +190,7 @@ def measure(cell, gds, made, limit, wanted):
     for row, value in zip(wanted, row_distances(lvs, names, layers, dbu, wanted)):
         kinds = ["/".join(sorted(k)).upper() or "none" for k in (row.first_kinds, row.second_kinds)]
         pairs.append({"nets": [row.first, row.second], "diffusions": kinds, "state": row.state,
-                      "distance_um": value, "limit_um": limit, "ok": value is None or value >= limit - 1e-9,
+                      "distance_um": value, "limit_um": limit, "ok": value is None or not closer(value, limit),
                       "label": pair_label(row.first, kinds[0], row.second, kinds[1], row.state)})
 
     # Least distance between the copies of different stages, recorded only

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import functools
 import hashlib
 import itertools
 import math
@@ -14,8 +15,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from colser import spice, upset
-from colser.report import ReportError, measure_rows
-from colser.spec import SPEC, SpacedRow, SpecError, spaced_rows
+from colser.report import ReportError, closer, measure_rows
+from colser.spec import SPEC, SpacedRow, SpecError, pair_distance, spaced_rows
 from colser.upset import TOP_FC, Case, UpsetError, physical_push
 
 ROOT = upset.ROOT
@@ -30,6 +31,7 @@ PUSHES = {"down": -1, "up": 1}
 STAMP = re.compile(r"# (python -m colser\.upset2 .+) on (\S+) with sha256 ([0-9a-f]{64})")
 OUTCOME = re.compile(r"held|(?:[^\s/]+/[^\s/]+|output)(?: (?:[^\s/]+/[^\s/]+|output))*")
 PENDING_PREFIX = "upset2:"
+REASON = re.compile(r"least charge \d+\.\d\d fC on the extracted cell, (.+)")
 
 
 @dataclass
@@ -63,6 +65,61 @@ def pair_cases(setup):
             pushes = tuple(strike_push(setup.kinds[net], setup.push[(net, state)]) for net in (first, second))
             cases.append(Case(state, (first, second), pushes))
     return cases
+
+
+# Near combinations
+
+def struck_sides(kinds):
+    """The diffusions that a strike on a net can drive, one kind at a time, or none."""
+    return [frozenset(kind) for kind in sorted(kinds)] or [frozenset()]
+
+
+def drawn_rows(cell, nets, kinds):
+    """Every pair of nets with every pair of diffusions that the study can drive on them."""
+    rows = []
+    for first, second in itertools.combinations(nets, 2):
+        for first_kinds in struck_sides(kinds[first]):
+            for second_kinds in struck_sides(kinds[second]):
+                rows.append(SpacedRow(cell, first, first_kinds, second, second_kinds, "any"))
+    return rows
+
+
+def drawn_distances(cell, nets, kinds, gds, cdl):
+    """{(net, diffusion) pair: distance} on the drawn layout, None where a net has no diffusion in the cell."""
+    rows = drawn_rows(cell, nets, kinds)
+    return {row.key()[1]: value for row, value in zip(rows, measure_rows(cell, gds, cdl, rows))}
+
+
+def case_row(cell, case, kinds):
+    """The spaced row of a case, each net with the diffusion that its push drives."""
+    (first, second), (first_push, second_push) = case.nets, case.pushes
+    return SpacedRow(cell, first, driven(kinds[first], first_push), second, driven(kinds[second], second_push),
+                     case.state)
+
+
+def case_key(case, kinds):
+    return case_row("", case, kinds).key()
+
+
+def near_cases(cases, kinds, distances, limit):
+    """The cases to strike, drawn closer than limit or with a net without diffusion, and {case: distance} of the
+    cases left out."""
+    struck, left = [], {}
+    for case in cases:
+        _, sides = case_key(case, kinds)
+        if sides not in distances:
+            raise UpsetError(f"{case.label()} has no drawn distance")
+        value = distances[sides]
+        if value is None or closer(value, limit):
+            struck.append(case)
+        else:
+            left[case] = value
+    return struck, left
+
+
+def nearest(left):
+    """The case left out at the least distance, the first of equals, with its distance, or None."""
+    return min(left.items(), key=lambda item: item[1]) if left else None
 
 
 # Inputs
@@ -120,12 +177,15 @@ def study_setup(cell, netlist, folder, workers, corner):
 
 # Study
 
-def study(setup, progress):
+def study(setup, progress, choose=None):
+    """Searches of every pair case, or of those that choose keeps, and {case: distance} of the cases left out."""
     upset.measure_levels(setup)
-    cases = pair_cases(setup)
-    progress(f"levels taken, {len(cases)} cases on {setup.workers} workers")
+    cases, left = pair_cases(setup), {}
+    if choose is not None:
+        cases, left = choose(cases)
+    progress(f"levels taken, {len(cases)} cases on {setup.workers} workers, {len(left)} left out")
     searches, _ = upset.search(cases, upset.spice_outcomes(setup), progress, durations=())
-    return searches
+    return searches, left
 
 
 def study_rows(corner, searches, kinds):
@@ -266,9 +326,17 @@ def row_name(row):
     return f"{PENDING_PREFIX}{row.cell}:{'/'.join(sides)}:{row.state}"
 
 
-def pending_reason(row, distance):
-    where = "no diffusion in the cell" if distance is None else f"drawn {distance:.3f} um apart"
-    return f"least charge {row.charge_fc:.2f} fC on the extracted cell, {where}"
+def placement(distance, limit):
+    """Where a pending row's diffusions lie, as its reason gives it after the charge."""
+    if distance is None:
+        return "no diffusion in the cell"
+    if closer(distance, limit):
+        return f"drawn {distance:.3f} um apart"
+    return f"drawn {distance:.3f} um apart, struck only in the full study"
+
+
+def pending_reason(row, distance, limit):
+    return f"least charge {row.charge_fc:.2f} fC on the extracted cell, {placement(distance, limit)}"
 
 
 def parse_name(name):
@@ -313,38 +381,66 @@ def read_pending(path, cell):
     return listed
 
 
-def compare_pending(flips, table, listed, distances):
-    """Notes for the listed flips, and failures with the rows expected for the rest."""
+@dataclass
+class Comparison:
+    confirmed: list
+    unstruck: list
+    failures: list
+
+
+def compare_pending(flips, table, listed, distances, limit, left=None):
+    """The listed flips confirmed by the run, the listed rows that it did not strike, and failures with the rows
+    expected for the rest. left maps the key of each combination left out of the run to its drawn distance."""
+    left = left or {}
     tabled = {row.key() for row in table}
-    expected = {row.key(): (row_name(row), pending_reason(row, distances[row.key()]))
+    expected = {row.key(): (row_name(row), pending_reason(row, distances[row.key()], limit))
                 for row in flips if row.key() not in tabled}
-    notes, failures = [], []
+    result = Comparison([], [], [])
     for key, (name, reason) in expected.items():
         if key not in listed:
-            failures.append(f"{name} flips and is neither in the specification's table nor pending, "
-                            f"expected row: {name}  {reason}")
+            result.failures.append(f"{name} flips and is neither in the specification's table nor pending, "
+                                   f"expected row: {name}  {reason}")
         elif listed[key][1] != reason:
-            failures.append(f"{listed[key][0]} is pending as '{listed[key][1]}', expected row: {name}  {reason}")
+            result.failures.append(f"{listed[key][0]} is pending as '{listed[key][1]}', "
+                                   f"expected row: {name}  {reason}")
         else:
-            notes.append(f"pending, still open: {name}  {reason}")
-    for key, (name, _) in listed.items():
+            result.confirmed.append(f"pending, still open: {name}  {reason}")
+    for key, (name, reason) in listed.items():
         if key in expected:
             continue
         if key in tabled:
-            failures.append(f"{name} is in the specification's table now, so its pending row must go")
+            result.failures.append(f"{name} is in the specification's table now, so its pending row must go")
+            continue
+        if key not in left:
+            result.failures.append(f"{name} no longer flips, so its pending row must go")
+            continue
+
+        # Check only the drawn distance of a combination left out, since its charge stands on the full study
+        where = placement(left[key], limit)
+        found = REASON.fullmatch(reason)
+        if found is None or found.group(1) != where:
+            result.failures.append(f"{name} is pending as '{reason}', and on this layout its reason must end "
+                                   f"'{where}', so the full study must run again to give the row")
         else:
-            failures.append(f"{name} no longer flips, so its pending row must go")
-    return notes, failures
+            result.unstruck.append(f"pending, not struck: {name} is drawn {left[key]:.3f} um apart, at or beyond "
+                                   f"{limit:.3f} um, so this run neither confirms nor refutes it: {reason}")
+    return result
 
 
-def check_pending(cell, flips, spec, gds, cdl, pending):
-    """Compare the flips with the specification's table and the pending list, measuring the drawn distances."""
+def check_pending(cell, flips, spec, gds, cdl, pending, drawn=None, left=None):
+    """Compare the flips with the specification's table and the pending list. The drawn distances are measured
+    on the layout, or looked up in drawn where the run has measured them already."""
     table = spaced_rows(cell, spec)
+    limit = pair_distance(spec)
     listed = read_pending(pending, cell)
     tabled = {row.key() for row in table}
     lacking = [row for row in flips if row.key() not in tabled]
-    distances = dict(zip([row.key() for row in lacking], measure_rows(cell, gds, cdl, lacking)))
-    return compare_pending(flips, table, listed, distances)
+    if drawn is None:
+        measured = measure_rows(cell, gds, cdl, lacking)
+    else:
+        measured = [drawn[row.key()[1]] for row in lacking]
+    distances = dict(zip([row.key() for row in lacking], measured))
+    return compare_pending(flips, table, listed, distances, limit, left)
 
 
 # Command
@@ -371,10 +467,13 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m colser.upset2")
     parser.add_argument("cell", choices=sorted(upset.FIXTURES))
     parser.add_argument("--netlist", help="the cell's netlist, by default cells/CELL.cdl")
-    parser.add_argument("--out", help="the results, by default build/upset2/CELL_tt.csv")
+    parser.add_argument("--out", help="the results, by default build/upset2/CELL_tt.csv, or CELL_tt_near.csv")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--gds", help="the drawn layout, which --pending measures")
+    parser.add_argument("--gds", help="the drawn layout, which --near and --pending measure")
     parser.add_argument("--cdl", help="the schematic that names the layout's nets, by default cells/CELL.cdl")
+    parser.add_argument("--near", action="store_true",
+                        help="strike only the combinations drawn closer than the redundant pair distance, and those "
+                             "with a net that has no diffusion in the cell")
     parser.add_argument("--pending", help="a pending list whose upset2 rows name the flips that the table lacks")
     parser.add_argument("--spec", default=str(SPEC))
     parser.add_argument("--table", help="print the spaced-node table rows of a committed study, and run nothing")
@@ -397,30 +496,46 @@ def main(arguments=None):
     try:
         if options.workers < 1:
             raise UpsetError(f"--workers reads {options.workers}, and the study needs at least one")
-        if options.pending and not options.gds:
-            raise UpsetError("--pending measures the drawn distances, so it needs --gds")
+        for flag, given in (("--near", options.near), ("--pending", options.pending)):
+            if given and not options.gds:
+                raise UpsetError(f"{flag} measures the drawn distances, so it needs --gds")
         corner = read_corner()
-        out = Path(options.out or RESULTS / f"{cell}_{corner.name}.csv")
+        form = "_near" if options.near else ""
+        out = Path(options.out or RESULTS / f"{cell}_{corner.name}{form}.csv")
         command = f"python -m colser.upset2 {cell} --netlist {shown(netlist)}" + \
-                  (f" --out {shown(out)}" if options.out else "")
+                  (" --near" if options.near else "") + (f" --out {shown(out)}" if options.out else "")
         digest = sha256_of(netlist)
 
         # Run from a folder of the netlist's own, so that the schematic and the extracted study can run together
-        folder = RESULTS / f"{cell}_{corner.name}_{netlist.parent.name}"
+        folder = RESULTS / f"{cell}_{corner.name}_{netlist.parent.name}{form}"
         setup = study_setup(cell, netlist, folder, options.workers, corner)
-        searches = study(setup, progress)
+
+        # Measure every combination on the layout before any run, so that a bad layout stops the study early
+        drawn, choose, limit = None, None, None
+        if options.near:
+            limit = pair_distance(options.spec)
+            drawn = drawn_distances(cell, setup.nets, setup.kinds, options.gds, cdl)
+            choose = functools.partial(near_cases, kinds=setup.kinds, distances=drawn, limit=limit)
+        searches, left = study(setup, progress, choose)
         if sha256_of(netlist) != digest:
             raise UpsetError(f"the netlist {netlist} changed during the run")
         table = study_rows(corner.name, searches, setup.kinds)
         write_study(out, table, command, shown(netlist), digest)
-    except UpsetError as error:
+    except (UpsetError, SpecError, ReportError) as error:
         print(f"upset2: error: {error}", file=sys.stderr)
         return 1
 
-    # Print every flip, the least charge and the effort
+    # Print every flip, the cases left out, the least charge and the effort
     flips = [spaced(cell, row) for row in table if row["flip"] == "yes"]
     for row in flips:
         print(f"upset2 {corner.name}: flip of {row.label()} at {row.charge_fc:.2f} fC, 1000 fC: {row.reason}")
+    if options.near:
+        found = nearest(left)
+        beyond = ""
+        if found is not None:
+            beyond = f", the nearest {found[1]:.3f} um ({case_row(cell, found[0], setup.kinds).label()})"
+        print(f"upset2 {corner.name}: struck {len(table)} of {len(table) + len(left)} cases, {len(left)} drawn at "
+              f"or beyond {limit:.3f} um left out{beyond}")
     found = least(flips)
     summary = f"least {found.charge_fc:.2f} fC on {found.label()}" if found else "none flips at 1000 fC"
     print(f"upset2 {corner.name}: {len(table)} cases, {len(flips)} flip, {summary}")
@@ -433,16 +548,18 @@ def main(arguments=None):
 
     # Hold the flips that the table lacks against the pending list
     try:
-        notes, failures = check_pending(cell, flips, options.spec, options.gds, cdl, options.pending)
+        left_keys = {case_key(case, setup.kinds): value for case, value in left.items()}
+        result = check_pending(cell, flips, options.spec, options.gds, cdl, options.pending, drawn, left_keys)
     except (UpsetError, SpecError, ReportError) as error:
         print(f"upset2: error: {error}", file=sys.stderr)
         return 1
-    for line in notes:
+    for line in result.confirmed + result.unstruck:
         print(f"upset2 {corner.name}: {line}")
-    for line in failures:
+    for line in result.failures:
         print(f"upset2: error: {line}", file=sys.stderr)
-    print(f"upset2 {corner.name}: {len(notes)} pending flips still open, {len(failures)} rows wrong")
-    return 1 if failures else 0
+    print(f"upset2 {corner.name}: {len(result.confirmed)} pending flips still open, {len(result.unstruck)} pending "
+          f"rows not struck in this run, {len(result.failures)} rows wrong")
+    return 1 if result.failures else 0
 
 
 if __name__ == "__main__":

@@ -7,11 +7,13 @@ import re
 import pytest
 
 from colser import spice, upset, upset2
-from colser.report import ReportError
+from colser.draw import write_gds
+from colser.generate import layout
+from colser.report import ReportError, measure_rows
 from colser.spec import SpacedRow, SpecError, spaced_rows
 from colser.upset import FLOOR_FC, ROUNDS, TOP_FC, Case, Outcome, UpsetError, read_cell, search
-from colser.upset2 import (check_pending, compare_pending, driven, least, main, pair_cases, read_pending, read_study,
-                           spaced, study_rows, table_misses, write_study)
+from colser.upset2 import (case_key, check_pending, compare_pending, drawn_distances, driven, least, main, near_cases,
+                           nearest, pair_cases, read_pending, read_study, spaced, study_rows, table_misses, write_study)
 from conftest import CASES, ROOT, bisect_beside_sweep, check_bisection_against_sweep, require_kit, run_sweep
 
 CELL = "hzlat_1"
@@ -20,6 +22,7 @@ SCHEMATIC = ROOT / "cells" / "hzlat_1.cdl"
 SMALL = CASES / "upset2"
 RATIO = (TOP_FC / FLOOR_FC) ** (1 / 2 ** ROUNDS)
 N, P, NONE = frozenset("n"), frozenset("p"), frozenset()
+FAR = "struck only in the full study"
 
 
 @pytest.fixture(autouse=True)
@@ -119,6 +122,75 @@ def test_least_of_the_flips(charges):
              SpacedRow(CELL, "gn1", N, "gn2", N, "stored1", charges[1])]
     assert least(flips) is flips[charges.index(min(charges))]
     assert least([]) is None
+
+
+# Near combinations
+
+NEAR_KINDS = {"nq3": frozenset("np"), "nq4": frozenset("np"), "na1": N, "pa1": P, "GATE1": NONE}
+NEAR_LIMIT = 2.0
+
+
+def sides(first, first_kinds, second, second_kinds):
+    return frozenset(((first, first_kinds), (second, second_kinds)))
+
+
+@pytest.mark.parametrize("distance, struck", [(1.9999, True), (2.0 - 5e-10, False), (2.0, False), (2.0001, False)],
+                         ids=["just_under", "rounding", "at", "beyond"])
+def test_near_filter_at_the_distance(distance, struck):
+    case = Case("stored0", ("pa1", "na1"), (1, -1))
+    near, left = near_cases([case], NEAR_KINDS, {sides("na1", N, "pa1", P): distance}, NEAR_LIMIT)
+    print(f"{distance} um: struck {near}, left {left}")
+    assert (near == [case]) == struck and (left == {case: distance}) == (not struck)
+
+
+def test_net_without_diffusion_is_always_struck():
+    case = Case("stored1", ("GATE1", "pa1"), (-1, 1))
+    near, left = near_cases([case], NEAR_KINDS, {sides("GATE1", NONE, "pa1", P): None}, 0.0)
+    assert near == [case] and left == {}
+
+
+def test_driven_diffusion_follows_the_push():
+    down, up = Case("stored0", ("nq3", "nq4"), (-1, -1)), Case("stored1", ("nq3", "nq4"), (1, 1))
+    distances = {sides("nq3", N, "nq4", N): 1.2, sides("nq3", P, "nq4", P): 2.6}
+    near, left = near_cases([down, up], NEAR_KINDS, distances, NEAR_LIMIT)
+    assert near == [down] and left == {up: 2.6}
+    assert case_key(up, NEAR_KINDS) == SpacedRow(CELL, "nq4", P, "nq3", P, "stored1").key()
+
+
+def test_case_without_a_drawn_distance_fails():
+    with pytest.raises(UpsetError, match="has no drawn distance"):
+        near_cases([Case("stored0", ("nq3", "na1"), (-1, -1))], NEAR_KINDS, {}, NEAR_LIMIT)
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_nearest_case_left_out_in_both_orders(order):
+    far, close = Case("stored0", ("pa1", "na1"), (1, -1)), Case("stored1", ("nq3", "nq4"), (1, 1))
+    left = {far: 3.2, close: 2.4} if order == "forward" else {close: 2.4, far: 3.2}
+    assert nearest(left) == (close, 2.4)
+    assert nearest({}) is None
+
+
+@pytest.fixture(scope="module")
+def hzinv_gds(tmp_path_factory):
+    path = tmp_path_factory.mktemp("hzinv") / "hzinv_1.gds"
+    write_gds(layout("hzinv_1", ROOT / "cells")["drawing"], path)
+    return path
+
+
+def test_drawn_distances_on_a_layout(hzinv_gds):
+    cdl = ROOT / "cells" / "hzinv_1.cdl"
+    nets, kinds = read_cell(cdl, "hzinv_1", ("A1", "A2", "Y1", "Y2", "VDD", "VSS"))
+    drawn = drawn_distances("hzinv_1", nets, kinds, hzinv_gds, cdl)
+    outputs = drawn[sides("Y1", N, "Y2", N)]
+    print(f"{len(drawn)} combinations, Y1 (N) with Y2 (N) {outputs} um")
+    assert outputs == measure_rows("hzinv_1", hzinv_gds, cdl, [SpacedRow("hzinv_1", "Y2", N, "Y1", N, "any")])[0]
+    assert drawn[sides("A1", NONE, "Y1", N)] is None and drawn[sides("A1", NONE, "A2", NONE)] is None
+    assert min(drawn[sides("Y1", N, "Y2", P)], drawn[sides("Y1", P, "Y2", N)]) > 0
+
+    # Strike the outputs just under the drawn distance, and leave them out at it
+    case = Case("stored0", ("Y1", "Y2"), (-1, -1))
+    assert near_cases([case], kinds, drawn, outputs + 0.0001) == ([case], {})
+    assert near_cases([case], kinds, drawn, outputs) == ([], {case: outputs})
 
 
 # Diffusions
@@ -227,12 +299,14 @@ def test_unknown_cell_fails(tmp_path, capsys):
 # Command with a stand-in study
 
 def stand_in_study(thresholds):
-    def study(setup, progress):
+    def study(setup, progress, choose=None):
         setup.push = {(net, state): 1 for net in setup.nets for state in FIXTURE.states}
-        cases = pair_cases(setup)
-        progress(f"{len(cases)} cases")
+        cases, left = pair_cases(setup), {}
+        if choose is not None:
+            cases, left = choose(cases)
+        progress(f"{len(cases)} cases, {len(left)} left out")
         searches, _ = search(cases, stand_in(thresholds), progress, durations=())
-        return searches
+        return searches, left
     return study
 
 
@@ -285,6 +359,75 @@ def test_command_holds_the_flips_against_the_pending_list(stand_in_command, monk
     print(printed.out + printed.err)
     assert printed.out.count("pending, still open") == (2 if listed else 1)
     assert ("upset2:hzlat_1:nq3-P/nq4-P:stored1 flips and is neither" in printed.err) != listed
+
+
+def far_rows(near_pair):
+    """Stand-in drawn distances: 1.5 um for one pair of nets, 2.0 um for every other pair with diffusion."""
+    def drawn(cell, nets, kinds, gds, cdl):
+        distances = {}
+        for row in upset2.drawn_rows(cell, nets, kinds):
+            if not row.first_kinds or not row.second_kinds:
+                distances[row.key()[1]] = None
+            else:
+                distances[row.key()[1]] = 1.5 if set(row.nets()) == near_pair else 2.0
+        return distances
+    return drawn
+
+
+@pytest.mark.parametrize("far_reason, code", [
+    (f"drawn 2.000 um apart, {FAR}", 0),
+    (f"drawn 2.100 um apart, {FAR}", 1),
+    ("drawn 2.000 um apart", 1),
+], ids=["listed", "moved", "no_mark"])
+def test_near_command_leaves_far_rows_unconfirmed(stand_in_command, monkeypatch, capsys, tmp_path, far_reason, code):
+    monkeypatch.setattr(upset2, "drawn_distances", far_rows({"gn1", "gn2"}))
+    assert main([CELL, "--out", str(stand_in_command), "--near", "--gds", "layout.gds"]) == 0
+    study = read_study(stand_in_command, CELL)
+    assert study.command.endswith("--near --out " + str(stand_in_command))
+    gn = {row.state: row.charge_fc for row in study.flips}
+    assert len(study.rows) == 84 and list(gn) == ["stored0"]
+    printed = capsys.readouterr().out
+    assert "struck 84 of 462 cases, 378 drawn at or beyond 2.000 um left out, the nearest 2.000 um" in printed
+
+    # List the near flip and a far one, which the run leaves out
+    pending = tmp_path / "pending"
+    pending.write_text(f"upset2:hzlat_1:gn1-P/gn2-P:stored0  least charge {gn['stored0']:.2f} fC on the extracted "
+                       "cell, drawn 1.500 um apart\n"
+                       "upset2:hzlat_1:nq3-P/nq4-P:stored1  least charge 99.99 fC on the extracted cell, "
+                       f"{far_reason}\n")
+    arguments = [CELL, "--out", str(stand_in_command), "--near", "--gds", "layout.gds", "--pending", str(pending),
+                 "--spec", str(SMALL / "spec_study.md")]
+    assert main(arguments) == code
+    printed = capsys.readouterr()
+    print(printed.out + printed.err)
+    assert printed.out.count("pending, still open") == 1
+    unstruck = "pending, not struck: upset2:hzlat_1:nq3-P/nq4-P:stored1 is drawn 2.000 um apart, at or beyond " \
+               "2.000 um, so this run neither confirms nor refutes it"
+    assert (unstruck in printed.out) == (code == 0)
+    assert ("1 pending flips still open, 1 pending rows not struck in this run, 0 rows wrong" in printed.out) == \
+        (code == 0)
+    assert ("upset2:hzlat_1:nq3-P/nq4-P:stored1 is pending as" in printed.err) == (code == 1)
+
+
+def test_near_needs_a_layout(tmp_path, capsys):
+    assert command(tmp_path, SCHEMATIC, "--near") == 1
+    assert "--near measures the drawn distances, so it needs --gds" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("write, message", [
+    (None, "cannot read"),
+    (lambda path: path.write_bytes(b"this is not a stream file"), "cannot read"),
+    (lambda path: path.write_bytes(b""), "cannot read"),
+    (lambda path: write_gds(layout("hzinv_1", ROOT / "cells")["drawing"], path), "has no cell hzlat_1"),
+], ids=["missing", "garbled", "empty", "other_cell"])
+def test_near_run_on_a_bad_layout_fails(stand_in_command, tmp_path, capsys, write, message):
+    gds = tmp_path / "layout.gds"
+    if write is not None:
+        write(gds)
+    assert main([CELL, "--out", str(stand_in_command), "--near", "--gds", str(gds)]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert message in error and not stand_in_command.exists()
 
 
 # Study file
@@ -415,6 +558,7 @@ def test_charge_compared_to_two_decimals(tmp_path):
 GATES = SpacedRow(CELL, "GATE1", NONE, "GATE2", NONE, "stored0", 500.0)
 FLIPS = [SpacedRow(CELL, "gn1", N, "gn2", N, "stored0", 60.12), SpacedRow(CELL, "nq22", N, "pa1", P, "stored1", 22.0)]
 DISTANCES = {FLIPS[0].key(): 0.68, FLIPS[1].key(): 3.1, GATES.key(): None}
+LIMIT = 2.0
 UNLISTED = SpacedRow(CELL, "nq3", N, "nq4", N, "stored0", 31.5)
 
 
@@ -431,53 +575,65 @@ def test_pending_rows_read():
     assert rows[GATES.key()][1] == "least charge 500.00 fC on the extracted cell, no diffusion in the cell"
 
 
+def compared(flips, table=(), distances=DISTANCES, left=None):
+    result = compare_pending(flips, list(table), listed(), distances, LIMIT, left)
+    print("\n".join(result.confirmed + result.unstruck + result.failures))
+    return result
+
+
 def test_listed_flips_pass():
-    notes, failures = compare_pending(FLIPS + [GATES], [], listed(), DISTANCES)
-    print("\n".join(notes))
-    assert failures == [] and len(notes) == 3
-    assert notes[2] == ("pending, still open: upset2:hzlat_1:GATE1-none/GATE2-none:stored0  least charge 500.00 fC on "
-                        "the extracted cell, no diffusion in the cell")
+    result = compared(FLIPS + [GATES])
+    assert result.failures == [] and result.unstruck == [] and len(result.confirmed) == 3
+    assert result.confirmed[2] == ("pending, still open: upset2:hzlat_1:GATE1-none/GATE2-none:stored0  least charge "
+                                   "500.00 fC on the extracted cell, no diffusion in the cell")
 
 
 def test_unlisted_flip_fails():
-    notes, failures = compare_pending(FLIPS + [GATES, UNLISTED], [], listed(), DISTANCES | {UNLISTED.key(): 1.25})
-    print("\n".join(failures))
-    assert len(notes) == 3
-    assert failures == ["upset2:hzlat_1:nq3-N/nq4-N:stored0 flips and is neither in the specification's table nor "
-                        "pending, expected row: upset2:hzlat_1:nq3-N/nq4-N:stored0  least charge 31.50 fC on the "
-                        "extracted cell, drawn 1.250 um apart"]
+    result = compared(FLIPS + [GATES, UNLISTED], distances=DISTANCES | {UNLISTED.key(): 1.25})
+    assert len(result.confirmed) == 3
+    assert result.failures == ["upset2:hzlat_1:nq3-N/nq4-N:stored0 flips and is neither in the specification's table "
+                               "nor pending, expected row: upset2:hzlat_1:nq3-N/nq4-N:stored0  least charge 31.50 fC "
+                               "on the extracted cell, drawn 1.250 um apart"]
 
 
 def test_row_that_no_longer_flips_fails():
-    notes, failures = compare_pending(FLIPS, [], listed(), DISTANCES)
-    print("\n".join(failures))
-    assert len(notes) == 2
-    assert failures == ["upset2:hzlat_1:GATE2-none/GATE1-none:stored0 no longer flips, so its pending row must go"]
+    result = compared(FLIPS)
+    assert len(result.confirmed) == 2
+    assert result.failures == ["upset2:hzlat_1:GATE2-none/GATE1-none:stored0 no longer flips, so its pending row "
+                               "must go"]
 
 
 def test_row_now_in_the_table_fails():
-    notes, failures = compare_pending(FLIPS + [GATES], [SpacedRow(CELL, "gn2", N, "gn1", N, "stored0", 46.14)],
-                                      listed(), DISTANCES)
-    print("\n".join(failures))
-    assert len(notes) == 2
-    assert failures == ["upset2:hzlat_1:gn1-N/gn2-N:stored0 is in the specification's table now, so its pending row "
-                        "must go"]
+    result = compared(FLIPS + [GATES], [SpacedRow(CELL, "gn2", N, "gn1", N, "stored0", 46.14)])
+    assert len(result.confirmed) == 2
+    assert result.failures == ["upset2:hzlat_1:gn1-N/gn2-N:stored0 is in the specification's table now, so its "
+                               "pending row must go"]
 
 
 @pytest.mark.parametrize("flip, distance, expected", [
     (SpacedRow(CELL, "nq22", N, "pa1", P, "stored1", 22.0), 3.2,
-     "least charge 22.00 fC on the extracted cell, drawn 3.200 um apart"),
+     f"least charge 22.00 fC on the extracted cell, drawn 3.200 um apart, {FAR}"),
     (SpacedRow(CELL, "nq22", N, "pa1", P, "stored1", 21.99), 3.1,
-     "least charge 21.99 fC on the extracted cell, drawn 3.100 um apart"),
+     f"least charge 21.99 fC on the extracted cell, drawn 3.100 um apart, {FAR}"),
     (SpacedRow(CELL, "nq22", N, "pa1", P, "stored1", 22.0), None,
      "least charge 22.00 fC on the extracted cell, no diffusion in the cell"),
-], ids=["distance", "charge", "no_diffusion"])
+    (SpacedRow(CELL, "nq22", N, "pa1", P, "stored1", 22.0), 1.9999,
+     "least charge 22.00 fC on the extracted cell, drawn 2.000 um apart"),
+], ids=["distance", "charge", "no_diffusion", "now_near"])
 def test_changed_reason_fails(flip, distance, expected):
-    notes, failures = compare_pending([FLIPS[0], flip, GATES], [], listed(), DISTANCES | {flip.key(): distance})
-    print("\n".join(failures))
-    assert len(notes) == 2
-    assert failures == ["upset2:hzlat_1:nq22-N/pa1-P:stored1 is pending as 'least charge 22.00 fC on the extracted "
-                        "cell, drawn 3.100 um apart', expected row: upset2:hzlat_1:nq22-N/pa1-P:stored1  " + expected]
+    result = compared([FLIPS[0], flip, GATES], distances=DISTANCES | {flip.key(): distance})
+    assert len(result.confirmed) == 2
+    assert result.failures == ["upset2:hzlat_1:nq22-N/pa1-P:stored1 is pending as 'least charge 22.00 fC on the "
+                               f"extracted cell, drawn 3.100 um apart, {FAR}', expected row: "
+                               "upset2:hzlat_1:nq22-N/pa1-P:stored1  " + expected]
+
+
+@pytest.mark.parametrize("distance, far", [(2.0, True), (1.9999, False), (None, False)],
+                         ids=["at", "just_under", "no_diffusion"])
+def test_reason_says_where_the_row_comes_from(distance, far):
+    reason = upset2.pending_reason(UNLISTED, distance, LIMIT)
+    print(reason)
+    assert reason.endswith(FAR) == far
 
 
 @pytest.mark.parametrize("line, message", [
