@@ -16,7 +16,7 @@ DRAWN := hzdff_1
 CASES := nand2_case hzinv_cross_case nor2_yfirst_case nand2_kit_case aoi21_case inv4_case buf4_case celem_case \
 	tgmux2_case tglatch_case xortg_case inv16_case cinvlatch_case buflatch_case
 
-.PHONY: all install cells cases views block datasheets refresh test unit signoff clean upset2
+.PHONY: all install cells cases views block datasheets refresh test unit signoff clean upset2 upset2-extracted
 
 all: install cells cases views
 
@@ -35,9 +35,9 @@ cases: install
 	$(STAGE) cases -- $(PYTHON) -m colser.generate $(CASES) --cells-dir tests/cases/cells --build build/cases \
 		--misses signoff/pending --jobs $(JOBS)
 
-# Extract, characterise and write the models
+# Extract, characterise and write the models. The drawn cells are extracted too, for the two-node study
 views: install
-	$(STAGE) extract -- $(SIGNOFF) extract signoff/colser.toml $(CELLS)
+	$(STAGE) extract -- $(SIGNOFF) extract signoff/colser.toml $(CELLS) $(DRAWN)
 	$(STAGE) characterise -- $(PYTHON) -m colser.characterise $(CELLS)
 	$(STAGE) verilog -- $(PYTHON) -m colser.verilog $(CELLS)
 
@@ -60,8 +60,10 @@ refresh:
 
 test: all block
 	$(STAGE) unit -- $(PYTHON) -m pytest -q
-	$(STAGE) upset2-extracted -- $(PYTHON) -m colser.upset2 hzlat_1 --netlist build/extracted/hzlat_1.spice \
-		--gds build/gds/hzlat_1.gds --pending signoff/pending
+	$(STAGE) upset2-near-hzlat -- $(PYTHON) -m colser.upset2 hzlat_1 --near --netlist build/extracted/hzlat_1.spice \
+		--gds build/gds/hzlat_1.gds --pending signoff/pending --workers $(JOBS)
+	$(STAGE) upset2-near-hzdff -- $(PYTHON) -m colser.upset2 hzdff_1 --near --netlist build/extracted/hzdff_1.spice \
+		--gds build/gds/hzdff_1.gds --pending signoff/pending --workers $(JOBS)
 	$(STAGE) signoff -- $(SIGNOFF) run signoff/colser.toml
 	$(STAGE) datasheets -- $(PYTHON) -m colser.datasheet $(CELLS)
 	$(STAGE) signoff-cases -- $(SIGNOFF) run signoff/cases.toml --only drc,lvs,lef,abutment
@@ -73,6 +75,14 @@ unit: install
 upset2: install
 	$(PYTHON) -m colser.upset2 hzlat_1 --netlist cells/hzlat_1.cdl --out doc/upset2/hzlat_1_tt.csv
 	$(PYTHON) -m colser.upset2 hzdff_1 --netlist cells/hzdff_1.cdl --out doc/upset2/hzdff_1_tt.csv
+
+# Two-node strike study of every combination of each extracted cell, for review. It gives the pending rows
+# of the combinations that CI leaves out
+upset2-extracted: install
+	$(PYTHON) -m colser.upset2 hzlat_1 --netlist build/extracted/hzlat_1.spice --gds build/gds/hzlat_1.gds \
+		--pending signoff/pending --workers $(JOBS)
+	$(PYTHON) -m colser.upset2 hzdff_1 --netlist build/extracted/hzdff_1.spice --gds build/gds/hzdff_1.gds \
+		--pending signoff/pending --workers $(JOBS)
 
 signoff: install
 	$(SIGNOFF) run signoff/colser.toml
