@@ -186,7 +186,7 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.55 % (tt) and 9.18 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes the drawn checks (drc, lvs, lef, abutment, original and pex). Its views, its upset bench and its place in the block are not built yet, and those items stand in `signoff/pending`. It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
 
-The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The bench also holds the fixture of hzdff_1 (upset_hzdff), which the two-node study uses. `signoff` does not run an upset_hzdff bench yet, and its rows stand in `signoff/pending`. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`, and CI runs it on the extracted hzlat_1 at tt in the stage upset2-extracted. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. The bench also holds the fixture of hzdff_1 (upset_hzdff), which the two-node study uses. `signoff` does not run an upset_hzdff bench yet, and its rows stand in `signoff/pending`. The two-node study `colser/upset2.py` is described in `doc/upset2/README.md`. CI runs its near form on the extracted hzlat_1 and hzdff_1 at tt in the stages upset2-near-hzlat and upset2-near-hzdff, and `make upset2-extracted` runs the full study of both extracted cells for review. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 ## CI
 
@@ -208,6 +208,8 @@ The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per c
 | Datasheets | 0.02 | 0.03 |
 | `signoff` on the generator cases | 0.35 | 0.93 |
 | Total | 26.97 | 97.67 |
+
+Since that run, the extraction stage also extracts hzdff_1, and the two-node stage has become the near stages upset2-near-hzlat and upset2-near-hzdff, which strike only the combinations drawn closer than the redundant pair distance and those with a net without diffusion. Their times at 3 workers are given in the two-node study's description (Extracted cells, Runs), from runs of their commands outside CI.
 
 The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. The two-node study runs 1795 transients in that run (462 cases, and the bisection of the 121 that flip). The upset bench takes about 4.7 CPU minutes per corner for hzlat_1 (242 transient runs each), and the five planted faults take most of the rest of the `signoff` stage. Four of them draw hzlat_1 again, each at 9 tracks. The merged-node fault took 36.9 s wall in a scratch copy while other jobs shared the machine. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes.
 

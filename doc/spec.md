@@ -575,7 +575,7 @@ The bench upset_hzdff writes hzdff_1 in four states, each stored value with the 
 
 The upset bench also strikes every data slice and the clock-buffer slice on its extracted netlist, in every hold state. Every slice must show zero flips.
 
-The two-node study strikes every pair of nets of hzlat_1, and of hzdff_1, other than VDD and VSS at once, with equal double-exponential hits on both, in the writes, holds, reads and charge search of the cell's upset bench. A net with only N diffusion is pulled low and one with only P diffusion high, whatever it holds, and a net with both, or with none in the cell, is pulled toward the rail opposite its level. It runs on each schematic at tt through `make upset2`, which writes `doc/upset2/CELL_tt.csv` with the sha256 of the CDL, and the spaced-node table must hold every combination that flips there. CI runs it again on the extracted hzlat_1 at tt, and each combination that flips there and that the table lacks must stand on the pending list with its nets, state, least charge and drawn distance.
+The two-node study strikes every pair of nets of hzlat_1, and of hzdff_1, other than VDD and VSS at once, with equal double-exponential hits on both, in the writes, holds, reads and charge search of the cell's upset bench. A net with only N diffusion is pulled low and one with only P diffusion high, whatever it holds, and a net with both, or with none in the cell, is pulled toward the rail opposite its level. It runs on each schematic at tt through `make upset2`, which writes `doc/upset2/CELL_tt.csv` with the sha256 of the CDL, and the spaced-node table must hold every combination that flips there. CI runs it again on the extracted hzlat_1 and hzdff_1 at tt, where it strikes only the combinations whose driven diffusions are drawn closer than the redundant pair distance, and every combination with a net that has no diffusion in the cell. Each combination that flips there and that the table lacks must stand on the pending list with its nets, state, least charge and drawn distance. A combination drawn at or beyond the distance is struck only by the full study of the extracted cell, which is run for review, and its pending row says so. A run that leaves out the combination of a pending row neither confirms nor refutes the row.
 
 ## Corners
 
