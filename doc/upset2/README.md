@@ -89,7 +89,7 @@ The rows drawn at or beyond the distance come from the full study, which `make u
 
 ### Runs
 
-These runs used the extracted netlists and GDS of the cells as now drawn, on 2026-12-23, on the 8-core machine of the CI run in the project README, with 3 workers while other jobs shared the machine. The near runs are the commands of the two CI stages, timed by `colser.stage`. The full run of hzdff_1 is `python -m colser.upset2 hzdff_1 --netlist build/extracted/hzdff_1.spice --gds build/gds/hzdff_1.gds --workers 3`, and its times are those that the command printed. The full run of hzlat_1 is the first command of `make upset2-extracted` at 3 workers, timed by `colser.stage`, and it confirmed all six pending rows of hzlat_1, the two drawn 3.745 um and 5.760 um apart among them.
+These runs used the extracted netlists and GDS of the cells as now drawn, on 2026-12-23, on an 8-core machine, with 3 workers while other jobs shared the machine. The near runs are the commands of the two CI stages, timed by `colser.stage`. The full run of hzdff_1 is `python -m colser.upset2 hzdff_1 --netlist build/extracted/hzdff_1.spice --gds build/gds/hzdff_1.gds --workers 3`, and its times are those that the command printed. The full run of hzlat_1 is the first command of `make upset2-extracted` at 3 workers, timed by `colser.stage`, and it confirmed all six pending rows of hzlat_1, the two drawn 3.745 um and 5.760 um apart among them.
 
 | Run | Cases struck | Flips | Transients | Wall (min) | CPU (min) |
 |---|---|---|---|---|---|
