@@ -22,6 +22,21 @@ def require_kit():
         pytest.fail("PDK_ROOT does not hold ihp-sg13g2")
 
 
+def flat_netlist(tmp_path, cell):
+    """The CDL of a cell with its M cards as X cards, the form of an extracted netlist."""
+    lines = []
+    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0][0] in "Mm":
+            words = ["X" + words[0][1:]] + [word for word in words[1:] if not word.startswith("ng=")]
+        lines.append(" ".join(words))
+    path = tmp_path / f"{cell}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def run_filled(deck, folder, substitutions, name):
     """Fill a deck's placeholders, run it in folder and return its log."""
     from colser import spice

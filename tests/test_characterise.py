@@ -10,7 +10,7 @@ from colser.characterise import (EDGE_START, JUDGE_BAND, LATCH_OPTIONS, SEARCH_R
 from colser.measure import MeasureError
 from colser.logic import read_logic
 from colser.spice import Corner, prepare
-from conftest import ROOT, require_kit
+from conftest import ROOT, flat_netlist, require_kit
 
 NETLIST = """\
 * extracted stand-in
@@ -87,24 +87,9 @@ def test_garbled_netlist_fails(tmp_path, capsys):
 
 # hzlat_1
 
-def flat_latch(tmp_path, cell="hzlat_1"):
-    """The CDL of a cell with its M cards as X cards, the form of an extracted netlist."""
-    lines = []
-    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0][0] in "Mm":
-            words = ["X" + words[0][1:]] + [word for word in words[1:] if not word.startswith("ng=")]
-        lines.append(" ".join(words))
-    path = tmp_path / f"{cell}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 @pytest.fixture
 def latch(tmp_path):
-    return Cell("hzlat_1", flat_latch(tmp_path), read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1"))
+    return Cell("hzlat_1", flat_netlist(tmp_path, "hzlat_1"), read_logic(ROOT / "cells" / "hzlat_1.logic.toml", "hzlat_1"))
 
 
 def test_hzlat_task_counts(latch):
@@ -218,7 +203,7 @@ def test_constraints_reach_both_copies(latch):
 
 
 def test_missing_lef_fails(tmp_path, capsys):
-    flat_latch(tmp_path)
+    flat_netlist(tmp_path, "hzlat_1")
     code = main(["hzlat_1", "--extracted", str(tmp_path), "--build", str(tmp_path / "build"), "--lef", str(tmp_path)])
     assert code == 1
     assert "cannot read" in capsys.readouterr().err
@@ -247,7 +232,7 @@ def test_write_that_leaves_no_nodes_fails(latch, tmp_path, monkeypatch):
 
 @pytest.fixture
 def flop(tmp_path):
-    return Cell("hzdff_1", flat_latch(tmp_path, "hzdff_1"), read_logic(ROOT / "cells" / "hzdff_1.logic.toml", "hzdff_1"))
+    return Cell("hzdff_1", flat_netlist(tmp_path, "hzdff_1"), read_logic(ROOT / "cells" / "hzdff_1.logic.toml", "hzdff_1"))
 
 
 def test_hzdff_task_counts(flop):

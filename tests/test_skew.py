@@ -10,7 +10,7 @@ from colser.logic import read_logic
 from colser.skew import (LEAD_RANGE, LOAD, SLEW, Bench, Case, SkewError, cases_for, main, offsets, predict,
                          read_prediction, sta_script)
 from colser.spice import Corner, prepare
-from conftest import ROOT, require_kit
+from conftest import ROOT, flat_netlist, require_kit
 
 TT = Corner("tt", "tt", 1.2, 25)
 LIBERTY = ROOT / "lib" / "colser_tt.lib"
@@ -165,17 +165,7 @@ def test_sta_adds_the_data_skew(tmp_path):
 # ngspice on the schematic
 
 def flat_cell(tmp_path, cell):
-    lines = []
-    for line in (ROOT / "cells" / f"{cell}.cdl").read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0][0] in "Mm":
-            words = ["X" + words[0][1:]] + [word for word in words[1:] if not word.startswith("ng=")]
-        lines.append(" ".join(words))
-    path = tmp_path / f"{cell}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return Cell(cell, path, logic_of(cell))
+    return Cell(cell, flat_netlist(tmp_path, cell), logic_of(cell))
 
 
 def test_late_copy_delays_the_output(tmp_path):
