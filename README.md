@@ -126,6 +126,19 @@ A datasheet starts with the ports, then gives the size, pin capacitances, delays
 
 The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The characteriser and the benches run ngspice through one runner, `colser.spice.run_ngspice`, which voids a run that exits non-zero or whose log has a line with error, fatal, aborted or "too small" in it. The characteriser then also refuses a data file that is missing, empty, short of a column or holds a value that is not a finite number. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch or a flip-flop, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold against the falling enable edge are found by bisection. A flip-flop has one kind of arc, the rising clock edge that captures a new value, and its setup and hold are taken against that edge after a first clock pulse has written the old value. Each output has an arc from every copy of the pair that moves it, and each data copy is constrained against every copy of the clock or enable, because an output copy moves only when both copies have moved. The run with the pair together gives all of them the same table, the timing tool adds the skew between the copies, and an output's switching energy is shared equally among its arcs. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
 
+`python -m colser.skew CELL` (the stage skew of `make test`, for hzdff_1 and hzlat_1 at tt) compares what OpenSTA predicts from the Liberty view with ngspice on the extracted cell while one copy of a pair is late by 50, 100 or 200 ps, in both orders. For each case it writes a one-instance netlist and an OpenSTA script with a single clock on both clock pins, the late copy given as clock latency or as a later input delay, 0.1 ns input slews and 5 fF on the outputs. ngspice drives the same straight ramps. The delay is taken from CLK1 (GATE1) to Q1 at half VDD, and the setup is the least lead of D1 before CLK1 at which Q1 and Q2 both take the new value, found by 12 bisection rounds as the characteriser finds it. The run with the copies together is the cross-check of the bench against the Liberty tables, and `tests/test_skew.py` compares OpenSTA's figures with the sum of the tables and the skew worked out by hand. The comparison goes to `build/skew/CELL_tt/comparison.md`. In the clean-clone CI run of aa60f5e on 2026-12-23 it gave, for the rising output or data edge (ps):
+
+| Case | 0 | 50 | 100 | 200 |
+|---|---|---|---|---|
+| hzdff_1 CLK1 to Q1, CLK2 late, OpenSTA / ngspice | 432.9 / 436.9 | 482.9 / 481.6 | 532.9 / 531.3 | 632.9 / 631.3 |
+| hzdff_1 CLK1 to Q1, CLK1 late | | 432.9 / 412.0 | 432.9 / 405.0 | 432.9 / 404.7 |
+| hzdff_1 D1 setup to CLK1, D2 late | 163.5 / 151.7 | 213.5 / 194.4 | 263.5 / 245.7 | 363.5 / 346.5 |
+| hzdff_1 D1 setup to CLK1, CLK2 late | | 163.5 / 138.7 | 163.5 / 136.6 | 163.5 / 135.6 |
+| hzlat_1 GATE1 to Q1, GATE2 late | 291.7 / 291.8 | 341.7 / 338.9 | 391.7 / 392.0 | 491.7 / 494.4 |
+| hzlat_1 GATE1 to Q1, GATE1 late | | 291.7 / 281.4 | 291.7 / 283.0 | 291.7 / 284.4 |
+
+Over all 54 cases, including the falling edges, OpenSTA is at most 4.0 ps below ngspice (hzdff_1 CLK1 to Q1, copies together) and at most 36.5 ps above it (the setup of a falling D1 with CLK1 200 ps late). The delays with the other copy late follow the skew within 3 ps on rising outputs and within 24 ps on falling ones, because the output moves once both copies have moved. With the copy of the measured pin late, the output starts from a half that has already switched and comes up to 28 ps early. The setup tables are taken at 0.5 fF with a 1 ns judging time, so they lie 11.8 and 12.8 ps above the bench's 5 fF figures with the copies together, and OpenSTA's setup is never below ngspice's. hzlat_1's setup is not compared, because OpenSTA checks a latch's data by time borrowing against its opening edge, so its report has no setup figure of the same kind.
+
 The upset bench was compared once, on 2026-12-22, with the charge of its pulses worked out from their shape and with a second simulation. The injected charge, integrated with `meas integ`, was 997.8 fC for the 1000 fC double exponential at the bench's 10 ps step (999.995 fC at a 1 ps step) and exactly 1000, 5500 and 50500 fC for the 50, 500 and 5000 ps rectangles, whose 50 ps edges add 500 fC each. The critical charge is compared with a second simulation on every test run. `tests/test_qcrit_crosscheck.py` runs the bench's bisection on qint, the storage node of the kit's sg13g2_dlhq_1, at tt in both stored states, and runs `benches/crosscheck/dlhq_qcrit_sweep.sp`, a separate deck that raises the charge in 0.02 fC steps until the latch flips. The bisection must lie within 1 % of the sweep's first flipping charge. In the unit-test run of 2026-12-22 the bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and the sweep held at 11.12 and 17.42 fC and flipped at 11.14 and 17.44 fC.
 
 `tests/test_crosscheck.py` compares the figures that `signoff` does not simulate again (disable delays, the pin capacitance of three-state outputs, switching energy and the leakage of the floating states) and one enable delay with hand-written decks in `benches/crosscheck/` and with hand estimates.
@@ -160,7 +173,7 @@ The timing-driven global placement removes every buffer that is not marked, and 
 
 After the build, `flow/check.tcl` prints the die, the core, the cell count, the utilisation and where the placers put `latch`, `flop0` and `flop1`. It writes the routed wire length and the Metal2 count to `build/block/metal2.txt` as well. The wire length is the centre-line length of every routed net except VDD and VSS, clock included, which is how the detailed router measures its own figure. For every master in the block, the Metal2 pin and obstruction shapes of its LEF are counted and multiplied by its instance count. The sums are given separately for the Colser cells and the kit cells (`sg13g2_*`), so you can see how much Metal2 the router had to avoid inside the Colser cells. The build fails when the odb, one of the three Colser cells or the master of an instance is missing, or when a master is neither a Colser nor a kit cell.
 
-These are the figures of `make block` on commit 133d746 with `NUM_CORES=2`, on 2026-12-23. `lib/` holds no hzdff_1 yet, so that run read a development Liberty of hzdff_1, not committed, with a CLK-to-Q delay of 0.3 ns (tt) and 0.45 ns (ss), a setup time of 0.15 ns and a hold time of 0.05 ns. `signoff run signoff/colser.toml --only routed` passed on that output (1156 devices matched in LVS, no DRC violation), and the sweep checked 8712 positions of `flop0` and found no loose shape or pin, in 1.57 min wall (1.57 CPU min).
+These are the figures of `make block` in the clean-clone CI run of aa60f5e (see CI), on 2026-12-23, where `signoff` passed the routed check on its output. The sweep was run on the output of `make block` on commit 133d746, which read a development Liberty of hzdff_1 and in which the macro placer put `flop0` and `flop1` at the same positions as in the CI run. It checked 8712 positions of `flop0` and found no loose shape or pin, in 1.57 min wall (1.57 CPU min).
 
 | Instance | Cell | Position (um) | Orientation |
 |---|---|---|---|
@@ -172,16 +185,16 @@ These are the figures of `make block` on commit 133d746 with `NUM_CORES=2`, on 2
 |---|---|
 | Die | 89.76 um x 94.50 um |
 | Core | 54.24 um x 56.70 um (15 rows, cut into 20 around the two hzdff_1) |
-| Cells | 70, or 202 with fill and decap |
+| Cells | 70, or 201 with fill and decap |
 | Cell area | 1697.5 um2 |
 | Core utilisation | 55.2 % |
-| Routed wire length | 1714.8 um over 75 nets |
+| Routed wire length | 1708.5 um over 75 nets |
 | Metal2 shapes of hzinv_1 | 10 per instance, 30 in 3 instances |
 | Metal2 shapes of hzlat_1 | 41 per instance, 41 in 1 instance |
 | Metal2 shapes of hzdff_1 | 73 per instance, 146 in 2 instances |
 | Metal2 shapes of the Colser cells | 217 in 6 instances |
-| Metal2 shapes of the kit cells | 0 in 196 instances |
-| Wall time of `make block` | 1.18 min (1.47 CPU min) |
+| Metal2 shapes of the kit cells | 0 in 195 instances |
+| Wall time of `make block` | 0.89 min (1.70 CPU min) |
 
 None of the kit cells that the block uses has a Metal2 shape in its LEF, so every Metal2 blockage inside a cell belongs to a Colser cell. The 73 shapes of hzdff_1 are the 7 Metal2 rectangles of its pins and the 66 of its obstructions in `lef/hzdff_1.lef`.
 
@@ -219,43 +232,45 @@ The hold bench `colser/hold.py` (row hzinv_hold) runs under `signoff` once per c
 
 The stopped-clock bench `colser/stopped.py` (row hzdff_stopped) runs as `python3 -m colser.stopped hzdff_1` under `signoff`, once per corner, and stops with a message when it is started outside `signoff`. It writes hzdff_1 in the four states of upset_hzdff, holds each for 1 ms with the clock stopped, and prints lost, the leakage of each state in nW, state_kept of each state, and its wall and CPU time. ngspice keeps one step limit for a whole transient, so the bench runs twice: the write at a 10 ps step, whose node voltages `wrnodev` saves at 5 ns, and the hold at a 1 us step, which starts from those voltages as `.ic` lines. Each state's cell has its own VDD source and the input buffers share another, so the leakage is the cell's alone.
 
-In the run of `signoff run signoff/colser.toml --only spec` on commit b68ff32, limited to 3 cores with `taskset -c 0-2`, every hzdff_1 row was met at both corners. No strike flipped hzdff_1, so qcrit_min_fc stands at its bound of 1000 fC. The wall times are those of benches that shared the 3 cores with each other.
+In the clean-clone CI run of aa60f5e (see CI), every hzdff_1 row was met at both corners. No strike flipped hzdff_1, so qcrit_min_fc stands at its bound of 1000 fC at both corners.
 
 | Bench | Figure | tt | ss |
 |---|---|---|---|
 | upset_hzdff | flips, rect_flips | 0, 0 | 0, 0 |
 | upset_hzdff | qcrit_min_fc (qcrit_bound) | 1000 (1) | 1000 (1) |
 | upset_hzdff | transient runs | 836 | 836 |
-| upset_hzdff | wall, CPU (min) | 19.47, 25.52 | 15.82, 23.95 |
+| upset_hzdff | wall, CPU (min) | 7.66, 25.76 | 7.49, 24.71 |
 | stopped_hzdff | lost | 0 | 0 |
 | stopped_hzdff | leakage stored0_clklow, stored0_clkhigh (nW) | 0.5709, 0.5212 | 3.168, 3.797 |
 | stopped_hzdff | leakage stored1_clklow, stored1_clkhigh (nW) | 0.5971, 0.6271 | 2.991, 2.800 |
-| stopped_hzdff | wall, CPU (min) | 0.38, 0.15 | 0.30, 0.15 |
+| stopped_hzdff | wall, CPU (min) | 0.44, 0.16 | 0.66, 0.16 |
 
-The leakage of the stopped-clock bench is compared with `benches/crosscheck/hzdff_leakage.sp`, a DC operating point of the same netlist with ideal inputs at the held levels and every stored node set by hand with `.nodeset`. `tests/test_stopped.py` runs both on the schematic at tt and requires them to agree within 2 %. In a run of `pytest tests/test_stopped.py` on commit b68ff32 the bench gave 0.6025, 0.5478, 0.6410 and 0.6680 nW for stored0_clklow, stored0_clkhigh, stored1_clklow and stored1_clkhigh, and the operating point 0.6008, 0.5467, 0.6388 and 0.6670 nW. On the extracted netlist of the run above, with the models of each corner, the deck gave 0.5699, 0.5206, 0.5965 and 0.6271 nW at tt, and 3.167, 3.797, 2.990 and 2.799 nW at ss. For scale, hzlat_1's Liberty leakage is 391 pW at tt and 1943 pW at ss, and hzdff_1 holds two such latches with one pair of clock inverters and one pair of output inverters fewer. The same test removes the four feedback pass gates of the slave, and then those of the master, and the bench must then lose the two clock-low states, or the two clock-high states, and keep the others.
+The leakage of the stopped-clock bench is compared with `benches/crosscheck/hzdff_leakage.sp`, a DC operating point of the same netlist with ideal inputs at the held levels and every stored node set by hand with `.nodeset`. `tests/test_stopped.py` runs both on the schematic at tt and requires them to agree within 2 %. In a run of `pytest tests/test_stopped.py` on commit b68ff32 the bench gave 0.6025, 0.5478, 0.6410 and 0.6680 nW for stored0_clklow, stored0_clkhigh, stored1_clklow and stored1_clkhigh, and the operating point 0.6008, 0.5467, 0.6388 and 0.6670 nW. On the extracted netlist of a `signoff run signoff/colser.toml --only spec` run on commit b68ff32, with the models of each corner, the deck gave 0.5699, 0.5206, 0.5965 and 0.6271 nW at tt, and 3.167, 3.797, 2.990 and 2.799 nW at ss. For scale, hzlat_1's Liberty leakage is 391 pW at tt and 1943 pW at ss, and hzdff_1 holds two such latches with one pair of clock inverters and one pair of output inverters fewer. The same test removes the four feedback pass gates of the slave, and then those of the master, and the bench must then lose the two clock-low states, or the two clock-high states, and keep the others.
 
 ## CI
 
-`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit a509bf9 with an empty HOME on an 8-core machine, on 2026-12-23. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the two-node study of the extracted hzlat_1 printed its six listed misses.
+`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit aa60f5e with an empty HOME on an 8-core machine, on 2026-12-23. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the near two-node stages printed their listed misses with no row wrong.
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
-| Python environment | 0.08 | 0.08 |
-| Package install | 0.17 | 0.17 |
-| Cells | 9.56 | 10.01 |
-| Generator cases | 0.22 | 0.41 |
-| Extraction | 0.03 | 0.04 |
-| Characterisation, two corners | 1.96 | 12.65 |
-| Verilog | 0.00 | 0.02 |
-| Routed block | 1.21 | 2.26 |
-| Unit tests | 2.61 | 3.91 |
-| Two-node study of the extracted hzlat_1 | 5.48 | 37.05 |
-| `signoff` on the library, with its benches and planted faults | 5.26 | 31.88 |
-| Datasheets | 0.02 | 0.03 |
-| `signoff` on the generator cases | 0.35 | 0.93 |
-| Total | 26.97 | 97.67 |
+| Python environment | 0.05 | 0.05 |
+| Package install | 0.12 | 0.11 |
+| Cells | 7.53 | 7.88 |
+| Generator cases | 0.14 | 0.26 |
+| Extraction | 0.02 | 0.04 |
+| Characterisation, two corners | 3.41 | 18.79 |
+| Verilog | 0.00 | 0.01 |
+| Routed block | 0.89 | 1.70 |
+| Unit tests | 3.33 | 4.51 |
+| Skew bench, hzdff_1 and hzlat_1 at tt | 0.54 | 3.28 |
+| Two-node study, near combinations of the extracted hzlat_1 | 1.11 | 8.00 |
+| Two-node study, near combinations of the extracted hzdff_1 | 4.07 | 31.01 |
+| `signoff` on the library, with its benches and planted faults | 10.40 | 77.28 |
+| Datasheets | 0.04 | 0.05 |
+| `signoff` on the generator cases | 0.30 | 0.76 |
+| Total | 31.95 | 153.73 |
 
-The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. The two-node study runs 1795 transients in that run (462 cases, and the bisection of the 121 that flip). The upset bench takes about 4.7 CPU minutes per corner for hzlat_1 (242 transient runs each), and the five planted faults take most of the rest of the `signoff` stage. Four of them draw hzlat_1 again, each at 9 tracks. The merged-node fault took 36.9 s wall in a scratch copy while other jobs shared the machine. That run predates upset_hzdff and stopped_hzdff, which add about 50 CPU minutes to the `signoff` stage over both corners (49.8 in the spec run of b68ff32 described under Cells, nearly all of it the 1672 transient runs of upset_hzdff). The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes.
+The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. Characterisation runs 658 ngspice runs per corner over the three cells. The near two-node stages strike 159 of the 462 combinations of hzlat_1 (491 transients) and 491 of the 2520 of hzdff_1 (1100 transients). In the `signoff` stage, upset_hzdff takes 25.76 (tt) and 24.71 (ss) CPU minutes for its 836 transient runs per corner, upset_hzlat 4.31 and 4.18 for 242, stopped_hzdff 0.16 per corner, and the five planted faults most of the rest. Four of the faults draw hzlat_1 again, each at 9 tracks. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes. The total CPU time, about 154 core-minutes, would take about 77 minutes on a 2-core machine, beyond the 60-minute limit.
 
 The two commands of Setting up, `make` and then `make test`, were also run alone on a clean clone of commit 45c009d with an empty HOME and nothing run before. Both exited 0 and `signoff run signoff/colser.toml` ended SIGNOFF OPEN with only rows of `signoff/pending` open, in 9.0 minutes wall and 48.1 CPU minutes. `make test` builds the cells and views again, so characterisation runs twice in that sequence.
 
