@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 @pytest.fixture(scope="session")
 def hzinv_layout():
-    from colser.generate import layout
+    from colser.layout.generate import layout
 
     return layout("hzinv_1", ROOT / "cells")
 

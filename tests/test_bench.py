@@ -2,7 +2,7 @@
 
 import pytest
 
-from colser.bench import kit_stdcells, locked_max, signoff_corner
+from colser.benches.bench import kit_stdcells, locked_max, signoff_corner
 from conftest import ROOT
 
 

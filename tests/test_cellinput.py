@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from colser.cellinput import InputError, read_input
+from colser.layout.cellinput import InputError, read_input
 from colser.netlist import read_cdl
 
 CELLS = Path(__file__).parent.parent / "cells"

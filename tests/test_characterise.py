@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from colser.characterise import (EDGE_START, JUDGE_BAND, LATCH_OPTIONS, SEARCH_ROUNDS, SETTLE_RESISTANCE, WRITE_STEP,
+from colser.views.characterise import (EDGE_START, JUDGE_BAND, LATCH_OPTIONS, SEARCH_ROUNDS, SETTLE_RESISTANCE, WRITE_STEP,
                                  CapacitanceTask, Cell, CharacteriseError, ConstraintTask, DisableTask, EdgeTask,
                                  InputEnergyTask, LeakageTask, collect, holds, main, runs_of, tasks_for)
 from colser.measure import MeasureError
@@ -220,7 +220,7 @@ def test_levels_are_judged_within_the_band():
 
 def test_write_that_leaves_no_nodes_fails(latch, tmp_path, monkeypatch):
     task = LeakageTask(latch, TT, {"D1": 0, "D2": 0, "GATE1": 0, "GATE2": 0}, 1)
-    monkeypatch.setattr("colser.characterise.run", lambda folder, name, deck: {})
+    monkeypatch.setattr("colser.views.characterise.run", lambda folder, name, deck: {})
     with pytest.raises(CharacteriseError, match="was not written"):
         task.written(tmp_path, "write")
     (tmp_path / "write.nodes").write_text(".ic v(vdd) = 1.2\n.ic v(q1) = 1.2\n")

@@ -4,9 +4,9 @@ import shutil
 
 import pytest
 
-from colser import upset
-from colser.datasheet import DatasheetError, charge_text, main, port_rows, read_values, rect_text, upset_rows, write
-from colser.liberty import CellData, library
+from colser.benches import upset
+from colser.views.datasheet import DatasheetError, charge_text, main, port_rows, read_values, rect_text, upset_rows, write
+from colser.views.liberty import CellData, library
 from colser.logic import read_logic
 from colser.netlist import NetlistError
 from colser.spice import Corner

@@ -2,9 +2,9 @@
 
 import pytest
 
-from colser.fold import FoldError, contact_width_min, fewest, fold, split
+from colser.layout.fold import FoldError, contact_width_min, fewest, fold, split
 from colser.netlist import Transistor
-from colser.template import Rows
+from colser.layout.template import Rows
 
 ROWS = Rows()
 

@@ -6,8 +6,8 @@ import shutil
 
 import pytest
 
-from colser.generate import generate, main
-from colser.report import ReportError
+from colser.layout.generate import generate, main
+from colser.layout.report import ReportError
 from conftest import CASES, ROOT
 
 
@@ -62,7 +62,7 @@ def test_hzlat_keeps_every_row_apart(tmp_path):
 
 def test_hzlat_fails_where_no_counted_order_fits(tmp_path, capsys, monkeypatch):
     # The first three orders that the search counts all overflow a cut
-    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 3)
+    monkeypatch.setattr("colser.layout.order.ORDERS_COUNTED", 3)
     folder = hzlat_folder(tmp_path)
     assert main(["hzlat_1", "--build", str(tmp_path / "build"), "--cells-dir", str(folder)]) != 0
     error = capsys.readouterr().err
@@ -74,11 +74,11 @@ def test_hzlat_fails_where_no_counted_order_fits(tmp_path, capsys, monkeypatch):
 
 
 def test_a_cell_whose_orders_route_nowhere_names_the_first_route_failure(monkeypatch):
-    from colser.generate import layout
-    from colser.route import RouteError
+    from colser.layout.generate import layout
+    from colser.layout.route import RouteError
 
     # Every order of celem_case passes the count and needs more than one round
-    monkeypatch.setattr("colser.route.ROUNDS", 1)
+    monkeypatch.setattr("colser.layout.route.ROUNDS", 1)
     with pytest.raises(RouteError) as caught:
         layout("celem_case", CASES / "cells")
     print(caught.value)
@@ -89,9 +89,9 @@ def test_a_cell_whose_orders_route_nowhere_names_the_first_route_failure(monkeyp
 
 def draw_spaced_at(monkeypatch, distance):
     """Have the generator keep spaced nodes at distance while the report keeps the specification's."""
-    import colser.generate
+    import colser.layout.generate
 
-    monkeypatch.setattr(colser.generate, "pair_distance", lambda spec: distance)
+    monkeypatch.setattr(colser.layout.generate, "pair_distance", lambda spec: distance)
 
 
 def test_pair_just_under_the_limit_fails(tmp_path, capsys, monkeypatch):
@@ -163,8 +163,8 @@ def test_cases_at_kit_sizes_come_out(tmp_path, cell, fingers):
 
 
 def test_the_generator_tries_orders_and_keeps_the_narrowest(tmp_path):
-    from colser.generate import layout
-    from colser.order import ORDERS_ROUTED, ROUTES_COMPARED
+    from colser.layout.generate import layout
+    from colser.layout.order import ORDERS_ROUTED, ROUTES_COMPARED
 
     made = layout("celem_case", CASES / "cells")
     search = made["search"]
@@ -173,7 +173,7 @@ def test_the_generator_tries_orders_and_keeps_the_narrowest(tmp_path):
 
 
 def test_a_small_cell_counts_every_order():
-    from colser.generate import layout
+    from colser.layout.generate import layout
 
     search = layout("hzinv_1", ROOT / "cells")["search"]
     assert (search["tracks"], search["orders_counted"], search["counts_passed"]) == (9, 8, 8)
@@ -198,8 +198,8 @@ def hzlat_folder(tmp_path):
 
 
 def hzlat_error(folder):
-    from colser.generate import layout
-    from colser.order import OrderError
+    from colser.layout.generate import layout
+    from colser.layout.order import OrderError
 
     with pytest.raises(OrderError) as caught:
         layout("hzlat_1", folder)
@@ -207,14 +207,14 @@ def hzlat_error(folder):
 
 
 def test_a_listed_miss_does_not_fail_the_run(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 3)
+    monkeypatch.setattr("colser.layout.order.ORDERS_COUNTED", 3)
     folder = hzlat_folder(tmp_path)
     assert run_with_misses(tmp_path, [f"generate:hzlat_1 {hzlat_error(folder)}"], "hzlat_1", folder) == 0
     assert "listed miss, still open" in capsys.readouterr().out
 
 
 def test_a_miss_with_another_error_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr("colser.order.ORDERS_COUNTED", 3)
+    monkeypatch.setattr("colser.layout.order.ORDERS_COUNTED", 3)
     folder = hzlat_folder(tmp_path)
     assert run_with_misses(tmp_path, ["generate:hzlat_1 net S finds no track"], "hzlat_1", folder) == 1
     assert "expects another error" in capsys.readouterr().err

@@ -7,8 +7,8 @@ import sys
 
 import pytest
 
-from colser import hold
-from colser.hold import CASES, EDGE, HOLD, INPUTS, OUTPUTS, STOP, HoldError, drift_limit, drifts, verdict, worst
+from colser.benches import hold
+from colser.benches.hold import CASES, EDGE, HOLD, INPUTS, OUTPUTS, STOP, HoldError, drift_limit, drifts, verdict, worst
 from conftest import ROOT, require_kit
 
 VDD = 1.2
@@ -159,7 +159,7 @@ def corner(tmp_path):
 
 
 def command(environment):
-    result = subprocess.run([sys.executable, "-m", "colser.hold"], cwd=ROOT, env=environment,
+    result = subprocess.run([sys.executable, "-m", "colser.benches.hold"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     lines = (result.stdout if result.returncode == 0 else result.stderr).strip().splitlines() or ["no output"]
     print(f"exit {result.returncode}: {lines[0] if result.returncode == 0 else lines[-1]}")
@@ -220,7 +220,7 @@ def test_binary_netlist_fails(corner):
     (" v(y1_high_a1)\n 1.2\n 1.2\n", "no rising time column"),
 ], ids=["nan", "time_stands", "no_time"])
 def test_garbled_waveforms_fail(tmp_path, text, says):
-    from colser.hold import read_waveforms
+    from colser.benches.hold import read_waveforms
 
     path = tmp_path / "hold.dat"
     path.write_text(text)

@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from colser import spice, upset2
+from colser import spice
+from colser.benches import upset2
 from conftest import ROOT, require_kit, run_filled
 
 DECK = ROOT / "benches" / "hzdff_function.sp"

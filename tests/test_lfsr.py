@@ -2,7 +2,7 @@
 
 import pytest
 
-from colser.lfsr import errors, period, prbs7
+from colser.benches.lfsr import errors, period, prbs7
 
 
 def galois(tapped_input, cycles, register=(0, 0, 0, 0, 0, 0, 1)):

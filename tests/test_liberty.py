@@ -2,7 +2,7 @@
 
 import pytest
 
-from colser.liberty import CellData, LibertyError, lef_area, library, sense
+from colser.views.liberty import CellData, LibertyError, lef_area, library, sense
 from colser.libread import parse, table_value
 from colser.logic import read_logic
 from colser.spice import Corner

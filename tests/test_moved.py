@@ -3,7 +3,7 @@
 import gdstk
 import pytest
 
-from colser.moved import MovedError, compare, main, shapes
+from colser.layout.moved import MovedError, compare, main, shapes
 
 
 def drawing(path, boxes):

@@ -2,13 +2,13 @@
 
 import pytest
 
-from colser.fold import Finger, fold
+from colser.layout.fold import Finger, fold
 from colser.netlist import Transistor, read_cdl
-from colser.order import (Column, OrderError, Placed, Sequence, Slot, best_order, blockers, channel_groups,
+from colser.layout.order import (Column, OrderError, Placed, Sequence, Slot, best_order, blockers, channel_groups,
                           conflicts, count_cuts, cut_counts, estimate, most_tracks, order, overflow, wires)
-from colser.route import Pin, RouteError, Track, collect
-from colser.rules import rule
-from colser.template import Rows
+from colser.layout.route import Pin, RouteError, Track, collect
+from colser.layout.rules import rule
+from colser.layout.template import Rows
 from conftest import CASES, ROOT
 
 ROWS = Rows()
@@ -79,7 +79,7 @@ def crossing(sequence, cut):
 
 
 def test_count_at_the_track_count_passes():
-    from colser.route import Router
+    from colser.layout.route import Router
 
     # A pad may sit on any gate row and blocks no run, so the middle cut holds nine wires over the six
     # trunks and the three runs
@@ -181,7 +181,7 @@ def test_blockers_of_each_kind_of_pin():
 
 
 def test_a_single_pin_port_counts_a_stub_either_side():
-    from colser.cellinput import read_input
+    from colser.layout.cellinput import read_input
 
     cells = CASES / "cells"
     circuit = read_cdl(cells / "nand2_case.cdl", "nand2_case")
@@ -220,10 +220,10 @@ def test_a_gate_tied_to_a_supply_stops_the_count():
 def test_clock_and_output_inverters_sit_beside_their_stages():
     from pathlib import Path
 
-    from colser.cellinput import read_input
-    from colser.fold import fold
+    from colser.layout.cellinput import read_input
+    from colser.layout.fold import fold
     from colser.netlist import read_cdl
-    from colser.template import Rows
+    from colser.layout.template import Rows
 
     cells = Path(__file__).resolve().parent.parent / "cells"
     circuit = read_cdl(cells / "hzlat_1.cdl", "hzlat_1")
@@ -277,7 +277,7 @@ def test_a_step_of_one_grid_is_a_step():
 
 
 def test_a_strip_breaks_only_where_a_finger_would_be_a_notch():
-    from colser.order import extend
+    from colser.layout.order import extend
 
     def finger(width):
         return Placed(Finger("M", 0, "n", "g", "x", "x", width, 0.13), "x", "x")
@@ -295,7 +295,7 @@ def test_a_strip_breaks_only_where_a_finger_would_be_a_notch():
 
 
 def test_a_supply_shared_across_groups_is_broken_at_a_notch():
-    from colser.order import mend_notches
+    from colser.layout.order import mend_notches
 
     def col(width, stage):
         finger = Finger(f"M{stage}{width}", 0, "n", "g", "VSS", "VSS", width, 0.13)
@@ -317,7 +317,7 @@ def pass_pair_group():
 
 
 def test_pass_gates_pair_by_gate_or_by_diffusion():
-    from colser.order import has_pass_pairs, make_columns
+    from colser.layout.order import has_pass_pairs, make_columns
 
     group = pass_pair_group()
     by_gate = {(n.device, p.device) for n, p in make_columns(group)}
@@ -331,16 +331,16 @@ def test_pass_gates_pair_by_gate_or_by_diffusion():
 
 
 def test_an_inverter_has_no_pass_pairs():
-    from colser.order import has_pass_pairs
+    from colser.layout.order import has_pass_pairs
 
     assert not has_pass_pairs([Finger("MN", 0, "n", "A", "Y", "VSS", 0.5, 0.13),
                                Finger("MP", 0, "p", "A", "Y", "VDD", 0.9, 0.13)])
 
 
 def tgmux():
-    from colser.cellinput import read_input
+    from colser.layout.cellinput import read_input
     from colser.netlist import read_cdl
-    from colser.template import Rows
+    from colser.layout.template import Rows
     from conftest import ROOT
 
     cells = ROOT / "tests" / "cases" / "cells"
@@ -371,7 +371,7 @@ def test_the_count_sees_straps_that_block_the_gate_rows():
 
 
 def test_the_router_refuses_the_straps_that_share_a_column():
-    from colser.route import Router
+    from colser.layout.route import Router
 
     sequence, rows, ports = tgmux_split_by_gate()
     with pytest.raises(RouteError, match=r"no route after \d+ rounds: .* Metal1 at position 6 mid \(A0, A1\)"):
@@ -396,8 +396,8 @@ def split_columns_apart():
                                        "from the other's contact only, so the count gives a and b that track at "
                                        "both ends; the two pads of a column then meet, and the router refuses")
 def test_the_count_refuses_a_gate_net_on_split_gates_of_both_rows():
-    from colser.order import cross_pairs
-    from colser.template import Rows
+    from colser.layout.order import cross_pairs
+    from colser.layout.template import Rows
 
     sequence = split_columns_apart()
     # Not neighbours, so no jog joins them
@@ -407,17 +407,17 @@ def test_the_count_refuses_a_gate_net_on_split_gates_of_both_rows():
 
 
 def test_the_router_refuses_split_gates_of_both_rows():
-    from colser.route import Router
+    from colser.layout.route import Router
 
     with pytest.raises(RouteError, match=r"no route after \d+ rounds: .* Metal1 at position 1 mid \(a, b\)"):
         Router(split_columns_apart(), ROWS, []).route()
 
 
 def test_the_count_refuses_a_wire_that_no_track_serves(monkeypatch):
-    import colser.order
+    import colser.layout.order
 
     # Held to its own row and above, a split P pad shares no track with the N pad of the other column
-    reach = colser.order.reachable
+    reach = colser.layout.order.reachable
 
     def held(pin, rows):
         found = reach(pin, rows)
@@ -425,15 +425,15 @@ def test_the_count_refuses_a_wire_that_no_track_serves(monkeypatch):
             return frozenset(track for track in found if track.y >= rows.gate_high)
         return found
 
-    monkeypatch.setattr(colser.order, "reachable", held)
+    monkeypatch.setattr(colser.layout.order, "reachable", held)
     with pytest.raises(OrderError, match="net a: no one track reaches both its gate n at position 1 and its "
                                          "gate p at position 5"):
         count_cuts(split_columns_apart(), ROWS)
 
 
 def test_neighbouring_crossed_columns_share_a_gate_through_a_jog():
-    from colser.order import cross_pairs
-    from colser.template import Rows
+    from colser.layout.order import cross_pairs
+    from colser.layout.template import Rows
 
     sequence = split_columns_apart()
     sequence.columns = [sequence.columns[0], sequence.columns[2]]
@@ -446,7 +446,7 @@ def test_neighbouring_crossed_columns_share_a_gate_through_a_jog():
 
 
 def test_the_column_that_keeps_both_pads_agrees_with_earlier_split_columns():
-    from colser.order import cross_pairs
+    from colser.layout.order import cross_pairs
 
     sequence = split_columns_apart()
     first, _, second = sequence.columns
@@ -460,9 +460,9 @@ def test_the_column_that_keeps_both_pads_agrees_with_earlier_split_columns():
 
 
 def hzlat():
-    from colser.cellinput import read_input
-    from colser.order import OrderSearch
-    from colser.place import Apart
+    from colser.layout.cellinput import read_input
+    from colser.layout.order import OrderSearch
+    from colser.layout.place import Apart
 
     circuit = read_cdl(ROOT / "cells" / "hzlat_1.cdl", "hzlat_1")
     options = read_input(ROOT / "cells" / "hzlat_1.toml", "hzlat_1", circuit)
@@ -491,8 +491,8 @@ def test_search_is_fixed_by_its_seed():
 
 
 def test_a_small_space_is_counted_whole():
-    from colser.order import OrderSearch
-    from colser.place import Apart
+    from colser.layout.order import OrderSearch
+    from colser.layout.place import Apart
 
     circuit, fingers = hzinv()
     search = OrderSearch(circuit, [("Y1", "Y2")], Rows(), Apart())
@@ -512,7 +512,7 @@ def test_overflow_adds_the_wires_beyond_each_cut():
 
 
 def spaced(first, first_kinds, second, second_kinds, distance=2.0):
-    from colser.place import Apart
+    from colser.layout.place import Apart
     from colser.spec import SpacedRow
 
     return Apart([SpacedRow("hzinv_1", first, frozenset(first_kinds), second, frozenset(second_kinds), "any")],
@@ -561,7 +561,7 @@ def test_many_fingers_of_one_device_order_as_one_kind():
     devices = [Transistor("MN", "n", "Y", "A", "VSS", "VSS", 11.84, 0.13),
                Transistor("MP", "p", "Y", "A", "VDD", "VDD", 17.92, 0.13)]
     circuit_fingers = fold(devices, Rows(), frozenset({"MN", "MP"}))
-    from colser.order import make_columns
+    from colser.layout.order import make_columns
 
     columns = make_columns(circuit_fingers)
     assert len(columns) == 22
@@ -570,7 +570,7 @@ def test_many_fingers_of_one_device_order_as_one_kind():
 
 
 def test_fingers_wider_than_the_split_rows_never_split_a_column():
-    from colser.order import make_columns
+    from colser.layout.order import make_columns
 
     def pass_pair(n_width, p_width):
         return [Finger("MN", 0, "n", "s", "y", "a", n_width, 0.13),

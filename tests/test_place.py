@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from colser.draw import fill_strips, Drawing
-from colser.place import Apart, Feature, Mark, PlaceError, Rect, Spacing, compact, outline_width
+from colser.layout.draw import fill_strips, Drawing
+from colser.layout.place import Apart, Feature, Mark, PlaceError, Rect, Spacing, compact, outline_width
 from colser.spec import SpacedRow
-from colser.rules import rule, snap
+from colser.layout.rules import rule, snap
 
 
 def feature(name, *rects, kind="gate"):
@@ -99,7 +99,7 @@ def test_own_diffusion_taller_than_the_channel_keeps_gat_d():
 
 
 def test_fill_beside_a_narrower_gate_steps_gat_d_from_its_poly():
-    from colser.template import Rows
+    from colser.layout.template import Rows
 
     rows = Rows()
     # Two gates across an uncontacted diffusion, the narrower one first and then second
@@ -123,9 +123,9 @@ def test_outline_rounds_up_to_sites():
 
 
 def test_series_gates_with_pads_in_both_rows():
-    from colser.generate import layout
-    from colser.place import Builder
-    from colser.route import Router
+    from colser.layout.generate import layout
+    from colser.layout.place import Builder
+    from colser.layout.route import Router
 
     made = layout("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")
     drawing = made["drawing"]
@@ -152,7 +152,7 @@ def test_series_gates_with_pads_in_both_rows():
 
 
 def test_a_narrow_gate_between_wide_diffusion_is_refused():
-    from colser.template import Rows
+    from colser.layout.template import Rows
 
     wide = feature("c1", Rect("activ", -0.15, 0.15, 0.48, 1.0, strip=("n", 1)), kind="contact")
     narrow = feature("g", Rect("activ", -0.065, 0.065, 0.48, 0.8, strip=("n", 1)))
@@ -164,8 +164,8 @@ def test_a_narrow_gate_between_wide_diffusion_is_refused():
 
 
 def test_diffusion_keeps_psd_c_at_the_cell_edge():
-    from colser.place import half_space
-    from colser.template import PSD_BESIDE
+    from colser.layout.place import half_space
+    from colser.layout.template import PSD_BESIDE
 
     # Half of Act.b (0.105 um) would leave 0.175 um of pSD beyond the diffusion, under pSD.c
     assert half_space("activ") == round(rule("pSD.c") - PSD_BESIDE, 4) == 0.11

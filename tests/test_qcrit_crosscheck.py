@@ -5,9 +5,10 @@ import re
 
 import pytest
 
-from colser import spice, upset
-from colser.bench import kit_stdcells
-from colser.upset import KIT_FIXTURES, ROUNDS, UpsetError, named_storage, read_netlist
+from colser import spice
+from colser.benches import upset
+from colser.benches.bench import kit_stdcells
+from colser.benches.upset import KIT_FIXTURES, ROUNDS, UpsetError, named_storage, read_netlist
 from conftest import ROOT, bisect_beside_sweep, check_bisection_against_sweep, require_kit, run_sweep
 
 CELL = "sg13g2_dlhq_1"

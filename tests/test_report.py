@@ -5,11 +5,11 @@ import pytest
 
 import math
 
-from colser.draw import write_gds
-from colser.generate import layout
-from colser.report import ReportError, distance, extract, measure, measure_rows
+from colser.layout.draw import write_gds
+from colser.layout.generate import layout
+from colser.layout.report import ReportError, distance, extract, measure, measure_rows
 from colser.spec import SpacedRow
-from colser.rules import RULES
+from colser.layout.rules import RULES
 from conftest import ROOT
 
 DBU = 0.001
@@ -70,7 +70,7 @@ def test_gds_without_the_cell_fails(tmp_path):
 
 
 def test_hzinv_nets_are_named_from_the_schematic(tmp_path):
-    from colser.generate import generate
+    from colser.layout.generate import generate
 
     generate("hzinv_1", tmp_path)
     lvs, layout, names, layers, matched = extract(tmp_path / "gds" / "hzinv_1.gds", ROOT / "cells" / "hzinv_1.cdl", "hzinv_1")
@@ -143,7 +143,7 @@ def test_a_row_without_diffusion_is_not_measured_and_says_so(hzinv_drawn):
     made, gds = hzinv_drawn
     result = measure("hzinv_1", gds, made, 2.0, [row("A1", "", "Y2", "n")])
     assert result["ok"] and result["pairs"][0]["distance_um"] is None
-    from colser.report import pair_line
+    from colser.layout.report import pair_line
     assert "not measured: a node has no diffusion in hzinv_1" in pair_line("hzinv_1", result["pairs"][0])
 
 

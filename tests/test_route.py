@@ -4,12 +4,12 @@ import copy
 
 import pytest
 
-from colser.fold import Finger
-from colser.order import Column, Placed, Sequence, Slot
-from colser.route import (Pin, Plan, RouteError, Router, Segment, Track, chain, collect, contact_pad, drawn_spans,
+from colser.layout.fold import Finger
+from colser.layout.order import Column, Placed, Sequence, Slot
+from colser.layout.route import (Pin, Plan, RouteError, Router, Segment, Track, chain, collect, contact_pad, drawn_spans,
                           landing, metal, reach)
-from colser.rules import metal1_clear, metal1_gap, rule, strap_width
-from colser.template import Rows
+from colser.layout.rules import metal1_clear, metal1_gap, rule, strap_width
+from colser.layout.template import Rows
 
 ROWS = Rows()
 
@@ -38,10 +38,10 @@ def split_sequence(n_gate="a", p_gate="b"):
 
 def default_order(cell, folder):
     """The default order of a cell and its route, which the router tests below were worked out on."""
-    from colser.cellinput import read_input
-    from colser.fold import fold
+    from colser.layout.cellinput import read_input
+    from colser.layout.fold import fold
     from colser.netlist import read_cdl
-    from colser.order import order
+    from colser.layout.order import order
 
     circuit = read_cdl(folder / f"{cell}.cdl", cell)
     options = read_input(folder / f"{cell}.toml", cell, circuit)
@@ -163,7 +163,7 @@ def test_a_pad_on_its_row_costs_nothing_and_stretched_in_the_band_costs_one():
 # Gate pads and the area rule
 
 def test_a_contact_pad_encloses_the_gate_contact_on_its_row():
-    from colser.route import facing_pad
+    from colser.layout.route import facing_pad
 
     # M1.c is 0, so the pad is exactly the contact
     half = rule("Cnt.a") / 2 + rule("M1.c")
@@ -268,8 +268,8 @@ def test_a_jogged_pad_stays_low_and_stretches_across_the_band():
 
 @pytest.mark.parametrize("p_track", [2.52, 2.94])
 def test_split_pads_reach_the_outer_trunks_each_with_its_own_contact(p_track):
-    from colser.draw import assemble
-    from colser.place import Builder, Spacing, centre, compact, outline_width
+    from colser.layout.draw import assemble
+    from colser.layout.place import Builder, Spacing, centre, compact, outline_width
 
     sequence = split_sequence()
     plan = Router(sequence, ROWS, ["a", "b"], {"a": 0.84, "b": p_track}).route()
@@ -358,7 +358,7 @@ def test_hzinv_routes_every_net_on_a_band_run(hzinv_default):
 
 
 def test_the_wide_middle_pad_is_drawn_only_where_a_pad_grows_to_it(hzinv_default):
-    from colser.place import Builder
+    from colser.layout.place import Builder
 
     def middle_pads(sequence, plan):
         gates = [f for f in Builder(sequence, plan, ROWS).features() if f.kind == "gate"]
@@ -436,19 +436,19 @@ def test_a_run_on_a_gate_row_wins_at_equal_cost():
 # Bounds and refusals
 
 def test_negotiation_stops_at_its_round_count(buf4_default, monkeypatch):
-    import colser.route
+    import colser.layout.route
 
-    monkeypatch.setattr(colser.route, "ROUNDS", 1)
+    monkeypatch.setattr(colser.layout.route, "ROUNDS", 1)
     with pytest.raises(RouteError, match=r"no route after 1 rounds: nets still meet at 1 places, the first "
                                          r"Metal1 at position 2 mid \(A, n1\)"):
         Router(buf4_default["sequence"], ROWS, buf4_default["ports"]).route()
 
 
 def test_negotiation_stops_when_it_stalls(buf4_default, monkeypatch):
-    import colser.route
+    import colser.layout.route
 
     # The second round meets as often as the first
-    monkeypatch.setattr(colser.route, "STALLED", 1)
+    monkeypatch.setattr(colser.layout.route, "STALLED", 1)
     with pytest.raises(RouteError, match="no route after 2 rounds"):
         Router(buf4_default["sequence"], ROWS, buf4_default["ports"]).route()
 
@@ -538,7 +538,7 @@ def test_an_unknown_band_use_is_refused():
 
 
 def test_a_run_is_refused_beside_a_strap_too_close_in_y():
-    from colser.route import RUN
+    from colser.layout.route import RUN
 
     router = Router(cross_case()["sequence"], ROWS, ["A1", "A2", "Y1", "Y2"])
     router.band.clear()
@@ -594,7 +594,7 @@ def test_the_middle_pad_leaves_m1b_to_runs_on_the_tracks_beside_it():
 
 
 def test_pads_at_and_just_past_the_split_rows():
-    from colser.route import pad_rows
+    from colser.layout.route import pad_rows
 
     assert pad_rows(Pin("a", "gate", 1, "np", column=full(0.56, 0.98)), ROWS) == ["mid", "low", "high"]
     assert pad_rows(Pin("a", "gate", 1, "np", column=full(0.565, 0.98)), ROWS) == ["mid", "high"]
@@ -691,10 +691,10 @@ class Laid(Router):
 
 
 def search_order(cell, chosen):
-    from colser.cellinput import read_input
+    from colser.layout.cellinput import read_input
     from colser.netlist import read_cdl
-    from colser.order import OrderSearch
-    from colser.place import Apart
+    from colser.layout.order import OrderSearch
+    from colser.layout.place import Apart
     from conftest import CASES as FOLDER
 
     circuit = read_cdl(FOLDER / "cells" / f"{cell}.cdl", cell)
@@ -754,8 +754,8 @@ def test_a_net_leaves_metal2_for_a_run_at_the_strap_that_takes_its_via():
 
 
 def test_the_vias_of_a_dogleg_keep_v1b_on_one_strap(latch_dogleg):
-    from colser.draw import assemble
-    from colser.place import Builder, Spacing, centre, compact, outline_width
+    from colser.layout.draw import assemble
+    from colser.layout.place import Builder, Spacing, centre, compact, outline_width
 
     sequence, plan = latch_dogleg["sequence"], latch_dogleg["plan"]
     features = Builder(sequence, plan, ROWS).features()
@@ -801,7 +801,7 @@ def dogleg_plan():
 
 
 def via_features(plan):
-    from colser.place import Builder, Feature
+    from colser.layout.place import Builder, Feature
 
     builder = Builder(Sequence([], [Slot()]), plan, ROWS)
     found = []
@@ -812,8 +812,8 @@ def via_features(plan):
 
 
 def test_a_dogleg_end_is_compacted_to_m2b_from_the_next_wire():
-    from colser.draw import Drawing, trunks
-    from colser.place import PlaceError, Spacing, compact
+    from colser.layout.draw import Drawing, trunks
+    from colser.layout.place import PlaceError, Spacing, compact
 
     plan = dogleg_plan()
     a_start, a_dogleg, a_end, b_start, b_end = via_features(plan)
@@ -839,7 +839,7 @@ def test_a_dogleg_end_is_compacted_to_m2b_from_the_next_wire():
 
 
 def test_vias_beside_a_dogleg_are_compacted_to_v1b():
-    from colser.place import Feature, Rect, Spacing, compact
+    from colser.layout.place import Feature, Rect, Spacing, compact
 
     plan = dogleg_plan()
     _, a_dogleg, _, _, _ = via_features(plan)
@@ -889,8 +889,8 @@ def metal2_gaps(wires):
 
 def draw_order(cell, chosen, tracks=None):
     """An order drawn as the router routes it, or on the given tracks."""
-    from colser.draw import assemble, trunks
-    from colser.place import Builder, Spacing, centre, compact, outline_width
+    from colser.layout.draw import assemble, trunks
+    from colser.layout.place import Builder, Spacing, centre, compact, outline_width
 
     sequence, ports = search_order(cell, chosen)
     router = Router(sequence, ROWS, ports) if tracks is None else Laid(sequence, ROWS, ports, tracks)
@@ -926,7 +926,7 @@ def test_a_net_back_on_its_own_trunk_keeps_m2b():
 
 def two_wires_of_one_net(places):
     """Metal2 of net a on 2.10 um from pin 0 to pin 1 and from pin 2 to pin 3, with the vias at places."""
-    from colser.draw import Drawing, trunks
+    from colser.layout.draw import Drawing, trunks
 
     first = [Pin("a", "contact", 0, "p", "right", heights=((2.1, True),)),
              Pin("a", "gate", 1, "np", heights=((2.1, True),))]
@@ -940,7 +940,7 @@ def two_wires_of_one_net(places):
 
 
 def test_two_wires_of_one_net_on_one_track_join_or_keep_m2b():
-    from colser.place import PlaceError, Spacing, compact
+    from colser.layout.place import PlaceError, Spacing, compact
 
     # The first wire ends on a gate pad and the second starts on the strap beside it, as a Metal1 run
     # between the two would join them
@@ -982,7 +982,7 @@ def test_a_short_wire_grows_no_closer_than_m2b_to_its_own_net():
 
 
 def test_a_via_that_belongs_to_no_wire_is_refused():
-    from colser.place import Builder, PlaceError
+    from colser.layout.place import Builder, PlaceError
 
     plan = dogleg_plan()
     stray = Pin("c", "contact", 8, "n", "left", heights=((0.84, True),))
@@ -1023,10 +1023,10 @@ def test_an_empty_plan_has_no_routes():
 
 def test_the_router_joins_wires_on_one_track_into_one_segment():
     # Three pins of xortg_case's default order on one trunk
-    from colser.cellinput import read_input
-    from colser.fold import fold
+    from colser.layout.cellinput import read_input
+    from colser.layout.fold import fold
     from colser.netlist import read_cdl
-    from colser.order import order
+    from colser.layout.order import order
     from conftest import CASES as FOLDER
 
     circuit = read_cdl(FOLDER / "cells" / "xortg_case.cdl", "xortg_case")

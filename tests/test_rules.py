@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from colser import rules
-from colser.deck import DeckError, compare, deck_values
+from colser.layout import rules
+from colser.layout.deck import DeckError, compare, deck_values
 
 CASES = Path(__file__).parent / "cases" / "rule_decks"
 CASE_FILES = sorted(CASES.glob("*.toml"))

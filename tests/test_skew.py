@@ -4,10 +4,10 @@ import shutil
 
 import pytest
 
-from colser.characterise import Cell
+from colser.views.characterise import Cell
 from colser.libread import read, table_value
 from colser.logic import read_logic
-from colser.skew import (LEAD_RANGE, LOAD, SLEW, Bench, Case, SkewError, cases_for, main, offsets, predict,
+from colser.benches.skew import (LEAD_RANGE, LOAD, SLEW, Bench, Case, SkewError, cases_for, main, offsets, predict,
                          read_prediction, sta_script)
 from colser.spice import Corner, prepare
 from conftest import ROOT, flat_netlist, require_kit

@@ -7,8 +7,9 @@ import sys
 
 import pytest
 
-from colser import spice, stopped
-from colser.stopped import HOLD, StoppedError, cases, judge, lost, lost_limit, readings, results, verdict, watched
+from colser import spice
+from colser.benches import stopped
+from colser.benches.stopped import HOLD, StoppedError, cases, judge, lost, lost_limit, readings, results, verdict, watched
 from conftest import ROOT, require_kit, run_filled
 
 PAIRS = [("mq1", "mq2"), ("mq3", "mq4"), ("mq11", "mq22"), ("sq1", "sq2"), ("sq3", "sq4"), ("sq11", "sq22")]
@@ -235,7 +236,7 @@ def environment(corner):
 
 
 def command(environment, cell="hzdff_1"):
-    result = subprocess.run([sys.executable, "-m", "colser.stopped"] + ([cell] if cell else []), cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "colser.benches.stopped"] + ([cell] if cell else []), cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     lines = (result.stdout if result.returncode == 0 else result.stderr).strip().splitlines() or ["no output"]
     print(f"exit {result.returncode}: {lines[-1]}")

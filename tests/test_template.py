@@ -2,9 +2,9 @@
 
 import pytest
 
-from colser import template
+from colser.layout import template
 from colser.spec import SPEC, table_value
-from colser.template import Rows
+from colser.layout.template import Rows
 
 # Template table rows and their constants
 TEMPLATE = {

@@ -10,8 +10,8 @@ import sys
 import numpy
 import pytest
 
-from colser import upset
-from colser.upset import (FLOOR_FC, FIXTURES, RECT_PS, ROUNDS, TOP_FC, Outcome, Strike, UpsetError, as_case, figures,
+from colser.benches import upset
+from colser.benches.upset import (FLOOR_FC, FIXTURES, RECT_PS, ROUNDS, TOP_FC, Outcome, Strike, UpsetError, as_case, figures,
                           judge, misses, physical_push, read_limits, read_netlist, read_pairs, rows, search, single_cases,
                           verdict, write_rows)
 from conftest import CASES, ROOT, require_kit
@@ -196,7 +196,7 @@ def test_rect_flip_of_one_push_counted_once():
 
 
 def test_physical_rows_read_by_the_datasheet(tmp_path):
-    from colser.datasheet import upset_rows
+    from colser.views.datasheet import upset_rows
 
     folder = tmp_path / "upset"
     reference = {"stored0": {"na1": 0.0, "pa1": VDD}, "stored1": {"na1": 0.0, "pa1": VDD}}
@@ -487,7 +487,7 @@ def environment(corner):
 
 
 def command(environment, cell="hzlat_1"):
-    result = subprocess.run([sys.executable, "-m", "colser.upset"] + ([cell] if cell else []), cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "colser.benches.upset"] + ([cell] if cell else []), cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     lines = (result.stdout if result.returncode == 0 else result.stderr).strip().splitlines() or ["no output"]
     print(f"exit {result.returncode}: {lines[-1]}")

@@ -6,13 +6,14 @@ import re
 
 import pytest
 
-from colser import spice, upset, upset2
-from colser.draw import write_gds
-from colser.generate import layout
-from colser.report import ReportError, measure_rows
+from colser import spice
+from colser.benches import upset, upset2
+from colser.layout.draw import write_gds
+from colser.layout.generate import layout
+from colser.layout.report import ReportError, measure_rows
 from colser.spec import SpacedRow, SpecError, spaced_rows
-from colser.upset import FLOOR_FC, ROUNDS, TOP_FC, Case, Outcome, UpsetError, read_cell, search
-from colser.upset2 import (case_key, check_pending, compare_pending, drawn_distances, driven, least, main, near_cases,
+from colser.benches.upset import FLOOR_FC, ROUNDS, TOP_FC, Case, Outcome, UpsetError, read_cell, search
+from colser.benches.upset2 import (case_key, check_pending, compare_pending, drawn_distances, driven, least, main, near_cases,
                            nearest, pair_cases, read_pending, read_study, spaced, study_rows, table_misses, write_study)
 from conftest import CASES, ROOT, bisect_beside_sweep, check_bisection_against_sweep, require_kit, run_sweep
 

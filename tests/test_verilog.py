@@ -7,7 +7,7 @@ import pytest
 
 from colser.libread import parse
 from colser.logic import read_logic
-from colser.verilog import VerilogError, arc_delays, constraint_limits, delays_text, limit, module
+from colser.views.verilog import VerilogError, arc_delays, constraint_limits, delays_text, limit, module
 from conftest import ROOT
 
 

@@ -13,9 +13,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from colser import spice
-from colser.bench import kit_stdcells, locked_max, signoff_corner
+from colser.benches.bench import kit_stdcells, locked_max, signoff_corner
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
 CELLS = ROOT / "cells"
 RESULTS = ROOT / "build" / "upset"

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from colser.rules import RULES
+from colser.layout.rules import RULES
 
 TOLERANCE = 1e-6
 MAIN_DECK = "ihp-sg13g2.drc"

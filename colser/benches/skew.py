@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from colser.characterise import (EDGE_START, JUDGE_TIME, SEARCH_ROUNDS, WRITE_SLEW, WRITE_STEP, Cell, deck_header,
+from colser.views.characterise import (EDGE_START, JUDGE_TIME, SEARCH_ROUNDS, WRITE_SLEW, WRITE_STEP, Cell, deck_header,
                                  holds, ramp_length, transient)
 from colser.logic import LogicError, read_logic
 from colser.measure import MeasureError, crossing

@@ -8,12 +8,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from colser import spice, upset
-from colser.bench import kit_stdcells, locked_max, signoff_corner
+from colser import spice
+from colser.benches import upset
+from colser.benches.bench import kit_stdcells, locked_max, signoff_corner
 
 BENCH = "stopped_hzdff"
 FIGURE = "lost"
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
 FIXTURE = upset.FIXTURES["hzdff_1"]
 CELLS = ("hzdff_1",)

@@ -6,14 +6,14 @@ import re
 import sys
 from pathlib import Path
 
-from colser.bench import kit_stdcells, locked_max, signoff_corner
+from colser.benches.bench import kit_stdcells, locked_max, signoff_corner
 from colser.spice import SpiceError, read_data, run_ngspice
 
 BENCH = "hzinv_hold"
 CELL = "hzinv_1"
 PORTS = ["A1", "A2", "Y1", "Y2", "VDD", "VSS"]
 FIGURE = "drift_pct"
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
 
 # Write the held level from the opposite one. A real write leaves the floating stack node near the

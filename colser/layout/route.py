@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from functools import lru_cache
 
-from .netlist import SUPPLIES
+from colser.netlist import SUPPLIES
 from .rules import metal1_clear, rule, strap_width
 
 

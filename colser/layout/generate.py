@@ -6,19 +6,19 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from colser.netlist import NetlistError, read_cdl
+from colser.spec import SPEC, SpecError, pair_distance
 from .cellinput import InputError, read_input
 from .draw import assemble, write_gds
 from .fold import FoldError
 from .lef import LefError, write_lef
-from .netlist import NetlistError, read_cdl
 from .order import ORDERS_ROUTED, ROUTES_COMPARED, OrderError, candidates
 from .place import Apart, Builder, PlaceError, Spacing, centre, compact, outline_width
 from .report import ReportError, cell_rows, pair_line, report
 from .route import RouteError, Router
-from .spec import SPEC, SpecError, pair_distance
 from .template import Rows
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 ERRORS = (InputError, NetlistError, FoldError, OrderError, RouteError, PlaceError, ReportError, LefError,
           SpecError)
 
@@ -191,6 +191,30 @@ def main(argv=None):
             print(f"{cell}: error: passes, so its generate row on the pending list must go", file=sys.stderr)
             failed += 1
     return 1 if failed else 0
+
+
+def report_main(argv=None):
+    """Report an existing drawing of a cell without drawing it again."""
+    parser = argparse.ArgumentParser(prog="python -m colser.report")
+    parser.add_argument("cell")
+    parser.add_argument("--gds", help="default: build/gds/CELL.gds")
+    parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
+    parser.add_argument("--spec", default=str(SPEC))
+    args = parser.parse_args(argv)
+    gds = Path(args.gds or ROOT / "build" / "gds" / f"{args.cell}.gds")
+    try:
+        if not gds.exists():
+            raise ReportError(f"{gds} does not exist; run python -m colser.generate {args.cell}")
+        result = report(args.cell, gds, layout(args.cell, Path(args.cells_dir), Path(args.spec)), Path(args.spec))
+    except ERRORS as error:
+        print(f"{args.cell}: error: {error}", file=sys.stderr)
+        return 1
+    print(json.dumps(result, indent=2))
+    for pair in result["pairs"]:
+        print(pair_line(args.cell, pair))
+    for problem in result["problems"]:
+        print(f"{args.cell}: error: {problem}", file=sys.stderr)
+    return 0 if result["ok"] else 1
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import math
 import random
 from dataclasses import dataclass, field
 
+from colser.netlist import SUPPLIES
 from .fold import FoldError, fold
-from .netlist import SUPPLIES
 from .route import Pin, chain, collect, contact_pad, jogged, metal, pad_rows, spans_between, tracks_of
 from .rules import contact_end, contacted_gate_pitch, metal1_clear, rule, series_gate_pitch
 

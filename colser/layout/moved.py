@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from colser.template import LAYERS
+from colser.layout.template import LAYERS
 
 NAMES = {value: name for name, value in LAYERS.items()}
 

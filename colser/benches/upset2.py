@@ -14,10 +14,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from colser import spice, upset
-from colser.report import ReportError, closer, measure_rows
+from colser import spice
+from colser.benches import upset
+from colser.layout.report import ReportError, closer, measure_rows
 from colser.spec import SPEC, SpacedRow, SpecError, pair_distance, spaced_rows
-from colser.upset import TOP_FC, Case, UpsetError, physical_push
+from colser.benches.upset import TOP_FC, Case, UpsetError, physical_push
 
 ROOT = upset.ROOT
 CORNER = "tt"

@@ -1,11 +1,6 @@
 """Layout report read from the written GDS."""
 
-import argparse
-import json
-import sys
-from pathlib import Path
-
-from .spec import SPEC, SpacedRow, SpecError, pair_distance, spaced_rows
+from colser.spec import SPEC, SpacedRow, SpecError, pair_distance, spaced_rows
 from .template import LAYERS
 
 
@@ -255,32 +250,3 @@ def measure(cell, gds, made, limit, wanted):
         "problems": problems,
         "ok": not problems,
     }
-
-
-def main(argv=None):
-    from .generate import ERRORS, ROOT, layout
-
-    parser = argparse.ArgumentParser(prog="python -m colser.report")
-    parser.add_argument("cell")
-    parser.add_argument("--gds", help="default: build/gds/CELL.gds")
-    parser.add_argument("--cells-dir", default=str(ROOT / "cells"))
-    parser.add_argument("--spec", default=str(SPEC))
-    args = parser.parse_args(argv)
-    gds = Path(args.gds or ROOT / "build" / "gds" / f"{args.cell}.gds")
-    try:
-        if not gds.exists():
-            raise ReportError(f"{gds} does not exist; run python -m colser.generate {args.cell}")
-        result = report(args.cell, gds, layout(args.cell, Path(args.cells_dir), Path(args.spec)), Path(args.spec))
-    except ERRORS as error:
-        print(f"{args.cell}: error: {error}", file=sys.stderr)
-        return 1
-    print(json.dumps(result, indent=2))
-    for pair in result["pairs"]:
-        print(pair_line(args.cell, pair))
-    for problem in result["problems"]:
-        print(f"{args.cell}: error: {problem}", file=sys.stderr)
-    return 0 if result["ok"] else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -9,9 +9,9 @@ import re
 import sys
 from pathlib import Path
 
-from colser import upset
+from colser.benches import upset
 from colser.libread import LibertyReadError, read, table_value
-from colser.liberty import LibertyError, lef_area
+from colser.views.liberty import LibertyError, lef_area
 from colser.logic import LogicError, read_logic
 from colser.netlist import NetlistError, read_cdl
 

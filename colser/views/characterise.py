@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from colser import liberty
+from colser.views import liberty
 from colser.logic import LogicError, read_logic
 from colser.measure import MeasureError, crossing, integral, last_above, transition
 from colser.spice import SpiceError, control, prepare, read_corners, read_data, run, subckt_ports

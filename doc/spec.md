@@ -2,7 +2,7 @@
 
 Colser is a library of upset-hardened cells and column slices for IHP SG13G2. Every signal in the hardened path is carried as a redundant pair, with the suffixes 1 and 2, and each gate that receives a pair stacks both copies in series so that it floats while the copies differ. The slices stack into three columns for a telemetry link: an 8-bit serialiser, an 8-bit deserialiser and a 7-bit PRBS source.
 
-This document fixes the numbers that the generator, the layout report and the sign-off configuration read. The generator takes its design rules from the kit's deck through `colser/rules.py`. Everything here is project policy.
+This document fixes the numbers that the generator, the layout report and the sign-off configuration read. The generator takes its design rules from the kit's deck through `colser/layout/rules.py`. Everything here is project policy.
 
 ## Cells
 

@@ -1,6 +1,6 @@
 # Two-node strike study
 
-The study strikes two nets of a cell together and finds the least charge, equal on both nets, that upsets the cell. It uses the cell's fixture of the single-node upset bench (`colser/upset.py`), and it runs for hzlat_1 and hzdff_1. The cell is written through sg13g2_buf_1 drivers. The latch's gates close at 1 ns and D moves to the other level at 1.5 ns. The flip-flop captures D on a rising clock edge at 0.5 ns, its clock falls again at 1.5 ns in the clock-low states, and D moves at 2 ns. Both nets are then struck at 3 ns by double-exponential currents of 10 ps rise and 100 ps fall time, and the storage pairs of the generator input are read 10 ns later. A pair that reads another level, or no valid level, has flipped. Every unordered pair of nets other than VDD and VSS is struck in every stored state with 1000 fC on each net. Where that flips the cell, the study tries 1 fC and then bisects ten times on a geometric scale between the charges that held and flipped.
+The study strikes two nets of a cell together and finds the least charge, equal on both nets, that upsets the cell. It uses the cell's fixture of the single-node upset bench (`colser/benches/upset.py`), and it runs for hzlat_1 and hzdff_1. The cell is written through sg13g2_buf_1 drivers. The latch's gates close at 1 ns and D moves to the other level at 1.5 ns. The flip-flop captures D on a rising clock edge at 0.5 ns, its clock falls again at 1.5 ns in the clock-low states, and D moves at 2 ns. Both nets are then struck at 3 ns by double-exponential currents of 10 ps rise and 100 ps fall time, and the storage pairs of the generator input are read 10 ns later. A pair that reads another level, or no valid level, has flipped. Every unordered pair of nets other than VDD and VSS is struck in every stored state with 1000 fC on each net. Where that flips the cell, the study tries 1 fC and then bisects ten times on a geometric scale between the charges that held and flipped.
 
 The sense of each pulse follows the source and drain diffusion that the net has in the cell, as the netlist's nmos and pmos devices give it.
 
