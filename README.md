@@ -278,7 +278,10 @@ The two commands of Setting up, `make` and then `make test`, were also run alone
 
 | Folder | Holds |
 |---|---|
-| `colser/` | Generator, report, rule table, deck reader, characteriser, view writers and benches |
+| `colser/` | Readers shared by every stage (CDL and SPICE netlists, Liberty, the specification, the logic file, waveforms), the stage timer and one short entry module per command |
+| `colser/layout/` | Rule table, deck reader, template and the generator's stages from fold to drawing, the layout report and the LEF writer |
+| `colser/views/` | Characteriser and the Liberty, Verilog and datasheet writers |
+| `colser/benches/` | Hold, upset, two-node, stopped-clock and skew benches and the PRBS reference |
 | `cells/` | CDL and generator input of each cell |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and Verilog views, written by the generator and the characteriser |
 | `benches/` | SPICE decks of the cross-checks and of the hzdff_1 function check |
@@ -286,3 +289,5 @@ The two commands of Setting up, `make` and then `make test`, were also run alone
 | `signoff/` | Configurations, the locked limits and the pending list |
 | `doc/` | Specification, design review and datasheets |
 | `tests/` | Unit tests, with `tests/cases/` for inputs the project writes and `tests/faults/` for planted faults |
+
+The package runs from CDL to GDS and LEF in `colser/layout/`, from the extracted netlist to Liberty and Verilog in `colser/views/`, and from both to the benches' figures in `colser/benches/`. The layout stages import no view or bench, the views import no bench, and `tests/test_package.py` fails on any module that imports one that imports it back. The commands keep their short names, for example `python -m colser.generate CELL` and `python -m colser.upset hzlat_1`, through the entry modules at the top of the package.
