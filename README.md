@@ -139,7 +139,7 @@ The characteriser reads the netlist that `signoff extract signoff/colser.toml` w
 
 Over all 54 cases, including the falling edges, OpenSTA is at most 4.0 ps below ngspice (hzdff_1 CLK1 to Q1, copies together) and at most 36.5 ps above it (the setup of a falling D1 with CLK1 200 ps late). The delays with the other copy late follow the skew within 3 ps on rising outputs and within 24 ps on falling ones, because the output moves once both copies have moved. With the copy of the measured pin late, the output starts from a half that has already switched and comes up to 28 ps early. The setup tables are taken at 0.5 fF with a 1 ns judging time, so they lie 11.8 and 12.8 ps above the bench's 5 fF figures with the copies together, and OpenSTA's setup is never below ngspice's. hzlat_1's setup is not compared, because OpenSTA checks a latch's data by time borrowing against its opening edge, so its report has no setup figure of the same kind.
 
-The upset bench was compared once, on 2026-12-22, with the charge of its pulses worked out from their shape and with a second simulation. The injected charge, integrated with `meas integ`, was 997.8 fC for the 1000 fC double exponential at the bench's 10 ps step (999.995 fC at a 1 ps step) and exactly 1000, 5500 and 50500 fC for the 50, 500 and 5000 ps rectangles, whose 50 ps edges add 500 fC each. The critical charge is compared with a second simulation on every test run. `tests/test_qcrit_crosscheck.py` runs the bench's bisection on qint, the storage node of the kit's sg13g2_dlhq_1, at tt in both stored states, and runs `benches/crosscheck/dlhq_qcrit_sweep.sp`, a separate deck that raises the charge in 0.02 fC steps until the latch flips. The bisection must lie within 1 % of the sweep's first flipping charge. In the unit-test run of 2026-12-22 the bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and the sweep held at 11.12 and 17.42 fC and flipped at 11.14 and 17.44 fC.
+The charge that the upset bench injects is checked on every test run. `tests/test_pulse_charge.py` runs `benches/crosscheck/pulse_charge.sp`, a deck that drives the pulses of the bench into a node held at 0 V and integrates the current with `meas integ`, and compares each charge with a hand calculation. The double exponential must lie within 0.5 % of it at the 10 ps step of the bench and within 0.01 % at a 1 ps step, and each rectangle within 0.1 %. The test also requires the sources, shapes, steps and run lengths of the deck to equal those that the bench writes. In the unit-test run of 2026-12-23 the 1000 fC double exponential gave 997.8 fC at the 10 ps step and 999.995 fC at a 1 ps step, and the 50, 500 and 5000 ps rectangles gave 1000, 5500 and 50500 fC, because their 50 ps edges add 500 fC each. The critical charge is compared with a second simulation on every test run. `tests/test_qcrit_crosscheck.py` runs the bench's bisection on qint, the storage node of the kit's sg13g2_dlhq_1, at tt in both stored states, and runs `benches/crosscheck/dlhq_qcrit_sweep.sp`, a separate deck that raises the charge in 0.02 fC steps until the latch flips. The bisection must lie within 1 % of the sweep's first flipping charge. In the unit-test run of 2026-12-22 the bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and the sweep held at 11.12 and 17.42 fC and flipped at 11.14 and 17.44 fC.
 
 `tests/test_crosscheck.py` compares the figures that `signoff` does not simulate again (disable delays, the pin capacitance of three-state outputs, switching energy and the leakage of the floating states) and one enable delay with hand-written decks in `benches/crosscheck/` and with hand estimates.
 
