@@ -7,7 +7,7 @@ import pytest
 
 from colser import spice
 from colser.netlist import NetlistError, parse_value
-from colser.upset import MARGIN, RECT_PS, STEP, Case, Strike, hit_amplitude, hit_shape, read_time
+from colser.benches.upset import MARGIN, RECT_PS, STEP, Case, Strike, hit_amplitude, hit_shape, read_time
 from conftest import ROOT, require_kit, run_filled
 
 DECK = ROOT / "benches" / "crosscheck" / "pulse_charge.sp"
