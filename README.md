@@ -124,7 +124,7 @@ Each cell has these views besides its GDS and LEF.
 
 A datasheet starts with the ports, then gives the size, pin capacitances, delays, setup and hold, leakage beside the nearest kit cells, the critical charge of every struck net at each corner (read from `build/upset/`, for cells with an upset bench) and the specification rows of the cell's own benches.
 
-The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The characteriser and the benches run ngspice through one runner, `colser.spice.run_ngspice`, which voids a run that exits non-zero or whose log has a line with error, fatal, aborted or "too small" in it. The characteriser then also refuses a data file that is missing, empty, short of a column or holds a value that is not a finite number. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch or a flip-flop, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold against the falling enable edge are found by bisection. A flip-flop has one kind of arc, the rising clock edge that captures a new value, and its setup and hold are taken against that edge after a first clock pulse. For setup that pulse writes the old value, and for hold it writes the new one, so that Q must move when the data edge comes too soon. Each output has an arc from every copy of the pair that moves it, and each data copy is constrained against every copy of the clock or enable, because an output copy moves only when both copies have moved. The run with the pair together gives all of them the same table, the timing tool adds the skew between the copies, and an output's switching energy is shared equally among its arcs. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
+The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The characteriser and the benches run ngspice through one runner, `colser.spice.run_ngspice`, which voids a run that exits non-zero or whose log has a line with error, fatal, aborted or "too small" in it. The characteriser then also refuses a data file that is missing, empty, short of a column or holds a value that is not a finite number. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch or a flip-flop, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold against the falling enable edge are found by bisection. A flip-flop has one kind of arc, the rising clock edge that captures a new value, and its setup and hold are taken against that edge after a first clock pulse. For setup that pulse writes the old value, and for hold it writes the new one. In both the edge must then move Q, to the new value in a setup trial and back to the old one in a hold trial. Each output has an arc from every copy of the pair that moves it, and each data copy is constrained against every copy of the clock or enable, because an output copy moves only when both copies have moved. The run with the pair together gives all of them the same table, the timing tool adds the skew between the copies, and an output's switching energy is shared equally among its arcs. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
 
 `python -m colser.skew CELL` (the stage skew of `make test`, for hzdff_1 and hzlat_1 at tt) compares what OpenSTA predicts from the Liberty view with ngspice on the extracted cell while one copy of a pair is late by 50, 100 or 200 ps, in both orders. For each case it writes a one-instance netlist and an OpenSTA script with a single clock on both clock pins, the late copy given as clock latency or as a later input delay, 0.1 ns input slews and 5 fF on the outputs. ngspice drives the same straight ramps. The delay is taken from CLK1 (GATE1) to Q1 at half VDD, and the setup is the least lead of D1 before CLK1 at which Q1 and Q2 both take the new value, found by 12 bisection rounds as the characteriser finds it. The run with the copies together is the cross-check of the bench against the Liberty tables, and `tests/test_skew.py` compares OpenSTA's figures with the sum of the tables and the skew worked out by hand. The comparison goes to `build/skew/CELL_tt/comparison.md`. In the clean-clone CI run of aa60f5e on 2026-12-23 it gave, for the rising output or data edge (ps):
 
