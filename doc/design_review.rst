@@ -58,7 +58,7 @@ Unit tests run under ``make test``. "The CI run of aa60f5e" is ``bash .ci/run`` 
      - The CI budget was counted in wall minutes on 8 cores and breaks on 2.
      - Medium
      - The budget counts core-minutes and CI prints the wall and CPU time of each stage.
-     - ``.ci/run`` and ``colser/stage.py``, tested in ``tests/test_stage.py::test_exit_code_and_line`` and ``::test_log_is_appended``. The README's CI section gives the stage times of the CI run of aa60f5e, 31.95 minutes wall and 153.73 CPU minutes on 8 cores, and puts that at about 77 minutes on a 2-core machine, beyond the 60-minute limit. The plan's Repository and CI budget sections set the budget of about 380 core-minutes for the 8 cores of this machine and say that it does not fit 2, so the overrun on 2 cores is no row of ``signoff/pending``.
+     - ``.ci/run`` and ``colser/stage.py``, tested in ``tests/test_stage.py::test_exit_code_and_line`` and ``::test_log_is_appended``. The README's CI section gives the stage times of the CI run of aa60f5e, 31.95 minutes wall and 153.73 CPU minutes on 8 cores, and puts that at about 77 minutes on a 2-core machine, beyond the 60-minute limit. The plan's CI budget section sets the budget of about 380 core-minutes for the 8 cores of this machine and say that it does not fit 2, so the overrun on 2 cores is no row of ``signoff/pending``.
    * - R10
      - Q1 and Q2 named both the output pins and the storage nodes.
      - Low
