@@ -75,8 +75,8 @@ def parse_charge(text, where):
     return float(match.group(1))
 
 
-def spaced_rows(cell, path=SPEC):
-    """Rows of the specification's spaced-node table for one cell."""
+def spaced_table(path=SPEC):
+    """Every row of the specification's spaced-node table as (line, row), each row read and checked."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -110,11 +110,16 @@ def spaced_rows(cell, path=SPEC):
                             "stored0_clklow, or any")
         if cells[1] == cells[3]:
             raise SpecError(f"{where}: a spaced-node row names {cells[1]} twice")
-        if cells[0] == cell:
-            found.append(SpacedRow(cell, cells[1], DIFFUSIONS[cells[2]], cells[3], DIFFUSIONS[cells[4]], cells[5],
-                                   parse_charge(cells[6], where), cells[7]))
+        found.append((line.strip(), SpacedRow(cells[0], cells[1], DIFFUSIONS[cells[2]], cells[3], DIFFUSIONS[cells[4]],
+                                              cells[5], parse_charge(cells[6], where), cells[7])))
     if not seen:
         raise SpecError("the specification has no spaced-node table")
+    return found
+
+
+def spaced_rows(cell, path=SPEC):
+    """Rows of the specification's spaced-node table for one cell."""
+    found = [row for _, row in spaced_table(path) if row.cell == cell]
     keys = [row.key() for row in found]
     if len(set(keys)) != len(keys):
         raise SpecError(f"the specification's spaced-node table repeats a row of {cell}")

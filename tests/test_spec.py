@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from colser.spec import SpacedRow, SpecError, pair_distance, spaced_rows, table_value
+from colser.spec import SpacedRow, SpecError, pair_distance, spaced_rows, spaced_table, table_value
 
 CASES = Path(__file__).parent / "cases" / "spec"
 
@@ -40,6 +40,16 @@ def test_rows_of_each_kind():
     ]
     assert rows[0].label() == "nq1 (N) with nq2 (N) in stored1"
     assert spaced_rows("nokit_cell", case("node_rows")) == []
+
+
+def test_table_rows_keep_their_lines():
+    table = spaced_table(case("node_rows"))
+    print("\n".join(line for line, _ in table))
+    assert [row.cell for _, row in table] == ["hzinv_1", "hzlat_1", "hzlat_1", "hzlat_1"]
+    assert table[0] == ("| hzinv_1 | Y1 | N, P | Y2 | N, P | any | | The two outputs of one stage |",
+                        SpacedRow("hzinv_1", "Y1", frozenset("np"), "Y2", frozenset("np"), "any", None,
+                                  "The two outputs of one stage"))
+    assert [row for _, row in table[1:]] == spaced_rows("hzlat_1", case("node_rows"))
 
 
 def test_clock_phase_states():
@@ -92,6 +102,11 @@ def test_spaced_rows_refused(name, message):
     with pytest.raises(SpecError, match=message) as caught:
         spaced_rows("hzlat_1", path)
     print(f"{name}: {caught.value}")
+
+    # Refuse the row for every cell, not only for the one asked
+    if name != "node_repeated":
+        with pytest.raises(SpecError, match=message):
+            spaced_rows("nokit_cell", path)
 
 
 @pytest.mark.parametrize("read", [pair_distance, lambda path: spaced_rows("hzinv_1", path)],

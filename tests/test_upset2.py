@@ -11,7 +11,7 @@ from colser.benches import upset, upset2
 from colser.layout.draw import write_gds
 from colser.layout.generate import layout
 from colser.layout.report import ReportError, measure_rows
-from colser.spec import SpacedRow, SpecError, spaced_rows
+from colser.spec import HEADER, SPEC, SpacedRow, SpecError, spaced_rows, spaced_table
 from colser.benches.upset import FLOOR_FC, ROUNDS, TOP_FC, Case, Outcome, UpsetError, read_cell, search
 from colser.benches.upset2 import (case_key, check_pending, compare_pending, drawn_distances, driven, least, main, near_cases,
                            nearest, pair_cases, read_pending, read_study, spaced, study_rows, table_misses, write_study)
@@ -520,6 +520,8 @@ def test_table_holds_every_flip(tmp_path):
 
 
 STALE = "the table gives {} a least charge of {}, and the study does not flip it"
+UNCHARGED = "the table gives {} no least charge, and the study does not flip it"
+FIRST_ROW = "| hzlat_1 | gn1 | N | gn2 | N | stored0 | 46.14 fC | Both complement clocks low open both input pass gates |\n"
 
 
 @pytest.mark.parametrize("old, new, messages", [
@@ -537,13 +539,31 @@ STALE = "the table gives {} a least charge of {}, and the study does not flip it
      ["gn1 (N) with gn2 (N) in stored0 flips at 46.14 fC, and the table gives 46.13 fC"]),
     ("46.14 fC | Both", " | Both",
      ["gn1 (N) with gn2 (N) in stored0 flips at 46.14 fC, and the table gives no least charge"]),
-    ("| Pass-gate side pair |", "| Pass-gate side pair |\n| hzlat_1 | nq1 | N | nq2 | N | stored0 | 30.00 fC | Stale |",
+    (FIRST_ROW, FIRST_ROW + "| hzlat_1 | nq1 | N | nq2 | N | stored0 | 30.00 fC | Stale |\n",
      [STALE.format("nq1 (N) with nq2 (N) in stored0", "30.00 fC")]),
-], ids=["missing", "other_state", "other_diffusion", "charge_above", "charge_below", "no_charge", "stale"])
+    (FIRST_ROW, FIRST_ROW + "| hzlat_1 | nq1 | N | nq2 | N | stored0 | | Stale |\n",
+     [UNCHARGED.format("nq1 (N) with nq2 (N) in stored0")]),
+    (FIRST_ROW, FIRST_ROW + "| hzlat_1 | nq1 | N, P | nq2 | N, P | any | | Pass-gate side pair |\n",
+     [UNCHARGED.format("nq1 (N/P) with nq2 (N/P) in any")]),
+    (FIRST_ROW, FIRST_ROW + "| hzlat_1 | nq3 | N, P | nq4 | N, P | stored0 | 27.63 fC | First HZ inverter pair |\n",
+     [STALE.format("nq3 (N/P) with nq4 (N/P) in stored0", "27.63 fC")]),
+], ids=["missing", "other_state", "other_diffusion", "charge_above", "charge_below", "no_charge", "stale",
+        "stale_without_charge", "both_diffusions_without_charge", "both_diffusions"])
 def test_table_misses(tmp_path, old, new, messages):
     misses = table_misses(read_study(SMALL / "study.csv", CELL).flips, table(tmp_path, old, new))
     print("\n".join(misses))
     assert misses == messages
+
+
+@pytest.mark.parametrize("row, message", [
+    ("| hzlat_1 | nq1 | NP | nq2 | N | stored0 | 30.00 fC | Stale |", "the diffusion 'NP' is not one of"),
+    ("| hzlat_1 | nq1 | N | nq2 | N | stored0 | 30.00 | Stale |", "the least charge reads '30.00', not a charge"),
+    ("| hzlat_1 | nq1 | N | nq2 | N | 30.00 fC | Stale |", "a spaced-node row needs a cell, two nodes"),
+], ids=["diffusion", "charge", "short"])
+def test_garbled_table_row_fails(tmp_path, row, message):
+    with pytest.raises(SpecError, match=message) as caught:
+        table(tmp_path, FIRST_ROW, FIRST_ROW + row + "\n")
+    print(caught.value)
 
 
 def test_charge_compared_to_two_decimals(tmp_path):
@@ -702,13 +722,50 @@ def test_committed_study_in_the_specification(cell):
     assert misses == []
 
 
+def listed_lines(cell, path=SPEC):
+    """The spaced-node table's rows of a cell as written, after every row of the table is read."""
+    return [line for line, row in spaced_table(path) if row.cell == cell]
+
+
 @pytest.mark.parametrize("cell", NET_COUNTS)
 def test_specification_rows_are_the_ones_the_study_writes(cell):
     written = upset2.table_lines(read_study(committed(cell), cell).flips)
-    listed = [line for line in (ROOT / "doc" / "spec.md").read_text().splitlines()
-              if line.startswith(f"| {cell} | ") and line.split("|")[3].strip() in upset2.KINDS]
+    listed = listed_lines(cell)
     print(f"{cell}: {len(listed)} rows in the specification, {len(written)} written by the study")
     assert listed == written
+
+
+def written_specification(tmp_path, extra):
+    """A specification whose table holds the rows that the small study writes, then extra rows."""
+    lines = ["| " + " | ".join(HEADER) + " |", "|" + "---|" * len(HEADER)]
+    lines += upset2.table_lines(read_study(SMALL / "study.csv", CELL).flips) + extra
+    path = tmp_path / "spec.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("extra", [
+    ["| hzlat_1 | nq1 | N, P | nq2 | N, P | any | | Pass-gate side pair |"],
+    ["| hzlat_1 | nq1 | N | nq2 | N | stored0 | | Stale |"],
+    ["| hzlat_1 | GATE2 | none | nq2 | N | stored1 | 1000.00 fC | 1000 fC flips nq1/nq2 |"],
+], ids=["both_diffusions", "no_charge", "no_diffusion"])
+def test_every_written_row_is_compared(tmp_path, extra):
+    written = upset2.table_lines(read_study(SMALL / "study.csv", CELL).flips)
+    assert listed_lines(CELL, written_specification(tmp_path, [])) == written
+    listed = listed_lines(CELL, written_specification(tmp_path, extra))
+    print("\n".join(listed))
+    assert listed == written + extra
+
+
+@pytest.mark.parametrize("row, message", [
+    ("| hzlat_1 | nq1 | N,P | nq2 | N | stored0 | 20.00 fC | Stale |", "the diffusion 'N,P' is not one of"),
+    ("| hzlat_1 | nq1 | N | nq2 | N | stored0 | 20 | Stale |", "the least charge reads '20', not a charge in fC"),
+    ("| hzlat_1 | nq1 | N | nq2 | N | stored0 |", "a spaced-node row needs a cell, two nodes"),
+], ids=["diffusion", "charge", "short"])
+def test_unreadable_written_row_fails(tmp_path, row, message):
+    with pytest.raises(SpecError, match=message) as caught:
+        listed_lines(CELL, written_specification(tmp_path, [row]))
+    print(caught.value)
 
 
 def test_table_rows_put_the_least_charge_first():

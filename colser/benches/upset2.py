@@ -300,8 +300,8 @@ def same_charge(first, second):
 
 
 def table_misses(flips, table):
-    """Each flipping row that the table lacks or gives another least charge, and each table row with a least
-    charge that no flipping row has."""
+    """Each flipping row that the table lacks or gives another least charge, and each table row that no flipping
+    row has, with or without a least charge."""
     rows = {row.key(): row for row in table}
     flipping = {row.key() for row in flips}
     lines = []
@@ -313,9 +313,9 @@ def table_misses(flips, table):
             given = "no least charge" if listed.charge_fc is None else f"{listed.charge_fc:.2f} fC"
             lines.append(f"{row.label()} flips at {row.charge_fc:.2f} fC, and the table gives {given}")
     for row in table:
-        if row.charge_fc is not None and row.key() not in flipping:
-            lines.append(f"the table gives {row.label()} a least charge of {row.charge_fc:.2f} fC, "
-                         f"and the study does not flip it")
+        if row.key() not in flipping:
+            given = "no least charge" if row.charge_fc is None else f"a least charge of {row.charge_fc:.2f} fC"
+            lines.append(f"the table gives {row.label()} {given}, and the study does not flip it")
     return lines
 
 
