@@ -87,6 +87,67 @@ def test_a_cell_whose_orders_route_nowhere_names_the_first_route_failure(monkeyp
         "after 1 rounds: nets still meet at 2 places, the first Metal1 at position 2 right (Y, x)")
 
 
+# Search figures of every height tried
+
+def block_folder(tmp_path, source, cell, tracks):
+    """A copy of a cell's input as a block that may grow to the given tracks."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(source / f"{cell}.cdl", folder / f"{cell}.cdl")
+    text = re.sub(r"tracks = \d+", f"tracks = {tracks}", (source / f"{cell}.toml").read_text())
+    (folder / f"{cell}.toml").write_text(text.replace('kind = "row"', 'kind = "block"'))
+    return folder
+
+
+def tried(*heights):
+    """The figures that the generator's error gives for each height, as (tracks, counted, passed, routed)."""
+    return "; ".join(f"{tracks} tracks: {counted} orders counted, {passed} passed the count, {routed} routed"
+                     for tracks, counted, passed, routed in heights)
+
+
+def failed_layout(cell, folder, error):
+    from colser.layout.generate import layout
+
+    with pytest.raises(error) as caught:
+        layout(cell, folder)
+    print(caught.value)
+    return str(caught.value)
+
+
+def test_a_block_that_fails_the_count_at_every_height_gives_each_height(tmp_path, monkeypatch):
+    from colser.layout.order import OrderError
+
+    # Two orders of hzdff_1 overflow a cut at every height up to 12 tracks
+    monkeypatch.setattr("colser.layout.order.ORDERS_COUNTED", 2)
+    message = failed_layout("hzdff_1", block_folder(tmp_path, ROOT / "cells", "hzdff_1", 12), OrderError)
+    figures = tried((9, 2, 0, 0), (10, 2, 0, 0), (11, 2, 0, 0), (12, 2, 0, 0))
+    assert message.startswith(f"no order routes ({figures}); first count failure: cut ")
+    assert "route failure" not in message
+
+
+def test_a_block_whose_one_passed_order_fails_the_route_gives_each_height(tmp_path, monkeypatch):
+    from colser.layout.route import RouteError
+
+    # A third order passes the count at 12 tracks and finds no route there
+    monkeypatch.setattr("colser.layout.order.ORDERS_COUNTED", 3)
+    message = failed_layout("hzdff_1", block_folder(tmp_path, ROOT / "cells", "hzdff_1", 12), RouteError)
+    figures = tried((9, 3, 0, 0), (10, 3, 0, 0), (11, 3, 0, 0), (12, 3, 1, 1))
+    assert message.startswith(f"no order routes ({figures}); first count failure: cut ")
+    assert "; first route failure: no route after " in message
+
+
+def test_a_block_that_passes_the_count_and_fails_the_route_at_every_height_gives_each_height(tmp_path, monkeypatch):
+    from colser.layout.route import RouteError
+
+    # Every order of buflatch_case that passes the count needs more than one round to route
+    monkeypatch.setattr("colser.layout.order.ORDERS_COUNTED", 3)
+    monkeypatch.setattr("colser.layout.route.ROUNDS", 1)
+    message = failed_layout("buflatch_case", block_folder(tmp_path, CASES / "cells", "buflatch_case", 10), RouteError)
+    figures = tried((9, 3, 2, 2), (10, 3, 3, 3))
+    assert message.startswith(f"no order routes ({figures}); first route failure: no route after 1 rounds")
+    assert "count failure" not in message
+
+
 def draw_spaced_at(monkeypatch, distance):
     """Have the generator keep spaced nodes at distance while the report keeps the specification's."""
     import colser.layout.generate
