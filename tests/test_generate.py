@@ -148,6 +148,88 @@ def test_a_block_that_passes_the_count_and_fails_the_route_at_every_height_gives
     assert "count failure" not in message
 
 
+# Search figures that the documents give
+
+SPEC_HZLAT = re.compile(r"hzlat_1 passes at (\d+) tracks and is a row cell\.")
+SPEC_HZDFF = re.compile(
+    r"At (\d+) tracks (\d+) of the (\d+) orders that the generator counts pass the count and none of the (\d+) "
+    r"routed routes, at (\d+) tracks (\d+) pass and none of (\d+) routes, and at (\d+) tracks \(([\d.]+) um\) "
+    r"(\d+) of (\d+) routed orders route, so hzdff_1 is drawn there\.")
+README_LIMIT = re.compile(
+    r"(\w+), (\w+) and (\w+) have more orders than the search counts, so each counts (\d+) orders at every height "
+    r"it tries, and hzdff_1 tries (\d+), (\d+) and (\d+) tracks, counting and routing (\d+) orders at each of the "
+    r"first two\.")
+README_STAGE = re.compile(
+    r"hzdff_1 takes the whole of the cells stage: it counts (\d+) orders and routes (\d+) of them at (\d+) and at "
+    r"(\d+) tracks before it routes at (\d+)\.")
+
+
+def built_report(path):
+    """A layout report that make has written; a missing one fails the test rather than skipping it."""
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, so make must run before the unit tests")
+    return json.loads(path.read_text())
+
+
+def cell_report(cell):
+    folder = "report" if (ROOT / "cells" / f"{cell}.toml").is_file() else "cases/report"
+    return built_report(ROOT / "build" / folder / f"{cell}.json")
+
+
+def heights_tried(report):
+    """(tracks, orders counted, counts passed, orders routed, routes found) of each height, least first."""
+    search = report["search"]
+    return [(height["tracks"], height["orders_counted"], height["counts_passed"], height["orders_routed"],
+             height["routes_found"]) for height in search["heights"] + [search]]
+
+
+def claim(pattern, document):
+    text = (ROOT / document).read_text()
+    found = pattern.search(" ".join(text.split()))
+    assert found, f"{document} no longer has the sentence '{pattern.pattern[:60]}...' that this test reads"
+    return [float(value) if "." in value else int(value) if value.isdigit() else value for value in found.groups()]
+
+
+def test_specification_gives_the_search_of_the_built_cells():
+    (tracks,) = claim(SPEC_HZLAT, "doc/spec.md")
+    hzlat = cell_report("hzlat_1")
+    print(f"hzlat_1: {hzlat['kind']}, {heights_tried(hzlat)}")
+    assert (hzlat["kind"], hzlat["tracks"], hzlat["search"]["heights"]) == ("row", tracks, [])
+
+    first, passed, counted, routed, second, passed_next, routed_next, drawn, height, routes, routed_last = \
+        claim(SPEC_HZDFF, "doc/spec.md")
+    hzdff = cell_report("hzdff_1")
+    found = heights_tried(hzdff)
+    print(f"hzdff_1: {found}, {hzdff['height_um']} um")
+    assert found[:2] == [(first, counted, passed, routed, 0), (second, counted, passed_next, routed_next, 0)]
+    assert len(found) == 3 and (found[2][0], found[2][3], found[2][4]) == (drawn, routed_last, routes)
+    assert hzdff["height_um"] == height
+
+
+def test_readme_gives_the_search_of_the_built_cells():
+    from colser.layout.order import ORDERS_COUNTED
+
+    *cells, counted, first, second, drawn, routed = claim(README_LIMIT, "README.md")
+    assert counted == ORDERS_COUNTED
+    for cell in cells:
+        found = heights_tried(cell_report(cell))
+        print(f"{cell}: {found}")
+        assert all(height[1] == counted for height in found), f"{cell} counts fewer than {counted} orders"
+    found = heights_tried(cell_report("hzdff_1"))
+    assert [height[0] for height in found] == [first, second, drawn]
+    assert [height[3] for height in found[:2]] == [routed, routed]
+
+    counted, routed, first, second, drawn = claim(README_STAGE, "README.md")
+    assert [height[0] for height in found] == [first, second, drawn]
+    assert [height[1] for height in found[:2]] == [counted, counted]
+    assert [height[3] for height in found[:2]] == [routed, routed]
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="absent.json is missing"):
+        built_report(tmp_path / "absent.json")
+
+
 def draw_spaced_at(monkeypatch, distance):
     """Have the generator keep spaced nodes at distance while the report keeps the specification's."""
     import colser.layout.generate

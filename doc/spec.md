@@ -77,7 +77,7 @@ In a 9-track cell a via can land on six trunk tracks, at 0.84 um to 2.94 um. A g
 
 A net is routed as a chain of wires between its neighbouring pins, and it may change track at a pin whose Metal1 reaches both tracks. The generator counts the wires over every cut between two gates or contacts before it routes. Each wire may take a Metal2 trunk or a Metal1 run along a band track that both its pins reach, and a run only where no crossing strap or gate contact of another net blocks its row on the way. At every cut each wire must find a track of its own. A cell whose count or route fails at 9 tracks is drawn taller as a block (`row = false`) at the least height where both pass.
 
-hzlat_1 passes at 9 tracks and is a row cell. hzdff_1 is such a block. At 9 tracks 145 of the 3000 orders that the generator counts pass the count and none of the 60 routed routes, at 10 tracks 699 pass and none of 60 routes, and at 11 tracks (4.62 um) 12 of 48 routed orders route, so hzdff_1 is drawn there.
+hzlat_1 passes at 9 tracks and is a row cell. hzdff_1 is such a block. At 9 tracks 145 of the 3000 orders that the generator counts pass the count and none of the 60 routed routes, at 10 tracks 699 pass and none of 60 routes, and at 11 tracks (4.62 um) 12 of 48 routed orders route, so hzdff_1 is drawn there. `python -m colser.generate hzdff_1` records these figures under `search` in the cell's layout report, and the unit tests compare this paragraph with that report.
 
 ### Pins
 
