@@ -10,6 +10,7 @@ from colser.views.liberty import CellData, library
 from colser.logic import read_logic
 from colser.netlist import NetlistError
 from colser.spice import Corner
+from colser.strikes import Outcome, StrikesError, write_results
 from conftest import CASES, ROOT, require_kit
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -212,10 +213,10 @@ def test_missing_cdl_fails(tmp_path):
 COLUMNS = "corner,state,node,level_v,push,peak_v,qcrit_fc,qcrit_bound,hit_1000fc,rect_50ps,rect_500ps,rect_5000ps,miss\n"
 
 
-def strike(corner, state, node, charge=None, rects=("held", "held", "held"), push="up"):
-    """One results row, which no hit up to 1000 fC flips where charge is None."""
-    qcrit, bound, hit = ("1000.00", 1, "held") if charge is None else (f"{charge:.2f}", 0, "nq1/nq2 output")
-    miss = "yes" if charge is not None or any(rect != "held" for rect in rects) else "no"
+def strike(corner, state, node, charge=None, rects=("held", "held", "held"), push="up", top="held"):
+    """One results row, which no hit up to 1000 fC flips where charge is None, with top as that hit's outcome."""
+    qcrit, bound, hit = ("1000.00", 1, top) if charge is None else (f"{charge:.2f}", 0, "nq1/nq2 output")
+    miss = "yes" if charge is not None or any("/" in rect for rect in rects) else "no"
     return f"{corner},{state},{node},0.0000,{push},2.2000,{qcrit},{bound},{hit},{','.join(rects)},{miss}\n"
 
 
@@ -268,6 +269,23 @@ def test_least_charge_over_both_states(tmp_path, stored0, stored1, least):
     assert shown == [least, least]
 
 
+@pytest.mark.parametrize("moved, flipped", [("stored0", "stored1"), ("stored1", "stored0")])
+def test_output_only_row_beside_a_flip(tmp_path, moved, flipped):
+    rows = {corner: strike(corner, moved, "Q1", top="output") + strike(corner, flipped, "Q1", 640.0)
+            for corner in CORNERS}
+    table, _ = upset_rows("hzlat_1", results(tmp_path, rows["tt"], rows["ss"]), CORNERS)
+    shown = [charge_text(charge) for charge in table[0][1]]
+    print(f"Q1 moved alone in {moved}, flipped at 640 fC in {flipped}: {shown}")
+    assert shown == ["640.00 fC", "640.00 fC"]
+
+
+def test_output_only_row_alone(tmp_path):
+    rows = {corner: strike(corner, "stored0", "Q1", top="output") + strike(corner, "stored1", "Q1", top="output")
+            for corner in CORNERS}
+    table, _ = upset_rows("hzlat_1", results(tmp_path, rows["tt"], rows["ss"]), CORNERS)
+    assert [charge_text(charge) for charge in table[0][1]] == ["> 1000 fC", "> 1000 fC"]
+
+
 @pytest.mark.parametrize("up, down, least", [
     (35.5, 410.0, "35.50 fC"),
     (410.0, 35.5, "35.50 fC"),
@@ -298,7 +316,8 @@ def test_rectangular_flip_of_either_push(tmp_path):
 @pytest.mark.parametrize("stored0, stored1, shown", [
     (("held", "held", "held"), ("held", "held", "held"), "held"),
     (("nq1/nq2", "held", "held"), ("held", "held", "held"), "flipped by 50 ps (stored0)"),
-    (("held", "held", "held"), ("held", "held", "output"), "flipped by 5000 ps (stored1)"),
+    (("held", "held", "held"), ("held", "held", "output"), "held"),
+    (("output", "held", "held"), ("held", "nq1/nq2", "output"), "flipped by 500 ps (stored1)"),
     (("held", "held", "nq1/nq2 output"), ("held", "nq1/nq2", "nq1/nq2"),
      "flipped by 500 ps (stored1), 5000 ps (stored0, stored1)"),
 ])
@@ -321,7 +340,7 @@ def test_results_written_by_the_bench_read(tmp_path):
                 flip = hit.size >= thresholds.get((hit.net, hit.state), float("inf"))
             else:
                 flip = (hit.net, hit.state, hit.size) == ("nq3", "stored0", 5000)
-            outcomes[hit] = upset.Outcome((("nq1", "nq2"),) if flip else (), flip)
+            outcomes[hit] = Outcome((("nq1", "nq2"),) if flip else (), flip)
         return outcomes
 
     folder = tmp_path / "upset"
@@ -329,7 +348,7 @@ def test_results_written_by_the_bench_read(tmp_path):
     reference = {state: {"nq1": 0.0, "nq3": 1.2} for state in ("stored0", "stored1")}
     push = {case: 1 for case in cases}
     for corner in CORNERS:
-        upset.write_rows(folder / f"hzlat_1_{corner}.csv", upset.rows(corner, searches, rects, reference, push))
+        write_results(folder / f"hzlat_1_{corner}.csv", upset.rows(corner, searches, rects, reference, push))
     table, _ = upset_rows("hzlat_1", folder, CORNERS)
     print(table)
     charge = table[0][1][0]
@@ -348,13 +367,20 @@ def test_results_written_by_the_bench_read(tmp_path):
     ("tt", "412.37", "1000.01", "outside 0 to 1000 fC"),
     ("tt", "412.37", "0.00", "outside 0 to 1000 fC"),
     ("tt", "412.37,0,nq1/nq2 nq3/nq4 output", "412.37,0,held", "qcrit_bound is 0, but the 1000 fC hit reads 'held'"),
-    ("tt", "2.2683,1000.00,1,held", "2.2683,1000.00,1,output", "qcrit_bound is 1, but the 1000 fC hit"),
     ("ss", "nq1/nq2 nq3/nq4 output,held", "nq1/nq2 nq3/nq4 output,", "rect_50ps reads ''"),
     ("ss", "1.1502,96.75,0,nq3/nq4 output,held,nq3/nq4", "1.1502,96.75,0,nq3/nq4 output,held,flipped",
      "rect_500ps reads 'flipped'"),
-    ("tt", "corner,state", "corner,extra,state", "not those of colser.upset"),
-    ("tt", ",miss\n", "\n", "not those of colser.upset"),
-    ("tt", "qcrit_fc,", "qcrit,", "not those of colser.upset"),
+    ("tt", "2.2683,1000.00,1,held", "2.2683,1000.00,1,nq1/nq2", "qcrit_bound is 1, but the 1000 fC hit"),
+    ("tt", "412.37,0,nq1/nq2 nq3/nq4 output", "412.37,0,output",
+     "qcrit_bound is 0, but the 1000 fC hit reads 'output'"),
+    ("tt", "412.37,0,nq1/nq2 nq3/nq4 output", "412.37,0,output nq1/nq2", "hit_1000fc reads 'output nq1/nq2'"),
+    ("tt", "2.2683,1000.00,1,held,held,held,held,no", "2.2683,1000.00,1,held,held,held,output,yes",
+     "miss reads 'yes', but the hits give 'no'"),
+    ("tt", "2.2683,1000.00,1,held,held,held,held,no", "2.2683,1000.00,1,held,held,nq1/nq2,held,no",
+     "miss reads 'no', but the hits give 'yes'"),
+    ("tt", "corner,state", "corner,extra,state", "not those of the upset bench"),
+    ("tt", ",miss\n", "\n", "not those of the upset bench"),
+    ("tt", "qcrit_fc,", "qcrit,", "not those of the upset bench"),
     ("tt", ",yes\ntt,stored1,Q1", "\ntt,stored1,Q1", "does not have the 13 fields"),
     ("tt", ",yes\ntt,stored1,Q1", ",yes,no\ntt,stored1,Q1", "does not have the 13 fields"),
     ("ss", "ss,stored0,Q1", "tt,stored0,Q1", "the corner is 'tt', not ss"),
@@ -367,7 +393,7 @@ def test_results_written_by_the_bench_read(tmp_path):
 ])
 def test_garbled_results_fail(tmp_path, corner, old, new, message):
     folder = changed_case(tmp_path, corner, old, new)
-    with pytest.raises(DatasheetError, match=message):
+    with pytest.raises(StrikesError, match=message):
         upset_rows("hzlat_1", folder, CORNERS)
     print(f"{corner} {old!r} to {new!r}: refused")
 
@@ -377,14 +403,14 @@ def test_missing_corner_file_fails(tmp_path, missing):
     folder = tmp_path / "upset"
     shutil.copytree(UPSET, folder)
     (folder / f"hzlat_1_{missing}.csv").unlink()
-    with pytest.raises(DatasheetError, match=f"cannot read the upset results .*hzlat_1_{missing}.csv"):
+    with pytest.raises(StrikesError, match=f"cannot read the upset results .*hzlat_1_{missing}.csv"):
         upset_rows("hzlat_1", folder, CORNERS)
     print(f"no {missing} file: refused")
 
 
 def test_corner_without_strikes_fails(tmp_path):
     folder = results(tmp_path, strike("tt", "stored0", "nq1") + strike("tt", "stored1", "nq1"), "")
-    with pytest.raises(DatasheetError, match="holds no strike"):
+    with pytest.raises(StrikesError, match="holds no strike"):
         upset_rows("hzlat_1", folder, CORNERS)
 
 
@@ -404,5 +430,5 @@ def test_net_missing_a_state_fails(tmp_path, state):
     other = "stored1" if state == "stored0" else "stored0"
     tt = strike("tt", "stored0", "nq1") + strike("tt", "stored1", "nq1") + strike("tt", other, "nq3")
     ss = strike("ss", "stored0", "nq1") + strike("ss", "stored1", "nq1")
-    with pytest.raises(DatasheetError, match=f"nq3 has no row for {state}"):
+    with pytest.raises(StrikesError, match=f"nq3 has no row for {state}"):
         upset_rows("hzlat_1", results(tmp_path, tt, ss), CORNERS)

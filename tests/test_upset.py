@@ -11,9 +11,10 @@ import numpy
 import pytest
 
 from colser.benches import upset
-from colser.benches.upset import (FLOOR_FC, FIXTURES, RECT_PS, ROUNDS, TOP_FC, Outcome, Strike, UpsetError, as_case, figures,
-                          judge, misses, physical_push, read_limits, read_netlist, read_pairs, rows, search, single_cases,
-                          verdict, write_rows)
+from colser.benches.upset import (FLOOR_FC, FIXTURES, ROUNDS, Strike, UpsetError, as_case, figures, judge, misses,
+                                  physical_push, read_limits, read_netlist, read_pairs, rows, search, single_cases,
+                                  verdict)
+from colser.strikes import RECT_PS, STATES, TOP_FC, Outcome, write_results
 from conftest import CASES, ROOT, require_kit
 
 FIXTURE = FIXTURES["hzlat_1"]
@@ -203,12 +204,22 @@ def test_physical_rows_read_by_the_datasheet(tmp_path):
     cases = [(net, state, push) for state in FIXTURE.states for net in ("na1", "pa1") for push in (1, -1)]
     for corner, threshold in (("tt", 90.0), ("ss", 60.0)):
         searches, rects = search(cases, stand_in({("pa1", "stored1", 1): threshold}))
-        write_rows(folder / f"hzlat_1_{corner}.csv", rows(corner, searches, rects, reference, {}))
+        write_results(folder / f"hzlat_1_{corner}.csv", rows(corner, searches, rects, reference, {}))
     table, _ = upset_rows("hzlat_1", folder, ["tt", "ss"])
     charges = {net: found for net, found, _ in table}
     assert charges["na1"] == [None, None]
     assert 90.0 <= charges["pa1"][0] <= 90.0 * RATIO and 60.0 <= charges["pa1"][1] <= 60.0 * RATIO
     print(f"pa1 pushed up in stored1: {charges['pa1']}")
+
+
+# Fixtures
+
+def test_fixture_states_are_those_of_the_results():
+    assert list(FIXTURES) == list(STATES)
+    for cell, fixture in FIXTURES.items():
+        assert tuple(fixture.states) == STATES[cell]
+    assert {state: value for state, (value, _) in FIXTURE.states.items()} == {"stored0": 0, "stored1": 1}
+    print(", ".join(f"{cell}: {' '.join(states)}" for cell, states in STATES.items()))
 
 
 # Flip-flop fixture
@@ -408,7 +419,7 @@ def test_each_corner_keeps_its_file(tmp_path):
     push = {case: 1 for case in cases}
     for corner in ("tt", "ss"):
         searches, rects = search(cases, stand_in({("nq1", "stored0"): 20.0}, {("pa1", "stored1"): {5000}}))
-        write_rows(tmp_path / f"hzlat_1_{corner}.csv", rows(corner, searches, rects, reference, push))
+        write_results(tmp_path / f"hzlat_1_{corner}.csv", rows(corner, searches, rects, reference, push))
     for corner in ("tt", "ss"):
         with open(tmp_path / f"hzlat_1_{corner}.csv") as handle:
             table = list(csv.DictReader(handle))

@@ -12,7 +12,8 @@ from colser.layout.draw import write_gds
 from colser.layout.generate import layout
 from colser.layout.report import ReportError, measure_rows
 from colser.spec import SpacedRow, SpecError, spaced_rows
-from colser.benches.upset import FLOOR_FC, ROUNDS, TOP_FC, Case, Outcome, UpsetError, read_cell, search
+from colser.benches.upset import FLOOR_FC, ROUNDS, Case, UpsetError, read_cell, search
+from colser.strikes import TOP_FC, Outcome
 from colser.benches.upset2 import (case_key, check_pending, compare_pending, drawn_distances, driven, least, main, near_cases,
                            nearest, pair_cases, read_pending, read_study, spaced, study_rows, table_misses, write_study)
 from conftest import CASES, ROOT, bisect_beside_sweep, check_bisection_against_sweep, require_kit, run_sweep

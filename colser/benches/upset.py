@@ -1,7 +1,6 @@
 """Upset bench."""
 
 import concurrent.futures
-import csv
 import math
 import os
 import re
@@ -14,6 +13,8 @@ from pathlib import Path
 
 from colser import spice
 from colser.benches.bench import kit_stdcells, locked_max, signoff_corner
+from colser.strikes import (FALL, RECT_AMPS, RECT_PS, RISE, STATES, TOP_FC, Outcome, StrikesError, direction,
+                            result_row, write_results)
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
@@ -37,17 +38,12 @@ CAPTURE = 0.5e-9
 RELEASE = 1.5e-9
 SHIFT = 2.0e-9
 
-# Double-exponential hit, charge in fC
-RISE = 10e-12
-FALL = 100e-12
-TOP_FC = 1000.0
+# Charge search in fC
 FLOOR_FC = 1.0
 ROUNDS = 10
 
-# Rectangular hit, durations in ps
-RECT_AMPS = 10e-3
+# Edges of a rectangular hit
 RECT_EDGE = 50e-12
-RECT_PS = (50, 500, 5000)
 
 # A node between these fractions of VDD reads as no value, which counts as a flip
 LOW_LEVEL, HIGH_LEVEL = 0.3, 0.7
@@ -101,15 +97,15 @@ FIXTURES = {
         ports=("D1", "D2", "GATE1", "GATE2", "Q1", "Q2", "VDD", "VSS"),
         drives={"D1": "data", "D2": "data", "GATE1": "gate", "GATE2": "gate"},
         outputs=("Q1", "Q2"),
-        states={"stored0": latch_state(0), "stored1": latch_state(1)},
+        states=dict(zip(STATES["hzlat_1"], (latch_state(0), latch_state(1)), strict=True)),
     ),
     "hzdff_1": Fixture(
         bench="upset_hzdff",
         ports=("D1", "D2", "CLK1", "CLK2", "Q1", "Q2", "VDD", "VSS"),
         drives={"D1": "data", "D2": "data", "CLK1": "clock", "CLK2": "clock"},
         outputs=("Q1", "Q2"),
-        states={f"stored{stored}_clk{phase}": flop_state(stored, clock)
-                for stored in (0, 1) for phase, clock in (("low", 0), ("high", 1))},
+        states=dict(zip(STATES["hzdff_1"], (flop_state(stored, clock) for stored in (0, 1) for clock in (0, 1)),
+                        strict=True)),
     ),
 }
 
@@ -176,25 +172,6 @@ class Strike:
 
 def level_strike(state):
     return Strike(Case(state, (), ()))
-
-
-@dataclass(frozen=True)
-class Outcome:
-    pairs: tuple = ()
-    output: bool = False
-    peaks: tuple = ()
-
-    @property
-    def flip(self):
-        return bool(self.pairs)
-
-    @property
-    def peak(self):
-        return self.peaks[0] if self.peaks else 0.0
-
-    def describe(self):
-        parts = ["/".join(pair) for pair in self.pairs] + (["output"] if self.output else [])
-        return " ".join(parts) or "held"
 
 
 @dataclass
@@ -590,7 +567,7 @@ def level(value, vdd):
 
 
 def judge(before, after, pairs, outputs, vdd):
-    """Flipped storage groups and output flip of one hit, from node voltages before it and 10 ns after it.
+    """Flipped storage groups of one hit and whether an output moved, from node voltages before it and 10 ns after it.
 
     A group is a pair of copies of one value or a single storage node. It flips when any of its nodes reads
     another level after the hit or no valid level.
@@ -729,14 +706,6 @@ def verdict(value, limit):
 
 # Results
 
-COLUMNS = ["corner", "state", "node", "level_v", "push", "peak_v", "qcrit_fc", "qcrit_bound", "hit_1000fc"] + \
-          [f"rect_{duration}ps" for duration in RECT_PS] + ["miss"]
-
-
-def direction(sign):
-    return "down" if sign < 0 else "up"
-
-
 def single(key, push):
     """Net, state and sign of a single-node case, with a push of 0 taken from the level run."""
     case = as_case(key)
@@ -748,28 +717,10 @@ def rows(corner, searches, rects, reference, push):
     table = []
     for key, found in searches.items():
         net, state, sign = single(key, push)
-        top = found.outcomes[TOP_FC]
-        rect = [rects[(key, duration)] for duration in RECT_PS]
-        table.append({
-            "corner": corner, "state": state, "node": net,
-            "level_v": f"{reference[state][net]:.4f}",
-            "push": direction(sign),
-            "peak_v": f"{top.peak:.4f}",
-            "qcrit_fc": f"{found.qcrit if found.qcrit is not None else TOP_FC:.2f}",
-            "qcrit_bound": 0 if found.qcrit is not None else 1,
-            "hit_1000fc": top.describe(),
-            **{f"rect_{duration}ps": outcome.describe() for duration, outcome in zip(RECT_PS, rect)},
-            "miss": "yes" if found.qcrit is not None or any(outcome.flip for outcome in rect) else "no",
-        })
+        outcomes = {duration: rects[(key, duration)] for duration in RECT_PS}
+        table.append(result_row(corner, state, net, reference[state][net], sign, found.qcrit,
+                                found.outcomes[TOP_FC], outcomes))
     return table
-
-
-def write_rows(path, table):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        writer.writerows(table)
 
 
 def misses(searches, rects, push):
@@ -856,8 +807,8 @@ def main(arguments=None):
 
         searches, rects = upset(setup, progress)
         found = figures(searches, rects)
-        write_rows(results, rows(name, searches, rects, setup.reference, setup.push))
-    except UpsetError as error:
+        write_results(results, rows(name, searches, rects, setup.reference, setup.push))
+    except (UpsetError, StrikesError) as error:
         print(f"{bench}: error: {error}", file=sys.stderr)
         return 1
 

@@ -18,7 +18,8 @@ from colser import spice
 from colser.benches import upset
 from colser.layout.report import ReportError, closer, measure_rows
 from colser.spec import SPEC, SpacedRow, SpecError, pair_distance, spaced_rows
-from colser.benches.upset import TOP_FC, Case, UpsetError, physical_push
+from colser.benches.upset import Case, UpsetError, physical_push
+from colser.strikes import TOP_FC, direction, read_outcome
 
 ROOT = upset.ROOT
 CORNER = "tt"
@@ -30,7 +31,6 @@ KIND_NAMES = {frozenset("n"): "N", frozenset("p"): "P", frozenset(): "none"}
 KINDS = {name: kinds for kinds, name in KIND_NAMES.items()}
 PUSHES = {"down": -1, "up": 1}
 STAMP = re.compile(r"# (python -m colser\.upset2 .+) on (\S+) with sha256 ([0-9a-f]{64})")
-OUTCOME = re.compile(r"held|(?:[^\s/]+/[^\s/]+|output)(?: (?:[^\s/]+/[^\s/]+|output))*")
 PENDING_PREFIX = "upset2:"
 REASON = re.compile(r"least charge \d+\.\d\d fC on the extracted cell, (.+)")
 
@@ -197,7 +197,7 @@ def study_rows(corner, searches, kinds):
         for suffix, net, push in zip("ab", case.nets, case.pushes):
             row[f"net_{suffix}"] = net
             row[f"diffusion_{suffix}"] = KIND_NAMES[driven(kinds[net], push)]
-            row[f"push_{suffix}"] = upset.direction(push)
+            row[f"push_{suffix}"] = direction(push)
         row.update({
             "qcrit_fc": f"{found.qcrit if found.qcrit is not None else TOP_FC:.2f}",
             "qcrit_bound": "0" if found.qcrit is not None else "1",
@@ -276,9 +276,10 @@ def read_study(path, cell):
             charge = math.nan
         if not 0 < charge <= TOP_FC:
             raise UpsetError(f"{where}: qcrit_fc reads '{row['qcrit_fc']}', not a charge up to {TOP_FC:g} fC")
-        if not OUTCOME.fullmatch(row["hit_1000fc"]) or row["flip"] not in ("yes", "no"):
+        top = read_outcome(row["hit_1000fc"])
+        if top is None or row["flip"] not in ("yes", "no"):
             raise UpsetError(f"{where}: hit_1000fc reads '{row['hit_1000fc']}' and flip '{row['flip']}'")
-        flipped = "/" in row["hit_1000fc"]
+        flipped = top.flip
         consistent = {True: ("0", "yes"), False: ("1", "no")}[flipped]
         if (row["qcrit_bound"], row["flip"]) != consistent or (not flipped and charge != TOP_FC):
             raise UpsetError(f"{where}: qcrit_fc {row['qcrit_fc']}, qcrit_bound {row['qcrit_bound']} and flip "

@@ -3,13 +3,11 @@
 import argparse
 import csv
 import json
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from colser.benches import upset
+from colser import strikes
 from colser.libread import LibertyReadError, read, table_value
 from colser.views.liberty import LibertyError, lef_area
 from colser.logic import LogicError, read_logic
@@ -31,11 +29,6 @@ SPEC_ROWS = {"hzinv_1": ("hzinv_hold",), "hzlat_1": ("hzlat_flips", "hzlat_rect_
 
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 SUPPLY_DIRECTIONS = {"VDD": "supply", "VSS": "ground"}
-
-# Hit outcome as colser.upset describes it
-OUTCOME = re.compile(r"held|(?:[^\s/]+/[^\s/]+|output)(?: (?:[^\s/]+/[^\s/]+|output))*")
-RECT_COLUMNS = [f"rect_{duration}ps" for duration in upset.RECT_PS]
-PUSHES = ("down", "up")
 
 
 class DatasheetError(Exception):
@@ -104,100 +97,40 @@ def port_rows(cell_name, logic, logic_path, cdl_path):
     return found
 
 
-def read_upset(path, cell_name, corner, states):
-    """{net: {state: {push: (critical charge or None, {duration: flipped})}}} from one corner's upset results."""
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            rows = list(reader)
-            columns = reader.fieldnames
-    except OSError as error:
-        raise DatasheetError(f"cannot read the upset results {path}: {error.strerror}")
-    if columns != upset.COLUMNS:
-        raise DatasheetError(f"{path}: the columns {columns} are not those of colser.upset ({', '.join(upset.COLUMNS)})")
-    if not rows:
-        raise DatasheetError(f"{path} holds no strike")
-
-    found = {}
-    for number, row in enumerate(rows, 2):
-        where = f"{path}, line {number}"
-        if None in row or None in row.values():
-            raise DatasheetError(f"{where}: the row does not have the {len(upset.COLUMNS)} fields of the header")
-        if row["corner"] != corner:
-            raise DatasheetError(f"{where}: the corner is '{row['corner']}', not {corner}")
-        if row["state"] not in states:
-            raise DatasheetError(f"{where}: the state '{row['state']}' is not one of {', '.join(states)}")
-        net, state, push = row["node"], row["state"], row["push"]
-        if not net:
-            raise DatasheetError(f"{where}: the node is empty")
-        if push not in PUSHES:
-            raise DatasheetError(f"{where}: the push reads '{push}', not {' or '.join(PUSHES)}")
-
-        # Read every number, so that a garbled row fails even where its figure is not shown
-        figures = {}
-        for column in ("level_v", "peak_v", "qcrit_fc"):
-            try:
-                figures[column] = float(row[column])
-            except ValueError:
-                raise DatasheetError(f"{where}: {column} reads '{row[column]}'")
-            if not math.isfinite(figures[column]):
-                raise DatasheetError(f"{where}: {column} reads '{row[column]}'")
-        charge = figures["qcrit_fc"]
-        if row["qcrit_bound"] not in ("0", "1"):
-            raise DatasheetError(f"{where}: qcrit_bound reads '{row['qcrit_bound']}', not 0 or 1")
-        for column in ["hit_1000fc"] + RECT_COLUMNS:
-            if not OUTCOME.fullmatch(row[column]):
-                raise DatasheetError(f"{where}: {column} reads '{row[column]}'")
-        bound = row["qcrit_bound"] == "1"
-        if bound != (row["hit_1000fc"] == "held"):
-            raise DatasheetError(f"{where}: qcrit_bound is {row['qcrit_bound']}, but the {upset.TOP_FC:g} fC hit "
-                                 f"reads '{row['hit_1000fc']}'")
-        if bound and charge != upset.TOP_FC:
-            raise DatasheetError(f"{where}: qcrit_bound is 1, but qcrit_fc reads {row['qcrit_fc']}, "
-                                 f"not {upset.TOP_FC:.2f}")
-        if not bound and not 0 < charge <= upset.TOP_FC:
-            raise DatasheetError(f"{where}: qcrit_fc reads {row['qcrit_fc']}, outside 0 to {upset.TOP_FC:g} fC")
-
-        if push in found.setdefault(net, {}).setdefault(state, {}):
-            raise DatasheetError(f"{where}: {net} pushed {push} is listed twice for {state}")
-        found[net][state][push] = (None if bound else charge,
-                                   {duration: row[column] != "held"
-                                    for duration, column in zip(upset.RECT_PS, RECT_COLUMNS)})
-
-    for net, by_state in found.items():
-        missing = [state for state in states if state not in by_state]
-        if missing:
-            raise DatasheetError(f"{path}: {net} has no row for {', '.join(missing)}")
-    return found
-
-
 def upset_rows(cell_name, folder, corners):
     """(net, least charge per corner, rectangular flips per corner) of every struck net, with the files read."""
-    states = list(upset.FIXTURES[cell_name].states)
+    states = strikes.STATES[cell_name]
     paths = [Path(folder) / f"{cell_name}_{corner}.csv" for corner in corners]
-    results = {corner: read_upset(path, cell_name, corner, states) for corner, path in zip(corners, paths)}
+    results = {}
+    for corner, path in zip(corners, paths):
+        results[corner] = {}
+        for result in strikes.read_results(path, corner, states):
+            results[corner].setdefault(result.node, []).append(result)
     nets = list(results[corners[0]])
     for corner in corners[1:]:
         for first, second in ((corners[0], corner), (corner, corners[0])):
             missing = [net for net in results[first] if net not in results[second]]
             if missing:
                 raise DatasheetError(f"{cell_name}: {', '.join(missing)} struck at {first} but not at {second}")
+
+    # Take the least charge and the rectangular flips of each net over its states and pushes
     table = []
     for net in nets:
         charges, rects = [], []
         for corner in corners:
-            by_state = results[corner][net]
-            flipped = [charge for state in states for charge, _ in by_state[state].values() if charge is not None]
+            struck = results[corner][net]
+            flipped = [result.charge for result in struck if result.charge is not None]
             charges.append(min(flipped) if flipped else None)
-            rects.append({duration: [state for state in states
-                                     if any(hits[duration] for _, hits in by_state[state].values())]
-                          for duration in upset.RECT_PS})
+            hit = {(result.state, duration) for result in struck for duration in strikes.RECT_PS
+                   if result.rects[duration].flip}
+            rects.append({duration: [state for state in states if (state, duration) in hit]
+                          for duration in strikes.RECT_PS})
         table.append((net, charges, rects))
     return table, paths
 
 
 def charge_text(charge):
-    return f"> {upset.TOP_FC:g} fC" if charge is None else f"{charge:.2f} fC"
+    return f"> {strikes.TOP_FC:g} fC" if charge is None else f"{charge:.2f} fC"
 
 
 def rect_text(flips):
@@ -390,16 +323,16 @@ def write(cell_name, libraries, values_path, report_path, lef_path, logic_path, 
 
     # Critical charge
     lines += ["## Critical charge", ""]
-    if cell_name in upset.FIXTURES:
+    if cell_name in strikes.STATES:
         table, paths = upset_rows(cell_name, upset_folder, corners)
-        durations = ", ".join(str(duration) for duration in upset.RECT_PS[:-1]) + f" and {upset.RECT_PS[-1]} ps"
-        lines += [f"Each net is struck in each stored state by a double-exponential current of {upset.RISE * 1e12:g} ps "
-                  f"rise and {upset.FALL * 1e12:g} ps fall time, and by rectangular currents of "
-                  f"{upset.RECT_AMPS * 1e3:g} mA that last {durations}. Every net is pushed toward the rail opposite "
-                  "its level. A net with only N diffusion is also pulled low in the states where it is low, and a "
-                  "net with only P diffusion is also pulled high where it is high. The critical charge of a net is "
-                  f"the least charge that flipped the cell in any stored state and push. It reads > {upset.TOP_FC:g} "
-                  f"fC where no hit up to {upset.TOP_FC:g} fC flipped the cell.", "",
+        durations = ", ".join(str(duration) for duration in strikes.RECT_PS[:-1]) + f" and {strikes.RECT_PS[-1]} ps"
+        lines += [f"Each net is struck in each stored state by a double-exponential current of "
+                  f"{strikes.RISE * 1e12:g} ps rise and {strikes.FALL * 1e12:g} ps fall time, and by rectangular "
+                  f"currents of {strikes.RECT_AMPS * 1e3:g} mA that last {durations}. Every net is pushed toward the "
+                  "rail opposite its level. A net with only N diffusion is also pulled low in the states where it is "
+                  "low, and a net with only P diffusion is also pulled high where it is high. The critical charge of a "
+                  "net is the least charge that flipped the cell in any stored state and push. It reads "
+                  f"> {strikes.TOP_FC:g} fC where no hit up to {strikes.TOP_FC:g} fC flipped the cell.", "",
                   "| Net | " + " | ".join(f"Critical charge, {corner}" for corner in corners) + " | "
                   + " | ".join(f"Rectangular hits, {corner}" for corner in corners) + " |",
                   "|---|" + "---|" * (2 * len(corners))]
@@ -448,7 +381,8 @@ def main(argv=None):
             text = write(cell, libraries, arguments.values, Path(arguments.report) / f"{cell}.json",
                          Path(arguments.lef) / f"{cell}.lef", Path(arguments.cells_dir) / f"{cell}.logic.toml",
                          Path(arguments.cells_dir) / f"{cell}.cdl", arguments.upset)
-        except (DatasheetError, LibertyReadError, LibertyError, LogicError, NetlistError) as error:
+        except (DatasheetError, LibertyReadError, LibertyError, LogicError, NetlistError,
+                strikes.StrikesError) as error:
             print(f"datasheet: {error}", file=sys.stderr)
             return 1
         folder.mkdir(parents=True, exist_ok=True)
