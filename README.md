@@ -228,7 +228,18 @@ The configuration includes the locked limits in `signoff/colser.limits.toml`, wh
 
 The sizes come from `build/report/CELL.json`, and the checks from the CI run below. hzinv_1 and hzlat_1 pass every check of `signoff run signoff/colser.toml` in that run, hzinv_1 drifts 9.55 % (tt) and 9.18 % (ss) in hzinv_hold, and hzlat_1 shows no flip in the upset rows at either corner. hzdff_1 passes every check of its own (drc, lvs, lef, abutment, original, pex, logic, liberty, arcs and its three specification rows), and it is placed in the routed block (see Routed block). It routes at neither 9 nor 10 tracks (see the specification's Track count), so it is a block. For scale, the kit's sg13g2_dlhq_1 latch is 8.16 um x 3.78 um (30.84 um2), a TMR latch of three sg13g2_dlhq_1 with an sg13g2_xor2_1 and sg13g2_mux2_1 voter takes 125.19 um2 from the kit's LEF sizes, and sg13g2_dfrbp_1 is 13.92 um x 3.78 um (52.62 um2). hzlat_1 is 2.06 and 0.51 times the first two, and hzdff_1 2.23 times the flip-flop. `signoff` reports hzdff_1's area as 135.56 um2, the extent of its drawn shapes, which the well and the rails reach beyond the outline.
 
-The hold bench `colser/benches/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/benches/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. `python3 -m colser.upset hzdff_1` runs the bench upset_hzdff (rows hzdff_flips and hzdff_rect_flips) on hzdff_1 in the same way, in its four states, and writes `build/upset/hzdff_1_tt.csv` and `build/upset/hzdff_1_ss.csv`. The bench runs one ngspice process per core that it may use, so `taskset` limits it under `signoff` as well. The two-node study `colser/benches/upset2.py`, which uses the same fixtures, is described in `doc/upset2/README.md`. CI runs its near form on the extracted hzlat_1 and hzdff_1 at tt in the stages upset2-near-hzlat and upset2-near-hzdff, and `make upset2-extracted` runs the full study of both extracted cells for review. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
+The hold bench `colser/benches/hold.py` (row hzinv_hold) runs under `signoff` once per corner and stops with a message when it is started outside `signoff`. The upset bench `colser/benches/upset.py` (rows hzlat_flips and hzlat_rect_flips) runs as `python3 -m colser.upset hzlat_1` under `signoff`, once per corner. It writes one row per net, stored state and direction of the strike to `build/upset/hzlat_1_tt.csv` and `build/upset/hzlat_1_ss.csv`, and prints its four figures, each miss, its ngspice run count and its wall and CPU time. A strike flips the cell when a storage pair of the generator input reads another value 10 ns after it, or its copies disagree. A strike that leaves every pair holding and moves only Q1 or Q2 is written as `output`, and it is neither a flip nor a miss. The bench writes its rows, and the datasheet reads them, through `colser/strikes.py`, which holds this rule, the columns below and the hit constants, so the figures flips, rect_flips and qcrit_bound and the datasheet's critical charge and rectangular hits cannot disagree.
+
+| Column | Content |
+|---|---|
+| corner, state, node, push | The corner, the stored state, the struck net and the sense of the strike (up or down) |
+| level_v | The net's level in the state, in V |
+| peak_v | The net's highest (pushed up) or lowest (pushed down) voltage after the 1000 fC hit, in V |
+| qcrit_fc, qcrit_bound | The least charge that flipped the cell, or 1000.00 with qcrit_bound 1 where 1000 fC did not flip it |
+| hit_1000fc, rect_50ps, rect_500ps, rect_5000ps | Outcome of each hit: the flipped pairs (nq1/nq2) and `output` where Q1 or Q2 moved, or held |
+| miss | yes where any of these hits flipped the cell |
+
+`python3 -m colser.upset hzdff_1` runs the bench upset_hzdff (rows hzdff_flips and hzdff_rect_flips) on hzdff_1 in the same way, in its four states, and writes `build/upset/hzdff_1_tt.csv` and `build/upset/hzdff_1_ss.csv`. The bench runs one ngspice process per core that it may use, so `taskset` limits it under `signoff` as well. The two-node study `colser/benches/upset2.py`, which uses the same fixtures, is described in `doc/upset2/README.md`. CI runs its near form on the extracted hzlat_1 and hzdff_1 at tt in the stages upset2-near-hzlat and upset2-near-hzdff, and `make upset2-extracted` runs the full study of both extracted cells for review. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
 The stopped-clock bench `colser/benches/stopped.py` (row hzdff_stopped) runs as `python3 -m colser.stopped hzdff_1` under `signoff`, once per corner, and stops with a message when it is started outside `signoff`. It writes hzdff_1 in the four states of upset_hzdff, holds each for 1 ms with the clock stopped, and prints lost, the leakage of each state in nW, state_kept of each state, and its wall and CPU time. ngspice keeps one step limit for a whole transient, so the bench runs twice: the write at a 10 ps step, whose node voltages `wrnodev` saves at 5 ns, and the hold at a 1 us step, which starts from those voltages as `.ic` lines. Each state's cell has its own VDD source and the input buffers share another, so the leakage is the cell's alone.
 
