@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy
 
+from colser.netlist import NetlistError, read_subcircuit
+
 KIT = "ihp-sg13g2"
 
 # ngspice can exit 0 after any of these, so a log line that holds one voids the run
@@ -50,24 +52,12 @@ def read_corners(path):
 def subckt_ports(path, cell):
     """The port order of CELL in a SPICE file."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SpiceError(f"cannot read {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise SpiceError(f"{path} is not a text file")
-    lines = text.replace("\n+", " ").splitlines()
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word)
-            if not ports:
-                raise SpiceError(f"{path}: {cell} has no ports")
-            return ports
-    raise SpiceError(f"{path} holds no subcircuit {cell}")
+        ports = read_subcircuit(path, cell).ports
+    except NetlistError as error:
+        raise SpiceError(str(error))
+    if not ports:
+        raise SpiceError(f"{path}: {cell} has no ports")
+    return ports
 
 
 def kit_spiceinit():

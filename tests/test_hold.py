@@ -129,6 +129,26 @@ def test_limit_row_missing(tmp_path):
         drift_limit(path)
 
 
+# Netlist
+
+def test_ports_on_continuation_lines(tmp_path):
+    path = tmp_path / "hzinv_1.spice"
+    path.write_text(".subckt hzinv_1 A1 A2\n+ Y1 Y2\n+ VDD VSS\n"
+                    "X0 Y1 A2 np1 VDD sg13_lv_pmos\n+ w=0.9u l=0.13u\n.ends\n")
+    hold.check_netlist(path)
+
+
+@pytest.mark.parametrize("body, says", [
+    ("C1 Y1 Y2 1f\n", "holds no transistors"),
+    ("X0 Y1\n", "X0 needs its nodes and a subcircuit"),
+], ids=["no_transistor", "short_call"])
+def test_netlist_refused(tmp_path, body, says):
+    path = tmp_path / "hzinv_1.spice"
+    path.write_text(f".subckt hzinv_1 A1 A2 Y1 Y2 VDD VSS\n{body}.ends\n")
+    with pytest.raises(HoldError, match=says):
+        hold.check_netlist(path)
+
+
 # Command
 
 @pytest.fixture

@@ -1,10 +1,13 @@
-"""CDL reader."""
+"""Netlist reader."""
 
+import re
 from pathlib import Path
 
 import pytest
 
-from colser.netlist import NetlistError, read_cdl
+from colser.benches.bench import kit_stdcells
+from colser.netlist import NetlistError, read_cdl, read_netlist, read_subcircuit, read_subcircuits
+from conftest import CASES, require_kit
 
 CELLS = Path(__file__).parent.parent / "cells"
 
@@ -34,7 +37,158 @@ def test_hzinv_1():
     assert all(device.fingers == 1 for device in circuit.devices)
 
 
-# Syntax
+# Subcircuit reader
+
+def test_continuation_lines():
+    text = """\
+.subckt cell A
++ Y VDD
++VSS params: size=2
+MN1 Y A
+* a comment between a card and its continuation
++ VSS VSS sg13_lv_nmos
++ w=0.55u
++l=0.13u
+.ends cell
+"""
+    found = read_subcircuits(text)["cell"]
+    print(f"ports {found.ports}, cards {found.cards}")
+    assert (found.ports, found.params, found.first, found.last) == (["A", "Y", "VDD", "VSS"], {"size": "2"}, 1, 9)
+    [card] = found.cards
+    assert (card.line, card.name, card.kind) == (4, "MN1", "m")
+    assert (card.nodes, card.values, card.params) == (("Y", "A", "VSS", "VSS"), ("sg13_lv_nmos",),
+                                                      {"w": "0.55u", "l": "0.13u"})
+
+
+def test_comments():
+    text = """\
+* title line
+.SUBCKT cell A Y VDD VSS $ ports
+*.PININFO A:I Y:O
+   * an indented comment
+X1 Y A VSS VSS sg13_lv_nmos w=0.55u ; l=9u
+X2 Y A VDD VDD sg13_lv_pmos w=0.9u $ l=9u
+C1 Y a$b 1f
+R1 a$b VSS 10
+$ a whole line
+; another
+.ENDS
+"""
+    found = read_subcircuits(text)["cell"]
+    print(f"{len(found.cards)} cards: {', '.join(card.name for card in found.cards)}")
+    assert found.pins == [(3, ["A:I", "Y:O"])]
+    assert [(card.name, card.nodes, card.values, card.params) for card in found.cards] == [
+        ("X1", ("Y", "A", "VSS", "VSS"), ("sg13_lv_nmos",), {"w": "0.55u"}),
+        ("X2", ("Y", "A", "VDD", "VDD"), ("sg13_lv_pmos",), {"w": "0.9u"}),
+        ("C1", ("Y", "a$b"), ("1f",), {}),
+        ("R1", ("a$b", "VSS"), ("10",), {}),
+    ]
+
+
+def test_pin_entries_are_left_to_the_cdl_reader():
+    found = read_subcircuits(".subckt cell A Y\n*.PININFO Z:Q\nR1 A Y 10\n.ends\n")["cell"]
+    assert found.pins == [(2, ["Z:Q"])]
+
+
+def test_cards_at_their_word_limits():
+    text = """\
+.subckt cell A Y VDD VSS
+M1 Y A VSS VSS nmodel w=1u l=1u
+X1 Y sub
+X2 A Y VDD VSS sub m=1
+C1 A Y 1f
+C2 A Y 1f cmodel
+D1 A VSS dmodel
+D2 A VSS dmodel 2
+.ends
+"""
+    found = read_subcircuits(text)["cell"]
+    assert [(card.nodes, card.values) for card in found.cards] == [
+        (("Y", "A", "VSS", "VSS"), ("nmodel",)), (("Y",), ("sub",)), (("A", "Y", "VDD", "VSS"), ("sub",)),
+        (("A", "Y"), ("1f",)), (("A", "Y"), ("1f", "cmodel")), (("A", "VSS"), ("dmodel",)),
+        (("A", "VSS"), ("dmodel", "2")),
+    ]
+
+
+CELL = ".subckt cell A Y VDD VSS\nX1 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u\n.ends\n"
+
+GARBLED = {
+    "subckt_without_name": (".subckt\n.ends\n", "line 1: .subckt without a name"),
+    "subckt_with_only_parameters": (".subckt w=1\n.ends\n", "line 1: .subckt without a name"),
+    "ends_without_subckt": (CELL + ".ends\n", "line 4: .ends without .subckt"),
+    "ends_of_another_cell": (CELL.replace(".ends", ".ends other"), "line 3: .ends other closes cell"),
+    "subckt_inside_subckt": (CELL.replace(".ends", ".subckt inner A\n.ends\n.ends"), "line 3: .subckt inside cell"),
+    "missing_ends": (CELL.replace(".ends\n", ""), "subcircuit cell has no .ends"),
+    "continuation_first": ("+ A Y\n" + CELL, "line 1: continuation with nothing to continue"),
+    "continuation_after_comments": ("* title\n\n+ A Y\n" + CELL, "line 3: continuation with nothing to continue"),
+    "transistor_three_nodes": (CELL.replace("X1 Y A VSS VSS sg13_lv_nmos", "M1 Y A VSS sg13_lv_nmos"),
+                               "line 2: M1 needs drain, gate, source, bulk and a model"),
+    "transistor_five_nodes": (CELL.replace("X1 Y A VSS VSS sg13_lv_nmos", "M1 Y A VSS VSS VSS sg13_lv_nmos"),
+                              "line 2: M1 needs drain, gate, source, bulk and a model"),
+    "call_without_subcircuit": (CELL.replace("X1 Y A VSS VSS sg13_lv_nmos", "X1"),
+                                "line 2: X1 needs its nodes and a subcircuit"),
+    "call_with_one_word": (CELL.replace("X1 Y A VSS VSS sg13_lv_nmos", "X1 sg13_lv_nmos"),
+                           "line 2: X1 needs its nodes and a subcircuit"),
+    "capacitor_one_node": (CELL.replace(".ends", "C1 Y 1f\n.ends"), "line 3: C1 needs two nodes and a value"),
+    "resistor_three_nodes": (CELL.replace(".ends", "R1 A Y VSS 10 rmodel\n.ends"),
+                             "line 3: R1 needs two nodes and a value"),
+    "diode_without_model": (CELL.replace(".ends", "D1 A\n.ends"), "line 3: D1 needs two nodes and a model"),
+    "word_after_parameters": (CELL.replace("l=0.13u", "l=0.13u VSS"), "line 2: cannot read the parameter 'VSS'"),
+    "empty_parameter": (CELL.replace("l=0.13u", "l="), "line 2: cannot read the parameter 'l='"),
+    "parameter_twice": (CELL.replace("l=0.13u", "l=0.13u L=1u"), "line 2: the parameter L is given twice"),
+    "port_twice": (CELL.replace("A Y VDD VSS", "A Y A VDD VSS", 1), "line 1: a port is listed twice in cell"),
+    "defined_twice": (CELL + CELL, "line 4: cell is defined a second time"),
+    "unknown_element": (CELL.replace(".ends", "L1 A Y 1n\n.ends"), "line 3: cannot read the line starting 'L1 A Y'"),
+    "unknown_dot_card": (CELL.replace(".ends", ".include other.spice\n.ends"),
+                         "line 3: cannot read the line starting '.include other.spice'"),
+    "element_outside": ("X1 Y A VSS VSS sg13_lv_nmos\n" + CELL, "line 1: element outside a subcircuit"),
+    "no_subcircuit": ("* nothing here\n", "no subcircuit found"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_line_fails(tmp_path, case):
+    text, message = GARBLED[case]
+    path = write(tmp_path, text, "case.spice")
+    with pytest.raises(NetlistError, match="^" + re.escape(f"{path}: {message}") + "$") as caught:
+        read_netlist(path)
+    print(f"{case}: {caught.value}")
+
+
+def test_cut_file_says_so_before_its_cut_card(tmp_path):
+    path = write(tmp_path, CELL[:CELL.index(" A VSS")], "case.spice")
+    with pytest.raises(NetlistError, match=r"cell has no \.ends"):
+        read_netlist(path)
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    with pytest.raises(NetlistError, match="holds no subcircuit other"):
+        read_subcircuit(write(tmp_path, CELL, "case.spice"), "other")
+
+
+def test_committed_netlists_read():
+    paths = sorted(CELLS.glob("*.cdl")) + sorted((CASES / "cells").glob("*.cdl"))
+    paths = [path for path in paths if "garbled" not in path.name]
+    for path in paths:
+        assert read_cdl(path, path.stem).devices
+    for path in sorted(CASES.glob("*/*.spice")):
+        assert read_netlist(path)
+    print(f"{len(paths)} CDL files and {len(list(CASES.glob('*/*.spice')))} SPICE files read")
+
+
+def test_kit_standard_cells_read():
+    require_kit()
+    found = read_netlist(kit_stdcells(NetlistError))
+    latch, buffer = found["sg13g2_dlhq_1"], found["sg13g2_buf_1"]
+    print(f"{len(found)} kit cells, sg13g2_dlhq_1 with {len(latch.cards)} cards")
+    assert latch.ports == ["Q", "D", "GATE", "VDD", "VSS"] and len(latch.cards) == 18
+    assert buffer.ports == ["X", "A", "VDD", "VSS"] and len(buffer.cards) == 4
+    cards = [card for cell in found.values() for card in cell.cards]
+    assert all(card.kind == "x" for card in cards)
+    assert all(len(card.nodes) == 4 for card in cards if card.values[0] in ("sg13_lv_nmos", "sg13_lv_pmos"))
+
+
+# CDL syntax
 
 def test_continuation_and_comments(tmp_path):
     path = write(tmp_path, """\
@@ -105,7 +259,7 @@ def edit(old, new):
 TOP = ".SUBCKT top A Y VDD VSS\n{}\n.ENDS\n"
 
 BAD = {
-    "missing_ends": (edit(".ENDS\n", ""), "inv has no .ENDS"),
+    "missing_ends": (edit(".ENDS\n", ""), "inv has no .ends"),
     "unknown_model": (edit("sg13_lv_nmos", "nokit_nmos"), "model 'nokit_nmos'"),
     "unknown_parameter": (edit("l=0.13u", "l=0.13u ad=1p"), r"unknown parameters \['ad'\]"),
     "device_outside": ("MN0 Y A VSS VSS sg13_lv_nmos w=0.55u l=0.13u\n" + INVERTER, "outside a subcircuit"),

@@ -9,6 +9,7 @@ from colser import spice
 from colser.benches import upset
 from colser.benches.bench import kit_stdcells
 from colser.benches.upset import KIT_FIXTURES, ROUNDS, UpsetError, named_storage, read_netlist
+from colser.netlist import read_subcircuit
 from conftest import ROOT, bisect_beside_sweep, check_bisection_against_sweep, require_kit, run_sweep
 
 CELL = "sg13g2_dlhq_1"
@@ -20,22 +21,13 @@ TOLERANCE = 0.01
 VDD = 1.2
 
 
-def line_starts(line, word):
-    return [item.lower() for item in line.split()[:1]] == [word]
-
-
 def kit_cell(folder, rename=None):
     """A netlist that holds only the kit's sg13g2_dlhq_1, with one node renamed if asked."""
     require_kit()
-    lines = kit_stdcells(UpsetError).read_text().splitlines()
-    heads = [number for number, line in enumerate(lines)
-             if line_starts(line, ".subckt") and line.split()[1:2] == [CELL]]
-    if len(heads) != 1:
-        pytest.fail(f"the kit's standard-cell netlist defines {CELL} {len(heads)} times")
-    ends = [number for number in range(heads[0], len(lines)) if line_starts(lines[number], ".ends")]
-    if not ends:
-        pytest.fail(f"{CELL} in the kit's standard-cell netlist has no .ends")
-    text = "\n".join(lines[heads[0]:ends[0] + 1]) + "\n"
+    stdcells = kit_stdcells(UpsetError)
+    found = read_subcircuit(stdcells, CELL)
+    lines = stdcells.read_text().splitlines()
+    text = "\n".join(lines[found.first - 1:found.last]) + "\n"
     if rename:
         text = re.sub(rf"\b{rename[0]}\b", rename[1], text)
     path = folder / f"{CELL}.spice"

@@ -41,6 +41,25 @@ def test_missing_subcircuit_fails():
         subckt_ports(CASES / "spice" / "two_cells.spice", "third")
 
 
+def test_ports_continued_past_a_comment(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A\n* outputs next\n  +Y VDD VSS $ supplies\nC1 A Y 1f\n.ends\n")
+    assert subckt_ports(path, "cell") == ["A", "Y", "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("+ A Y VDD VSS\n.subckt cell A Y VDD VSS\n.ends\n", "line 1: continuation with nothing to continue"),
+    (".subckt cell A Y VDD VSS\nX1 Y\n.ends\n", "line 2: X1 needs its nodes and a subcircuit"),
+    (".subckt cell\n.ends\n", "cell has no ports"),
+], ids=["continuation_first", "short_call", "no_ports"])
+def test_garbled_netlist_fails(tmp_path, text, says):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=says) as caught:
+        subckt_ports(path, "cell")
+    print(caught.value)
+
+
 def test_garbled_data_fails(tmp_path):
     path = tmp_path / "run.dat"
     path.write_text(" time v(a)\n 0 1\n 1 nan-ish\n")

@@ -227,7 +227,7 @@ def test_source_and_drain_only(tmp_path):
     ("R1 Y out 10", "D1 low VSS dantenna", "D1 is a diode"),
     ("XN2 low A VSS VSS", "XN2 low A VSS", "XN2 has 3 terminals"),
     ("XN2 low A VSS VSS sg13_lv_nmos", "XN2 low A VSS VSS", "XN2 is a VSS, and only nmos and pmos"),
-    ("MP1 mid A VDD VDD", "MP1 mid A VDD", "MP1 names no model after its terminals"),
+    ("MP1 mid A VDD VDD", "MP1 mid A VDD", "MP1 needs drain, gate, source, bulk and a model"),
     (".ends", "", "has no .ends"),
 ], ids=["other_model", "both_kinds", "resistor_call", "diode", "three_terminals", "no_model", "short_m_card",
                                                                      "truncated"])
@@ -267,7 +267,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 @pytest.mark.parametrize("garble, message", [
     (lambda text: text[:len(text) // 2], "has no .ends"),
     (lambda text: text.replace("sg13_lv_nmos", "sg13_lv_nfet", 1), "only nmos and pmos devices are read"),
-    (lambda text: text.replace("MNA1 nq3 nq1 na1 VSS", "MNA1 nq3 nq1 na1", 1), "MNA1 names no model"),
+    (lambda text: text.replace("MNA1 nq3 nq1 na1 VSS", "MNA1 nq3 nq1 na1", 1), "MNA1 needs drain, gate, source, bulk and a model"),
     (lambda text: text.replace("nq22", "nq23"), "lacks the storage nodes nq22"),
 ], ids=["truncated", "other_model", "short_card", "missing_pair"])
 def test_garbled_netlist_fails(tmp_path, capsys, garble, message):

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from colser.benches.bench import kit_stdcells, locked_max, signoff_corner
+from colser.netlist import NetlistError, read_subcircuit
 from colser.spice import SpiceError, read_data, run_ngspice
 
 BENCH = "hzinv_hold"
@@ -51,27 +52,12 @@ def settings(environment=os.environ):
 def check_netlist(path):
     """Refuses a netlist that is not text or lacks the cell with its ports and devices."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise HoldError(f"cannot read the netlist {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise HoldError(f"the netlist {path} is not a text file")
-    lines = [line.split() for line in text.splitlines() if line.split()]
-    heads = [index for index, words in enumerate(lines)
-             if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == CELL]
-    if len(heads) != 1:
-        raise HoldError(f"the netlist {path} defines {CELL} {len(heads)} times")
-    ports = lines[heads[0]][2:]
-    if [port.upper() for port in ports] != PORTS:
-        raise HoldError(f"{CELL} in {path} has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    body = []
-    for words in lines[heads[0] + 1:]:
-        if words[0].lower() == ".ends":
-            break
-        body.append(words)
-    else:
-        raise HoldError(f"{CELL} in {path} has no .ends")
-    if not any(words[0][0].lower() == "x" for words in body):
+        found = read_subcircuit(path, CELL)
+    except NetlistError as error:
+        raise HoldError(str(error))
+    if [port.upper() for port in found.ports] != PORTS:
+        raise HoldError(f"{CELL} in {path} has the ports {' '.join(found.ports)}, not {' '.join(PORTS)}")
+    if not any(card.kind == "x" for card in found.cards):
         raise HoldError(f"{CELL} in {path} holds no transistors")
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from colser import spice
 from colser.benches.bench import kit_stdcells, locked_max, signoff_corner
+from colser.netlist import NetlistError, read_subcircuit
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "colser.limits.toml"
@@ -231,100 +232,48 @@ def choose(arguments):
     return arguments[0], FIXTURES[arguments[0]]
 
 
-def card_lines(text):
-    """Lines of a SPICE file as (line number, words), with continuations joined."""
-    cards = []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].startswith("+") and cards:
-            rest = [words[0][1:]] if words[0] != "+" else []
-            cards[-1][1].extend(rest + words[1:])
-        else:
-            cards.append((number, words))
-    return cards
-
-
-def card_nodes(path, number, words):
-    """Nodes of one device or capacitor card of a flat subcircuit."""
-    kind = words[0][0].lower()
-    if kind == "x":
-        names = []
-        for word in words[1:]:
-            if "=" in word:
-                break
-            names.append(word)
-        if any("=" not in word for word in words[len(names) + 1:]) or len(names) < 2:
-            raise UpsetError(f"{path}:{number}: cannot read the subcircuit call {words[0]}")
-        return names[:-1]
-    if kind == "m" and len(words) >= 6:
-        return words[1:5]
-    if kind in "crd" and len(words) >= 4:
-        return words[1:3]
-    raise UpsetError(f"{path}:{number}: cannot read the line starting '{' '.join(words[:3])}'")
-
-
 def subcircuit(path, cell, ports):
-    """The port names and the cards up to .ends of the cell's subcircuit."""
+    """The cell's subcircuit, with its ports checked against the fixture's."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise UpsetError(f"cannot read the netlist {path}: {error.strerror}")
-    except UnicodeDecodeError:
-        raise UpsetError(f"the netlist {path} is not a text file")
-    cards = card_lines(text)
-    heads = [index for index, (number, words) in enumerate(cards)
-             if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell]
-    if len(heads) != 1:
-        raise UpsetError(f"the netlist {path} defines {cell} {len(heads)} times")
-    found = cards[heads[0]][1][2:]
-    if [port.upper() for port in found] != list(ports):
-        raise UpsetError(f"{cell} in {path} has the ports {' '.join(found)}, not {' '.join(ports)}")
-    body = []
-    for number, words in cards[heads[0] + 1:]:
-        if words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".ends":
-            return found, body
-        body.append((number, words))
-    raise UpsetError(f"{cell} in {path} has no .ends")
+        found = read_subcircuit(path, cell)
+    except NetlistError as error:
+        raise UpsetError(str(error))
+    if [port.upper() for port in found.ports] != list(ports):
+        raise UpsetError(f"{cell} in {path} has the ports {' '.join(found.ports)}, not {' '.join(ports)}")
+    return found
 
 
-def transistor(path, number, words):
+def transistor(path, card):
     """Diffusion kind (n or p) and drain and source of a transistor card."""
-    nodes = card_nodes(path, number, words)
-    model = words[5] if words[0][0].lower() == "m" else words[len(nodes) + 1]
-    if "=" in model:
-        raise UpsetError(f"{path}:{number}: {words[0]} names no model after its terminals")
+    model = card.values[0]
     kinds = [kind for kind in "np" if f"{kind}mos" in model.lower()]
     if len(kinds) != 1:
-        raise UpsetError(f"{path}:{number}: {words[0]} is a {model}, and only nmos and pmos devices are read")
-    if len(nodes) != 4:
-        raise UpsetError(f"{path}:{number}: {words[0]} has {len(nodes)} terminals, not drain, gate, source and bulk")
-    return kinds[0], (nodes[0], nodes[2])
+        raise UpsetError(f"{path}:{card.line}: {card.name} is a {model}, and only nmos and pmos devices are read")
+    if len(card.nodes) != 4:
+        raise UpsetError(f"{path}:{card.line}: {card.name} has {len(card.nodes)} terminals, "
+                         f"not drain, gate, source and bulk")
+    return kinds[0], (card.nodes[0], card.nodes[2])
 
 
 def read_cell(path, cell, ports):
     """Every net of the cell's flat subcircuit except the rails, the ports first, with its diffusion kinds."""
-    found, body = subcircuit(path, cell, ports)
+    found = subcircuit(path, cell, ports)
 
     # Collect the nodes of every card and the drains and sources of the transistors
     nodes, diffusions = [], []
-    for number, words in body:
-        nodes += card_nodes(path, number, words)
-        kind = words[0][0].lower()
-        if kind in "xm":
-            diffusion, terminals = transistor(path, number, words)
+    for card in found.cards:
+        nodes += card.nodes
+        if card.kind in "xm":
+            diffusion, terminals = transistor(path, card)
             diffusions += [(node, diffusion) for node in terminals]
-        elif kind == "d":
-            raise UpsetError(f"{path}:{number}: {words[0]} is a diode, and only nmos and pmos devices are read")
+        elif card.kind == "d":
+            raise UpsetError(f"{path}:{card.line}: {card.name} is a diode, and only nmos and pmos devices are read")
     if not diffusions:
         raise UpsetError(f"{cell} in {path} holds no transistors")
 
     # Keep each net once, compared in ngspice's lower case
     nets, seen = [], {}
-    for name in found + nodes:
+    for name in found.ports + nodes:
         lower = name.lower()
         if lower in RAILS:
             continue
