@@ -9,7 +9,6 @@ from colser.benches.upset import FLOOR_FC, ROUNDS, figures, misses, rows, search
 from colser.strikes import (COLUMNS, RECT_PS, STATES, TOP_FC, Outcome, StrikesError, read_outcome, read_results,
                             result_row, write_results)
 from colser.views.datasheet import charge_text, rect_text, upset_rows
-from conftest import ROOT
 
 PAIR = (("nq1", "nq2"),)
 NETS = ["Q1", "nq1", "nq3"]

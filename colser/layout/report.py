@@ -1,6 +1,6 @@
 """Layout report read from the written GDS."""
 
-from colser.spec import SPEC, SpacedRow, SpecError, pair_distance, spaced_rows
+from colser.spec import SPEC, SpacedRow, pair_distance, spaced_rows
 from .template import LAYERS
 
 
