@@ -7,6 +7,7 @@ import pytest
 from colser.layout.draw import fill_strips, Drawing
 from colser.layout.place import Apart, Feature, Mark, PlaceError, Rect, Spacing, compact, outline_width
 from colser.spec import SpacedRow
+from colser.layout import rules
 from colser.layout.rules import rule, snap
 
 
@@ -149,6 +150,52 @@ def test_series_gates_with_pads_in_both_rows():
         first, second = sorted(f.x for f in features if f.kind == "gate")[:2]
         print(f"pins {fixed}: first gates {round(second - first, 3)} um apart")
         assert round(second - first, 3) == 0.395
+
+
+def test_gate_contacts_and_their_metal_sit_on_the_row_of_their_pad():
+    from colser.layout.generate import layout
+    from colser.layout.route import contact_pad
+
+    made = layout("hzinv_cross_case", Path(__file__).resolve().parent / "cases" / "cells")
+    rows = made["rows"]
+    gates = {f.position: f for f in made["features"] if f.kind == "gate"}
+    used = set()
+    for pin in made["plan"].pins:
+        if pin.kind != "gate":
+            continue
+        y = rows.gate_row(pin.pad)
+        cuts = [r for r in gates[pin.position].rects if r.layer == "cont_poly" and r.net == pin.net]
+        low, high = contact_pad(pin.pad, rows)
+        print(f"{pin.net} at {pin.position}: {pin.pad} pad, contact {[(c.y0, c.y1) for c in cuts]}, y {y}")
+        assert len(cuts) == 1
+        assert round((cuts[0].y0 + cuts[0].y1) / 2, 4) == y
+        assert round((low + high) / 2, 4) == y
+        used.add(pin.pad)
+    assert used == {"low", "mid"}
+
+
+def test_a_band_strap_overlaps_the_contact_strap_it_leaves():
+    from colser.layout.generate import layout
+    from colser.layout.template import STRAP_JOIN
+
+    made = layout("hzinv_1")
+    band = rules.band_strap_width()
+    joins = 0
+    for feature in made["features"]:
+        if feature.kind != "contact":
+            continue
+        metal = [r for r in feature.rects if r.layer == "m1"]
+        straps = [r for r in metal if round(r.x1 - r.x0, 4) == rules.strap_width()]
+        for narrow in (r for r in metal if round(r.x1 - r.x0, 4) == band):
+            for strap in straps:
+                if strap.y0 < narrow.y0 < strap.y1:
+                    assert round(strap.y1 - narrow.y0, 4) == STRAP_JOIN
+                    joins += 1
+                if strap.y0 < narrow.y1 < strap.y1:
+                    assert round(narrow.y1 - strap.y0, 4) == STRAP_JOIN
+                    joins += 1
+    print(f"{joins} band strap joins of {STRAP_JOIN} um")
+    assert joins > 0
 
 
 def test_a_narrow_gate_between_wide_diffusion_is_refused():

@@ -68,6 +68,19 @@ def test_nine_track_rows():
     assert [rows.p_bottom_min, rows.p_top] == [2.32, 3.30]
 
 
+def test_gate_rows_by_name():
+    # The high row is the third trunk from the top, so it moves up with the track count
+    for tracks, expected in ((9, [1.26, 1.68, 2.10]), (10, [1.26, 1.68, 2.52])):
+        rows = Rows(tracks)
+        heights = [rows.gate_row(name) for name in ("low", "mid", "high")]
+        print(f"{tracks} tracks: gate rows {heights}")
+        assert heights == expected == rows.summary()["gate_rows"]
+    with pytest.raises(ValueError, match="no gate row 'top'"):
+        Rows().gate_row("top")
+    with pytest.raises(ValueError, match="no gate row ''"):
+        Rows().gate_row("")
+
+
 def test_track_counts():
     with pytest.raises(ValueError, match="at least 9 tracks, not 8"):
         Rows(8)

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from . import rules
 from .route import drawn_spans
 from .rules import rule, snap, snap_up
-from .template import PSD_BESIDE, SITE_WIDTH
+from .template import PSD_BESIDE, SITE_WIDTH, STRAP_JOIN
 
 
 class PlaceError(Exception):
@@ -74,9 +74,6 @@ class Apart:
         if least is None or gap >= least - 1e-9:
             return None
         return snap_up(math.sqrt(least * least - max(gap, 0.0) ** 2))
-
-
-HALF = 0.5
 
 
 def half_space(layer):
@@ -359,21 +356,30 @@ class Builder:
             feature.marks += [Mark(net, part, r.x0, r.x1, r.y0, r.y1) for r in rects if r.layer == "activ"]
             feature.rects.append(Rect("m1", -half_strap, half_strap, spans[part][0], spans[part][1], net))
         if row == "np":
-            feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, spans["p"][0] + 0.05, net))
+            feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - STRAP_JOIN, spans["p"][0] + STRAP_JOIN,
+                                      net))
         elif pin is not None:
             for low, high in drawn_spans(pin, self.rows):
                 if row == "n":
-                    feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - 0.05, high, net))
+                    feature.rects.append(Rect("m1", -half_band, half_band, spans["n"][1] - STRAP_JOIN, high, net))
                 else:
-                    feature.rects.append(Rect("m1", -half_band, half_band, low, spans["p"][0] + 0.05, net))
+                    feature.rects.append(Rect("m1", -half_band, half_band, low, spans["p"][0] + STRAP_JOIN, net))
         for track in vias:
             feature.rects += self.via_rects(pin, track)
         return feature
 
     def gate(self, position, column, pins):
-        rows = self.rows
         feature = Feature(f"gate@{position}", position, "gate")
-        owner = frozenset(self.gate_strip[(position, row)] for row in ("n", "p") if (position, row) in self.gate_strip)
+        length = self.channels(feature, column)
+        self.gate_marks(feature, column, length)
+        pads = self.gate_pads(feature, pins)
+        self.poly_lines(feature, column, length, pads)
+        if not pins:
+            raise PlaceError(f"gate {column.label()} has no contact")
+        return feature
+
+    def channels(self, feature, column):
+        """Draw the channel diffusion of each row the gate crosses; return the gate length."""
         length = None
         for row in ("n", "p"):
             placed = getattr(column, row)
@@ -383,38 +389,46 @@ class Builder:
             length = finger.length if length is None else length
             if abs(finger.length - length) > 1e-9:
                 raise PlaceError(f"gate {column.label()} joins two gate lengths")
-            strip = self.gate_strip[(position, row)]
+            strip = self.gate_strip[(feature.position, row)]
             if row == "n":
-                feature.rects.append(Rect("activ", -length / 2, length / 2, rows.n_bottom, snap(rows.n_bottom + finger.width), None, strip))
+                y0, y1 = self.rows.n_bottom, snap(self.rows.n_bottom + finger.width)
             else:
-                feature.rects.append(Rect("activ", -length / 2, length / 2, snap(rows.p_top - finger.width), rows.p_top, None, strip))
+                y0, y1 = snap(self.rows.p_top - finger.width), self.rows.p_top
+            feature.rects.append(Rect("activ", -length / 2, length / 2, y0, y1, None, strip))
+        return length
 
-        channels = tuple((r.y0, r.y1) for r in feature.rects if r.layer == "activ")
-
-        # Mark the diffusion on either side of each channel, as high as the wider gate beside it
+    def gate_marks(self, feature, column, length):
+        """Mark the diffusion on either side of each channel, as high as the wider gate beside it."""
+        rows = self.rows
         for row in ("n", "p"):
             placed = getattr(column, row)
             if placed is None:
                 continue
-            for net, x, slot in ((placed.left, -length / 2, position - 1), (placed.right, length / 2, position + 1)):
+            for net, x, slot in ((placed.left, -length / 2, feature.position - 1),
+                                 (placed.right, length / 2, feature.position + 1)):
                 height = region_height(self.sequence, slot, row)
                 y0, y1 = (rows.n_bottom, snap(rows.n_bottom + height)) if row == "n" else (snap(rows.p_top - height), rows.p_top)
                 feature.marks.append(Mark(net, row, x, x, y0, y1))
 
-        def poly(half, low, high, net):
-            return Rect("poly", -half, half, low, high, net, owner=owner, channels=channels)
+    def gate_poly(self, feature, half, low, high, net):
+        """Poly of a gate, which may touch the diffusion of its own strips within its channels."""
+        owner = frozenset(self.gate_strip[(feature.position, row)] for row in ("n", "p")
+                          if (feature.position, row) in self.gate_strip)
+        channels = tuple((r.y0, r.y1) for r in feature.rects if r.layer == "activ")
+        return Rect("poly", -half, half, low, high, net, owner=owner, channels=channels)
 
+    def gate_pads(self, feature, pins):
+        """Draw the poly pad, contact, Metal1 and vias of each gate pin; return (pin, y) by pin row."""
+        rows = self.rows
         pad_size = rule("Cnt.a") / 2 + rule("Cnt.d")
         half_cut = rule("Cnt.a") / 2
-        half_line = length / 2
-        endcap = rule("Gat.c")
+        half_pad = rules.strap_width() / 2
         pads = {}
         for pin in pins:
-            y = {"low": rows.gate_low, "mid": rows.gate_mid, "high": rows.gate_high}[pin.pad]
+            y = rows.gate_row(pin.pad)
             pads[pin.row] = (pin, y)
-            feature.rects.append(poly(pad_size, snap(y - pad_size), snap(y + pad_size), pin.net))
+            feature.rects.append(self.gate_poly(feature, pad_size, snap(y - pad_size), snap(y + pad_size), pin.net))
             feature.rects.append(Rect("cont_poly", -half_cut, half_cut, snap(y - half_cut), snap(y + half_cut), pin.net))
-            half_pad = rules.strap_width() / 2
             (low, high), = drawn_spans(pin, rows)
             if pin.pad == "mid" and (low, high) == rows.band_metal("mid_pad"):
                 # A short, wide pad on the middle row leaves the runs of the other gate rows room to pass
@@ -424,29 +438,31 @@ class Builder:
                 feature.rects.append(Rect("m1", -half_pad, half_pad, snap(low), snap(high), pin.net))
             for track in pin.vias:
                 feature.rects += self.via_rects(pin, track)
+        return pads
 
-        # Poly lines from the row ends to their pads
-        bottom = snap(rows.n_bottom - endcap)
-        top = snap(rows.p_top + endcap)
+    def poly_lines(self, feature, column, length, pads):
+        """Draw the poly lines from the row ends to their pads."""
+        rows = self.rows
+        pad_size = rule("Cnt.a") / 2 + rule("Cnt.d")
+        half_line = length / 2
+        bottom = snap(rows.n_bottom - rule("Gat.c"))
+        top = snap(rows.p_top + rule("Gat.c"))
         if "np" in pads:
             y = pads["np"][1]
             low = bottom if column.n else snap(y - pad_size)
             high = top if column.p else snap(y + pad_size)
-            feature.rects.append(poly(half_line, low, high, pads["np"][0].net))
+            feature.rects.append(self.gate_poly(feature, half_line, low, high, pads["np"][0].net))
         jog = rows.jog_span() if column.jog else None
         for row in ("n", "p"):
             if row not in pads:
                 if row == "p" and column.jog == "p_down":
                     # The P gate of a crossed pair comes down to the jog, which joins it to its net
                     net = column.p.finger.gate
-                    feature.rects.append(poly(half_line, jog[0], top, net))
+                    feature.rects.append(self.gate_poly(feature, half_line, jog[0], top, net))
                 continue
             pin, y = pads[row]
             if row == "n":
                 line_top = snap(y + pad_size) if column.jog != "n_up" else max(snap(y + pad_size), jog[1])
-                feature.rects.append(poly(half_line, bottom, line_top, pin.net))
+                feature.rects.append(self.gate_poly(feature, half_line, bottom, line_top, pin.net))
             else:
-                feature.rects.append(poly(half_line, snap(y - pad_size), top, pin.net))
-        if not pins:
-            raise PlaceError(f"gate {column.label()} has no contact")
-        return feature
+                feature.rects.append(self.gate_poly(feature, half_line, snap(y - pad_size), top, pin.net))

@@ -1,7 +1,7 @@
 """Layout report read from the written GDS."""
 
 from colser.spec import SPEC, SpacedRow, SpecError, pair_distance, spaced_rows
-from .template import LAYERS
+from .template import LAYERS, SITE_WIDTH
 
 
 class ReportError(Exception):
@@ -229,7 +229,7 @@ def measure(cell, gds, made, limit, wanted):
         "width_um": drawing.width,
         "height_um": drawing.height,
         "area_um2": round(drawing.width * drawing.height, 4),
-        "sites": int(round(drawing.width / 0.48)),
+        "sites": int(round(drawing.width / SITE_WIDTH)),
         "tracks": made["rows"].tracks,
         "transistors": len(made["circuit"].devices),
         "fingers": len(made["fingers"]),

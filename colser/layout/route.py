@@ -163,10 +163,6 @@ def in_band(y, rows):
     return rows.gate_low - 1e-9 <= y <= rows.gate_high + 1e-9
 
 
-def row_height(name, rows):
-    return {"low": rows.gate_low, "mid": rows.gate_mid, "high": rows.gate_high}[name]
-
-
 def pad_rows(pin, rows):
     """Gate rows on which a gate pin's pad may sit.
 
@@ -195,7 +191,7 @@ def contact_pad(name, rows):
     """Metal1 that encloses a gate contact on its row and nothing more; it stands alone only where other
     metal of its net meets the area rule."""
     half = rule("Cnt.a") / 2 + rule("M1.c")
-    y = row_height(name, rows)
+    y = rows.gate_row(name)
     return (round(y - half, 4), round(y + half, 4))
 
 

@@ -24,6 +24,9 @@ TAP_HALF = snap_up(rule("Cnt.a") / 2 + rule("Cnt.c"))
 TAP_CONTACT_PITCH = SITE_WIDTH
 TAP_CONTACT_OFFSET = SITE_WIDTH / 2
 
+# Metal1 overlap where a band strap joins a contact strap of its net
+STRAP_JOIN = 0.05
+
 # GDS layers of the kit
 LAYERS = {
     "Activ": (1, 0),
@@ -116,6 +119,13 @@ class Rows:
         self.mid_pad = (snap(self.gate_mid - half_mid), snap(self.gate_mid + half_mid))
         self.mid_pad_width = 2 * snap_up(rule("M1.d") / (4 * half_mid))
         self.strap = strap
+
+    def gate_row(self, name):
+        """Height of the gate row named low, mid or high."""
+        heights = {"low": self.gate_low, "mid": self.gate_mid, "high": self.gate_high}
+        if name not in heights:
+            raise ValueError(f"no gate row {name!r}")
+        return heights[name]
 
     def jog_span(self):
         """Poly of the jog that crosses the band between the gates of a crossed pass-gate pair: Gat.b above
