@@ -80,6 +80,7 @@ class Subcircuit:
     last: int = 0
     cards: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    source: str = ""
 
 
 def parse_value(text, where):
@@ -142,9 +143,13 @@ def read_card(number, words):
     return Card(number, name, tuple(positional[:nodes]), tuple(positional[nodes:]), params)
 
 
-def read_subcircuits(text):
-    """Every subcircuit of a SPICE or CDL netlist, by name."""
-    subcircuits, bodies, current = {}, {}, None
+def same_file(first, second):
+    return bool(first) and bool(second) and Path(first).resolve() == Path(second).resolve()
+
+
+def read_subcircuits(text, include=None):
+    """Every subcircuit of a SPICE or CDL netlist, by name, with those of the files that include(name, where) reads."""
+    subcircuits, bodies, current, included = {}, {}, None, []
 
     # Match each .subckt with its .ends before reading any card, so that a cut file says so
     for number, words in logical_lines(text):
@@ -172,6 +177,12 @@ def read_subcircuits(text):
         elif head == ".pininfo":
             if current is not None:
                 current.pins.append((number, words[1:]))
+        elif head == ".include" and current is None:
+            if include is None:
+                raise NetlistError(f"{where}: .include in a netlist that is not read from its file")
+            if len(words) != 2:
+                raise NetlistError(f"{where}: .include needs exactly one file name")
+            included.append((where, words[1].strip("\"'")))
         elif head.startswith("."):
             if head not in (".global", ".param", ".end"):
                 raise NetlistError(f"{where}: cannot read the line starting '{' '.join(words[:3])}'")
@@ -181,27 +192,51 @@ def read_subcircuits(text):
             bodies[current.name].append((number, words))
     if current is not None:
         raise NetlistError(f"subcircuit {current.name} has no .ends")
-    if not subcircuits:
-        raise NetlistError("no subcircuit found")
 
     # Read the element cards
     for name, subcircuit in subcircuits.items():
         subcircuit.cards = [read_card(number, words) for number, words in bodies[name]]
+
+    # Add the subcircuits of each included file, once where two includes reach the same file
+    for where, name in included:
+        for subcircuit in include(name, where).values():
+            known = subcircuits.setdefault(subcircuit.name, subcircuit)
+            if known is not subcircuit and not same_file(known.source, subcircuit.source):
+                raise NetlistError(f"{where}: {name} defines {subcircuit.name} a second time")
+    if not subcircuits:
+        raise NetlistError("no subcircuit found")
     return subcircuits
 
 
-def read_netlist(path):
-    """Every subcircuit of a netlist file, by name."""
+def read_netlist(path, outer=()):
+    """Every subcircuit of a netlist file and of the files it includes, by name."""
+    path = Path(path)
     try:
-        text = Path(path).read_text()
+        text = path.read_text()
     except OSError as error:
         raise NetlistError(f"cannot read the netlist {path}: {error.strerror}")
     except UnicodeDecodeError:
         raise NetlistError(f"the netlist {path} is not a text file")
+
+    # Resolve an .include from the including file's folder, as ngspice and Netgen do
+    chain = outer + (path.resolve(),)
+
+    def include(name, where):
+        target = path.parent / name
+        if target.resolve() in chain:
+            raise NetlistError(f"{where}: .include {name} closes a loop")
+        try:
+            return read_netlist(target, chain)
+        except NetlistError as error:
+            raise NetlistError(f"{where}: {error}") from None
+
     try:
-        return read_subcircuits(text)
+        subcircuits = read_subcircuits(text, include)
     except NetlistError as error:
         raise NetlistError(f"{path}: {error}") from None
+    for subcircuit in subcircuits.values():
+        subcircuit.source = subcircuit.source or str(path)
+    return subcircuits
 
 
 def read_subcircuit(path, name):
@@ -301,7 +336,7 @@ def read_cdl(path, top):
     subcircuits = read_netlist(path)
     if top not in subcircuits:
         raise NetlistError(f"{path} has no subcircuit {top}")
-    circuits = {name: cdl_circuit(subcircuit, path) for name, subcircuit in subcircuits.items()}
+    circuits = {name: cdl_circuit(subcircuit, subcircuit.source) for name, subcircuit in subcircuits.items()}
     circuit = Circuit(top, circuits[top].ports, flatten(circuits, top), dict(circuits[top].directions))
     check(circuit)
     return circuit

@@ -249,6 +249,79 @@ Xtwo A Y2 VDD VSS half
     ]
 
 
+# Included files
+
+PAIR = ".SUBCKT pair A Y1 Y2 VDD VSS\nXone A Y1 VDD VSS inv\nXtwo A Y2 VDD VSS inv\n.ENDS\n"
+
+
+def test_include_from_the_including_folder(tmp_path):
+    write(tmp_path, INVERTER, "inv.cdl")
+    (tmp_path / "slices").mkdir()
+    path = write(tmp_path / "slices", "* pair\n.include ../inv.cdl\n" + PAIR, "pair.cdl")
+    circuit = read_cdl(path, "pair")
+    found = read_netlist(path)
+    print(f"{len(circuit.devices)} devices from {found['inv'].source} and {found['pair'].source}")
+    assert [device.name for device in circuit.devices] == ["Xone_MN1", "Xone_MP1", "Xtwo_MN1", "Xtwo_MP1"]
+    assert (found["inv"].source, found["pair"].source) == (str(tmp_path / "slices" / "../inv.cdl"), str(path))
+
+
+def test_include_two_deep_and_quoted(tmp_path):
+    write(tmp_path, INVERTER, "inv.cdl")
+    write(tmp_path, '.include "inv.cdl"\n' + PAIR, "pair.cdl")
+    path = write(tmp_path, ".include 'pair.cdl'\n" + TOP.format("Xboth A Y Z VDD VSS pair").replace(" Y VDD", " Y Z VDD"))
+    assert len(read_cdl(path, "top").devices) == 4
+
+
+def test_file_reached_by_two_includes_is_read_once(tmp_path):
+    write(tmp_path, INVERTER, "inv.cdl")
+    (tmp_path / "slices").mkdir()
+    write(tmp_path, ".include inv.cdl\n" + PAIR, "pair.cdl")
+    path = write(tmp_path / "slices", ".include ../inv.cdl\n.include ../pair.cdl\n" + TOP.format("Xone A Y VDD VSS inv"))
+    found = read_netlist(path)
+    print(f"subcircuits {sorted(found)}")
+    assert sorted(found) == ["inv", "pair", "top"]
+
+
+def test_error_in_an_included_file_names_that_file(tmp_path):
+    child = write(tmp_path, INVERTER.replace("sg13_lv_nmos", "nokit_nmos"), "inv.cdl")
+    path = write(tmp_path, ".include inv.cdl\n" + PAIR)
+    with pytest.raises(NetlistError, match="^" + re.escape(f"{child}: line 2: MN1 uses model 'nokit_nmos'")):
+        read_cdl(path, "pair")
+
+
+INCLUDED = {
+    "missing": ({}, ".include absent.cdl\n" + PAIR, "line 1: cannot read the netlist {}/absent.cdl: No such file"),
+    "itself": ({}, ".include case.cdl\n" + PAIR, "line 1: .include case.cdl closes a loop"),
+    "loop": ({"inv.cdl": ".include case.cdl\n" + INVERTER}, ".include inv.cdl\n" + PAIR,
+             "line 1: {}/inv.cdl: line 1: .include case.cdl closes a loop"),
+    "defined_twice": ({"inv.cdl": INVERTER}, ".include inv.cdl\n" + INVERTER + PAIR,
+                      "line 1: inv.cdl defines inv a second time"),
+    "defined_in_two_files": ({"inv.cdl": INVERTER, "other.cdl": INVERTER}, ".include inv.cdl\n.include other.cdl\n"
+                             + PAIR, "line 2: other.cdl defines inv a second time"),
+    "no_name": ({}, ".include\n" + PAIR, "line 1: .include needs exactly one file name"),
+    "two_names": ({"inv.cdl": INVERTER}, ".include inv.cdl inv.cdl\n" + PAIR,
+                  "line 1: .include needs exactly one file name"),
+    "empty_file": ({"inv.cdl": "* nothing\n"}, ".include inv.cdl\n" + PAIR,
+                   "line 1: {}/inv.cdl: no subcircuit found"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(INCLUDED))
+def test_bad_include_fails(tmp_path, case):
+    files, text, message = INCLUDED[case]
+    for name, content in files.items():
+        write(tmp_path, content, name)
+    path = write(tmp_path, text)
+    with pytest.raises(NetlistError, match="^" + re.escape(f"{path}: " + message.format(tmp_path))) as caught:
+        read_netlist(path)
+    print(f"{case}: {caught.value}")
+
+
+def test_include_in_text_without_its_file_fails():
+    with pytest.raises(NetlistError, match="^line 1: .include in a netlist that is not read from its file$"):
+        read_subcircuits(".include inv.cdl\n" + PAIR)
+
+
 # Refused netlists
 
 def edit(old, new):
