@@ -6,21 +6,36 @@ import pytest
 
 from colser import spice
 from colser.benches import upset2
-from colser.netlist import read_cdl
+from colser.netlist import SUPPLIES, read_cdl
 from conftest import ROOT, require_kit, run_filled
 
 CELLS = ROOT / "cells"
-CHECKS = {"hzser_1": 16, "hzdes_1": 16, "hzprbs_1": 14}
+CHECKS = {"hzser_1": 22, "hzdes_1": 16, "hzprbs_1": 14}
+CONTROLS = re.compile(r"(CLK|LOAD|EN)([12])")
 
-# Until cells/hzxor2_1.cdl exists, the PRBS slice runs on this paired xor. It selects B or its complement with
-# the serialiser's multiplexer, so one wrong copy of A or B never drives X wrong.
-STAND_IN = """\
-* Stand-in exclusive OR, X = A xor B
-.SUBCKT hzxor2_1 A1 A2 B1 B2 X1 X2 VDD VSS
-Xinvert B1 B2 bn1 bn2 VDD VSS hzinv_1
-Xselect B1 B2 bn1 bn2 A1 A2 X1 X2 VDD VSS hzmux2_1
-.ENDS
+# Until cells/hzxor2_1.cdl exists, the PRBS slice runs on this paired xor. Each copy stacks both copies of A and B
+# and of their complements, so one wrong input copy never drives X to the other level.
+XOR_COPY = """\
+MN{k}1 X{k} A{k} n{k}1 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN{k}2 n{k}1 A{o} n{k}2 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN{k}3 n{k}2 B{k} n{k}3 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN{k}4 n{k}3 B{o} VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN{k}5 X{k} an{k} n{k}5 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN{k}6 n{k}5 an{o} n{k}6 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN{k}7 n{k}6 bn{k} n{k}7 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN{k}8 n{k}7 bn{o} VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MP{k}1 X{k} A{k} p{k}1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP{k}2 p{k}1 A{o} p{k}2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP{k}3 p{k}2 bn{k} p{k}3 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP{k}4 p{k}3 bn{o} VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP{k}5 X{k} an{k} p{k}5 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP{k}6 p{k}5 an{o} p{k}6 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP{k}7 p{k}6 B{k} p{k}7 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP{k}8 p{k}7 B{o} VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
 """
+STAND_IN = ("* Stand-in exclusive OR, X = A xor B\n.SUBCKT hzxor2_1 A1 A2 B1 B2 X1 X2 VDD VSS\n"
+            "Xinvert_a A1 A2 an1 an2 VDD VSS hzinv_1\nXinvert_b B1 B2 bn1 bn2 VDD VSS hzinv_1\n"
+            + XOR_COPY.format(k=1, o=2) + XOR_COPY.format(k=2, o=1) + ".ENDS\n")
 
 
 def copy_cells(folder, simulate=False, edits=None):
@@ -42,7 +57,10 @@ def copy_cells(folder, simulate=False, edits=None):
     # Stand in for the xor slice while its CDL is missing
     if not (CELLS / "hzxor2_1.cdl").is_file():
         print("hzxor2_1: stand-in of the test, cells/hzxor2_1.cdl is missing")
-        (target / "hzxor2_1.cdl").write_text(STAND_IN)
+        if simulate:
+            upset2.simulation_netlist(STAND_IN, target / "hzxor2_1.cdl")
+        else:
+            (target / "hzxor2_1.cdl").write_text(STAND_IN)
     return target
 
 
@@ -75,6 +93,49 @@ def swap_gates(text, device, swaps):
     return "\n".join(lines) + "\n"
 
 
+def mixed_stages(circuit):
+    """The channel-connected groups of a flat circuit whose gates take both copies of the clock and control pairs."""
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    # Join the nets that a channel connects, apart from the supplies
+    channels = [(device, [net for net in device.terminals() if net not in SUPPLIES]) for device in circuit.devices]
+    for device, ends in channels:
+        for net in ends:
+            parent[root(net)] = root(ends[0])
+    groups = {}
+    for device, ends in channels:
+        if ends:
+            nets, gates = groups.setdefault(root(ends[0]), (set(), set()))
+            nets.update(ends)
+            gates.add(device.gate)
+
+    # Give each net that only control nets drive the copies it derives from
+    copies = {port: {CONTROLS.fullmatch(port).group(2)} for port in circuit.ports if CONTROLS.fullmatch(port)}
+    changed = True
+    while changed:
+        changed = False
+        for nets, gates in groups.values():
+            if nets.isdisjoint(circuit.ports) and gates <= copies.keys() and not nets <= copies.keys():
+                derived = set().union(*(copies[gate] for gate in gates))
+                copies.update((net, derived) for net in nets)
+                changed = True
+
+    # Find the groups gated by both copies
+    mixed = []
+    for nets, gates in groups.values():
+        found = set().union(*(copies.get(gate, set()) for gate in gates))
+        if len(found) > 1:
+            mixed.append((sorted(nets), sorted(gate for gate in gates if gate in copies)))
+    return mixed, copies
+
+
 # Netlists
 
 def test_slices_read(tmp_path):
@@ -82,7 +143,7 @@ def test_slices_read(tmp_path):
     circuits = {cell: read_cdl(cells / "slices" / f"{cell}.cdl", cell) for cell in CHECKS}
     for cell, circuit in circuits.items():
         print(f"{cell}: {len(circuit.devices)} devices, ports {' '.join(circuit.ports)}")
-    assert len(circuits["hzser_1"].devices) == len(circuits["hzdes_1"].devices) == 100
+    assert (len(circuits["hzser_1"].devices), len(circuits["hzdes_1"].devices)) == (92, 100)
 
     # The PRBS slice is the serialiser slice and the xor
     stages = {}
@@ -90,7 +151,35 @@ def test_slices_read(tmp_path):
         stage = device.name.split("_")[0]
         stages[stage] = stages.get(stage, 0) + 1
     print(f"hzprbs_1 stages: {stages}")
-    assert stages.keys() == {"Xbit", "Xxor"} and stages["Xbit"] == 100
+    assert stages.keys() == {"Xbit", "Xxor"} and stages["Xbit"] == 92
+
+
+# Copy 1 of every stage takes only CLK1, LOAD1, EN1 and the nets made from them
+def test_each_copy_takes_its_own_controls(tmp_path):
+    cells = copy_cells(tmp_path)
+    for cell in CHECKS:
+        circuit = read_cdl(cells / "slices" / f"{cell}.cdl", cell)
+        mixed, copies = mixed_stages(circuit)
+        derived = {net: "".join(sorted(found)) for net, found in copies.items() if net not in circuit.ports}
+        print(f"{cell}: control nets {' '.join(f'{net}:{found}' for net, found in sorted(derived.items()))}")
+        print(f"{cell}: stages on both copies {mixed or 'none'}")
+        assert mixed == [] and set(derived.values()) == {"1", "2"}
+
+
+# A copy 1 stack with one LOAD2 gate, a copy 1 select inverter on LOAD2 and a copy 1 hold gate on EN2
+PLANTED = {"stack": ("hzser_1", "MN1B1", {"S1": "S2"}, "Xmux_yn1"),
+           "inverter": ("hzser_1", "MNI1", {"S1": "S2"}, "Xmux_sn1"),
+           "hold": ("hzdes_1", "MPG12", {"ne1": "ne2"}, "Xhold_g1")}
+
+
+@pytest.mark.parametrize("case", sorted(PLANTED))
+def test_stage_on_both_copies_caught(tmp_path, case):
+    cell, device, swaps, net = PLANTED[case]
+    text = (CELLS / "slices" / f"{cell}.cdl").read_text()
+    cells = copy_cells(tmp_path, edits={f"{cell}.cdl": [(text, swap_gates(text, device, swaps))]})
+    mixed, _ = mixed_stages(read_cdl(cells / "slices" / f"{cell}.cdl", cell))
+    print(f"{case}: stages on both copies {mixed}")
+    assert any(net in nets for nets, _ in mixed)
 
 
 # Serialiser
@@ -100,11 +189,11 @@ def test_serialiser_loads_and_shifts(tmp_path):
     assert run_deck(tmp_path, "hzser_1") == (CHECKS["hzser_1"], 0)
 
 
-# Copy 1 of the multiplexer selects with LOAD2 alone, so it drives while the LOAD copies differ
+# Copy 1 of the multiplexer selects on LOAD2, so both copies pass LOAD2's choice while the LOAD copies differ
 def test_multiplexer_copy_on_load2_caught(tmp_path):
     require_kit()
     text = (CELLS / "slices" / "hzser_1.cdl").read_text()
-    edited = swap_gates(text, r"M[NP]1[SBCA]\d", {"S1": "S2", "sn1": "sn2"})
+    edited = swap_gates(text, r"M[NP]1[AB]\d", {"S1": "S2", "sn1": "sn2"})
     checks, wrong = run_deck(tmp_path, "hzser_1", {"hzser_1.cdl": [(text, edited)]})
     assert checks == CHECKS["hzser_1"] and wrong > 0
 

@@ -5,47 +5,41 @@
 * Paired multiplexer, Y follows B while S is high and A while S is low
 .SUBCKT hzmux2_1 A1 A2 B1 B2 S1 S2 Y1 Y2 VDD VSS
 *.PININFO A1:I A2:I B1:I B2:I S1:I S2:I Y1:O Y2:O VDD:B VSS:B
+* Each copy selects on its own S copy only. A wrong S copy then makes yn1 and yn2 differ, and the
+* restoring inverter floats instead of passing either input on.
 * complement select of each copy
 MPI1 sn1 S1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
 MNI1 sn1 S1 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 MPI2 sn2 S2 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
 MNI2 sn2 S2 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-* copy 1 pull-down, B while both S copies are high, A while both are low
+* copy 1 pull-down, B1 and B2 while S1 is high, A1 and A2 while it is low
 MN1B1 yn1 S1 nb11 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN1B2 nb11 S2 nb12 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN1B3 nb12 B1 nb13 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN1B4 nb13 B2 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN1B2 nb11 B1 nb12 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN1B3 nb12 B2 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 MN1A1 yn1 sn1 na11 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN1A2 na11 sn2 na12 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN1A3 na12 A1 na13 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN1A4 na13 A2 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN1A2 na11 A1 na12 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN1A3 na12 A2 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 * copy 1 pull-up
-MP1S1 ps1 S1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP1S2 pm1 S2 ps1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP1B1 pb1 B1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP1B2 pm1 B2 pb1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP1C1 pc1 sn1 pm1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP1C2 yn1 sn2 pc1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP1A1 pa1 A1 pm1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP1A2 yn1 A2 pa1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-* copy 2 pull-down
+MP1B1 yn1 sn1 pb11 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP1B2 pb11 B1 pb12 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP1B3 pb12 B2 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP1A1 yn1 S1 pa11 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP1A2 pa11 A1 pa12 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP1A3 pa12 A2 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+* copy 2 pull-down, B2 and B1 while S2 is high, A2 and A1 while it is low
 MN2B1 yn2 S2 nb21 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN2B2 nb21 S1 nb22 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN2B3 nb22 B2 nb23 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN2B4 nb23 B1 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN2B2 nb21 B2 nb22 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN2B3 nb22 B1 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 MN2A1 yn2 sn2 na21 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN2A2 na21 sn1 na22 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN2A3 na22 A2 na23 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN2A4 na23 A1 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN2A2 na21 A2 na22 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
+MN2A3 na22 A1 VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
 * copy 2 pull-up
-MP2S1 ps2 S2 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP2S2 pm2 S1 ps2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP2B1 pb2 B2 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP2B2 pm2 B1 pb2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP2C1 pc2 sn2 pm2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP2C2 yn2 sn1 pc2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP2A1 pa2 A2 pm2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP2A2 yn2 A1 pa2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP2B1 yn2 sn2 pb21 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP2B2 pb21 B2 pb22 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP2B3 pb22 B1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP2A1 yn2 S2 pa21 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP2A2 pa21 A2 pa22 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+MP2A3 pa22 A1 VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
 * restore the polarity
 Xrestore yn1 yn2 Y1 Y2 VDD VSS hzinv_1
 .ENDS
