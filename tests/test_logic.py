@@ -53,6 +53,27 @@ def test_floating_rows():
     assert [y1.level(v) for v in logic.vectors()] == [1, None, None, 0]
 
 
+def test_hzxor2_drives_only_while_both_pairs_agree():
+    logic = read_logic(ROOT / "cells" / "hzxor2_1.logic.toml", "hzxor2_1")
+    vectors = list(logic.vectors())
+    assert len(vectors) == 16
+    for output in logic.outputs:
+        levels = {"".join(str(vector[pin]) for pin in logic.inputs): output.level(vector) for vector in vectors}
+        print(output.name, levels)
+        assert {state: level for state, level in levels.items() if level is not None} == \
+            {"0000": 0, "0011": 1, "1100": 1, "1111": 0}
+
+    # One copy moving from an agreeing state disables both outputs; moving back enables them
+    kinds = {}
+    for change in logic.changes():
+        kinds[change.kind] = kinds.get(change.kind, 0) + 1
+    print(kinds)
+    assert kinds == {None: 64, "three_state_disable": 32, "three_state_enable": 32}
+    enable = [c for c in logic.changes() if c.kind == "three_state_enable" and c.pin == "B2" and c.output.name == "X2"
+              and c.side == {"A1": 1, "A2": 1, "B1": 0}]
+    assert len(enable) == 1 and enable[0].output_edge == "rise" and enable[0].when() == "A1&A2&!B1"
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(LogicError, match="cannot read"):
         read_logic(tmp_path / "none.logic.toml", "none")

@@ -241,6 +241,15 @@ The hold bench `colser/benches/hold.py` (row hzinv_hold) runs under `signoff` on
 
 `python3 -m colser.upset hzdff_1` runs the bench upset_hzdff (rows hzdff_flips and hzdff_rect_flips) on hzdff_1 in the same way, in its four states, and writes `build/upset/hzdff_1_tt.csv` and `build/upset/hzdff_1_ss.csv`. The bench runs one ngspice process per core that it may use, so `taskset` limits it under `signoff` as well. The two-node study `colser/benches/upset2.py`, which uses the same fixtures, is described in `doc/upset2/README.md`. CI runs its near form on the extracted hzlat_1 and hzdff_1 at tt in the stages upset2-near-hzlat and upset2-near-hzdff, and `make upset2-extracted` runs the full study of both extracted cells for review. `make upset2` runs the study on the schematics of hzlat_1 and hzdff_1. After a change of `cells/hzlat_1.cdl` or `cells/hzdff_1.cdl`, run it and replace the cell's rows of the specification's spaced-node table with those that `python -m colser.upset2 CELL --table doc/upset2/CELL_tt.csv` prints, since the unit tests compare both with the CDL. The schematic of hzdff_1 is checked by `benches/hzdff_function.sp`, run at tt by `tests/test_hzdff_function.py`. The deck clocks four rising edges with D moving while the clock is high and while it is low, and reads Q1, Q2 and every storage node of both latches at 14 moments between the edges, each at least 0.4 ns after the last edge. Every read must give the expected level in both copies, and a copy of the schematic whose slave is open on the wrong clock phase must fail. The planted fault `tests/faults/hzinv_plain_stack.patch` rewires the Y1 stack as a plain inverter on A1, and the faults check requires the logic check to catch it.
 
+The schematic of hzxor2_1, which is not drawn yet, is checked by `benches/hzxor2_function.sp`, run at tt by `tests/test_hzxor2_function.py`. The deck places the cell twice for each of the 16 input states, with the inputs tied to the rails and 5 fF on each output. Both outputs of one instance are held high, and those of the other low, each through a 10 kOhm switch that opens 2 ns after the operating point, and the outputs are read until 12 ns. The level that each output must drive, or the fact that it floats, comes from `cells/hzxor2_1.logic.toml`.
+
+| Output | Passes when |
+|---|---|
+| Driven (the 4 states in which both pairs agree) | it ends within 10 % of VDD of its level, from either precharge |
+| Floating (the 12 states with a pair that differs) | it is within 10 % of VDD of its precharge rail 0.1 ns after the release, and then rises and falls by no more than 1 % of VDD in 9.9 ns |
+
+The test also compares the drift of each floating output with the current that held it before the release, times 9.9 ns, over a capacitance estimated by hand from the kit's model parameters: the load, the junctions and overlaps of every drain on the output, and the stack nodes that on devices join to it. The two must agree within a factor of 1.5. A copy of the schematic whose X1 stage takes copy 1 alone, a plain exclusive OR of A1 and B1, must fail in exactly its 12 disagreeing states.
+
 The stopped-clock bench `colser/benches/stopped.py` (row hzdff_stopped) runs as `python3 -m colser.stopped hzdff_1` under `signoff`, once per corner, and stops with a message when it is started outside `signoff`. It writes hzdff_1 in the four states of upset_hzdff, holds each for 1 ms with the clock stopped, and prints lost, the leakage of each state in nW, state_kept of each state, and its wall and CPU time. ngspice keeps one step limit for a whole transient, so the bench runs twice: the write at a 10 ps step, whose node voltages `wrnodev` saves at 5 ns, and the hold at a 1 us step, which starts from those voltages as `.ic` lines. Each state's cell has its own VDD source and the input buffers share another, so the leakage is the cell's alone.
 
 In the clean-clone CI run of aa60f5e (see CI), every hzdff_1 row was met at both corners. No strike flipped hzdff_1, so qcrit_min_fc stands at its bound of 1000 fC at both corners.
@@ -295,7 +304,7 @@ The two commands of Setting up, `make` and then `make test`, were also run alone
 | `colser/benches/` | Hold, upset, two-node, stopped-clock and skew benches and the PRBS reference |
 | `cells/` | CDL and generator input of each cell |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and Verilog views, written by the generator and the characteriser |
-| `benches/` | SPICE decks of the cross-checks and of the hzdff_1 function check |
+| `benches/` | SPICE decks of the cross-checks and of the hzdff_1 and hzxor2_1 function checks |
 | `flow/` | OpenROAD-flow-scripts configuration and Verilog of the routed block |
 | `signoff/` | Configurations, the locked limits and the pending list |
 | `doc/` | Specification, design review and datasheets |

@@ -11,7 +11,7 @@ This document fixes the numbers that the generator, the layout report and the si
 | hzinv_1 | row cell | HZ inverter. Y1 and Y2 are the inverse of A when A1 = A2, and float when A1 and A2 differ. |
 | hzlat_1 | row cell | HZ latch, transparent while GATE1 and GATE2 are high. |
 | hzdff_1 | block, 11 tracks | Rising-edge flip-flop from two HZ latches. |
-| hzxor2_1 | slice | Paired exclusive OR for the PRBS feedback. |
+| hzxor2_1 | slice | Paired exclusive OR for the PRBS feedback. X1 and X2 are A xor B when A1 = A2 and B1 = B2, and float otherwise. |
 | Data, clock-buffer, tap, spacer and end-cap slices | slice | Building blocks of the columns. |
 
 The truth table of hzinv_1 is that of "Integration of Robustness in the Design of a Cell", Table 1.
@@ -40,6 +40,27 @@ hzdff_1 puts two such latches in series. The master (mq1 to mq22) is transparent
 | Q1, Q2 | output | Stored value copies |
 
 Every stack of an HZ inverter puts a different input next to the output in its P and its N half, as in hzinv_1.
+
+hzxor2_1 is paired logic in the sense of "A DMR logic for mitigating the SET induced soft errors in combinational circuits", section 2.1, with both copies of each input stacked in every path to an output. It has 48 devices, 24 for each output copy, and the copies share no net but the inputs and the supplies. Each copy first inverts all four input copies with plain inverters of its own (na11, na12, nb11 and nb12 in copy 1, na21, na22, nb21 and nb22 in copy 2). Its output stage is a complex gate of four stacks, each of four devices in series.
+
+| Stack of X1 | Conducts while | Gates, from the rail to X1 |
+|---|---|---|
+| P, A low and B high | A1 = A2 = 0 and B1 = B2 = 1 | nb12, nb11, A1, A2 |
+| P, A high and B low | A1 = A2 = 1 and B1 = B2 = 0 | na12, na11, B1, B2 |
+| N, A and B high | A1 = A2 = B1 = B2 = 1 | B2, B1, A2, A1 |
+| N, A and B low | A1 = A2 = B1 = B2 = 0 | na12, na11, nb12, nb11 |
+
+The stacks of X2 take copy 2's inverses in the same places, with copies 1 and 2 of each input swapped. Next to X1 sit A2 and B2 in the P stacks and A1 and nb11 in the N stacks, and next to X2 the other copies, so an edge of one input copy reaches a floating output through one drain overlap at most.
+
+Every stack holds a device for each copy of A, or for each inverse, and one for each copy of B, or for each inverse. While A1 and A2 differ, one of the two A devices of every stack has its gate at the level that turns it off, and the same holds for B, so neither the P nor the N half of either copy conducts. The first stage must be made of plain inverters. An HZ inverter keeps its last level while its inputs differ, and a stack gated by that level would go on driving the output as before the pair split. The stack that pulls X low while A and B are low needs N devices that are on only while both copies are low, and only the inverse of each copy gives that.
+
+A hit on a node of one copy can move only that copy's output, because no node of one copy drives a gate of the other. A hit on an inverse (na11, for example) can turn off the stack that drives X1 but cannot turn on a stack of the other sense, because every stack that takes na11 also takes na12, which keeps the inverse of A2, so X1 floats at its level. A hit on an input net makes its pair differ, and both outputs then float at their levels until it recovers. The next HZ stage therefore never sees both copies wrong.
+
+| Port | Direction | Function |
+|---|---|---|
+| A1, A2 | input | Input A copies |
+| B1, B2 | input | Input B copies |
+| X1, X2 | three-state output | A xor B copies, floating while A1 and A2 or B1 and B2 differ |
 
 ## Template
 
