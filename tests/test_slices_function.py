@@ -13,30 +13,6 @@ CELLS = ROOT / "cells"
 CHECKS = {"hzser_1": 22, "hzdes_1": 16, "hzprbs_1": 14}
 CONTROLS = re.compile(r"(CLK|LOAD|EN)([12])")
 
-# Until cells/hzxor2_1.cdl exists, the PRBS slice runs on this paired xor. Each copy stacks both copies of A and B
-# and of their complements, so one wrong input copy never drives X to the other level.
-XOR_COPY = """\
-MN{k}1 X{k} A{k} n{k}1 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN{k}2 n{k}1 A{o} n{k}2 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN{k}3 n{k}2 B{k} n{k}3 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN{k}4 n{k}3 B{o} VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN{k}5 X{k} an{k} n{k}5 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN{k}6 n{k}5 an{o} n{k}6 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN{k}7 n{k}6 bn{k} n{k}7 VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MN{k}8 n{k}7 bn{o} VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-MP{k}1 X{k} A{k} p{k}1 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP{k}2 p{k}1 A{o} p{k}2 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP{k}3 p{k}2 bn{k} p{k}3 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP{k}4 p{k}3 bn{o} VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP{k}5 X{k} an{k} p{k}5 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP{k}6 p{k}5 an{o} p{k}6 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP{k}7 p{k}6 B{k} p{k}7 VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-MP{k}8 p{k}7 B{o} VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-"""
-STAND_IN = ("* Stand-in exclusive OR, X = A xor B\n.SUBCKT hzxor2_1 A1 A2 B1 B2 X1 X2 VDD VSS\n"
-            "Xinvert_a A1 A2 an1 an2 VDD VSS hzinv_1\nXinvert_b B1 B2 bn1 bn2 VDD VSS hzinv_1\n"
-            + XOR_COPY.format(k=1, o=2) + XOR_COPY.format(k=2, o=1) + ".ENDS\n")
-
 
 def copy_cells(folder, simulate=False, edits=None):
     """The cell and slice CDLs under folder, as ngspice reads them if simulate, with text edits of a slice."""
@@ -53,14 +29,6 @@ def copy_cells(folder, simulate=False, edits=None):
             upset2.simulation_netlist(text, path)
         else:
             path.write_text(text)
-
-    # Stand in for the xor slice while its CDL is missing
-    if not (CELLS / "hzxor2_1.cdl").is_file():
-        print("hzxor2_1: stand-in of the test, cells/hzxor2_1.cdl is missing")
-        if simulate:
-            upset2.simulation_netlist(STAND_IN, target / "hzxor2_1.cdl")
-        else:
-            (target / "hzxor2_1.cdl").write_text(STAND_IN)
     return target
 
 
