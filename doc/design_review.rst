@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, the fourth the review of the plan after its revision, the fifth the review that ran the generator on gate classes it had not been developed on, and the sixth the review of how hzlat_1 keeps its nodes apart. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
+The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, the fourth the review of the plan after its revision, the fifth the review that ran the generator on gate classes it had not been developed on, the sixth the review of how hzlat_1 keeps its nodes apart, and the seventh a review of what had landed by the two-node study. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
 
 Unit tests run under ``make test``. "The CI run of aa60f5e" is ``bash .ci/run`` on a clean clone of commit aa60f5e with an empty HOME, which ended SIGNOFF OPEN with only rows of ``signoff/pending`` open. The README gives its stage times and figures in the sections Cells, Views and CI.
 
@@ -261,3 +261,59 @@ The sixth review struck the extracted hzlat_1 at two nets at once and found comb
      - The generator input fixes A1 on the 1.68 um trunk and A2 on the 1.26 um one. The cell is now drawn 4.80 um wide.
      - The hzinv_hold row of ``signoff`` in the CI run of aa60f5e (9.55 % at tt, 9.18 % at ss, against the 10 % limit), and ``tests/test_generate.py::test_hzinv_writes_every_view``, which requires A1 on the 1.68 um trunk and A2 on the 1.26 um one.
 
+The seventh review read the code and documents that had landed by the clean-clone CI run of 5432656, ran that CI run, and ran the generator on gate classes it had not been developed on. Its rows name the runs and tests of the commit that closed it. "The CI run of c341a03" is ``bash .ci/run`` on a clean clone of that commit with an empty HOME.
+
+.. list-table:: Review after the two-node study
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A 1000 fC hit that moved only Q1 or only Q2 was booked by ``upset`` as no flip, written as ``output`` with ``qcrit_bound`` 1, and the datasheet reader stopped on that row. For an output-only rectangular hit the datasheet printed "flipped by" where ``rect_flips`` counted none.
+     - High
+     - The flip has one definition, ``Outcome.flip`` in ``colser/strikes.py``, after the specification's Upset testing section: a hit flips the cell when a storage pair of the generator input reads another value than before the hit or its copies disagree, and the outputs are recorded apart. The same module holds the results format, its writer and a reader that refuses a row whose bound, charge or miss disagrees with its outcomes. The bench's flips, rect_flips and qcrit_bound and the datasheet's charge and "flipped by" text all read it, and the datasheet no longer imports the bench.
+     - ``tests/test_strikes.py``: ``test_output_only_top_hit``, ``test_rectangular_rows_counted_and_printed_alike`` (50, 500 and 5000 ps), ``test_least_passes_over_output_only_hits`` and ``test_least_beside_an_output_only_top_hit`` in both orders, ``test_garbled_row_fails``. ``tests/test_datasheet.py::test_output_only_row_beside_a_flip`` and ``::test_output_only_row_alone``. The committed datasheets come out unchanged in the CI run of c341a03.
+   * - T2
+     - Rows S1 and V2 said that hzlat_1 was not drawn and that the clock-inverter fault was not planted. G4 gave search limits (48 orders, the first 6) and tests that no longer existed. Other rows gave figures that the README and the layout report no longer gave, and several named pending rows that had been built and deleted.
+     - Medium
+     - Every row of the six earlier tables was read against the landed code, tests, ``signoff/pending`` and the README, and rewritten where it was false: S1, S2, V1 to V4, G4 to G6, H3, H7, R4 to R6, R9, N1 to N3 and N5. A covered row names its test as ``file::name`` or its run, and an open one its pending row.
+     - Each cited test exists and passes in the unit tests of the CI run of c341a03. Every pending row that a table names is on ``signoff/pending``.
+   * - T3
+     - The README gave the injected charge of the upset pulses (997.8 and 999.995 fC for the double exponential, 1000, 5500 and 50500 fC for the rectangles), but the deck that integrated them was not committed.
+     - Medium
+     - ``benches/crosscheck/pulse_charge.sp`` drives the bench's pulses into a node held at 0 V, with the bench's options and its quiet sources on the node, and integrates the current with ``meas tran ... integ``.
+     - ``tests/test_pulse_charge.py::test_charges_against_the_hand_calculation`` reruns the deck on every test run and compares each charge with the integral worked out from the pulse shape (0.5 % at the bench's 10 ps step, 0.01 % at 1 ps, 0.1 % for the rectangles). ``::test_deck_shapes_match_the_bench`` holds the deck's sources, steps and stop times to those the bench writes, and ``::test_doubled_or_swapped_shape_fails`` shows a doubled pulse and a swapped edge and plateau caught.
+   * - T4
+     - The README said that each data copy was constrained against its own enable copy, while the characteriser drives both copies on one node and writes one result to both.
+     - Low
+     - Already mended when hzdff_1's views landed: the README's Views section says that the copies of a pair move together on one ramp and that the run with the pair together gives every data and enable copy the same table. Its sentence on what the first clock pulse of a flip-flop's setup and hold trials writes now follows ``ConstraintTask.alters``.
+     - ``tests/test_characterise.py::test_constraints_reach_both_copies`` (every data copy against every enable copy, from one result) and ``::test_constraint_trials_in_one_session``. The ``signoff`` arcs check of the CI run of c341a03 passed on hzlat_1 and hzdff_1.
+   * - T5
+     - The test of the spaced-node table kept only rows whose diffusion read N, P or none, so a row reading "N, P" was dropped, and ``upset2`` skipped a table row with no least charge. The search figures at 9 tracks had no test, and the generator's error was not known to tell a failed count from a failed route.
+     - Medium
+     - ``colser/spec.py::spaced_table`` reads every row of the table with its line and refuses one it cannot read. ``upset2`` reports a table row with no least charge that the study does not flip. The generator's error gives, at every height tried, the orders counted, those that passed the count and those routed, with the first count and route failures.
+     - ``tests/test_spec.py::test_table_rows_keep_their_lines``, ``tests/test_upset2.py::test_table_misses`` (a stale row with and without a charge, an "N, P" row), ``::test_garbled_table_row_fails``, ``::test_every_written_row_is_compared``, ``::test_unreadable_written_row_fails``. ``tests/test_generate.py::test_a_block_that_fails_the_count_at_every_height_gives_each_height``, ``::test_a_block_whose_one_passed_order_fails_the_route_gives_each_height``, ``::test_a_block_that_passes_the_count_and_fails_the_route_at_every_height_gives_each_height``, and ``::test_specification_gives_the_search_of_the_built_cells`` with ``::test_readme_gives_the_search_of_the_built_cells``, which hold the search figures of the specification and the README to the built layout reports and fail on a missing report.
+   * - T6
+     - The placement drew a 0.05 um overlap where a band strap joins a contact strap, and the report counted sites by dividing by 0.48.
+     - Medium
+     - The overlap is ``STRAP_JOIN`` in ``colser/layout/template.py``. No kit rule governs it, so it is project policy there, and the report counts sites by the template's ``SITE_WIDTH``. No other literal length was found in the placement or the report. The drawing is unchanged: the three cells and the 14 generator cases, generated before and after the change, gave byte-identical LEF and report files and an empty XOR of every GDS layer.
+     - ``tests/test_place.py::test_a_band_strap_overlaps_the_contact_strap_it_leaves`` (each of hzinv_1's four joins overlaps by exactly ``STRAP_JOIN``). The cells and cases pass ``signoff`` drc, lvs, lef and abutment in the CI run of c341a03.
+   * - T7
+     - ``colser/netlist.py``, ``colser/spice.py``, the upset bench, the hold bench and one test each read subcircuits, and the hold bench ignored the "+" continuation lines that the upset bench joined. The gate-row mapping was written in both the placement and the router.
+     - Medium
+     - ``colser/netlist.py::read_subcircuits`` is the one reader: it joins continuation lines, drops comments, pairs every ``.subckt`` with its ``.ends`` and refuses a garbled line with its file and line number. The CDL reader, the SPICE port reader, the upset, hold and stopped-clock benches, the two-node study and the critical-charge cross-check all call it. ``Rows.gate_row`` in the template gives the height of each gate row, and both the placement and the router take it from there.
+     - ``tests/test_netlist.py``: ``test_continuation_lines``, ``test_comments``, ``test_garbled_line_fails`` (24 lines, each kind one word past its limit), ``test_committed_netlists_read`` and ``test_kit_standard_cells_read``. ``tests/test_hold.py::test_ports_on_continuation_lines``, ``tests/test_spice.py::test_ports_continued_past_a_comment``. ``tests/test_template.py::test_gate_rows_by_name`` (9 and 10 tracks, and a wrong name that must fail) and ``tests/test_place.py::test_gate_contacts_and_their_metal_sit_on_the_row_of_their_pad``.
+   * - T8
+     - Thirty modules stood in one folder, ``generate`` and ``report`` imported each other, and the slices and columns would add more. ``Builder.gate`` took 85 lines.
+     - Medium
+     - The package is split as the plan's Repository section describes: ``colser/layout``, ``colser/views`` and ``colser/benches``, with the shared readers at the top. The modules were moved with ``git mv`` in one commit, so that ``git log --follow`` reaches their history, and each command that the Makefile, the ``signoff`` configurations or the README call keeps a short entry module at the top (``python -m colser.generate CELL``). The report's command moved to the generator, so that the report no longer imports it back. The planted patches were cut again on the new paths in the commit of the move. ``Builder.gate`` calls its four steps, ``channels``, ``gate_marks``, ``gate_pads`` and ``poly_lines``, in the order of the old body, and the drawings came out unchanged as in row T6.
+     - ``tests/test_package.py::test_no_module_imports_one_that_imports_it_back`` and ``::test_imports_follow_the_flow`` read every import of the package, with planted circles and barred imports in ``::test_cycles_are_found`` and the tests after it. The ``signoff`` faults check applies every planted patch and catches its fault in the CI run of c341a03.
+   * - T9
+     - In the clean-clone CI run of 5432656 the full two-node study of the extracted hzlat_1 took 34.8 of about 90 CPU minutes, and a flip-flop's full study costs about eight times as much.
+     - High
+     - CI strikes only the combinations whose driven diffusions are drawn closer than the specification's distance and those with a net that has no diffusion in the cell (``--near``, stages upset2-near-hzlat and upset2-near-hzdff). Each flipping combination that the table lacks must stand on ``signoff/pending``, and a pending row of a combination left out is held to its drawn distance only. ``make upset2-extracted`` runs the full study.
+     - ``tests/test_upset2.py::test_near_filter_at_the_distance``, ``::test_nearest_case_left_out_in_both_orders`` and ``::test_near_command_leaves_far_rows_unconfirmed``. In the CI run of c341a03 the near stage of hzlat_1 struck 159 of its 462 combinations in 9.19 CPU minutes (1.57 minutes wall), against 34.8 CPU minutes for the full study in the run of 5432656, and the near stage of hzdff_1 struck 491 of its 2520 in 34.47 CPU minutes (5.24 minutes wall). Both printed their listed misses with no row wrong.

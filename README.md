@@ -269,28 +269,28 @@ The leakage of the stopped-clock bench is compared with `benches/crosscheck/hzdf
 
 ## CI
 
-`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit aa60f5e with an empty HOME on an 8-core machine, on 2026-12-23. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the near two-node stages printed their listed misses with no row wrong.
+`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit c341a03 with an empty HOME on an 8-core machine, on 2026-12-23, while two other jobs of one core each ran beside it. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the near two-node stages printed their listed misses with no row wrong.
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
 | Python environment | 0.05 | 0.05 |
-| Package install | 0.12 | 0.11 |
-| Cells | 7.53 | 7.88 |
-| Generator cases | 0.14 | 0.26 |
-| Extraction | 0.02 | 0.04 |
-| Characterisation, two corners | 3.41 | 18.79 |
+| Package install | 0.14 | 0.13 |
+| Cells | 9.45 | 9.90 |
+| Generator cases | 0.14 | 0.28 |
+| Extraction | 0.02 | 0.05 |
+| Characterisation, two corners | 4.04 | 21.51 |
 | Verilog | 0.00 | 0.01 |
-| Routed block | 0.89 | 1.70 |
-| Unit tests | 3.33 | 4.51 |
-| Skew bench, hzdff_1 and hzlat_1 at tt | 0.54 | 3.28 |
-| Two-node study, near combinations of the extracted hzlat_1 | 1.11 | 8.00 |
-| Two-node study, near combinations of the extracted hzdff_1 | 4.07 | 31.01 |
-| `signoff` on the library, with its benches and planted faults | 10.40 | 77.28 |
+| Routed block | 1.06 | 2.02 |
+| Unit tests | 3.80 | 5.07 |
+| Skew bench, hzdff_1 and hzlat_1 at tt | 0.76 | 3.58 |
+| Two-node study, near combinations of the extracted hzlat_1 | 1.57 | 9.19 |
+| Two-node study, near combinations of the extracted hzdff_1 | 5.24 | 34.47 |
+| `signoff` on the library, with its benches and planted faults | 11.64 | 79.00 |
 | Datasheets | 0.04 | 0.05 |
-| `signoff` on the generator cases | 0.30 | 0.76 |
-| Total | 31.95 | 153.73 |
+| `signoff` on the generator cases | 0.33 | 0.77 |
+| Total | 38.29 | 166.08 |
 
-The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. Characterisation runs 658 ngspice runs per corner over the three cells. The near two-node stages strike 159 of the 462 combinations of hzlat_1 (491 transients) and 491 of the 2520 of hzdff_1 (1100 transients). In the `signoff` stage, upset_hzdff takes 25.76 (tt) and 24.71 (ss) CPU minutes for its 836 transient runs per corner, upset_hzlat 4.31 and 4.18 for 242, stopped_hzdff 0.16 per corner, and the five planted faults most of the rest. Four of the faults draw hzlat_1 again, each at 9 tracks. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes. The total CPU time, about 154 core-minutes, would take about 77 minutes on a 2-core machine, beyond the 60-minute limit.
+The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. Characterisation makes 329 ngspice runs per corner over the three cells (96 for hzinv_1, 113 for hzlat_1 and 120 for hzdff_1). The near two-node stages strike 159 of the 462 combinations of hzlat_1 (491 transients, 9.17 CPU minutes) and 491 of the 2520 of hzdff_1 (1100 transients, 34.44 CPU minutes). The full study of the extracted hzlat_1 took 34.8 CPU minutes in the clean-clone CI run of 5432656, so the near form takes about a quarter of that. In the `signoff` stage, upset_hzdff takes 25.90 (tt) and 24.87 (ss) CPU minutes for its 836 transient runs per corner, upset_hzlat 4.79 and 4.74 for 242, stopped_hzdff 0.18 per corner, and the five planted faults most of the rest. Four of the faults draw hzlat_1 again, each at 9 tracks. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes. The total CPU time, about 166 core-minutes, would take about 83 minutes on a 2-core machine, beyond the 60-minute limit.
 
 The two commands of Setting up, `make` and then `make test`, were also run alone on a clean clone of commit 45c009d with an empty HOME and nothing run before. Both exited 0 and `signoff run signoff/colser.toml` ended SIGNOFF OPEN with only rows of `signoff/pending` open, in 9.0 minutes wall and 48.1 CPU minutes. `make test` builds the cells and views again, so characterisation runs twice in that sequence.
 
