@@ -250,6 +250,8 @@ The schematic of hzxor2_1, which is not drawn yet, is checked by `benches/hzxor2
 
 The test also compares the drift of each floating output with the current that held it before the release, times 9.9 ns, over a capacitance estimated by hand from the kit's model parameters: the load, the junctions and overlaps of every drain on the output, and the stack nodes that on devices join to it. The two must agree within a factor of 1.5. A copy of the schematic whose X1 stage takes copy 1 alone, a plain exclusive OR of A1 and B1, must fail in exactly its 12 disagreeing states. In a run of `pytest tests/test_hzxor2_function.py` on commit 2be2e38, every driven output ended within 0.11 mV of its rail, the largest drift of a floating output was 0.070 mV in 9.9 ns, and the drifts were 0.99 to 1.34 times their estimates. The plain X1 stage held X1 at 0.24 to 0.29 V against the high precharge and at 0.67 to 0.76 V against the low one. The two ngspice runs took 20 s on one core.
 
+The schematics of the three data slices are in `cells/slices/`: the serialiser slice hzser_1 (a paired load and shift multiplexer, hzinv_1 to restore its polarity, and hzdff_1), the deserialiser slice hzdes_1 (hzdff_1 with the paired hold latch hzhold_1 on SO) and the PRBS slice hzprbs_1 (hzxor2_1 of SI and FB before hzser_1). Each copy of the multiplexer selects on its own LOAD copy and takes both copies of P and of SI, so it floats while a data pair differs, and the hold latch of each copy is open only while its EN copy is high and its CLK copy low. The slices include the cells' CDLs with `.include`, which `colser/netlist.py` reads from the including file's folder. `tests/test_slices_function.py` runs `benches/hzser_function.sp`, `benches/hzdes_function.sp` and `benches/hzprbs_function.sp` at tt, reads both copies at every check, and requires a copy of each slice with one planted error to fail. It also fails any group of transistors joined by their channels that is gated by both copies of CLK, LOAD or EN. The slices are not drawn yet and stand on `signoff/pending`.
+
 The stopped-clock bench `colser/benches/stopped.py` (row hzdff_stopped) runs as `python3 -m colser.stopped hzdff_1` under `signoff`, once per corner, and stops with a message when it is started outside `signoff`. It writes hzdff_1 in the four states of upset_hzdff, holds each for 1 ms with the clock stopped, and prints lost, the leakage of each state in nW, state_kept of each state, and its wall and CPU time. ngspice keeps one step limit for a whole transient, so the bench runs twice: the write at a 10 ps step, whose node voltages `wrnodev` saves at 5 ns, and the hold at a 1 us step, which starts from those voltages as `.ic` lines. Each state's cell has its own VDD source and the input buffers share another, so the leakage is the cell's alone.
 
 In the clean-clone CI run of aa60f5e (see CI), every hzdff_1 row was met at both corners. No strike flipped hzdff_1, so qcrit_min_fc stands at its bound of 1000 fC at both corners.
@@ -302,7 +304,7 @@ The two commands of Setting up, `make` and then `make test`, were also run alone
 | `colser/layout/` | Rule table, deck reader, template and the generator's stages from fold to drawing, the layout report and the LEF writer |
 | `colser/views/` | Characteriser and the Liberty, Verilog and datasheet writers |
 | `colser/benches/` | Hold, upset, two-node, stopped-clock and skew benches and the PRBS reference |
-| `cells/` | CDL and generator input of each cell |
+| `cells/` | CDL and generator input of each cell, and the CDLs of the data slices in `cells/slices/` |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and Verilog views, written by the generator and the characteriser |
 | `benches/` | SPICE decks of the cross-checks and of the hzdff_1 and hzxor2_1 function checks |
 | `flow/` | OpenROAD-flow-scripts configuration and Verilog of the routed block |
