@@ -49,6 +49,28 @@ def run_filled(deck, folder, substitutions, name):
     return spice.run_ngspice(circuit, folder / f"{name}.log")
 
 
+def run_function(deck, folder, netlist):
+    """Run a function deck on netlist at the two-node study's corner and return its log."""
+    from colser.benches import upset2
+
+    corner = upset2.read_corner()
+    return run_filled(deck, folder, {"@PROCESS@": corner.process, "@TEMP@": f"{corner.temp:g}",
+                                     "@VDD@": f"{corner.vdd:g}", "@NETLIST@": str(netlist)}, "function")
+
+
+def function_verdict(deck, folder, log):
+    """(checks, wrong checks) that a function deck prints, after its check lines."""
+    import re
+
+    for line in log.splitlines():
+        if line.startswith("check"):
+            print(line.strip())
+    found = re.search(r"^checks (\d+) wrong (\d+)\s*$", log, re.M)
+    if found is None:
+        pytest.fail(f"{deck.name} printed no verdict; see {folder / 'function.log'}")
+    return int(found.group(1)), int(found.group(2))
+
+
 def run_sweep(deck, folder, substitutions, states):
     """The held and the flipped charge that a sweep deck prints for each stored state."""
     import re

@@ -2,11 +2,9 @@
 
 import re
 
-import pytest
-
 from colser import spice
 from colser.benches import upset2
-from conftest import ROOT, require_kit, run_filled
+from conftest import ROOT, function_verdict, require_kit, run_function
 
 DECK = ROOT / "benches" / "hzdff_function.sp"
 SCHEMATIC = ROOT / "cells" / "hzdff_1.cdl"
@@ -14,18 +12,9 @@ CHECKS = 14
 
 
 def run_deck(folder, netlist_text):
-    corner = upset2.read_corner()
     folder = spice.prepare(folder)
     netlist = upset2.simulation_netlist(netlist_text, folder / "hzdff_1.spice")
-    log = run_filled(DECK, folder, {"@PROCESS@": corner.process, "@TEMP@": f"{corner.temp:g}",
-                                    "@VDD@": f"{corner.vdd:g}", "@NETLIST@": str(netlist)}, "function")
-    for line in log.splitlines():
-        if line.startswith("check"):
-            print(line.strip())
-    found = re.search(r"^checks (\d+) wrong (\d+)\s*$", log, re.M)
-    if found is None:
-        pytest.fail(f"{DECK.name} printed no verdict; see {folder / 'function.log'}")
-    return int(found.group(1)), int(found.group(2))
+    return function_verdict(DECK, folder, run_function(DECK, folder, netlist))
 
 
 def test_captures_on_the_rising_edge_and_holds(tmp_path):

@@ -9,7 +9,7 @@ from colser import spice
 from colser.benches import upset2
 from colser.logic import read_logic
 from colser.netlist import read_cdl
-from conftest import ROOT, require_kit, run_filled
+from conftest import ROOT, require_kit, run_function
 
 DECK = ROOT / "benches" / "hzxor2_function.sp"
 SCHEMATIC = ROOT / "cells" / "hzxor2_1.cdl"
@@ -105,8 +105,7 @@ def run_deck(folder, netlist_text):
     corner = upset2.read_corner()
     folder = spice.prepare(folder)
     netlist = upset2.simulation_netlist(netlist_text, folder / "hzxor2_1.spice")
-    log = run_filled(DECK, folder, {"@PROCESS@": corner.process, "@TEMP@": f"{corner.temp:g}",
-                                    "@VDD@": f"{corner.vdd:g}", "@NETLIST@": str(netlist)}, "function")
+    log = run_function(DECK, folder, netlist)
     if "outputs done" not in log:
         pytest.fail(f"{DECK.name} stopped before its last reading; see {folder / 'function.log'}")
     return read_outputs(log), corner.vdd

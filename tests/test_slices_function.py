@@ -7,7 +7,7 @@ import pytest
 from colser import spice
 from colser.benches import upset2
 from colser.netlist import SUPPLIES, read_cdl
-from conftest import ROOT, require_kit, run_filled
+from conftest import ROOT, function_verdict, require_kit, run_function
 
 CELLS = ROOT / "cells"
 CHECKS = {"hzser_1": 22, "hzdes_1": 16, "hzprbs_1": 14}
@@ -35,18 +35,9 @@ def copy_cells(folder, simulate=False, edits=None):
 def run_deck(folder, cell, edits=None):
     """Checks and wrong checks of the slice's function deck."""
     deck = ROOT / "benches" / f"{cell.removesuffix('_1')}_function.sp"
-    corner = upset2.read_corner()
     folder = spice.prepare(folder)
     netlist = copy_cells(folder, simulate=True, edits=edits) / "slices" / f"{cell}.cdl"
-    log = run_filled(deck, folder, {"@PROCESS@": corner.process, "@TEMP@": f"{corner.temp:g}",
-                                    "@VDD@": f"{corner.vdd:g}", "@NETLIST@": str(netlist)}, "function")
-    for line in log.splitlines():
-        if line.startswith("check"):
-            print(line.strip())
-    found = re.search(r"^checks (\d+) wrong (\d+)\s*$", log, re.M)
-    if found is None:
-        pytest.fail(f"{deck.name} printed no verdict; see {folder / 'function.log'}")
-    return int(found.group(1)), int(found.group(2))
+    return function_verdict(deck, folder, run_function(deck, folder, netlist))
 
 
 def swap_gates(text, device, swaps):
