@@ -13,7 +13,7 @@ from pathlib import Path
 
 from colser import spice
 from colser.netlist import NetlistError, read_subcircuit
-from colser.strikes import (FALL, RECT_AMPS, RECT_PS, RISE, STATES, TOP_FC, Outcome, StrikesError, direction,
+from colser.strikes import (FALL, RECT_AMPS, RECT_PS, RISE, TOP_FC, Outcome, StrikesError, direction,
                             result_row, write_results)
 from colser.benches.bench import kit_stdcells, locked_max, signoff_corner
 
@@ -98,15 +98,15 @@ FIXTURES = {
         ports=("D1", "D2", "GATE1", "GATE2", "Q1", "Q2", "VDD", "VSS"),
         drives={"D1": "data", "D2": "data", "GATE1": "gate", "GATE2": "gate"},
         outputs=("Q1", "Q2"),
-        states=dict(zip(STATES["hzlat_1"], (latch_state(0), latch_state(1)), strict=True)),
+        states={f"stored{stored}": latch_state(stored) for stored in (0, 1)},
     ),
     "hzdff_1": Fixture(
         bench="upset_hzdff",
         ports=("D1", "D2", "CLK1", "CLK2", "Q1", "Q2", "VDD", "VSS"),
         drives={"D1": "data", "D2": "data", "CLK1": "clock", "CLK2": "clock"},
         outputs=("Q1", "Q2"),
-        states=dict(zip(STATES["hzdff_1"], (flop_state(stored, clock) for stored in (0, 1) for clock in (0, 1)),
-                        strict=True)),
+        states={f"stored{stored}_clk{phase}": flop_state(stored, clock)
+                for stored in (0, 1) for phase, clock in (("low", 0), ("high", 1))},
     ),
 }
 

@@ -248,7 +248,7 @@ The schematic of hzxor2_1, which is not drawn yet, is checked by `benches/hzxor2
 | Driven (the 4 states in which both pairs agree) | it ends within 10 % of VDD of its level, from either precharge |
 | Floating (the 12 states with a pair that differs) | it is within 10 % of VDD of its precharge rail 0.1 ns after the release, and then rises and falls by no more than 1 % of VDD in 9.9 ns |
 
-The test also compares the drift of each floating output with the current that held it before the release, times 9.9 ns, over a capacitance estimated by hand from the kit's model parameters: the load, the junctions and overlaps of every drain on the output, and the stack nodes that on devices join to it. The two must agree within a factor of 1.5. A copy of the schematic whose X1 stage takes copy 1 alone, a plain exclusive OR of A1 and B1, must fail in exactly its 12 disagreeing states. In a run of `pytest tests/test_hzxor2_function.py` on commit 2be2e38, every driven output ended within 0.11 mV of its rail, the largest drift of a floating output was 0.070 mV in 9.9 ns, and the drifts were 0.99 to 1.34 times their estimates. The plain X1 stage held X1 at 0.24 to 0.29 V against the high precharge and at 0.67 to 0.76 V against the low one. The two ngspice runs took 20 s on one core.
+The test also compares the drift of each floating output with the current that held it before the release, times 9.9 ns, over a capacitance that the test adds up from per-width junction, overlap and oxide figures taken from the kit's model parameters: the load, the junctions and overlaps of every drain on the output, and the stack nodes that on devices join to it. The two must agree within a factor of 1.5. A copy of the schematic whose X1 stage takes copy 1 alone, a plain exclusive OR of A1 and B1, must fail in exactly its 12 disagreeing states. In a run of `pytest tests/test_hzxor2_function.py` on commit 2be2e38, every driven output ended within 0.11 mV of its rail, the largest drift of a floating output was 0.070 mV in 9.9 ns, and the drifts were 0.99 to 1.34 times their estimates. The plain X1 stage held X1 at 0.24 to 0.29 V against the high precharge and at 0.67 to 0.76 V against the low one. The two ngspice runs took 20 s on one core.
 
 The schematics of the three data slices are in `cells/slices/`: the serialiser slice hzser_1 (a paired load and shift multiplexer, hzinv_1 to restore its polarity, and hzdff_1), the deserialiser slice hzdes_1 (hzdff_1 with the paired hold latch hzhold_1 on SO) and the PRBS slice hzprbs_1 (hzxor2_1 of SI and FB before hzser_1). Each copy of the multiplexer selects on its own LOAD copy and takes both copies of P and of SI, so it floats while a data pair differs, and the hold latch of each copy is open only while its EN copy is high and its CLK copy low. The slices include the cells' CDLs with `.include`, which `colser/netlist.py` reads from the including file's folder. `tests/test_slices_function.py` runs `benches/hzser_function.sp`, `benches/hzdes_function.sp` and `benches/hzprbs_function.sp` at tt, reads both copies at every check, and requires a copy of each slice with one planted error to fail. It also fails any group of transistors joined by their channels that is gated by both copies of CLK, LOAD or EN. The slices are not drawn yet and stand on `signoff/pending`.
 
