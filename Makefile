@@ -64,6 +64,7 @@ refresh:
 test: all block
 	$(STAGE) unit -- $(PYTHON) -m pytest -q
 	$(STAGE) skew -- $(MAKE) --no-print-directory skew
+	$(STAGE) settled -- $(PYTHON) -m colser.settled benches/hzdff_settled.toml --workers $(JOBS)
 	$(STAGE) upset2-near-hzlat -- $(PYTHON) -m colser.upset2 hzlat_1 --near --netlist build/extracted/hzlat_1.spice \
 		--gds build/gds/hzlat_1.gds --pending signoff/pending --workers $(JOBS)
 	$(STAGE) upset2-near-hzdff -- $(PYTHON) -m colser.upset2 hzdff_1 --near --netlist build/extracted/hzdff_1.spice \

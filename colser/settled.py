@@ -1,0 +1,8 @@
+"""Settled-data timing command."""
+
+import sys
+
+from colser.benches.settled import main
+
+if __name__ == "__main__":
+    sys.exit(main())
