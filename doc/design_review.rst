@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, the fourth the review of the plan after its revision, the fifth the review that ran the generator on gate classes it had not been developed on, the sixth the review of how hzlat_1 keeps its nodes apart, and the seventh a review of what had landed by the two-node study. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
+The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, the fourth the review of the plan after its revision, the fifth the review that ran the generator on gate classes it had not been developed on, the sixth the review of how hzlat_1 keeps its nodes apart, the seventh a review of what had landed by the two-node study, and the eighth the defects filed after it. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
 
 Unit tests run under ``make test``. "The CI run of aa60f5e" is ``bash .ci/run`` on a clean clone of commit aa60f5e with an empty HOME, which ended SIGNOFF OPEN with only rows of ``signoff/pending`` open. The README gives its stage times and figures in the sections Cells, Views and CI.
 
@@ -317,3 +317,18 @@ The seventh review read the code and documents that had landed by the clean-clon
      - High
      - CI strikes only the combinations whose driven diffusions are drawn closer than the specification's distance and those with a net that has no diffusion in the cell (``--near``, stages upset2-near-hzlat and upset2-near-hzdff). Each flipping combination that the table lacks must stand on ``signoff/pending``, and a pending row of a combination left out is held to its drawn distance only. ``make upset2-extracted`` runs the full study.
      - ``tests/test_upset2.py::test_near_filter_at_the_distance``, ``::test_nearest_case_left_out_in_both_orders`` and ``::test_near_command_leaves_far_rows_unconfirmed``. In the CI run of c341a03 the near stage of hzlat_1 struck 159 of its 462 combinations in 9.19 CPU minutes (1.57 minutes wall), against 34.8 CPU minutes for the full study in the run of 5432656, and the near stage of hzdff_1 struck 491 of its 2520 in 34.47 CPU minutes (5.24 minutes wall). Both printed their listed misses with no row wrong.
+
+.. list-table:: Defects filed after the two-node study
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - hzdff_1's hold trials let D stand at the old level only 0.25 ns before capture; ss hold was 340 ps pessimistic.
+     - Low
+     - Delay arcs and trials share one history, 9 ns before the edge.
+     - Stage settled, ``tests/test_settled.py``.

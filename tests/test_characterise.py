@@ -254,9 +254,11 @@ def test_capturing_edge_is_written_first(flop):
     assert task.pins == ("CLK1", "CLK2") and task.stored == 0
     assert task.begin == pytest.approx(EDGE_START + 3 * WRITE_STEP + settle)
 
-    # The clock captures the stored 0 and the heaviest load settles; the clock falls, D rises, and the measured edge takes it
-    assert "Vclk1 clk1 0 PWL(0 0.0 0.05n 0.0 0.133333n 1.2 9.55n 1.2 9.63333n 0.0 10.55n 0.0 10.7167n 1.2)" in deck
-    assert "Vd2 d2 0 PWL(0 0.0 10.05n 0.0 10.1333n 1.2)" in deck
+    # The clock captures the stored 0 and falls, D rises, and the measured edge takes it once the
+    # heaviest load has settled and D has stood at its level for 9 ns
+    assert "Vclk1 clk1 0 PWL(0 0.0 0.05n 0.0 0.133333n 1.2 0.55n 1.2 0.633333n 0.0 10.55n 0.0 10.7167n 1.2)" in deck
+    assert "Vd2 d2 0 PWL(0 0.0 1.05n 0.0 1.13333n 1.2)" in deck
+    assert task.begin - (1.05 + 0.05 / 0.6) > 9.0
     assert {(c.pin, c.output.name) for c in task.changes} == {(p, q) for p in ("CLK1", "CLK2") for q in ("Q1", "Q2")}
     assert [c.output.name for c in task.switched] == ["Q1", "Q2"]
 
@@ -277,7 +279,8 @@ def test_flop_arcs_share_one_run(flop):
 
 def test_flop_constraint_timing(flop):
     task = ConstraintTask(flop, TT, "rise")
-    assert task.timing_edge == "rising" and task.base == pytest.approx(EDGE_START + 2 * WRITE_STEP)
+    settle = 6 * SETTLE_RESISTANCE * 0.1e-3
+    assert task.timing_edge == "rising" and task.base == pytest.approx(EDGE_START + 3 * WRITE_STEP + settle)
     point = (0.02, 0.02)
     data_start, clock_start, judged = task.timing("setup", point, 0.2)
     length = 0.02 / 0.6
@@ -294,8 +297,16 @@ def test_flop_constraint_timing(flop):
     # A hold trial first writes the new level, so that taking the old one moves the outputs
     alters = task.alters("hold", point, 0.1)
     print(alters)
-    assert alters[0].startswith("alter @vdata[pwl] = [ 0 1.2 8e-10 1.2 ")
+    assert alters[0].startswith("alter @vdata[pwl] = [ 0 1.2 1.05e-09 1.2 ")
     assert alters[0].endswith(" 1.2 ]") and " 0 " in alters[0]
+
+    # The old level stands for over 9 ns before the capturing edge, and the data edge at the early
+    # end of every hold bracket still comes after the move to the old level
+    for point in task.points:
+        reach = task.reach(point)
+        clock_start = task.timing("hold", point, 0.0)[1]
+        assert clock_start - (1.05 + 0.05 / 0.6) > 9.0
+        assert task.timing("hold", point, -reach)[0] > 1.05 + 0.05 / 0.6 + 5.0
 
 
 def test_flop_constraint_trials(flop, tmp_path):

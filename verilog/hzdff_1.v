@@ -28,18 +28,18 @@ module hzdff_1 (Q1, Q2, D1, D2, CLK1, CLK2);
   assign Q2 = IQ;
 
   specify
-    (posedge CLK1 => (Q1 : D1)) = (0.4329, 0.4129);
-    (posedge CLK2 => (Q1 : D1)) = (0.4329, 0.4129);
-    (posedge CLK1 => (Q2 : D2)) = (0.4085, 0.3593);
-    (posedge CLK2 => (Q2 : D2)) = (0.4085, 0.3593);
-    $setuphold(posedge CLK1, posedge D1, 0.1636, -0.1169);
-    $setuphold(posedge CLK1, negedge D1, 0.1328, -0.0692);
-    $setuphold(posedge CLK2, posedge D1, 0.1636, -0.1169);
-    $setuphold(posedge CLK2, negedge D1, 0.1328, -0.0692);
-    $setuphold(posedge CLK1, posedge D2, 0.1636, -0.1169);
-    $setuphold(posedge CLK1, negedge D2, 0.1328, -0.0692);
-    $setuphold(posedge CLK2, posedge D2, 0.1636, -0.1169);
-    $setuphold(posedge CLK2, negedge D2, 0.1328, -0.0692);
+    (posedge CLK1 => (Q1 : D1)) = (0.4327, 0.4132);
+    (posedge CLK2 => (Q1 : D1)) = (0.4327, 0.4132);
+    (posedge CLK1 => (Q2 : D2)) = (0.4084, 0.3597);
+    (posedge CLK2 => (Q2 : D2)) = (0.4084, 0.3597);
+    $setuphold(posedge CLK1, posedge D1, 0.1636, -0.1275);
+    $setuphold(posedge CLK1, negedge D1, 0.1328, -0.0782);
+    $setuphold(posedge CLK2, posedge D1, 0.1636, -0.1275);
+    $setuphold(posedge CLK2, negedge D1, 0.1328, -0.0782);
+    $setuphold(posedge CLK1, posedge D2, 0.1636, -0.1275);
+    $setuphold(posedge CLK1, negedge D2, 0.1328, -0.0782);
+    $setuphold(posedge CLK2, posedge D2, 0.1636, -0.1275);
+    $setuphold(posedge CLK2, negedge D2, 0.1328, -0.0782);
   endspecify
 endmodule
 `endcelldefine

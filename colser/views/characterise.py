@@ -43,6 +43,11 @@ CAPACITANCE_SLEW = 0.1
 WRITE_STEP = 0.5
 WRITE_SLEW = 0.05
 
+# Six time constants of the slowest output into the heaviest load, ns. An output settles this long
+# after a measured edge, and a flip-flop's measured clock edge comes this much later than one more
+# step after its last write
+SETTLE = 6 * SETTLE_RESISTANCE * max(LOADS) * 1e-3
+
 # Latch cells run gear with a tight truncation tolerance under a 20 ps step cap. Against runs with
 # the 2 ps cap that combinational cells keep, delays move by under 0.2 ps, slews by about 1 % and
 # energies by up to 3 %, in a tenth of the time that four times the devices would otherwise take.
@@ -112,16 +117,18 @@ def transient(cell, length, stop):
 class Writes:
     """The edges that take a cell from a transparent start to a stored state, WRITE_STEP apart.
 
-    A flip-flop starts with its outputs unknown and writes them on its first clock edge, so the
-    step after that edge is SETTLE longer, to let the heaviest load follow.
+    A flip-flop starts with its outputs unknown and writes them on its first clock edge. Its measured
+    edge comes SETTLE later than one more step after the last write, so that the heaviest load has
+    followed the write and the data has stood at its level before that edge.
     """
 
     def __init__(self, cell, vector, stored, settle=0.0):
         self.path = cell.logic.write_path(vector, stored)
         flop = cell.logic.latch is not None and cell.logic.latch.kind == "flop"
-        self.starts = [EDGE_START + (step - 1) * WRITE_STEP + (settle if flop and step > 1 else 0.0)
-                       for step in range(len(self.path) + 1)]
-        self.begin = self.starts[len(self.path)]
+        self.starts = [EDGE_START + (step - 1) * WRITE_STEP for step in range(len(self.path) + 1)]
+        if flop:
+            self.starts[-1] += settle
+        self.begin = self.starts[-1]
 
     def edges(self, pin):
         length = ramp_length(WRITE_SLEW)
@@ -176,8 +183,7 @@ class InputEdge(Task):
         self.switched = list({change.output.name: change for change in changes}.values())
         self.length = ramp_length(slew)
         vector = {**side, **{pin: int(edge == "fall") for pin in pins}}
-        settle = 6 * SETTLE_RESISTANCE * max(LOADS) * 1e-3
-        self.writes = Writes(cell, {name: vector[name] for name in cell.logic.inputs}, stored, settle)
+        self.writes = Writes(cell, {name: vector[name] for name in cell.logic.inputs}, stored, SETTLE)
         self.begin = self.writes.begin
 
     def start(self, title):
@@ -194,7 +200,7 @@ class EdgeTask(InputEdge):
 
     def deck(self):
         vdd, cell = self.corner.vdd, self.cell
-        stop = self.begin + self.length + 0.5 + 6 * SETTLE_RESISTANCE * max(LOADS) * 1e-3
+        stop = self.begin + self.length + 0.5 + SETTLE
         lines = self.start("")
         vectors = [f"v({self.pin.lower()})"]
         initial = []
@@ -434,9 +440,10 @@ class ConstraintTask(Task):
         self.edge = edge
         self.points = [(data, enable) for data in CONSTRAINT_SLEWS for enable in CONSTRAINT_SLEWS]
 
-        # A flip-flop takes the old value on a first clock pulse, and its rising edge then captures
+        # A flip-flop takes a level on a first clock pulse, the data stands at the old level, and the
+        # rising edge that captures comes as long after that history as after the writes of a delay arc
         self.flop = cell.logic.latch.kind == "flop"
-        self.base = EDGE_START + (2 * WRITE_STEP if self.flop else 0.0)
+        self.base = EDGE_START + (3 * WRITE_STEP + SETTLE if self.flop else 0.0)
         self.timing_edge = "rising" if self.flop else "falling"
 
     def reach(self, point):
@@ -472,7 +479,7 @@ class ConstraintTask(Task):
         if self.flop and kind == "hold":
             # Write the new level first, so that the output must move to show that the old one was taken
             write = ramp_length(WRITE_SLEW)
-            back = EDGE_START + 1.5 * WRITE_STEP
+            back = EDGE_START + 2 * WRITE_STEP
             data = (0.0, vdd - old, back, vdd - old, back + write, old) + data[2:]
         if self.flop:
             write = ramp_length(WRITE_SLEW)

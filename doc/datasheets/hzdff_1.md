@@ -47,14 +47,14 @@ Source: `lib/colser_tt.lib` and `lib/colser_ss.lib`, written by `python -m colse
 
 | From | To | Kind | When | Edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| CLK1 | Q1 | rising edge |  | rise | 432.9 | 688.2 |
-| CLK1 | Q1 | rising edge |  | fall | 412.9 | 648.8 |
-| CLK2 | Q1 | rising edge |  | rise | 432.9 | 688.2 |
-| CLK2 | Q1 | rising edge |  | fall | 412.9 | 648.8 |
-| CLK1 | Q2 | rising edge |  | rise | 408.5 | 645.2 |
-| CLK1 | Q2 | rising edge |  | fall | 359.3 | 561.1 |
-| CLK2 | Q2 | rising edge |  | rise | 408.5 | 645.2 |
-| CLK2 | Q2 | rising edge |  | fall | 359.3 | 561.1 |
+| CLK1 | Q1 | rising edge |  | rise | 432.7 | 686.2 |
+| CLK1 | Q1 | rising edge |  | fall | 413.2 | 650.0 |
+| CLK2 | Q1 | rising edge |  | rise | 432.7 | 686.2 |
+| CLK2 | Q1 | rising edge |  | fall | 413.2 | 650.0 |
+| CLK1 | Q2 | rising edge |  | rise | 408.4 | 643.4 |
+| CLK1 | Q2 | rising edge |  | fall | 359.7 | 562.6 |
+| CLK2 | Q2 | rising edge |  | rise | 408.4 | 643.4 |
+| CLK2 | Q2 | rising edge |  | fall | 359.7 | 562.6 |
 | Kit sg13g2_dfrbp_1 CLK | Q | rising edge | | rise | 239.4 | 355.3 |
 | Kit sg13g2_dfrbp_1 CLK | Q | rising edge | | fall | 220.4 | 330.4 |
 
@@ -66,22 +66,22 @@ Both the data and the clock pin have a slew of 0.1 ns.
 
 | Pin | Against | Kind | Data edge | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|
-| D1 | CLK1 | hold rising | rise | -116.9 | 24.5 |
-| D1 | CLK1 | hold rising | fall | -69.2 | -41.2 |
-| D1 | CLK1 | setup rising | rise | 163.5 | 241.8 |
-| D1 | CLK1 | setup rising | fall | 132.7 | 230.5 |
-| D1 | CLK2 | hold rising | rise | -116.9 | 24.5 |
-| D1 | CLK2 | hold rising | fall | -69.2 | -41.2 |
-| D1 | CLK2 | setup rising | rise | 163.5 | 241.8 |
-| D1 | CLK2 | setup rising | fall | 132.7 | 230.5 |
-| D2 | CLK1 | hold rising | rise | -116.9 | 24.5 |
-| D2 | CLK1 | hold rising | fall | -69.2 | -41.2 |
-| D2 | CLK1 | setup rising | rise | 163.5 | 241.8 |
-| D2 | CLK1 | setup rising | fall | 132.7 | 230.5 |
-| D2 | CLK2 | hold rising | rise | -116.9 | 24.5 |
-| D2 | CLK2 | hold rising | fall | -69.2 | -41.2 |
-| D2 | CLK2 | setup rising | rise | 163.5 | 241.8 |
-| D2 | CLK2 | setup rising | fall | 132.7 | 230.5 |
+| D1 | CLK1 | hold rising | rise | -127.6 | -154.9 |
+| D1 | CLK1 | hold rising | fall | -78.2 | -93.4 |
+| D1 | CLK1 | setup rising | rise | 163.5 | 242.0 |
+| D1 | CLK1 | setup rising | fall | 132.7 | 230.3 |
+| D1 | CLK2 | hold rising | rise | -127.6 | -154.9 |
+| D1 | CLK2 | hold rising | fall | -78.2 | -93.4 |
+| D1 | CLK2 | setup rising | rise | 163.5 | 242.0 |
+| D1 | CLK2 | setup rising | fall | 132.7 | 230.3 |
+| D2 | CLK1 | hold rising | rise | -127.6 | -154.9 |
+| D2 | CLK1 | hold rising | fall | -78.2 | -93.4 |
+| D2 | CLK1 | setup rising | rise | 163.5 | 242.0 |
+| D2 | CLK1 | setup rising | fall | 132.7 | 230.3 |
+| D2 | CLK2 | hold rising | rise | -127.6 | -154.9 |
+| D2 | CLK2 | hold rising | fall | -78.2 | -93.4 |
+| D2 | CLK2 | setup rising | rise | 163.5 | 242.0 |
+| D2 | CLK2 | setup rising | fall | 132.7 | 230.3 |
 
 Source: the Liberty files above.
 
