@@ -332,3 +332,8 @@ The seventh review read the code and documents that had landed by the clean-clon
      - Low
      - Delay arcs and trials share one history, 9 ns before the edge.
      - Stage settled, ``tests/test_settled.py``.
+   * - F2
+     - The pin capacitance row hid that a latch's states include the stored value.
+     - Low
+     - The row says what is averaged.
+     - None; a document change.

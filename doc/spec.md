@@ -632,7 +632,7 @@ The Liberty views are measured with ngspice on the netlist that `signoff extract
 | Output slew | from 20 % to 80 % of VDD |
 | Enable delay | the output starts at the rail opposite to the one it is driven to |
 | Disable delay | the output is held at half VDD by an ideal source, and the delay runs to the point where the stack's current into it has fallen to a tenth of its value before the edge. The disable slew is the time that current takes from 80 % to 20 %. |
-| Pin capacitance | charge over swing on a 0.1 ns ramp, averaged over the other inputs' states. A three-state output is measured with both of its stacks off. |
+| Pin capacitance | charge over swing on a 0.1 ns ramp, averaged over the logic states in which the pin is low, the stored value included. A pin of a latch or flip-flop ramps with its pair, and a closed latch counts once for each value it holds. A latch's data pin loads its driver far more while the latch is open than this mean. A three-state output is measured with both of its stacks off. |
 | Switching energy | energy from the supply over the edge and its settling, less the leakage and less the load's C times VDD squared for each rising output, shared equally among the outputs that switch. An input edge that switches no output is booked on the input pin at the lightest load. |
 | Leakage | power from every source at the DC operating point of each input state. A floating output settles where the leakage of its two stacks balances. |
 
