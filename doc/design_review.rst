@@ -3,7 +3,7 @@ Design review
 
 The first two tables follow the design reviews of the Colser plan, the third a review of what had landed by hzlat_1, the fourth the review of the plan after its revision, the fifth the review that ran the generator on gate classes it had not been developed on, the sixth the review of how hzlat_1 keeps its nodes apart, the seventh a review of what had landed by the two-node study, and the eighth the defects filed after it. Each row gives the failing case that the review showed, its severity, the fix that the plan took, and the test or run that covers the fix today. Where nothing covers it yet, the row names its entry in ``signoff/pending``.
 
-Unit tests run under ``make test``. "The CI run of aa60f5e" is ``bash .ci/run`` on a clean clone of commit aa60f5e with an empty HOME, which ended SIGNOFF OPEN with only rows of ``signoff/pending`` open. The README gives its stage times and figures in the sections Cells, Views and CI.
+Unit tests run under ``make test``. "The CI run of aa60f5e" is ``bash .ci/run`` on a clean clone of commit aa60f5e with an empty HOME, which ended SIGNOFF OPEN with only rows of ``signoff/pending`` open. The README gives figures of that run in the sections Cells and Routed block.
 
 .. list-table:: First review
    :header-rows: 1

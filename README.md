@@ -126,20 +126,20 @@ A datasheet starts with the ports, then gives the size, pin capacitances, delays
 
 The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The characteriser and the benches run ngspice through one runner, `colser.spice.run_ngspice`, which voids a run that exits non-zero or whose log has a line with error, fatal, aborted or "too small" in it. The characteriser then also refuses a data file that is missing, empty, short of a column or holds a value that is not a finite number. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch or a flip-flop, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold against the falling enable edge are found by bisection. A flip-flop has one kind of arc, the rising clock edge that captures a new value, and its delay arcs and its setup and hold trials share the history before that edge that the specification's section on setup and hold of latches and flip-flops gives. Each output has an arc from every copy of the pair that moves it, and each data copy is constrained against every copy of the clock or enable, because an output copy moves only when both copies have moved. The run with the pair together gives all of them the same table, the timing tool adds the skew between the copies, and an output's switching energy is shared equally among its arcs. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
 
-`python -m colser.skew CELL` (the stage skew of `make test`, for hzdff_1 and hzlat_1 at tt) compares what OpenSTA predicts from the Liberty view with ngspice on the extracted cell while one copy of a pair is late by 50, 100 or 200 ps, in both orders. For each case it writes a one-instance netlist and an OpenSTA script with a single clock on both clock pins, the late copy given as clock latency or as a later input delay, 0.1 ns input slews and 5 fF on the outputs. ngspice drives the same straight ramps. The delay is taken from CLK1 (GATE1) to Q1 at half VDD, and the setup is the least lead of D1 before CLK1 at which Q1 and Q2 both take the new value, found by 12 bisection rounds as the characteriser finds it. The run with the copies together is the cross-check of the bench against the Liberty tables, and `tests/test_skew.py` compares OpenSTA's figures with the sum of the tables and the skew worked out by hand. The comparison goes to `build/skew/CELL_tt/comparison.md`. In the clean-clone CI run of aa60f5e on 2026-12-23 it gave, for the rising output or data edge (ps):
+`python -m colser.skew CELL` (the stage skew of `make test`, for hzdff_1 and hzlat_1 at tt) compares what OpenSTA predicts from the Liberty view with ngspice on the extracted cell while one copy of a pair is late by 50, 100 or 200 ps, in both orders. For each case it writes a one-instance netlist and an OpenSTA script with a single clock on both clock pins, the late copy given as clock latency or as a later input delay, 0.1 ns input slews and 5 fF on the outputs. ngspice drives the same straight ramps. The delay is taken from CLK1 (GATE1) to Q1 at half VDD, and the setup is the least lead of D1 before CLK1 at which Q1 and Q2 both take the new value, found by 12 bisection rounds as the characteriser finds it. The run with the copies together is the cross-check of the bench against the Liberty tables, and `tests/test_skew.py` compares OpenSTA's figures with the sum of the tables and the skew worked out by hand. The comparison goes to `build/skew/CELL_tt/comparison.md`. In the clean-clone CI run of 0081f14 on 2026-12-24 it gave, for the rising output or data edge (ps):
 
 | Case | 0 | 50 | 100 | 200 |
 |---|---|---|---|---|
-| hzdff_1 CLK1 to Q1, CLK2 late, OpenSTA / ngspice | 432.9 / 436.9 | 482.9 / 481.6 | 532.9 / 531.3 | 632.9 / 631.3 |
-| hzdff_1 CLK1 to Q1, CLK1 late | | 432.9 / 412.0 | 432.9 / 405.0 | 432.9 / 404.7 |
+| hzdff_1 CLK1 to Q1, CLK2 late, OpenSTA / ngspice | 432.7 / 436.9 | 482.7 / 481.6 | 532.7 / 531.3 | 632.7 / 631.3 |
+| hzdff_1 CLK1 to Q1, CLK1 late | | 432.7 / 412.0 | 432.7 / 405.0 | 432.7 / 404.7 |
 | hzdff_1 D1 setup to CLK1, D2 late | 163.5 / 151.7 | 213.5 / 194.4 | 263.5 / 245.7 | 363.5 / 346.5 |
 | hzdff_1 D1 setup to CLK1, CLK2 late | | 163.5 / 138.7 | 163.5 / 136.6 | 163.5 / 135.6 |
 | hzlat_1 GATE1 to Q1, GATE2 late | 291.7 / 291.8 | 341.7 / 338.9 | 391.7 / 392.0 | 491.7 / 494.4 |
 | hzlat_1 GATE1 to Q1, GATE1 late | | 291.7 / 281.4 | 291.7 / 283.0 | 291.7 / 284.4 |
 
-Over all 54 cases, including the falling edges, OpenSTA is at most 4.0 ps below ngspice (hzdff_1 CLK1 to Q1, copies together) and at most 36.5 ps above it (the setup of a falling D1 with CLK1 200 ps late). The delays with the other copy late follow the skew within 3 ps on rising outputs and within 24 ps on falling ones, because the output moves once both copies have moved. With the copy of the measured pin late, the output starts from a half that has already switched and comes up to 28 ps early. The setup tables are taken at 0.5 fF with a 1 ns judging time, so they lie 11.8 and 12.8 ps above the bench's 5 fF figures with the copies together, and OpenSTA's setup is never below ngspice's. hzlat_1's setup is not compared, because OpenSTA checks a latch's data by time borrowing against its opening edge, so its report has no setup figure of the same kind.
+Over all 54 cases, including the falling edges, OpenSTA is at most 4.2 ps below ngspice (hzdff_1 CLK1 to Q1, copies together) and at most 36.5 ps above it (the setup of a falling D1 with CLK1 200 ps late). The delays with the other copy late follow the skew within 3 ps on rising outputs and within 24 ps on falling ones, because the output moves once both copies have moved. With the copy of the measured pin late, the output starts from a half that has already switched and comes up to 28 ps early. The setup tables are taken at 0.5 fF with a 1 ns judging time, so they lie 11.8 and 12.8 ps above the bench's 5 fF figures with the copies together, and OpenSTA's setup is never below ngspice's. hzlat_1's setup is not compared, because OpenSTA checks a latch's data by time borrowing against its opening edge, so its report has no setup figure of the same kind.
 
-`python -m colser.settled benches/hzdff_settled.toml` (the stage settled of `make test`) measures hzdff_1's hold at tt and ss, for both data edges at data and clock slews of 0.02/0.02, 0.2/0.02 and 0.2/0.2 ns, and its clock-to-Q delays of both outputs at 0.02 ns and 0.5 fF, on the extracted cell, and compares each with every table of `build/lib/colser_CORNER.lib` that holds it, one per data or output copy and clock copy, within 5 % of the ngspice figure or 2 ps. Its decks are its own, with trapezoidal steps of at most 2 ps where the characteriser runs gear under a 20 ps cap, and they give the data a history of their own: a first clock pulse at 0.1 ns, the data at the level that stands before the measured edge from 1 ns, and that edge 5 ns after the data settles (the rows file's `settle_ns`). The hold is searched by the specification's rule. The table goes to `build/settled/hzdff_1/comparison.md`, and the stage fails when a figure is outside the limit or a run or a table is missing. `tests/test_settled.py` tests the rows file, the search, the decks, the table lookup and the limit, and requires the figures on which the Liberty files of 44bd4de missed the limit to fail.
+`python -m colser.settled benches/hzdff_settled.toml` (the stage settled of `make test`) measures hzdff_1's hold at tt and ss, for both data edges at data and clock slews of 0.02/0.02, 0.2/0.02 and 0.2/0.2 ns, and its clock-to-Q delays of both outputs at 0.02 ns and 0.5 fF, on the extracted cell, and compares each with every table of `build/lib/colser_CORNER.lib` that holds it, one per data or output copy and clock copy, within 5 % of the ngspice figure or 2 ps. Its decks are its own, with trapezoidal steps of at most 2 ps where the characteriser runs gear under a 20 ps cap, and they give the data a history of their own: a first clock pulse at 0.1 ns, the data at the level that stands before the measured edge from 1 ns, and that edge 5 ns after the data settles (the rows file's `settle_ns`). The hold is searched by the specification's rule. The table goes to `build/settled/hzdff_1/comparison.md`, and the stage fails when a figure is outside the limit or a run or a table is missing. `tests/test_settled.py` tests the rows file, the search, the decks, the table lookup and the limit, and requires the figures on which the Liberty files of 44bd4de missed the limit to fail. In the clean-clone CI run of 0081f14 on 2026-12-24 all 20 figures were within the limit. The largest difference was 4.0 ps, CLK1 to a rising Q1 at tt (ngspice 359.5 ps, Liberty 355.5 ps), and no hold differed by more than 0.7 ps.
 
 The charge that the upset bench injects is checked on every test run. `tests/test_pulse_charge.py` runs `benches/crosscheck/pulse_charge.sp`, a deck that drives the pulses of the bench into a node held at 0 V and integrates the current with `meas integ`, and compares each charge with a hand calculation. The double exponential must lie within 0.5 % of it at the 10 ps step of the bench and within 0.01 % at a 1 ps step, and each rectangle within 0.1 %. The test also requires the sources, shapes, steps and run lengths of the deck to equal those that the bench writes. In the unit-test run of 2026-12-23 the 1000 fC double exponential gave 997.8 fC at the 10 ps step and 999.995 fC at a 1 ps step, and the 50, 500 and 5000 ps rectangles gave 1000, 5500 and 50500 fC, because their 50 ps edges add 500 fC each. The critical charge is compared with a second simulation on every test run. `tests/test_qcrit_crosscheck.py` runs the bench's bisection on qint, the storage node of the kit's sg13g2_dlhq_1, at tt in both stored states, and runs `benches/crosscheck/dlhq_qcrit_sweep.sp`, a separate deck that raises the charge in 0.02 fC steps until the latch flips. The bisection must lie within 1 % of the sweep's first flipping charge. In the unit-test run of 2026-12-22 the bisection gave 11.19 fC (stored 1) and 17.47 fC (stored 0), and the sweep held at 11.12 and 17.42 fC and flipped at 11.14 and 17.44 fC.
 
@@ -273,28 +273,29 @@ The leakage of the stopped-clock bench is compared with `benches/crosscheck/hzdf
 
 ## CI
 
-`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit c341a03 with an empty HOME on an 8-core machine, on 2026-12-23, while two other jobs of one core each ran beside it. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the near two-node stages printed their listed misses with no row wrong.
+`.ci/run` installs the apt packages that the build calls, checks that the machine's tools are on `PATH`, calls `make test`, prints the open items and prints the wall and CPU time of every stage. These are the times of a run on a clean clone of commit 0081f14 with an empty HOME on an 8-core machine, on 2026-12-24, with nothing else running. The same stages took about 30 % more CPU time than in the run of c341a03 on 2026-12-23, on a host that was slower on that day. It ended SIGNOFF OPEN, with only rows of `signoff/pending` open, and the near two-node stages printed their listed misses with no row wrong.
 
 | Stage | Wall (min) | CPU (min) |
 |---|---|---|
-| Python environment | 0.05 | 0.05 |
-| Package install | 0.14 | 0.13 |
-| Cells | 9.45 | 9.90 |
-| Generator cases | 0.14 | 0.28 |
-| Extraction | 0.02 | 0.05 |
-| Characterisation, two corners | 4.04 | 21.51 |
+| Python environment | 0.06 | 0.06 |
+| Package install | 0.20 | 0.20 |
+| Cells | 9.85 | 10.31 |
+| Generator cases | 0.14 | 0.30 |
+| Extraction | 0.02 | 0.04 |
+| Characterisation, two corners | 6.31 | 29.64 |
 | Verilog | 0.00 | 0.01 |
-| Routed block | 1.06 | 2.02 |
-| Unit tests | 3.80 | 5.07 |
-| Skew bench, hzdff_1 and hzlat_1 at tt | 0.76 | 3.58 |
-| Two-node study, near combinations of the extracted hzlat_1 | 1.57 | 9.19 |
-| Two-node study, near combinations of the extracted hzdff_1 | 5.24 | 34.47 |
-| `signoff` on the library, with its benches and planted faults | 11.64 | 79.00 |
-| Datasheets | 0.04 | 0.05 |
-| `signoff` on the generator cases | 0.33 | 0.77 |
-| Total | 38.29 | 166.08 |
+| Routed block | 1.22 | 2.40 |
+| Unit tests | 5.70 | 7.14 |
+| Skew bench, hzdff_1 and hzlat_1 at tt | 0.65 | 3.74 |
+| Settled-data timing of hzdff_1 | 1.31 | 7.86 |
+| Two-node study, near combinations of the extracted hzlat_1 | 1.71 | 10.71 |
+| Two-node study, near combinations of the extracted hzdff_1 | 5.14 | 36.71 |
+| `signoff` on the library, with its benches and planted faults | 14.63 | 106.96 |
+| Datasheets | 0.04 | 0.06 |
+| `signoff` on the generator cases | 0.37 | 1.02 |
+| Total | 47.37 | 217.16 |
 
-The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. Characterisation makes 329 ngspice runs per corner over the three cells (96 for hzinv_1, 113 for hzlat_1 and 120 for hzdff_1). The near two-node stages strike 159 of the 462 combinations of hzlat_1 (491 transients, 9.17 CPU minutes) and 491 of the 2520 of hzdff_1 (1100 transients, 34.44 CPU minutes). The full study of the extracted hzlat_1 took 34.8 CPU minutes in the clean-clone CI run of 5432656, so the near form takes about a quarter of that. In the `signoff` stage, upset_hzdff takes 25.90 (tt) and 24.87 (ss) CPU minutes for its 836 transient runs per corner, upset_hzlat 4.79 and 4.74 for 242, stopped_hzdff 0.18 per corner, and the five planted faults most of the rest. Four of the faults draw hzlat_1 again, each at 9 tracks. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes. The total CPU time, about 166 core-minutes, would take about 83 minutes on a 2-core machine, beyond the 60-minute limit.
+The cells are drawn in parallel, and hzdff_1 takes the whole of the cells stage: it counts 3000 orders and routes 60 of them at 9 and at 10 tracks before it routes at 11. Characterisation makes 329 ngspice runs per corner over the three cells (96 for hzinv_1, 113 for hzlat_1 and 120 for hzdff_1). The near two-node stages strike 159 of the 462 combinations of hzlat_1 (491 transients, 10.68 CPU minutes) and 491 of the 2520 of hzdff_1 (1100 transients, 36.68 CPU minutes). The full study of the extracted hzlat_1 took 34.8 CPU minutes in the clean-clone CI run of 5432656, on a faster day of the host, so the near form takes about a third of that at most. In the `signoff` stage, upset_hzdff takes 35.36 (tt) and 33.57 (ss) CPU minutes for its 836 transient runs per corner, upset_hzlat 6.32 and 6.11 for 242, stopped_hzdff 0.28 and 0.24, and the five planted faults most of the rest. Four of the faults draw hzlat_1 again, each at 9 tracks. The unit tests include the critical-charge sweeps on sg13g2_dlhq_1 and on nq3 with nq4 of hzlat_1, about 2 CPU minutes. The total CPU time, about 217 core-minutes, would take about 109 minutes on a 2-core machine, beyond the 60-minute limit.
 
 The two commands of Setting up, `make` and then `make test`, were also run alone on a clean clone of commit 45c009d with an empty HOME and nothing run before. Both exited 0 and `signoff run signoff/colser.toml` ended SIGNOFF OPEN with only rows of `signoff/pending` open, in 9.0 minutes wall and 48.1 CPU minutes. `make test` builds the cells and views again, so characterisation runs twice in that sequence.
 
