@@ -280,19 +280,26 @@ def test_flop_arcs_share_one_run(flop):
 def test_flop_constraint_timing(flop):
     task = ConstraintTask(flop, TT, "rise")
     settle = 6 * SETTLE_RESISTANCE * 0.1e-3
-    assert task.timing_edge == "rising" and task.base == pytest.approx(EDGE_START + 3 * WRITE_STEP + settle)
+
+    # The capturing edge comes as long after the last write as a delay arc's: after the clock's fall
+    # in a setup trial and after the data's move to the old level in a hold trial
+    assert task.timing_edge == "rising"
+    assert task.writes["setup"].begin == pytest.approx(EDGE_START + 2 * WRITE_STEP + settle)
+    assert task.writes["hold"].begin == pytest.approx(EDGE_START + 3 * WRITE_STEP + settle)
     point = (0.02, 0.02)
     data_start, clock_start, judged = task.timing("setup", point, 0.2)
     length = 0.02 / 0.6
     assert clock_start + length / 2 - (data_start + length / 2) == pytest.approx(0.2)
-    assert data_start >= task.base and judged == pytest.approx(clock_start + length + 1.0)
+    assert data_start >= task.writes["setup"].begin and judged == pytest.approx(clock_start + length + 1.0)
 
     # The clock's first pulse takes the old level before the measured edge
     alters = task.alters("setup", point, 0.2)
     print(alters)
     assert alters[1].startswith("alter @venable[pwl] = [ 0 0 5e-11 0 ")
     assert alters[1].endswith(f"{clock_start * 1e-9:.9g} 0 {(clock_start + length) * 1e-9:.9g} 1.2 ]")
-    assert alters[0].startswith("alter @vdata[pwl] = [ 0 0 ")
+    assert alters[1].startswith("alter @venable[pwl] = [ 0 0 5e-11 0 1.33333333e-10 1.2 5.5e-10 1.2 6.33333333e-10 0 ")
+    assert alters[0] == (f"alter @vdata[pwl] = [ 0 0 {data_start * 1e-9:.9g} 0 "
+                         f"{(data_start + length) * 1e-9:.9g} 1.2 ]")
 
     # A hold trial first writes the new level, so that taking the old one moves the outputs
     alters = task.alters("hold", point, 0.1)

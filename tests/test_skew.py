@@ -114,7 +114,7 @@ def test_script_sets_the_late_copy():
     assert "set_input_delay 9.05 -clock clk [get_ports d1]" in text and "set_input_delay 9 -clock clk [get_ports d2]" in text
 
 
-# OpenSTA against a hand calculation from the Liberty tables
+# OpenSTA against the sums that the test takes from the Liberty tables
 
 def require_sta():
     if not shutil.which("sta"):

@@ -7,7 +7,7 @@ table of the Liberty file that holds the figure, one per data and clock copy, wi
 """
 
 import argparse
-import multiprocessing
+import itertools
 import os
 import sys
 import tomllib
@@ -20,6 +20,7 @@ from colser import libread
 from colser.benches.skew import ramp, source
 from colser.logic import LogicError, read_logic
 from colser.measure import MeasureError, crossing
+from colser.pool import run_batches
 from colser.spice import SpiceError, control, prepare, read_corners, run, subckt_ports
 
 # The Liberty figure must lie within this share of the ngspice figure, or within FLOOR ns of it
@@ -198,7 +199,7 @@ class Bench:
 
     def hold(self, folder, name, row):
         reach = (ramp_length(row.data_slew) + ramp_length(row.clock_slew)) / 2 + MARGIN
-        trials = iter(range(ROUNDS + 2))
+        trials = itertools.count()
         return bisect(lambda offset: self.holds_old(folder, f"{name}t{next(trials):02d}", row, offset), -reach, reach)
 
     def delay_deck(self, row):
@@ -324,19 +325,9 @@ def simulate(arguments):
 
 def simulate_all(cell, netlist, logic, corners, settle, rows, build, workers):
     """The ngspice figures of every row; each worker runs its rows in its own folder."""
-    batches = [[] for _ in range(max(1, min(workers, len(rows))))]
-    for number, row in enumerate(rows):
-        batches[number % len(batches)].append((number, row))
-    jobs = [(cell, netlist, logic, corners, settle, Path(build) / f"worker{index}", batch)
-            for index, batch in enumerate(batches)]
-    with multiprocessing.Pool(len(jobs)) as pool:
-        parts = pool.map(simulate, jobs)
-    measured = [None] * len(rows)
-    for part in parts:
-        for number, value, error in part:
-            if error:
-                raise SettledError(error)
-            measured[number] = value
+    measured, errors = run_batches(simulate, rows, build, workers, (cell, netlist, logic, corners, settle))
+    if errors:
+        raise SettledError(errors[0])
     return measured
 
 

@@ -1,7 +1,6 @@
 """Skew between the copies"""
 
 import argparse
-import multiprocessing
 import os
 import re
 import subprocess
@@ -15,6 +14,7 @@ from colser.views.characterise import (EDGE_START, JUDGE_TIME, SEARCH_ROUNDS, WR
                                  holds, ramp_length, transient)
 from colser.logic import LogicError, read_logic
 from colser.measure import MeasureError, crossing
+from colser.pool import run_batches
 from colser.spice import SpiceError, control, prepare, read_corners, run
 
 # Skews between the copies, and the point of the Liberty tables where they are compared, ns and pF
@@ -193,18 +193,9 @@ def simulate(arguments):
 
 
 def simulate_all(cell, corner, cases, build, workers):
-    batches = [[] for _ in range(workers)]
-    for number, case in enumerate(cases):
-        batches[number % workers].append((number, case))
-    jobs = [(cell, corner, Path(build) / f"worker{index}", batch) for index, batch in enumerate(batches) if batch]
-    with multiprocessing.Pool(len(jobs)) as pool:
-        parts = pool.map(simulate, jobs)
-    values = [None] * len(cases)
-    for part in parts:
-        for number, value, error in part:
-            if error:
-                raise SkewError(error)
-            values[number] = value
+    values, errors = run_batches(simulate, cases, build, workers, (cell, corner))
+    if errors:
+        raise SkewError(errors[0])
     return values
 
 

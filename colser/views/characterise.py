@@ -1,7 +1,6 @@
 """Cell characterisation"""
 
 import argparse
-import multiprocessing
 import os
 import re
 import sys
@@ -13,6 +12,7 @@ import numpy
 from colser.views import liberty
 from colser.logic import LogicError, read_logic
 from colser.measure import MeasureError, crossing, integral, last_above, transition
+from colser.pool import run_batches
 from colser.spice import SpiceError, control, prepare, read_corners, read_data, run, subckt_ports
 
 # Table axes, ns and pF
@@ -88,14 +88,21 @@ def ramp_length(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
+def turns(level, edges, vdd):
+    """(time ns, volts) points of a wave that starts at LEVEL and is turned over by each (start, length) edge."""
+    volts = (0.0, vdd)
+    points = [(0.0, volts[level])]
+    for start, length in edges:
+        points.append((start, volts[level]))
+        level = 1 - level
+        points.append((start + length, volts[level]))
+    return points
+
+
 def pwl(node, level, edges, vdd):
     """A source that starts at LEVEL and is turned over by each (start, length) edge."""
-    volts = (0.0, vdd)
-    points = [f"0 {volts[level]}"]
-    for start, length in edges:
-        points.append(f"{start:.6g}n {volts[level]}")
-        level = 1 - level
-        points.append(f"{start + length:.6g}n {volts[level]}")
+    (_, first), *rest = turns(level, edges, vdd)
+    points = [f"0 {first}"] + [f"{time:.6g}n {volts}" for time, volts in rest]
     return f"V{node} {node} 0 PWL({' '.join(points)})"
 
 
@@ -440,10 +447,14 @@ class ConstraintTask(Task):
         self.edge = edge
         self.points = [(data, enable) for data in CONSTRAINT_SLEWS for enable in CONSTRAINT_SLEWS]
 
-        # A flip-flop takes a level on a first clock pulse, the data stands at the old level, and the
-        # rising edge that captures comes as long after that history as after the writes of a delay arc
-        self.flop = cell.logic.latch.kind == "flop"
-        self.base = EDGE_START + (3 * WRITE_STEP + SETTLE if self.flop else 0.0)
+        # A latch starts open on the old level. A flip-flop takes the old level on a first clock pulse
+        # for setup and the new one for hold, so that its outputs must move in both, and the data then
+        # stands at the old level; the writes are those of a delay arc
+        latch = cell.logic.latch
+        self.flop = latch.kind == "flop"
+        old = int(edge == "fall")
+        vector = {**{pin: old for pin in latch.data}, **{pin: int(not self.flop) for pin in latch.enable}}
+        self.writes = {kind: Writes(cell, vector, stored, SETTLE) for kind, stored in (("setup", old), ("hold", 1 - old))}
         self.timing_edge = "rising" if self.flop else "falling"
 
     def reach(self, point):
@@ -453,7 +464,7 @@ class ConstraintTask(Task):
         """(data edge start, enable edge start, judging time) of a trial; an offset counts towards the safe side."""
         data_length, enable_length = ramp_length(point[0]), ramp_length(point[1])
         lead = offset if kind == "setup" else -offset
-        closing = self.base + max(lead + data_length / 2, enable_length / 2)
+        closing = self.writes[kind].begin + max(lead + data_length / 2, enable_length / 2)
         judged = max(closing - lead + data_length / 2, closing + enable_length / 2) + JUDGE_TIME
         return closing - lead - data_length / 2, closing - enable_length / 2, judged
 
@@ -471,26 +482,14 @@ class ConstraintTask(Task):
 
     def alters(self, kind, point, offset):
         """Source shapes of one trial, in seconds, as ngspice's alter takes them."""
-        vdd = self.corner.vdd
+        latch, writes = self.cell.logic.latch, self.writes[kind]
         data_start, enable_start, _ = self.timing(kind, point, offset)
-        old = vdd * (self.edge == "fall")
-        data_length, enable_length = ramp_length(point[0]), ramp_length(point[1])
-        data = (0.0, old, data_start, old, data_start + data_length, vdd - old)
-        if self.flop and kind == "hold":
-            # Write the new level first, so that the output must move to show that the old one was taken
-            write = ramp_length(WRITE_SLEW)
-            back = EDGE_START + 2 * WRITE_STEP
-            data = (0.0, vdd - old, back, vdd - old, back + write, old) + data[2:]
-        if self.flop:
-            write = ramp_length(WRITE_SLEW)
-            enable = (0.0, 0.0, EDGE_START, 0.0, EDGE_START + write, vdd, EDGE_START + WRITE_STEP, vdd,
-                      EDGE_START + WRITE_STEP + write, 0.0, enable_start, 0.0, enable_start + enable_length, vdd)
-        else:
-            enable = (0.0, vdd, enable_start, vdd, enable_start + enable_length, 0.0)
+        moves = {latch.data[0]: (data_start, ramp_length(point[0])), latch.enable[0]: (enable_start, ramp_length(point[1]))}
         lines = []
-        for source, points in (("vdata", data), ("venable", enable)):
-            scaled = [value * 1e-9 if index % 2 == 0 else value for index, value in enumerate(points)]
-            lines.append(f"alter @{source}[pwl] = [ {' '.join(f'{value:.9g}' for value in scaled)} ]")
+        for source, pin in (("vdata", latch.data[0]), ("venable", latch.enable[0])):
+            points = turns(writes.path[0][pin], writes.edges(pin) + [moves[pin]], self.corner.vdd)
+            scaled = " ".join(f"{time * 1e-9:.9g} {volts:.9g}" for time, volts in points)
+            lines.append(f"alter @{source}[pwl] = [ {scaled} ]")
         return lines
 
     def passes(self, folder, name, trials):
@@ -592,19 +591,7 @@ def work(arguments):
 
 
 def run_all(tasks, build, workers):
-    batches = [[] for _ in range(workers)]
-    for number, task in enumerate(tasks):
-        batches[number % workers].append((number, task))
-    jobs = [(Path(build) / "characterise" / f"worker{index}", batch) for index, batch in enumerate(batches) if batch]
-    with multiprocessing.Pool(len(jobs)) as pool:
-        parts = pool.map(work, jobs)
-    results = [None] * len(tasks)
-    errors = []
-    for part in parts:
-        for number, result, error in part:
-            if error:
-                errors.append(error)
-            results[number] = result
+    results, errors = run_batches(work, tasks, Path(build) / "characterise", workers)
     if errors:
         raise CharacteriseError(f"{len(errors)} runs failed, first: {errors[0]}")
     return results

@@ -126,7 +126,7 @@ A datasheet starts with the ports, then gives the size, pin capacitances, delays
 
 The characteriser reads the netlist that `signoff extract signoff/colser.toml` writes to `build/extracted/`, takes the corners from `signoff/colser.limits.toml`, and runs ngspice on a pool of one worker per core, each in its own folder under `build/characterise/`. Every ngspice process uses one thread. The characteriser and the benches run ngspice through one runner, `colser.spice.run_ngspice`, which voids a run that exits non-zero or whose log has a line with error, fatal, aborted or "too small" in it. The characteriser then also refuses a data file that is missing, empty, short of a column or holds a value that is not a finite number. The arcs follow from the logic: every single-input edge from every input state is a combinational arc, an enable or a disable of each output. For a latch or a flip-flop, the copies of each pair move together on one ramp. A data edge while the latch is open is a combinational arc, an enable edge that opens it on a new value is a rising_edge arc, and the setup and hold against the falling enable edge are found by bisection. A flip-flop has one kind of arc, the rising clock edge that captures a new value, and its delay arcs and its setup and hold trials share the history before that edge that the specification's section on setup and hold of latches and flip-flops gives. Each output has an arc from every copy of the pair that moves it, and each data copy is constrained against every copy of the clock or enable, because an output copy moves only when both copies have moved. The run with the pair together gives all of them the same table, the timing tool adds the skew between the copies, and an output's switching energy is shared equally among its arcs. The measurement rules are those of the specification's Characterisation section. The Liberty files go to `build/lib/` and the Verilog to `build/verilog/`. `make refresh` copies the built LEF, Liberty and Verilog over the committed ones after a deliberate change, and `signoff` compares them in its `rebuilt` check.
 
-`python -m colser.skew CELL` (the stage skew of `make test`, for hzdff_1 and hzlat_1 at tt) compares what OpenSTA predicts from the Liberty view with ngspice on the extracted cell while one copy of a pair is late by 50, 100 or 200 ps, in both orders. For each case it writes a one-instance netlist and an OpenSTA script with a single clock on both clock pins, the late copy given as clock latency or as a later input delay, 0.1 ns input slews and 5 fF on the outputs. ngspice drives the same straight ramps. The delay is taken from CLK1 (GATE1) to Q1 at half VDD, and the setup is the least lead of D1 before CLK1 at which Q1 and Q2 both take the new value, found by 12 bisection rounds as the characteriser finds it. The run with the copies together is the cross-check of the bench against the Liberty tables, and `tests/test_skew.py` compares OpenSTA's figures with the sum of the tables and the skew worked out by hand. The comparison goes to `build/skew/CELL_tt/comparison.md`. In the clean-clone CI run of 0081f14 on 2026-12-24 it gave, for the rising output or data edge (ps):
+`python -m colser.skew CELL` (the stage skew of `make test`, for hzdff_1 and hzlat_1 at tt) compares what OpenSTA predicts from the Liberty view with ngspice on the extracted cell while one copy of a pair is late by 50, 100 or 200 ps, in both orders. For each case it writes a one-instance netlist and an OpenSTA script with a single clock on both clock pins, the late copy given as clock latency or as a later input delay, 0.1 ns input slews and 5 fF on the outputs. ngspice drives the same straight ramps. The delay is taken from CLK1 (GATE1) to Q1 at half VDD, and the setup is the least lead of D1 before CLK1 at which Q1 and Q2 both take the new value, found by 12 bisection rounds as the characteriser finds it. The run with the copies together is the cross-check of the bench against the Liberty tables, and `tests/test_skew.py` compares OpenSTA's figures with the sum of the tables and the skew that the test itself takes from the Liberty file. The comparison goes to `build/skew/CELL_tt/comparison.md`. In the clean-clone CI run of 0081f14 on 2026-12-24 it gave, for the rising output or data edge (ps):
 
 | Case | 0 | 50 | 100 | 200 |
 |---|---|---|---|---|
@@ -303,7 +303,7 @@ The two commands of Setting up, `make` and then `make test`, were also run alone
 
 | Folder | Holds |
 |---|---|
-| `colser/` | Readers shared by every stage (CDL and SPICE netlists, Liberty, the specification, the logic file, waveforms), the stage timer and one short entry module per command |
+| `colser/` | Readers shared by every stage (CDL and SPICE netlists, Liberty, the specification, the logic file, waveforms), the stage timer, the worker pool of the characteriser, the skew bench and the settled-data bench, and one short entry module per command |
 | `colser/layout/` | Rule table, deck reader, template and the generator's stages from fold to drawing, the layout report and the LEF writer |
 | `colser/views/` | Characteriser and the Liberty, Verilog and datasheet writers |
 | `colser/benches/` | Hold, upset, two-node, stopped-clock and skew benches and the PRBS reference |

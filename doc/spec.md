@@ -644,7 +644,7 @@ The copies of a latch's data and enable pairs switch together on one ramp, as th
 
 Setup and hold are searched for each data edge at data and enable slews of 0.02, 0.2 and 1.6 ns. Both copies of each pair share one ramp, and the outputs carry the lightest load. The offset is the time between the data edge and the closing enable edge, both taken at 50 % of VDD. A trial passes when Q1 and Q2 lie within 10 % of VDD of the level they should hold 1 ns after the later ramp ends: the new level for setup, the old level for hold. Each search starts from a bracket that reaches 0.5 ns beyond both ramps on either side, checks that one end fails and the other passes, and then halves the bracket 12 times. The setup is the least lead of the data edge at the passing end of its final bracket. The hold is the least lag of the data edge at the passing end of its own, and it is negative when the data may change before the enable edge.
 
-A flip-flop is timed against the rising clock edge that captures, and its delay arcs and its setup and hold trials share one history before that edge. A first clock pulse writes a level: the stored value of a delay arc, the old level for a setup trial and the new level for a hold trial. The clock falls and the data then takes the level that stands before the measured edge, the old level in both trials, with 0.05 ns edges 0.5 ns apart. The measured edge starts 9 ns (six times 15 kOhm and 100 fF) later than one more such step would, or later where a setup trial's data edge needs the room, so the heaviest load has settled and the data has stood at its level for over 9 ns by then. The outputs therefore have to move in both searches, so a trial in which the flip-flop takes neither level fails.
+A flip-flop is timed against the rising clock edge that captures, and its delay arcs and its setup and hold trials share one history before that edge. A first clock pulse writes a level: the stored value of a delay arc, the old level for a setup trial and the new level for a hold trial. The clock falls and the data then takes the level that stands before the measured edge, the old level in both trials, with 0.05 ns edges 0.5 ns apart. The measured edge starts 9 ns (six times 15 kOhm and 100 fF) later than one more such step would, or later where a trial's data edge needs the room before it, so the heaviest load has settled and the data has stood at its level for over 9 ns by then. The outputs therefore have to move in both searches, so a trial in which the flip-flop takes neither level fails.
 
 ### Hold of hzinv_1
 
